@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# Makefile                 build, benches and sign-off of dryquadsynth
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/dryquadsynth.toml
+CORNER  ?= tt
+BENCH   ?= loop
+JOBS    ?= $(shell nproc)
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl test bench loop signoff pending clean
+
+all: venv rtl
+
+# ==============================================================================
+# Tools
+# ==============================================================================
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+rtl: venv
+
+# ==============================================================================
+# Benches and tests
+# ==============================================================================
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop: all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# measure.py               zero crossings, frequency, phase and spurs
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value shapes differ: {t.shape} and {v.shape}")
+    if t.size < 3:
+        raise MeasureError("fewer than three points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+# ==============================================================================
+# Crossings and frequency
+# ==============================================================================
+
+def crossings(t, v, level=0.0, direction=1):
+    """Times at which v crosses level (direction +1 rising, -1 falling), interpolated."""
+    t, v = _trace(t, v)
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    x = direction * (v - level)
+    index = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    share = x[index] / (x[index] - x[index + 1])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level=0.0, cycles=None):
+    """Mean frequency over whole cycles between rising crossings (the last cycles if given)."""
+    edges = crossings(t, v, level, 1)
+    if cycles is not None:
+        edges = edges[-(cycles + 1):]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising crossings")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ==============================================================================
+# Phase between two waveforms
+# ==============================================================================
+
+def phase_deg(t, first, second, level=0.0, cycles=None):
+    """Signed phase by which second lags first, per cycle of first, in (-180, 180]."""
+    a = crossings(t, first, level, 1)
+    b = crossings(t, second, level, 1)
+    if a.size < 3 or b.size < 2:
+        raise MeasureError(f"too few rising crossings ({a.size} and {b.size})")
+    phases = []
+    for start, end in zip(a[:-1], a[1:]):
+        inside = b[(b >= start) & (b < end)]
+        if inside.size != 1:
+            continue
+        lag = 360.0 * (inside[0] - start) / (end - start)
+        phases.append(lag - 360.0 if lag > 180.0 else lag)
+    if len(phases) < 2:
+        raise MeasureError("fewer than two cycles hold exactly one edge of the second waveform")
+    phases = np.array(phases)
+    if cycles is not None:
+        phases = phases[-cycles:]
+    spread = np.ptp(phases)
+    if spread > 90.0:
+        raise MeasureError(f"phase wraps or jumps by {spread:.1f} degrees within the window")
+    return float(np.mean(phases))
+
+
+def quadrature_error_deg(phases):
+    """Worst deviation from 90 degrees over samples, either sense."""
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise MeasureError("no finite phase")
+    return float(np.max(np.abs(np.abs(phases) - 90.0)))
+
+
+# ==============================================================================
+# Spectra and spurs
+# ==============================================================================
+
+def resample(t, v, points):
+    """The waveform on a uniform grid over its own span."""
+    t, v = _trace(t, v)
+    grid = np.linspace(t[0], t[-1], points)
+    return grid, np.interp(grid, t, v)
+
+
+def tone_dbc(t, v, carrier, offset):
+    """Worse of the two sidebands at carrier +- offset, in dB below the carrier.
+
+    The window should hold a whole number of offset periods; a Blackman-Harris
+    window and a peak search of three bins either side of each tone are used.
+    """
+    t, v = _trace(t, v)
+    if carrier <= 0 or offset <= 0 or offset >= carrier:
+        raise MeasureError("carrier and offset must be positive, offset below carrier")
+    span = t[-1] - t[0]
+    if span * offset < 2:
+        raise MeasureError("the window holds fewer than two offset periods")
+    points = int(2 ** np.ceil(np.log2(max(8 * carrier * span, 1024))))
+    grid, uniform = resample(t, v, points)
+    uniform = uniform - np.mean(uniform)
+    window = _blackman_harris(points)
+    spectrum = np.abs(np.fft.rfft(uniform * window))
+    step = 1.0 / (grid[1] - grid[0]) / points
+
+    def peak(f):
+        centre = int(round(f / step))
+        if centre < 4 or centre > spectrum.size - 4:
+            raise MeasureError(f"{f:.4g} Hz lies outside the spectrum")
+        return np.max(spectrum[centre - 3:centre + 4])
+
+    reference = peak(carrier)
+    if reference <= 0:
+        raise MeasureError("no carrier")
+    worst = max(peak(carrier - offset), peak(carrier + offset))
+    return float(20.0 * np.log10(worst / reference))
+
+
+def _blackman_harris(points):
+    n = np.arange(points)
+    x = 2.0 * np.pi * n / (points - 1)
+    return (0.35875 - 0.48829 * np.cos(x) + 0.14128 * np.cos(2 * x)
+            - 0.01168 * np.cos(3 * x))
+
+
+def ripple_spur_dbc(amplitude, kv, offset):
+    """Sideband of a tuning ripple (peak volts at offset) through Kv, narrowband FM."""
+    if amplitude < 0 or kv <= 0 or offset <= 0:
+        raise MeasureError("ripple, Kv and offset must be positive")
+    beta = kv * amplitude / offset
+    if beta == 0:
+        return -np.inf
+    return float(20.0 * np.log10(beta / 2.0))
+
+
+def worst(values):
+    """Largest of several figures, refusing an empty or non-finite set."""
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite value to pick from")
+    return float(np.max(values))

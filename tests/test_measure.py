@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# test_measure.py          known answers for the waveform measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+FREQUENCY = 3.7875e9
+
+
+def quadrature(lag_deg, cycles=40, steps=200):
+    t = np.arange(cycles * steps) / (steps * FREQUENCY)
+    i = np.sin(2 * np.pi * FREQUENCY * t)
+    q = np.sin(2 * np.pi * FREQUENCY * t - np.radians(lag_deg))
+    return t, i, q
+
+
+# ==============================================================================
+# Crossings, frequency, phase
+# ==============================================================================
+
+def test_frequency_of_a_sine():
+    t, i, _ = quadrature(90)
+    assert measure.frequency(t, i) == pytest.approx(FREQUENCY, rel=1e-6)
+
+
+def test_rising_and_falling_edges_differ_by_half_a_period():
+    t, i, _ = quadrature(90)
+    rising = measure.crossings(t, i, 0.0, 1) * FREQUENCY
+    falling = measure.crossings(t, i, 0.0, -1) * FREQUENCY
+    assert rising[:3] == pytest.approx([1.0, 2.0, 3.0], abs=1e-4)
+    assert falling[:3] == pytest.approx([0.5, 1.5, 2.5], abs=1e-4)
+
+
+@pytest.mark.parametrize("lag", [90.0, -90.0, 87.5, -93.0, 12.0])
+def test_phase_of_a_set_lag(lag):
+    t, i, q = quadrature(lag)
+    assert measure.phase_deg(t, i, q) == pytest.approx(lag, abs=0.02)
+
+
+def test_phase_reverses_with_the_order():
+    t, i, q = quadrature(88.0)
+    assert measure.phase_deg(t, q, i) == pytest.approx(-88.0, abs=0.02)
+
+
+def test_quadrature_error_takes_the_worst_in_both_orders():
+    assert measure.quadrature_error_deg([91.0, -87.0]) == pytest.approx(3.0)
+    assert measure.quadrature_error_deg([-87.0, 91.0]) == pytest.approx(3.0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([-50.0, -40.0]) == -40.0
+    assert measure.worst([-40.0, -50.0]) == -40.0
+
+
+# ==============================================================================
+# Spurs
+# ==============================================================================
+
+def sidebands(lower_dbc, upper_dbc, carrier=1.0e9, offset=20.0e6, cycles=8):
+    t = np.arange(int(cycles / offset * carrier * 16)) / (16 * carrier)
+    tone = np.cos(2 * np.pi * carrier * t)
+    tone += 10 ** (lower_dbc / 20) * np.cos(2 * np.pi * (carrier - offset) * t)
+    tone += 10 ** (upper_dbc / 20) * np.cos(2 * np.pi * (carrier + offset) * t)
+    return t, tone, carrier, offset
+
+
+def test_tone_at_a_set_level():
+    t, v, carrier, offset = sidebands(-45.0, -45.0)
+    assert measure.tone_dbc(t, v, carrier, offset) == pytest.approx(-45.0, abs=0.3)
+
+
+def test_tone_picks_the_worse_sideband_in_both_orders():
+    t, v, carrier, offset = sidebands(-40.0, -52.0)
+    assert measure.tone_dbc(t, v, carrier, offset) == pytest.approx(-40.0, abs=0.3)
+    t, v, carrier, offset = sidebands(-52.0, -40.0)
+    assert measure.tone_dbc(t, v, carrier, offset) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_ripple_spur_of_a_known_ripple():
+    # 1 mV at 125 MHz through 40 MHz/V: beta = 3.2e-4, sideband -75.9 dBc
+    assert measure.ripple_spur_dbc(1e-3, 40e6, 125e6) == pytest.approx(-75.92, abs=0.01)
+
+
+# ==============================================================================
+# Garbled input
+# ==============================================================================
+
+def test_shapes_that_differ_fail():
+    with pytest.raises(MeasureError):
+        measure.crossings(np.arange(10.0), np.arange(9.0))
+
+
+def test_a_value_that_is_not_finite_fails():
+    t, i, q = quadrature(90)
+    q[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_deg(t, i, q)
+
+
+def test_time_that_goes_back_fails():
+    t, i, _ = quadrature(90)
+    t[10] = t[9]
+    with pytest.raises(MeasureError):
+        measure.frequency(t, i)
+
+
+def test_a_flat_waveform_has_no_frequency():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, np.zeros_like(t))
+
+
+def test_no_phase_is_empty():
+    with pytest.raises(MeasureError):
+        measure.quadrature_error_deg([])
