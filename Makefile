@@ -25,7 +25,11 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-rtl: venv
+rtl: venv build/rtl/modulator_cosim.vvp
+
+build/rtl/modulator_cosim.vvp: rtl/modulator.sv benches/modulator_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s modulator_cosim -o $@ rtl/modulator.sv benches/modulator_cosim.sv
 
 # ==============================================================================
 # Benches and tests

@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------
+# test_loop.py             known answers for the loop equations
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import loop
+from model.loop import LoopError
+
+# plan's loop: crossover, margin, pump current, oscillator gain, division
+PLAN = dict(fc=1.5e6, margin=62.0, icp=500e-6, kv=40e6, n=30.0)
+
+
+def plan_loop(icp=PLAN["icp"]):
+    design = loop.design(**PLAN)
+    return loop.Loop(design, icp=icp, kv=PLAN["kv"], n=PLAN["n"])
+
+
+# ==============================================================================
+# Filter design
+# ==============================================================================
+
+def test_eta_at_45_degrees_is_three_plus_two_root_two():
+    assert loop.eta(45.0) == pytest.approx(3 + 2 * math.sqrt(2), rel=1e-12)
+
+
+def test_eta_gives_back_its_margin():
+    for margin in (40.0, 55.0, 62.0, 75.0):
+        assert loop.margin_deg(loop.eta(margin)) == pytest.approx(margin, abs=1e-9)
+
+
+def test_plan_filter():
+    design = loop.design(**PLAN)
+    assert loop.eta(62.0) == pytest.approx(16.1, abs=0.05)
+    assert design.c1 + design.c2 == pytest.approx(30e-12, rel=0.01)
+    assert design.c2 == pytest.approx(1.87e-12, rel=0.01)
+    assert design.c1 == pytest.approx(28.2e-12, rel=0.01)
+    assert design.r == pytest.approx(15.1e3, rel=0.01)
+    assert design.t2 / design.t1 == pytest.approx(loop.eta(62.0), rel=1e-12)
+
+
+def test_filter_impedance_by_hand():
+    # 10 kohm, 10 pF, 1 pF at 1 MHz, worked through the series-parallel network
+    design = loop.Filter(r=10e3, c1=10e-12, c2=1e-12)
+    w = 2 * math.pi * 1e6
+    branch = 10e3 + 1 / (1j * w * 10e-12)
+    shunt = 1 / (1j * w * 1e-12)
+    assert design.impedance(1e6) == pytest.approx(branch * shunt / (branch + shunt), rel=1e-12)
+
+
+# ==============================================================================
+# Responses found numerically
+# ==============================================================================
+
+@pytest.mark.parametrize("fc", [1.05e6, 1.5e6, 1.95e6])
+@pytest.mark.parametrize("margin", [55.0, 62.0, 70.0])
+def test_designed_filter_gives_back_crossover_and_margin(fc, margin):
+    design = loop.design(fc, margin, PLAN["icp"], PLAN["kv"], PLAN["n"])
+    model = loop.Loop(design, icp=PLAN["icp"], kv=PLAN["kv"], n=PLAN["n"])
+    assert model.crossover() == pytest.approx(fc, rel=1e-9)
+    assert model.phase_margin() == pytest.approx(margin, abs=1e-6)
+
+
+def test_minus_3db_point_is_1_53_times_the_crossover_at_62_degrees():
+    model = plan_loop()
+    assert model.bandwidth_3db() / model.crossover() == pytest.approx(1.53, abs=0.01)
+    assert model.bandwidth_3db() == pytest.approx(2.3e6, rel=0.01)
+    assert model.peaking_db() == pytest.approx(1.6, abs=0.1)
+
+
+def test_closed_loop_tracks_n_in_band_and_falls_out_of_band():
+    model = plan_loop()
+    assert abs(model.closed_loop(1e3)) == pytest.approx(PLAN["n"], rel=1e-4)
+    assert abs(model.closed_loop(30e6)) < 0.1 * PLAN["n"]
+    assert abs(model.transfer(model.bandwidth_3db())) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_pump_current_moves_the_crossover_the_right_way():
+    nominal = plan_loop().crossover()
+    doubled = plan_loop(icp=2 * PLAN["icp"]).crossover()
+    halved = plan_loop(icp=PLAN["icp"] / 2).crossover()
+    assert 1.5 * nominal < doubled < 2.0 * nominal
+    assert 0.5 * nominal < halved < 0.6 * nominal
+
+
+def test_margin_falls_either_side_of_the_design_point():
+    assert plan_loop(icp=2 * PLAN["icp"]).phase_margin() < 62.0
+    assert plan_loop(icp=PLAN["icp"] / 2).phase_margin() < 62.0
+
+
+# ==============================================================================
+# Garbled input
+# ==============================================================================
+
+@pytest.mark.parametrize("name", ["fc", "margin", "icp", "kv", "n"])
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), float("inf"), "1.5e6", None])
+def test_design_refuses_garbled_input(name, value):
+    with pytest.raises(LoopError):
+        loop.design(**{**PLAN, name: value})
+
+
+def test_margin_of_90_degrees_or_more_is_refused():
+    with pytest.raises(LoopError):
+        loop.eta(90.0)
+    with pytest.raises(LoopError):
+        loop.design(**{**PLAN, "margin": 95.0})
+
+
+@pytest.mark.parametrize("field", ["r", "c1", "c2"])
+def test_filter_refuses_garbled_values(field):
+    values = dict(r=15e3, c1=28e-12, c2=1.9e-12)
+    for bad in (0.0, -1e-12, float("nan")):
+        with pytest.raises(LoopError):
+            loop.Filter(**{**values, field: bad})
+
+
+@pytest.mark.parametrize("field", ["icp", "kv", "n"])
+def test_loop_refuses_garbled_values(field):
+    values = dict(icp=PLAN["icp"], kv=PLAN["kv"], n=PLAN["n"])
+    for bad in (0.0, -5.0, float("nan")):
+        with pytest.raises(LoopError):
+            loop.Loop(loop.design(**PLAN), **{**values, field: bad})
