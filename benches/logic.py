@@ -147,26 +147,31 @@ def frequency(tuning, vtune):
 
 def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *, vtune_start,
                         name="divider", vdd_cmos="vdd_cmos", vss="vss",
-                        window=(0.7e-9, 1.3e-9), steepness=30.0, vtune_load=100e-15):
+                        window=(2.0e-9, 2.6e-9), steepness=30.0, vtune_load=100e-15):
     """Oscillator and divider that emit only the divided edge.
 
     The node NAME_cycles counts oscillator cycles (1 V a cycle): a current
     f(vtune) C charges C, and once a reference period, in window after the
-    falling edge of the Reference ref, a pulse of exactly (16 + P) C is taken
-    off. The divided edge is NAME_cycles crossing f(vtune) delay, so delay is
+    rising edge of the Reference ref, a pulse of exactly (16 + P) C is taken
+    off. The window lies before the falling edge, so it reads the P that the
+    logic left on the falling edge before, as the divider reads P at the
+    edge that opens a count. The divided edge is NAME_cycles crossing f(vtune) delay, so delay is
     the time from the oscillator edge that ends a count to the edge at the
-    input of the kit buffer that drives div. The first divided edge lands at
-    start_phase (seconds) when vtune starts at vtune_start, and must come
-    before the first window. vtune is loaded by vtune_load, an estimate of
+    input of the kit buffer that drives div. Windows start in the second
+    reference cycle, after the logic's first falling edge has set P. The
+    first divided edge lands at start_phase (seconds) when vtune starts at
+    vtune_start, inside the second cycle before its window. vtune is loaded by vtune_load, an estimate of
     the oscillator's tuning pin.
     """
     if len(p_nodes) != 4:
         raise BenchError("the divider reads four p nets")
     opens, closes = window
     if not 0 < opens < closes < ref.period / 2:
-        raise BenchError(f"window {window} does not fit in the low half of the reference")
-    if not start_phase < ref.fall(0) + opens:
-        raise BenchError("the first divided edge must come before the first count window")
+        raise BenchError(f"window {window} does not fit in the high half of the reference")
+    first = ref.first_rise + ref.period + opens
+    if not first - ref.period < start_phase < first:
+        raise BenchError("the first divided edge must come in the second reference cycle, "
+                         "before its count window")
     start = frequency(tuning, vtune_start)
     if start <= 0:
         raise BenchError(f"tuning gives {start:g} Hz at {vtune_start} V")
@@ -196,13 +201,13 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
         f"B{name}_count {cycles} 0 I = {capacitance:g}*({PRESCALE} + {bits})*{gate}/{span:.17g}",
         f".ic v({cycles})={start * (delay - start_phase):.17g}",
         "",
-        "* count window after each falling reference edge",
+        "* count window after each rising reference edge",
         "* The count current switches only where a pulse source starts a ramp,",
         "* because ngspice meets those breakpoints exactly and takes a backward",
         "* Euler step after each, which is exact for a current that is constant",
         "* over the step. A ramping current there would leave 1e-3 cycles.",
-        pulse(f"{name}_opens", ref.fall(0) + opens, hold),
-        pulse(f"{name}_closes", ref.fall(0) + closes, ref.period / 4),
+        pulse(f"{name}_opens", first, hold),
+        pulse(f"{name}_closes", first - opens + closes, ref.period / 4),
         "",
         "* divided edge",
         f"B{name}_edge {name}_edge {vss} V = 0.5*v({vdd_cmos})*(1 + tanh({steepness:g}*"

@@ -20,13 +20,14 @@ CYCLES   = 64
 VTUNE    = 1.25
 KV       = 40e6                        # made up, Hz/V
 DELAY    = 150e-12                     # made up divider delay
-WINDOW   = (0.7e-9, 1.3e-9)
+WINDOW   = (2.0e-9, 2.6e-9)
 
 P_NODES    = [f"p{i}" for i in range(4)]
 CODE_NODES = [f"code{i}" for i in range(logic.CODE_BITS)]
 
-# Output k leaves on the falling edge after rising edge RESET + 1 + k, so it
-# is counted in window RESET + 1 + k and times divided edge RESET + 2 + k.
+# P of count k leaves on the falling edge after rising edge RESET + 1 + k and
+# is counted in the window after rising edge RESET + 2 + k; the code of count k
+# leaves one falling edge later and times divided edge RESET + 3 + k.
 FIRST_OUTPUT = RESET + 1
 
 
@@ -39,7 +40,7 @@ def deck(corner, channel):
     frequency = logic.ratio(channel) * logic.REFERENCE
     tuning = (frequency - KV * VTUNE, KV)
     release = REF.first_rise + (RESET - 0.5) * PERIOD
-    stop = REF.fall(FIRST_OUTPUT + CYCLES)
+    stop = REF.fall(FIRST_OUTPUT + CYCLES + 1)
 
     loads = []
     for node in P_NODES + CODE_NODES + ["div"]:
@@ -62,7 +63,7 @@ Vreset reset vss PWL(0 {{vdd_cmos}} {release:.12g} {{vdd_cmos}} {release + 100e-
 * ==============================================================================
 
 {logic.modulator(REF, P_NODES, CODE_NODES, channel, GAIN, reset="reset")}
-{logic.behavioural_divider("vtune", P_NODES, REF, "div", tuning, DELAY, REF.first_rise,
+{logic.behavioural_divider("vtune", P_NODES, REF, "div", tuning, DELAY, REF.first_rise + PERIOD,
                            vtune_start=VTUNE, window=WINDOW)}
 * ==============================================================================
 * Loads
@@ -124,12 +125,12 @@ def main():
                          1 + len(P_NODES) + len(CODE_NODES))
     p_wanted, residue, code_wanted = logic.expected(channel, GAIN, CYCLES)
 
-    # P and the code at both ends of every count window
-    falls = REF.fall(FIRST_OUTPUT + np.arange(CYCLES))
+    # P at both ends of its count window, the code at both ends of the next
+    rises = REF.first_rise + (FIRST_OUTPUT + 1 + np.arange(CYCLES)) * PERIOD
     seen = []
     for offset in (WINDOW[0], WINDOW[1] + 150e-12):
-        seen.append((word(table, 1, len(P_NODES), falls + offset, corner.vdd_cmos),
-                     word(table, 1 + len(P_NODES), len(CODE_NODES), falls + offset,
+        seen.append((word(table, 1, len(P_NODES), rises + offset, corner.vdd_cmos),
+                     word(table, 1 + len(P_NODES), len(CODE_NODES), rises + PERIOD + offset,
                           corner.vdd_cmos)))
     (p_seen, code_seen), (p_late, code_late) = seen
     if not (np.array_equal(p_seen, p_late) and np.array_equal(code_seen, code_late)):
@@ -142,11 +143,12 @@ def main():
 
     # divided edges, lined up as the DTC would line them up
     edges = measure.crossings(table[:, 0], table[:, 1], 0.5 * corner.vdd_cmos, 1)
+    # the first divided edge comes at rising edge 1
     if edges.size != FIRST_OUTPUT + CYCLES + 1:
         raise spice.BenchError(f"{edges.size} divided edges, expected {FIRST_OUTPUT + CYCLES + 1}")
-    index = FIRST_OUTPUT + 1 + np.arange(CYCLES)
+    cycle = FIRST_OUTPUT + 2 + np.arange(CYCLES)
     period = PERIOD / logic.ratio(channel)
-    aligned = edges[index] + residue / 2 ** logic.FRACTION_BITS * period - index * PERIOD
+    aligned = edges[cycle - 1] + residue / 2 ** logic.FRACTION_BITS * period - cycle * PERIOD
 
     spice.figure("alignment_error_ps", measure.worst(np.abs(aligned - np.mean(aligned))) * 1e12)
     spice.figure("p_mean", float(np.mean(p_seen)), digits=8)

@@ -48,6 +48,8 @@ module modulator (
     logic [3:0]  p_next;
     logic [9:0]  code_next;
     logic [19:0] residue_next;
+    logic [9:0]  code_late;
+    logic [19:0] residue_late;
 
     assign scaled = 10'((32'(accumulator) * 32'(gain)) >> 22);
 
@@ -56,10 +58,14 @@ module modulator (
             p_next       <= p_int;
             code_next    <= '0;
             residue_next <= '0;
+            code_late    <= '0;
+            residue_late <= '0;
         end else if (enable) begin
             p_next       <= p_int + {3'b000, carry};
             code_next    <= scaled;
             residue_next <= accumulator;
+            code_late    <= code_next;
+            residue_late <= residue_next;
         end
     end
 
@@ -68,11 +74,13 @@ module modulator (
     // ==========================================================================
 
     // P and the code change half a period from the divider and DTC edges,
-    // which sit on the rising reference edge in lock.
+    // which sit on the rising reference edge in lock. The divider reads P at
+    // the edge that opens a count, one edge before the DTC times the end of
+    // that count, so P leaves one reference period ahead of its code.
     always_ff @(negedge clk) begin
         p       <= p_next;
-        code    <= code_next;
-        residue <= residue_next;
+        code    <= code_late;
+        residue <= residue_late;
     end
 
 endmodule

@@ -72,10 +72,12 @@ module modulator_tb;
         #1 reset = 1'b0;
     endtask
 
-    // Output k (counted from 0 after reset) appears on the falling edge after
-    // rising edge k + 1, and carries the carry and residue of sum k + 1 of
-    // the fraction. The expected values come from the closed form of the
-    // accumulator rather than from a second accumulator.
+    // P of count k (counted from 0 after reset) appears on the falling edge
+    // after rising edge k + 1 with the carry of sum k + 1 of the fraction. The
+    // residue and code of that count follow one period later, because the
+    // divider reads P at the edge that opens the count. The expected values
+    // come from the closed form of the accumulator rather than from a second
+    // accumulator.
     task automatic run_channel(string name, input logic [3:0] integer_part,
                                input logic [19:0] fraction, input logic [11:0] gain_word,
                                input int cycles);
@@ -93,7 +95,7 @@ module modulator_tb;
             @(negedge clk);
             #1;
             total          = longint'(k + 1) * longint'(fraction);
-            wanted_residue = total % (64'd1 << 20);
+            wanted_residue = (longint'(k) * longint'(fraction)) % (64'd1 << 20);
             carries        = (total >> 20) - ((longint'(k) * longint'(fraction)) >> 20);
             wanted_code    = (wanted_residue * longint'(gain_word)) >> 22;
             expect_equal({name, " p"}, p, longint'(integer_part) + carries);
@@ -136,7 +138,7 @@ module modulator_tb;
 
         // full-scale code stays inside ten bits
         apply_reset(4'd13, 20'hfffff, 12'hfff);
-        repeat (3) @(negedge clk);
+        repeat (4) @(negedge clk);
         #1 expect_equal("full-scale code", code, 1023);
 
         // enable low holds the state, then the sequence resumes unbroken
@@ -158,9 +160,9 @@ module modulator_tb;
             end
             @(posedge clk) #1 enable = 1'b1;
             @(negedge clk) #1;
-            expect_equal("resumed residue", residue, (11 * 314573) % (1 << 20));
+            expect_equal("resumed residue", residue, (10 * 314573) % (1 << 20));
             @(negedge clk) #1;
-            expect_equal("next residue", residue, (12 * 314573) % (1 << 20));
+            expect_equal("next residue", residue, (11 * 314573) % (1 << 20));
         end
 
         $display("checks = %0d", checks);

@@ -2,7 +2,7 @@
 
 ## 1. Modulator
 
-The modulator (rtl/modulator.sv) is a 20-bit first-order accumulator clocked by the 125 MHz reference. Each rising edge adds the fraction to the accumulator. The carry raises the divider word to P = p_int + carry, and the accumulator after the add is the residue. The divider edge that ends that count comes early by residue / 2^20 oscillator periods, so the DTC code is the residue scaled by the gain register. A second register stage gives the multiplier a whole reference period, and the outputs are then copied on the falling edge, half a period from the divider and DTC edges. P, the code and the residue of one count always leave together.
+The modulator (rtl/modulator.sv) is a 20-bit first-order accumulator clocked by the 125 MHz reference. Each rising edge adds the fraction to the accumulator. The carry raises the divider word to P = p_int + carry, and the accumulator after the add is the residue. The divider edge that ends that count comes early by residue / 2^20 oscillator periods, so the DTC code is the residue scaled by the gain register. A second register stage gives the multiplier a whole reference period, and the outputs are then copied on the falling edge, half a period from the divider and DTC edges. The divider reads P at the edge that opens a count, one edge before the DTC times the end of that count, so P leaves one reference period ahead of the code and residue of the same count.
 
 The ports are listed below.
 
@@ -18,7 +18,7 @@ The ports are listed below.
 | code | 10 | out | DTC code |
 | residue | 20 | out | residue behind the code, for the LMS |
 
-Output k after reset leaves on the falling edge after rising edge k + 1, counted from the first rising edge with reset low. In reset the outputs are P = p_int, code 0 and residue 0, so no output is unknown after one reset cycle. Note that p_int = 15 with a carry wraps P to 0, which the channel range never asks for.
+P of count k after reset leaves on the falling edge after rising edge k + 1, counted from the first rising edge with reset low, and the code and residue of count k leave on the falling edge after. In reset the outputs are P = p_int, code 0 and residue 0, so no output is unknown after one reset cycle. Note that p_int = 15 with a carry wraps P to 0, which the channel range never asks for.
 
 ## 2. Code scaling
 
@@ -44,7 +44,7 @@ Icarus is used because the Verilator shim of ngspice passes no plusargs, so a Ve
 
 ## 4. Behavioural oscillator and divider
 
-The behavioural oscillator and divider of the settling run emit only the divided edge, so the time step follows the reference. A node counts oscillator cycles (1 V a cycle): a current f(vtune) C charges 1 pF, with f a polynomial fitted to the oscillator's bench. Once a reference period, in a window after the falling edge of the reference source, a current of (16 + P) C / span is taken off, with P read from the four p nets at vdd_cmos / 2. The divided edge is the count crossing f(vtune) x delay, shaped by tanh into a 1.2 V edge and driven through a kit sg13g2_buf_2. The count starts so that the first divided edge lands at start_phase. The tuning pin is loaded by 100 fF by default. These elements are ideal and stand in for the oscillator and divider in benches only.
+The behavioural oscillator and divider of the settling run emit only the divided edge, so the time step follows the reference. A node counts oscillator cycles (1 V a cycle): a current f(vtune) C charges 1 pF, with f a polynomial fitted to the oscillator's bench. Once a reference period, in a window after the rising edge of the reference source and before its falling edge, a current of (16 + P) C / span is taken off, with P read from the four p nets at vdd_cmos / 2. The window thus reads the P left on the falling edge before, which is the P that the transistor divider reads at the edge opening the count. Windows start in the second reference cycle, after the logic's first falling edge has set P. The divided edge is the count crossing f(vtune) x delay, shaped by tanh into a 1.2 V edge and driven through a kit sg13g2_buf_2. The count starts so that the first divided edge lands at start_phase. The tuning pin is loaded by 100 fF by default. These elements are ideal and stand in for the oscillator and divider in benches only.
 
 The count current switches on and off exactly where two pulse sources start a ramp. ngspice meets a source's breakpoints exactly and takes a backward Euler step after each, which integrates a current that is constant over the step without error. The count of one window is then exact to 1e-6 cycles.
 
@@ -56,11 +56,11 @@ The parameters are listed below.
 | delay | none | oscillator edge that ends a count to the buffer input |
 | start_phase | none | time of the first divided edge, before the first window |
 | vtune_start | none | tuning voltage at time zero |
-| window | 0.7 to 1.3 ns | count window after the falling reference edge |
+| window | 2.0 to 2.6 ns | count window after the rising reference edge |
 | steepness | 30 a cycle | tanh slope, about 20 ps edges |
 | vtune_load | 100 fF | estimate of the oscillator's tuning pin |
 
-P must be settled across the window. The window must end inside the low half of the reference, and the divided edge must lie outside the window, so the loop can carry a phase error of about 2.5 ns early and 4.5 ns late.
+P must be settled across the window. The window must end inside the high half of the reference, and the divided edge must come before it, so the loop can carry a phase error of up to about 2 ns late and 5.5 ns early.
 
 ## 5. Modulator bench
 
