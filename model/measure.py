@@ -150,3 +150,21 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite value to pick from")
     return float(np.max(values))
+
+
+# ==============================================================================
+# Cycle counts
+# ==============================================================================
+
+def counts(clock, marks):
+    """Rising clock edges in each interval [marks[i], marks[i + 1])."""
+    clock = np.asarray(clock, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    for name, edges in (("clock", clock), ("marks", marks)):
+        if edges.ndim != 1 or edges.size < 2:
+            raise MeasureError(f"{name} needs at least two edges")
+        if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"{name} edges are not finite and increasing")
+    if marks[0] < clock[0] or marks[-1] > clock[-1]:
+        raise MeasureError("the marks reach outside the clock record")
+    return np.diff(np.searchsorted(clock, marks))

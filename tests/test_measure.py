@@ -56,6 +56,22 @@ def test_worst_in_both_orders():
     assert measure.worst([-40.0, -50.0]) == -40.0
 
 
+def test_counts_of_a_known_pattern():
+    clock = np.arange(200) * 1.0
+    marks = np.array([0.5, 29.5, 60.5, 91.5])
+    assert list(measure.counts(clock, marks)) == [29, 31, 31]
+
+
+def test_counts_refuse_marks_out_of_order():
+    with pytest.raises(MeasureError):
+        measure.counts(np.arange(100.0), np.array([10.0, 5.0, 40.0]))
+
+
+def test_counts_refuse_marks_outside_the_record():
+    with pytest.raises(MeasureError):
+        measure.counts(np.arange(100.0), np.array([10.0, 50.0, 120.0]))
+
+
 # ==============================================================================
 # Spurs
 # ==============================================================================
