@@ -42,11 +42,11 @@ def ring(name, bits):
     return "\n".join(lines)
 
 
-def body(corner):
-    period = 1.0 / F_IN
-    stop = RELEASE + START + (WARMUP + COUNTS + 1) * 31 * period
-    p0 = [p & 1 for p in PATTERN]
-    p1 = [(p >> 1) & 1 for p in PATTERN]
+def body(corner, frequency=F_IN, pattern=PATTERN, counts=COUNTS):
+    period = 1.0 / frequency
+    stop = RELEASE + START + (WARMUP + counts + 1) * 31 * period
+    p0 = [p & 1 for p in pattern]
+    p1 = [(p >> 1) & 1 for p in pattern]
     return f"""
 * ------------------------------------------------------------------------------
 * Supplies, with separate ones for the bench cells and the bias feed
@@ -63,8 +63,8 @@ Rfeed        vfeed bias_cml 200k
 * Tank-level clock through 150 ohm a side
 * ------------------------------------------------------------------------------
 
-Vclk_p  source_p 0 dc {{vdd}} sin({{vdd}} {AMPLITUDE} {F_IN} 0 0 90)
-Vclk_n  source_n 0 dc {{vdd}} sin({{vdd}} {AMPLITUDE} {F_IN} 0 0 270)
+Vclk_p  source_p 0 dc {{vdd}} sin({{vdd}} {AMPLITUDE} {frequency} 0 0 90)
+Vclk_n  source_n 0 dc {{vdd}} sin({{vdd}} {AMPLITUDE} {frequency} 0 0 270)
 Rclk_p  source_p clk_p {SOURCE_OHM}
 Rclk_n  source_n clk_n {SOURCE_OHM}
 
@@ -129,6 +129,23 @@ def nearest(times, moments):
     return np.where(moments - earlier < later - moments, earlier, later)
 
 
+def trace(t, wave, div, half):
+    """The rising input crossing that each div edge traces back to.
+
+    A div edge traces back through mod1, clk1, the CML master and the falling
+    clock edge that opened it, to the rising input crossing counted last.
+    """
+    clock_in = measure.crossings(t, wave["v(clk_p)"] - wave["v(clk_n)"], 0.0, 1)
+    clock_in_fall = measure.crossings(t, wave["v(clk_p)"] - wave["v(clk_n)"], 0.0, -1)
+    clock_fall = measure.crossings(t, wave["v(xdut.x0.clock_p)"] - wave["v(xdut.x0.clock_n)"],
+                                   0.0, -1)
+    master = measure.crossings(t, wave["v(xdut.x0.master)"] - wave["v(xdut.x0.master_b)"], 0.0, 1)
+    clk1 = measure.crossings(t, wave["v(xdut.clk1)"], half, 1)
+    mod1_rise = measure.crossings(t, wave["v(xdut.mod1)"], half, 1)
+    launch = last_before(master, last_before(clk1, last_before(mod1_rise, div)))
+    return last_before(clock_in, last_before(clock_in_fall, last_before(clock_fall, launch)))
+
+
 def analyse(table, corner):
     t = table[:, 0]
     wave = {name: table[:, 2 * i + 1] for i, name in enumerate(SIGNALS)}
@@ -152,23 +169,18 @@ def analyse(table, corner):
     if set(expected) != {29, 30, 31}:
         raise spice.BenchError(f"the pattern did not reach 13, 14 and 15: {sorted(set(expected))}")
 
-    # A div edge traces back through mod1, clk1, the CML master and the falling
-    # clock edge that opened it, to the rising input crossing counted last.
+    counted = trace(t, wave, div, half)
+    delays = div - counted
+
+    # mod_in at the CML cell: the window launched by one master rise is sampled by
+    # the rising clock edge that starts the cycle after the next master rise.
     clock_cml = wave["v(xdut.x0.clock_p)"] - wave["v(xdut.x0.clock_n)"]
     clock_rise = measure.crossings(t, clock_cml, 0.0, 1)
-    clock_fall = measure.crossings(t, clock_cml, 0.0, -1)
-    clock_in_fall = measure.crossings(t, wave["v(clk_p)"] - wave["v(clk_n)"], 0.0, -1)
     master = measure.crossings(t, wave["v(xdut.x0.master)"] - wave["v(xdut.x0.master_b)"], 0.0, 1)
     q_rise = measure.crossings(t, wave["v(xdut.x0.q)"] - wave["v(xdut.x0.q_b)"], 0.0, 1)
     clk1 = measure.crossings(t, wave["v(xdut.clk1)"], half, 1)
     mod1_rise = measure.crossings(t, wave["v(xdut.mod1)"], half, 1)
     mod1 = np.sort(np.concatenate([mod1_rise, measure.crossings(t, wave["v(xdut.mod1)"], half, -1)]))
-    launch = last_before(master, last_before(clk1, last_before(mod1_rise, div)))
-    counted = last_before(clock_in, last_before(clock_in_fall, last_before(clock_fall, launch)))
-    delays = div - counted
-
-    # mod_in at the CML cell: the window launched by one master rise is sampled by
-    # the rising clock edge that starts the cycle after the next master rise.
     mod_in = wave["v(xdut.x0.mod_in_b)"] - wave["v(xdut.x0.reference)"]
     opening = measure.crossings(t, mod_in, 0.0, -1)
     closing = measure.crossings(t, mod_in, 0.0, 1)

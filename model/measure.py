@@ -134,6 +134,26 @@ def _blackman_harris(points):
             - 0.01168 * np.cos(3 * x))
 
 
+def amplitude(t, v, frequency):
+    """Peak amplitude of the component of v at frequency, over whole periods of it.
+
+    The window runs from the first sample over the largest whole number of
+    periods; other tones that complete whole periods in it do not leak in.
+    """
+    t, v = _trace(t, v)
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    periods = int(np.floor((t[-1] - t[0]) * frequency + 1e-9))
+    if periods < 1:
+        raise MeasureError("the waveform holds less than one period")
+    end = t[0] + periods / frequency
+    points = max(64 * periods, 1024)
+    grid = np.linspace(t[0], end, points, endpoint=False)
+    uniform = np.interp(grid, t, v)
+    phasor = np.mean(uniform * np.exp(-2j * np.pi * frequency * (grid - t[0])))
+    return float(2.0 * np.abs(phasor))
+
+
 def ripple_spur_dbc(amplitude, kv, offset):
     """Sideband of a tuning ripple (peak volts at offset) through Kv, narrowband FM."""
     if amplitude < 0 or kv <= 0 or offset <= 0:

@@ -96,6 +96,20 @@ def test_tone_picks_the_worse_sideband_in_both_orders():
     assert measure.tone_dbc(t, v, carrier, offset) == pytest.approx(-40.0, abs=0.3)
 
 
+def test_amplitude_of_a_ripple_beside_a_fractional_tone():
+    # 2 mV at 125 MHz with 5 mV at 37.5 MHz and an offset, over 80 ns
+    t = np.linspace(0, 80e-9, 4001)
+    v = 1.2 + 2e-3 * np.sin(2 * np.pi * 125e6 * t + 0.3) + 5e-3 * np.cos(2 * np.pi * 37.5e6 * t)
+    assert measure.amplitude(t, v, 125e6) == pytest.approx(2e-3, rel=1e-3)
+    assert measure.amplitude(t, v, 37.5e6) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_amplitude_needs_a_whole_period():
+    t = np.linspace(0, 5e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.amplitude(t, np.sin(2 * np.pi * 125e6 * t), 125e6)
+
+
 def test_ripple_spur_of_a_known_ripple():
     # 1 mV at 125 MHz through 40 MHz/V: beta = 3.2e-4, sideband -75.9 dBc
     assert measure.ripple_spur_dbc(1e-3, 40e6, 125e6) == pytest.approx(-75.92, abs=0.01)
