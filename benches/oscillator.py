@@ -1,0 +1,228 @@
+# ------------------------------------------------------------------------------
+# oscillator.py            QVCO deck with real loads, shared by benches
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+import spice
+from model import measure
+
+# cml_div23 and iq_buffer come in as cells through the corner's netlist
+LEVELS  = ("coil.spice", "qvco.spice")
+STEP    = 5e-12      # about 50 points a cycle
+FINE    = 1.25e-12   # about 200 points a cycle
+KICK    = 40e-12     # kick pulse width
+GUESS   = 3.75e9     # timing of the Q kick only
+START   = 3.6e-9     # from the operating point to a swing within 1%
+SETTLE  = 0.8e-9     # a tuning step settles through the common node
+MEASURE = 0.9e-9     # frequency window of a plateau, three cycles or more
+SLEW    = 50e-12     # edge of a tuning step
+
+# Bias ports are fed like the bias block feeds them, by hv pmos mirrors from
+# vdd. An ideal source with 200 kohm in parallel on the dummy divider's bias
+# leaves the slow-corner operating point without a solution in ngspice.
+BIAS = (("bias_tail", 200e-6), ("bias_var", 20e-6), ("bias_buf", 100e-6), ("bias_cml", 100e-6))
+
+# vtune comes through 10 ohm onto 2 pF, about the loop filter's C2
+TUNE_OHM = 10
+TUNE_CAP = 2e-12
+
+TANKS = "v(tank_ip,tank_in) v(tank_qp,tank_qn)"
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def bits(band):
+    if not 0 <= band <= 31:
+        raise spice.BenchError(f"band code {band} is outside 0 to 31")
+    return [(band >> k) & 1 for k in range(5)]
+
+
+def nodesets(prefix):
+    """Starting guesses for the QVCO tails inside a deck, e.g. prefix 'xsynth.xqvco.'."""
+    return (f".nodeset v({prefix}xcore.tail_i)=1.0 v({prefix}xcore.tail_q)=1.0")
+
+
+def plateau_wave(levels):
+    """PWL points holding each tuning level, and the (begin, end) of each measuring window."""
+    start, settle, window = START, SETTLE, MEASURE
+    points = [(0.0, levels[0])]
+    windows = [(start - window, start)]
+    moment = start
+    for level in levels[1:]:
+        points += [(moment, points[-1][1]), (moment + SLEW, level)]
+        moment += settle + window
+        windows.append((moment - window, moment))
+    points.append((moment, levels[-1]))
+    return points, windows
+
+
+def circuit(corner, band, vtune, sign=1, guess=GUESS):
+    """QVCO at one band with the divider cell and buffers as loads.
+
+    vtune is a level or a list of (time, level) points. The band bits are the
+    parameters bit0 to bit4, so alterparam and reset change the band. A kit hv
+    nmos on each tank node pulls a short current pulse: core I first
+    (tank_ip for sign +1, tank_in for -1), core Q a quarter period later.
+    """
+    quarter = 0.25 / guess
+    kick_i = ("tank_ip", "tank_in") if sign > 0 else ("tank_in", "tank_ip")
+    lines = [f"Vdd vdd 0 {corner.vdd}", f"Vcmos vdd_cmos 0 {corner.vdd_cmos}"]
+
+    # bias feeds
+    for port, current in BIAS:
+        lines += [f"I{port} {port}_ref 0 {current:g}",
+                  f"XM{port}_ref {port}_ref {port}_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1"
+                  " as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+                  f"XM{port}_out {port} {port}_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1"
+                  " as=3.4p ad=3.4p ps=20.68u pd=20.68u"]
+
+    # controls through kit buffers
+    lines.append(".param " + " ".join(f"bit{k}={bit}" for k, bit in enumerate(bits(band))))
+    for k in range(5):
+        lines += [f"Vband{k} set_band{k} 0 {{vdd_cmos*bit{k}}}",
+                  f"Xband{k} band{k} set_band{k} vdd_cmos 0 sg13g2_buf_2"]
+    lines += [f"Venable set_enable 0 {corner.vdd_cmos:g}",
+              "Xenable enable set_enable vdd_cmos 0 sg13g2_buf_2",
+              "Xswap swap vdd_cmos 0 sg13g2_tielo"]
+
+    # tuning voltage
+    if np.ndim(vtune) == 0:
+        lines.append(f"Vtune set_vtune 0 {float(vtune):g}")
+    else:
+        points = " ".join(f"{t:.6e} {v:.4f}" for t, v in vtune)
+        lines.append(f"Vtune set_vtune 0 pwl({points})")
+    lines += [f"Rtune set_vtune vtune {TUNE_OHM}", f"Ctune vtune 0 {TUNE_CAP:g}"]
+
+    # oscillator
+    lines += ["Xqvco tank_ip tank_in tank_qp tank_qn vtune band0 band1 band2 band3 band4 enable",
+              "+ bias_tail bias_var bias_buf vdd vdd_cmos 0 qvco"]
+
+    # first divider cell on the I tank, dividing by two
+    lines += ["Xdiv tank_ip tank_in div_p div_mod div_out div_mod_out enable bias_cml vdd vdd_cmos 0"
+              " cml_div23",
+              "Xdiv_p div_p vdd_cmos 0 sg13g2_tielo",
+              "Xdiv_mod div_mod vdd_cmos 0 sg13g2_tielo",
+              "Xw_div div_out 0 cparasitic c=10f"]
+
+    # I/Q buffers, each output loaded as in the synthesizer
+    lines += ["Xbuffer tank_ip tank_in tank_qp tank_qn swap lo_ip lo_in lo_qp lo_qn sequence enable"
+              " vdd_cmos 0 iq_buffer"]
+    for out in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
+        lines += [f"Xload_{out} next_{out} {out} vdd_cmos 0 sg13g2_inv_4",
+                  f"Xw_{out} {out} 0 cparasitic c=40f"]
+
+    # tank wiring to the divider and buffers, as in the synthesizer
+    for node in ("tank_ip", "tank_in", "tank_qp", "tank_qn"):
+        lines.append(f"Xw_{node} {node} 0 cparasitic c=15f")
+
+    # start kicks
+    for name, node, gate in (("i1", kick_i[0], "kick_i"), ("i2", kick_i[1], "0"),
+                             ("q1", "tank_qp", "kick_q"), ("q2", "tank_qn", "0")):
+        lines.append(f"XMkick_{name} {node} {gate} 0 0 sg13_hv_nmos w=4u l=0.45u ng=1"
+                     " as=1.36p ad=1.36p ps=8.68u pd=8.68u")
+    for gate, start in (("kick_i", 50e-12), ("kick_q", 50e-12 + quarter)):
+        lines.append(f"V{gate} {gate} 0 pwl(0 0 {start:.4e} 0 {start + 10e-12:.4e} {corner.vdd:g}"
+                     f" {start + KICK:.4e} {corner.vdd:g} {start + KICK + 10e-12:.4e} 0)")
+
+    lines += [".option method=trap", nodesets("xqvco.")]
+    return lines
+
+
+def deck(corner, title, lines, control):
+    body = "\n".join(lines + [".control"] + control + [".endc"])
+    return spice.deck(title, body, corner, levels=LEVELS)
+
+
+# ngspice sometimes meets a NaN in the first Newton step of the operating point
+# (the npn13G2 self-heating node) and then fails it. The same deck converges
+# with the first step skipped or with a different gmin, so a failed operating
+# point is retried with these options before the run counts as failed.
+RETRIES = ("", ".option noopiter", ".option gmin=1e-10", ".option noopiter gmin=1e-10")
+OP_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
+
+
+def op_failed(error):
+    return any(text in str(error) for text in OP_FAILED)
+
+
+def run(name, text, folder):
+    """spice.run, retried with other operating-point options when only the operating point failed."""
+    for attempt, option in enumerate(RETRIES):
+        try:
+            return spice.run(name, text.replace(".option method=trap", f".option method=trap\n{option}"),
+                             folder)
+        except spice.BenchError as error:
+            if not op_failed(error) or attempt == len(RETRIES) - 1:
+                raise
+
+
+# ==============================================================================
+# Frequency against band and tuning voltage
+# ==============================================================================
+
+def plateaus(corner, bands, levels, folder, name="plateaus"):
+    """Frequency (Hz) and tank amplitude (V, single-ended peak) at each level of each band.
+
+    One transient a band, with vtune stepped through the levels. The band
+    changes by alterparam and reset, so every band starts from its own
+    operating point. Returns {band: (frequencies, amplitudes)}.
+    """
+    bands = list(bands)
+    if not bands or not levels:
+        raise spice.BenchError("no band or tuning level to simulate")
+    wave, windows = plateau_wave(list(levels))
+    stop = windows[-1][1]
+    folder = Path(folder)
+    for band in bands:
+        (folder / f"band{band}.txt").unlink(missing_ok=True)
+
+    # one process for all bands; a band whose operating point fails is run
+    # again in a process of its own, and the bands after it go on together
+    def steps(band):
+        return [f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", f"wrdata band{band}.txt {TANKS}",
+                "destroy all"]
+
+    waiting = list(bands)
+    while waiting:
+        control = steps(waiting[0])
+        for band in waiting[1:]:
+            control += [f"alterparam bit{b}={x}" for b, x in enumerate(bits(band))] + ["reset"]
+            control += steps(band)
+        text = deck(corner, f"* QVCO tuning plateaus, {len(waiting)} bands",
+                    circuit(corner, waiting[0], wave), control)
+        try:
+            spice.run(name, text, folder)
+            break
+        except spice.BenchError as error:
+            if not op_failed(error):
+                raise
+        waiting = [band for band in waiting if not (folder / f"band{band}.txt").is_file()]
+        run(f"{name}_band{waiting[0]}", deck(corner, f"* QVCO tuning plateaus, band {waiting[0]}",
+                                             circuit(corner, waiting[0], wave), steps(waiting[0])),
+            folder)
+        waiting = waiting[1:]
+
+    found = {}
+    for band in bands:
+        table = spice.wrdata(folder / f"band{band}.txt", 2)
+        time, tank = table[:, 0], table[:, 1]
+        frequencies, amplitudes = [], []
+        for begin, end in windows:
+            inside = (time >= begin) & (time <= end)
+            try:
+                frequencies.append(measure.frequency(time[inside], tank[inside]))
+            except measure.MeasureError as error:
+                raise spice.BenchError(f"band {band}, window {begin:.3g} s: {error}") from error
+            amplitudes.append(np.ptp(tank[inside]) / 4)
+        found[band] = (np.array(frequencies), np.array(amplitudes))
+    return found
+
+
+def frequencies(corner, band, vtunes, folder):
+    """Oscillation frequency in Hz at each tuning voltage of one band, on transistors."""
+    return list(plateaus(corner, [band], list(vtunes), folder, name=f"band{band}")[band][0])
