@@ -214,6 +214,7 @@ def main():
     spice.figure("power_mw", power * 1e3)
     spice.figure("i_off_ua", leak * 1e6)
     spice.figure("power_off_uw", power_off * 1e6)
+    spice.cpu_figure()
 
 
 if __name__ == "__main__":

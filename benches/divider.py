@@ -232,6 +232,7 @@ def main():
         raise spice.BenchError(str(error)) from error
     for name, value in figures.items():
         spice.figure(name, value)
+    spice.cpu_figure()
 
 
 if __name__ == "__main__":

@@ -181,6 +181,7 @@ def main():
     spice.figure("history_ps", np.max(history) * 1e12)
     spice.figure("power_off_uw", power_off * 1e6)
     spice.figure("out_off_v", out_off)
+    spice.cpu_figure()
     np.savetxt(folder / "delay.txt", np.column_stack([codes, delay * 1e12]), fmt="%d %.4f",
                header="code delay_ps")
 

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -158,6 +159,13 @@ def wrdata(path, columns):
     if table.shape[1] != 2 * columns or table.shape[0] < 2:
         raise BenchError(f"{path} has shape {table.shape}, expected {2 * columns} columns")
     return table
+
+
+def cpu_figure():
+    """CPU seconds of this bench and every simulator it ran, as the figure cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
 
 
 def figure(name, value, digits=4):

@@ -10,9 +10,21 @@
 
 XMga     x        in       xs       vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; stacked pair pulls x down in 0.1 ns
 XMgb     xs       enable   vss      vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; enable low parks x high
-XMgc     x        in       vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; pull-up for the untimed edge
+XMgc     x        in       xu       vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; pull-up for the untimed edge
+XMge     xu       trip     vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; only once the detector has tripped
 XMgd     x        enable   vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; holds x high when disabled
 Xwx      x        vss                        cparasitic   c=4f        ; 10 um to the ramp driver
+
+* The divider's output pulse is two or three oscillator periods wide, shorter
+* than the delay at high codes. x therefore stays low after in falls until the
+* detector trips: a keeper holds it low while trip is high, and the pull-up
+* waits for trip to fall.
+XMxa     x_b      x        vss      vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; senses x for the keepers
+XMxb     x_b      x        vdd_cmos vdd_cmos sg13_lv_pmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u
+XMka     x        x_b      ka       vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; holds x low until trip falls
+XMkb     ka       trip     kb       vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u
+XMkc     kb       enable   vss      vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u
+XMkd     x        x_b      vdd_cmos vdd_cmos sg13_lv_pmos w=0.15u   l=0.5u  ng=1   ad=0.051p   as=0.051p   pd=0.98u   ps=0.98u   ; weak, holds x high between edges
 
 * ==============================================================================
 * Ramp driver and ramp node

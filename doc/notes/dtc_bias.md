@@ -96,14 +96,14 @@ benches printed them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dtc.range_ps | 438.3 | | |
-| dtc.lsb_ps | 0.4288 | | |
-| dtc.inl_ps | 0.266 | | |
-| dtc.dnl_lsb | 0.116 | | |
-| dtc.offset_ps | 612.8 | | |
-| dtc.power_uw | 95.0 | | |
-| dtc.history_ps | 0.031 | | |
-| dtc.power_off_uw | 0.014 | | |
+| dtc.range_ps | 441.2 | | |
+| dtc.lsb_ps | 0.4316 | | |
+| dtc.inl_ps | 0.294 | | |
+| dtc.dnl_lsb | 0.127 | | |
+| dtc.offset_ps | 634.2 | | |
+| dtc.power_uw | 96.2 | | |
+| dtc.history_ps | 0.143 | | |
+| dtc.power_off_uw | 0.015 | | |
 | bias.startup_us | 1.357 | 1.688 | 1.149 |
 | bias.i_tail_ua | 200.1 | 180.1 | 222.7 |
 | bias.i_var_ua | 20.01 | 18.01 | 22.27 |
@@ -168,6 +168,12 @@ The following failures were met on the way, each with its cause and fix.
 11. The bias bench first listed the ports in a different order than the cell,
     which swapped bias_cp and bias_buf. The bench now follows the cell's port
     order.
+12. In the ten cycles of the loop bench every third feedback edge was missing.
+    The divider's output stays high for only two or three oscillator periods
+    (530 to 800 ps), and the input NAND cleared the ramp as soon as in fell,
+    before the detector had tripped at high codes. A keeper now holds x low
+    until trip falls, and the pull-up of x waits for it. The DTC bench at tt
+    gives the figures above after this change (CPU 220 s).
 
 ## 6. Open points
 
