@@ -1,0 +1,545 @@
+# ------------------------------------------------------------------------------
+# closed_loop.py           decks and figures of the closed loop
+# ------------------------------------------------------------------------------
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import logic
+import oscillator
+import spice
+from model import measure
+
+N          = 30.3                      # 3.7875 GHz, fractional so the DTC acts
+ICP        = 4                         # 500 uA
+TRIM       = 8                         # arbiter trim at mid-code
+P_NODES    = [f"p{i}" for i in range(4)]
+CODE_NODES = [f"code{i}" for i in range(logic.CODE_BITS)]
+LATE       = 20e-12                    # feedback lag at the start of the ten cycles
+CYCLES     = 10
+STATIC_OHM = 1000                      # source resistance of static control levels
+
+# The behavioural divided edge rises over about a third of an oscillator cycle
+# (90 ps). A sharper edge left up to 20 ps of step-placement noise on div at
+# the default tolerances, because the time step near the edge is not
+# controlled by anything in the behavioural part.
+STEEPNESS  = 3.0
+
+# Loop filter capacitors, C1 behind R and C2 on vtune, as in loop_filter.spice.
+# Only their ratio is used, to read the settled tuning voltage after a burst
+# of pump charge before the R-C1-C2 network has relaxed.
+C1, C2 = 49.1e-12, 3.26e-12
+
+
+@dataclass
+class Plan:
+    """What the behavioural blocks and the start need, measured at the corner."""
+    band: int
+    tuning: tuple                      # f(vtune) in Hz, constant term first
+    kv: float                          # Hz/V at the lock point
+    vtune_lock: float
+    divider_delay: float               # oscillator edge to the input of the div buffer
+    dtc_lsb: float
+    dtc_offset: float                  # delay at code 0
+    gain: int                          # gain / 4 codes an oscillator period
+
+
+def gain_word(lsb, n=N):
+    """Gain register for one oscillator period of codes (gain / 4 codes a period)."""
+    period = 1.0 / (n * logic.REFERENCE)
+    gain = int(round(4.0 * period / lsb))
+    if not 0 < gain < 2 ** logic.GAIN_BITS:
+        raise spice.BenchError(f"a DTC step of {lsb * 1e12:.3f} ps needs gain {gain}, "
+                               "outside the register")
+    return gain
+
+
+def lock_voltage(tuning, target, window=(0.5, 2.0)):
+    """Tuning voltage at which the fitted curve gives target, inside the pump window."""
+    poly = np.polynomial.Polynomial(tuning) - target
+    roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-9 and window[0] <= r.real <= window[1]]
+    if not roots:
+        raise spice.BenchError(f"the fitted band does not reach {target / 1e6:.1f} MHz "
+                               f"between {window[0]} and {window[1]} V")
+    return min(roots, key=lambda r: abs(r - 1.25))
+
+
+# ==============================================================================
+# Static controls and supplies
+# ==============================================================================
+
+def bits(name, value, width):
+    return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
+
+
+def controls(levels):
+    """Static inputs, each a bench level through a resistor."""
+    lines = []
+    for node, high in levels.items():
+        lines.append(f"V{node}_level {node}_level vss {{{'vdd_cmos' if high else 0}}}")
+        lines.append(f"R{node}_source {node}_level {node} {STATIC_OHM}")
+    return "\n".join(lines)
+
+
+def stepped(node, moments, supply="vdd_bench"):
+    """An input stepped through a kit buffer; moments are (time, high) pairs."""
+    points = ["0 0"] if not moments[0][1] else ["0 {vdd_cmos}"]
+    level = moments[0][1]
+    for time, high in moments[1:]:
+        points.append(f"{time:.12g} {{{'vdd_cmos' if level else 0}}}")
+        points.append(f"{time + 50e-12:.12g} {{{'vdd_cmos' if high else 0}}}")
+        level = high
+    return (f"V{node}_level {node}_level vss PWL({' '.join(points)})\n"
+            f"X{node}_driver {node} {node}_level {supply} vss sg13g2_buf_1")
+
+
+def armed(node, high_first=False, supply="vdd_bench"):
+    """An input through a kit buffer that holds its level until the control script sets TD."""
+    first, second = ("{vdd_cmos}", "0") if high_first else ("0", "{vdd_cmos}")
+    return (f"V{node}_level {node}_level vss PULSE({first} {second} 1 50p 50p 10 20)\n"
+            f"X{node}_driver {node} {node}_level {supply} vss sg13g2_buf_1")
+
+
+SUPPLIES = """
+Vsupply      vdd       0 {vdd}
+Vsupply_cmos vdd_cmos  0 {vdd_cmos}
+Vbench       vdd_bench 0 {vdd_cmos}
+Vground      vss       0 0
+"""
+
+
+def nodesets(prefix, corner):
+    """Starting guesses that the pump, bias and DTC operating points need."""
+    vdd, cmos = corner.vdd, corner.vdd_cmos
+    return (f".nodeset v({prefix}xpump.vbp)={vdd - 1.0:.3f} v({prefix}xpump.vcp)={vdd - 1.3:.3f} "
+            f"v({prefix}xpump.vbn)=0.95 v({prefix}xbias.pg)={vdd - 0.8:.3f} "
+            f"v({prefix}xbias.v1)=1.05 v({prefix}xbias.na)=0.7 "
+            f"v({prefix}xdtc.x)={cmos} v({prefix}xdtc.ramp)=0 v({prefix}xdtc.trip)={cmos} "
+            f"v({prefix}xdtc.foot)={cmos / 2}")
+
+
+# ==============================================================================
+# Settling run: behavioural oscillator and divider, other blocks on transistors
+# ==============================================================================
+
+def settling_deck(corner, plan, reference, start_error, stop, vtune_start, preset=True,
+                  signals="v(ref) v(fb) v(vtune) v(early)", options="noopiter"):
+    """The loop with the first feedback edge start_error late.
+
+    With preset the pump holds vtune at vpreset until the start, which the
+    bias block sets near vtune_start; otherwise the filter starts at
+    vtune_start and preset stays low.
+    """
+    channel = logic.channel_word(N)
+    period = reference.period
+
+    # The first divided edge comes in the second reference cycle; the DTC adds
+    # its code-0 delay, so the divided edge is placed that much earlier.
+    first_edge = reference.first_rise + period + start_error - plan.dtc_offset
+    release = reference.first_rise + 0.25 * period
+    enable = reference.first_rise + 0.5 * period
+
+    levels = {"enable_bias": 1, "enable_dtc": 1}
+    levels.update(bits("trim", TRIM, 4))
+    levels.update(bits("icp", ICP, 3))
+    return f"""
+* ==============================================================================
+* Supplies, reference and controls
+* ==============================================================================
+{SUPPLIES}
+{logic.reference(reference, vdd_cmos="vdd_bench")}
+{controls(levels)}
+{stepped("preset", [(0, True), (enable, False)]) if preset else controls({"preset": 0})}
+{stepped("enable_pfd", [(0, False), (enable, True)])}
+{stepped("enable_pump", [(0, False), (enable, True)])}
+Vreset reset vss PWL(0 {{vdd_cmos}} {release:.12g} {{vdd_cmos}} {release + 100e-12:.12g} 0)
+
+* ==============================================================================
+* Logic and the behavioural oscillator and divider
+* ==============================================================================
+
+{logic.modulator(reference, P_NODES, CODE_NODES, channel, plan.gain, reset="reset",
+                 vdd_cmos="vdd_bench")}
+{logic.behavioural_divider("vtune", P_NODES, reference, "div", plan.tuning, plan.divider_delay,
+                           first_edge, vtune_start=vtune_start, steepness=STEEPNESS)}
+* ==============================================================================
+* Blocks on transistors
+* ==============================================================================
+
+Xbias   enable_bias bias_tail bias_var bias_cml bias_cp bias_buf vpreset vdd vdd_cmos vss bias
+Xdtc    div fb {" ".join(CODE_NODES)} enable_dtc vdd_cmos vss dtc
+Xpfd    ref fb enable_pfd trim0 trim1 trim2 trim3 up up_b dn dn_b early vdd_cmos vss pfd
+Xpump   up up_b dn dn_b vtune enable_pump preset vpreset icp0 icp1 icp2 tune_low tune_high
++       bias_cp vdd vdd_cmos vss chargepump
+Xfilter vtune vss loop_filter
+
+* bias outputs whose receivers are behavioural here, loaded near their working voltage
+XRtail  bias_tail vss vss rppd w=1u l=8u
+XRvar   bias_var  vss vss rppd w=0.5u l=38u
+XRcml   bias_cml  vss vss rppd w=1u l=16u
+XRbuf   bias_buf  vss vss rppd w=1u l=16u
+
+* the logic's inputs
+Xearly  early_b early     vdd_bench vss sg13g2_inv_1
+Xlow    low_b   tune_low  vdd_bench vss sg13g2_inv_1
+Xhigh   high_b  tune_high vdd_bench vss sg13g2_inv_1
+Xw_ref  ref vss cparasitic c=10f
+Xw_div  div vss cparasitic c=10f
+Xw_fb   fb  vss cparasitic c=10f
+
+{nodesets("", corner)}
+{"" if preset else f".ic v(vtune)={vtune_start:.6f} v(xfilter.mid)={vtune_start:.6f}"}
+.options method=trap {options}
+.control
+set numdgt=12
+tran 5p {stop:.12g} 0 200p
+wrdata settling.txt {signals}
+.endc
+"""
+
+
+# The npn13G2 self-heating node sometimes meets a NaN in the first Newton
+# step of the operating point. The same deck converges with another start, so
+# a failed operating point is retried with these options in turn.
+OP_OPTIONS = ("noopiter", "noopiter gmin=1e-10", "gmin=1e-10", "")
+
+
+def first_converging(run):
+    """run(options) with each of OP_OPTIONS until the operating point is found; gives the options."""
+    for k, options in enumerate(OP_OPTIONS):
+        try:
+            run(options)
+            return options
+        except spice.BenchError as error:
+            if not oscillator.op_failed(error) or k == len(OP_OPTIONS) - 1:
+                raise
+
+
+def phase_errors(t, ref, fb, level):
+    """fb minus ref at every reference rising edge that has an fb edge within half a period."""
+    ref_edges = measure.crossings(t, ref, level, 1)
+    fb_edges = measure.crossings(t, fb, level, 1)
+    if ref_edges.size < 3 or fb_edges.size < 3:
+        raise spice.BenchError(f"too few edges: {ref_edges.size} ref and {fb_edges.size} fb")
+    period = np.median(np.diff(ref_edges))
+    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    before, after = fb_edges[nearest - 1], fb_edges[nearest]
+    closest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    error = closest - ref_edges
+    keep = np.abs(error) < period / 2
+    return ref_edges[keep], error[keep]
+
+
+# ==============================================================================
+# Ten cycles with every block on transistors
+# ==============================================================================
+
+# The ten cycles take two runs of one deck. In the first, up to FREE_RUN,
+# the oscillator runs free with vtune held at vpreset by the pump, the
+# modulator is held in reset (P = p_int, code 0), and the PFD and pump are
+# off. align() then reads the last feedback edge, the div edge before it and
+# the oscillator period, models the RTL and the divider cycle by cycle to
+# predict the feedback edges once the modulator runs, and sets a reference
+# grid of N times the measured period whose rising edges lead those edges by
+# LATE. The second run repeats the first exactly up to FREE_RUN, since only
+# sources that have not yet moved differ, and then goes on with that grid: the
+# modulator and preset are released, and the PFD and pump are enabled once
+# the feedback edges sit on the grid. The operating point needs preset high;
+# with the filter held by .ic instead it was not found. A stop and resume in
+# one run would save the repeat, but ngspice 45 crashed on resume with the
+# co-simulated modulator in this deck.
+
+FULL_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(vtune)", "v(xsynth.xfilter.mid)",
+                "v(xsynth.tank_ip)", "v(xsynth.tank_in)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
+                "v(early)", "i(vsupply)", "i(vsupply_cmos)")
+STAGE_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(xsynth.tank_ip)", "v(xsynth.tank_in)")
+FREE_RUN = 26e-9                      # the divider's first edge comes 15 to 20 ns after release
+
+# ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is
+# present. The ten-cycle runs restore the default; the settling run keeps 1,
+# because its behavioural divided edge needs it.
+XTRTOL = 7
+
+
+def first_reference(reference):
+    """125 MHz pulses whose last falling edge comes before FREE_RUN, then low."""
+    points = ["0 0"]
+    rise = reference.first_rise
+    while rise + reference.period / 2 + 50e-12 < FREE_RUN:
+        fall = rise + reference.period / 2
+        points += [f"{rise - 50e-12:.12g} 0", f"{rise + 50e-12:.12g} {{vdd_cmos}}",
+                   f"{fall - 50e-12:.12g} {{vdd_cmos}}", f"{fall + 50e-12:.12g} 0"]
+        rise += reference.period
+    return " ".join(points)
+
+
+def full_deck(corner, plan, reference, step, timing=None, options="noopiter"):
+    """Deck of the ten cycles: the free-running part alone, or with timing from align()."""
+    channel = logic.channel_word(N)
+    levels = {"enable_bias": 1, "enable_qvco": 1, "enable_dtc": 1, "enable_buf": 1, "swap": 0}
+    levels.update(bits("band", plan.band, 5))
+    levels.update(bits("trim", TRIM, 4))
+    levels.update(bits("icp", ICP, 3))
+    loads = []
+    for node in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
+        loads += [f"Xload_{node} next_{node} {node} vdd_bench vss sg13g2_inv_4",
+                  f"Xw_{node} {node} vss cparasitic c=40f"]
+    for node in ("early", "tune_low", "tune_high", "sequence"):
+        loads.append(f"Xload_{node} next_{node} {node} vdd_bench vss sg13g2_inv_1")
+    vdd, cmos = corner.vdd, corner.vdd_cmos
+    quarter = 0.25 / (N * logic.REFERENCE)
+
+    # sources that wait for align(), parked 1 s out in the first run
+    far = {"second_td": 1.0, "second_per": 8e-9, "second_pw": 4e-9, "release": 1.0, "enable": 1.0}
+    when = dict(far, **(timing or {}))
+    if timing is None:
+        run = [f"tran {step:.3g} {FREE_RUN:.4g} 0 {step:.3g}",
+               f"wrdata stage.txt {' '.join(STAGE_SIGNALS)}"]
+    else:
+        run = [f"tran {step:.3g} {timing['stop']:.12g} 0 {step:.3g}", "rusage all",
+               f"wrdata full.txt {' '.join(FULL_SIGNALS)}"]
+
+    def waiting(node, td, high_first=False):
+        first, second = (cmos, 0) if high_first else (0, cmos)
+        return (f"V{node}_level {node}_level vss PULSE({first} {second} {td:.12g} 50p 50p 10 20)\n"
+                f"X{node}_driver {node} {node}_level vdd_bench vss sg13g2_buf_1")
+
+    newline = chr(10)
+    return f"""
+* ==============================================================================
+* Supplies, reference and controls
+* ==============================================================================
+{SUPPLIES}
+* The reference is two sources in series: the first gives 125 MHz pulses
+* while the modulator is held in reset, the second the grid from align().
+Vref_first  ref_mid    vss PWL({first_reference(reference)})
+Vref_second ref_source ref_mid PULSE(0 {cmos} {when['second_td']:.12g} 100p 100p
++                                  {when['second_pw']:.12g} {when['second_per']:.12g})
+Xref_driver ref ref_source vdd_bench vss sg13g2_buf_2
+{controls(levels)}
+{stepped("enable_div", [(0, False), (0.2e-9, True)])}
+{waiting("enable_pfd", when["enable"])}
+{waiting("enable_pump", when["enable"])}
+{waiting("reset", when["release"], high_first=True)}
+{waiting("preset", when["release"], high_first=True)}
+
+* ==============================================================================
+* Logic and the synthesizer
+* ==============================================================================
+
+{logic.modulator(reference, P_NODES, CODE_NODES, channel, plan.gain, reset="reset",
+                 vdd_cmos="vdd_bench")}
+Xsynth ref lo_ip lo_in lo_qp lo_qn vtune div fb early tune_low tune_high sequence
++ {" ".join(f"band{k}" for k in range(5))} {" ".join(P_NODES)}
++ {" ".join(CODE_NODES)}
++ trim0 trim1 trim2 trim3 icp0 icp1 icp2 swap preset
++ enable_bias enable_qvco enable_div enable_pfd enable_pump enable_dtc enable_buf
++ vdd vdd_cmos vss synth
+
+* next stages of the outputs
+{newline.join(loads)}
+
+* Start kicks: a kit nmos on one side of each tank draws a 40 ps pulse, core Q a
+* quarter period after core I. The operating point was not found with the
+* tanks set apart by .ic instead.
+XMkick_i xsynth.tank_ip kick_i vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMkick_q xsynth.tank_qp kick_q vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vkick_i kick_i vss PWL(0 0 50p 0 60p {vdd} 100p {vdd} 110p 0)
+Vkick_q kick_q vss PWL(0 0 {50e-12 + quarter:.4e} 0 {60e-12 + quarter:.4e} {vdd} {100e-12 + quarter:.4e} {vdd} {110e-12 + quarter:.4e} 0)
+
+{nodesets("xsynth.", corner)}
+{oscillator.nodesets("xsynth.xqvco.")}
+.options method=trap {options}
+.control
+set numdgt=12
+set xtrtol={XTRTOL}
+{newline.join(run)}
+.endc
+"""
+
+
+def setup(corner, plan, reference):
+    """What align() needs, written beside the deck."""
+    p_int, frac = logic.channel_word(N)
+    return {"vdd_cmos": corner.vdd_cmos, "p_int": p_int, "frac": frac, "gain": plan.gain,
+            "lsb": plan.dtc_lsb, "first_rise": reference.first_rise, "period": reference.period}
+
+
+def modulator_outputs(setup, rises, period, latency=0.3e-9):
+    """(time, P, code) the RTL presents after each falling edge, posedges at rises.
+
+    The modulator leaves reset just before rises[0]; before its first falling
+    edge it presents p_int and code 0.
+    """
+    mask = 2 ** logic.FRACTION_BITS - 1
+    shift = logic.FRACTION_BITS + logic.GAIN_BITS - logic.CODE_BITS
+    p_int, frac, gain = setup["p_int"], setup["frac"], setup["gain"]
+    accumulator, carry, p_next, code_next, code_late = 0, 0, p_int, 0, 0
+    outputs = [(-np.inf, p_int, 0)]
+    for rise in rises:
+        total = accumulator + frac
+        accumulator, carry, p_next, code_next, code_late = (
+            total & mask, total >> logic.FRACTION_BITS, p_int + carry,
+            ((accumulator * gain) >> shift) & (2 ** logic.CODE_BITS - 1), code_next)
+        outputs.append((rise + period / 2 + latency, p_next, code_late))
+    return outputs
+
+
+def predict(setup, outputs, first_div, delay0, osc_period, count, margin=1e-9):
+    """Feedback edges after first_div, the P each count opened with, and doubtful edges.
+
+    An edge is doubtful where the P or code that it reads changes within
+    margin of it, so the transistors may read either value.
+    """
+    times = np.array([o[0] for o in outputs])
+    div, fb, opened, doubtful = first_div, [], [], []
+
+    def reading(moment, field):
+        present = np.searchsorted(times, moment) - 1
+        near = np.nonzero(np.abs(times - moment) < margin)[0]
+        values = {outputs[k][field] for k in near} | {outputs[max(k - 1, 0)][field] for k in near}
+        return outputs[present][field], len(values | {outputs[present][field]}) > 1
+
+    for _ in range(count):
+        p, unsure_p = reading(div, 1)
+        opened.append(p)
+        div = div + (logic.PRESCALE + p) * osc_period
+        code, unsure_code = reading(div, 2)
+        fb.append(div + delay0 + code * setup["lsb"])
+        doubtful.append(unsure_p or unsure_code)
+    return np.array(fb), opened, np.array(doubtful)
+
+
+def align(folder, data):
+    """Read the free-running part and give the reference grid the run goes on with."""
+    folder = Path(folder)
+    table = spice.wrdata(folder / "stage.txt", len(STAGE_SIGNALS))
+    t = table[:, 0]
+    ref, div, fb, tank_p, tank_n = (table[:, 2 * k + 1] for k in range(5))
+    half = data["vdd_cmos"] / 2
+    stop = t[-1]
+
+    fb_edges = measure.crossings(t, fb, half, 1)
+    div_edges = measure.crossings(t, div, half, 1)
+    if fb_edges.size < 1 or div_edges.size < 1 or div_edges[0] >= fb_edges[-1]:
+        raise spice.BenchError(f"the free-running part holds {div_edges.size} div and "
+                               f"{fb_edges.size} fb edges")
+    first_div = div_edges[div_edges < fb_edges[-1]][-1]
+    delay0 = fb_edges[-1] - first_div
+    crossings = measure.crossings(t, tank_p - tank_n, 0.0, 1)
+    crossings = crossings[crossings > stop - 4e-9]
+    if crossings.size < 8:
+        raise spice.BenchError(f"the oscillator crossed zero {crossings.size} times in 4 ns")
+    osc_period = (crossings[-1] - crossings[0]) / (crossings.size - 1)
+    period = logic.ratio((data["p_int"], data["frac"])) * osc_period
+
+    # kit driver delay of the reference, source crossing to ref
+    ref_edges = measure.crossings(t, ref, half, 1)
+    programmed = data["first_rise"] + data["period"] * np.round(
+        (ref_edges - data["first_rise"]) / data["period"])
+    driver = float(np.mean(ref_edges - programmed))
+
+    # Iterate the grid until the predicted feedback edges sit LATE behind it.
+    cycles = 8 + CYCLES
+    first = stop + period / 4 + 0.5e-9
+    for _ in range(8):
+        rises = first + driver + period * np.arange(cycles + 4)
+        outputs = modulator_outputs(data, rises, period)
+        edges, opened, doubtful = predict(data, outputs, first_div, delay0, osc_period, cycles)
+        nearest = rises[np.clip(np.searchsorted(rises, edges - period / 2), 0, rises.size - 1)]
+        lag = edges - nearest
+        shift = float(np.mean(lag[-CYCLES:])) - LATE
+        if abs(shift) < 0.01e-12:
+            break
+        first += shift
+        while first - period / 4 < stop + 0.1e-9:
+            first += period
+    else:
+        raise spice.BenchError("the reference grid did not settle")
+    settled = np.nonzero(np.abs(lag - LATE) > 3e-12)[0]
+    start = (settled[-1] + 1) if settled.size else 0
+    if cycles - start < CYCLES or np.ptp(lag[start:]) > 5e-12:
+        raise spice.BenchError(f"predicted feedback lags {np.round(lag * 1e12, 2)} ps")
+    if np.any(doubtful):
+        raise spice.BenchError("a divider edge reads a P or code that changes within 1 ns of it")
+    enable_cycle = int(np.argmin(np.abs(rises - nearest[start])))
+    enable = first + period * (enable_cycle - 0.25)
+    values = {
+        "second_td": first - 50e-12,
+        "second_per": period,
+        "second_pw": period / 2 - 100e-12,
+        "release": first - period / 4,
+        "enable": enable,
+        "stop": enable + CYCLES * period + 0.5 * period,
+    }
+    data = dict(data, **values, period_osc=osc_period, period=period, driver=driver,
+                delay0=delay0, predicted=list(edges[start:]), opened=opened[start + 1:])
+    (folder / "aligned.json").write_text(json.dumps(data, indent=1))
+    return values
+
+
+def ten_cycles(folder, corner, plan):
+    """Count error, correction and power of the ten enabled reference cycles."""
+    folder = Path(folder)
+    data = json.loads((folder / "aligned.json").read_text())
+    table = spice.wrdata(folder / "full.txt", len(FULL_SIGNALS))
+    t = table[:, 0]
+    wave = {name: table[:, 2 * k + 1] for k, name in enumerate(FULL_SIGNALS)}
+    half = corner.vdd_cmos / 2
+    enable, period = data["enable"], data["period"]
+    end = enable + CYCLES * period
+    if t[-1] < end:
+        raise spice.BenchError(f"the run stopped at {t[-1] * 1e9:.2f} ns, before {end * 1e9:.2f} ns")
+
+    # reference edges judged and the feedback edge paired with each
+    ref = measure.crossings(t, wave["v(ref)"], half, 1)
+    ref = ref[(ref > enable) & (ref < end)]
+    if ref.size != CYCLES:
+        raise spice.BenchError(f"{ref.size} reference edges in the ten cycles")
+    edges, lags = phase_errors(t, wave["v(ref)"], wave["v(fb)"], half)
+    inside = (edges > enable) & (edges < end)
+    if np.count_nonzero(inside) != CYCLES:
+        raise spice.BenchError("a reference edge of the ten cycles has no feedback edge near it")
+    lags = lags[inside]
+
+    # oscillator cycles between divider edges against 16 + P at the opening edge
+    div = measure.crossings(t, wave["v(div)"], half, 1)
+    div = div[div > enable - period / 2][:CYCLES + 1]
+    if div.size != CYCLES + 1:
+        raise spice.BenchError(f"{div.size} divider edges, expected {CYCLES + 1}")
+    tank = measure.crossings(t, wave["v(xsynth.tank_ip)"] - wave["v(xsynth.tank_in)"], 0.0, 1)
+    counted = measure.counts(tank, div)
+    p = sum((np.interp(div[:-1], t, wave[f"v(p{k})"]) > half).astype(int) << k for k in range(4))
+    modulus = logic.PRESCALE + p
+    count_error = float(np.sum(np.abs(counted - modulus)))
+    if list(p) != list(data["opened"][:CYCLES]):
+        raise spice.BenchError(f"P at the divider edges {list(p)} is not the modulator's "
+                               f"{data['opened'][:CYCLES]}")
+
+    # settled tuning voltage, the charge on C1 and C2 spread over both
+    def settled(moment):
+        mid = np.interp(moment, t, wave["v(xsynth.xfilter.mid)"])
+        tune = np.interp(moment, t, wave["v(vtune)"])
+        return (C1 * mid + C2 * tune) / (C1 + C2)
+
+    moved = settled(t[-1]) - settled(enable)
+    correction = np.sign(plan.kv) * moved
+
+    # both supplies over the ten cycles
+    window = (t >= enable) & (t <= end)
+    power = -(corner.vdd * wave["i(vsupply)"] + corner.vdd_cmos * wave["i(vsupply_cmos)"])
+    power = np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0])
+
+    return {
+        "count_error": count_error,
+        "correction_mv": 1e3 * float(correction),
+        "power_mw": 1e3 * float(power),
+        "start_lag_ps": 1e12 * float(lags[0]),
+        "end_lag_ps": 1e12 * float(lags[-1]),
+        "counts_min": float(np.min(counted)),
+        "counts_max": float(np.max(counted)),
+    }
+

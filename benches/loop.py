@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# loop.py                  settling run and ten cycles on transistors
+# ------------------------------------------------------------------------------
+
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+
+import numpy as np
+
+import closed_loop
+import divider
+import dtc
+import logic
+import oscillator
+import spice
+from model import measure
+
+TARGET      = closed_loop.N * logic.REFERENCE
+MIDDLE      = 1.25                     # middle of the tuning window
+FIT_VOLTS   = (0.7, 1.25, 1.8)
+ENDS        = (4, 24)                  # bands that set the first guess
+START_ERROR = 520e-12                  # first feedback edge behind the reference, at least 500 ps
+SETTLE_STOP = 2.4e-6
+JUDGED      = 1e-6                     # the last microsecond
+STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
+REFERENCE   = logic.Reference("ref", first_rise=2e-9)
+
+
+# ==============================================================================
+# What the behavioural blocks and the start need
+# ==============================================================================
+
+def band_for(corner, folder):
+    """Band nearest the target at the preset voltage, and its fitted tuning curve."""
+    # Two bands well inside the bank, because the lowest band may not start at
+    # the slow corner. The bank adds capacitance in equal steps, so 1 / f^2 is
+    # close to linear in code.
+    first, last = ENDS
+    ends = oscillator.plateaus(corner, ENDS, [MIDDLE], folder / "ends", name="ends")
+    low, high = 1.0 / ends[first][0][0] ** 2, 1.0 / ends[last][0][0] ** 2
+    guess = first + (last - first) * (1 / TARGET ** 2 - low) / (high - low)
+    guess = int(np.clip(round(guess), 0, 31))
+    bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
+    found = oscillator.plateaus(corner, bands, FIT_VOLTS, folder / "fit", name="fit")
+    middle = FIT_VOLTS.index(MIDDLE)
+    for tries in range(4):
+        band = min(found, key=lambda b: abs(found[b][0][middle] - TARGET))
+        beyond = band - 1 if band == min(found) else band + 1 if band == max(found) else None
+        if beyond is None or not 0 <= beyond <= 31:
+            break
+        if tries == 3:
+            raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz "
+                                   f"near band {guess}")
+        found.update(oscillator.plateaus(corner, [beyond], FIT_VOLTS, folder / f"band{beyond}",
+                                         name=f"band{beyond}"))
+    frequencies = found[band][0]
+    tuning = tuple(np.polynomial.polynomial.polyfit(FIT_VOLTS, frequencies, 2))
+    return band, tuning, list(frequencies)
+
+
+def divider_delay(corner, folder):
+    """Oscillator edge that ends a count to the input of the div buffer, at P = 14."""
+    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=3)
+    text = spice.deck("* divider delay at the loop frequency", body, corner, levels=("divider.spice",))
+    spice.run("divider", text, folder)
+    table = spice.wrdata(folder / "divider.txt", len(divider.SIGNALS))
+    t = table[:, 0]
+    wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
+    half = corner.vdd_cmos / 2
+    div = measure.crossings(t, wave["v(div)"], half, 1)
+    div = div[div > divider.RELEASE][1:]
+    if div.size < 2:
+        raise spice.BenchError(f"only {div.size} div edges after the first")
+    counted = divider.trace(t, wave, div, half)
+    mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
+    return float(np.mean(mod1 - counted))
+
+
+def dtc_step(corner, folder):
+    """DTC step and code-0 delay from a short periodic run."""
+    sequence = [0, 0, 1023, 0, 1023, 0]
+    text = spice.deck("* dtc step", dtc.periodic_deck(corner, sequence, True), corner)
+    spice.run("periodic", text, folder)
+    table = spice.wrdata(folder / "periodic.txt", 3)
+    delays = dtc.periodic_delays(table, corner.vdd_cmos, len(sequence))
+    low = np.mean(delays[[1, 3, 5]])
+    high = np.mean(delays[[2, 4]])
+    return (high - low) / 1023, float(low)
+
+
+def prepare(corner, folder):
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        tuning_job = pool.submit(band_for, corner, folder / "qvco")
+        divider_job = pool.submit(divider_delay, corner, folder / "divider")
+        dtc_job = pool.submit(dtc_step, corner, folder / "dtc")
+        band, tuning, frequencies = tuning_job.result()
+        delay = divider_job.result()
+        lsb, offset = dtc_job.result()
+    vtune_lock = closed_loop.lock_voltage(tuning, TARGET)
+    kv = float(np.polynomial.polynomial.polyval(vtune_lock, np.polynomial.polynomial.polyder(tuning)))
+    return closed_loop.Plan(band=band, tuning=tuning, kv=kv, vtune_lock=vtune_lock,
+                            divider_delay=delay, dtc_lsb=lsb, dtc_offset=offset,
+                            gain=closed_loop.gain_word(lsb)), frequencies
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def settling(corner, plan, folder):
+    def run(options):
+        body = closed_loop.settling_deck(corner, plan, REFERENCE, START_ERROR, SETTLE_STOP,
+                                         corner.vdd / 2, options=options)
+        spice.run("settling", spice.deck("* settling run", body, corner), folder)
+
+    closed_loop.first_converging(run)
+    table = spice.wrdata(folder / "settling.txt", 4)
+    t = table[:, 0]
+    edges, errors = closed_loop.phase_errors(t, table[:, 1], table[:, 3], corner.vdd_cmos / 2)
+    if errors[0] < 500e-12:
+        raise spice.BenchError(f"the run started only {errors[0] * 1e12:.0f} ps late")
+    judged = edges > edges[-1] - JUDGED
+    if np.count_nonzero(judged) < 100:
+        raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the judged microsecond")
+    return {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
+            "start_error_ps": 1e12 * float(errors[0]),
+            "settle_mean_ps": 1e12 * float(np.mean(errors[judged]))}
+
+
+def ten_cycles(corner, plan, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("aligned.json", "stage.txt", "full.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    levels = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
+
+    def free(options):
+        body = closed_loop.full_deck(corner, plan, REFERENCE, STEP_FULL, options=options)
+        spice.run("free", spice.deck("* ten cycles, free-running part", body, corner,
+                                     levels=levels), folder)
+
+    # the second run repeats the first up to its end, so it takes the same options
+    options = closed_loop.first_converging(free)
+    timing = closed_loop.align(folder, closed_loop.setup(corner, plan, REFERENCE))
+    body = closed_loop.full_deck(corner, plan, REFERENCE, STEP_FULL, timing, options=options)
+    spice.run("full", spice.deck("* ten cycles on transistors", body, corner, levels=levels),
+              folder)
+    return closed_loop.ten_cycles(folder, corner, plan)
+
+
+def main():
+    corner = spice.corner()
+    folder = corner.folder
+    start = time.time()
+    plan, frequencies = prepare(corner, folder)
+    (folder / "plan.json").write_text(json.dumps(asdict(plan), indent=1))
+    for volts, frequency in zip(FIT_VOLTS, frequencies):
+        print(f"band {plan.band} at {volts} V: {frequency / 1e6:.2f} MHz")
+    prepared = time.time() - start
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling, corner, plan, folder / "settling")
+        full_job = pool.submit(ten_cycles, corner, plan, folder / "full")
+        figures = settle_job.result()
+        figures.update(full_job.result())
+
+    spice.figure("band", plan.band)
+    spice.figure("vtune_lock_v", plan.vtune_lock)
+    spice.figure("kv_mhz_per_v", plan.kv / 1e6)
+    spice.figure("divider_delay_ps", plan.divider_delay * 1e12)
+    spice.figure("dtc_lsb_ps", plan.dtc_lsb * 1e12)
+    spice.figure("gain", plan.gain)
+    for name, value in figures.items():
+        spice.figure(name, value)
+    spice.figure("prepare_s", prepared)
+    spice.cpu_figure()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# refspur.py               reference spur from the tuning ripple in lock
+# ------------------------------------------------------------------------------
+
+import json
+import sys
+from dataclasses import asdict
+
+import numpy as np
+
+import closed_loop
+import logic
+import loop
+import spice
+from model import measure
+
+RUN      = 320e-9                      # 40 reference cycles
+WINDOW   = 10                          # cycles judged, whole periods of the 0.3 fraction too
+
+
+def main():
+    corner = spice.corner()
+    folder = corner.folder
+    plan, _ = loop.prepare(corner, folder)
+    (folder / "plan.json").write_text(json.dumps(asdict(plan), indent=1))
+
+    # Near lock from the start: the filter at the lock voltage, and the first
+    # edge late by what the modulator's first two counts at p_int take back.
+    _, frac = logic.channel_word(closed_loop.N)
+    late = 2 * frac / 2 ** logic.FRACTION_BITS / (closed_loop.N * logic.REFERENCE)
+
+    def run(options):
+        body = closed_loop.settling_deck(corner, plan, loop.REFERENCE, late, RUN, plan.vtune_lock,
+                                         preset=False, signals="v(ref) v(fb) v(vtune)",
+                                         options=options)
+        spice.run("refspur", spice.deck("* reference spur in lock", body, corner), folder / "lock")
+
+    closed_loop.first_converging(run)
+    table = spice.wrdata(folder / "lock" / "settling.txt", 3)
+    t, vtune = table[:, 0], table[:, 5]
+
+    # the last whole cycles, from a reference edge, with the slow loop drift removed
+    edges = measure.crossings(t, table[:, 1], corner.vdd_cmos / 2, 1)
+    if edges.size < WINDOW + 1:
+        raise spice.BenchError(f"only {edges.size} reference edges")
+    start, stop = edges[-WINDOW - 1], edges[-WINDOW - 1] + WINDOW / logic.REFERENCE
+    inside = (t >= start) & (t <= stop)
+    drift = np.polyval(np.polyfit(t[inside], vtune[inside], 1), t[inside])
+    ripple = measure.amplitude(t[inside], vtune[inside] - drift, logic.REFERENCE)
+
+    _, errors = closed_loop.phase_errors(t, table[:, 1], table[:, 3], corner.vdd_cmos / 2)
+    spice.figure("kv_mhz_per_v", plan.kv / 1e6)
+    spice.figure("ripple_uv", ripple * 1e6)
+    spice.figure("lock_error_ps", 1e12 * float(np.mean(errors[-WINDOW:])))
+    spice.figure("spur_dbc", measure.ripple_spur_dbc(ripple, abs(plan.kv), logic.REFERENCE))
+    spice.cpu_figure()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"refspur: {error}", file=sys.stderr)
+        sys.exit(1)

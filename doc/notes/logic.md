@@ -94,7 +94,23 @@ model/loop.py designs the second-order passive filter from the crossover, the ph
 
 tests/test_loop.py holds the known answers (eta = 3 + 2 sqrt(2) at 45 degrees, the plan's values, the -3 dB point at 1.53 times the crossover, a hand-worked filter impedance), and refuses zero, negative, infinite, NaN and non-numeric inputs. tests/test_modulator.py runs tests/modulator_tb.sv in Icarus, which checks 11692 outputs against the closed form of the accumulator, the reset values, the hold on enable and that every output changes on a falling edge.
 
-## 7. Design failures
+## 7. Rules for the control logic not built yet
+
+The sequencer, band search, LMS and lock detection are not built yet. Two rules
+for them come from cases worked through the plan, and the logic bench must
+hold a case for each.
+
+1. The sequencer restarts from the band search after a changed channel word,
+   and after loss of lock. A word written during standby takes effect at wake,
+   which then restarts from the band search rather than from the held band. A
+   step from N = 29.6 to N = 30.8 in lock must end locked at 3850 MHz.
+2. Lock detection raises a calibration failure when the arbiter trim sits at
+   code 0 or 15 with early unbalanced over its window. Trim starts at code 8,
+   which sits on the pump's own zero because the fb side of the arbiter
+   carries a fixed bank, so trim reaches both signs of the lock offset that a
+   pump mismatch within 2% gives.
+
+## 8. Design failures
 
 - The reset check of the testbench failed with known outputs. Icarus 13 reads $isunknown of a concatenation as unknown, so each output is now tested on its own.
 - The first count window came from an adc_bridge on the reference and a dac_bridge. The dac_bridge did not always meet its own end-of-ramp breakpoint, so a window's area was off by up to 0.13%, and the aligned edges drifted by 190 ps over 64 counts. The window now comes from pulse sources of the reference's own timing.

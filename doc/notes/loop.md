@@ -1,0 +1,86 @@
+# Closed loop: the loop and refspur benches
+
+## 1. Loop bench
+
+The loop bench (benches/loop.py) runs at N = 30.3 (3.7875 GHz), where the
+modulator steps P between 14 and 15 and the DTC acts every cycle. It first
+measures what the behavioural blocks and the start need, at the corner and
+through the corner's header and netlist, in three runs side by side.
+
+| Run | What it gives |
+|---|---|
+| QVCO at vtune 1.25 V, bands 4 and 24, then the guessed band and its neighbours | the band nearest 3.7875 GHz at 1.25 V |
+| QVCO at 0.7, 1.25 and 1.8 V on that band | f(vtune), a quadratic fit, the lock voltage and Kv there |
+| four-cell divider at 3.7875 GHz, P = 14, through 150 ohm | delay from the oscillator edge that ends a count to the div buffer input |
+| DTC at 125 MHz, codes 0 and 1023 alternating | step and code-0 delay, and from the step the gain register (gain / 4 codes an oscillator period) |
+
+It then starts two runs side by side.
+
+The settling run has the bias block, DTC, PFD, pump and loop filter on
+transistors, the modulator in Icarus through d_cosim, and the behavioural
+oscillator and divider of benches/logic.py fitted to the runs above. The pump
+holds vtune at vpreset until the PFD and pump are enabled half a reference
+period after the modulator leaves reset, and the first divided edge is placed
+520 ps behind the reference, so that the first feedback edge lags by at
+least 500 ps after the DTC's own delay. The run lasts 2.4 us. settle_error_ps is the
+largest |fb - ref| at the reference edges of the last microsecond.
+
+The ten-cycle run has every block on transistors in circuits/synth.spice, the
+modulator in Icarus, and kit inverters on every output. It starts with the
+oscillator kicked by a 50 mV difference across the I tank, vtune and the
+filter held at the lock voltage by the operating point, the pump and PFD off,
+and the modulator in reset. The divider is released 0.2 ns in. At the first
+feedback edge the run stops, and benches/closed_loop.py (align) reads that
+edge, the div edge before it and the oscillator period over the last 4 ns. It
+models the RTL and the divider cycle by cycle to predict the feedback edges
+once the modulator runs, and sets a new reference grid of N times the measured
+period whose rising edges lead those edges by 20 ps. The reference thus runs a
+little off 125 MHz, by the error of the fitted lock voltage. The run resumes on
+that grid, releases the modulator, enables the PFD and pump once the predicted
+feedback edges sit on the grid, and runs ten reference cycles more.
+
+The figures of the ten cycles are listed below.
+
+| Figure | Definition |
+|---|---|
+| count_error | sum over ten counts of the I-tank cycles between div edges less 16 + P, P read at the opening edge |
+| correction_mv | change of the settled tuning voltage (C1 and C2 charge over C1 + C2) from the enable to the end, signed positive where it speeds the oscillator |
+| power_mw | mean power of vdd and vdd_cmos over the ten cycles; bench drivers and loads are on their own supply |
+| start_lag_ps, end_lag_ps | fb - ref at the first and last judged reference edge |
+
+The bench checks that P at the divider edges equals the modulator's predicted
+sequence, so a misaligned start fails rather than reads as a count error.
+
+## 2. Refspur bench
+
+The refspur bench (benches/refspur.py) makes the same three preparation runs
+and then runs the settling deck near lock: the filter starts at the fitted
+lock voltage, preset stays low, and the first divided edge is placed late by
+the 0.6 oscillator periods that the modulator's first two counts at P = 14
+take back. The DTC's own delay differs by some tens of ps between its bench
+and the PFD load, so the loop still pulls in by that much during the run, and
+the ripple read holds part of that pull-in. The figure is therefore an upper
+bound of the spur in lock. After 40 reference
+cycles it takes the last ten whole cycles of vtune, which hold three whole
+periods of the 0.3 fraction as well, removes a straight line for the slow loop
+drift and reads the 125 MHz component. The spur is that ripple through the
+fitted Kv as narrowband FM. The 1 kohm and varactor pole at the oscillator's
+tuning pin, which would lower it, is left out.
+
+## 3. Design failures
+
+The following failures were met on the way, each with its cause and fix.
+
+1. With the default tolerances the behavioural divided edge moved by up to
+   20 ps from cycle to cycle. The cycle count itself was exact to 1e-5 cycles,
+   but the tanh edge rose in about 9 ps, and nothing in the behavioural part
+   held the time step there, so the edge into the kit buffer fell wherever a
+   step happened to land. The edge now rises over a third of an oscillator
+   cycle (about 90 ps), which leaves about 3 ps of scatter at the default
+   tolerance. reltol = 1e-4 removed it as well, but doubled the run time.
+2. Static controls through kit buffers cost 13% of the settling run's time.
+   Static levels now come from a source through 1 kohm.
+3. The first settling runs went into a limit cycle of about 300 ps at 5 MHz.
+   The pump's replica loop moved vbn by 60 mV while vtune slewed by 100 mV a
+   cycle during acquisition, which gave up to 80 fC a cycle of net down charge
+   at small phase errors.
