@@ -6,6 +6,7 @@ CONFIG  := signoff/dryquadsynth.toml
 CORNER  ?= tt
 BENCH   ?= loop
 JOBS    ?= $(shell nproc)
+PYTHON3 ?= python3
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -21,7 +22,7 @@ all: venv rtl
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
-	python3 -m venv $(VENV)
+	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 

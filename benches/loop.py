@@ -4,7 +4,6 @@
 
 import json
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 
@@ -153,12 +152,10 @@ def ten_cycles(corner, plan, folder):
 def main():
     corner = spice.corner()
     folder = corner.folder
-    start = time.time()
     plan, frequencies = prepare(corner, folder)
     (folder / "plan.json").write_text(json.dumps(asdict(plan), indent=1))
     for volts, frequency in zip(FIT_VOLTS, frequencies):
         print(f"band {plan.band} at {volts} V: {frequency / 1e6:.2f} MHz")
-    prepared = time.time() - start
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, corner, plan, folder / "settling")
@@ -174,7 +171,6 @@ def main():
     spice.figure("gain", plan.gain)
     for name, value in figures.items():
         spice.figure(name, value)
-    spice.figure("prepare_s", prepared)
     spice.cpu_figure()
 
 
