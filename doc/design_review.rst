@@ -30,8 +30,10 @@ plainly where that cover is not built yet.
      - serious
      - Gates AC-coupled to the tank through cap_cmim and biased from a replica
        fed by bias_var, so the C-V step sits at mid-window; staggered slices.
-     - ``varactor`` bench (C-V of one slice, mid-step vtune) and ``bands``
-       bench (Kv at 0.7, 1.25 and 1.8 V for every band).
+     - ``varactor`` bench (C-V midpoint of each slice, run at every corner
+       through a goal on its Q) and ``bands`` bench (Kv at 0.7, 1.25 and 1.8 V
+       for every band). At tt the lock band holds 52, 63 and 42 MHz/V, so Kv
+       varies by about 50% across the window rather than the 25% aimed at.
    * - R2
      - The bandwidth row read as the closed-loop -3 dB point, which lies at
        2.3 MHz for a 1.5 MHz crossover and 62 degrees.
@@ -87,7 +89,9 @@ plainly where that cover is not built yet.
      - moderate
      - The behavioural oscillator and divider emit only the divided edge; each
        bench measures only what it needs.
-     - CPU time of every bench at tt on one core, in doc/cpu_time.rst.
+     - CPU time of every bench at each corner, printed as cpu_s and listed
+       in doc/cpu_time.rst. The settling run takes about 14 minutes at tt and
+       the ten-cycle run about 16 minutes in two parts of 3 and 13.
    * - R9
      - Lock and LMS leaned on early toggling, which a quiet loop never does.
      - serious

@@ -33,12 +33,42 @@ and the logic is synthesisable SystemVerilog.
 
 ## 2. Results
 
-The figures below are those of the CI run named in each row, on the schematic (no block
-is drawn yet). Rows marked unmet stand in signoff/pending with their reason.
+The figures below come from one CI run of `.ci/run` on a clean clone of commit
+2e37dc2 (SIGNOFF OPEN, 2873 s of spec checks), on the schematic (no block is drawn yet), at the typical (tt), slow (ss) and
+fast (ff) corners of the specification. Rows marked unmet stand in signoff/pending with
+their reason. The loop model is not built, so its rows have no figure yet.
 
-| Figure | Limit | Value | Run | Source |
-|---|---|---|---|---|
-| to be filled | | | | |
+| Row (figure) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| range_low (bands.f_low_mhz) | at most 3700 MHz | 3345 | no figure | 3495 | unmet: the bands bench stops at ss, band 27 does not start |
+| range_high (bands.f_high_mhz) | at least 3850 MHz | 4318 | no figure | 4490 | unmet, as above |
+| band_overlap (bands.overlap_pct) | at least 30% | 158.5 | no figure | 188.7 | unmet, as above |
+| iq_error (qvco.iq_error_deg, 10 samples) | at most 3 deg | 2.03 | 2.54 | 2.57 | met |
+| ref_spur (refspur.spur_dbc) | at most -42 dBc | -73.96 | -71.10 | -73.54 | met, and the -45 dBc stretch |
+| lock_typical (loop.settle_error_ps) | at most 20 ps | 19.18 | | | met, 0.8 ps of margin |
+| count_typical (loop.count_error) | 0 cycles | 0 | | | met |
+| correction_typical (loop.correction_mv) | at least 0.2 mV | 4.79 | | | met |
+| power (loop.power_mw) | at most 90 mW | 48.5 | | | met |
+| lock_corners, count_corners, correction_corners | as above | as above | 17.3 ps, 0, 3.16 mV | no figure | unmet: the ten-cycle run finds no operating point at ff |
+| trim_reach (pfd.trim_margin_ps), own row | at least 0 ps | 5.96 | 7.60 | 4.03 | met |
+| bandwidth, phase_margin, jitter, frac_spur, relock, agreement | | | | | unmet: the model is not built |
+
+Other figures of the same run are given below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| loop band, fitted Kv at the lock point | 14, 70.6 MHz/V | 9, 58.3 MHz/V | |
+| settling run: first error read, mean error over the last microsecond | 2061 ps, -12.8 ps | 561 ps, -10.9 ps | |
+| ten cycles: feedback lag at the first and last judged edge, power | 34 ps, 114 ps, 48.5 mW | 36 ps, 85 ps, 41.2 mW | |
+| qvco: peak Vce of the core devices (model states 1.6 V) | 1.61 V | 1.62 V | 1.62 V |
+| qvco: both senses seen with mirrored kicks, sense read right | yes | yes | yes |
+| refspur: Kv at the lock point | 70.6 MHz/V | 58.3 MHz/V | 67.5 MHz/V |
+
+The settling run has a behavioural oscillator and divider fitted at the corner and every
+other block on transistors; the ten-cycle run has every block on transistors. Both are
+described in doc/notes/loop.md, and doc/plots/ holds the lock transient of the settling
+run at tt (written by doc/plots.py from that run's folder). The design notes of each
+block in doc/notes/ give its own bench figures, each naming its run.
 
 ## 3. Use
 
