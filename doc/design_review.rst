@@ -90,8 +90,9 @@ plainly where that cover is not built yet.
      - The behavioural oscillator and divider emit only the divided edge; each
        bench measures only what it needs.
      - CPU time of every bench at each corner, printed as cpu_s and listed
-       in doc/cpu_time.rst. The settling run takes about 14 minutes at tt and
-       the ten-cycle run about 16 minutes in two parts of 3 and 13.
+       in doc/cpu_time.rst. The settling run took 17.5 minutes at tt in the CI
+       run, over the 15 minutes aimed at; the ten-cycle run takes two runs of
+       about 3 and 12 minutes.
    * - R9
      - Lock and LMS leaned on early toggling, which a quiet loop never does.
      - serious
