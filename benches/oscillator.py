@@ -16,8 +16,8 @@ FINE    = 1.25e-12   # about 200 points a cycle
 KICK    = 40e-12     # kick pulse width
 GUESS   = 3.75e9     # timing of the Q kick only
 START   = 3.6e-9     # from the operating point to a swing within 1%
-SETTLE  = 0.8e-9     # a tuning step settles through the common node
-MEASURE = 0.9e-9     # frequency window of a plateau, three cycles or more
+SETTLE  = 0.75e-9    # a tuning step settles through the common node
+MEASURE = 1.0e-9     # frequency window, three rising crossings down to 3.0 GHz
 SLEW    = 50e-12     # edge of a tuning step
 
 # Bias ports are fed like the bias block feeds them, by hv pmos mirrors from

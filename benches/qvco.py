@@ -10,7 +10,7 @@ import oscillator
 import spice
 from model import measure
 
-BAND   = 15            # mid code, near 3.78 GHz at tt
+BAND   = 15            # mid code, 3.76 GHz at tt
 VTUNE  = 1.25
 STOP   = 12e-9         # a mismatched pair at ss settles within 0.05 degree by 10 ns
 WINDOW = 1.5e-9        # measured at about 200 points a cycle, five to six cycles

@@ -9,12 +9,12 @@
 * An odd finger count keeps the two junctions of the switch equal, so both tank
 * sides see the same load. Open, the plates sit at vdd and every junction is
 * reverse biased.
-.subckt qvco_core_bit plus minus gate drain vss cw=5.75u sw=30u sng=3 sa=7.2p sp=41.44u
-XC1 plus side_p              cap_cmim     w={cw} l={cw}
-XC2 minus side_n             cap_cmim     w={cw} l={cw}
-XM1 side_p gate side_n vss   sg13_hv_nmos w={sw} l=0.45u ng={sng} as={sa} ad={sa} ps={sp} pd={sp}
-XR1 side_p drain vss         rppd         w=0.5u l=198u                                    ; 100 kohm, under 1% of the tank loss
-XR2 side_n drain vss         rppd         w=0.5u l=198u
+.subckt qvco_core_bit plus minus gate drain vss cw=5.96u sw=32u sng=3 sa=7.68p sp=44.11u
+XC1 plus side_p            cap_cmim     w={cw} l={cw}
+XC2 minus side_n           cap_cmim     w={cw} l={cw}
+XM1 side_p gate side_n vss sg13_hv_nmos w={sw} l=0.45u ng={sng} as={sa} ad={sa} ps={sp} pd={sp}
+XR1 side_p drain vss       rppd         w=0.5u l=198u                                            ; 100 kohm, under 1% of the tank loss
+XR2 side_n drain vss       rppd         w=0.5u l=198u
 .ends qvco_core_bit
 
 * ==============================================================================
@@ -28,81 +28,81 @@ XR2 side_n drain vss         rppd         w=0.5u l=198u
 * cross-coupled pair
 * Four single-emitter devices a side, because the kit's area mismatch is per
 * instance and four in parallel halve it.
-XQpa plus base_n tail vss       npn13G2      Nx=1                                                                ; 1 mA each at the peak
-XQpb plus base_n tail vss       npn13G2      Nx=1
-XQpc plus base_n tail vss       npn13G2      Nx=1
-XQpd plus base_n tail vss       npn13G2      Nx=1
-XQna minus base_p tail vss      npn13G2      Nx=1
-XQnb minus base_p tail vss      npn13G2      Nx=1
-XQnc minus base_p tail vss      npn13G2      Nx=1
-XQnd minus base_p tail vss      npn13G2      Nx=1
+XQpa plus base_n tail vss        npn13G2       Nx=1                                                        ; 1 mA each at the peak
+XQpb plus base_n tail vss        npn13G2       Nx=1
+XQpc plus base_n tail vss        npn13G2       Nx=1
+XQpd plus base_n tail vss        npn13G2       Nx=1
+XQna minus base_p tail vss       npn13G2       Nx=1
+XQnb minus base_p tail vss       npn13G2       Nx=1
+XQnc minus base_p tail vss       npn13G2       Nx=1
+XQnd minus base_p tail vss       npn13G2       Nx=1
 
 * base drive, AC coupled so the collectors can swing above the bases
-XCdp plus base_p                cap_cmim     w=8.2u l=8.2u                                                       ; 100 fF, about twice the base load
-XCdn minus base_n               cap_cmim     w=8.2u l=8.2u
-XRdp base_p base_bias vss       rppd         w=0.5u l=15.6u                                                      ; 8 kohm
-XRdn base_n base_bias vss       rppd         w=0.5u l=15.6u
+XCdp plus base_p                 cap_cmim      w=8.2u l=8.2u                                               ; 100 fF, about twice the base load
+XCdn minus base_n                cap_cmim      w=8.2u l=8.2u
+XRdp base_p base_bias vss        rppd          w=0.5u l=15.6u                                              ; 8 kohm
+XRdn base_n base_bias vss        rppd          w=0.5u l=15.6u
 
 * tail, 3.6 mA and two steps switched by the band MSBs
 * The coil Q falls with frequency, so the low bands get more current to hold
-* the swing near 0.45 V a side.
-XMt  tail tail_gate vss vss     sg13_hv_nmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.64u pd=75.04u              ; 18 times the diode, narrow to keep its drain light
-XMt3 tail tail_gate3 vss vss    sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u              ; 0.8 mA with band3
-XMt4 tail tail_gate4 vss vss    sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u              ; 1.6 mA with band4
+* the swing near 0.4 V a side.
+XMt  tail tail_gate vss vss      sg13_hv_nmos  w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.64u pd=75.04u     ; 18 times the diode, narrow to keep its drain light
+XMt3 tail tail_gate3 vss vss     sg13_hv_nmos  w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u     ; 0.8 mA with band3
+XMt4 tail tail_gate4 vss vss     sg13_hv_nmos  w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u     ; 1.6 mA with band4
 
 * varactors, inversion-mode nmos with source and drain on the common node
 * Each slice is one instance a side. The kit puts a fixed series resistance in
 * every instance, so Q falls as an instance grows, but splitting a slice costs
 * more CPU time than the tank loses.
-XRc  vtune common vss             rppd         w=6u l=2u                                                         ; 100 ohm, common node settles in 0.3 ns
-XCap plus gate_ap                 cap_cmim     w=18.3u l=18.3u                                                   ; 500 fF, five times the slice
-XCan minus gate_an                cap_cmim     w=18.3u l=18.3u
-XRap gate_ap bias_a vss           rppd         w=0.5u l=78.9u                                                    ; 40 kohm
-XRan gate_an bias_a vss           rppd         w=0.5u l=78.9u
-XVap common gate_ap common vss    sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u           ; slice a, centred near 1.55 V
-XVan common gate_an common vss    sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XCbp plus gate_bp                 cap_cmim     w=15.8u l=15.8u                                                   ; 375 fF
-XCbn minus gate_bn                cap_cmim     w=15.8u l=15.8u
-XRbp gate_bp bias_b vss           rppd         w=0.5u l=78.9u
-XRbn gate_bn bias_b vss           rppd         w=0.5u l=78.9u
-XVbp common gate_bp common vss    sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u            ; slice b, near 1.15 V
-XVbn common gate_bn common vss    sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-XCcp plus gate_cp                 cap_cmim     w=18.3u l=18.3u
-XCcn minus gate_cn                cap_cmim     w=18.3u l=18.3u
-XRcp gate_cp bias_k vss           rppd         w=0.5u l=78.9u
-XRcn gate_cn bias_k vss           rppd         w=0.5u l=78.9u
-XVcp common gate_cp common vss    sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u           ; slice c, near 0.75 V
-XVcn common gate_cn common vss    sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XRc  vtune common vss            rppd          w=6u l=2u                                                   ; 100 ohm, common node settles in 0.3 ns
+XCap plus gate_ap                cap_cmim      w=18.3u l=18.3u                                             ; 500 fF, five times the slice
+XCan minus gate_an               cap_cmim      w=18.3u l=18.3u
+XRap gate_ap bias_a vss          rppd          w=0.5u l=78.9u                                              ; 40 kohm
+XRan gate_an bias_a vss          rppd          w=0.5u l=78.9u
+XVap common gate_ap common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; slice a, centred near 1.55 V
+XVan common gate_an common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XCbp plus gate_bp                cap_cmim      w=15.8u l=15.8u                                             ; 375 fF
+XCbn minus gate_bn               cap_cmim      w=15.8u l=15.8u
+XRbp gate_bp bias_b vss          rppd          w=0.5u l=78.9u
+XRbn gate_bn bias_b vss          rppd          w=0.5u l=78.9u
+XVbp common gate_bp common vss   sg13_hv_nmos  w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u      ; slice b, near 1.15 V
+XVbn common gate_bn common vss   sg13_hv_nmos  w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XCcp plus gate_cp                cap_cmim      w=18.3u l=18.3u
+XCcn minus gate_cn               cap_cmim      w=18.3u l=18.3u
+XRcp gate_cp bias_k vss          rppd          w=0.5u l=78.9u
+XRcn gate_cn bias_k vss          rppd          w=0.5u l=78.9u
+XVcp common gate_cp common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; slice c, near 0.75 V
+XVcn common gate_cn common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * coupling slice
 * Its common node sits at a fixed bias on the steepest point of its C-V and
 * takes the other core's tail, so the second-harmonic coupling does not fade
 * where the tuning slices flatten out near the window ends.
-XCkp plus gate_kp                 cap_cmim     w=24.5u l=24.5u                                                   ; 900 fF
-XCkn minus gate_kn                cap_cmim     w=24.5u l=24.5u
-XRkp gate_kp bias_a vss           rppd         w=0.5u l=78.9u
-XRkn gate_kn bias_a vss           rppd         w=0.5u l=78.9u
-XVkp couple gate_kp couple vss    sg13_hv_nmos w=144u l=0.45u ng=16 as=31.5p ad=27.4p ps=178.6u pd=150.1u          ; slice k, near 3.5 times slice a
-XVkn couple gate_kn couple vss    sg13_hv_nmos w=144u l=0.45u ng=16 as=31.5p ad=27.4p ps=178.6u pd=150.1u
+XCkp plus gate_kp                cap_cmim      w=24.5u l=24.5u                                             ; 900 fF
+XCkn minus gate_kn               cap_cmim      w=24.5u l=24.5u
+XRkp gate_kp bias_a vss          rppd          w=0.5u l=78.9u
+XRkn gate_kn bias_a vss          rppd          w=0.5u l=78.9u
+XVkp couple gate_kp couple vss   sg13_hv_nmos  w=144u l=0.45u ng=16 as=31.5p ad=27.4p ps=178.6u pd=150.1u  ; slice k, near 3.5 times slice a
+XVkn couple gate_kn couple vss   sg13_hv_nmos  w=144u l=0.45u ng=16 as=31.5p ad=27.4p ps=178.6u pd=150.1u
 
 * bank, binary in step
 * The LSB carries more fixed parasitic share, so it is drawn 7% over binary.
-XB0 plus minus gate0 drain0 vss qvco_core_bit cw=5.96u sw=32u  sng=3  sa=7.68p sp=44.11u
-XB1 plus minus gate1 drain1 vss qvco_core_bit cw=8.13u sw=60u  sng=7  sa=12.7p sp=71.53u
-XB2 plus minus gate2 drain2 vss qvco_core_bit cw=11.4u sw=118u sng=13 sa=23.8p sp=132.3u
-XB3 plus minus gate3 drain3 vss qvco_core_bit cw=16.1u sw=235u sng=25 sa=46.1p sp=254.2u
-XB4 plus minus gate4 drain4 vss qvco_core_bit cw=22.8u sw=470u sng=49 sa=90.7p sp=498.5u
+XB0  plus minus gate0 drain0 vss qvco_core_bit cw=5.96u sw=32u sng=3 sa=7.68p sp=44.11u
+XB1  plus minus gate1 drain1 vss qvco_core_bit cw=8.13u sw=60u sng=7 sa=12.7p sp=71.53u
+XB2  plus minus gate2 drain2 vss qvco_core_bit cw=11.4u sw=118u sng=13 sa=23.8p sp=132.3u
+XB3  plus minus gate3 drain3 vss qvco_core_bit cw=16.1u sw=235u sng=25 sa=46.1p sp=254.2u
+XB4  plus minus gate4 drain4 vss qvco_core_bit cw=22.8u sw=470u sng=49 sa=90.7p sp=498.5u
 
 * fixed part of the tank
-XCf plus minus                  cap_cmim     w=20.3u l=20.3u                                                     ; 620 fF, sets band 31 near 3.35 GHz
+XCf  plus minus                  cap_cmim      w=20.3u l=20.3u                                             ; 620 fF, sets band 31 near 3.35 GHz
 
 * wiring
-Xw1 plus vss                    cparasitic   c=30f                                                               ; tank bus, coil to bank, about 300 um
-Xw2 minus vss                   cparasitic   c=30f
-Xw3 tail vss                    cparasitic   c=10f
-Xw4 base_p vss                  cparasitic   c=3f
-Xw5 base_n vss                  cparasitic   c=3f
-Xw6 common vss                  cparasitic   c=20f                                                               ; about 200 um
+Xw1  plus vss                    cparasitic    c=30f                                                       ; tank bus, coil to bank, about 300 um
+Xw2  minus vss                   cparasitic    c=30f
+Xw3  tail vss                    cparasitic    c=10f
+Xw4  base_p vss                  cparasitic    c=3f
+Xw5  base_n vss                  cparasitic    c=3f
+Xw6  common vss                  cparasitic    c=20f                                                       ; about 200 um
 .ends qvco_core_cell
 
 * ==============================================================================
@@ -115,77 +115,77 @@ Xw6 common vss                  cparasitic   c=20f                              
 
 * controls to 2.5 V
 * drain is the inverse of the bit and biases the bank plates, gate drives the switches.
-XMs0  drain0 band0 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; 12 uA static while set
-XMs1  drain1 band1 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2  drain2 band2 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs3  drain3 band3 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs4  drain4 band4 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMse  disabled enable vss vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRs0  vdd drain0 vss             rppd         w=0.5u l=396u                                                        ; 200 kohm
-XRs1  vdd drain1 vss             rppd         w=0.5u l=396u
-XRs2  vdd drain2 vss             rppd         w=0.5u l=396u
-XRs3  vdd drain3 vss             rppd         w=0.5u l=396u
-XRs4  vdd drain4 vss             rppd         w=0.5u l=396u
-XRse  vdd disabled vss           rppd         w=0.5u l=396u
-XMg0n gate0 drain0 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg0p gate0 drain0 vdd vdd       sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg1n gate1 drain1 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg1p gate1 drain1 vdd vdd       sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg2n gate2 drain2 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg2p gate2 drain2 vdd vdd       sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg3n gate3 drain3 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg3p gate3 drain3 vdd vdd       sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg4n gate4 drain4 vss vss       sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg4p gate4 drain4 vdd vdd       sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs0  drain0 band0 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 12 uA static while set
+XMs1  drain1 band1 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2  drain2 band2 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs3  drain3 band3 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs4  drain4 band4 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMse  disabled enable vss vss        sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRs0  vdd drain0 vss                 rppd         w=0.5u l=396u                                          ; 200 kohm
+XRs1  vdd drain1 vss                 rppd         w=0.5u l=396u
+XRs2  vdd drain2 vss                 rppd         w=0.5u l=396u
+XRs3  vdd drain3 vss                 rppd         w=0.5u l=396u
+XRs4  vdd drain4 vss                 rppd         w=0.5u l=396u
+XRse  vdd disabled vss               rppd         w=0.5u l=396u
+XMg0n gate0 drain0 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg0p gate0 drain0 vdd vdd           sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg1n gate1 drain1 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg1p gate1 drain1 vdd vdd           sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg2n gate2 drain2 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2p gate2 drain2 vdd vdd           sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg3n gate3 drain3 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg3p gate3 drain3 vdd vdd           sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg4n gate4 drain4 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg4p gate4 drain4 vdd vdd           sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail mirror and its off switch
-XMd   bias_tail bias_tail vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                   ; 200 uA in
-XRg   bias_tail tail_gate vss     rppd         w=0.5u l=39.3u                                                      ; 20 kohm, filters the tail gate
-XCg   tail_gate vss               cap_cmim     w=20u l=20u                                                         ; 600 fF
-XMoff tail_gate disabled vss vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; tails off in standby
-XMp3  tail_gate gate3 tail_gate3 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes the bias while band3 is set
-XMz3  tail_gate3 drain3 vss vss   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; grounds it while clear
+XMd   bias_tail bias_tail vss vss    sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 200 uA in
+XRg   bias_tail tail_gate vss        rppd         w=0.5u l=39.3u                                         ; 20 kohm, filters the tail gate
+XCg   tail_gate vss                  cap_cmim     w=20u l=20u                                            ; 600 fF
+XMoff tail_gate disabled vss vss     sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tails off in standby
+XMp3  tail_gate gate3 tail_gate3 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; passes the bias while band3 is set
+XMz3  tail_gate3 drain3 vss vss      sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; grounds it while clear
 XMp4  tail_gate gate4 tail_gate4 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMz4  tail_gate4 drain4 vss vss   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMz4  tail_gate4 drain4 vss vss      sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * base bias, 0.19 vdd under vdd
-XRbt  vdd base_bias vss           rppd         w=0.5u l=7.65u                                                      ; 4 kohm, stiff against 30 uA of base current at 125 C
-XRbb  base_bias vss vss           rppd         w=0.5u l=33.4u                                                      ; 17 kohm
-XCbb  base_bias vss               cap_cmim     w=26u l=26u                                                         ; 1 pF
+XRbt  vdd base_bias vss              rppd         w=0.5u l=7.65u                                         ; 4 kohm, stiff against 30 uA of base current at 125 C
+XRbb  base_bias vss vss              rppd         w=0.5u l=33.4u                                         ; 17 kohm
+XCbb  base_bias vss                  cap_cmim     w=26u l=26u                                            ; 1 pF
 
 * varactor gate bias
-* The accumulation C-V midpoint sits within 50 mV of a fixed gate-to-well voltage
-* at every corner, so the gates take fixed steps below vdd that bias_var drops
-* in rppd. Both steps are products of the bias current and an rppd resistance,
-* which the bias block holds constant.
-XMvd  bias_var bias_var vss vss   sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; 20 uA diode, long for matching
-XMvs  sink bias_var vss vss       sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRva  vdd bias_a vss              rppd         w=0.5u l=4.7u                                                       ; 2.5 kohm, 50 mV
-XRvb  bias_a bias_b vss           rppd         w=0.5u l=44.3u                                                      ; 22.5 kohm, 0.45 V
-XRvk  bias_b bias_k vss           rppd         w=0.5u l=44.3u
-XRvs  bias_k sink vss             rppd         w=0.5u l=4.7u                                                       ; keeps the mirror drain off bias_k
-XCva  bias_a vss                  cap_cmim     w=36u l=36u                                                         ; 2 pF
-XCvb  bias_b vss                  cap_cmim     w=36u l=36u
-XCvk  bias_k vss                  cap_cmim     w=36u l=36u
+* At a fixed gate bias the C-V midpoint of a slice moves by under 40 mV across
+* the corners, and the top slice needs a gate as high as vdd allows. So the
+* gates take fixed steps below vdd, each bias_var times an rppd, which the bias
+* block holds constant. The slices then follow vdd by 0.86 V/V.
+XMvd  bias_var bias_var vss vss      sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; 20 uA diode, long for matching
+XMvs  sink bias_var vss vss          sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRva  vdd bias_a vss                 rppd         w=0.5u l=4.7u                                          ; 2.5 kohm, 50 mV
+XRvb  bias_a bias_b vss              rppd         w=0.5u l=44.3u                                         ; 22.5 kohm, 0.45 V
+XRvk  bias_b bias_k vss              rppd         w=0.5u l=44.3u
+XRvs  bias_k sink vss                rppd         w=0.5u l=4.7u                                          ; keeps the mirror drain off bias_k
+XCva  bias_a vss                     cap_cmim     w=36u l=36u                                            ; 2 pF
+XCvb  bias_b vss                     cap_cmim     w=36u l=36u
+XCvk  bias_k vss                     cap_cmim     w=36u l=36u
 
 * cores, each tail driving the other core's varactor common node
 XI tank_ip tank_in tail_i common_i couple_i vtune base_bias tail_gate tail_gate3 tail_gate4 bias_a bias_b bias_k
 +  gate0 gate1 gate2 gate3 gate4 drain0 drain1 drain2 drain3 drain4 vss qvco_core_cell
 XQ tank_qp tank_qn tail_q common_q couple_q vtune base_bias tail_gate tail_gate3 tail_gate4 bias_a bias_b bias_k
 +  gate0 gate1 gate2 gate3 gate4 drain0 drain1 drain2 drain3 drain4 vss qvco_core_cell
-XCxi  tail_i common_q             cap_cmim     w=26u l=26u                                                         ; 1 pF, second-harmonic coupling
-XCxq  tail_q common_i             cap_cmim     w=26u l=26u
-XCki  tail_i couple_q             cap_cmim     w=36.5u l=36.5u                                                     ; 2 pF into the coupling slices
-XCkq  tail_q couple_i             cap_cmim     w=36.5u l=36.5u
-XRki  bias_k couple_i vss         rppd         w=0.5u l=1.7u                                                       ; 1 kohm, far above the slices at 2f
-XRkq  bias_k couple_q vss         rppd         w=0.5u l=1.7u
+XCxi  tail_i common_q                cap_cmim     w=26u l=26u                                            ; 1 pF, second-harmonic coupling
+XCxq  tail_q common_i                cap_cmim     w=26u l=26u
+XCki  tail_i couple_q                cap_cmim     w=36.5u l=36.5u                                        ; 2 pF into the coupling slices
+XCkq  tail_q couple_i                cap_cmim     w=36.5u l=36.5u
+XRki  bias_k couple_i vss            rppd         w=0.5u l=1.7u                                          ; 1 kohm, far above the slices at 2f
+XRkq  bias_k couple_q vss            rppd         w=0.5u l=1.7u
 
 * wiring
-Xw1 tail_gate vss                 cparasitic   c=20f                                                               ; about 200 um to both tails
-Xw2 base_bias vss                 cparasitic   c=20f
-Xw3 bias_a vss                    cparasitic   c=10f
-Xw4 bias_b vss                    cparasitic   c=10f
-Xw8 bias_k vss                    cparasitic   c=10f
-Xw5 gate4 vss                     cparasitic   c=20f                                                               ; control lines to both banks
-Xw6 drain4 vss                    cparasitic   c=20f
+Xw1   tail_gate vss                  cparasitic   c=20f                                                  ; about 200 um to both tails
+Xw2   base_bias vss                  cparasitic   c=20f
+Xw3   bias_a vss                     cparasitic   c=10f
+Xw4   bias_b vss                     cparasitic   c=10f
+Xw5   bias_k vss                     cparasitic   c=10f
+Xw6   gate4 vss                      cparasitic   c=20f                                                  ; control lines to both banks
+Xw7   drain4 vss                     cparasitic   c=20f
 .ends qvco_core

@@ -93,8 +93,13 @@ design notes, on one core.
      - 72.1 s
      - 66.6 s
      - logic notes, section 5
-   * - bias, varactor
-     - not recorded
-     - not recorded
-     - not recorded
-     - each prints cpu_s or runs in about a minute; no figure was kept
+   * - bias
+     - 9.6 s
+     - not run
+     - not run
+     - its own cpu_s in a ``signoff sim`` run at tt
+   * - varactor
+     - 8.3 s
+     - not run
+     - not run
+     - the whole ``signoff sim`` command at tt, timed by /usr/bin/time

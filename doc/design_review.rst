@@ -30,9 +30,10 @@ plainly where that cover is not built yet.
      - serious
      - Gates AC-coupled to the tank through cap_cmim and biased from a replica
        fed by bias_var, so the C-V step sits at mid-window; staggered slices.
-     - ``varactor`` bench (C-V midpoint of each slice, run at every corner
-       through a goal on its Q) and ``bands`` bench (Kv at 0.7, 1.25 and 1.8 V
-       for every band). At tt the lock band holds 52, 63 and 42 MHz/V, so Kv
+     - ``varactor`` bench (C-V midpoint of each slice and the tank's Q, run at
+       each corner by ``make bench`` outside CI, figures in the QVCO design
+       notes) and ``bands`` bench in CI (Kv at 0.7, 1.25 and 1.8 V for every
+       band). At tt the lock band holds 52, 63 and 42 MHz/V, so Kv
        varies by about 50% across the window rather than the 25% aimed at.
    * - R2
      - The bandwidth row read as the closed-loop -3 dB point, which lies at
@@ -52,7 +53,8 @@ plainly where that cover is not built yet.
        pump mismatch moves the lock point 8 to 19 ps and the trim step is
        2.0 to 3.2 ps.
      - ``pfd`` bench (skew sweep, arbiter 50% point against the pump's
-       zero-charge point, the pump 2% off either way, trim margin as a goal).
+       zero-charge point, the pump 2% off either way), whose trim margin the
+       project's row trim_reach holds at every corner.
    * - R4
      - The QVCO can start with either I/Q sense, and the receiver then sees its
        spectrum mirrored.
@@ -105,7 +107,9 @@ plainly where that cover is not built yet.
      - serious
      - Keep the converters out of that path.
      - ``divider`` bench at 3.85 GHz with P stepping every cycle (count error and
-       mod_in setup slack at the CML cell).
+       mod_in setup slack at the CML cell), run at each corner by ``make bench``
+       outside CI, figures in the divider design notes. In CI the count is held
+       by the loop bench's count rows at 3.7875 GHz.
 
 2. Cases of a second review of the plan
 =======================================
