@@ -12,7 +12,6 @@ from model import measure
 # cml_div23 and iq_buffer come in as cells through the corner's netlist
 LEVELS  = ("coil.spice", "qvco.spice")
 STEP    = 5e-12      # about 50 points a cycle
-FINE    = 1.25e-12   # about 200 points a cycle
 KICK    = 40e-12     # kick pulse width
 GUESS   = 3.75e9     # timing of the Q kick only
 START   = 3.6e-9     # from the operating point to a swing within 1%

@@ -13,7 +13,12 @@ from model import measure
 BAND   = 15            # mid code, 3.76 GHz at tt
 VTUNE  = 1.25
 STOP   = 12e-9         # a mismatched pair at ss settles within 0.05 degree by 10 ns
-WINDOW = 1.5e-9        # measured at about 200 points a cycle, five to six cycles
+WINDOW = 1.5e-9        # five to six cycles
+
+# The whole run takes the 5 ps step of the frequency benches, about 50 points a
+# cycle. Halving it, in the window alone or over the whole run, moved the
+# phase of the worst sample at ss by under 0.01 degree.
+LEAST_POINTS = 45      # a cycle, in the window
 SENSES = ((1, "plus"), (-1, "minus"))
 
 CORE   = "xqvco.xcore"
@@ -30,21 +35,9 @@ NODES += sorted({node for device in DEVICES for node in device[1:]})
 # Deck
 # ==============================================================================
 
-def grid(begin, end, step):
-    """A source whose PWL corners put a time point at least every step in [begin, end].
-
-    ngspice stops at every PWL corner, so this holds the step near 200 points a
-    cycle in the window while the start runs at the coarse step.
-    """
-    times = np.arange(begin, end + step / 2, step)
-    points = " ".join(f"{t:.5e} {k % 2 * 1e-3:g}" for k, t in enumerate(times))
-    return [f"Vgrid grid 0 pwl(0 0 {points})", "Rgrid grid 0 1k"]
-
-
 def run(corner, sign, name):
     folder = corner.folder / name
     lines = oscillator.circuit(corner, BAND, VTUNE, sign=sign)
-    lines += grid(STOP - WINDOW, STOP, oscillator.FINE)
     control = [f"tran {oscillator.STEP:.3e} {STOP:.4e} 0 {oscillator.STEP:.3e}",
                "wrdata waves.txt " + " ".join(f"v({node})" for node in NODES)]
     oscillator.run(name, oscillator.deck(corner, f"* QVCO quadrature, kick sense {sign:+d}",
@@ -80,7 +73,7 @@ def main():
         time, wave, points = run(corner, sign, f"sense_{name}")
         result = analyse(time, wave, corner)
         cycles = (time[-1] - time[0]) * result["frequency"]
-        if points < 150 * cycles:
+        if points < LEAST_POINTS * cycles:
             raise spice.BenchError(f"only {points / cycles:.0f} points a cycle in the window")
         results[name] = result
 

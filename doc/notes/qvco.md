@@ -43,7 +43,7 @@ The varactor bench drives tank I of qvco_core differentially at 3.775 GHz with t
 
 The bands bench runs every band code in one transient each, with vtune held at 0.6, 0.8, 1.15, 1.35, 1.7 and 1.9 V. The window ends are the pump's window comparator thresholds, 0.6 and 1.9 V. The first level is read from 2.6 to 3.6 ns and each later one over the last 1 ns of a 1.75 ns plateau, and Kv is the difference of the two levels 0.2 V around 0.7, 1.25 and 1.8 V. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. lock_band is the band whose frequency at 1.25 V is nearest 3.7875 GHz.
 
-The qvco bench runs band 15 at 1.25 V twice, with the start kick on tank_ip and then on tank_in, for 12 ns each. The step is 5 ps to 10.5 ns and 1.25 ps (about 210 points a cycle) from there on, forced by the corners of an idle PWL source. The I-to-Q phase, the frequency and the device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores.
+The qvco bench runs band 15 at 1.25 V twice, with the start kick on tank_ip and then on tank_in, for 12 ns each. The step is at most 5 ps (about 55 points a cycle) over the whole run, which the step-halving runs below justify. The I-to-Q phase, the frequency and the device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores.
 
 ## 4. Results
 
@@ -84,6 +84,19 @@ The qvco bench gives the following figures over its 10 mismatch samples (schemat
 | CPU time a sample | 2.4 min | 2.0 min | 2.7 min |
 
 The peak Vce of the core devices reaches 1.62 V, just over the 1.6 V that the npn13G2 model states as vce_max. The bases are driven and the collector-base junction stays under 0.4 V forward, so the devices run near their BVceo and not in saturation. The swing at ss is below the 0.35 V at which the divider bench drives cml_div23.
+
+### Time step of the qvco bench
+
+The step was chosen by halving it on the worst mismatch sample (seed 7) at ss, kick sense plus, in scratch runs of the bench's own deck (schematic). The table gives the phase read over the last 1.5 ns and the CPU time of each run.
+
+| Step to 10.5 ns | Step in the window | Phase (deg) | CPU time |
+|---|---|---|---|
+| 5 ps | 1.25 ps | 87.4643 | 57.6 s |
+| 5 ps | 2.5 ps | 87.4639 | 42.3 s |
+| 5 ps | 5 ps | 87.4630 | 31.8 s |
+| 2.5 ps | 2.5 ps | 87.4700 | 61.9 s |
+
+Halving the step in the window moved the phase by at most 0.0013 degree, and halving it over the whole run by 0.007 degree, both far under 0.1 degree. The bench therefore runs at 5 ps throughout with no forced time points. The final bench read 87.4630 and -92.5425 degrees for the two senses of that sample, at 27 s of CPU time a run. The frequency read at 5 ps is about 0.1% lower than at 1.25 ps, which is the trapezoidal rule's frequency error at 55 points a cycle, so f_mhz of this bench carries that error.
 
 ## 5. Tuning gain at the lock point
 
