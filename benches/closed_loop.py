@@ -111,14 +111,23 @@ Vground      vss       0 0
 """
 
 
-def nodesets(prefix, corner):
+def nodesets(prefix, corner, blocks=("xpump", "xbias", "xdtc")):
     """Starting guesses that the pump, bias and DTC operating points need."""
     vdd, cmos = corner.vdd, corner.vdd_cmos
-    return (f".nodeset v({prefix}xpump.vbp)={vdd - 1.0:.3f} v({prefix}xpump.vcp)={vdd - 1.3:.3f} "
-            f"v({prefix}xpump.vbn)=0.95 v({prefix}xbias.pg)={vdd - 0.8:.3f} "
-            f"v({prefix}xbias.v1)=1.05 v({prefix}xbias.na)=0.7 "
-            f"v({prefix}xdtc.x)={cmos} v({prefix}xdtc.ramp)=0 v({prefix}xdtc.trip)={cmos} "
-            f"v({prefix}xdtc.foot)={cmos / 2}")
+    guesses = {"xpump": {"vbp": vdd - 1.0, "vcp": vdd - 1.3, "vbn": 0.95},
+               "xbias": {"pg": vdd - 0.8, "v1": 1.05, "na": 0.7},
+               "xdtc":  {"x": cmos, "ramp": 0, "trip": cmos, "foot": cmos / 2}}
+    return ".nodeset " + " ".join(f"v({prefix}{block}.{node})={value:.4g}"
+                                  for block in blocks for node, value in guesses[block].items())
+
+
+# bias outputs whose receivers are behavioural or absent, loaded near their working voltage
+BIAS_LOADS = """
+XRtail  bias_tail vss vss rppd w=1u l=8u
+XRvar   bias_var  vss vss rppd w=0.5u l=38u
+XRcml   bias_cml  vss vss rppd w=1u l=16u
+XRbuf   bias_buf  vss vss rppd w=1u l=16u
+"""
 
 
 # ==============================================================================
@@ -176,12 +185,7 @@ Xpump   up up_b dn dn_b vtune enable_pump preset vpreset icp0 icp1 icp2 tune_low
 +       bias_cp vdd vdd_cmos vss chargepump
 Xfilter vtune vss loop_filter
 
-* bias outputs whose receivers are behavioural here, loaded near their working voltage
-XRtail  bias_tail vss vss rppd w=1u l=8u
-XRvar   bias_var  vss vss rppd w=0.5u l=38u
-XRcml   bias_cml  vss vss rppd w=1u l=16u
-XRbuf   bias_buf  vss vss rppd w=1u l=16u
-
+{BIAS_LOADS}
 * the logic's inputs
 Xearly  early_b early     vdd_bench vss sg13g2_inv_1
 Xlow    low_b   tune_low  vdd_bench vss sg13g2_inv_1
@@ -234,6 +238,44 @@ def phase_errors(t, ref, fb, level):
 
 
 # ==============================================================================
+# Bias lines held through the ten-cycle operating point
+# ==============================================================================
+
+# The ten-cycle deck reaches its operating point only by gmin stepping, which
+# puts a conductance from every node to ground. On pg that conductance draws a
+# current that XM2, a sink, cannot return, so every bias mirror runs at several
+# times its unit current and the dummy divider cell on the Q tank, the only CML
+# cell enabled at the start, saturates. At ff no retry came back from there.
+# pg and pc are therefore held by .ic at the operating point of the bias block
+# alone, so the mirrors keep their currents while gmin steps.
+HELD_LINES = ("pg", "pc")
+
+
+def bias_deck(corner, options=""):
+    """The bias block alone, printing the lines that the ten-cycle deck holds."""
+    lines = " ".join(f"v(xbias.{line})" for line in HELD_LINES)
+    return f"""
+{SUPPLIES}
+{controls({"enable_bias": 1})}
+Xbias   enable_bias bias_tail bias_var bias_cml bias_cp bias_buf vpreset vdd vdd_cmos vss bias
+{BIAS_LOADS}
+XRcp    bias_cp   vss vss rppd w=1u l=16u
+
+{nodesets("", corner, blocks=("xbias",))}
+.options method=trap {options}
+.control
+op
+print {lines}
+.endc
+"""
+
+
+def held(bias):
+    """.ic line that holds the synthesizer's bias lines at the given values."""
+    return ".ic " + " ".join(f"v(xsynth.xbias.{line})={value:.6f}" for line, value in bias.items())
+
+
+# ==============================================================================
 # Ten cycles with every block on transistors
 # ==============================================================================
 
@@ -276,8 +318,11 @@ def first_reference(reference):
     return " ".join(points)
 
 
-def full_deck(corner, plan, reference, step, timing=None, options="noopiter"):
-    """Deck of the ten cycles: the free-running part alone, or with timing from align()."""
+def full_deck(corner, plan, bias, reference, step, timing=None, options="noopiter"):
+    """Deck of the ten cycles: the free-running part alone, or with timing from align().
+
+    bias gives the values at which HELD_LINES are held through the operating point.
+    """
     channel = logic.channel_word(N)
     levels = {"enable_bias": 1, "enable_qvco": 1, "enable_dtc": 1, "enable_buf": 1, "swap": 0}
     levels.update(bits("band", plan.band, 5))
@@ -352,6 +397,7 @@ Vkick_q kick_q vss PWL(0 0 {50e-12 + quarter:.4e} 0 {60e-12 + quarter:.4e} {vdd}
 
 {nodesets("xsynth.", corner)}
 {oscillator.nodesets("xsynth.xqvco.")}
+{held(bias)}
 .options method=trap {options}
 .control
 set numdgt=12

@@ -22,10 +22,11 @@ MIDDLE      = 1.25                     # middle of the tuning window
 FIT_VOLTS   = (0.7, 1.25, 1.8)
 ENDS        = (4, 24)                  # bands that set the first guess
 START_ERROR = 520e-12                  # first feedback edge behind the reference, at least 500 ps
-SETTLE_STOP = 2.4e-6
+SETTLE_STOP = 2.0e-6                   # within 20 ps by 0.91 us at ff, the slowest
 JUDGED      = 1e-6                     # the last microsecond
 STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
 REFERENCE   = logic.Reference("ref", first_rise=2e-9)
+CPU_FIGURES = ("settle_cpu_s", "free_cpu_s", "full_cpu_s")
 
 
 # ==============================================================================
@@ -90,6 +91,18 @@ def dtc_step(corner, folder):
     return (high - low) / 1023, float(low)
 
 
+def bias_lines(corner, folder):
+    """Bias lines of the bias block alone, which the ten-cycle deck holds at its start."""
+    results = []
+
+    def run(options):
+        body = closed_loop.bias_deck(corner, options)
+        results.append(spice.run("bias", spice.deck("* bias block alone", body, corner), folder))
+
+    closed_loop.first_converging(run)
+    return {line: results[-1][f"v(xbias.{line})"] for line in closed_loop.HELD_LINES}
+
+
 def prepare(corner, folder):
     with ThreadPoolExecutor(max_workers=3) as pool:
         tuning_job = pool.submit(band_for, corner, folder / "qvco")
@@ -110,10 +123,12 @@ def prepare(corner, folder):
 # ==============================================================================
 
 def settling(corner, plan, folder):
+    results = []
+
     def run(options):
         body = closed_loop.settling_deck(corner, plan, REFERENCE, START_ERROR, SETTLE_STOP,
                                          corner.vdd / 2, options=options)
-        spice.run("settling", spice.deck("* settling run", body, corner), folder)
+        results.append(spice.run("settling", spice.deck("* settling run", body, corner), folder))
 
     closed_loop.first_converging(run)
     table = spice.wrdata(folder / "settling.txt", 4)
@@ -126,7 +141,8 @@ def settling(corner, plan, folder):
         raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the judged microsecond")
     return {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
             "start_error_ps": 1e12 * float(errors[0]),
-            "settle_mean_ps": 1e12 * float(np.mean(errors[judged]))}
+            "settle_mean_ps": 1e12 * float(np.mean(errors[judged])),
+            "settle_cpu_s": results[-1].cpu_s}
 
 
 def ten_cycles(corner, plan, folder):
@@ -134,19 +150,23 @@ def ten_cycles(corner, plan, folder):
     for stale in ("aligned.json", "stage.txt", "full.txt"):
         (folder / stale).unlink(missing_ok=True)
     levels = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
+    bias = bias_lines(corner, folder / "bias")
+    results = []
 
     def free(options):
-        body = closed_loop.full_deck(corner, plan, REFERENCE, STEP_FULL, options=options)
-        spice.run("free", spice.deck("* ten cycles, free-running part", body, corner,
-                                     levels=levels), folder)
+        body = closed_loop.full_deck(corner, plan, bias, REFERENCE, STEP_FULL, options=options)
+        results.append(spice.run("free", spice.deck("* ten cycles, free-running part", body,
+                                                    corner, levels=levels), folder))
 
     # the second run repeats the first up to its end, so it takes the same options
     options = closed_loop.first_converging(free)
     timing = closed_loop.align(folder, closed_loop.setup(corner, plan, REFERENCE))
-    body = closed_loop.full_deck(corner, plan, REFERENCE, STEP_FULL, timing, options=options)
-    spice.run("full", spice.deck("* ten cycles on transistors", body, corner, levels=levels),
-              folder)
-    return closed_loop.ten_cycles(folder, corner, plan)
+    body = closed_loop.full_deck(corner, plan, bias, REFERENCE, STEP_FULL, timing, options=options)
+    full = spice.run("full", spice.deck("* ten cycles on transistors", body, corner,
+                                        levels=levels), folder)
+    figures = closed_loop.ten_cycles(folder, corner, plan)
+    figures.update(free_cpu_s=results[-1].cpu_s, full_cpu_s=full.cpu_s)
+    return figures
 
 
 def main():
@@ -162,6 +182,7 @@ def main():
         full_job = pool.submit(ten_cycles, corner, plan, folder / "full")
         figures = settle_job.result()
         figures.update(full_job.result())
+    cpu = {name: figures.pop(name) for name in CPU_FIGURES}
 
     spice.figure("band", plan.band)
     spice.figure("vtune_lock_v", plan.vtune_lock)
@@ -170,6 +191,10 @@ def main():
     spice.figure("dtc_lsb_ps", plan.dtc_lsb * 1e12)
     spice.figure("gain", plan.gain)
     for name, value in figures.items():
+        spice.figure(name, value)
+
+    # each ngspice run on its own, then the whole bench
+    for name, value in cpu.items():
         spice.figure(name, value)
     spice.cpu_figure()
 

@@ -114,6 +114,7 @@ class Result:
     log: str
     values: dict
     folder: Path
+    cpu_s: float = 0.0                 # user and system time of this ngspice run
 
     def __getitem__(self, name):
         if name not in self.values:
@@ -130,8 +131,7 @@ def run(name, text, folder, may_fail=()):
     path.write_text(text)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
+        status, cpu = simulate(path.name, folder, log)
     log = log_path.read_text(errors="replace")
     problems = [line.strip() for line in log.splitlines()
                 if ERROR.search(line) and not any(m in line for m in may_fail)]
@@ -147,7 +147,22 @@ def run(name, text, folder, may_fail=()):
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 pass
-    return Result(log=log, values=values, folder=folder)
+    return Result(log=log, values=values, folder=folder, cpu_s=cpu)
+
+
+def simulate(name, folder, log):
+    """ngspice in batch on one deck; gives its exit code and its own CPU seconds."""
+    # wait4 on this pid alone, so runs in other threads keep their own usage
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def wrdata(path, columns):

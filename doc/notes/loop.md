@@ -22,14 +22,24 @@ oscillator and divider of benches/logic.py fitted to the runs above. The pump
 holds vtune at vpreset until the PFD and pump are enabled half a reference
 period after the modulator leaves reset, and the first divided edge is placed
 520 ps behind the reference, so that the first feedback edge lags by at
-least 500 ps after the DTC's own delay. The run lasts 2.4 us. settle_error_ps is the
-largest |fb - ref| at the reference edges of the last microsecond.
+least 500 ps after the DTC's own delay. The run lasts 2.0 us.
+settle_error_ps is the largest |fb - ref| at the reference edges of the last
+microsecond, from 1.0 to 2.0 us, and the bench refuses fewer than 100 such
+edges. The loop locked by 0.4 us at tt in the CI run of commit 2e37dc2
+(schematic, doc/plots/lock_tt.png), but at ff the preset voltage lies further
+from the lock voltage. In a loop bench run at ff with a 1.6 us settling run
+(schematic) the error stayed within 20 ps only from 0.91 us on, and that run
+printed 154 ps over 0.6 to 1.6 us, which holds the end of the acquisition.
+Over 1.0 to 1.6 us the same waveform gives 11.3 ps, so the run was lengthened
+to 2.0 us.
 
 The ten-cycle run has every block on transistors in circuits/synth.spice, the
 modulator in Icarus, and kit inverters on every output. It starts with the
 oscillator kicked by a 50 mV difference across the I tank, vtune and the
 filter held at the lock voltage by the operating point, the pump and PFD off,
-and the modulator in reset. The divider is released 0.2 ns in. At the first
+and the modulator in reset. The bias block's mirror and cascode gate lines are
+held through the operating point at the values of a short run of the bias
+block alone (see failure 4). The divider is released 0.2 ns in. At the first
 feedback edge the run stops, and benches/closed_loop.py (align) reads that
 edge, the div edge before it and the oscillator period over the last 4 ns. It
 models the RTL and the divider cycle by cycle to predict the feedback edges
@@ -84,3 +94,18 @@ The following failures were met on the way, each with its cause and fix.
    The pump's replica loop moved vbn by 60 mV while vtune slewed by 100 mV a
    cycle during acquisition, which gave up to 80 fC a cycle of net down charge
    at small phase errors.
+4. The ten-cycle run at ff found no operating point with any of the four option
+   sets in closed_loop.OP_OPTIONS, in the CI run that README.md reports and
+   again in a loop bench run at ff on the schematic. The first Newton pass of
+   this deck does not converge at any corner, so the operating point comes from
+   gmin stepping, which puts a conductance from every node to ground. On pg the
+   bias amplifier can only pull down, so that conductance drove every bias
+   mirror to several times its unit current. At 10 uS a node bias_buf stood at
+   1.2 V instead of 0.52 V, and the dummy divider cell on the Q tank, the only
+   CML cell enabled at the start, saturated. No step came back from there. The
+   same deck converged with the dummy cell fed from an ideal source, or with
+   hbt_typ in place of hbt_bcs. The deck now holds pg and pc by .ic at the
+   operating point of the bias block alone, read from a short run at the
+   corner, so nothing moves at the release. In operating-point checks of the
+   free-running deck it then converged with each of the four option sets at tt,
+   ss and ff (schematic).
