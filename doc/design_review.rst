@@ -92,9 +92,11 @@ plainly where that cover is not built yet.
      - The behavioural oscillator and divider emit only the divided edge; each
        bench measures only what it needs.
      - CPU time of every bench at each corner, printed as cpu_s and listed
-       in doc/cpu_time.rst. The settling run took 17.5 minutes at tt in the CI
-       run, over the 15 minutes aimed at; the ten-cycle run takes two runs of
-       about 3 and 12 minutes.
+       in doc/cpu_time.rst. The loop bench also prints the CPU time of each of
+       its three long ngspice runs (settle_cpu_s, free_cpu_s, full_cpu_s), and
+       .ci/run prints the CPU time of every sign-off run and of the whole run.
+       The settling run lasts 2.0 us, down from 2.4 us, and the qvco bench runs
+       at a 5 ps step that step-halving justified.
    * - R9
      - Lock and LMS leaned on early toggling, which a quiet loop never does.
      - serious
