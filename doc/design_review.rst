@@ -33,8 +33,10 @@ plainly where that cover is not built yet.
      - ``varactor`` bench (C-V midpoint of each slice and the tank's Q, run at
        each corner by ``make bench`` outside CI, figures in the QVCO design
        notes) and ``bands`` bench in CI (Kv at 0.7, 1.25 and 1.8 V for every
-       band). At tt the lock band holds 52, 63 and 42 MHz/V, so Kv
-       varies by about 50% across the window rather than the 25% aimed at.
+       band). In the CI run of commit 8e599cb (schematic) the lock band holds
+       50.8, 62.3 and 47.5 MHz/V at tt, within 25% of the middle, but 54.1,
+       70.3 and 27.3 MHz/V at ss and 26.4, 77.9 and 69.1 MHz/V at ff, so the
+       25% aimed at is not met at ss and ff.
    * - R2
      - The bandwidth row read as the closed-loop -3 dB point, which lies at
        2.3 MHz for a 1.5 MHz crossover and 62 degrees.

@@ -69,21 +69,21 @@ The bands bench gives the following figures (schematic). The tt column is the be
 | Kv at 1.8 V, min / max (MHz/V) | 26.6 / 68.7 | 8.9 / 35.2 | 53.5 / 123.9 |
 | swing_min_v / swing_max_v (a side) | 0.40 / 0.52 | 0.30 / 0.37 | 0.43 / 0.59 |
 
-The qvco bench gives the following figures over its 10 mismatch samples (schematic). Sample 7 holds the worst error at every corner. The CPU time is that of the ten samples over ten.
+The qvco bench gives the following figures over its 10 mismatch samples (schematic, CI run of commit 8e599cb, at the 5 ps step). Sample 7 holds the worst error at every corner. The time a sample is the wall time of its two ngspice runs on a loaded machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| iq_error_deg, worst sample | 2.03 | 2.54 | 2.57 |
-| phase_plus_deg | 87.97 to 91.11 | 87.46 to 91.53 | 87.43 to 91.35 |
-| phase_minus_deg | -92.03 to -88.89 | -92.54 to -88.47 | -92.57 to -88.65 |
+| iq_error_deg, worst sample | 2.04 | 2.54 | 2.58 |
+| phase_plus_deg | 87.96 to 91.10 | 87.46 to 91.53 | 87.42 to 91.36 |
+| phase_minus_deg | -92.04 to -88.90 | -92.54 to -88.47 | -92.57 to -88.64 |
 | sequence_plus / sequence_minus | 1 / 0 | 1 / 0 | 1 / 0 |
-| vce_peak_v | 1.59 to 1.61 | 1.60 to 1.62 | 1.60 to 1.62 |
+| vce_peak_v | 1.594 to 1.612 | 1.599 to 1.624 | 1.604 to 1.618 |
 | vbc_peak_v | 0.20 to 0.24 | -0.10 to -0.08 | 0.31 to 0.37 |
-| f_mhz (band 15, 1.25 V) | 3753 to 3762 | 3598 to 3608 | 3909 to 3915 |
+| f_mhz (band 15, 1.25 V) | 3748 to 3757 | 3594 to 3604 | 3903 to 3910 |
 | swing_v (a side) | 0.42 to 0.45 | 0.32 to 0.33 | 0.47 to 0.50 |
-| CPU time a sample | 2.4 min | 2.0 min | 2.7 min |
+| time a sample | 50 to 68 s | 43 to 50 s | 61 to 86 s |
 
-The peak Vce of the core devices reaches 1.62 V, just over the 1.6 V that the npn13G2 model states as vce_max. The bases are driven and the collector-base junction stays under 0.4 V forward, so the devices run near their BVceo and not in saturation. The swing at ss is below the 0.35 V at which the divider bench drives cml_div23.
+The peak Vce of the core devices reaches 1.624 V, just over the 1.6 V that the npn13G2 model states as vce_max. The bases are driven and the collector-base junction stays under 0.4 V forward, so the devices run near their BVceo and not in saturation. The swing at ss is below the 0.35 V at which the divider bench drives cml_div23.
 
 ### Time step of the qvco bench
 
