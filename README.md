@@ -83,8 +83,9 @@ each bench's share.
 
 The settling run has a behavioural oscillator and divider fitted at the corner and every
 other block on transistors; the ten-cycle run has every block on transistors. Both are
-described in doc/notes/loop.md, and doc/plots/ holds the lock transient of the settling
-run at tt (written by doc/plots.py from that run's folder). The design notes of each
+described in doc/notes/loop.md, and doc/plots/ holds the lock transient of the 2.4 us settling
+run at tt from the CI run of commit 2e37dc2 (written by doc/plots.py from that run's folder),
+not yet redrawn from the run above. The design notes of each
 block in doc/notes/ give its own bench figures, each naming its run.
 
 ## 3. Use
