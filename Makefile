@@ -11,7 +11,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test bench loop signoff pending clean
+.PHONY: all venv rtl test bench loop model budget standby signoff pending clean
 
 all: venv rtl
 
@@ -33,6 +33,43 @@ build/rtl/modulator_cosim.vvp: rtl/modulator.sv benches/modulator_cosim.sv
 	iverilog -g2012 -Wall -s modulator_cosim -o $@ rtl/modulator.sv benches/modulator_cosim.sv
 
 # ==============================================================================
+# Control logic
+# ==============================================================================
+
+LOGIC_RTL := $(wildcard rtl/*.sv)
+VLNGGEN   := /usr/local/share/ngspice/scripts/vlnggen
+
+rtl: build/rtl/synth_ctrl_cosim.so build/rtl/synth_ctrl.lint
+
+build/rtl/synth_ctrl.lint: $(LOGIC_RTL)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall -Irtl --top-module synth_ctrl $(LOGIC_RTL)
+	yosys -q -l build/rtl/synth_ctrl.yosys.log -p "read_slang $(LOGIC_RTL) --top synth_ctrl; synth -top synth_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+	touch $@
+
+# vlnggen names the library after the first .v source, and these are .sv, so
+# it comes out as .so and is renamed.
+build/rtl/synth_ctrl_cosim.so: $(LOGIC_RTL) benches/synth_ctrl_cosim.sv
+	rm -rf build/rtl/cosim
+	mkdir -p build/rtl/cosim
+	cd build/rtl/cosim && ngspice -b $(VLNGGEN) -- --build-jobs 1 --top-module synth_ctrl_cosim \
+	    $(addprefix ../../../,$(LOGIC_RTL)) ../../../benches/synth_ctrl_cosim.sv > vlnggen.log 2>&1
+	mv build/rtl/cosim/.so $@
+
+# ==============================================================================
+# Behavioural model
+# ==============================================================================
+
+all: build/model/qvco_phase.osdi
+
+build/model/qvco_phase.osdi: model/qvco_phase.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+standby: all
+	signoff sim $(CONFIG) standby --corner $(CORNER)
+
+# ==============================================================================
 # Benches and tests
 # ==============================================================================
 
@@ -44,6 +81,12 @@ bench: all
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+budget: all
+	$(PYTHON) doc/plot_budget.py build/signoff/dryquadsynth.sim.model/spec/model/tt
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)

@@ -17,6 +17,13 @@ LEVELS    = (0.6, 0.8, 1.15, 1.35, 1.7, 1.9)
 TARGET    = 3.7875e9
 BANDS     = range(32)
 
+# Plateau timing. Against twice the window and settling time and a 3.6 ns
+# start, the window ends moved by at most 1.4 MHz at ss, a small share of the
+# overlap margin, and the levels inside the window by up to 6 MHz.
+START  = 3.0e-9
+SETTLE = 0.4e-9
+WINDOW = 0.5e-9
+
 
 # ==============================================================================
 # Figures from the plateau frequencies
@@ -83,10 +90,12 @@ def report(result, amplitudes):
 
 def main():
     corner = spice.corner()
-    found = oscillator.plateaus(corner, BANDS, LEVELS, corner.folder / "plateaus")
+    found = oscillator.plateaus(corner, BANDS, LEVELS, corner.folder / "plateaus",
+                                start=START, settle=SETTLE, window=WINDOW)
     table = {band: frequencies for band, (frequencies, _) in found.items()}
     amplitudes = {band: float(np.min(swing)) for band, (_, swing) in found.items()}
     report(figures(table), amplitudes)
+    spice.cpu_figure()
 
 
 if __name__ == "__main__":

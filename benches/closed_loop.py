@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +22,11 @@ CODE_NODES = [f"code{i}" for i in range(logic.CODE_BITS)]
 LATE       = 20e-12                    # feedback lag at the start of the ten cycles
 CYCLES     = 10
 STATIC_OHM = 1000                      # source resistance of static control levels
+DTC_ON     = 0.1e-9                    # DTC enabled after the operating point
+
+# The DTC is held disabled through the operating point. Enabled there, gmin
+# stepping may leave its x latch and trip detector at their metastable balance,
+# which falls out some nanoseconds later as a stray pulse on fb.
 
 # The behavioural divided edge rises over about a third of an oscillator cycle
 # (90 ps). A sharper edge left up to 20 ps of step-placement noise on div at
@@ -28,10 +34,12 @@ STATIC_OHM = 1000                      # source resistance of static control lev
 # controlled by anything in the behavioural part.
 STEEPNESS  = 3.0
 
-# Loop filter capacitors, C1 behind R and C2 on vtune, as in loop_filter.spice.
-# Only their ratio is used, to read the settled tuning voltage after a burst
-# of pump charge before the R-C1-C2 network has relaxed.
-C1, C2 = 49.1e-12, 3.26e-12
+FILTER     = spice.CIRCUITS / "loop_filter.spice"
+
+# kit unit values of cap_cmim and rppd, typical
+CMIM_AREA  = 1.5e-15                   # F/um2
+CMIM_EDGE  = 40e-18                    # F/um of perimeter
+RPPD_SHEET = 260.0                     # ohm/sq
 
 
 @dataclass
@@ -65,6 +73,68 @@ def lock_voltage(tuning, target, window=(0.5, 2.0)):
         raise spice.BenchError(f"the fitted band does not reach {target / 1e6:.1f} MHz "
                                f"between {window[0]} and {window[1]} V")
     return min(roots, key=lambda r: abs(r - 1.25))
+
+
+# ==============================================================================
+# Loop filter values from its netlist
+# ==============================================================================
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+
+
+def spice_number(text):
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise spice.BenchError(f"{text!r} is not a number")
+    return float(found.group(1)) * SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+
+
+def filter_values(path=FILTER):
+    """C1 (mid to vss), C2 (vtune to vss) and R (vtune to mid) of the loop filter netlist."""
+    path = Path(path)
+    lines, inside = [], False
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.lower().startswith(".subckt loop_filter"):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    if not lines:
+        raise spice.BenchError(f"no loop_filter subcircuit in {path}")
+
+    values = {"C1": 0.0, "C2": 0.0, "R": 0.0}
+    plate = {frozenset(("mid", "vss")): "C1", frozenset(("vtune", "vss")): "C2"}
+    for line in lines:
+        words = line.split()
+        fixed = [w for w in words[1:] if "=" not in w]
+        given = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if not words[0].upper().startswith("X") or len(fixed) < 3:
+            raise spice.BenchError(f"unexpected line in {path.name}: {line}")
+        device, nodes = fixed[-1], fixed[:-1]
+        try:
+            if device == "cap_cmim" and frozenset(nodes) in plate:
+                w, l = spice_number(given["w"]) * 1e6, spice_number(given["l"]) * 1e6
+                values[plate[frozenset(nodes)]] += CMIM_AREA * w * l + CMIM_EDGE * 2 * (w + l)
+            elif device == "cparasitic" and frozenset(nodes) in plate:
+                values[plate[frozenset(nodes)]] += spice_number(given["c"])
+            elif device == "rppd" and frozenset(nodes[:2]) == {"vtune", "mid"} and not values["R"]:
+                values["R"] = RPPD_SHEET * spice_number(given["l"]) / spice_number(given["w"])
+            else:
+                raise spice.BenchError(f"unexpected part in {path.name}: {line}")
+        except KeyError as missing:
+            raise spice.BenchError(f"{words[0]} in {path.name} gives no {missing}") from None
+    for name, value in values.items():
+        if not value > 0:
+            raise spice.BenchError(f"no {name} in {path.name}")
+    return values
 
 
 # ==============================================================================
@@ -151,7 +221,7 @@ def settling_deck(corner, plan, reference, start_error, stop, vtune_start, prese
     release = reference.first_rise + 0.25 * period
     enable = reference.first_rise + 0.5 * period
 
-    levels = {"enable_bias": 1, "enable_dtc": 1}
+    levels = {"enable_bias": 1}
     levels.update(bits("trim", TRIM, 4))
     levels.update(bits("icp", ICP, 3))
     return f"""
@@ -162,6 +232,7 @@ def settling_deck(corner, plan, reference, start_error, stop, vtune_start, prese
 {logic.reference(reference, vdd_cmos="vdd_bench")}
 {controls(levels)}
 {stepped("preset", [(0, True), (enable, False)]) if preset else controls({"preset": 0})}
+{stepped("enable_dtc", [(0, False), (DTC_ON, True)])}
 {stepped("enable_pfd", [(0, False), (enable, True)])}
 {stepped("enable_pump", [(0, False), (enable, True)])}
 Vreset reset vss PWL(0 {{vdd_cmos}} {release:.12g} {{vdd_cmos}} {release + 100e-12:.12g} 0)
@@ -237,6 +308,49 @@ def phase_errors(t, ref, fb, level):
     return ref_edges[keep], error[keep]
 
 
+def start_error(t, ref, div, fb, level):
+    """fb minus ref at the first feedback edge made by a divided edge, and that edge.
+
+    A feedback edge before the first divided edge cannot come from the
+    divider, so it is refused rather than skipped.
+    """
+    div_edges = measure.crossings(t, div, level, 1)
+    fb_edges = measure.crossings(t, fb, level, 1)
+    ref_edges = measure.crossings(t, ref, level, 1)
+    if div_edges.size < 1 or ref_edges.size < 2:
+        raise spice.BenchError(f"{div_edges.size} div and {ref_edges.size} ref edges")
+    stray = fb_edges[fb_edges < div_edges[0]]
+    if stray.size:
+        raise spice.BenchError(f"fb rose at {stray[0] * 1e9:.3f} ns, before the first divided "
+                               f"edge at {div_edges[0] * 1e9:.3f} ns")
+    period = np.median(np.diff(ref_edges))
+    after = fb_edges[fb_edges > div_edges[0]]
+    if after.size < 1 or after[0] - div_edges[0] > period / 2:
+        raise spice.BenchError(f"no fb edge within half a period of the divided edge at "
+                               f"{div_edges[0] * 1e9:.3f} ns")
+    first = after[0]
+    nearest = ref_edges[np.argmin(np.abs(ref_edges - first))]
+    if abs(first - nearest) > period / 2:
+        raise spice.BenchError(f"no reference edge within half a period of fb at {first * 1e9:.3f} ns")
+    return float(first - nearest), float(first)
+
+
+def frequency_error(t, wave, start, stop, target):
+    """Relative error of the frequency of wave's rising zero crossings from start to stop."""
+    crossings = measure.crossings(t, wave, 0.0, 1)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if start < t[0] or stop > t[-1] or crossings.size < 3:
+        raise spice.BenchError(f"{crossings.size} crossings from {start * 1e9:.2f} to "
+                               f"{stop * 1e9:.2f} ns")
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return float(frequency / target - 1.0)
+
+
+def reference_offset(period):
+    """Relative error of a reference of the given period from 125 MHz."""
+    return 1.0 / (period * logic.REFERENCE) - 1.0
+
+
 # ==============================================================================
 # Bias lines held through the ten-cycle operating point
 # ==============================================================================
@@ -299,6 +413,7 @@ FULL_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(vtune)", "v(xsynth.xfilter.mid)"
                 "v(early)", "i(vsupply)", "i(vsupply_cmos)")
 STAGE_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(xsynth.tank_ip)", "v(xsynth.tank_in)")
 FREE_RUN = 26e-9                      # the divider's first edge comes 15 to 20 ns after release
+WARM     = 2e-9                       # the kicked oscillator reaches its swing
 
 # ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is
 # present. The ten-cycle runs restore the default; the settling run keeps 1,
@@ -324,7 +439,7 @@ def full_deck(corner, plan, bias, reference, step, timing=None, options="noopite
     bias gives the values at which HELD_LINES are held through the operating point.
     """
     channel = logic.channel_word(N)
-    levels = {"enable_bias": 1, "enable_qvco": 1, "enable_dtc": 1, "enable_buf": 1, "swap": 0}
+    levels = {"enable_bias": 1, "enable_qvco": 1, "enable_buf": 1, "swap": 0}
     levels.update(bits("band", plan.band, 5))
     levels.update(bits("trim", TRIM, 4))
     levels.update(bits("icp", ICP, 3))
@@ -365,6 +480,7 @@ Vref_second ref_source ref_mid PULSE(0 {cmos} {when['second_td']:.12g} 100p 100p
 +                                  {when['second_pw']:.12g} {when['second_per']:.12g})
 Xref_driver ref ref_source vdd_bench vss sg13g2_buf_2
 {controls(levels)}
+{stepped("enable_dtc", [(0, False), (DTC_ON, True)])}
 {stepped("enable_div", [(0, False), (0.2e-9, True)])}
 {waiting("enable_pfd", when["enable"])}
 {waiting("enable_pump", when["enable"])}
@@ -489,8 +605,11 @@ def align(folder, data):
     driver = float(np.mean(ref_edges - programmed))
 
     # Iterate the grid until the predicted feedback edges sit LATE behind it.
-    cycles = 8 + CYCLES
+    # The pump is enabled no earlier than CYCLES periods after the start, so the
+    # oscillator's frequency can be read over the ten periods before it acts.
     first = stop + period / 4 + 0.5e-9
+    waiting = max(0, int(np.ceil((CYCLES * period + WARM - first) / period)))
+    cycles = 8 + CYCLES + waiting
     for _ in range(8):
         rises = first + driver + period * np.arange(cycles + 4)
         outputs = modulator_outputs(data, rises, period)
@@ -507,6 +626,10 @@ def align(folder, data):
         raise spice.BenchError("the reference grid did not settle")
     settled = np.nonzero(np.abs(lag - LATE) > 3e-12)[0]
     start = (settled[-1] + 1) if settled.size else 0
+    while first + period * (np.argmin(np.abs(rises - nearest[start])) - 0.25) < CYCLES * period + WARM:
+        start += 1
+        if start >= cycles:
+            raise spice.BenchError("no predicted feedback edge late enough to enable the pump")
     if cycles - start < CYCLES or np.ptp(lag[start:]) > 5e-12:
         raise spice.BenchError(f"predicted feedback lags {np.round(lag * 1e12, 2)} ps")
     if np.any(doubtful):
@@ -550,6 +673,8 @@ def ten_cycles(folder, corner, plan):
     if np.count_nonzero(inside) != CYCLES:
         raise spice.BenchError("a reference edge of the ten cycles has no feedback edge near it")
     lags = lags[inside]
+    before = frequency_error(t, wave["v(xsynth.tank_ip)"] - wave["v(xsynth.tank_in)"],
+                             enable - CYCLES * period, enable, N / period)
 
     # oscillator cycles between divider edges against 16 + P at the opening edge
     div = measure.crossings(t, wave["v(div)"], half, 1)
@@ -566,10 +691,12 @@ def ten_cycles(folder, corner, plan):
                                f"{data['opened'][:CYCLES]}")
 
     # settled tuning voltage, the charge on C1 and C2 spread over both
+    parts = filter_values()
+
     def settled(moment):
         mid = np.interp(moment, t, wave["v(xsynth.xfilter.mid)"])
         tune = np.interp(moment, t, wave["v(vtune)"])
-        return (C1 * mid + C2 * tune) / (C1 + C2)
+        return (parts["C1"] * mid + parts["C2"] * tune) / (parts["C1"] + parts["C2"])
 
     moved = settled(t[-1]) - settled(enable)
     correction = np.sign(plan.kv) * moved
@@ -585,6 +712,9 @@ def ten_cycles(folder, corner, plan):
         "power_mw": 1e3 * float(power),
         "start_lag_ps": 1e12 * float(lags[0]),
         "end_lag_ps": 1e12 * float(lags[-1]),
+        "lag_drift_ps": 1e12 * float(lags[-1] - lags[0]),
+        "osc_error_ppm": 1e6 * before,
+        "reference_offset_ppm": 1e6 * reference_offset(period),
         "counts_min": float(np.min(counted)),
         "counts_max": float(np.max(counted)),
     }

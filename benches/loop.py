@@ -22,7 +22,7 @@ MIDDLE      = 1.25                     # middle of the tuning window
 FIT_VOLTS   = (0.7, 1.25, 1.8)
 ENDS        = (4, 24)                  # bands that set the first guess
 START_ERROR = 520e-12                  # first feedback edge behind the reference, at least 500 ps
-SETTLE_STOP = 2.0e-6                   # within 20 ps by 0.91 us at ff, the slowest
+SETTLE_STOP = 2.0e-6                   # judged from 1.0 us, where ss still pulls in
 JUDGED      = 1e-6                     # the last microsecond
 STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
 REFERENCE   = logic.Reference("ref", first_rise=2e-9)
@@ -104,7 +104,7 @@ def bias_lines(corner, folder):
 
 
 def prepare(corner, folder):
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         tuning_job = pool.submit(band_for, corner, folder / "qvco")
         divider_job = pool.submit(divider_delay, corner, folder / "divider")
         dtc_job = pool.submit(dtc_step, corner, folder / "dtc")
@@ -122,27 +122,39 @@ def prepare(corner, folder):
 # Runs
 # ==============================================================================
 
+SETTLE_SIGNALS = ("v(ref)", "v(fb)", "v(vtune)", "v(early)", "v(div)")
+
+
 def settling(corner, plan, folder):
+    """Figures of the settling run, and its phase-error transient from the first divided edge."""
     results = []
 
     def run(options):
         body = closed_loop.settling_deck(corner, plan, REFERENCE, START_ERROR, SETTLE_STOP,
-                                         corner.vdd / 2, options=options)
+                                         corner.vdd / 2, signals=" ".join(SETTLE_SIGNALS),
+                                         options=options)
         results.append(spice.run("settling", spice.deck("* settling run", body, corner), folder))
 
     closed_loop.first_converging(run)
-    table = spice.wrdata(folder / "settling.txt", 4)
+    table = spice.wrdata(folder / "settling.txt", len(SETTLE_SIGNALS))
     t = table[:, 0]
-    edges, errors = closed_loop.phase_errors(t, table[:, 1], table[:, 3], corner.vdd_cmos / 2)
-    if errors[0] < 500e-12:
-        raise spice.BenchError(f"the run started only {errors[0] * 1e12:.0f} ps late")
+    ref, fb, div = table[:, 1], table[:, 3], table[:, 9]
+    half = corner.vdd_cmos / 2
+    start, first_fb = closed_loop.start_error(t, ref, div, fb, half)
+    if start < 500e-12:
+        raise spice.BenchError(f"the run started only {start * 1e12:.0f} ps late")
+    edges, errors = closed_loop.phase_errors(t, ref, fb, half)
+    keep = edges > first_fb - REFERENCE.period / 2
+    edges, errors = edges[keep], errors[keep]
     judged = edges > edges[-1] - JUDGED
     if np.count_nonzero(judged) < 100:
         raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the judged microsecond")
-    return {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
-            "start_error_ps": 1e12 * float(errors[0]),
-            "settle_mean_ps": 1e12 * float(np.mean(errors[judged])),
-            "settle_cpu_s": results[-1].cpu_s}
+    figures = {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
+               "start_error_ps": 1e12 * start,
+               "settle_mean_ps": 1e12 * float(np.mean(errors[judged])),
+               "settle_cpu_s": results[-1].cpu_s}
+    transient = {"edges": edges, "errors": errors, "start": start}
+    return figures, transient
 
 
 def ten_cycles(corner, plan, folder):
@@ -180,7 +192,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, corner, plan, folder / "settling")
         full_job = pool.submit(ten_cycles, corner, plan, folder / "full")
-        figures = settle_job.result()
+        figures, _ = settle_job.result()
         figures.update(full_job.result())
     cpu = {name: figures.pop(name) for name in CPU_FIGURES}
 

@@ -46,9 +46,8 @@ def nodesets(prefix):
     return (f".nodeset v({prefix}xcore.tail_i)=1.0 v({prefix}xcore.tail_q)=1.0")
 
 
-def plateau_wave(levels):
+def plateau_wave(levels, start=START, settle=SETTLE, window=MEASURE):
     """PWL points holding each tuning level, and the (begin, end) of each measuring window."""
-    start, settle, window = START, SETTLE, MEASURE
     points = [(0.0, levels[0])]
     windows = [(start - window, start)]
     moment = start
@@ -140,8 +139,11 @@ def deck(corner, title, lines, control):
 # ngspice sometimes meets a NaN in the first Newton step of the operating point
 # (the npn13G2 self-heating node) and then fails it. The same deck converges
 # with the first step skipped or with a different gmin, so a failed operating
-# point is retried with these options before the run counts as failed.
-RETRIES = ("", ".option noopiter", ".option gmin=1e-10", ".option noopiter gmin=1e-10")
+# point is retried with these options before the run counts as failed. The
+# last one, a 1 Tohm shunt on every node, was the only one to converge for
+# sample 9 at ss with the final base bias.
+RETRIES = ("", ".option noopiter", ".option gmin=1e-10", ".option noopiter gmin=1e-10",
+           ".option rshunt=1e12")
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
@@ -164,7 +166,24 @@ def run(name, text, folder):
 # Frequency against band and tuning voltage
 # ==============================================================================
 
-def plateaus(corner, bands, levels, folder, name="plateaus"):
+def half_cycle_frequency(time, wave):
+    """Mean frequency over the largest even number of half cycles between zero crossings.
+
+    Rising and falling crossings both count, so a window of 1.5 cycles is
+    enough. An even count of half cycles makes an offset or an unequal duty
+    cycle cancel.
+    """
+    rising = measure.crossings(time, wave, 0.0, 1)
+    falling = measure.crossings(time, wave, 0.0, -1)
+    edges = np.sort(np.concatenate([rising, falling]))
+    if edges.size < 3:
+        raise measure.MeasureError(f"only {edges.size} zero crossings")
+    halves = 2 * ((edges.size - 1) // 2)
+    return halves / (2.0 * (edges[halves] - edges[0]))
+
+
+def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle=SETTLE,
+             window=MEASURE):
     """Frequency (Hz) and tank amplitude (V, single-ended peak) at each level of each band.
 
     One transient a band, with vtune stepped through the levels. The band
@@ -174,7 +193,7 @@ def plateaus(corner, bands, levels, folder, name="plateaus"):
     bands = list(bands)
     if not bands or not levels:
         raise spice.BenchError("no band or tuning level to simulate")
-    wave, windows = plateau_wave(list(levels))
+    wave, windows = plateau_wave(list(levels), start, settle, window)
     stop = windows[-1][1]
     folder = Path(folder)
     for band in bands:
@@ -214,7 +233,7 @@ def plateaus(corner, bands, levels, folder, name="plateaus"):
         for begin, end in windows:
             inside = (time >= begin) & (time <= end)
             try:
-                frequencies.append(measure.frequency(time[inside], tank[inside]))
+                frequencies.append(half_cycle_frequency(time[inside], tank[inside]))
             except measure.MeasureError as error:
                 raise spice.BenchError(f"band {band}, window {begin:.3g} s: {error}") from error
             amplitudes.append(np.ptp(tank[inside]) / 4)

@@ -14,13 +14,13 @@ FIRST     = 6e-9        # first reference edge, after enable has settled
 SETTLE    = 2           # cycles before the first sweep segment, one before each other
 MID       = 8           # trim code at start-up
 CODES     = 16
-COARSE    = {MID: np.arange(-15.0, 15.5, 3.0),     # also the pump charge sweep
-             0: np.arange(-35.0, 35.5, 5.0),
-             15: np.arange(-35.0, 35.5, 5.0)}
+COARSE    = {MID: np.arange(-18.0, 18.5, 3.0),     # also the pump charge sweep
+             0: np.arange(-35.0, 0.5, 5.0),
+             15: np.arange(0.0, 35.5, 5.0)}
 SKEWED    = np.arange(-18.0, 18.5, 6.0)            # around the zero expected with mismatch
 SHIFT     = 0.02 * 0.6e3                           # 2% of a 0.6 ns reset pulse, in ps
-FINE      = {MID: (0.25, 6)}                       # step and steps either side
-FINE_EACH = (0.75, 5)
+FINE      = {MID: (0.25, 6), 0: (0.75, 5), 15: (0.75, 5)}    # step and steps either side
+FINE_NEAR = (0.5, 6)    # a code beside the zero, centred by interpolation
 ZERO_SPAN = 6.0         # fit span either side of the smallest net charge
 
 # A scaled copy of one pump half adds 2% to that half. It uses the pump's own
@@ -207,6 +207,8 @@ def run(corner, name, cycles, mismatch=None):
 def threshold(rows, trim):
     """Skew at which early is high in half the cycles of a sweep."""
     picked = sorted((s, e) for t, s, e, _ in rows if t == trim)
+    if len(picked) < 2:
+        raise spice.BenchError(f"trim {trim}: {len(picked)} cycles swept")
     skews = np.array([s for s, _ in picked])
     highs = np.array([e for _, e in picked])
     if not highs[0] or highs[-1]:
@@ -218,8 +220,11 @@ def threshold(rows, trim):
 
 def pump_zero(rows, trim=MID):
     """Skew of zero net charge, from a line through the points nearest it."""
-    skews = np.array([s for t, s, _, _ in rows if t == trim])
-    charge = np.array([q for t, _, _, q in rows if t == trim])
+    picked = sorted((s, q) for t, s, _, q in rows if t == trim)
+    if len(picked) < 3:
+        raise spice.BenchError(f"trim {trim}: {len(picked)} cycles for the pump charge")
+    skews = np.array([s for s, _ in picked])
+    charge = np.array([q for _, q in picked])
     if not (charge[0] < 0 < charge[-1]):
         raise spice.BenchError("net pump charge does not change sign over the sweep")
     near = np.abs(skews - skews[np.argmin(np.abs(charge))]) <= ZERO_SPAN
@@ -238,6 +243,37 @@ def candidates(points, zero):
     return sorted({low, min(low + 1, CODES - 1)})
 
 
+def beside(points, zero):
+    """The code beside the measured threshold nearer the zero, on its side, while
+    no two neighbouring measured codes lie either side of the zero; else None."""
+    below = [c for c in points if points[c] <= zero]
+    above = [c for c in points if points[c] > zero]
+    if not below or not above:
+        raise spice.BenchError(f"the zero at {zero:.2f} ps lies beyond the trim reach")
+    low, high = max(below), min(above)
+    if high < low:
+        raise spice.BenchError(f"threshold falls from trim {high} to {low}")
+    if high == low + 1:
+        return None
+    return low + 1 if zero - points[low] < points[high] - zero else high - 1
+
+
+def settled(points, zero):
+    """Code nearest the zero among two measured neighbours either side of it,
+    the signed offset of its threshold from the zero, and the step between them."""
+    for code in sorted(points):
+        if code + 1 not in points:
+            continue
+        below, above = points[code], points[code + 1]
+        if above <= below:
+            raise spice.BenchError(f"threshold falls from trim {code} to {code + 1} "
+                                   f"({below:.2f} to {above:.2f} ps)")
+        if below <= zero < above:
+            nearest = code if zero - below <= above - zero else code + 1
+            return nearest, points[nearest] - zero, above - below
+    raise spice.BenchError(f"no two neighbouring trim codes measured either side of {zero:.2f} ps")
+
+
 def main():
     corner = spice.corner()
 
@@ -251,20 +287,27 @@ def main():
                                  sign))
              for sign, direction in (("up", -1), ("dn", 1))}
 
-    wanted = set(centres)
-    for sign in zeros:
-        wanted.update(candidates(centres, zeros[sign]))
-    for code in sorted(wanted):
-        if code not in centres:
-            centres[code] = float(np.interp(code, sorted(centres),
-                                            [centres[c] for c in sorted(centres)]))
+    # the two codes either side of the zero, and both ends of the trim
+    wanted = sorted(set(centres) | set(candidates(centres, zero)))
     segments = []
-    for code in sorted(wanted):
-        step, count = FINE.get(code, FINE_EACH)
-        segments.append((code, np.round(centres[code] + step * np.arange(-count, count + 1), 2)))
-    fine_plan = plan(segments)
-    fine = run(corner, "fine", fine_plan)
-    points = {code: threshold(fine, code) for code in sorted(wanted)}
+    for code in wanted:
+        centre = float(np.interp(code, sorted(centres), [centres[c] for c in sorted(centres)]))
+        step, count = FINE.get(code, FINE_NEAR)
+        segments.append((code, np.round(centre + step * np.arange(-count, count + 1), 2)))
+    fine = run(corner, "fine", plan(segments))
+    points = {code: threshold(fine, code) for code in wanted}
+
+    # the line through the coarse thresholds can miss by a code, because the
+    # bank's steps differ, so a short run adds the code that closes the gap
+    for number in range(CODES):
+        code = beside(points, zero)
+        if code is None:
+            break
+        known = sorted(points)
+        centre = float(np.interp(code, known, [points[c] for c in known]))
+        step, count = FINE_NEAR
+        skews = np.round(centre + step * np.arange(-count, count + 1), 2)
+        points[code] = threshold(run(corner, f"near{number}", plan([(code, skews)])), code)
 
     up_pct, dn_pct = applied(corner)
 
@@ -276,11 +319,13 @@ def main():
     spice.figure("trim_span_ps", high - low)
     spice.figure("trim_margin_ps", min(high - max(zeros.values()), min(zeros.values()) - low))
     for sign, pct in (("up", up_pct), ("dn", dn_pct)):
-        code = min(points, key=lambda c: abs(points[c] - zeros[sign]))
         spice.figure(f"mismatch_{sign}_pct", pct)
         spice.figure(f"pump_zero_{sign}_ps", zeros[sign])
-        spice.figure(f"trim_code_{sign}", code)
-        spice.figure(f"trim_error_{sign}_ps", points[code] - zeros[sign])
+
+    code, offset, step = settled(points, zero)
+    spice.figure("trim_code", code)
+    spice.figure("residual_offset_ps", offset)
+    spice.figure("trim_step_ps", step)
     spice.cpu_figure()
 
 

@@ -10,15 +10,30 @@ import oscillator
 import spice
 from model import measure
 
-BAND   = 15            # mid code, 3.76 GHz at tt
-VTUNE  = 1.25
-STOP   = 12e-9         # a mismatched pair at ss settles within 0.05 degree by 10 ns
-WINDOW = 1.5e-9        # five to six cycles
+TARGETS = (3.70e9, 3.85e9)     # channel ends
+PRESET  = 1.25                 # vtune while the band search counts
+PROBES  = (4, 24)              # bands that oscillate at every corner
+STAND_INS = {4: (5, 3), 24: (23, 25)}
+LEVELS  = (1.25, 0.95, 1.55)   # PRESET first; the others span half a band step at the lowest Kv
+MISS    = 20e6                 # largest distance of a case from its target, with the drift below
 
-# The whole run takes the 5 ps step of the frequency benches, about 50 points a
-# cycle. Halving it, in the window alone or over the whole run, moved the
-# phase of the worst sample at ss by under 0.01 degree.
-LEAST_POINTS = 45      # a cycle, in the window
+# Probe plateaus are short, because they only pick the band and its vtune and
+# each case then measures its own frequency. The probes read 5 to 12 MHz
+# above the cases, because the bias still drifts after the probe windows.
+PROBE_START  = 3.0e-9
+PROBE_SETTLE = 0.5e-9
+PROBE_WINDOW = 1.0e-9
+
+# Each case ends once the phase has settled. The phase of three consecutive
+# windows gives the rest of an exponential decay, which must be under SETTLED.
+# At ss the phase decays with about 5 ns at 3.85 GHz and 2 ns mid-channel.
+# A case that has not settled by STOP is run once more to LONG_STOP.
+STOP      = 16e-9
+LONG_STOP = 24e-9
+WINDOW    = 1.5e-9
+SETTLED   = 0.1
+STILL     = 0.01               # degree a window, the scatter of a settled phase
+LEAST_POINTS = 45              # a cycle, in the window
 SENSES = ((1, "plus"), (-1, "minus"))
 
 CORE   = "xqvco.xcore"
@@ -32,64 +47,172 @@ NODES += sorted({node for device in DEVICES for node in device[1:]})
 
 
 # ==============================================================================
-# Deck
+# Band and vtune the band search leaves
 # ==============================================================================
 
-def run(corner, sign, name):
+def pick(table, target):
+    """Band whose frequency at PRESET is nearest target, and the vtune that gives target on it.
+
+    table holds {probe band: frequencies at LEVELS} in Hz. The bank and the
+    varactor add capacitance, so 1/f^2 is the sum of a part linear in the band
+    code and a part that follows vtune alone, which the probes give.
+    """
+    bands = sorted(table)
+    if len(bands) != 2 or bands[0] == bands[1]:
+        raise spice.BenchError(f"two distinct probe bands expected, got {bands}")
+    inverse = {}
+    for band in bands:
+        frequencies = np.asarray(table[band], dtype=float)
+        if frequencies.shape != (len(LEVELS),) or not np.all(frequencies > 0):
+            raise spice.BenchError(f"probe band {band} has frequencies {table[band]}")
+        inverse[band] = 1.0 / frequencies ** 2
+    low, high = bands
+    preset = LEVELS.index(PRESET)
+    per_code = (inverse[high][preset] - inverse[low][preset]) / (high - low)
+    if per_code <= 0:
+        raise spice.BenchError(f"probe band {high} is not below probe band {low}")
+
+    codes = np.arange(32)
+    at_preset = inverse[low][preset] + (codes - low) * per_code
+    band = int(np.argmin(np.abs(at_preset ** -0.5 - target)))
+
+    tuning = np.mean([inverse[b] - inverse[b][preset] for b in bands], axis=0)
+    curve = np.polynomial.polynomial.polyfit(LEVELS, tuning, 2)
+    curve[0] -= 1.0 / target ** 2 - at_preset[band]
+    roots = [r.real for r in np.polynomial.polynomial.polyroots(curve)
+             if abs(r.imag) < 1e-9 and 0.6 <= r.real <= 1.9]
+    if not roots:
+        raise spice.BenchError(f"band {band} does not reach {target / 1e6:.1f} MHz in the window")
+    vtune = min(roots, key=lambda r: abs(r - PRESET))
+    return band, float(vtune), float(at_preset[band] ** -0.5)
+
+
+def probe(corner):
+    """Frequencies at LEVELS of two probe bands.
+
+    Sample 9 at ss finds no operating point for band 4 with any of the
+    retry options, so a probe whose operating point fails gives way to a
+    neighbour.
+    """
+    table = {}
+    for first in PROBES:
+        for band in (first,) + STAND_INS[first]:
+            try:
+                found = oscillator.plateaus(corner, [band], LEVELS, corner.folder / f"probe{band}",
+                                            name=f"probe{band}", start=PROBE_START,
+                                            settle=PROBE_SETTLE, window=PROBE_WINDOW)
+            except spice.BenchError as error:
+                if not oscillator.op_failed(error):
+                    raise
+                print(f"probe band {band}: no operating point", file=sys.stderr)
+                continue
+            table[band] = found[band][0]
+            break
+        else:
+            raise spice.BenchError(f"no operating point for probe band {first} or its stand-ins")
+    return table
+
+
+# ==============================================================================
+# One case
+# ==============================================================================
+
+def run(corner, band, vtune, sign, target, name, stop):
     folder = corner.folder / name
-    lines = oscillator.circuit(corner, BAND, VTUNE, sign=sign)
-    control = [f"tran {oscillator.STEP:.3e} {STOP:.4e} 0 {oscillator.STEP:.3e}",
+    lines = oscillator.circuit(corner, band, vtune, sign=sign, guess=target)
+    control = [f"tran {oscillator.STEP:.3e} {stop:.4e} 0 {oscillator.STEP:.3e}",
                "wrdata waves.txt " + " ".join(f"v({node})" for node in NODES)]
-    oscillator.run(name, oscillator.deck(corner, f"* QVCO quadrature, kick sense {sign:+d}",
+    oscillator.run(name, oscillator.deck(corner, f"* QVCO quadrature, band {band}, kick sense {sign:+d}",
                                          lines, control), folder)
     table = spice.wrdata(folder / "waves.txt", len(NODES))
-    time = table[:, 0]
-    late = time >= STOP - WINDOW
-    points = np.count_nonzero(late)
-    wave = {node: table[late, 2 * k + 1] for k, node in enumerate(NODES)}
-    return time[late], wave, points
+    return table[:, 0], {node: table[:, 2 * k + 1] for k, node in enumerate(NODES)}
 
 
-# ==============================================================================
-# Figures
-# ==============================================================================
+def rest(phases):
+    """What is left of a settling phase after the last of three consecutive windows, in degrees.
 
-def analyse(time, wave, corner):
+    A decay that slows by the same ratio each window is summed to its end. A
+    phase that still grows, or swings, counts as settled only when it moves
+    by less than STILL.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (3,) or not np.all(np.isfinite(phases)):
+        raise spice.BenchError(f"three window phases expected, got {phases}")
+    first, last = np.diff(phases)
+    if abs(last) <= STILL:
+        return abs(last)
+    ratio = last / first if first != 0 else np.inf
+    if not 0 < ratio < 1:
+        return np.inf
+    return abs(last) * ratio / (1 - ratio)
+
+
+def analyse(time, wave, corner, stop):
+    windows = [(time >= stop - (k + 1) * WINDOW) & (time < stop - k * WINDOW) for k in (2, 1)]
+    late = time >= stop - WINDOW
     i = wave["tank_ip"] - wave["tank_in"]
     q = wave["tank_qp"] - wave["tank_qn"]
-    frequency = measure.frequency(time, i)
-    phase = measure.phase_deg(time, i, q)
-    sequence = float(wave["sequence"][-1] > corner.vdd_cmos / 2)
-    vce = max(np.max(wave[c] - wave[e]) for c, _, e in DEVICES)
-    vbc = max(np.max(wave[b] - wave[c]) for c, b, _ in DEVICES)
-    swing = min(np.ptp(i), np.ptp(q)) / 4
-    return dict(frequency=frequency, phase=phase, sequence=sequence, vce=vce, vbc=vbc, swing=swing)
+    frequency = measure.frequency(time[late], i[late])
+    cycles = WINDOW * frequency
+    if np.count_nonzero(late) < LEAST_POINTS * cycles:
+        raise spice.BenchError(f"only {np.count_nonzero(late) / cycles:.0f} points a cycle in the window")
+    phase = measure.phase_deg(time[late], i[late], q[late])
+    earlier = [measure.phase_deg(time[w], i[w], q[w]) for w in windows]
+    return dict(frequency=frequency, phase=phase, unsettled=rest(earlier + [phase]),
+                sequence=float(wave["sequence"][-1] > corner.vdd_cmos / 2),
+                vce=max(np.max((wave[c] - wave[e])[late]) for c, _, e in DEVICES),
+                vbc=max(np.max((wave[b] - wave[c])[late]) for c, b, _ in DEVICES),
+                swing=min(np.ptp(i[late]), np.ptp(q[late])) / 4)
 
+
+def case(corner, band, vtune, sign, target, name):
+    for stop in (STOP, LONG_STOP):
+        time, wave = run(corner, band, vtune, sign, target, name, stop)
+        result = analyse(time, wave, corner, stop)
+        if result["unsettled"] <= SETTLED:
+            return result
+    raise spice.BenchError(f"{name}: {result['unsettled']:.3f} degree of phase still to settle "
+                           f"at {LONG_STOP * 1e9:.0f} ns")
+
+
+def sense_errors(results):
+    """Cases whose sequence disagrees with the sign of the phase (1 when Q lags I)."""
+    return sum(int(r["sequence"] != float(r["phase"] > 0)) for r in results)
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
 
 def main():
     corner = spice.corner()
-    results = {}
-    for sign, name in SENSES:
-        time, wave, points = run(corner, sign, f"sense_{name}")
-        result = analyse(time, wave, corner)
-        cycles = (time[-1] - time[0]) * result["frequency"]
-        if points < LEAST_POINTS * cycles:
-            raise spice.BenchError(f"only {points / cycles:.0f} points a cycle in the window")
-        results[name] = result
+    table = probe(corner)
+    results = []
+    for target in TARGETS:
+        band, vtune, preset = pick(table, target)
+        label = f"{target / 1e9:.2f}".replace(".", "g")
+        spice.figure(f"band_{label}", band)
+        spice.figure(f"vtune_{label}_v", vtune)
+        spice.figure(f"f_preset_{label}_mhz", preset / 1e6)
+        for sign, name in SENSES:
+            result = case(corner, band, vtune, sign, target, f"{label}_{name}")
+            spice.figure(f"phase_{label}_{name}_deg", result["phase"])
+            spice.figure(f"sequence_{label}_{name}", result["sequence"])
+            spice.figure(f"f_{label}_{name}_mhz", result["frequency"] / 1e6)
+            result["miss"] = abs(result["frequency"] - target)
+            results.append(result)
 
-    phases = [r["phase"] for r in results.values()]
-    spice.figure("iq_error_deg", measure.quadrature_error_deg(phases))
-    for name, result in results.items():
-        spice.figure(f"phase_{name}_deg", result["phase"])
-        spice.figure(f"sequence_{name}", result["sequence"])
-    # sequence reads 1 when Q lags I, which is a positive phase here
-    misread = sum(int(r["sequence"] != float(r["phase"] > 0)) for r in results.values())
-    spice.figure("senses", len({np.sign(p) for p in phases}))
-    spice.figure("sequence_errors", misread)
-    spice.figure("vce_peak_v", max(r["vce"] for r in results.values()))
-    spice.figure("vbc_peak_v", max(r["vbc"] for r in results.values()))
-    spice.figure("f_mhz", results["plus"]["frequency"] / 1e6)
-    spice.figure("swing_v", min(r["swing"] for r in results.values()))
+    spice.figure("iq_error_deg", measure.quadrature_error_deg([r["phase"] for r in results]))
+    spice.figure("sense_errors", sense_errors(results))
+    spice.figure("vce_peak_v", max(r["vce"] for r in results))
+    spice.figure("vbc_peak_v", max(r["vbc"] for r in results))
+    spice.figure("swing_v", min(r["swing"] for r in results))
+    spice.figure("unsettled_deg", max(r["unsettled"] for r in results))
+    miss = max(r["miss"] for r in results)
+    spice.figure("f_miss_mhz", miss / 1e6)
+    spice.cpu_figure()
+    if miss > MISS:
+        raise spice.BenchError(f"a case runs {miss / 1e6:.1f} MHz from its target")
 
 
 if __name__ == "__main__":

@@ -14,14 +14,33 @@ import loop
 import spice
 from model import measure
 
-RUN      = 320e-9                      # 40 reference cycles
+RUN      = 240e-9                      # 30 reference cycles
 WINDOW   = 10                          # cycles judged, whole periods of the 0.3 fraction too
+
+# The divided edge sits where the cycle count crosses f(vtune) times this
+# delay, and the first edge is placed by time, so the delay moves the edges
+# only by Kv times the change of vtune times the delay, well under 0.1 ps near
+# lock. The bench therefore takes a fixed value near the divider's and skips
+# the divider run.
+DIVIDER_DELAY = 0.5e-9
+
+
+def prepare(corner, folder):
+    """Band, tuning curve and DTC step at the corner, one run at a time."""
+    band, tuning, _ = loop.band_for(corner, folder / "qvco")
+    lsb, offset = loop.dtc_step(corner, folder / "dtc")
+    vtune_lock = closed_loop.lock_voltage(tuning, loop.TARGET)
+    slope = np.polynomial.polynomial.polyder(tuning)
+    kv = float(np.polynomial.polynomial.polyval(vtune_lock, slope))
+    return closed_loop.Plan(band=band, tuning=tuning, kv=kv, vtune_lock=vtune_lock,
+                            divider_delay=DIVIDER_DELAY, dtc_lsb=lsb, dtc_offset=offset,
+                            gain=closed_loop.gain_word(lsb))
 
 
 def main():
     corner = spice.corner()
     folder = corner.folder
-    plan, _ = loop.prepare(corner, folder)
+    plan = prepare(corner, folder)
     (folder / "plan.json").write_text(json.dumps(asdict(plan), indent=1))
 
     # Near lock from the start: the filter at the lock voltage, and the first

@@ -148,8 +148,11 @@ XMz3  tail_gate3 drain3 vss vss      sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=
 XMp4  tail_gate gate4 tail_gate4 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMz4  tail_gate4 drain4 vss vss      sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* base bias, 0.19 vdd under vdd
-XRbt  vdd base_bias vss              rppd         w=0.5u l=7.65u                                         ; 4 kohm, stiff against 30 uA of base current at 125 C
+* base bias, 0.155 vdd under vdd
+* The bases sit this high to hold the peak Vce of the pair under the 1.6 V
+* vce_max of npn13G2. The collector-base junction then swings up to 0.56 V
+* forward at ff, where it still carries no current at -40 C.
+XRbt  vdd base_bias vss              rppd         w=0.5u l=5.9u                                          ; 3.12 kohm, stiff against 30 uA of base current at 125 C
 XRbb  base_bias vss vss              rppd         w=0.5u l=33.4u                                         ; 17 kohm
 XCbb  base_bias vss                  cap_cmim     w=26u l=26u                                            ; 1 pF
 

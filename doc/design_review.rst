@@ -155,3 +155,129 @@ was checked against the design as it stands.
      - The sequencer restarts from the band search after a changed channel
        word (at wake if it was written in standby) and after loss of lock.
      - Not built yet. The rule stands in the sequencer row of signoff/pending.
+
+3. Findings of the review of the first loop
+===========================================
+
+The first closed loop was read as a designer reads it at a review, from the
+netlists, the bench scripts and the waveforms of a clean-clone CI run. The
+table below gives each finding with its fix and the run that covers it. The
+figures are from ``signoff sim`` runs of single benches on the schematic, on
+the working tree on top of commit 1bac7b4, unless the cell names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - The core npn13G2 reached a peak Vce of 1.61 to 1.62 V, over the
+       1.6 V that the kit's model states.
+     - serious
+     - The upper base-divider resistor went from 4 to 3.12 kohm, so the bases
+       sit lower and the swing leaves more headroom.
+     - Row vce_peak on every qvco sample. 1.553, 1.518 and 1.552 V at tt, ss
+       and ff (sample 7), 1.517 to 1.539 V over the ten samples at ss.
+   * - F2
+     - I/Q error was read on band 15 at 1.25 V only.
+     - serious
+     - The qvco bench picks, at its corner and sample, the band and vtune for
+       3.70 and 3.85 GHz, and runs both kick senses on each.
+     - Row iq_error. Sample 7 at ss reads 3.28 degrees at 3.85 GHz (band 7,
+       1.50 V), over the limit, so iq_error is pending. The core before the
+       F1 change reads 3.25 degrees in the same case.
+   * - F3
+     - The settling run's first feedback pulse came before the first divided
+       edge and was judged as the start (2071 ps at tt).
+     - serious
+     - The pulse came from the DTC, enabled through the operating point, whose
+       latch sat at its balance and broke after about 3.6 ns. The decks hold
+       the DTC disabled through the operating point. The start is judged on
+       the first feedback edge after the first divided edge, and an earlier
+       feedback edge fails the run.
+     - loop bench, start_error_ps 555.1, 565.8 and 546.7 ps at tt, ss and ff.
+   * - F4
+     - The ten cycles started with the oscillator about 1000 ppm off, so the
+       lag drifted.
+     - serious
+     - The pump waits ten reference periods so that the frequency error can
+       be read before it acts. The error is still 264 to 575 ppm, from the
+       QVCO's own bias nodes settling after the start (closed-loop notes,
+       failure 6). Not fixed.
+     - Row lag_drift, pending: 97.3, 52.9 and 106.4 ps at tt, ss and ff.
+   * - F5
+     - C1 and C2 were typed twice.
+     - moderate
+     - The loop bench reads C1, C2 and R from the filter netlist.
+     - tests/test_closed_loop.py.
+   * - F6
+     - CI needed more CPU than a two-core machine gives in 120 minutes.
+     - serious
+     - The pfd and refspur benches and the bands plateaus were shortened. The
+       loop, qvco and model benches are still over their shares, so CI is
+       over 200 CPU-minutes. Not fixed.
+     - The CPU total printed by ``.ci/run``, and doc/cpu_time.rst.
+   * - F7
+     - Bandwidth was judged at one Kv.
+     - serious
+     - The model bench measures the bands in use at the corner and judges the
+       crossover and phase margin over every lock point that the band search
+       and the window rule can leave, at the channel's ends and at 14 channels
+       between. The logic has an icp register with a table by band.
+     - Rows bandwidth and phase_margin. Kv falls to about 30 MHz/V at both
+       window ends of a band, so channels that lock near a window edge give a
+       crossover under 1.05 MHz. An icp table by band cannot help, because Kv
+       changes along each band's window.
+   * - F8
+     - DTC range was shown at tt only.
+     - serious
+     - The model bench sweeps the DTC at its corner.
+     - Row dtc_range, 440.8, 573.0 and 326.0 ps at tt, ss and ff.
+   * - F9
+     - The trim step leaves an arbiter offset that stalls the LMS.
+     - serious
+     - The model's spur is judged with the offset at half a measured trim step,
+       both signs, and at the offset the model bench measures.
+     - Row frac_spur, -41.5, -39.0 and -41.8 dBc at tt, ss and ff. The
+       trim loop need not toggle while the LMS runs.
+
+4. Findings of the review of the updated plan
+=============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - G1
+     - The sense read by iq_buffer had no row.
+     - serious
+     - The qvco bench compares sequence with the sign of the measured phase in
+       every case.
+     - Row sense_read, 0 in every case run (ten samples at ss, sample 7 and
+       nominal at tt and ff).
+   * - G2
+     - The CPU table did not add up, and the qvco cases were too costly.
+     - serious
+     - Each qvco case starts from the operating point with the tank kicked and
+       stops once the phase has settled. Halving the 5 ps step moved the phase
+       by 0.010 degree (QVCO notes).
+     - A qvco sample still takes 2.5 to 4 CPU-minutes against its share of
+       one, so F6 stays open.
+   * - G3
+     - The window rule could fire during wake after a droop.
+     - moderate
+     - The logic holds the window rule from standby entry until lock is
+       declared again after wake.
+     - Logic bench cases standby_window and standby_window_held. The standby
+       bench reads tune_low for up to 72.9 cycles after wake at ff, over the
+       64 of the rule, with relock 1.791 us. That bench runs a scripted
+       control in place of the logic.

@@ -173,3 +173,58 @@ class Loop:
         found = minimize_scalar(loss, bounds=(best - 0.01, best + 0.01), method="bounded",
                                 options={"xatol": 1e-10, "maxiter": SEARCH_ITERATIONS})
         return float(np.exp(found.x))
+
+
+# ==============================================================================
+# Worst over lock points
+# ==============================================================================
+
+def distance_outside(value, low, high):
+    """How far value lies outside [low, high] as a log ratio; negative inside."""
+    _positive(value=value, low=low, high=high)
+    return float(max(np.log(low / value), np.log(value / high)))
+
+
+def farthest(values, low, high):
+    """The value farthest outside [low, high], or nearest to an end when all lie inside."""
+    values = list(values)
+    if not values:
+        raise LoopError("no value to pick from")
+    return max(values, key=lambda value: distance_outside(value, low, high))
+
+
+# ==============================================================================
+# Filter read from its admittance
+# ==============================================================================
+
+def fit_filter(f, admittance, tolerance=0.02):
+    """R, C1 and C2 whose admittance matches the measured one within tolerance."""
+    from scipy.optimize import least_squares
+
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if f.size < 6 or f.shape != admittance.shape or np.any(f <= 0):
+        raise LoopError("the admittance needs six or more points at positive frequencies")
+    if not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
+        raise LoopError("the admittance holds a zero or a value that is not finite")
+    w = 2j * np.pi * f
+
+    def model(x):
+        r, c1, c2 = np.exp(x)
+        return w * c2 + 1 / (r + 1 / (w * c1))
+
+    def misfit(x):
+        ratio = model(x) / admittance - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    # starting point from the two ends of the sweep
+    c_total = abs(admittance[0].imag / w[0].imag)
+    c2 = abs(admittance[-1].imag / w[-1].imag)
+    r = 1 / max(admittance[-1].real, 1e-12)
+    guess = np.log([r, max(c_total - c2, c2), c2])
+    found = least_squares(misfit, guess, xtol=1e-12, ftol=1e-12, max_nfev=400)
+    worst = float(np.max(np.abs(model(found.x) / admittance - 1)))
+    if not found.success or worst > tolerance:
+        raise LoopError(f"the admittance does not fit R, C1, C2 (worst misfit {worst:.3f})")
+    r, c1, c2 = np.exp(found.x)
+    return Filter(r=float(r), c1=float(c1), c2=float(c2))

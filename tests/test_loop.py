@@ -123,3 +123,65 @@ def test_loop_refuses_garbled_values(field):
     for bad in (0.0, -5.0, float("nan")):
         with pytest.raises(LoopError):
             loop.Loop(loop.design(**PLAN), **{**values, field: bad})
+
+
+# ==============================================================================
+# Worst crossover over lock points
+# ==============================================================================
+
+def test_farthest_picks_the_value_outside_in_either_order():
+    for values in ([1.0e6, 1.5e6, 2.2e6], [2.2e6, 1.5e6, 1.0e6]):
+        assert loop.farthest(values, 1.05e6, 1.95e6) == 2.2e6
+    for values in ([0.8e6, 1.5e6, 2.0e6], [2.0e6, 1.5e6, 0.8e6]):
+        assert loop.farthest(values, 1.05e6, 1.95e6) == 0.8e6
+
+
+def test_farthest_inside_picks_the_one_nearest_an_end():
+    for values in ([1.1e6, 1.5e6, 1.8e6], [1.8e6, 1.5e6, 1.1e6]):
+        assert loop.farthest(values, 1.05e6, 1.95e6) == 1.1e6
+    assert loop.distance_outside(1.5e6, 1.05e6, 1.95e6) < 0
+    assert loop.distance_outside(2.1e6, 1.05e6, 1.95e6) == pytest.approx(math.log(2.1 / 1.95))
+
+
+def test_farthest_refuses_empty_or_garbled_values():
+    with pytest.raises(LoopError):
+        loop.farthest([], 1.05e6, 1.95e6)
+    for bad in (float("nan"), -1.0, 0.0):
+        with pytest.raises(LoopError):
+            loop.farthest([1.5e6, bad], 1.05e6, 1.95e6)
+
+
+# ==============================================================================
+# Filter read from its admittance
+# ==============================================================================
+
+def admittance(f, r, c1, c2):
+    w = 2j * np.pi * f
+    return w * c2 + 1 / (r + 1 / (w * c1))
+
+
+def test_fit_gives_back_the_filter():
+    f = np.geomspace(1e4, 1e8, 81)
+    found = loop.fit_filter(f, admittance(f, 8.67e3, 49.1e-12, 3.26e-12))
+    assert found.r == pytest.approx(8.67e3, rel=1e-4)
+    assert found.c1 == pytest.approx(49.1e-12, rel=1e-4)
+    assert found.c2 == pytest.approx(3.26e-12, rel=1e-4)
+
+
+def test_fit_tells_c1_from_c2_when_they_swap():
+    f = np.geomspace(1e4, 1e8, 81)
+    found = loop.fit_filter(f, admittance(f, 8.67e3, 3.26e-12, 49.1e-12))
+    assert found.c1 == pytest.approx(3.26e-12, rel=1e-3)
+    assert found.c2 == pytest.approx(49.1e-12, rel=1e-3)
+
+
+def test_fit_refuses_another_network_or_garbled_data():
+    f = np.geomspace(1e4, 1e8, 81)
+    with pytest.raises(LoopError):
+        loop.fit_filter(f, 1 / (1e3 + 1 / (2j * np.pi * f * 10e-12)) + 1 / 5e3)
+    with pytest.raises(LoopError):
+        loop.fit_filter(f[:3], admittance(f[:3], 8.67e3, 49.1e-12, 3.26e-12))
+    bad = admittance(f, 8.67e3, 49.1e-12, 3.26e-12)
+    bad[10] = np.nan
+    with pytest.raises(LoopError):
+        loop.fit_filter(f, bad)

@@ -1,0 +1,421 @@
+# ------------------------------------------------------------------------------
+# loop_model.py            loop model fitted to the corner's block benches
+# ------------------------------------------------------------------------------
+
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+import dtc
+import oscillator
+import pfd
+import spice
+from model import loop, noise, spur, tuning
+
+HERE       = Path(__file__).resolve().parent
+CHANNEL    = (3.70e9, 3.85e9)
+LEVELS     = (0.6, 0.85, 1.1, 1.35, 1.6, 1.9)
+ENDS       = (4, 24)                   # bands that set the first guess
+ICP_CODE   = 4                         # nominal code, 500 uA
+LIMITS     = (1.05e6, 1.95e6)          # the specification's bandwidth row
+JOBS       = 2                         # ngspice runs at once
+DTC_STOP   = 2.2e-9                    # code 1023 lands near 1.2 ns at tt
+TRIM_SWEEP = np.arange(-4.0, 4.25, 0.5)   # ps about a code's interpolated threshold
+
+# channels for the fractional spur: offsets from an integer and from a half,
+# putting the line and its second harmonic across the loop band
+SPUR_OFFSETS = (0.0016, 0.0054, 0.0088, 0.012, 0.016, 0.024)
+SPUR_CENTRES = (30.0, 30.5)
+LMS_START    = (0.97, 1.03)            # gain word at the start, share of ideal
+
+# noise estimate
+KICKS        = 20
+KICK_CYCLES  = 6                       # whole cycles between kicks
+KICK_FIRST   = 5.0e-9                  # swing within 1% by 3.6 ns, frequency later
+KICK_CHARGE  = 50e-15                  # about 5% of the tank's charge swing
+KICK_RISE    = 5e-12
+RESET_PULSE  = 0.6e-9                  # pump on-time in lock, the PFD reset pulse
+DTC_DIVIDER  = 0.4e-12                 # allowance, not simulated
+
+
+# ==============================================================================
+# Plain decks
+# ==============================================================================
+
+def plain(corner, name, folder, case=()):
+    """Run benches/model_NAME.cir in folder with the corner's models and cells.
+
+    case holds the lines of case.spice, the deck's own parameters.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")
+    (folder / "case.spice").write_text("\n".join(case) + "\n")
+    for part in HERE.glob("model_*.inc"):
+        (folder / part.name).write_text(part.read_text())
+    source = HERE / f"model_{name}.cir"
+    if not source.is_file():
+        raise spice.BenchError(f"{source} is missing")
+    return spice.run(name, source.read_text(), folder)
+
+
+# ==============================================================================
+# Block measurements at the corner
+# ==============================================================================
+
+def filter_values(corner, folder):
+    """R, C1 and C2 fitted to the filter's admittance from 10 kHz to 100 MHz."""
+    plain(corner, "filter", folder)
+    table = spice.wrdata(folder / "filter.txt", 2)
+    return loop.fit_filter(table[:, 0], table[:, 1] + 1j * table[:, 3])
+
+
+def pump_currents(corner, folder):
+    """Mean of the up and down currents (A) of every icp code, fed by the bias block."""
+    result = plain(corner, "pump", folder)
+    currents = []
+    for code in range(8):
+        up, down = result[f"up_{code}"], -result[f"dn_{code}"]
+        if not (up > 0 and down > 0):
+            raise spice.BenchError(f"icp {code}: up {up:.3g} A, down {down:.3g} A")
+        currents.append((up + down) / 2)
+    currents = np.array(currents)
+    if np.any(np.diff(currents) <= 0):
+        raise spice.BenchError("pump current does not grow with the icp code")
+    table = spice.wrdata(Path(folder) / "pump_noise.txt", 1)
+    return currents, (table[:, 0], table[:, 1] ** 2)
+
+
+def bands_in_use(corner, folder):
+    """Plateau frequencies of every band that can hold a channel end."""
+    ends = oscillator.plateaus(corner, ENDS, [tuning.PRESET], folder / "ends", name="ends")
+    low, high = (1.0 / ends[b][0][0] ** 2 for b in ENDS)
+
+    def guess(target):
+        code = ENDS[0] + (ENDS[1] - ENDS[0]) * (1 / target ** 2 - low) / (high - low)
+        return int(np.clip(round(code), 0, 31))
+
+    first, last = guess(max(CHANNEL)) - 2, guess(min(CHANNEL)) + 2
+    table = {}
+    for attempt in range(4):
+        wanted = [b for b in range(max(first, 0), min(last, 31) + 1) if b not in table]
+        if wanted:
+            halves = [wanted[k::JOBS] for k in range(JOBS) if wanted[k::JOBS]]
+            with ThreadPoolExecutor(max_workers=JOBS) as pool:
+                jobs = [pool.submit(oscillator.plateaus, corner, part, LEVELS,
+                                    folder / f"levels{attempt}_{k}", name="levels")
+                        for k, part in enumerate(halves)]
+                for job in jobs:
+                    table.update({b: f for b, (f, _) in job.result().items()})
+        try:
+            closed = [tuning.covering(table, LEVELS, target)[1] for target in CHANNEL]
+        except tuning.TuningError as error:
+            raise spice.BenchError(str(error)) from error
+        if all(closed):
+            return table
+        first, last = first - 2, last + 2
+    raise spice.BenchError("the bands holding the channel ends were not found")
+
+
+def dtc_delays(corner, folder):
+    """Delay of every code, read from rest at every eighth code and the low bits.
+
+    Codes between those read are interpolated, so the INL holds the bit
+    weights from bit 3 up and the smooth bow of the ramp.
+    """
+    result = plain(corner, "dtc", folder, [f".csparam half={corner.vdd_cmos / 2:.4f}",
+                                           f".csparam stop={DTC_STOP:.3e}"])
+    read = {}
+    for name, value in result.values.items():
+        if name.startswith("delay_"):
+            read[int(name[6:])] = value
+    wanted = set(range(0, 1024, 8)) | {1, 2, 4, 1023}
+    if set(read) != wanted:
+        raise spice.BenchError(f"the DTC deck gave {len(read)} of {len(wanted)} delays")
+    codes = np.array(sorted(read))
+    delays = np.array([read[c] for c in codes])
+    if np.any(np.diff(delays) <= 0):
+        raise spice.BenchError("DTC delay does not grow with code")
+    return np.interp(np.arange(1024), codes, delays), codes, delays
+
+
+def trim_offset(corner, folder):
+    """Local trim step and the arbiter's offset from the pump's zero at the code nearest it (s).
+
+    The pfd bench's coarse sweep finds the zero and the threshold line; the
+    code nearest the zero and its neighbours are then swept in 0.5 ps steps.
+    """
+    corner = replace(corner, folder=Path(folder))
+    ends = (pfd.MID, 0, pfd.CODES - 1)
+    coarse = pfd.run(corner, "coarse", pfd.plan([(t, pfd.COARSE[t]) for t in ends]))
+    zero = pfd.pump_zero(coarse)
+    centres = {t: pfd.threshold(coarse, t) for t in ends}
+    swept = sorted(centres)
+    line = [centres[c] for c in swept]
+    if np.any(np.diff(line) <= 0):
+        raise spice.BenchError("the arbiter threshold does not rise with the trim code")
+    nearest = int(np.clip(np.round(np.interp(zero, line, swept)), 1, pfd.CODES - 2))
+    codes = (nearest - 1, nearest, nearest + 1)
+    segments = [(c, np.round(np.interp(c, swept, line) + TRIM_SWEEP, 2)) for c in codes]
+    fine = pfd.run(corner, "fine", pfd.plan(segments))
+    points = {c: pfd.threshold(fine, c) for c in codes}
+    code = min(points, key=lambda c: abs(points[c] - zero))
+    step = (points[codes[2]] - points[codes[0]]) / 2
+    if step <= 0:
+        raise spice.BenchError(f"the trim moves the threshold by {step:.3g} ps a code")
+    return step * 1e-12, (points[code] - zero) * 1e-12, code
+
+
+def band_case(point, extra=()):
+    bits = [f".param b{k}={(point.band >> k) & 1}" for k in range(5)]
+    levels = [f".include {spice.CIRCUITS / name}" for name in oscillator.LEVELS]
+    return bits + [f".param vtune={point.vtune:.4f}"] + levels + list(extra)
+
+
+def kicks(corner, folder, point, carrier):
+    """Phase shift per coulomb at each kick's phase, from one transient."""
+    period = 1 / carrier
+    spacing = (KICK_CYCLES + 1 / KICKS) * period
+    stop = KICK_FIRST + KICKS * spacing + 2 * period
+    case = band_case(point, [f".param quarter={period / 4:.4e} kick={KICK_CHARGE / KICK_RISE:.4e}",
+                             f".param first={KICK_FIRST:.4e} spacing={spacing:.6e}",
+                             f".csparam stop={stop:.4e}"])
+    plain(corner, "kicks", folder, case)
+    table = spice.wrdata(Path(folder) / "kicks.txt", 1)
+    moments = KICK_FIRST + KICK_RISE + spacing * np.arange(KICKS)
+    phases, shifts = noise.kick_response(table[:, 0], table[:, 1], moments)
+    return noise.isf_rms(phases, shifts, KICK_CHARGE)
+
+
+def tank_noise(corner, folder, point, carrier):
+    """Noise current density across the I tank (A^2/Hz) at the balanced point."""
+    result = plain(corner, "tank_noise", folder,
+                   band_case(point, [f".csparam carrier={carrier:.6e}"]))
+    return result["tank_noise"] ** 2
+
+
+# ==============================================================================
+# Loop figures
+# ==============================================================================
+
+def loop_cases(points, filter_, currents, table):
+    """Loop at every lock point with its pump current."""
+    return [(p, loop.Loop(filter_, icp=currents[table.get(p.band, ICP_CODE)], kv=p.kv,
+                          n=p.target / spur.REFERENCE)) for p in points]
+
+
+def worst_crossover(cases):
+    """Crossover farthest outside the limits or nearest to them."""
+    return loop.farthest([case.crossover() for _, case in cases], *LIMITS)
+
+
+def icp_by_band(points, filter_, currents):
+    """Code for each band that keeps its lock points' crossovers nearest the middle of the limits."""
+    centre = np.sqrt(LIMITS[0] * LIMITS[1])
+    table = {}
+    for band in sorted({p.band for p in points}):
+        mine = [p for p in points if p.band == band]
+
+        def spread(code):
+            return max(abs(np.log(loop.Loop(filter_, icp=currents[code], kv=p.kv,
+                                            n=p.target / spur.REFERENCE).crossover() / centre))
+                       for p in mine)
+        table[band] = min(range(len(currents)), key=spread)
+    return table
+
+
+# ==============================================================================
+# Fractional spur
+# ==============================================================================
+
+def spur_channels():
+    channels = []
+    for centre in SPUR_CENTRES:
+        for offset in SPUR_OFFSETS:
+            channels += [centre + offset, centre - offset] if centre != 30.0 else [centre + offset]
+    return [n for n in channels if 29.6 <= n <= 30.8]
+
+
+def fractional_spur(delays, offsets, cases):
+    """Worst spur over channels, offsets, LMS starts and every loop case (dBc)."""
+    slope = np.polyfit(np.arange(delays.size), delays, 1)[0]
+    worst = (-np.inf, None)
+    for n in spur_channels():
+        period = 1.0 / (n * spur.REFERENCE)
+        ideal = 4 * period / slope
+        for offset in offsets:
+            for start in LMS_START:
+                gain, error = spur.converge(delays, n, int(round(ideal * start)), offset)
+                for point, case in cases:
+                    level, at = spur.worst_spur(error, n * spur.REFERENCE, case.transfer)
+                    if level > worst[0]:
+                        worst = (level, dict(n=n, offset=offset, start=start, gain=gain,
+                                             ideal=ideal, at=at, band=point.band,
+                                             vtune=point.vtune, error=error))
+    return worst
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    corner = spice.corner()
+    folder = corner.folder
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        filter_job = pool.submit(filter_values, corner, folder / "filter")
+        pump_job = pool.submit(pump_currents, corner, folder / "pump")
+        filter_ = filter_job.result()
+        currents, pump_noise = pump_job.result()
+        dtc_job = pool.submit(dtc_delays, corner, folder / "dtc")
+        trim_job = pool.submit(trim_offset, corner, folder / "pfd")
+        delays, dtc_codes, dtc_read = dtc_job.result()
+        trim_step, residual, trim_code = trim_job.result()
+    table = bands_in_use(corner, folder / "qvco")
+
+    # DTC
+    slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
+    inl = dtc_read - (slope * dtc_codes + intercept)
+    spice.figure("dtc_range_ps", (delays[-1] - delays[0]) * 1e12)
+    spice.figure("dtc_lsb_ps", slope * 1e12)
+    spice.figure("dtc_inl_ps", np.max(np.abs(inl)) * 1e12)
+
+    # blocks
+    print(f"filter R {filter_.r / 1e3:.3f} kohm, C1 {filter_.c1 * 1e12:.2f} pF, "
+          f"C2 {filter_.c2 * 1e12:.3f} pF")
+    print("icp uA by code: " + " ".join(f"{i * 1e6:.1f}" for i in currents))
+    spice.figure("icp_ua", currents[ICP_CODE] * 1e6)
+    spice.figure("trim_step_ps", trim_step * 1e12)
+    spice.figure("residual_offset_ps", residual * 1e12)
+
+    # lock points and loop
+    points = tuning.lock_points(table, LEVELS, CHANNEL)
+    for p in points:
+        print(f"{p.target / 1e6:.0f} MHz: band {p.band} at {p.vtune:.3f} V, Kv {p.kv / 1e6:.1f} MHz/V")
+    kvs = [p.kv for p in points]
+    spice.figure("kv_min_mhz_v", min(kvs) / 1e6)
+    spice.figure("kv_max_mhz_v", max(kvs) / 1e6)
+
+    # lock points inside the channel too, since any channel word may sit on a window edge
+    inner = []
+    for target in np.linspace(min(CHANNEL), max(CHANNEL), 16)[1:-1]:
+        bands, closed = tuning.covering(table, LEVELS, target)
+        if closed:
+            inner += [tuning.lock_point(LEVELS, table[b], b, target) for b in bands]
+    every = points + inner
+    spice.figure("kv_channel_min_mhz_v", min(p.kv for p in every) / 1e6)
+    spice.figure("kv_channel_max_mhz_v", max(p.kv for p in every) / 1e6)
+
+    table_icp = {}
+    judged = loop_cases(every, filter_, currents, table_icp)
+    nominal = [case.crossover() for _, case in judged]
+    spice.figure("bandwidth_fixed_icp_low_mhz", min(nominal) / 1e6)
+    spice.figure("bandwidth_fixed_icp_high_mhz", max(nominal) / 1e6)
+    if loop.distance_outside(worst_crossover(judged), *LIMITS) > 0:
+        table_icp = icp_by_band(every, filter_, currents)
+        print("icp by band: " + " ".join(f"{b}:{c}" for b, c in table_icp.items()))
+        judged = loop_cases(every, filter_, currents, table_icp)
+    spice.figure("icp_by_band", 1 if table_icp else 0)
+    cases = loop_cases(points, filter_, currents, table_icp)
+    for band in sorted(table):
+        print(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in table[band]) + " MHz")
+
+    # the rows take the worst over the channel's ends and every lock point between
+    crossovers = [case.crossover() for _, case in judged]
+    ends = [case.crossover() for _, case in cases]
+    spice.figure("bandwidth_ends_low_mhz", min(ends) / 1e6)
+    spice.figure("bandwidth_ends_high_mhz", max(ends) / 1e6)
+    spice.figure("bandwidth_mhz", worst_crossover(judged) / 1e6)
+    spice.figure("bandwidth_low_mhz", min(crossovers) / 1e6)
+    spice.figure("bandwidth_high_mhz", max(crossovers) / 1e6)
+    spice.figure("phase_margin_deg", min(case.phase_margin() for _, case in judged))
+    spice.figure("bandwidth_3db_low_mhz", min(case.bandwidth_3db() for _, case in judged) / 1e6)
+    spice.figure("bandwidth_3db_high_mhz", max(case.bandwidth_3db() for _, case in judged) / 1e6)
+    spice.figure("peaking_db", max(case.peaking_db() for _, case in judged))
+
+    # fractional spur, at the measured offset and half a trim step, both signs
+    offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
+    level, where = fractional_spur(delays, offsets, cases)
+    print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
+          f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}, "
+          f"band {where['band']} at {where['vtune']:.3f} V")
+    spice.figure("frac_spur_dbc", level)
+    level_measured, _ = fractional_spur(delays, [residual, -residual], cases)
+    spice.figure("frac_spur_measured_dbc", level_measured)
+    level_ideal, _ = fractional_spur(delays, [0.0], cases)
+    spice.figure("frac_spur_no_offset_dbc", level_ideal)
+
+    # noise at the searched band of the top channel end, where the carrier is highest
+    top = max(CHANNEL)
+    point = next(p for p in points
+                 if p.target == top and p.band == tuning.searched_band(table, LEVELS, top))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        kick_job = pool.submit(kicks, corner, folder / "kicks", point, top)
+        tank_job = pool.submit(tank_noise, corner, folder / "tank", point, top)
+        k_rms, k_mean = kick_job.result()
+        tank = tank_job.result()
+    spice.figure("isf_rms_rad_per_fc", k_rms * 1e-15)
+    spice.figure("isf_mean_rad_per_fc", k_mean * 1e-15)
+    spice.figure("tank_noise_pa_rthz", np.sqrt(tank) * 1e12)
+    spice.figure("pump_noise_pa_rthz", np.sqrt(np.interp(1e6, *pump_noise)) * 1e12)
+
+    f = noise.frequencies()
+    kelvin = corner.temp + 273.15
+    residual_rms = residual_jitter(where["error"], cases)
+    worst_jitter, parts_at_worst = -1.0, None
+    for p, case in cases:
+        carrier = p.target
+        parts = {
+            "qvco": noise.shaped(f, case, at_oscillator=noise.oscillator(f, k_rms, tank)),
+            "pump": noise.shaped(f, case, at_input=noise.pump(
+                f, pump_noise[0], pump_noise[1] * case.icp / currents[ICP_CODE], RESET_PULSE,
+                1 / spur.REFERENCE, case.icp)),
+            "reference": noise.shaped(f, case, at_input=noise.reference(f)),
+            "resistor": noise.shaped(f, case, at_oscillator=noise.resistor(f, filter_, case.kv,
+                                                                             kelvin)),
+        }
+        sigma = {name: noise.jitter(f, s_phi, carrier) for name, s_phi in parts.items()}
+        sigma["dtc_divider"] = DTC_DIVIDER
+        sigma["dtc_residual"] = residual_rms[(p.band, p.target)]
+        total = float(np.sqrt(sum(v ** 2 for v in sigma.values())))
+        if total > worst_jitter:
+            worst_jitter, parts_at_worst = total, sigma
+    for name, value in parts_at_worst.items():
+        spice.figure(f"jitter_{name}_ps", value * 1e12)
+
+    # sources for make budget, in this run's own folder
+    lines, amplitudes = spur.tones(where["error"])
+    sources = dict(corner=corner.name, carrier=point.target, kv=point.kv, band=point.band,
+                   vtune=point.vtune, icp=float(currents[ICP_CODE]), temperature=kelvin,
+                   isf_rms=k_rms, tank_noise=tank, pump_f=list(pump_noise[0]),
+                   pump_density=list(pump_noise[1]), reset_pulse=RESET_PULSE,
+                   dtc_divider=DTC_DIVIDER, residual_f=list(lines),
+                   residual_amplitude=list(amplitudes), residual_n=where["n"],
+                   residual_offset=where["offset"])
+    (folder / "noise_sources.json").write_text(json.dumps(sources, indent=1))
+    spice.figure("jitter_ps", worst_jitter * 1e12)
+    spice.cpu_figure()
+
+
+def residual_jitter(error, cases):
+    """rms timing of the DTC residual's lines in 10 kHz to 30 MHz after G, by lock point."""
+    frequency, amplitude = spur.tones(error)
+    inside = (frequency >= 10e3) & (frequency <= 30e6)
+    return {(p.band, p.target): float(np.sqrt(np.sum((amplitude[inside]
+                                                      * np.abs(case.transfer(frequency[inside])))
+                                                     ** 2) / 2))
+            for p, case in cases}
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.BenchError, loop.LoopError, noise.NoiseError, spur.SpurError, tuning.TuningError,
+            OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

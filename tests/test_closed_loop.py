@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# test_closed_loop.py      filter values, start error and frequency error
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+# project root and benches on the path
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import closed_loop                                    # noqa: E402
+import spice                                          # noqa: E402
+
+STEP = 1e-12
+PERIOD = 8e-9
+
+
+# ==============================================================================
+# Loop filter values
+# ==============================================================================
+
+FILTER = """
+.subckt loop_filter vtune vss
+XC2      vtune vss   cap_cmim w=10u l=20u
+XR       vtune mid   vss rppd w=2u l=50u              ; 6.5 kohm
+XC1a     mid   vss   cap_cmim w=30u l=30u
+XC1b     mid   vss   cap_cmim w=30u l=30u
+Xw_mid   mid   vss   cparasitic c=25f
+.ends loop_filter
+"""
+
+
+def cmim(w, l):
+    return 1.5e-15 * w * l + 40e-18 * 2 * (w + l)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "loop_filter.spice"
+    path.write_text(text)
+    return path
+
+
+def test_filter_values_of_a_known_netlist(tmp_path):
+    values = closed_loop.filter_values(write(tmp_path, FILTER))
+    assert values["C1"] == pytest.approx(2 * cmim(30, 30) + 25e-15, rel=1e-9)
+    assert values["C2"] == pytest.approx(cmim(10, 20), rel=1e-9)
+    assert values["R"] == pytest.approx(6500, rel=1e-9)
+
+
+def test_filter_values_of_the_design_match_its_netlist():
+    values = closed_loop.filter_values()
+    assert values["C1"] == pytest.approx(4 * cmim(90.5, 90.5) + 25e-15, rel=1e-9)
+    assert values["C2"] == pytest.approx(cmim(46.6, 46.6), rel=1e-9)
+    assert values["R"] == pytest.approx(260 * 66.7 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("garbled", [
+    FILTER.replace("w=10u", "w=1Ou"),
+    FILTER.replace(" l=20u", ""),
+    FILTER.replace("XC2      vtune vss   cap_cmim w=10u l=20u", ""),
+    FILTER.replace("rppd", "rhigh"),
+    FILTER.replace(".subckt loop_filter", ".subckt other_filter"),
+])
+def test_filter_values_refuse_a_garbled_netlist(tmp_path, garbled):
+    with pytest.raises(spice.BenchError):
+        closed_loop.filter_values(write(tmp_path, garbled))
+
+
+def test_filter_values_refuse_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        closed_loop.filter_values(tmp_path / "missing.spice")
+
+
+# ==============================================================================
+# Start error
+# ==============================================================================
+
+def pulses(t, rises, width=2e-9):
+    wave = np.zeros_like(t)
+    for rise in rises:
+        wave[(t >= rise) & (t < rise + width)] = 1.2
+    return wave
+
+
+def waves(fb_rises, div_rises=(10.1e-9, 18.1e-9)):
+    t = np.arange(0, 30e-9, STEP)
+    ref = pulses(t, 2e-9 + PERIOD * np.arange(4), PERIOD / 2)
+    return t, ref, pulses(t, div_rises), pulses(t, fb_rises)
+
+
+def test_start_error_reads_the_first_edge_after_the_divider():
+    t, ref, div, fb = waves([10.6e-9, 18.45e-9])
+    error, edge = closed_loop.start_error(t, ref, div, fb, 0.6)
+    assert error == pytest.approx(0.6e-9, abs=2 * STEP)
+    assert edge == pytest.approx(10.6e-9, abs=2 * STEP)
+
+
+def test_start_error_keeps_its_sign_when_fb_leads():
+    t, ref, div, fb = waves([9.7e-9, 17.8e-9], div_rises=(9.2e-9, 17.3e-9))
+    error, _ = closed_loop.start_error(t, ref, div, fb, 0.6)
+    assert error == pytest.approx(-0.3e-9, abs=2 * STEP)
+
+
+def test_start_error_refuses_a_stray_pulse():
+    t, ref, div, fb = waves([4.15e-9, 10.6e-9, 18.45e-9])
+    with pytest.raises(spice.BenchError):
+        closed_loop.start_error(t, ref, div, fb, 0.6)
+
+
+def test_start_error_refuses_a_run_without_divided_edges():
+    t, ref, div, fb = waves([10.6e-9], div_rises=())
+    with pytest.raises(spice.BenchError):
+        closed_loop.start_error(t, ref, div, fb, 0.6)
+
+
+# ==============================================================================
+# Frequency error
+# ==============================================================================
+
+def test_frequency_error_of_a_known_sine():
+    t = np.arange(0, 100e-9, 2e-12)
+    target = 3.7875e9
+    wave = np.sin(2 * np.pi * target * (1 + 100e-6) * t)
+    error = closed_loop.frequency_error(t, wave, 10e-9, 90e-9, target)
+    assert error == pytest.approx(100e-6, abs=2e-6)
+    slow = closed_loop.frequency_error(t, wave, 10e-9, 90e-9, 2 * target)
+    assert slow == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_frequency_error_refuses_a_window_outside_the_run():
+    t = np.arange(0, 50e-9, 2e-12)
+    wave = np.sin(2 * np.pi * 3.7875e9 * t)
+    with pytest.raises(spice.BenchError):
+        closed_loop.frequency_error(t, wave, -30e-9, 40e-9, 3.7875e9)
+
+
+def test_frequency_error_refuses_a_flat_wave():
+    t = np.arange(0, 50e-9, 2e-12)
+    with pytest.raises(spice.BenchError):
+        closed_loop.frequency_error(t, np.zeros_like(t), 10e-9, 40e-9, 3.7875e9)
+
+
+def test_reference_offset_is_positive_for_a_short_period():
+    assert closed_loop.reference_offset(8e-9 / 1.001) == pytest.approx(1e-3, rel=1e-9)
+    assert closed_loop.reference_offset(8e-9 * 1.001) == pytest.approx(-1e-3 / 1.001, rel=1e-9)

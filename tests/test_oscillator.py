@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# test_oscillator.py       frequency read from a short plateau window
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+
+import oscillator                                     # noqa: E402
+from model.measure import MeasureError                # noqa: E402
+
+FREQUENCY = 3.2e9
+
+
+def window(cycles, offset=0.0, phase=0.3, steps=60):
+    t = np.arange(int(cycles * steps) + 1) / (steps * FREQUENCY)
+    return t, np.sin(2 * np.pi * FREQUENCY * t + phase) + offset
+
+
+def test_frequency_of_a_sine_in_a_short_window():
+    t, v = window(1.6)
+    assert oscillator.half_cycle_frequency(t, v) == pytest.approx(FREQUENCY, rel=1e-4)
+
+
+def test_frequency_of_a_sine_at_twice_the_rate():
+    t, v = window(1.6)
+    doubled = np.sin(2 * np.pi * 2 * FREQUENCY * t)
+    assert oscillator.half_cycle_frequency(t, doubled) == pytest.approx(2 * FREQUENCY, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_an_offset_cancels_over_whole_cycles(offset):
+    t, v = window(2.2, offset=offset)
+    assert oscillator.half_cycle_frequency(t, v) == pytest.approx(FREQUENCY, rel=1e-4)
+
+
+def test_the_sign_of_the_wave_does_not_matter():
+    t, v = window(1.6)
+    assert oscillator.half_cycle_frequency(t, -v) == pytest.approx(FREQUENCY, rel=1e-4)
+
+
+def test_too_short_a_window_fails():
+    t, v = window(0.7)
+    with pytest.raises(MeasureError):
+        oscillator.half_cycle_frequency(t, v)
+
+
+def test_a_flat_wave_fails():
+    t, _ = window(2.0)
+    with pytest.raises(MeasureError):
+        oscillator.half_cycle_frequency(t, np.full_like(t, 0.4))
+
+
+def test_a_garbled_wave_fails():
+    t, v = window(2.0)
+    v[10] = np.nan
+    with pytest.raises(MeasureError):
+        oscillator.half_cycle_frequency(t, v)

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_qvco.py             band pick and sense count of the qvco bench
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+
+import qvco                                           # noqa: E402
+import spice                                          # noqa: E402
+
+# A made-up bank: 1/f^2 rises by a fixed amount a code and falls linearly
+# with vtune, 1/f0^2 at code 0 and PRESET.
+F0       = 4.10e9
+PER_CODE = 1.2e-21
+PER_VOLT = -2.0e-21
+
+
+def bank(code, vtune):
+    return (1.0 / F0 ** 2 + code * PER_CODE + (vtune - qvco.PRESET) * PER_VOLT) ** -0.5
+
+
+def table():
+    return {b: [bank(b, v) for v in qvco.LEVELS] for b in qvco.PROBES}
+
+
+def test_pick_finds_the_nearest_band_and_its_vtune():
+    band, vtune, preset = qvco.pick(table(), 3.70e9)
+    codes = np.arange(32)
+    assert band == int(np.argmin(np.abs(bank(codes, qvco.PRESET) - 3.70e9)))
+    assert preset == pytest.approx(bank(band, qvco.PRESET), rel=1e-9)
+    assert bank(band, vtune) == pytest.approx(3.70e9, rel=1e-6)
+
+
+def test_pick_moves_up_a_band_for_a_target_half_a_step_higher():
+    band, _, _ = qvco.pick(table(), 3.70e9)
+    middle = (bank(band, qvco.PRESET) + bank(band - 1, qvco.PRESET)) / 2
+    assert qvco.pick(table(), middle + 1e6)[0] == band - 1
+    assert qvco.pick(table(), middle - 1e6)[0] == band
+
+
+def test_pick_tunes_up_and_down_about_the_preset():
+    band, _, _ = qvco.pick(table(), 3.70e9)
+    above = bank(band, qvco.PRESET) + 5e6
+    below = bank(band, qvco.PRESET) - 5e6
+    assert qvco.pick(table(), above)[1] > qvco.PRESET
+    assert qvco.pick(table(), below)[1] < qvco.PRESET
+
+
+def test_pick_refuses_a_missing_probe():
+    with pytest.raises(spice.BenchError):
+        qvco.pick({qvco.PROBES[0]: table()[qvco.PROBES[0]]}, 3.70e9)
+
+
+def test_pick_refuses_a_garbled_probe():
+    garbled = table()
+    garbled[qvco.PROBES[1]] = garbled[qvco.PROBES[1]][:2]
+    with pytest.raises(spice.BenchError):
+        qvco.pick(garbled, 3.70e9)
+
+
+def test_pick_refuses_a_target_out_of_reach():
+    with pytest.raises(spice.BenchError):
+        qvco.pick(table(), 5.0e9)
+
+
+def test_sense_errors_count_each_disagreement():
+    right = [dict(phase=88.0, sequence=1.0), dict(phase=-91.0, sequence=0.0)]
+    wrong = [dict(phase=88.0, sequence=0.0), dict(phase=-91.0, sequence=1.0)]
+    assert qvco.sense_errors(right) == 0
+    assert qvco.sense_errors(wrong) == 2
+    assert qvco.sense_errors(right[:1] + wrong[1:]) == 1
+    assert qvco.sense_errors(wrong[1:] + right[:1]) == 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rest_of_a_decay_halving_each_window(sign):
+    phases = 87.0 + sign * np.array([0.4, 0.2, 0.1])
+    assert qvco.rest(phases) == pytest.approx(0.1)
+
+
+def test_rest_of_a_slow_decay_is_larger():
+    assert qvco.rest([87.0, 86.9, 86.825]) == pytest.approx(0.225)
+
+
+def test_a_growing_or_swinging_phase_is_not_settled():
+    assert qvco.rest([87.0, 87.05, 87.15]) == np.inf
+    assert qvco.rest([87.0, 87.05, 87.0]) == np.inf
+
+
+def test_a_still_phase_is_settled():
+    assert qvco.rest([87.0, 87.004, 86.998]) == pytest.approx(0.006)
+
+
+def test_rest_refuses_a_garbled_phase():
+    with pytest.raises(spice.BenchError):
+        qvco.rest([87.0, np.nan, 87.1])
+    with pytest.raises(spice.BenchError):
+        qvco.rest([87.0, 87.1])

@@ -106,8 +106,9 @@ either. `make bench` runs each, and their figures stand in the design notes of d
 
 ## 4. Tools
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the
-d_cosim bridge of ngspice, Python 3.11 (numpy, scipy, matplotlib and pytest, pinned in
+The project needs ngspice 45 with the kit's OSDI models and its d_cosim bridge, Icarus
+Verilog, Verilator (the logic in ngspice through vlnggen), OpenVAF (the behavioural
+oscillator in Verilog-A), yosys (the logic's synthesis check), Python 3.11 (numpy, scipy, matplotlib and pytest, pinned in
 requirements.txt and installed into build/venv) and `signoff`, the project's sign-off
 command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.

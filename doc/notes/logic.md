@@ -94,21 +94,136 @@ model/loop.py designs the second-order passive filter from the crossover, the ph
 
 tests/test_loop.py holds the known answers (eta = 3 + 2 sqrt(2) at 45 degrees, the plan's values, the -3 dB point at 1.53 times the crossover, a hand-worked filter impedance), and refuses zero, negative, infinite, NaN and non-numeric inputs. tests/test_modulator.py runs tests/modulator_tb.sv in Icarus, which checks 11692 outputs against the closed form of the accumulator, the reset values, the hold on enable and that every output changes on a falling edge.
 
-## 7. Rules for the control logic not built yet
+## 7. Control logic
 
-The sequencer, band search, LMS and lock detection are not built yet. Two rules
-for them come from cases worked through the plan, and the logic bench must
-hold a case for each.
+synth_ctrl (rtl/synth_ctrl.sv) holds the control logic, one module a file, all clocked by the 125 MHz reference. Reset is synchronous and active high, except in the two small blocks clocked by the divided edge, which clear asynchronously from a registered copy of reset because the divider may be stopped. Every output is a register, or a register of the modulator adjusted by a register (p during the first count after a release). The modules are listed below.
 
-1. The sequencer restarts from the band search after a changed channel word,
-   and after loss of lock. A word written during standby takes effect at wake,
-   which then restarts from the band search rather than from the held band. A
-   step from N = 29.6 to N = 30.8 in lock must end locked at 3850 MHz.
-2. Lock detection raises a calibration failure when the arbiter trim sits at
-   code 0 or 15 with early unbalanced over its window. Trim starts at code 8,
-   which sits on the pump's own zero because the fb side of the arbiter
-   carries a fixed bank, so trim reaches both signs of the lock offset that a
-   pump mismatch within 2% gives.
+| Module | Function |
+|---|---|
+| registers | host registers, channel word check, sticky status |
+| sequencer | start-up, search, release, tracking, window rule, standby and wake |
+| band_search | binary search and neighbour comparison on divided-edge counts |
+| edge_counter | 12-bit counter of divided edges, handshake to the reference domain |
+| arbiter_trim | trim loop that balances early |
+| dtc_lms | sign-sign LMS on the DTC gain over balanced windows |
+| lock_detect | lock, loss of lock and the window flags |
+| synchronizer | two-stage synchroniser of sense, tune_low and tune_high |
+| modulator | first-order modulator and DTC code (Section 1) |
+
+The RTL is lint-clean under `verilator --lint-only -Wall`, compiles in Icarus with -g2012 -Wall, and synthesises in yosys (read_slang, synth) with no latch. `make rtl` runs all three checks and builds the co-simulation library.
+
+### 7.1 Ports
+
+The ports of synth_ctrl are listed below. Registers change on the rising edge of clk, and p, code and loop_enable on the falling edge.
+
+| Port | Width | Direction | Function | Block |
+|---|---|---|---|---|
+| clk | 1 | in | reference, 125 MHz | reference buffer |
+| reset | 1 | in | synchronous, active high | power-on |
+| write | 1 | in | register write strobe, one cycle | host |
+| address | 3 | in | register address | host |
+| write_data | 24 | in | register data | host |
+| read_data | 24 | out | register at address | host |
+| divided | 1 | in | feedback edge after the DTC, rising edges counted | divider, dtc |
+| early | 1 | in | 1 when the feedback edge came first, taken on the falling edge | pfd |
+| sense | 1 | in | sequence of the buffer, 1 when Q lags I | iq_buffer |
+| tune_low, tune_high | 1 each | in | vtune below 0.6 V, above 1.9 V | chargepump |
+| band | 5 | out | bank code, 0 the highest frequency | qvco_core |
+| qvco_enable | 1 | out | QVCO and buffers on | qvco_core, iq_buffer |
+| swap | 1 | out | exchange lo_qp and lo_qn | iq_buffer |
+| preset | 1 | out | vtune tied to vpreset | chargepump |
+| loop_enable | 1 | out | PFD out of reset and pump enabled | pfd, chargepump |
+| icp | 3 | out | pump current, code 4 is 500 uA | chargepump |
+| trim | 4 | out | arbiter trim, 8 after reset | pfd |
+| divider_enable | 1 | out | dividers and DTC running, rises on a rising edge | divider, dtc |
+| p | 4 | out | divider word, N = 16 + p | divider |
+| code | 10 | out | DTC code | dtc |
+| lock | 1 | out | lock declared | status |
+| calibration_fail | 1 | out | calibration failed, sticky | status |
+| lock_lost | 1 | out | loss of lock seen outside standby, sticky | status |
+| word_refused | 1 | out | channel word refused, sticky | status |
+
+### 7.2 Registers
+
+The registers are listed below. The channel word is P in units of 2^-20, so N = 16 + word / 2^20. A word outside 29.6 to 30.8 (14260634 to 15518924) is refused, the old word is kept and word_refused is raised until a valid word is written or the bit is cleared.
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | CHANNEL | 23:0 | 14994637 (N = 30.3) | channel word, a valid write restarts from the band search |
+| 1 | CONTROL | 0 | 0 | standby |
+| | | 1 | 0 | trim loop left toggling between its two nearest codes while the LMS runs |
+| | | 2 | 0 | icp from the by-band table |
+| | | 5:3 | 4 | icp when the table is off |
+| | | 9:6 | 4 | release_cycles, oscillator periods taken off the first count after a release |
+| | | 10 | 1 | LMS enabled |
+| | | 11 | 0 | early_lag, early paired with the residue one count further back |
+| 2 | ICP_TABLE | 23:0 | 0x924924 | eight 3-bit icp codes, entry k for bands 4k to 4k + 3 |
+| 3 | GAIN | 11:0 | 2048 | DTC gain, gain / 4 codes a period; a write loads the LMS |
+| 4 | TRIM | 3:0 | 8 | arbiter trim; a write loads the trim loop |
+| 5 | STATUS | 0 | | lock, read only |
+| | | 1 | | calibration_fail, a write of one clears it and its causes |
+| | | 2 | | lock_lost, a write of one clears it |
+| | | 3 | | word_refused, a write of one clears it |
+| | | 4 | | swap, read only |
+| | | 8:5 | | sequencer state, read only |
+| | | 13:9 | | band, read only |
+| | | 16:14 | | failure causes: trim, LMS gain, band search |
+
+### 7.3 Sequences
+
+The sequencer steps are given below in reference cycles.
+
+| State | Outputs | Leaves |
+|---|---|---|
+| BIAS | all off | after 250 cycles (2 us) |
+| START | QVCO on, preset on at a cold start | after 32 cycles |
+| SENSE | swap toggled when sense is low | next cycle, to PRESET, or to ALIGN at a wake with nothing pending |
+| PRESET | preset, divider and modulator running | after 64 cycles, starting the search |
+| SEARCH | band from the search | at its end, to ALIGN, to FAILED on an end code out of range, to PRESET on a word written meanwhile |
+| SETTLE | preset, band stepped by the window rule | after 64 cycles |
+| ALIGN | divider stopped two cycles, p shortened for the next count | to RELEASE |
+| RELEASE | divider_enable rises on a rising edge | next cycle, with loop_enable requested and preset released |
+| TRACK | loop closed; trim loop from cycle 512; LMS once trim has settled | to LOCKED on lock, to PRESET on a new word, a loss or 8192 cycles without lock |
+| LOCKED | as TRACK | to SETTLE on the window rule, to PRESET on a new word or a loss |
+| STANDBY | QVCO, divider, pump and preset off; band, trim, gain, modulator and lock held | to START at wake |
+| FAILED | held, trim and LMS frozen | to PRESET on a new word |
+
+A channel word written during standby is held pending, and the wake then passes through PRESET and the search. A wake with nothing pending goes from SENSE straight to ALIGN, so vtune keeps its held value, and lock is cleared only at the TRACK that follows. The window rule acts only in LOCKED, which is entered again only when lock is declared after the wake (review G3). A loss of lock or an acquisition that runs past 8192 cycles raises lock_lost.
+
+### 7.4 Calibration loops
+
+Band search counts divided edges over 2048 reference cycles per band. The count runs in edge_counter, clocked by the divided edge. run is raised in the reference domain for 2048 cycles, and the counter starts and stops two divided edges after each change of run, so the window is 2048 cycles within one edge. Its busy flag returns through a synchroniser, and the count is taken when busy has fallen. A divider that never answers within 64 cycles gives a count of zero. A count above 2048 keeps the bit under trial, because a higher code lowers the frequency. After five trials the two neighbours c and c + 1 are counted again (30 and 31 at the top), and the one nearer 2048 is kept, so both end codes are counted. The search fails when it ends at code 0 with a count more than 16 under 2048, or at code 31 with a count more than 16 over it (16 counts are 29 MHz at N = 30).
+
+early is taken on the falling edge after the rising edge that it judged. The residue taken on the same edge is still the one of the count whose feedback edge was judged, because the modulator moves it on that edge too. An arbiter whose decision comes a cycle later is paired one residue further back when CONTROL bit 11 is set. The trim loop counts early over 64-cycle windows. Over 40 highs steps trim down, under 24 steps it up, and in between the loop has settled. Two reversals of direction also count as settled, because a quiet loop gives early all high or all low. An end code that wants to step further is a calibration failure. With CONTROL bit 1 set the loop goes on stepping after it has settled, so trim toggles between its two nearest codes (review F9).
+
+The LMS counts, over 64-cycle windows, the residues above one half and the agreements of early with that bit. A window is balanced when 16 to 48 residues are above one half, and only a balanced window moves the gain, by one step in the sign of the agreements less the disagreements. An integer channel, or a fraction a few steps from one, never balances, so the gain holds there (review R9). A balanced window that would move the gain past 0 or 4095 is a calibration failure.
+
+Lock is declared after 256 cycles in a row that each saw exactly one divided edge (sampled on the falling edge), with neither window flag set and the trim loop settled. Once locked, a window of 1024 cycles that does not hold exactly 1024 edges clears lock and raises lock_lost. In LOCKED, tune_low held 64 cycles steps the band up by one and tune_high down by one, and the loop is reacquired from the preset.
+
+### 7.5 Co-simulation
+
+benches/synth_ctrl_cosim.sv gives synth_ctrl one input and one output vector for d_cosim with Verilator, because vlnggen orders ports by width. Each vector must be 32 bits or less, because the ngspice shim builds its bit masks from a 32-bit integer. The vectors are listed below, most significant bit first.
+
+| Vector | Bits |
+|---|---|
+| drive[11:0] | scenario[3:0], standby, reset, tune_high, tune_low, sense, early, divided, ref |
+| word[31:0] | band[4:0], qvco_enable, swap, preset, loop_enable, icp[2:0], trim[3:0], divider_enable, p[3:0], code[9:0], lock |
+
+The shim passes no plusargs, so a host inside the wrapper writes the registers after reset. The scenario bits select the channel script below, standby is copied to the control register when it changes, and the initial gain is the parameter GAIN (2464). The wrapper prints the status of the logic whenever it changes, as a line that starts with synth_ctrl.
+
+| Scenario | Channel |
+|---|---|
+| 0 | N = 30.3 |
+| 1 | N = 29.6 |
+| 2 | N = 30.8 |
+| 3 | N = 30.0 |
+| 4 | N = 30.0 plus 3 steps |
+| 5 | N = 29.6, then 30.8 written 4096 cycles after the first lock |
+| 6 | N = 30.3, then 31.0 written at cycle 1000 and refused |
+| 7 | N = 30.3, then 29.6 written during the first standby |
+| 8 | N = 30.3, trim left toggling |
+
+`make rtl` builds build/rtl/synth_ctrl_cosim.so with vlnggen and --build-jobs 1.
 
 ## 8. Design failures
 
@@ -116,3 +231,74 @@ hold a case for each.
 - The first count window came from an adc_bridge on the reference and a dac_bridge. The dac_bridge did not always meet its own end-of-ramp breakpoint, so a window's area was off by up to 0.13%, and the aligned edges drifted by 190 ps over 64 counts. The window now comes from pulse sources of the reference's own timing.
 - A pulse-source window with 50 ps ramps still lost up to 2e-3 cycles a window, because ngspice takes a backward Euler step after every breakpoint and its error on a ramp depends on the step before. With 10 fs ramps the end-of-ramp breakpoint was sometimes dropped, which left 2.5e-4 cycles. The count current now switches where two pulse sources start a ramp, which is exact to 1e-6 cycles.
 - With the default reltol of 1e-3 the aligned edges showed a deviation of 2 ps that repeated with the residue. It was step placement on the buffered divided edge, and reltol = 1e-4 brings it to 0.04 ps at tt.
+- With early one cycle late (early_late case) the LMS paired each early with the residue of the next count, and at N = 29.6 the gain walked the wrong way, from 2452 to 2323 in about 10000 cycles where one period is 2521, as the design review's R9 predicts. CONTROL bit 11 now pairs early one residue further back, and the case sets it.
+- `sequence` is a SystemVerilog keyword, so the input of synth_ctrl that takes the buffer's sequence net is named sense.
+- Verilator flagged reset as used both synchronously and asynchronously, because the divided-edge counters cleared from it directly. They now clear from a registered copy of reset.
+- loop_enable first rose on the rising reference edge one cycle after the release. The PFD then missed that reference edge but caught the first feedback edge just after it, and started a whole period out (a swing of 4 V on the plant's tuning in the standby case of control_tb.sv). loop_enable now changes on the falling edge, half a period from both edges.
+- The plant of control_tb.sv ran at a 1 ps resolution, which quantised the phase error and left a limit cycle of 50 ppm in lock. It now runs at 1 fs.
+- In Icarus a continuous assignment that calls a function of plant variables is not evaluated again when they change, so the plant's window flags never rose. They are now set by a task wherever vtune moves.
+- vlnggen names the library after the first .v source and the sources are .sv, so the library came out as .so. The Makefile renames it.
+- A deck with both a .tran line and a .control block with run ran the transient twice in batch mode. The control_model.cir deck has no .control block.
+
+## 9. Logic bench
+
+The `logic` bench (benches/control.py, no process corner) runs three parts and prints logic.reset_unknowns, logic.checks and logic.failures. A failed check is printed as a listed miss and counts in failures.
+
+1. The reset test (tests/synth_ctrl_reset_tb.sv) holds reset for four cycles with every input known, then samples every output at each of the eight addresses at the end of reset and in each of the 32 cycles after it. reset_unknowns is the number of outputs that were ever unknown (x or z).
+2. The case testbench (benches/control_tb.sv) runs the RTL in Icarus around a discrete-time plant inside the testbench: an oscillator linear in band and vtune (28 to 31 MHz a band), a tri-state PFD, a pump into a proportional and integral path that corrects about 0.075 of the phase error a cycle, a DTC of 0.43 ps a code, and the arbiter with a trim step of 2.5 ps. The plant stands in for the analog blocks in this testbench only. Frequencies are taken as cycles over time across the last 256 counts.
+3. The model case runs benches/control_model.cir in ngspice: the logic through d_cosim and Verilator (build/rtl/synth_ctrl_cosim.so) closes its loops around the behavioural synthesizer (model/synth_model.cir). The bench cannot measure the blocks within its CPU share, so the model's values are typed into benches/control.py with the tt runs they came from (schematic). One cold start at 3.7875 GHz runs to 150 us, because a run on the model costs about 0.8 CPU-seconds a simulated microsecond and a cold start alone takes about 127 us of band search and acquisition. The other cases run in part 2 only.
+
+The cases of part 2 are listed below.
+
+| Case | Set-up | Checked |
+|---|---|---|
+| registers | reset values | channel, control, icp table, trim and gain read back; icp from the table |
+| refused | words of 31.0, 29.5 and one step under 29.6, then 30.8 | refused with the old word kept and the bit raised; cleared by a write of one; 30.8 taken |
+| cold_3700, cold_3787, cold_3850 | N = 29.6, 30.3, 30.8 from reset | lock, band nearest the target, vtune inside 0.6 to 1.9 V, within 10 ppm, gain within 1% of one period, no status, sense right |
+| integer_30, near_integer | N = 30.0 and 30.0 plus 3 steps | lock, gain unchanged over 8000 cycles after lock |
+| mismatch_plus, mismatch_minus | N = 29.6, pump zero 10 ps late or early | lock, trim moved toward the offset, gain within 1% |
+| early_late | N = 29.6, early one cycle late, CONTROL bit 11 set | lock, gain within 1% |
+| channel_change | 29.6 in lock, then 30.8 | lock cleared, relock on the band nearest 3.85 GHz within 10 ppm, no loss raised |
+| loss_of_lock | 30.3 in lock, oscillator 200 MHz higher | lock_lost raised and kept, relock on the band nearest the new target |
+| standby | 100 us of standby | band, trim, gain held, everything off; band kept through the wake, within 10 ppm 4 us after wake, no status |
+| standby_channel | 29.6 written during standby | search at wake, lock on the band nearest 3.70 GHz |
+| standby_window | Kv 20 MHz/V, lock at 0.61 V, 30 mV droop, first feedback edge one period early | as standby |
+| standby_window_held | as standby_window with tune_low held 200 cycles after wake | as standby, the band kept although tune_low was held past 64 cycles |
+| window_step | tune_low forced 80 cycles in lock | band up by one, lock cleared and declared again |
+| wrong_sense | first start in the wrong sense | swap set, sense right, lock |
+| below_every_band, above_every_band | oscillator faster, slower than the target in every band | no lock, calibration failure from the band search at code 31, 0 |
+| trim_end | arbiter offset of 60 ps | no lock, trim at an end code, calibration failure from the trim |
+
+The model case checks lock, the band nearest the target, the frequency within 10 ppm over the last microsecond, vtune inside the window and no status bit.
+
+### 9.1 Results
+
+The figures below come from `signoff sim signoff/dryquadsynth.toml logic --corner tt` on the working tree on top of commit 1bac7b4. Parts 1 and 2 are RTL in Icarus, part 3 is the RTL in Verilator around the behavioural model with typed-in tt values (schematic).
+
+| Figure | Value |
+|---|---|
+| logic.reset_unknowns | 0 |
+| logic.checks | 108 |
+| logic.failures | 1 |
+| cpu_s, whole bench | 139.9 |
+| cpu_s, ngspice run of the model case | 126.3 |
+
+Every case of part 2 met its checks. Their lock figures are listed below.
+
+| Case | Band | vtune (V) | Error (ppm) | Gain | Trim |
+|---|---|---|---|---|---|
+| cold_3700 | 16 | 1.183 | 0.02 | 2521 | 8 |
+| cold_3787 | 13 | 1.092 | -0.02 | 2464 | 8 |
+| cold_3850 | 11 | 1.100 | -0.04 | 2424 | 8 |
+| integer_30 | 15 | 1.500 | 0.01 | 2452, held | 7 |
+| near_integer | 15 | 1.500 | 0.09 | 2452, held | 8 |
+| mismatch_plus | 16 | 1.183 | 0.01 | 2521 | 12 |
+| mismatch_minus | 16 | 1.183 | 0.00 | 2521 | 4 |
+| early_late | 16 | 1.183 | 0.02 | 2521 | 8 |
+| channel_change | 11 | 1.100 | -0.08 | 2423 | 8 |
+
+One period is 2521 gain steps at 3.70 GHz, 2464 at 3.7875 GHz and 2424 at 3.85 GHz, and the initial gain is 2452. After 100 us of standby the plant locked again 294 cycles (2.35 us) after wake, and 376 cycles with the lock point at 0.61 V, a 30 mV droop and the first feedback edge one period early. tune_low was then held for 58 cycles after wake, and for 200 in the held variant, and the band did not move in either.
+
+The one listed miss is model_cold_3787. On the model the logic searched band 14 (the nearest at 1.25 V) and declared lock at cycle 15866 (127 us) with no status bit, trim 6 and gain 2463, but the mean of the model's frequency output over the last microsecond is 3786.88 MHz, 170 ppm under 3787.5 MHz, with vtune at 1.353 V against 1.362 V from the typed-in tuning. The divided edges held one a cycle over the 23 us after lock, so the model's divider averages about 30.295 counts. A scratch run of the same deck at N = 30.0 (scenario 3, outside the bench, 99 CPU-seconds) locked on band 15 and read 3749.32 MHz, 183 ppm under, with the DTC code held at 0, so the shortfall is not in the fractional path. It has not been traced further.
+
+Not run on the model: every case other than the cold start at 3.7875 GHz, because each needs its own band search of about 120 us, about 100 CPU-seconds on the model, against the bench's share of 3 CPU-minutes. They run in part 2 only.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The QVCO is two npn13G2 LC oscillators coupled at the second harmonic, as in A new robust capacitively coupled second harmonic quadrature LC oscillator, Section 3. Each core is a cross-coupled pair of four single-emitter devices a side, with the bases AC-coupled through 100 fF and biased 0.19 vdd under vdd by a stiff rppd divider, so the collectors can swing above the bases. The tank is a centre-tapped 1.4 nH coil (a pi model with Q = 10 at 3.775 GHz) in parallel with a fixed 620 fF cap_cmim, a 5-bit switched bank and the varactor. The tail of each core is a narrow sg13_hv nmos mirror of bias_tail, kept light so the emitter node carries a strong second harmonic.
+The QVCO is two npn13G2 LC oscillators coupled at the second harmonic, as in A new robust capacitively coupled second harmonic quadrature LC oscillator, Section 3. Each core is a cross-coupled pair of four single-emitter devices a side, with the bases AC-coupled through 100 fF and biased 0.155 vdd under vdd by a stiff rppd divider, so the collectors can swing above the bases. The base bias sets the tail node and so the peak Vce of the pair, which is held under the 1.6 V vce_max that the npn13G2 model states (Section 6, failure 11). The tank is a centre-tapped 1.4 nH coil (a pi model with Q = 10 at 3.775 GHz) in parallel with a fixed 620 fF cap_cmim, a 5-bit switched bank and the varactor. The tail of each core is a narrow sg13_hv nmos mirror of bias_tail, kept light so the emitter node carries a strong second harmonic.
 
 The varactor of each core has three tuning slices of inversion-mode sg13_hv nmos with source and drain on the common node, which rppd feeds from vtune. Each gate is AC-coupled to the tank through a cap_cmim of about five times the slice and biased through 40 kohm from a string that drops fixed steps of bias_var times an rppd below vdd (0.05, 0.5 and 0.95 V). The slices centre near 1.55, 1.15 and 0.75 V of vtune at tt and follow vdd by 0.86 V/V. An inversion-mode nmos gives a C ratio of 2.5 and a Q of 10 to 23 at 3.8 GHz, where the kit's accumulation-mode pmos with its well on the common node gives a Q of 2 to 4 at the same capacitance. The top slice sits as high as a gate below vdd allows, so Kv falls towards 1.8 V.
 
@@ -41,13 +41,15 @@ The three benches run the QVCO through `benches/oscillator.py`, which feeds the 
 
 The varactor bench drives tank I of qvco_core differentially at 3.775 GHz with the tails off and band code 0, and sweeps vtune from 0.3 to 2.2 V in AC analyses. It prints the differential capacitance change and ratio between 0.6 and 1.9 V, the lowest Q of the tank capacitance and the vtune at the C-V step of each slice (the peaks of -dC/dvtune).
 
-The bands bench runs every band code in one transient each, with vtune held at 0.6, 0.8, 1.15, 1.35, 1.7 and 1.9 V. The window ends are the pump's window comparator thresholds, 0.6 and 1.9 V. The first level is read from 2.6 to 3.6 ns and each later one over the last 1 ns of a 1.75 ns plateau, and Kv is the difference of the two levels 0.2 V around 0.7, 1.25 and 1.8 V. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. lock_band is the band whose frequency at 1.25 V is nearest 3.7875 GHz.
+The bands bench runs every band code in one transient each, with vtune held at 0.6, 0.8, 1.15, 1.35, 1.7 and 1.9 V. The window ends are the pump's window comparator thresholds, 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and each later one over the last 0.5 ns of a 0.9 ns plateau. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. Kv is the difference of the two levels 0.2 V around 0.7, 1.25 and 1.8 V. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. lock_band is the band whose frequency at 1.25 V is nearest 3.7875 GHz.
 
-The qvco bench runs band 15 at 1.25 V twice, with the start kick on tank_ip and then on tank_in, for 12 ns each. The step is at most 5 ps (about 55 points a cycle) over the whole run, which the step-halving runs below justify. The I-to-Q phase, the frequency and the device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores.
+The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in, for 16 ns. The run is repeated to 24 ns if the phase has not settled (below). The phase, frequency and device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
+
+Every case starts from the operating point of its own deck, with the tank kicked. No DC current flows into the AC-coupled varactor gates and coupling nodes, so bias_a, bias_b and bias_k return to their operating-point values in steady oscillation as well, and an .ic on them would hold the values that the operating point already gives. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come. At ss the phase decays with about 2 ns on band 15 at 1.25 V and with about 5 ns at 3.85 GHz. A slower drift remains, because the coupling slices' bias node (bias_k, 2 pF and the couple nodes behind 22.5 kohm) is pushed by about 50 mV when the oscillation starts and returns with a time constant of about 100 ns. In a 60 ns run of sample 7 at ss (band 15, 1.25 V, kick on tank_ip, with a 3.36 kohm upper base resistor before the final 3.12 kohm) the phase moved by a further 0.1 degree after 12 ns (87.49 to 87.39 degree) and still fell by 0.003 degree a nanosecond at the end. A diagnostic run of the same deck with ideal sources holding bias_a, bias_b, bias_k and base_bias at their operating point settled by 20 ns at 87.21 degree. The bench's error can therefore lie 0.1 to 0.3 degree under the fully settled one.
 
 ## 4. Results
 
-The varactor bench gives the following figures (schematic). The slice steps move with vdd and with the threshold, by -0.14 to -0.21 V at ss and +0.16 to +0.23 V at ff, so the middle slice stays between 0.99 and 1.36 V. Each run takes about 5 s of CPU time.
+The varactor bench gives the following figures (schematic). The slice steps move with vdd and with the threshold, by -0.14 to -0.21 V at ss and +0.16 to +0.23 V at ff, so the middle slice stays between 0.99 and 1.36 V. Each run takes about 5 s of CPU time. The signoff sim of the varactor bench with the final core (working tree on top of commit 1bac7b4) gave the same figures at all three corners.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -56,51 +58,72 @@ The varactor bench gives the following figures (schematic). The slice steps move
 | q_min (tank without coil, tails off) | 37.2 | 35.8 | 39.7 |
 | mid_v_a / mid_v_b / mid_v_c (V) | 1.56 / 1.16 / 0.77 | 1.42 / 0.99 / 0.56 | 1.72 / 1.36 / 1.00 |
 
-The bands bench gives the following figures (schematic). The tt column is the bench run through signoff with plateau windows of 0.9 ns (16.8 min of CPU time). The ss column is the signoff sim of the bands bench at ss, with the 1 ns windows of the final bench (11.3 min of CPU time, all 32 bands in one ngspice process). The ff column comes from the same code run outside signoff in four-band groups with the signoff header of that corner and the 1 ns windows.
+The bands bench gives the following figures (schematic, nominal, working tree on top of commit 1bac7b4, the bench run outside signoff with the signoff header of each corner). The previous bench, with a 3.6 ns start and 1 ns windows after 0.75 ns of settling, read 3345, 3202 and 3495 MHz for f_low, 4318, 4143 and 4490 MHz for f_high and 158.5, 72.2 and 189.0% for the overlap at tt, ss and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| f_low_mhz (band 31 at 0.6 V) | 3345 | 3202 | 3495 |
-| f_high_mhz (band 0 at 1.9 V) | 4318 | 4143 | 4490 |
-| overlap_pct, worst pair | 158.5 | 72.2 | 189.0 |
-| reach_steps, worst band | 2.72 | 1.78 | 3.07 |
-| Kv at 0.7 V, min / max (MHz/V) | 24.3 / 72.5 | 23.5 / 72.4 | 15.5 / 36.2 |
-| Kv at 1.25 V, min / max (MHz/V) | 45.3 / 100.2 | 34.5 / 95.1 | 60.0 / 140.4 |
-| Kv at 1.8 V, min / max (MHz/V) | 26.6 / 68.7 | 8.9 / 35.2 | 53.5 / 123.9 |
-| swing_min_v / swing_max_v (a side) | 0.40 / 0.52 | 0.30 / 0.37 | 0.43 / 0.59 |
+| f_low_mhz (band 31 at 0.6 V) | 3347 | 3202 | 3496 |
+| f_high_mhz (band 0 at 1.9 V) | 4318 | 4142 | 4489 |
+| overlap_pct, worst pair | 158.9 | 73.7 | 190.8 |
+| reach_steps, worst band | 2.64 | 1.77 | 3.07 |
+| Kv at 0.7 V, min / max (MHz/V) | 18.3 / 64.1 | 24.8 / 64.8 | 15.3 / 30.6 |
+| Kv at 1.25 V, min / max (MHz/V) | 46.2 / 105.4 | 38.2 / 101.9 | 63.7 / 151.6 |
+| Kv at 1.8 V, min / max (MHz/V) | 31.4 / 83.7 | 13.0 / 52.6 | 56.8 / 139.7 |
+| swing_min_v / swing_max_v (a side) | 0.38 / 0.50 | 0.28 / 0.36 | 0.41 / 0.58 |
+| CPU time (load average about 6) | 8.9 min | 9.9 min | 11.0 min |
 
-The qvco bench gives the following figures over its 10 mismatch samples (schematic, CI run of commit 8e599cb, at the 5 ps step). Sample 7 holds the worst error at every corner. The time a sample is the wall time of its two ngspice runs on a loaded machine.
+The range and overlap rows hold at every corner with wide margins. The window ends moved by at most 1.4 MHz against twice the settling time and window (bands 0, 15 and 31 at ss), against a margin of about 9 MHz in the worst pair at ss. The levels inside the window moved by up to 6 MHz, because the frequency still lags a vtune step by a few hundred picoseconds through the common node. The Kv of this bench is therefore a reading 0.4 ns after a step, not a settled gain. In those three bands at ss it differs from the reading after 0.8 ns by -10 to +11 MHz/V, at 0.7 and 1.8 V more than at 1.25 V. The loop and model benches measure their own Kv with the longer plateaus.
+
+The qvco bench gives the following figures for mismatch sample 7, the worst sample of the last CI run at every corner (schematic, working tree on top of commit 1bac7b4, the bench run outside signoff with the signoff header of each corner and seed 7). Phases are those of the kick on tank_ip and on tank_in.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| iq_error_deg, worst sample | 2.04 | 2.54 | 2.58 |
-| phase_plus_deg | 87.96 to 91.10 | 87.46 to 91.53 | 87.42 to 91.36 |
-| phase_minus_deg | -92.04 to -88.90 | -92.54 to -88.47 | -92.57 to -88.64 |
-| sequence_plus / sequence_minus | 1 / 0 | 1 / 0 | 1 / 0 |
-| vce_peak_v | 1.594 to 1.612 | 1.599 to 1.624 | 1.604 to 1.618 |
-| vbc_peak_v | 0.20 to 0.24 | -0.10 to -0.08 | 0.31 to 0.37 |
-| f_mhz (band 15, 1.25 V) | 3748 to 3757 | 3594 to 3604 | 3903 to 3910 |
-| swing_v (a side) | 0.42 to 0.45 | 0.32 to 0.33 | 0.47 to 0.50 |
-| time a sample | 50 to 68 s | 43 to 50 s | 61 to 86 s |
+| band / vtune at 3.70 GHz | 17 / 1.251 V | 11 / 1.032 V | 23 / 1.246 V |
+| band / vtune at 3.85 GHz | 12 / 1.401 V | 7 / 1.499 V | 17 / 1.219 V |
+| phase at 3.70 GHz (deg) | 88.48 / -91.52 | 87.38 / -92.63 | 88.44 / -91.55 |
+| phase at 3.85 GHz (deg) | 87.79 / -92.20 | 86.72 / -93.23 | 88.13 / -91.87 |
+| iq_error_deg | 2.21 | 3.28 | 1.87 |
+| sense_errors | 0 | 0 | 0 |
+| vce_peak_v | 1.553 | 1.518 | 1.552 |
+| vbc_peak_v | 0.40 | 0.06 | 0.54 |
+| swing_v (a side, least case) | 0.45 | 0.32 | 0.51 |
+| f_miss_mhz | 10.5 | 5.1 | 12.3 |
+| unsettled_deg | 0.004 | 0.045 | 0.002 |
+| CPU time of the sample | 185 s | 252 s | 197 s |
 
-The peak Vce of the core devices reaches 1.624 V, just over the 1.6 V that the npn13G2 model states as vce_max. The bases are driven and the collector-base junction stays under 0.4 V forward, so the devices run near their BVceo and not in saturation. The swing at ss is below the 0.35 V at which the divider bench drives cml_div23.
+The 3.85 GHz end at ss misses the specification's limit of 3 degree by 0.28 degree (Section 6, failure 12), so the iq_error row is not met. The sense read by iq_buffer agrees with the phase in every case. The peak Vce stays 47 mV under the 1.6 V vce_max at every corner for this sample. The nominal runs (no mismatch, same tree) read a peak Vce of 1.563, 1.524 and 1.559 V, a peak Vbc of 0.41, 0.06 and 0.55 V, no sense error, f_miss_mhz of 12.4, 2.6 and 12.9 and a CPU time of 190, 164 and 205 s at tt, ss and ff. At ss the nominal run picks band 12 at 1.49 V for 3.70 GHz where sample 7 picks band 11 at 1.03 V, because that target lies near the middle of two bands there. The signoff sim of the qvco bench at ss over its 10 samples (same tree) read iq_error_deg of 2.60, 1.92, 1.23, 0.56, 1.14, 1.06, 3.28, 2.20 and 1.32 for samples 1 to 8 and 10, no sense error and a peak Vce of 1.517 to 1.539 V, at 143 to 194 s of CPU time a sample. Sample 9 stopped on the operating point of probe band 4, and after the fix of Section 6, failure 15, it reads 0.63 degree. The previous bench, with band 15 at 1.25 V alone, read at most 2.04, 2.54 and 2.58 degree at tt, ss and ff over 10 samples (CI run of commit 8e599cb).
 
 ### Time step of the qvco bench
 
-The step was chosen by halving it on the worst mismatch sample (seed 7) at ss, kick sense plus, in scratch runs of the bench's own deck (schematic). The table gives the phase read over the last 1.5 ns and the CPU time of each run.
+The step was halved on the worst case, sample 7 at ss, 3.85 GHz (band 7, vtune 1.492 V), kick on tank_ip, in scratch runs of the bench's own deck to 16 ns with the final core (schematic). The table gives the phase over the last 1.5 ns and the CPU time of each run.
 
-| Step to 10.5 ns | Step in the window | Phase (deg) | CPU time |
+| Step | Phase (deg) | Frequency (MHz) | CPU time |
 |---|---|---|---|
-| 5 ps | 1.25 ps | 87.4643 | 57.6 s |
-| 5 ps | 2.5 ps | 87.4639 | 42.3 s |
-| 5 ps | 5 ps | 87.4630 | 31.8 s |
-| 2.5 ps | 2.5 ps | 87.4700 | 61.9 s |
+| 5 ps | 86.784 | 3854.7 | 34.8 s |
+| 2.5 ps | 86.794 | 3858.5 | 54.1 s |
 
-Halving the step in the window moved the phase by at most 0.0013 degree, and halving it over the whole run by 0.007 degree, both far under 0.1 degree. The bench therefore runs at 5 ps throughout with no forced time points. The final bench read 87.4630 and -92.5425 degrees for the two senses of that sample, at 27 s of CPU time a run. The frequency read at 5 ps is about 0.1% lower than at 1.25 ps, which is the trapezoidal rule's frequency error at 55 points a cycle, so f_mhz of this bench carries that error.
+Halving the step moved the phase by 0.010 degree, far under 0.1 degree, so the bench runs at 5 ps throughout. An earlier halving on band 15 at 1.25 V gave 0.007 degree. The frequency read at 5 ps is 0.1% lower, the trapezoidal rule's error at about 50 points a cycle, and f_mhz of this bench carries it.
+
+### CPU time
+
+The CPU times of the two benches are listed below. Each is the user and system time of ngspice and the bench script on one core. The machine was shared, and the CPU time of a run grows with the load, so the load average (8 cores) is given with each time.
+
+| Run | Corner | Load | CPU time |
+|---|---|---|---|
+| One qvco case before the change (band 15, 1.25 V, 12 ns, nominal) | ss | 0.4 | 21.6 s |
+| qvco bench before the change, sample 7 (two cases) | ss | 0.5 | 47 s |
+| qvco bench, sample 7 (probes and four cases, one case run again to 24 ns) | ss | 6 | 252 s |
+| qvco bench, sample 7 | tt / ff | 6 | 185 s / 197 s |
+| bands bench before the change (previous record) | ss | idle | 11.3 min |
+| bands bench | ss | 6 | 9.9 min |
+| Bands 0, 15 and 31, old plateau timing (3.6 ns start, 0.8 ns settling, 1 ns window) | ss | 6 | 84.3 s |
+| Bands 0, 15 and 31, new plateau timing (3.0 ns, 0.4 ns, 0.5 ns) | ss | 6 | 50.2 s |
+
+Under the same load the new plateau timing takes 0.60 of the old, which puts the bands bench at ss near 6.8 min on an idle machine (an estimate from that ratio, not a run), above the 5 min that the architecture, Section 7, gives it. A qvco sample takes 3 to 4 CPU-minutes under load against the 1 minute aimed at, because the phase at the 3.85 GHz end settles with a 5 ns time constant at ss and the cases run 16 ns.
 
 ## 5. Tuning gain at the lock point
 
-The band nearest 3.7875 GHz at 1.25 V is band 14 at tt (3779.6 MHz at 1.25 V), band 9 at ss and band 19 at ff. Its Kv is listed below (bands bench, schematic). At tt band 14 reaches 3787.5 MHz near 1.37 V.
+The band nearest 3.7875 GHz at 1.25 V is band 14 at tt (3779.6 MHz at 1.25 V), band 9 at ss and band 19 at ff. Its Kv is listed below (bands bench, schematic, from the runs behind the previous figures of Section 4, before the base-bias change and the shorter plateaus). At tt band 14 reaches 3787.5 MHz near 1.37 V. The lock bands of the present bench are the same (14, 9 and 19).
 
 | Corner | Lock band | Kv at 0.7 V | Kv at 1.25 V | Kv at 1.8 V |
 |---|---|---|---|---|
@@ -123,4 +146,9 @@ The following failures were met in the order given. Each was seen in simulation 
 7. The bank's LSB was 7% short of half of bit1, so steps alternated between 30 and 40 MHz and the worst overlap was 51% (bands bench, tt). The LSB was enlarged and bits 2 to 4 trimmed by 2%, which gives 158%.
 8. With 340 fF of coupling to the tuning slices alone, one femtofarad of capacitance mismatch between the cores moved the I/Q phase by 1.6 degree, and the qvco bench read up to 3.1 degree over 10 samples at tt. The coupling follows the C-V slope of the tuning slices, so at 1.8 V it was about half as strong. The coupling capacitor went to 1 pF and a 72 um coupling slice was added, and the bench then read at most 1.2 degree at tt and 2.9 degree at ss.
 9. At ss the base divider of 10 and 42.6 kohm sagged 0.2 V under 27 uA of base current (a current gain near 290 at 125 C), which put the tail node at 0.89 V. The divider is now 4 and 17 kohm.
-10. At ss a mismatched sample took 10 ns to settle its I/Q phase, and at 8 ns one still read 0.9 degree more than its final error. The qvco bench now runs 12 ns, and the coupling slice was doubled to 144 um with 2 pF from the tail, which cut the error of that sample from 1.9 to 1.6 degree. The bench then read at most 2.5 degree at ss, but 2.0 degree at tt, where the earlier run had given 1.2 degree with the 72 um slice, 12% less tail current and the softer base divider. A likely cause, not separated by a run, is that a slice on the steepest point of its C-V turns its own threshold mismatch into capacitance mismatch. The worst sample (seed 7) reads 2.0 to 2.6 degree at the three corners, under the 3 degree limit with little margin.
+10. At ss a mismatched sample took 10 ns to settle its I/Q phase, and at 8 ns one still read 0.9 degree more than its final error. The qvco bench then ran 12 ns, and the coupling slice was doubled to 144 um with 2 pF from the tail, which cut the error of that sample from 1.9 to 1.6 degree. The bench then read at most 2.5 degree at ss, but 2.0 degree at tt, where the earlier run had given 1.2 degree with the 72 um slice, 12% less tail current and the softer base divider. A likely cause, not separated by a run, is that a slice on the steepest point of its C-V turns its own threshold mismatch into capacitance mismatch. The worst sample (seed 7) reads 2.0 to 2.6 degree at the three corners, under the 3 degree limit with little margin.
+11. The qvco bench read a peak Vce of 1.612 V at tt, 1.624 V at ss and 1.618 V at ff over 10 samples (CI run of commit 8e599cb), over the 1.6 V vce_max of npn13G2. The bases were biased 0.19 vdd under vdd, which put the tail node low enough for the collector peak to reach 1.6 V above it. The upper base resistor went from 4 to 3.36 kohm first, which gave 1.527 to 1.545 V on band 15 for sample 7 but 1.58 V at tt and ff on band 17, the first band of the 5.2 mA group, which the wider case set of the qvco bench reaches. At 3.12 kohm (0.155 vdd under vdd) those cases read 1.554 and 1.553 V. The collector-base junction then swings up to 0.56 V forward at ff, where it carries no current at -40 C, and the I/Q phase of those cases moved by under 0.05 degree.
+12. With both channel ends in the qvco bench, sample 7 at ss reads 3.2 to 3.3 degree at 3.85 GHz (band 7, vtune 1.50 V), over the specification's limit of 3 degree, while 3.70 GHz and the old single case (band 15) stay near 2.5 degree. The core before the change of failure 11 read 3.25 degree in the same case, so that change did not cause it. Band 7 is the last band of the 3.6 mA group and has the smallest swing, 0.32 V a side at ss. In single-case runs (16 ns) a tail 11% stronger gave 2.94 degree and one 22% stronger 2.74 degree, but the latter raised the peak Vce at ss by 48 mV, and a coupling slice 1.5 times larger gave 3.22 degree at a frequency 78 MHz lower. The kit draws the npn13G2 area with a 10% deviation for every instance, which moves each device's junction capacitance, and this is a likely main source of the detuning between the cores, not yet separated by a run. The failure is open (Section 4).
+13. The bands bench with a 2.4 ns start read band 31 at 0.6 V 13 MHz low at ss, because its swing had reached only 70% of its final value. The start is 3.0 ns, where the same reading lies within 1.4 MHz of a 3.6 ns start.
+14. The probe bands of the qvco bench are read within 3 ns of the start and the cases at 16 ns, after the bias has drifted, so the cases run 5 to 12 MHz below the probes' prediction (12.3 MHz at ff for sample 7). The bench accepts a case within 20 MHz of its target, about two thirds of a band step, and prints the distance as f_miss_mhz.
+15. In the signoff sim of the qvco bench at ss, sample 9 found no operating point for probe band 4 with any of the retry options (timestep too small at the initial time point), and the bench stopped. Bands 5 and 3 failed the same way, while the core with the earlier 4 kohm upper base resistor converged, so the base-bias change moved the deck onto a start that ngspice cannot solve. Of further options tried on that deck, source stepping and gmin stepping failed and a 1 Tohm shunt on every node (rshunt) converged, so it is the last retry of the benches. A probe band whose operating point still fails gives way to a neighbour (5 or 3 for band 4, 23 or 25 for band 24). The bench then ran sample 9 at ss (scratch run with the signoff header of that sample) to an iq_error_deg of 0.63 with no sense error and a peak Vce of 1.525 V, at 289 s of CPU time, much of it in the failed retries of the probe's operating point.
