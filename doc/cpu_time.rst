@@ -6,64 +6,121 @@
 dryquadsynth bench times
 =========================
 
-1. Benches run by the sign-off
-==============================
+1. Budget
+=========
 
-Every ngspice run sets one thread. The figures below come from the CI run
-of commit 8e599cb on a clean clone (``signoff run`` with eight jobs on an
-eight-core machine that ran nothing else). The CI run of commit 2e457f7 that the
-README names differs from it only in the pending list. The loop, refspur and pfd
-benches print their own CPU time (``cpu_s``, the bench and every simulator it
-started), and the loop bench also prints that of each of its three long ngspice
-runs. For the bands and qvco benches the table gives the wall time of each
-ngspice run from its folder, which holds some waiting for a core.
+CI may run on a machine of two cores within a 120 minute limit, so the whole
+of ``.ci/run`` must stay within 200 CPU-minutes. Every ngspice run sets one
+thread, and the benches that print ``cpu_s`` count the bench and every
+simulator it started. ``.ci/run`` prints the CPU time of each ``signoff run``
+and of the whole run at its end.
+
+The budget is not met. The CI run of commit c5c1fef is about 100 CPU-minutes
+over it, because the loop, qvco and model benches each take two to three times
+their share. The list of open items holds this as ``ci_cpu``.
+
+2. Times measured at ss before the benches changed
+==================================================
+
+The shares below were set from one run of each of the three costly benches at
+ss on one core, taken before they were changed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 48
+   :widths: 24 16 60
+
+   * - Run
+     - CPU
+     - Source
+   * - one qvco case, band 15 at 1.25 V, 12 ns
+     - 21.6 s
+     - ``qvco`` scratch run at ss, nominal, load 0.4 (QVCO notes)
+   * - one bands sweep, 32 bands
+     - 11.3 min
+     - ``signoff sim`` at ss alone on an idle machine
+   * - one loop run
+     - 29.2 min
+     - ``cpu_s`` of the loop bench at ss in the CI run of commit 2e457f7
+
+3. Shares and what the benches take now
+=======================================
+
+The table gives each bench's share of the budget at one corner and its CPU
+time in the CI run of commit c5c1fef (``signoff run`` with eight jobs on an
+eight-core machine, so every figure holds some contention). A qvco corner is
+ten samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 12 12 34
 
    * - Bench
+     - Share
      - tt
      - ss
      - ff
-     - Longest single ngspice run
-   * - loop
-     - 32.8 min
-     - 30.2 min
-     - 37.0 min
-     - the ten-cycle run at ff, 14.9 min (settling run 14.2, 12.4 and 14.3 min;
-       ten-cycle run 12.3, 11.6 and 14.9 min; its free-running part about 3 min)
-   * - refspur
-     - 5.7 min
-     - 5.5 min
-     - 6.8 min
-     - the in-lock settling deck, 320 ns
+     - Note
+   * - qvco (10 samples)
+     - 10 min
+     - 26.4 min
+     - 27.3 min
+     - 33.6 min
+     - four 16 ns cases and a band pick a sample, 158 to 202 s
    * - bands
-     - 17.5 min
-     - 18.8 min
-     - 20.5 min
-     - one plateau run over every band; 11.3 min of CPU time at ss alone on an
-       idle machine (``signoff sim``)
-   * - qvco (a sample)
-     - 50 to 68 s
-     - 43 to 50 s
-     - 61 to 86 s
-     - one start with each sense, at a 5 ps step (QVCO design notes)
+     - 5 min
+     - 8.3 min
+     - 8.5 min
+     - 9.8 min
+     - shorter plateaus, down from 17.5 to 20.5 min in the CI run of 8e599cb
+   * - loop
+     - 12 min
+     - 32.5 min
+     - 29.8 min
+     - 40.2 min
+     - settling run of 2.0 us and the ten cycles of 168 ns
+   * - model
+     - 6 min
+     - 9.4 min
+     - 9.4 min
+     - 11.1 min
+     - QVCO plateaus of the bands in use take about half
+   * - refspur
+     - 3 min
+     - 2.9 min
+     - 2.7 min
+     - 3.2 min
+     - 30 cycles near lock
    * - pfd
-     - 5.0 min
-     - 4.5 min
-     - 4.6 min
-     - the skew sweep
+     - 2 min
+     - 2.7 min
+     - 2.4 min
+     - 3.3 min
+     - skew sweeps without the fine runs
+   * - standby
+     - 3 min
+     - 2.3 min
+     - 2.3 min
+     - 2.3 min
+     - at 125 C
+   * - logic
+     - 3 min
+     - 1.4 min
+     -
+     -
+     - one corner
 
-The sign-off run took 209.6 CPU-minutes and the whole of ``.ci/run`` 210.0 in
-the CI run of commit 8e599cb, and 198.9 and 199.2 in that of commit 2e457f7,
-as ``.ci/run`` printed them. CI must stay within 200 CPU-minutes to finish on
-two cores within 120 minutes, so the second run met that by 0.8 CPU-minutes and
-the first missed it by 10. The loop bench takes about 95 to 100 of them, and
-its settling run is 2.0 us long because the loop at ss is still pulling in at
-1.0 us.
+Two planted faults rerun their rows in the same CI run: the pump fault reruns
+the pfd bench at every corner and the logic fault reruns the logic bench. The
+model fault is not entered, because it would rerun the model bench at every
+corner for about 28 more CPU-minutes.
 
-2. Benches run outside the sign-off
+The sign-off run took 284.8 CPU-minutes and the whole of ``.ci/run`` 285.4, as
+``.ci/run`` printed them, in about 50 minutes on eight cores. The two faults
+took 227 s of wall time. Against the shares, the loop bench is over by about
+60 CPU-minutes over the three corners, the qvco bench by about 57 and the model
+bench by about 12.
+
+4. Benches run outside the sign-off
 ===================================
 
 These benches hold no row of the specification, so ``signoff run`` does not

@@ -63,8 +63,8 @@ plainly where that cover is not built yet.
      - serious
      - iq_buffer reads the sense (sequence) and swaps Q when told.
      - ``qvco`` bench with mirrored start kicks (signed phase of both runs) and
-       ``iq_buffer`` bench (sequence and swap). The logic case that sets swap
-       is not built yet.
+       ``iq_buffer`` bench (sequence and swap). Logic bench case wrong_sense,
+       in Icarus around the testbench's plant.
    * - R5
      - In standby the PFD kept running on the reference, raising loss of lock
        and starting the wake with a whole period of error.
@@ -72,21 +72,25 @@ plainly where that cover is not built yet.
      - PFD held reset by enable; lock detection and LMS frozen in standby;
        first count after release shortened.
      - PFD enable is built and held low in the loop bench before the start.
-       The ``standby`` bench is not built yet.
+       ``standby`` bench on the behavioural model at 125 C (no up pulse in
+       standby, first feedback edge 143 ps after wake), with a scripted control
+       in place of the logic, and logic bench case standby.
    * - R6
      - Band search over 512 cycles could end a step plus a count away from the
        target, out of reach of a mid-window preset.
      - serious
      - Count over 2048 cycles, compare the two neighbours, count both end codes,
        each band tunes two steps, window comparators step the band.
-     - ``bands`` bench (two steps a band, overlap). The band-search logic case
-       is not built yet.
+     - ``bands`` bench (two steps a band, overlap). Logic bench cases cold_*,
+       below_every_band and above_every_band in Icarus. The sweep of the
+       target across one band step is not built.
    * - R7
      - A 1 ps sine INL gives -38.3 dBc in band, and loop peaking brings it past
        the -36 dBc limit.
      - serious
      - DTC INL target 0.5 ps, LMS gain error target 0.25%.
-     - ``dtc`` bench prints the INL. The model case is not built yet.
+     - The model bench reads the INL at its corner and tests/test_model_spur.py
+       holds the 1 ps case (-38.3 dBc).
    * - R8
      - The plan's bench times did not fit the CI budget, and a carrier-rate
        behavioural oscillator forces about 50 steps a carrier cycle.
@@ -104,7 +108,9 @@ plainly where that cover is not built yet.
      - serious
      - Lock from the cycle count, window flags and a settled trim; LMS updates
        only over windows with a balanced residue.
-     - Not built yet (logic bench).
+     - Logic bench cases integer_30, near_integer, mismatch_* and
+       early_late in Icarus. With early a cycle late, the gain walks unless the
+       logic's early_lag bit is set (logic notes).
    * - R10
      - The mod feedback across the CML-to-CMOS boundary cannot close within one
        input period at the slow corner.
@@ -144,8 +150,8 @@ was checked against the design as it stands.
        calibration failure when trim sits at an end code with early
        unbalanced.
      - ``pfd`` bench with the pump 2% off either way (zero-charge point and
-       nearest trim code). The calibration-failure report is not built yet
-       (lock_detect in signoff/pending).
+       nearest trim code). Logic bench case trim_end raises the
+       calibration failure.
    * - S2
      - A channel word written in lock (N = 29.6 to 30.8) moves the target by
        about 95 MHz, more than one band step. The window rule steps the band
@@ -154,7 +160,7 @@ was checked against the design as it stands.
      - serious
      - The sequencer restarts from the band search after a changed channel
        word (at wake if it was written in standby) and after loss of lock.
-     - Not built yet. The rule stands in the sequencer row of signoff/pending.
+     - Logic bench cases channel_change and standby_channel in Icarus.
 
 3. Findings of the review of the first loop
 ===========================================
@@ -181,14 +187,16 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
      - The upper base-divider resistor went from 4 to 3.12 kohm, so the bases
        sit lower and the swing leaves more headroom.
      - Row vce_peak on every qvco sample. 1.553, 1.518 and 1.552 V at tt, ss
-       and ff (sample 7), 1.517 to 1.539 V over the ten samples at ss.
+       and ff (sample 7). In the CI run of commit c5c1fef the highest sample
+       reads 1.575, 1.539 and 1.568 V.
    * - F2
      - I/Q error was read on band 15 at 1.25 V only.
      - serious
      - The qvco bench picks, at its corner and sample, the band and vtune for
        3.70 and 3.85 GHz, and runs both kick senses on each.
      - Row iq_error. Sample 7 at ss reads 3.28 degrees at 3.85 GHz (band 7,
-       1.50 V), over the limit, so iq_error is pending. The core before the
+       1.50 V) in the CI run of commit c5c1fef, over the limit, so iq_error is
+       pending. The worst sample reads 2.21 degrees at tt and 1.97 at ff. The core before the
        F1 change reads 3.25 degrees in the same case.
    * - F3
      - The settling run's first feedback pulse came before the first divided
@@ -208,7 +216,8 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
        be read before it acts. The error is still 264 to 575 ppm, from the
        QVCO's own bias nodes settling after the start (closed-loop notes,
        failure 6). Not fixed.
-     - Row lag_drift, pending: 97.3, 52.9 and 106.4 ps at tt, ss and ff.
+     - Row lag_drift, pending: 97.3, 54.3 and 106.4 ps at tt, ss and ff in
+       the CI run of commit c5c1fef.
    * - F5
      - C1 and C2 were typed twice.
      - moderate
@@ -220,7 +229,8 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
      - The pfd and refspur benches and the bands plateaus were shortened. The
        loop, qvco and model benches are still over their shares, so CI is
        over 200 CPU-minutes. Not fixed.
-     - The CPU total printed by ``.ci/run``, and doc/cpu_time.rst.
+     - The CPU total printed by ``.ci/run`` (285.4 CPU-minutes in the CI run of
+       commit c5c1fef), and doc/cpu_time.rst.
    * - F7
      - Bandwidth was judged at one Kv.
      - serious
@@ -262,8 +272,8 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
      - serious
      - The qvco bench compares sequence with the sign of the measured phase in
        every case.
-     - Row sense_read, 0 in every case run (ten samples at ss, sample 7 and
-       nominal at tt and ff).
+     - Row sense_read, 0 in every case of every sample at tt, ss and ff in the
+       CI run of commit c5c1fef.
    * - G2
      - The CPU table did not add up, and the qvco cases were too costly.
      - serious

@@ -33,60 +33,74 @@ and the logic is synthesisable SystemVerilog.
 
 ## 2. Results
 
-The figures below come from one CI run of `.ci/run` on a clean clone of commit
-2e457f7 with an empty HOME (SIGNOFF OPEN), on the schematic, since no block is drawn yet, at
-the typical (tt), slow (ss) and fast (ff) corners of the specification. Rows marked unmet
-stand in signoff/pending with their reason. The loop model is not built, so its rows have no
-figure yet.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit c5c1fef
+with an empty HOME, at the typical (tt), slow (ss) and fast (ff) corners of the
+specification. No block is drawn yet, so every transistor figure is from the schematic. The
+model figures come from the loop model fitted to block runs at the same corner. That run
+ended SIGNOFF FAIL for one reason only: lock_corners, listed as open from an earlier run that
+read 20.38 ps at ss, was met, so its open row had to go. Rows marked unmet stand in
+signoff/pending with their reason.
 
-| Row (figure) | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| range_low (bands.f_low_mhz) | at most 3700 MHz | 3345 | 3202 | 3495 | met |
-| range_high (bands.f_high_mhz) | at least 3850 MHz | 4318 | 4143 | 4490 | met |
-| band_overlap (bands.overlap_pct) | at least 30% | 159.9 | 72.2 | 189.0 | met |
-| iq_error (qvco.iq_error_deg, 10 samples) | at most 3 deg | 2.04 | 2.54 | 2.58 | met |
-| ref_spur (refspur.spur_dbc) | at most -42 dBc | -74.03 | -71.41 | -73.63 | met, and the -45 dBc stretch |
-| lock_typical (loop.settle_error_ps) | at most 20 ps | 19.13 | | | met, 0.9 ps of margin |
-| count_typical (loop.count_error) | 0 cycles | 0 | | | met |
-| correction_typical (loop.correction_mv) | at least 0.2 mV | 4.80 | | | met |
-| power (loop.power_mw) | at most 90 mW | 48.5 | | | met |
-| lock_corners (loop.settle_error_ps) | at most 20 ps | 19.13 | 21.37 | 11.28 | unmet at ss, where the loop still pulls in at the start of the judged microsecond |
-| count_corners (loop.count_error) | 0 cycles | 0 | 0 | 0 | met |
-| correction_corners (loop.correction_mv) | at least 0.2 mV | 4.80 | 3.16 | 6.56 | met |
-| trim_reach (pfd.trim_margin_ps), own row | at least 0 ps | 5.96 | 7.60 | 4.03 | met |
-| bandwidth, phase_margin, jitter, frac_spur, relock, agreement | | | | | unmet: the model is not built |
+| Row (figure) | Source | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| range_low (bands.f_low_mhz) | schematic | at most 3700 MHz | 3347 | 3202 | 3496 | met |
+| range_high (bands.f_high_mhz) | schematic | at least 3850 MHz | 4318 | 4142 | 4489 | met |
+| band_overlap (bands.overlap_pct) | schematic | at least 30% | 158.9 | 73.7 | 190.8 | met |
+| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 2.21 | 3.28 | 1.97 | unmet at ss, sample 7 at 3.85 GHz |
+| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.575 | 1.539 | 1.568 | met |
+| sense_read (qvco.sense_errors), own row | schematic | 0 | 0 | 0 | 0 | met |
+| ref_spur (refspur.spur_dbc) | schematic | at most -42 dBc | -74.24 | -71.17 | -73.79 | met, and the -45 dBc stretch |
+| trim_reach (pfd.trim_margin_ps), own row | schematic | at least 0 ps | 5.95 | 7.75 | 4.03 | met |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 19.29 | 18.65 | 11.45 | met |
+| count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | 0 | 0 | met |
+| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 8.73 | 5.56 | 11.35 | met |
+| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | 97.3 | 54.3 | 106.4 | unmet, the ten cycles do not start in lock |
+| power (loop.power_mw) | schematic | at most 90 mW | 48.7 | | | met |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | | | | unmet, the comparison is not wired into the loop bench |
+| bandwidth (model.bandwidth_mhz) | model | 1.05 to 1.95 MHz | 1.984 | 0.664 | 0.637 | unmet, Kv falls at the window ends |
+| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 60.6 | 57.7 | 49.0 | unmet at ff |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.84 | 1.03 | 0.80 | met, and the 1.2 ps stretch |
+| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -41.45 | -39.08 | -41.76 | met |
+| dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 440.8 | 573.0 | 326.0 | met |
+| relock (standby.relock_us), at 125 C | model | at most 4 us | 1.719 | 1.671 | 1.791 | met, with a scripted control in place of the logic |
+| logic_bench (logic.failures) | RTL and model | 0 | 1 | | | unmet, one listed miss |
+| logic_checks (logic.checks) | RTL and model | at least 1 | 108 | | | met |
+| logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
+
+The jitter is an estimate from the QVCO's impulse sensitivity (20 charge kicks in one
+transient) and .noise of the tank and the pump, with the reference as a crystal of -150 dBc/Hz
+floor and the DTC and divider taken as their 0.4 ps allowance, not simulated. The bandwidth
+row takes the worst crossover over every lock point that the band search and the window rule
+can leave, at the channel's ends and at 14 channels between, with the pump current set by
+band. Kv falls to 18 to 38 MHz/V near both window ends of a band, so a channel that locks
+there crosses over near 0.64 MHz. At the channel's two ends alone the crossover is 1.07 to
+1.98 MHz. The loop model's notes and the design review give the analysis.
 
 Other figures of the same run are given below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| loop band, fitted Kv at the lock point | 14, 69.9 MHz/V | 9, 57.7 MHz/V | 19, 67.1 MHz/V |
-| settling run: first error read, mean error over the last microsecond | 2071 ps (stray pulse), -12.5 ps | 561 ps, -2.9 ps | 1706 ps (stray pulse), -2.6 ps |
-| ten cycles: feedback lag at the first and last judged edge | 34 ps, 114 ps | 36 ps, 85 ps | 34 ps, 137 ps |
-| ten cycles: power of both supplies | 48.5 mW | 41.2 mW | 60.6 mW |
-| bands: Kv of the lock band at 0.7, 1.25 and 1.8 V | 50.8, 62.3, 47.5 MHz/V | 54.1, 70.3, 27.3 MHz/V | 26.4, 77.9, 69.1 MHz/V |
-| qvco: peak Vce of the core devices (model states 1.6 V) | 1.61 V | 1.62 V | 1.62 V |
-| qvco: both senses seen with mirrored kicks, sense read right | yes | yes | yes |
+| loop band, fitted Kv at the lock point | 14, 69.8 MHz/V | 9, 57.2 MHz/V | 19, 67.0 MHz/V |
+| settling run: start error on the first divided edge, mean error over the last microsecond | 555.1 ps, -12.5 ps | 565.8 ps, -3.4 ps | 546.7 ps, -2.7 ps |
+| ten cycles: oscillator error over the ten periods before the pump acts | -575 ppm | -278 ppm | -509 ppm |
+| ten cycles: power of both supplies | 48.7 mW | 41.4 mW | 60.8 mW |
+| model: DTC step and INL | 0.431, 0.28 ps | 0.561, 0.30 ps | 0.319, 0.39 ps |
+| model: trim step and residual arbiter offset | 1.91, -0.09 ps | 2.59, -0.16 ps | 1.52, +0.09 ps |
+| standby: longest tune_low after wake in the G3 case | 59.9 cycles | 61.9 cycles | 72.9 cycles |
 
-Three faults of these figures are known and not mended yet. The first error of the settling
-run at tt and ff is read on a stray feedback pulse that comes before the first divided edge,
-so 2071 and 1706 ps are not the true start error (about 556 ps at tt, read from the earlier
-run's waveform). The ten-cycle runs do not start in lock, since the feedback lag drifts by
-49 to 103 ps over the ten cycles. The peak Vce of the core devices exceeds the 1.6 V that
-the npn13G2 model states, by up to 24 mV.
-
-The CI run of commit 2e457f7 took 31 minutes on eight cores and 199.2 CPU-minutes, of
-which 198.9 were the sign-off runs, just within the 200 CPU-minutes in which CI must stay
-to finish on two cores in 120 minutes. The CI run of commit 8e599cb, with the same benches,
-took 210.0, so the margin is smaller than the spread between runs. doc/cpu_time.rst gives
-each bench's share.
+The run took about 50 minutes on eight cores and 285.4 CPU-minutes, far over the 200
+CPU-minutes in which CI must stay to finish on two cores in 120 minutes. The loop, qvco and
+model benches each take two to three times their share. doc/cpu_time.rst gives every bench's
+time and share, and signoff/pending lists the overrun as ci_cpu.
 
 The settling run has a behavioural oscillator and divider fitted at the corner and every
-other block on transistors; the ten-cycle run has every block on transistors. Both are
-described in doc/notes/loop.md, and doc/plots/ holds the lock transient of the 2.4 us settling
-run at tt from the CI run of commit 2e37dc2 (written by doc/plots.py from that run's folder),
-not yet redrawn from the run above. The design notes of each
-block in doc/notes/ give its own bench figures, each naming its run.
+other block on transistors, and the ten-cycle run has every block on transistors (doc/notes/loop.md).
+The loop model, the behavioural model in ngspice and the logic are described in
+doc/notes/model.md, doc/notes/behavioural.md and doc/notes/logic.md. doc/plots/ holds the
+lock transient of the 2.4 us settling run at tt from the CI run of commit 2e37dc2 (written
+by doc/plots.py from that run's folder), not yet redrawn, and the phase noise by source at tt
+written by doc/plot_budget.py from a `make model CORNER=tt` run on the working tree before
+commit c5c1fef. doc/design_review.rst gives every finding of the reviews with its cover.
 
 ## 3. Use
 
@@ -97,8 +111,9 @@ make loop            # the loop bench at CORNER=tt through signoff sim
 make test            # builds the venv and the logic, then the pytest suite
 ```
 
-Other targets are `make bench BENCH=name CORNER=tt|ss|ff`, `make signoff` (the whole
-sign-off) and `make pending`. `.ci/run` builds everything from source, runs `make test`,
+Other targets are `make bench BENCH=name CORNER=tt|ss|ff`, `make model CORNER=`, `make
+standby CORNER=`, `make budget` (the noise budget and its plot from the last tt model run),
+`make signoff` (the whole sign-off) and `make pending`. `.ci/run` builds everything from source, runs `make test`,
 runs `signoff run` on every configuration in signoff/ and prints signoff/pending and the
 CPU time of its sign-off runs. The block benches varactor, divider, dtc, bias, chargepump,
 iq_buffer and modulator hold no row, so the sign-off does not run them and CI does not

@@ -93,14 +93,16 @@ step, and in a run at ff of the same deck before that change 80% of the
 
 ## 2. Refspur bench
 
-The refspur bench (benches/refspur.py) makes the same three preparation runs
-and then runs the settling deck near lock: the filter starts at the fitted
+The refspur bench (benches/refspur.py) fits the band and measures the DTC step
+in two runs one after the other, takes the divider delay as a fixed 0.5 ns
+(it moves the edges near lock by well under 0.1 ps), and then runs the settling
+deck near lock: the filter starts at the fitted
 lock voltage, preset stays low, and the first divided edge is placed late by
 the 0.6 oscillator periods that the modulator's first two counts at P = 14
 take back. The DTC's own delay differs by some tens of ps between its bench
 and the PFD load, so the loop still pulls in by that much during the run, and
 the ripple read holds part of that pull-in. The figure is therefore an upper
-bound of the spur in lock. After 40 reference
+bound of the spur in lock. After 30 reference
 cycles it takes the last ten whole cycles of vtune, which hold three whole
 periods of the 0.3 fraction as well, removes a straight line for the slow loop
 drift and reads the 125 MHz component. The spur is that ripple through the
