@@ -118,7 +118,9 @@ The sign-off run took 284.8 CPU-minutes and the whole of ``.ci/run`` 285.4, as
 ``.ci/run`` printed them, in about 50 minutes on eight cores. The two faults
 took 227 s of wall time. Against the shares, the loop bench is over by about
 60 CPU-minutes over the three corners, the qvco bench by about 57 and the model
-bench by about 12.
+bench by about 12. The CI run of commit fbc51e4, with the same benches, took
+298.9 CPU-minutes in all, the loop bench 36.5, 33.0 and 43.1 of them at tt, ss
+and ff.
 
 4. Benches run outside the sign-off
 ===================================

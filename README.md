@@ -89,7 +89,10 @@ Other figures of the same run are given below.
 | standby: longest tune_low after wake in the G3 case | 59.9 cycles | 61.9 cycles | 72.9 cycles |
 
 The run took about 50 minutes on eight cores and 285.4 CPU-minutes, far over the 200
-CPU-minutes in which CI must stay to finish on two cores in 120 minutes. The loop, qvco and
+CPU-minutes in which CI must stay to finish on two cores in 120 minutes. The CI run of commit
+fbc51e4, which only takes lock_corners off the open list and updates the documents, ended
+SIGNOFF OPEN with exit code 0 and the same figures, in about 55 minutes and 298.9
+CPU-minutes. The loop, qvco and
 model benches each take two to three times their share. doc/cpu_time.rst gives every bench's
 time and share, and signoff/pending lists the overrun as ci_cpu.
 
