@@ -90,9 +90,9 @@ def pick(table, target):
 def probe(corner):
     """Frequencies at LEVELS of two probe bands.
 
-    Sample 9 at ss finds no operating point for band 4 with any of the
-    retry options, so a probe whose operating point fails gives way to a
-    neighbour.
+    Sample 9 at ss found no operating point for band 4 until the shunt
+    retry of the oscillator deck was added. A probe whose operating point
+    still fails gives way to a neighbour, a path that no run has taken yet.
     """
     table = {}
     for first in PROBES:
