@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice                                                    # noqa: E402
 
@@ -136,6 +138,14 @@ def frequency(band, vtune):
 
 def nearest_band(target):
     return min(range(32), key=lambda band: abs(frequency(band, 1.25) - target))
+
+
+def reference_edges(stop, first=2e-9, period=1 / FREF):
+    """d_source lines of the reference: rising at first and every period, half a period high."""
+    if not stop > first or not period > 0:
+        raise BenchError(f"a run that stops at {stop:g} s has no reference edge")
+    rises = first + period * np.arange(int(np.ceil((stop - first) / period)) + 1)
+    return "0 0s\n" + "".join(f"{rise:.12g} 1s\n{rise + period / 2:.12g} 0s\n" for rise in rises)
 
 
 def model_case(name, case, folder):

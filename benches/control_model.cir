@@ -15,7 +15,10 @@ control logic around the behavioural synthesizer
 
 .model level_in adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1e-12 fall_delay=1e-12)
 
-Vref      ref_level     0 PULSE(0 1 2n 50p 50p 3.95n 8n)
+* The reference has 1 ps edges, so the adc_bridge threshold lies between two
+* breakpoints. A d_source reference lost divided edges in the band search
+* counts of the logic (design failures).
+Vref      ref_level     0 PULSE(0 1 2n 1p 1p 3.999n 8n)
 Vreset    reset_level   0 PWL(0 1 100n 1 100.05n 0)
 Vstandby  standby_level 0 PWL(0 0 {t_sleep} 0 {t_sleep + 50e-12} 1 {t_wake} 1 {t_wake + 50e-12} 0)
 Vscenario scenario_level 0 {scenario}
@@ -25,9 +28,11 @@ Bscenario1 scenario1_level 0 V = floor(v(scenario_level) / 2) - 2 * floor(v(scen
 Bscenario2 scenario2_level 0 V = floor(v(scenario_level) / 4) - 2 * floor(v(scenario_level) / 8)
 Bscenario3 scenario3_level 0 V = floor(v(scenario_level) / 8) - 2 * floor(v(scenario_level) / 16)
 
+Vzero     zero_level    0 0
+
 Ainputs [ref_level reset_level standby_level scenario0_level scenario1_level
-+        scenario2_level scenario3_level]
-+       [ref reset standby scenario0 scenario1 scenario2 scenario3] level_in
++        scenario2_level scenario3_level zero_level]
++       [ref reset standby scenario0 scenario1 scenario2 scenario3 zero] level_in
 
 * ==============================================================================
 * Control logic
@@ -35,8 +40,8 @@ Ainputs [ref_level reset_level standby_level scenario0_level scenario1_level
 
 * The 100 ps output delay stands for the clock-to-output time of the logic.
 .model logic d_cosim simulation="./synth_ctrl_cosim.so" delay=100e-12
-Alogic [scenario3 scenario2 scenario1 scenario0 standby reset tune_high tune_low
-+       sequence early divided ref]
+Alogic [zero zero zero zero zero zero zero zero zero scenario3 scenario2 scenario1
++       scenario0 standby reset tune_high tune_low sequence early divided ref]
 +      [band4 band3 band2 band1 band0 qvco_enable swap preset loop_enable
 +       icp2 icp1 icp0 trim3 trim2 trim1 trim0 divider_enable p3 p2 p1 p0
 +       code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 lock] logic

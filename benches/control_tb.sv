@@ -161,6 +161,22 @@ module control_tb;
         wait (!divider_enable || !qvco_enable);
     end
 
+    // first feedback edge after each release
+    real released_at = 0.0;
+    real first_edge  = 0.0;
+    bit  first_pending;
+
+    always @(posedge divider_enable) begin
+        released_at   = $realtime;
+        first_pending = 1'b1;
+    end
+
+    always @(posedge divided)
+        if (first_pending) begin
+            first_edge    = $realtime;
+            first_pending = 1'b0;
+        end
+
     // ==========================================================================
     // Checks
     // ==========================================================================
@@ -515,6 +531,8 @@ module control_tb;
         real wake;
         int  low_cycles;
         int  relock;
+        int  stale_locked;
+        real oscillator_period, offset, expected, deviation;
         begin_case(title, N_30_3, kv_wanted);
         // the band whose window holds the lock at lock_point
         top = target + 14 * step - kv * (lock_point - 1.25);
@@ -538,9 +556,10 @@ module control_tb;
         host_write(3'd1, CONTROL_DEFAULT);
         droop = 0.0;
         wake  = $realtime;
-        changes    = 0;
-        low_cycles = 0;
-        relock     = -1;
+        changes      = 0;
+        low_cycles   = 0;
+        relock       = -1;
+        stale_locked = 0;
         // tune_low may be held on past the loop's own recovery, to stand for a
         // slower loop than this plant
         for (int i = 0; i < 30000 && !(lock && $realtime - wake > 4000.0); i++) begin
@@ -555,6 +574,8 @@ module control_tb;
                 relock = 0;
             else if (relock == 0)
                 relock = i;
+            if (dut.state == 4'd9 && relock <= 0)
+                stale_locked++;
         end
         $display("case %s: tune_low for %0d cycles after wake, lock again after %0d cycles",
                  name, low_cycles, relock);
@@ -567,6 +588,24 @@ module control_tb;
         end
         if (hold_low > 0)
             expect_true("tune_low held over the window rule's 64 cycles", low_cycles > 64);
+        expect_true("LOCKED entered only on a lock declared after the wake", stale_locked == 0);
+
+        // The plant starts the first count half a cycle into the oscillator
+        // period and adds the DTC offset, against release_cycles of 4. The
+        // residue held at standby may move the edge by half a period at most.
+        if (!new_word) begin
+            oscillator_period = 1.0 / frequency(band, vtune());
+            offset    = first_edge - released_at - PERIOD;
+            expected  = first_latency + 0.5 * oscillator_period + dtc_offset
+                        - 4.0 * oscillator_period;
+            deviation = offset > expected ? offset - expected : expected - offset;
+            $display("case %s: first feedback edge %.1f ps after the reference edge, %.1f ps expected",
+                     name, 1.0e3 * offset, 1.0e3 * expected);
+            expect_true("first feedback edge within half a period of its latency",
+                        deviation <= 0.5 * oscillator_period + 0.005);
+        end
+        cycles_wait(600);
+        expect_true("trim loop running again after the wake", dut.trim_run);
         expect_true("no status raised", !calibration_fail && !lock_lost && !word_refused);
         report_case();
     endtask

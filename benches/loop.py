@@ -15,7 +15,7 @@ import dtc
 import logic
 import oscillator
 import spice
-from model import measure
+from model import behavioural, measure
 
 TARGET      = closed_loop.N * logic.REFERENCE
 MIDDLE      = 1.25                     # middle of the tuning window
@@ -25,8 +25,10 @@ START_ERROR = 520e-12                  # first feedback edge behind the referenc
 SETTLE_STOP = 2.0e-6                   # judged from 1.0 us, where ss still pulls in
 JUDGED      = 1e-6                     # the last microsecond
 STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
+PUMP        = 62.5e-6 * (4 + closed_loop.ICP)
 REFERENCE   = logic.Reference("ref", first_rise=2e-9)
-CPU_FIGURES = ("settle_cpu_s", "free_cpu_s", "full_cpu_s")
+CPU_FIGURES = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
+LEVELS      = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
 
 
 # ==============================================================================
@@ -153,29 +155,48 @@ def settling(corner, plan, folder):
                "start_error_ps": 1e12 * start,
                "settle_mean_ps": 1e12 * float(np.mean(errors[judged])),
                "settle_cpu_s": results[-1].cpu_s}
-    transient = {"edges": edges, "errors": errors, "start": start}
+    # the preset level that the pump held until the enable
+    preset = float(np.interp(REFERENCE.first_rise + 0.5 * REFERENCE.period, t, table[:, 5]))
+    transient = {"edges": edges, "errors": errors, "start": start, "preset": preset}
     return figures, transient
+
+
+def agreement(plan, transient, folder):
+    """The behavioural model from the settling run's start, against its phase-error transient."""
+    parts = closed_loop.filter_values()
+
+    # At ss the model's first count, from the release to the first feedback
+    # edge, needs more than the two reference periods that the settling run
+    # gives it, so the model's reference starts later. Two periods, because
+    # with one the model put a single edge 61 ps off (closed-loop notes,
+    # failure 8).
+    later = 2 * REFERENCE.period
+    model, cpu = behavioural.step_response(
+        plan, (parts["R"], parts["C1"], parts["C2"]), PUMP, transient["start"],
+        REFERENCE.first_rise + later, SETTLE_STOP + later, folder, n=closed_loop.N,
+        vtune_start=transient["preset"])
+    measured = behavioural.Transient(transient["edges"], transient["errors"])
+    return {"agreement_pct": behavioural.agreement_pct(model, measured), "model_cpu_s": cpu}
 
 
 def ten_cycles(corner, plan, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("aligned.json", "stage.txt", "full.txt"):
         (folder / stale).unlink(missing_ok=True)
-    levels = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
     bias = bias_lines(corner, folder / "bias")
     results = []
 
     def free(options):
         body = closed_loop.full_deck(corner, plan, bias, REFERENCE, STEP_FULL, options=options)
         results.append(spice.run("free", spice.deck("* ten cycles, free-running part", body,
-                                                    corner, levels=levels), folder))
+                                                    corner, levels=LEVELS), folder))
 
     # the second run repeats the first up to its end, so it takes the same options
     options = closed_loop.first_converging(free)
     timing = closed_loop.align(folder, closed_loop.setup(corner, plan, REFERENCE))
     body = closed_loop.full_deck(corner, plan, bias, REFERENCE, STEP_FULL, timing, options=options)
     full = spice.run("full", spice.deck("* ten cycles on transistors", body, corner,
-                                        levels=levels), folder)
+                                        levels=LEVELS), folder)
     figures = closed_loop.ten_cycles(folder, corner, plan)
     figures.update(free_cpu_s=results[-1].cpu_s, full_cpu_s=full.cpu_s)
     return figures
@@ -192,8 +213,9 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, corner, plan, folder / "settling")
         full_job = pool.submit(ten_cycles, corner, plan, folder / "full")
-        figures, _ = settle_job.result()
+        figures, transient = settle_job.result()
         figures.update(full_job.result())
+    figures.update(agreement(plan, transient, folder / "model"))
     cpu = {name: figures.pop(name) for name in CPU_FIGURES}
 
     spice.figure("band", plan.band)
@@ -214,6 +236,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.BenchError, measure.MeasureError, OSError, ValueError) as error:
+    except (spice.BenchError, measure.MeasureError, behavioural.ModelError, OSError,
+            ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import json
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -20,11 +22,18 @@ HERE       = Path(__file__).resolve().parent
 CHANNEL    = (3.70e9, 3.85e9)
 LEVELS     = (0.6, 0.85, 1.1, 1.35, 1.6, 1.9)
 ENDS       = (4, 24)                   # bands that set the first guess
+ENDS_START = 2.0e-9                    # a guess within a band step needs no more
+
+# Plateau start, settling and window (s). The first window is centred at
+# 3.1 ns and later ones 1.0 ns after each step.
+PLATEAU    = (3.35e-9, 0.75e-9, 0.5e-9)
 ICP_CODE   = 4                         # nominal code, 500 uA
 LIMITS     = (1.05e6, 1.95e6)          # the specification's bandwidth row
 JOBS       = 2                         # ngspice runs at once
 DTC_STOP   = 2.2e-9                    # code 1023 lands near 1.2 ns at tt
-TRIM_SWEEP = np.arange(-4.0, 4.25, 0.5)   # ps about a code's interpolated threshold
+TRIM_GUESS = 2.3                          # ps a code, between the corners' 1.5 and 3.2
+TRIM_SWEEP = np.arange(-3.0, 3.25, 0.5)   # ps about a code's guessed threshold
+TRIM_WIDE  = np.arange(-8.0, 8.25, 0.5)   # the same when the guess misses by more
 
 # channels for the fractional spur: offsets from an integer and from a half,
 # putting the line and its second harmonic across the loop band
@@ -33,13 +42,37 @@ SPUR_CENTRES = (30.0, 30.5)
 LMS_START    = (0.97, 1.03)            # gain word at the start, share of ideal
 
 # noise estimate
-KICKS        = 20
+KICKS        = 8                       # 45 degrees apart over the cycle
 KICK_CYCLES  = 6                       # whole cycles between kicks
 KICK_FIRST   = 5.0e-9                  # swing within 1% by 3.6 ns, frequency later
 KICK_CHARGE  = 50e-15                  # about 5% of the tank's charge swing
 KICK_RISE    = 5e-12
 RESET_PULSE  = 0.6e-9                  # pump on-time in lock, the PFD reset pulse
 DTC_DIVIDER  = 0.4e-12                 # allowance, not simulated
+
+
+# ==============================================================================
+# CPU of each ngspice run
+# ==============================================================================
+
+RUN_CPU = []
+_lock = threading.Lock()
+_simulate = spice.simulate
+
+
+def _timed_simulate(name, folder, log):
+    status, cpu = _simulate(name, folder, log)
+    with _lock:
+        RUN_CPU.append((f"{Path(folder).name}/{name}", cpu))
+    return status, cpu
+
+
+spice.simulate = _timed_simulate
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ==============================================================================
@@ -91,33 +124,59 @@ def pump_currents(corner, folder):
 
 
 def bands_in_use(corner, folder):
-    """Plateau frequencies of every band that can hold a channel end."""
-    ends = oscillator.plateaus(corner, ENDS, [tuning.PRESET], folder / "ends", name="ends")
+    """Plateau frequencies of every band that can hold a channel end, and the
+    window-end readings of the bands beside them."""
+    ends = oscillator.plateaus(corner, ENDS, [tuning.PRESET], folder / "ends", name="ends",
+                               start=ENDS_START, window=PLATEAU[2])
     low, high = (1.0 / ends[b][0][0] ** 2 for b in ENDS)
 
     def guess(target):
         code = ENDS[0] + (ENDS[1] - ENDS[0]) * (1 / target ** 2 - low) / (high - low)
         return int(np.clip(round(code), 0, 31))
 
-    first, last = guess(max(CHANNEL)) - 2, guess(min(CHANNEL)) + 2
-    table = {}
-    for attempt in range(4):
-        wanted = [b for b in range(max(first, 0), min(last, 31) + 1) if b not in table]
-        if wanted:
-            halves = [wanted[k::JOBS] for k in range(JOBS) if wanted[k::JOBS]]
-            with ThreadPoolExecutor(max_workers=JOBS) as pool:
-                jobs = [pool.submit(oscillator.plateaus, corner, part, LEVELS,
-                                    folder / f"levels{attempt}_{k}", name="levels")
-                        for k, part in enumerate(halves)]
-                for job in jobs:
-                    table.update({b: f for b, (f, _) in job.result().items()})
+    # Each band spans about two steps over the window, so the bands holding a
+    # target lie within one code of the guess. The codes beside that range are
+    # read only at the window end that decides whether they hold it.
+    first, last = guess(max(CHANNEL)) - 1, guess(min(CHANNEL)) + 1
+    table, edges = {}, {}
+    for attempt in range(6):
+        first, last = max(first, 0), min(last, 31)
+        full = [b for b in range(first, last + 1) if b not in table]
+        parts = [full[k::JOBS] for k in range(JOBS)]
+        jobs = [(part, LEVELS, f"levels{attempt}_{k}") for k, part in enumerate(parts) if part]
+        for band, level, side in ((first - 1, tuning.WINDOW[0], "low"),
+                                  (last + 1, tuning.WINDOW[1], "high")):
+            if 0 <= band <= 31 and band not in table and level not in edges.get(band, {}):
+                jobs.append(([band], (level,), f"edge{attempt}_{side}"))
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            runs = [(levels, pool.submit(oscillator.plateaus, corner, bands, levels,
+                                         folder / name, name="levels", start=PLATEAU[0],
+                                         settle=PLATEAU[1], window=PLATEAU[2]))
+                    for bands, levels, name in jobs]
+            for levels, job in runs:
+                for band, (frequencies, _) in job.result().items():
+                    if len(levels) == len(LEVELS):
+                        table[band] = frequencies
+                    else:
+                        edges.setdefault(band, {}).update(zip(levels, frequencies))
+
+        # widen on the side where a band beside the range may still hold a target
         try:
-            closed = [tuning.covering(table, LEVELS, target)[1] for target in CHANNEL]
+            covered = [tuning.covering(table, LEVELS, target, edges=edges) for target in CHANNEL]
         except tuning.TuningError as error:
             raise spice.BenchError(str(error)) from error
-        if all(closed):
-            return table
-        first, last = first - 2, last + 2
+        if all(closed for _, closed in covered):
+            return table, edges
+        holding = [b for bands, _ in covered for b in bands]
+        if not holding:
+            first, last = first - 2, last + 2
+            continue
+        if min(holding) - 1 >= 0 and min(holding) - 1 not in table \
+                and not all(tuning.misses(edges, min(holding) - 1, t, True) for t in CHANNEL):
+            first = min(holding) - 1
+        if max(holding) + 1 <= 31 and max(holding) + 1 not in table \
+                and not all(tuning.misses(edges, max(holding) + 1, t, False) for t in CHANNEL):
+            last = max(holding) + 1
     raise spice.BenchError("the bands holding the channel ends were not found")
 
 
@@ -146,25 +205,52 @@ def dtc_delays(corner, folder):
 def trim_offset(corner, folder):
     """Local trim step and the arbiter's offset from the pump's zero at the code nearest it (s).
 
-    The pfd bench's coarse sweep finds the zero and the threshold line; the
-    code nearest the zero and its neighbours are then swept in 0.5 ps steps.
+    The coarse sweep at the start code gives the pump's zero and that code's
+    threshold. The codes beside it are placed a typical step away and swept
+    in 0.5 ps steps, and further codes are swept until the code nearest the
+    zero has a measured neighbour on either side.
     """
     corner = replace(corner, folder=Path(folder))
-    ends = (pfd.MID, 0, pfd.CODES - 1)
-    coarse = pfd.run(corner, "coarse", pfd.plan([(t, pfd.COARSE[t]) for t in ends]))
+    coarse = pfd.run(corner, "coarse", pfd.plan([(pfd.MID, pfd.COARSE[pfd.MID])]))
     zero = pfd.pump_zero(coarse)
-    centres = {t: pfd.threshold(coarse, t) for t in ends}
-    swept = sorted(centres)
-    line = [centres[c] for c in swept]
-    if np.any(np.diff(line) <= 0):
-        raise spice.BenchError("the arbiter threshold does not rise with the trim code")
-    nearest = int(np.clip(np.round(np.interp(zero, line, swept)), 1, pfd.CODES - 2))
-    codes = (nearest - 1, nearest, nearest + 1)
-    segments = [(c, np.round(np.interp(c, swept, line) + TRIM_SWEEP, 2)) for c in codes]
-    fine = pfd.run(corner, "fine", pfd.plan(segments))
-    points = {c: pfd.threshold(fine, c) for c in codes}
-    code = min(points, key=lambda c: abs(points[c] - zero))
-    step = (points[codes[2]] - points[codes[0]]) / 2
+    middle = pfd.threshold(coarse, pfd.MID)
+
+    def sweep(name, codes, centres, skews):
+        found = pfd.run(corner, name, pfd.plan([(c, np.round(centres[c] + skews, 2))
+                                                for c in codes]))
+        points = {}
+        for c in codes:
+            try:
+                points[c] = pfd.threshold(found, c)
+            except spice.BenchError:
+                # the guess missed this code by more than the sweep; sweep it wider on its own
+                wide = np.round(centres[c] + TRIM_WIDE, 2)
+                points[c] = pfd.threshold(pfd.run(corner, f"{name}_wide{c}",
+                                                  pfd.plan([(c, wide)])), c)
+        return points
+
+    codes = (pfd.MID - 1, pfd.MID, pfd.MID + 1)
+    points = sweep("fine", codes, {c: middle + (c - pfd.MID) * TRIM_GUESS for c in codes},
+                   TRIM_SWEEP)
+    for extra in range(pfd.CODES):
+        known = sorted(points)
+        line = [points[c] for c in known]
+        if np.any(np.diff(line) <= 0):
+            raise spice.BenchError("the arbiter threshold does not rise with the trim code")
+        code = min(points, key=lambda c: abs(points[c] - zero))
+        if code in (0, pfd.CODES - 1):
+            raise spice.BenchError(f"the pump's zero at {zero:.2f} ps lies at the end of the trim")
+        missing = [c for c in (code - 1, code + 1) if c not in points]
+        if not missing:
+            break
+        c = missing[0]
+        side = known[-1] if c > known[-1] else known[0]
+        step = (line[-1] - line[0]) / (known[-1] - known[0])
+        points.update(sweep(f"near{extra}", [c], {c: points[side] + (c - side) * step},
+                            TRIM_SWEEP))
+    else:
+        raise spice.BenchError("no trim code with a measured neighbour either side of the zero")
+    step = (points[code + 1] - points[code - 1]) / 2
     if step <= 0:
         raise spice.BenchError(f"the trim moves the threshold by {step:.3g} ps a code")
     return step * 1e-12, (points[code] - zero) * 1e-12, code
@@ -177,18 +263,23 @@ def band_case(point, extra=()):
 
 
 def kicks(corner, folder, point, carrier):
-    """Phase shift per coulomb at each kick's phase, from one transient."""
+    """Phase shift per coulomb at each kick's phase, from one transient.
+
+    A lead kick comes first and its shift is dropped, because its step in
+    the fit also takes up the start-up drift before it.
+    """
     period = 1 / carrier
     spacing = (KICK_CYCLES + 1 / KICKS) * period
-    stop = KICK_FIRST + KICKS * spacing + 2 * period
+    count = KICKS + 1
+    stop = np.ceil((KICK_FIRST + count * spacing + 2 * period) / 5e-12) * 5e-12
     case = band_case(point, [f".param quarter={period / 4:.4e} kick={KICK_CHARGE / KICK_RISE:.4e}",
                              f".param first={KICK_FIRST:.4e} spacing={spacing:.6e}",
                              f".csparam stop={stop:.4e}"])
     plain(corner, "kicks", folder, case)
     table = spice.wrdata(Path(folder) / "kicks.txt", 1)
-    moments = KICK_FIRST + KICK_RISE + spacing * np.arange(KICKS)
+    moments = KICK_FIRST + KICK_RISE + spacing * np.arange(count)
     phases, shifts = noise.kick_response(table[:, 0], table[:, 1], moments)
-    return noise.isf_rms(phases, shifts, KICK_CHARGE)
+    return noise.isf_rms(phases[1:], shifts[1:], KICK_CHARGE)
 
 
 def tank_noise(corner, folder, point, carrier):
@@ -241,9 +332,9 @@ def spur_channels():
 
 
 def fractional_spur(delays, offsets, cases):
-    """Worst spur over channels, offsets, LMS starts and every loop case (dBc)."""
+    """Worst spur over channels, LMS starts and every loop case, for each arbiter offset (dBc)."""
     slope = np.polyfit(np.arange(delays.size), delays, 1)[0]
-    worst = (-np.inf, None)
+    worst = {offset: (-np.inf, None) for offset in offsets}
     for n in spur_channels():
         period = 1.0 / (n * spur.REFERENCE)
         ideal = 4 * period / slope
@@ -252,11 +343,15 @@ def fractional_spur(delays, offsets, cases):
                 gain, error = spur.converge(delays, n, int(round(ideal * start)), offset)
                 for point, case in cases:
                     level, at = spur.worst_spur(error, n * spur.REFERENCE, case.transfer)
-                    if level > worst[0]:
-                        worst = (level, dict(n=n, offset=offset, start=start, gain=gain,
-                                             ideal=ideal, at=at, band=point.band,
-                                             vtune=point.vtune, error=error))
+                    if level > worst[offset][0]:
+                        worst[offset] = (level, dict(n=n, offset=offset, start=start, gain=gain,
+                                                     ideal=ideal, at=at, band=point.band,
+                                                     vtune=point.vtune, error=error))
     return worst
+
+
+def worst_of(spurs, offsets):
+    return max((spurs[offset] for offset in offsets), key=lambda found: found[0])
 
 
 # ==============================================================================
@@ -276,7 +371,9 @@ def main():
         trim_job = pool.submit(trim_offset, corner, folder / "pfd")
         delays, dtc_codes, dtc_read = dtc_job.result()
         trim_step, residual, trim_code = trim_job.result()
-    table = bands_in_use(corner, folder / "qvco")
+    print(f"bench cpu {own_cpu():.1f} s after the block runs")
+    table, edges = bands_in_use(corner, folder / "qvco")
+    print(f"bench cpu {own_cpu():.1f} s after the bands")
 
     # DTC
     slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
@@ -294,7 +391,7 @@ def main():
     spice.figure("residual_offset_ps", residual * 1e12)
 
     # lock points and loop
-    points = tuning.lock_points(table, LEVELS, CHANNEL)
+    points = tuning.lock_points(table, LEVELS, CHANNEL, edges)
     for p in points:
         print(f"{p.target / 1e6:.0f} MHz: band {p.band} at {p.vtune:.3f} V, Kv {p.kv / 1e6:.1f} MHz/V")
     kvs = [p.kv for p in points]
@@ -304,9 +401,10 @@ def main():
     # lock points inside the channel too, since any channel word may sit on a window edge
     inner = []
     for target in np.linspace(min(CHANNEL), max(CHANNEL), 16)[1:-1]:
-        bands, closed = tuning.covering(table, LEVELS, target)
-        if closed:
-            inner += [tuning.lock_point(LEVELS, table[b], b, target) for b in bands]
+        bands, closed = tuning.covering(table, LEVELS, target, edges=edges)
+        if not closed:
+            raise spice.BenchError(f"the bands holding {target / 1e6:.1f} MHz reach past those measured")
+        inner += [tuning.lock_point(LEVELS, table[b], b, target) for b in bands]
     every = points + inner
     spice.figure("kv_channel_min_mhz_v", min(p.kv for p in every) / 1e6)
     spice.figure("kv_channel_max_mhz_v", max(p.kv for p in every) / 1e6)
@@ -324,6 +422,9 @@ def main():
     cases = loop_cases(points, filter_, currents, table_icp)
     for band in sorted(table):
         print(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in table[band]) + " MHz")
+    for band in sorted(set(edges) - set(table)):
+        print(f"band {band} at the window end: "
+              + " ".join(f"{f / 1e6:.1f} MHz at {v} V" for v, f in edges[band].items()))
 
     # the rows take the worst over the channel's ends and every lock point between
     crossovers = [case.crossover() for _, case in judged]
@@ -340,15 +441,15 @@ def main():
 
     # fractional spur, at the measured offset and half a trim step, both signs
     offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
-    level, where = fractional_spur(delays, offsets, cases)
+    spurs = fractional_spur(delays, sorted(set(offsets) | {0.0}), cases)
+    level, where = worst_of(spurs, offsets)
     print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
           f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}, "
           f"band {where['band']} at {where['vtune']:.3f} V")
     spice.figure("frac_spur_dbc", level)
-    level_measured, _ = fractional_spur(delays, [residual, -residual], cases)
-    spice.figure("frac_spur_measured_dbc", level_measured)
-    level_ideal, _ = fractional_spur(delays, [0.0], cases)
-    spice.figure("frac_spur_no_offset_dbc", level_ideal)
+    spice.figure("frac_spur_measured_dbc", worst_of(spurs, [residual, -residual])[0])
+    spice.figure("frac_spur_no_offset_dbc", worst_of(spurs, [0.0])[0])
+    print(f"bench cpu {own_cpu():.1f} s after every spur")
 
     # noise at the searched band of the top channel end, where the carrier is highest
     top = max(CHANNEL)
@@ -399,6 +500,9 @@ def main():
                    residual_offset=where["offset"])
     (folder / "noise_sources.json").write_text(json.dumps(sources, indent=1))
     spice.figure("jitter_ps", worst_jitter * 1e12)
+    print(f"bench cpu {own_cpu():.1f} s at the end")
+    for run, cpu in RUN_CPU:
+        print(f"run cpu {cpu:7.1f} s  {run}")
     spice.cpu_figure()
 
 

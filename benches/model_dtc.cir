@@ -49,20 +49,29 @@ Rc9      c9       code9    2k
 * A fixed 7 ps step cap keeps the edge sampling alike from code to code, as in
 * the DTC bench. Each delay is unset before its measure, because a failed
 * measure would otherwise leave the last code's value standing.
+* Codes run upward, and each run stops 0.25 ns plus 1 ps a code past the last
+* delay, well past its own output edge. Only code 0 runs to the full stop.
 .control
 let codes = vector(132)
-let k = 0
+let codes[0] = 0
+let codes[1] = 1
+let codes[2] = 2
+let codes[3] = 4
+let k = 1
 while k < 128
-  let codes[k] = 8 * k
+  let codes[k + 3] = 8 * k
   let k = k + 1
 end
-let codes[128] = 1
-let codes[129] = 2
-let codes[130] = 4
 let codes[131] = 1023
+let last = 0
+let previous = 0
+let until = $&stop
 let k = 0
 while k < 132
   let code = codes[k]
+  if k > 0
+    let until = 250e-12 + previous + (code - last) * 1e-12
+  end
   let rest = code
   let bit = 0
   while bit < 10
@@ -71,10 +80,12 @@ while k < 132
     let rest = floor(rest / 2)
     let bit = bit + 1
   end
-  tran 5p $&stop 0 7p
+  tran 5p $&until 0 7p
   unlet delay
   meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
   echo "delay_$&code = $&delay"
+  let previous = delay
+  let last = code
   destroy all
   let k = k + 1
 end

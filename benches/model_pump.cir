@@ -54,8 +54,11 @@ Hsense   sense    0        Vhold 1
 
 * noise with both halves on at the nominal code, as during the reset pulse
 * in lock, then up on and dn on for every code. The noise analysis finds its
-* operating point only from that of a plain op before it.
+* operating point only from that of a plain op before it. The controls are
+* then changed with alter, which keeps the circuit set up between the
+* operating points, where alterparam would need a reset each time.
 .option sparse
+.csparam level={vdd_cmos}
 .control
 op
 noise v(sense) vhold dec 5 10k 30meg
@@ -64,21 +67,23 @@ wrdata pump_noise.txt onoise_spectrum
 setplot const
 let code = 0
 while code < 8
-  let bit0 = code - 2 * floor(code / 2)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit2 = floor(code / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam up = 1
-  alterparam dn = 0
-  reset
+  let bit0 = (code - 2 * floor(code / 2)) * level
+  let bit1 = (floor(code / 2) - 2 * floor(code / 4)) * level
+  let bit2 = floor(code / 4) * level
+  alter vicp0 dc = $&bit0
+  alter vicp1 dc = $&bit1
+  alter vicp2 dc = $&bit2
+  alter vup dc = $&level
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $&level
   op
   let current = i(vhold)
   echo "up_$&code = $&current"
-  alterparam up = 0
-  alterparam dn = 1
-  reset
+  alter vup dc = 0
+  alter vupb dc = $&level
+  alter vdn dc = $&level
+  alter vdnb dc = 0
   op
   let current = i(vhold)
   echo "dn_$&code = $&current"

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
-# standby.py               standby and wake on the behavioural model
+# standby.py               standby and wake on the model with the logic
 # ------------------------------------------------------------------------------
 
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,18 +15,20 @@ import numpy as np
 import loop
 import oscillator
 import spice
+from control import FIELDS, LIBRARY, RTL, STATUS, WRAPPER, reference_edges
 from model import behavioural, measure
 
 HERE     = Path(__file__).resolve().parent
 PERIOD   = 1 / behavioural.REFERENCE
 N        = 30.3                        # the channel of the loop bench's band choice
-P_INT    = int(N - behavioural.PRESCALE)
 TARGET   = N * behavioural.REFERENCE
 FIRST    = 2e-9                        # first reference rise
-LOCKED   = 3e-6                        # time in lock before standby
+SLEEP    = 12e-6                       # standby asked for, at least HOLD after the first lock
 STANDBY  = 100e-6
 START    = 32                          # reference cycles from wake to the divider release
-AFTER    = 5e-6                        # run after the release
+AFTER    = 4e-6                        # run after the release
+SCENARIO = 9                           # logic started on the given band, as from a wake
+LOGIC    = 100e-12                     # clock-to-output time of the logic in d_cosim
 PPM      = 10.0
 HOLD     = 1e-6                        # the frequency must hold inside its window this long
 WINDOW   = 0.6                         # tune_low threshold, V
@@ -55,84 +59,107 @@ def rise_after(moment):
     return FIRST + PERIOD * np.ceil((moment - FIRST) / PERIOD)
 
 
-def first_count(values, f, code=0):
-    """Cycles of the count opened on a release so the fb edge meets the next reference edge."""
-    budget = (PERIOD - values["div_latency"] - values["div_delay"] - values["dtc_offset"]
-              - code * values["dtc_lsb"])
-    return int(round(budget * f))
+def release_cycles(values, f, early=0):
+    """CONTROL release_cycles for the release latency of the logic, divider and DTC at code 0.
+
+    The logic takes one more period off when the held residue is at least one
+    half, so the count itself needs no allowance here.
+    """
+    latency = LOGIC + values["div_latency"] + values["div_delay"] + values["dtc_offset"]
+    cycles = int(round(latency * f)) + early
+    if not 0 <= cycles <= 15:
+        raise spice.BenchError(f"release_cycles of {cycles} is out of the register's reach")
+    return cycles
 
 
-def wake_run(values, band, vlock, folder, early=0, standby=STANDBY, after=AFTER):
-    """Lock, standby, wake; early shortens the first count after wake by that many cycles."""
+def statuses(text):
+    """Every status line that the logic printed, as dictionaries, in order."""
+    found = STATUS.findall(text)
+    if not found:
+        raise spice.BenchError("the run printed no status of the logic")
+    return [dict(zip(FIELDS, map(int, line))) for line in found]
+
+
+def measured(text, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not match:
+        raise spice.BenchError(f"{name} was not measured")
+    return float(match.group(1))
+
+
+def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY, after=AFTER):
+    """Start on band, lock, standby, wake, with the logic co-simulated.
+
+    early takes that many more oscillator periods off the first count after a
+    release. sleep is when standby is asked for, after the first lock.
+    """
     tune = {k: values[k] for k in values if k.startswith("tune_")}
     f = behavioural.frequency(tune, band, vlock)
-    gain = int(round(4 / (TARGET * values["dtc_lsb"])))
+    for source in RTL + [WRAPPER, LIBRARY]:
+        if not source.is_file():
+            raise spice.BenchError(f"{source} is missing")
+        if source.stat().st_mtime > LIBRARY.stat().st_mtime:
+            raise spice.BenchError(f"{LIBRARY} is older than {source.name}; run make rtl")
 
-    release = FIRST + PERIOD - (behavioural.PRESCALE + P_INT) / f - values["div_latency"] \
-        - values["div_delay"] - values["dtc_offset"]
-    enable = FIRST + 0.5 * PERIOD
-    sleep = rise_after(LOCKED) + 1e-9
     wake = sleep + standby
-    rerelease = rise_after(wake + START * PERIOD)
-    stop = rerelease + after
-
-    # The loop is enabled on the falling edge after the release, half a cycle
-    # before the reference edge that the first feedback edge meets. Enabled on
-    # that rising edge itself, the PFD missed the reference edge and gave the
-    # first feedback edge a whole period of dn, which pulled vtune below the
-    # window for 20 ns.
-    #
-    # The scripted control runs the modulator on every falling edge until
-    # standby and holds it there. On wake it presents P_first on the falling
-    # edge before the release and goes on from the held output after it.
-    before = FIRST + 1.5 * PERIOD + PERIOD * np.arange(int((sleep - FIRST) / PERIOD) - 1)
-    later = rerelease + PERIOD / 2 + PERIOD * np.arange(int((stop - rerelease) / PERIOD) + 1)
-    p_out, code_out = behavioural.modulator_outputs(N, gain, before.size + later.size)
-    held = before.size
-    cycles = first_count(values, f, code_out[held])
-    p_first = cycles - behavioural.PRESCALE - early
-    if not 0 <= p_first <= 15:
-        raise spice.BenchError(f"a first count of {cycles - early} cycles is out of the divider's reach")
-    times = np.concatenate([[0.0], before, [rerelease - PERIOD / 2], later])
-    p_values = np.concatenate([[P_INT], p_out[:held], [p_first], p_out[held:]])
-    codes = np.concatenate([[0], code_out[:held], [code_out[held - 1]], code_out[held:]])
-    controls = (behavioural.pwl_bits("p", 4, times, p_values)
-                + behavioural.pwl_bits("code", behavioural.CODE_BITS, times, codes))
+    stop = rise_after(wake + START * PERIOD) + after
     timing = "".join(f".param {name} = {value:.12g}\n" for name, value in (
-        ("t_first_rise", FIRST), ("t_release", release), ("t_enable", enable),
-        ("t_sleep", sleep), ("t_wake", wake), ("t_rerelease", rerelease),
-        ("t_reenable", rerelease + PERIOD / 2), ("t_stop", stop), ("vtune_start", vlock),
-        ("band_code", band)))
+        ("t_sleep", sleep), ("t_wake", wake), ("t_stop", stop),
+        ("band_code", band), ("scenario", SCENARIO), ("logic_delay", LOGIC),
+        ("release_cycles", release_cycles(values, f, early))))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(LIBRARY, folder / LIBRARY.name)
     cpu = behavioural.run(HERE / "standby_wake.cir", folder,
                           {"params.cir": behavioural.parameters(**values) + timing,
-                           "controls.cir": controls})
+                           "reference.txt": reference_edges(stop, FIRST, PERIOD)})
 
-    changes = behavioural.read_vcd(Path(folder) / "wake.vcd")
+    text = (folder / "standby_wake.log").read_text(errors="replace")
+    lines = statuses(text)
+    changes = behavioural.read_vcd(folder / "wake.vcd")
     ref = behavioural.rising(changes, "ref")
     fb = behavioural.rising(changes, "fb")
     up = behavioural.rising(changes, "xsynth.up")
-    table = np.loadtxt(Path(folder) / "wake.txt", ndmin=2)
-    if table.shape[1] != 4 or table[-1, 0] < stop * 0.999:
-        raise spice.BenchError(f"{folder}/wake.txt is short or garbled")
-    t, vtune = table[:, 0], table[:, 1]
+    lock = behavioural.rising(changes, "lock")
+    released = behavioural.rising(changes, "divider_enable")
+
+    locked = lock[lock < sleep]
+    if locked.size == 0 or locked[0] > sleep - HOLD:
+        raise spice.BenchError(f"lock was not declared {HOLD * 1e6:g} us before standby")
+    rereleased = released[released > wake]
+    if rereleased.size == 0:
+        raise spice.BenchError("the divider was not released after the wake")
+    rerelease = rereleased[0]
+    relocked = lock[lock > wake]
 
     # Relock is read from the edges, because the divider's count is what the
-    # loop holds. The oscillator's own frequency output reads about 20 ppm
-    # from its count after a wake (numerical, at reltol 1e-6).
+    # loop holds.
     judged = behavioural.pair_edges(ref[ref > rerelease], fb[fb > rerelease], PERIOD)
     ends, frequencies = behavioural.window_frequencies(judged.edges, judged.errors, TARGET)
     relock = behavioural.relock_time(ends, frequencies, wake, TARGET, PPM, HOLD)
 
-    after = fb[fb > rerelease]
-    if after.size == 0:
+    later = fb[fb > rerelease]
+    if later.size == 0:
         raise spice.BenchError("no feedback edge after the wake")
-    first_error = after[0] - ref[np.argmin(np.abs(ref - after[0]))]
-    asleep = np.count_nonzero((up > sleep) & (up < rerelease + PERIOD))
-    droop = np.interp(sleep, t, vtune) - np.interp(wake, t, vtune)
+    first_error = later[0] - ref[np.argmin(np.abs(ref - later[0]))]
+
+    # up pulses while the loop is held off, from standby entry to its enable after the wake
+    enable = changes.get("loop_enable", [])
+    held = [time for time, level in enable if level == "0" and time > sleep]
+    freed = [time for time, level in enable if level == "1" and time > wake]
+    if not held or not freed:
+        raise spice.BenchError("loop_enable did not fall at standby and rise after the wake")
+    asleep = np.count_nonzero((up > held[0]) & (up < freed[0]))
+    droop = measured(text, "vtune_sleep") - measured(text, "vtune_wake")
     return {"relock_us": 1e6 * relock, "first_edge_ps": 1e12 * first_error,
             "up_in_standby": asleep, "droop_mv": 1e3 * droop,
-            "tune_low_cycles": longest_high(changes.get("tune_low", []), wake, t[-1]) / PERIOD,
-            "cpu_s": cpu}
+            "tune_low_cycles": longest_high(changes.get("tune_low", []), wake, stop) / PERIOD,
+            "lock_before_standby_us": 1e6 * locked[0],
+            "lock_again_us": 1e6 * (relocked[0] - wake) if relocked.size else float("nan"),
+            "calibration_fail": max(line["calibration_fail"] for line in lines),
+            "lock_lost": max(line["lock_lost"] for line in lines),
+            "word_refused": max(line["word_refused"] for line in lines),
+            "band_after_wake": lines[-1]["band"], "cpu_s": cpu}
 
 
 def longest_high(changes, start, stop):
@@ -179,20 +206,34 @@ def main():
                                      * (WINDOW + INSIDE) + shifted["tune_a2"] * (WINDOW + INSIDE) ** 2)
     capacitance = values["c1"] + values["c2"]
     values_g3 = dict(values, **shifted, leak=max(leak, DROOP * capacitance / STANDBY))
-    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=1)
+    # one period earlier than the release that best aligns the normal case's first edge
+    early = int(round(normal["first_edge_ps"] * 1e-12 * TARGET)) + 1
+    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=early)
 
-    print("control: scripted sequence standing in for the logic, N = 30.3")
+    print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
     spice.figure("band", band)
     spice.figure("vtune_lock_v", vlock)
     spice.figure("leak_pump_na", 1e9 * pump)
     spice.figure("leak_varactor_na", 1e9 * varactor)
+    raised = []
     for name, case in (("", normal), ("g3_", edge_case)):
-        for key in ("first_edge_ps", "up_in_standby", "droop_mv", "tune_low_cycles"):
-            spice.figure(name + key, case[key])
+        for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
+                    "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
+                    "word_refused", "band_after_wake"):
+            if np.isfinite(case[key]):
+                spice.figure(name + key, case[key])
         spice.figure(name + "relock_case_us", case["relock_us"])
         spice.figure(name + "model_cpu_s", case["cpu_s"])
+        raised += [name + key for key in ("calibration_fail", "lock_lost", "word_refused")
+                   if case[key]]
+        if case["band_after_wake"] != band:
+            raised.append(f"{name}band moved to {case['band_after_wake']}")
+        if not np.isfinite(case["lock_again_us"]):
+            raised.append(f"{name}lock not declared after the wake")
     spice.figure("relock_us", max(normal["relock_us"], edge_case["relock_us"]))
     spice.cpu_figure()
+    if raised:
+        raise spice.BenchError("after the wake: " + ", ".join(raised))
 
 
 if __name__ == "__main__":

@@ -1,48 +1,66 @@
+standby and wake with the control logic around the behavioural synthesizer
+
 * ------------------------------------------------------------------------------
 * standby_wake.cir         lock, 100 us of standby and the wake
 * ------------------------------------------------------------------------------
 
+* The run folder holds the model (synth_model.cir), the parameters and times
+* (params.cir), the reference edges (reference.txt) and the Verilator library
+* (synth_ctrl_cosim.so).
 .include synth_model.cir
 .include params.cir
-.include controls.cir
 
 * ==============================================================================
-* Reference and scripted controls
+* Reference, reset, standby, scenario and band
 * ==============================================================================
 
-* The controls stand in for the logic: lock, standby from t_sleep (loop
-* first, the divider and the QVCO 8 ns later), wake at t_wake, the divider
-* released at t_rerelease and the loop enabled at t_reenable.
+* The reference is a digital source of exact edges. An analog source through
+* an adc_bridge put four breakpoints in every period, whose restarts of the
+* time step took most of the CPU time of the standby.
+.model reference d_source(input_file="reference.txt")
+Areference [ref] reference
 
 .model level_in adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1e-12 fall_delay=1e-12)
 
-Vref ref_level 0 PULSE(0 1 {t_first_rise - 1e-12} 1p 1p 3.999n 8n)
-Vhigh high_level 0 1
-Vlow low_level 0 0
-Vband_set band_level 0 {band_code}
-Vrelease release_level 0 PWL(0 0 {t_release} 0 {t_release + 50e-12} 1 {t_sleep + 8e-9} 1
-+                           {t_sleep + 8.05e-9} 0 {t_rerelease} 0 {t_rerelease + 50e-12} 1)
-Venable enable_level 0 PWL(0 0 {t_enable} 0 {t_enable + 50e-12} 1 {t_sleep} 1 {t_sleep + 50e-12} 0
-+                         {t_reenable} 0 {t_reenable + 50e-12} 1)
-Vqvco qvco_level 0 PWL(0 1 {t_sleep + 8e-9} 1 {t_sleep + 8.05e-9} 0 {t_wake} 0 {t_wake + 50e-12} 1)
-Vpreset preset_level 0 PWL(0 1 {t_enable} 1 {t_enable + 50e-12} 0)
+Vreset    reset_level    0 PWL(0 1 100n 1 100.05n 0)
+Vstandby  standby_level  0 PWL(0 0 {t_sleep} 0 {t_sleep + 50e-12} 1 {t_wake} 1 {t_wake + 50e-12} 0)
+Vscenario scenario_level 0 {scenario}
+Vband     band_level     0 {band_code}
+Vrelease  release_level  0 {release_cycles}
 
-* band bits from the code as levels
-Bband0 band0_level 0 V = floor(v(band_level) / 1) - 2 * floor(v(band_level) / 2)
-Bband1 band1_level 0 V = floor(v(band_level) / 2) - 2 * floor(v(band_level) / 4)
-Bband2 band2_level 0 V = floor(v(band_level) / 4) - 2 * floor(v(band_level) / 8)
-Bband3 band3_level 0 V = floor(v(band_level) / 8) - 2 * floor(v(band_level) / 16)
-Bband4 band4_level 0 V = floor(v(band_level) / 16) - 2 * floor(v(band_level) / 32)
+Bscenario0 scenario0_level 0 V = floor(v(scenario_level) / 1) - 2 * floor(v(scenario_level) / 2)
+Bscenario1 scenario1_level 0 V = floor(v(scenario_level) / 2) - 2 * floor(v(scenario_level) / 4)
+Bscenario2 scenario2_level 0 V = floor(v(scenario_level) / 4) - 2 * floor(v(scenario_level) / 8)
+Bscenario3 scenario3_level 0 V = floor(v(scenario_level) / 8) - 2 * floor(v(scenario_level) / 16)
+Bband0     band0_level     0 V = floor(v(band_level) / 1) - 2 * floor(v(band_level) / 2)
+Bband1     band1_level     0 V = floor(v(band_level) / 2) - 2 * floor(v(band_level) / 4)
+Bband2     band2_level     0 V = floor(v(band_level) / 4) - 2 * floor(v(band_level) / 8)
+Bband3     band3_level     0 V = floor(v(band_level) / 8) - 2 * floor(v(band_level) / 16)
+Bband4     band4_level     0 V = floor(v(band_level) / 16) - 2 * floor(v(band_level) / 32)
+Brelease0  release0_level  0 V = floor(v(release_level) / 1) - 2 * floor(v(release_level) / 2)
+Brelease1  release1_level  0 V = floor(v(release_level) / 2) - 2 * floor(v(release_level) / 4)
+Brelease2  release2_level  0 V = floor(v(release_level) / 4) - 2 * floor(v(release_level) / 8)
+Brelease3  release3_level  0 V = floor(v(release_level) / 8) - 2 * floor(v(release_level) / 16)
 
-Acontrols [ref_level band0_level band1_level band2_level band3_level band4_level qvco_level
-+          low_level preset_level enable_level low_level low_level high_level
-+          low_level low_level low_level high_level release_level
-+          p0_level p1_level p2_level p3_level
-+          code0_level code1_level code2_level code3_level code4_level
-+          code5_level code6_level code7_level code8_level code9_level]
-+         [ref band0 band1 band2 band3 band4 qvco_enable swap preset loop_enable
-+          icp0 icp1 icp2 trim0 trim1 trim2 trim3 divider_enable p0 p1 p2 p3
-+          code0 code1 code2 code3 code4 code5 code6 code7 code8 code9] level_in
+Ainputs [reset_level standby_level scenario0_level scenario1_level
++        scenario2_level scenario3_level band0_level band1_level band2_level
++        band3_level band4_level release0_level release1_level release2_level
++        release3_level]
++       [reset standby scenario0 scenario1 scenario2 scenario3 loaded0 loaded1
++        loaded2 loaded3 loaded4 release0 release1 release2 release3] level_in
+
+* ==============================================================================
+* Control logic
+* ==============================================================================
+
+* The output delay stands for the clock-to-output time of the logic.
+.model logic d_cosim simulation="./synth_ctrl_cosim.so" delay={logic_delay}
+Alogic [release3 release2 release1 release0 loaded4 loaded3 loaded2 loaded1 loaded0
++       scenario3 scenario2 scenario1 scenario0 standby reset tune_high tune_low
++       sequence early fb ref]
++      [band4 band3 band2 band1 band0 qvco_enable swap preset loop_enable
++       icp2 icp1 icp0 trim3 trim2 trim1 trim0 divider_enable p3 p2 p1 p0
++       code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 lock] logic
 
 * ==============================================================================
 * Synthesizer model
@@ -63,17 +81,20 @@ Xsynth ref band0 band1 band2 band3 band4 qvco_enable swap preset loop_enable
 +      r_preset={r_preset} tune_low_v={tune_low_v} tune_high_v={tune_high_v}
 +      edge_step={edge_step}
 
-.ic v(vtune)={vtune_start} v(xsynth.mid)={vtune_start}
+.ic v(vtune)={vpreset} v(xsynth.mid)={vpreset}
 
 * The count node must settle to far below a cycle, and its tolerance is
 * relative to up to 31 cycles, so reltol is tightened.
+* The transient is started in the control block, because a .tran line as well
+* would run it twice in batch mode.
 .options method=trap reltol=1e-6
-.tran 10p {t_stop} 0 1n
+.csparam stop_time={t_stop}
+.meas tran vtune_sleep find v(vtune) at={t_sleep}
+.meas tran vtune_wake find v(vtune) at={t_wake}
 
 .control
-run
-eprvcd ref fb early tune_low tune_high xsynth.up xsynth.dn > wake.vcd
-wrdata wake.txt v(vtune) v(freq)
+tran 10p $&stop_time 0 1n
+eprvcd ref fb early tune_low tune_high xsynth.up xsynth.dn qvco_enable divider_enable loop_enable lock > wake.vcd
 .endc
 
 .end

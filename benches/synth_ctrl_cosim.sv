@@ -7,10 +7,16 @@
 // d_cosim takes each vector most significant bit first. Verilator passes no
 // plusargs through the ngspice shim, so the channel scripts are selected by
 // the scenario bits and the initial gain is a parameter (-GGAIN=).
+//
+// Scenario 9 starts as if from a wake: the first cycle after reset loads the
+// band from drive[16:12] into the sequencer as already searched, and no
+// channel word is written, so the start skips the band search and goes
+// through the wake path to lock at the reset channel (N = 30.3). Its
+// release_cycles come from drive[20:17].
 module synth_ctrl_cosim #(
     parameter int GAIN = 2464
 ) (
-    input  logic [11:0] drive,
+    input  logic [20:0] drive,
     output logic [31:0] word
 );
 
@@ -18,6 +24,9 @@ module synth_ctrl_cosim #(
     logic        reset;
     logic        standby;
     logic [3:0]  scenario;
+    logic [4:0]  preload_band;
+    logic        preload;
+    logic [3:0]  release_cycles;
     logic        write;
     logic [2:0]  address;
     logic [23:0] write_data;
@@ -39,10 +48,13 @@ module synth_ctrl_cosim #(
     logic        lock_lost;
     logic        word_refused;
 
-    assign clk      = drive[0];
-    assign reset    = drive[6];
-    assign standby  = drive[7];
-    assign scenario = drive[11:8];
+    assign clk            = drive[0];
+    assign reset          = drive[6];
+    assign standby        = drive[7];
+    assign scenario       = drive[11:8];
+    assign preload_band   = drive[16:12];
+    assign preload        = scenario == 4'd9;
+    assign release_cycles = preload ? drive[20:17] : 4'd4;
 
     // ==========================================================================
     // Core
@@ -126,14 +138,19 @@ module synth_ctrl_cosim #(
                 locked_at <= cycle;
 
             if (cycle == 32'd1) begin
+                if (preload) begin
+                    core.control.held_band <= preload_band;
+                    core.control.searched  <= 1'b1;
+                    core.control.waking    <= 1'b1;
+                end
                 write      <= 1'b1;
                 address    <= 3'd3;
                 write_data <= 24'(GAIN);
             end else if (cycle == 32'd2 || standby != standby_last) begin
                 write      <= 1'b1;
                 address    <= 3'd1;
-                write_data <= {12'd0, 1'b0, 1'b1, 4'd4, 3'd4, 1'b0, scenario == 4'd8, standby};
-            end else if (cycle == 32'd3) begin
+                write_data <= {12'd0, 1'b0, 1'b1, release_cycles, 3'd4, 1'b0, scenario == 4'd8, standby};
+            end else if (cycle == 32'd3 && !preload) begin
                 write      <= 1'b1;
                 address    <= 3'd0;
                 write_data <= first_word(scenario);
@@ -159,6 +176,13 @@ module synth_ctrl_cosim #(
 
     assign gain   = core.lms.gain;
     assign status = {lock, calibration_fail, lock_lost, word_refused, band, trim, swap, gain, 2'd0, core.state};
+
+    // each count of the band search, as it is decided
+    always_ff @(posedge clk) begin
+        if (!reset && core.search.state == 3'd4)
+            $display("synth_ctrl_search cycle=%0d band=%0d count=%0d", cycle, core.search.band,
+                     core.search.measured);
+    end
 
     always_ff @(posedge clk) begin
         if (reset) begin

@@ -11,7 +11,8 @@ import spice
 FREQ    = 3.775e9
 SWEEP   = np.round(np.arange(0.3, 2.2001, 0.02), 3)
 WINDOW  = (0.6, 1.9)
-SLICES  = ("a", "b", "c")          # highest gate bias first
+SLICES  = 4                        # tuning slices, whose steps may merge at a corner
+PEAK    = 0.2                      # least step slope, share of the steepest
 BAND    = 0                        # bank open, so the varactor is the largest share
 
 
@@ -69,17 +70,23 @@ def admittance(folder, k):
 # Figures
 # ==============================================================================
 
-def slice_midpoints(vtune, capacitance, count=len(SLICES)):
-    """vtune at each of the count largest peaks of -dC/dvtune, highest first."""
+def slice_midpoints(vtune, capacitance):
+    """vtune at each separate peak of -dC/dvtune, highest first.
+
+    A peak counts when it reaches PEAK of the steepest, so the coupling slice's
+    flat C-V and ripple between steps add none. Two slices whose steps overlap
+    give one peak.
+    """
     slope = -np.gradient(capacitance, vtune)
     inner = np.arange(1, len(slope) - 1)
     peaks = inner[(slope[inner] > slope[inner - 1]) & (slope[inner] >= slope[inner + 1])
-                  & (slope[inner] > 0)]
-    if len(peaks) < count:
-        raise spice.BenchError(f"the C-V shows {len(peaks)} slice steps, {count} expected")
-    largest = sorted(peaks, key=lambda i: slope[i], reverse=True)[:count]
+                  & (slope[inner] >= PEAK * slope.max()) & (slope[inner] > 0)]
+    if len(peaks) == 0:
+        raise spice.BenchError("the C-V shows no slice step")
+    if len(peaks) > SLICES:
+        raise spice.BenchError(f"the C-V shows {len(peaks)} slice steps, at most {SLICES} expected")
     midpoints = []
-    for i in largest:
+    for i in peaks:
         # vertex of the parabola through the peak and its neighbours
         y0, y1, y2 = slope[i - 1], slope[i], slope[i + 1]
         shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2) if y0 - 2 * y1 + y2 != 0 else 0.0
@@ -106,8 +113,10 @@ def main():
     spice.figure("delta_c_ff", (low - high) * 1e15)
     spice.figure("c_ratio", low / high)
     spice.figure("q_min", quality.min())
-    for name, midpoint in zip(SLICES, slice_midpoints(SWEEP, capacitance)):
-        spice.figure(f"mid_v_{name}", midpoint)
+    midpoints = slice_midpoints(SWEEP, capacitance)
+    spice.figure("steps", len(midpoints))
+    for k, midpoint in enumerate(midpoints, 1):
+        spice.figure(f"mid_v_{k}", midpoint)
 
 
 if __name__ == "__main__":

@@ -72,9 +72,12 @@ plainly where that cover is not built yet.
      - PFD held reset by enable; lock detection and LMS frozen in standby;
        first count after release shortened.
      - PFD enable is built and held low in the loop bench before the start.
-       ``standby`` bench on the behavioural model at 125 C (no up pulse in
-       standby, first feedback edge 143 ps after wake), with a scripted control
-       in place of the logic, and logic bench case standby.
+       ``standby`` bench on the behavioural model at 125 C with the logic
+       through d_cosim (no up pulse in standby, first feedback edge 87.5 ps
+       after wake at tt, ss and ff), logic bench cases standby,
+       standby_window and standby_window_held, which check the first edge,
+       and tests/test_behavioural.py. The first count after a release also takes
+       off one period when the held residue is at least one half.
    * - R6
      - Band search over 512 cycles could end a step plus a count away from the
        target, out of reach of a mid-window preset.
@@ -215,7 +218,10 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
      - The pump waits ten reference periods so that the frequency error can
        be read before it acts. The error is still 264 to 575 ppm, from the
        QVCO's own bias nodes settling after the start (closed-loop notes,
-       failure 6). Not fixed.
+       failure 6). A start of those nodes at their steady values brought the
+       drift to -24.5 ps at ss and -1.6 ps at tt but turned the correction's
+       sign, so it is not in the bench (closed-loop notes, Section 3). Not
+       fixed.
      - Row lag_drift, pending: 97.3, 54.3 and 106.4 ps at tt, ss and ff in
        the CI run of commit c5c1fef.
    * - F5
@@ -238,10 +244,14 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
        crossover and phase margin over every lock point that the band search
        and the window rule can leave, at the channel's ends and at 14 channels
        between. The logic has an icp register with a table by band.
-     - Rows bandwidth and phase_margin. Kv falls to about 30 MHz/V at both
-       window ends of a band, so channels that lock near a window edge give a
-       crossover under 1.05 MHz. An icp table by band cannot help, because Kv
-       changes along each band's window.
+     - Rows bandwidth and phase_margin. Kv falls at the high end of the
+       window at ss and at the low end at ff, because the varactor gates
+       follow vdd, so channels that lock near that edge give a crossover under
+       1.05 MHz. An icp table by band cannot help, because Kv changes along
+       each band's window. A four-slice varactor whose nmos gates do not
+       follow vdd holds Kv within a factor of 1.7 over the window at every
+       corner in a settled C-V reading, but is not yet judged with the loop
+       (QVCO notes, Section 7).
    * - F8
      - DTC range was shown at tt only.
      - serious
@@ -277,17 +287,17 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
    * - G2
      - The CPU table did not add up, and the qvco cases were too costly.
      - serious
-     - Each qvco case starts from the operating point with the tank kicked and
-       stops once the phase has settled. Halving the 5 ps step moved the phase
-       by 0.010 degree (QVCO notes).
-     - A qvco sample still takes 2.5 to 4 CPU-minutes against its share of
-       one, so F6 stays open.
+     - Each qvco case starts with the tails and base bias at their steady
+       values and runs until its phase has settled, checked every 0.8 ns.
+       Halving the 10 ps step moved the phase by 0.038 degree (QVCO notes).
+     - A qvco sample takes 44 to 105 CPU-seconds, about its share of one
+       minute on average, but the loop bench keeps F6 open.
    * - G3
      - The window rule could fire during wake after a droop.
      - moderate
      - The logic holds the window rule from standby entry until lock is
        declared again after wake.
      - Logic bench cases standby_window and standby_window_held. The standby
-       bench reads tune_low for up to 72.9 cycles after wake at ff, over the
-       64 of the rule, with relock 1.791 us. That bench runs a scripted
-       control in place of the logic.
+       bench runs the logic through d_cosim and reads tune_low for up to 82.3
+       cycles after wake at ff, over the 64 of the rule, with the band kept,
+       no status bit raised and relock 1.946 us.

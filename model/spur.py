@@ -2,6 +2,8 @@
 # spur.py                  DTC residual, sign-sign LMS and fractional spurs
 # ------------------------------------------------------------------------------
 
+from functools import lru_cache
+
 import numpy as np
 from scipy.signal.windows import flattop
 
@@ -34,7 +36,10 @@ def fraction_word(n):
 
 def residues(n, cycles):
     """Accumulator residue after each reference cycle, as 20-bit integers."""
-    word = fraction_word(n)
+    return residues_of_word(fraction_word(n), cycles)
+
+
+def residues_of_word(word, cycles):
     k = np.arange(1, cycles + 1, dtype=np.int64)
     return (k * word) & (2 ** FRACTION_BITS - 1)
 
@@ -62,14 +67,28 @@ def timing_error(delays, accumulator, gain, period):
 
 def windows(accumulator):
     """(start, stop) of LMS windows: at least WINDOW_LEAST cycles, residue balanced about one half."""
-    side = np.where(accumulator >= 2 ** (FRACTION_BITS - 1), 1, -1)
+    side = np.where(np.asarray(accumulator) >= 2 ** (FRACTION_BITS - 1), 1, -1)
     balance = np.concatenate([[0], np.cumsum(side)])
+
+    # each window ends at the first later index with the balance it started at
+    order = np.argsort(balance, kind="stable")
+    ordered = balance[order]
     bounds, start = [], 0
-    for stop in range(WINDOW_LEAST, accumulator.size + 1):
-        if stop - start >= WINDOW_LEAST and balance[stop] == balance[start]:
-            bounds.append((start, stop))
-            start = stop
-    return bounds
+    while True:
+        level = balance[start]
+        first = np.searchsorted(ordered, level, side="left")
+        last = np.searchsorted(ordered, level, side="right")
+        k = first + np.searchsorted(order[first:last], start + WINDOW_LEAST)
+        if k >= last:
+            return bounds
+        stop = int(order[k])
+        bounds.append((start, stop))
+        start = stop
+
+
+@lru_cache(maxsize=64)
+def _windows_of(word, cycles):
+    return windows(residues_of_word(word, cycles))
 
 
 def converge(delays, n, gain, offset, windows_most=6000):
@@ -83,7 +102,7 @@ def converge(delays, n, gain, offset, windows_most=6000):
     period = 1.0 / (n * REFERENCE)
     span = RECORD * 8
     accumulator = residues(n, span)
-    bounds = windows(accumulator)
+    bounds = _windows_of(fraction_word(n), span)
     if not bounds:
         return int(gain), _record(delays, n, gain, period)
 
@@ -130,7 +149,7 @@ def tones(error, rate=REFERENCE, least=1e-16):
     error = np.asarray(error, dtype=float)
     if error.ndim != 1 or error.size < 1024 or not np.all(np.isfinite(error)):
         raise SpurError("the error record must be 1024 or more finite samples")
-    window = flattop(error.size, sym=False)
+    window = _flattop(error.size)
     spectrum = 2 * np.abs(np.fft.rfft((error - error.mean()) * window)) / window.sum()
     frequency = np.fft.rfftfreq(error.size, 1.0 / rate)
     inner = spectrum[1:-1]
@@ -138,6 +157,13 @@ def tones(error, rate=REFERENCE, least=1e-16):
     index = np.nonzero(peak)[0] + 1
     index = index[frequency[index] > 0]
     return frequency[index], spectrum[index]
+
+
+@lru_cache(maxsize=4)
+def _flattop(size):
+    window = flattop(size, sym=False)
+    window.flags.writeable = False
+    return window
 
 
 def sideband_dbc(amplitude, carrier):

@@ -69,15 +69,15 @@ Bthreshold threshold 0 V = -v(freq) * 1e9 * ({div_delay + dtc_offset - 1e-12}
 Bcompare reached_raw 0 V = 0.5 * (1 - tanh(1e4 * (v(count) - v(threshold))))
 Areached [reached_raw] [reached] sense
 
-* divider held clear while disabled, first count opened div_latency after release
+* While the divider is disabled the count is held at 16 + P of the p inputs,
+* so the first count runs from div_latency after the release. The hold lets
+* go at the release itself, a nanosecond before the count starts, so it
+* takes no charge from the first count.
 .model release d_buffer(rise_delay={div_latency} fall_delay=1e-12 input_load=1e-15)
 Arelease divider_enable running release
-Arun [running] [run] level
-Bclear count 0 I = 1e-3 * v(count) * (1 - v(run))
-
-Aopen_flop one running null opened_clear opened opened_b flop
-.model opened_width d_buffer(rise_delay=1e-9 fall_delay=1e-12 input_load=1e-15)
-Aopen_width opened opened_clear opened_width
+Arun [running divider_enable p0 p1 p2 p3] [run enabled pv0 pv1 pv2 pv3] level
+Bclear count 0 I = 1e-2 * (v(count) - 16 - v(pv0) - 2*v(pv1) - 4*v(pv2) - 8*v(pv3))
++                 * (1 - v(enabled))
 .model settle d_buffer(rise_delay=100e-12 fall_delay=1e-12 input_load=1e-15)
 Arunning_ok running running_ok settle
 
@@ -86,33 +86,40 @@ Afb_flop running_ok reached null fb_clear divided divided_b flop
 .model fb_width d_buffer(rise_delay=2e-9 fall_delay=1e-12 input_load=1e-15)
 Afb_width divided fb_clear fb_width
 
-* Each opening reads P and adds 16 + P cycles to the count, as a charge that
-* must be exact. The current is the product of two bridge ramps, one rising
-* at the start and one 500 ps later, so its area is exactly 500 ps however
-* long the pulse lasts. Copies of both edges delayed by the 50 ps ramp put a
-* time point on every corner of the ramps, because trap integration is exact
-* on a piecewise-linear current only with a point at each corner. The charge
-* starts 100 ps after P is latched, so the latched level has settled.
-Aopens [divided opened] opening either
-Ap0 p0 opening null null pl0 pl0_b flop
-Ap1 p1 opening null null pl1 pl1_b flop
-Ap2 p2 opening null null pl2 pl2_b flop
-Ap3 p3 opening null null pl3 pl3_b flop
+* Each feedback edge latches P and moves 16 + P cycles into the count through
+* a bucket that idles at 30 V. A pulse fills the bucket and a conductance tops
+* it up to exactly 30 + 16 + P. A second pulse empties it into the count and
+* a conductance drains the rest until it is back at 30 V. The pulses alone
+* are off by up to 0.06 cycles, because ngspice integrates the first step
+* after each ramp corner by backward Euler, but the charge that leaves the
+* bucket is the charge that the count gets, so the count gets exactly 16 + P.
+* The 30 V idle level keeps the bucket's charge tolerance loose while it
+* drains. Each window is the product of two 50 ps ramps 500 ps apart.
+Ap0 p0 divided null null pl0 pl0_b flop
+Ap1 p1 divided null null pl1 pl1_b flop
+Ap2 p2 divided null null pl2 pl2_b flop
+Ap3 p3 divided null null pl3 pl3_b flop
 Apl [pl0 pl1 pl2 pl3] [q0 q1 q2 q3] level
-Atake_flop one opening null take_clear take take_b flop
-.model take_width d_buffer(rise_delay=1.5e-9 fall_delay=1e-12 input_load=1e-15)
+Atake_flop one divided null take_clear take take_b flop
+.model take_width d_buffer(rise_delay=2.5e-9 fall_delay=1e-12 input_load=1e-15)
 Atake_width take take_clear take_width
 .model take_start d_buffer(rise_delay=100e-12 fall_delay=100e-12 input_load=1e-15)
-Atake_start take take_first take_start
+Atake_start take phase1 take_start
 .model take_span d_buffer(rise_delay=500e-12 fall_delay=500e-12 input_load=1e-15)
-Atake_span take_first take_second take_span
-.model ramp_end d_buffer(rise_delay=50e-12 fall_delay=50e-12 input_load=1e-15)
-Atake_first_end take_first take_first_end ramp_end
-Atake_second_end take_second take_second_end ramp_end
-Atake [take_first take_second take_first_end take_second_end]
-+     [take_on take_off take_first_done take_second_done] level
-Btake 0 count I = 1e-12 * (16 + v(q0) + 2*v(q1) + 4*v(q2) + 8*v(q3))
-+               * v(take_on) * (1 - v(take_off)) / 500e-12
+Aphase2 phase1 phase2 take_span
+Aphase3 phase2 phase3 take_span
+Aphase4 phase3 phase4 take_span
+Aphase5 phase4 phase5 take_span
+Aphases [phase1 phase2 phase3 phase4 phase5] [on1 on2 on3 on4 on5] level
+
+* fill 0.1 ns, top-up 0.6 ns, empty 1.6 ns and drain 2.1 ns after the edge
+Bcycles cycles 0 V = 16 + v(q0) + 2*v(q1) + 4*v(q2) + 8*v(q3)
+Cbucket bucket 0 1p
+Bfill 0 bucket I = 1e-12 * v(cycles) * v(on1) * (1 - v(on2)) / 500e-12
++                + 0.04 * (30 + v(cycles) - v(bucket)) * v(on2) * (1 - v(on3))
++                - 1e-15 * (v(bucket) - 30)
+Bempty bucket count I = 1e-12 * v(cycles) * v(on4) * (1 - v(on5)) / 500e-12
++                     + 0.04 * (v(bucket) - 30) * v(on5)
 
 * ==============================================================================
 * PFD and arbiter

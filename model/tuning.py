@@ -14,6 +14,10 @@ class TuningError(ValueError):
 WINDOW = (0.6, 1.9)        # window rule of the band logic
 PRESET = 1.25              # tuning voltage during the band search
 
+# A band beside those in use is read once, from its start, while the frequency
+# still runs up to about 1 MHz high, so it must miss the target by this much.
+EDGE_MARGIN = 1.5e6
+
 
 @dataclass(frozen=True)
 class LockPoint:
@@ -42,12 +46,27 @@ def searched_band(table, levels, target):
     return min(at, key=lambda band: abs(at[band] - target))
 
 
-def covering(table, levels, target, window=WINDOW):
+def misses(edges, band, target, below, window=WINDOW, margin=EDGE_MARGIN):
+    """Whether a band read only at one window end misses the target by more than margin.
+
+    edges holds {band: {level: frequency}}. The band next below the holding
+    set in code runs higher, so it must start above the target at the low
+    window end. The band next above must end below it at the high end.
+    """
+    readings = edges.get(band, {})
+    if below:
+        return window[0] in readings and readings[window[0]] > target + margin
+    return window[1] in readings and readings[window[1]] < target - margin
+
+
+def covering(table, levels, target, window=WINDOW, edges=None):
     """Bands that hold the target inside the window, and whether the set is closed.
 
-    The set is closed when the measured bands on either side of it miss the
-    target, or it ends at code 0 or 31.
+    The set is closed when the bands on either side of it miss the target,
+    measured in full or at the window end that decides (edges), or it ends
+    at code 0 or 31.
     """
+    edges = edges or {}
     holding = []
     for band, frequencies in table.items():
         fit = curve(levels, frequencies)
@@ -57,8 +76,9 @@ def covering(table, levels, target, window=WINDOW):
     if not holding:
         return [], False
     closed = all(edge in (0, 31) or neighbour in table
-                 for edge, neighbour in ((holding[0], holding[0] - 1),
-                                         (holding[-1], holding[-1] + 1)))
+                 or misses(edges, neighbour, target, below, window)
+                 for edge, neighbour, below in ((holding[0], holding[0] - 1, True),
+                                                (holding[-1], holding[-1] + 1, False)))
     return holding, closed
 
 
@@ -76,11 +96,11 @@ def lock_point(levels, frequencies, band, target, window=WINDOW):
     return LockPoint(target=target, band=band, vtune=float(vtune), kv=kv)
 
 
-def lock_points(table, levels, targets):
+def lock_points(table, levels, targets, edges=None):
     """Every lock point that the band search and the window rule can leave."""
     points = []
     for target in targets:
-        bands, closed = covering(table, levels, target)
+        bands, closed = covering(table, levels, target, edges=edges)
         if not closed:
             raise TuningError(f"the bands holding {target / 1e6:.1f} MHz reach past those measured")
         if searched_band(table, levels, target) not in bands:

@@ -190,8 +190,10 @@ module sequencer #(
                         lock_restart <= 1'b1;
                     end
 
+                    // LOCKED keeps the timer of TRACK, so the trim loop starts
+                    // also after a wake that declares lock within 512 cycles.
                     TRACK, LOCKED: begin
-                        if (current == TRACK && timer == 13'(SETTLE_CYCLES - 1))
+                        if (timer == 13'(SETTLE_CYCLES - 1))
                             trim_run <= 1'b1;
 
                         if (pending || lost ||
@@ -219,7 +221,9 @@ module sequencer #(
                             loop_enable  <= 1'b0;
                             tracking     <= 1'b0;
                             lock_restart <= 1'b1;
-                        end else if (current == TRACK && lock) begin
+                        // lock is still the stale one in the first cycle of
+                        // TRACK, until the restart from RELEASE has cleared it
+                        end else if (current == TRACK && lock && timer != '0) begin
                             current <= LOCKED;
                         end
                     end

@@ -296,7 +296,11 @@ module synth_ctrl #(
     end
 
     // The first count after a release is shortened by the release latency of
-    // the divider and DTC, in oscillator periods.
+    // the divider and DTC, in oscillator periods. The held P and its code span
+    // N plus the residue of the count before, which the modulator shows until
+    // the release, so one more period is taken off when that residue is at
+    // least one half. The first feedback edge then stays within half a period
+    // of the latency's rounding, whatever residue standby held.
     always_ff @(negedge clk) begin
         if (reset)
             shorten <= 1'b0;
@@ -304,7 +308,7 @@ module synth_ctrl #(
             shorten <= release_next;
     end
 
-    assign p   = shorten ? p_modulator - release_cycles : p_modulator;
+    assign p   = shorten ? p_modulator - release_cycles - {3'b000, residue[19]} : p_modulator;
     assign icp = icp_by_band ? icp_table[3 * band[4:2] +: 3] : icp_fixed;
 
 endmodule

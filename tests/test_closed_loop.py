@@ -147,3 +147,37 @@ def test_frequency_error_refuses_a_flat_wave():
 def test_reference_offset_is_positive_for_a_short_period():
     assert closed_loop.reference_offset(8e-9 / 1.001) == pytest.approx(1e-3, rel=1e-9)
     assert closed_loop.reference_offset(8e-9 * 1.001) == pytest.approx(-1e-3 / 1.001, rel=1e-9)
+
+
+# ==============================================================================
+# Model against the settling run
+# ==============================================================================
+
+def test_agreement_reads_the_model_against_a_transient(tmp_path):
+    import loop
+    from model import behavioural
+
+    kv = 70e6
+    plan = closed_loop.Plan(band=14, tuning=(loop.TARGET - kv * 1.25, kv, 0.0), kv=kv,
+                            vtune_lock=1.25, divider_delay=450e-12, dtc_lsb=0.43e-12,
+                            dtc_offset=120e-12, gain=2456)
+    parts = closed_loop.filter_values()
+    model, _ = behavioural.step_response(plan, (parts["R"], parts["C1"], parts["C2"]), loop.PUMP,
+                                         520e-12, loop.REFERENCE.first_rise, 0.6e-6,
+                                         tmp_path / "first", n=closed_loop.N, vtune_start=1.2)
+    transient = {"edges": model.edges, "errors": model.errors, "start": 520e-12, "preset": 1.2}
+    stop = loop.SETTLE_STOP
+    loop.SETTLE_STOP = 0.6e-6
+    try:
+        same = loop.agreement(plan, transient, tmp_path / "same")["agreement_pct"]
+        doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors),
+                                 tmp_path / "doubled")["agreement_pct"]
+        with pytest.raises(behavioural.ModelError):
+            loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)),
+                           tmp_path / "garbled")
+    finally:
+        loop.SETTLE_STOP = stop
+    # the model places a single edge up to about 30 ps off now and then (closed-loop notes, failure 8)
+    assert same < 10.0
+    assert doubled > 40.0
+

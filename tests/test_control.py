@@ -91,3 +91,15 @@ def test_tuning_known_answer():
     assert slope == pytest.approx(70.3e6, rel=0.01)
     assert control.nearest_band(3.7796e9) == 14
     assert control.nearest_band(3.7796e9 - 28.5e6) == 15
+
+
+def test_reference_edges_known_answer():
+    lines = control.reference_edges(22e-9).splitlines()
+    assert lines[:5] == ["0 0s", "2e-09 1s", "6e-09 0s", "1e-08 1s", "1.4e-08 0s"]
+    assert len(lines) == 1 + 2 * 4
+    times = [float(line.split()[0]) for line in lines]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert control.reference_edges(30e-9, first=1e-9, period=10e-9).splitlines()[3] == "1.1e-08 1s"
+    for stop in (0.0, 2e-9, float("nan")):
+        with pytest.raises(control.BenchError):
+            control.reference_edges(stop)

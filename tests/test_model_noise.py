@@ -144,6 +144,28 @@ def test_covering_bands_and_a_closed_set():
     assert tuning.searched_band(table, LEVELS, 3.72e9) == 6
 
 
+def test_bands_read_at_one_window_end_close_the_set():
+    table = {b: band(3.9e9 - 30e6 * b) for b in range(5, 8)}
+    below, above = band(3.9e9 - 30e6 * 4), band(3.9e9 - 30e6 * 8)
+    edges = {4: {0.6: below[0]}, 8: {1.9: above[-1]}}
+    holding, closed = tuning.covering(table, LEVELS, 3.72e9, edges=edges)
+    assert holding == [5, 6, 7]
+    assert closed
+    assert tuning.lock_points(table, LEVELS, [3.72e9], edges)
+
+
+def test_a_window_end_reading_that_holds_or_is_missing_leaves_the_set_open():
+    table = {b: band(3.9e9 - 30e6 * b) for b in range(5, 8)}
+    # band 4 starts only 0.2 MHz above the target, inside the margin
+    edges = {4: {0.6: 3.72e9 + 0.2e6}, 8: {1.9: band(3.9e9 - 30e6 * 8)[-1]}}
+    assert tuning.covering(table, LEVELS, 3.72e9, edges=edges) == ([5, 6, 7], False)
+    # the high end of band 4 does not decide, nor does a reading that is not a number
+    edges = {4: {1.9: 4.0e9}, 8: {1.9: float("nan")}}
+    assert tuning.covering(table, LEVELS, 3.72e9, edges=edges) == ([5, 6, 7], False)
+    with pytest.raises(TuningError):
+        tuning.lock_points(table, LEVELS, [3.72e9], {})
+
+
 def test_garbled_band_is_refused():
     with pytest.raises(TuningError):
         tuning.curve(LEVELS, band(3.75e9)[::-1])

@@ -27,12 +27,43 @@ def test_longest_high_at_the_start():
     assert standby.longest_high([], 1e-6, 5e-6) == 0.0
 
 
-def test_first_count_known_answer():
+def test_release_cycles_known_answer():
     values = dict(behavioural.DEFAULTS, div_latency=1e-9, div_delay=0.4e-9, dtc_offset=0.1e-9)
-    assert standby.first_count(values, 3.75e9) == 24
-    assert standby.first_count(values, 3.70e9) == 24
-    assert standby.first_count(values, 3.75e9, code=600) == 23
-    assert standby.first_count(dict(values, div_latency=2e-9), 3.75e9) == 21
+    # 1.6 ns with the logic's 100 ps is 6.0 periods at 3.75 GHz and 5.12 at 3.2 GHz
+    assert standby.LOGIC == pytest.approx(100e-12)
+    assert standby.release_cycles(values, 3.75e9) == 6
+    assert standby.release_cycles(values, 3.2e9) == 5
+    assert standby.release_cycles(values, 3.75e9, early=1) == 7
+    assert standby.release_cycles(dict(values, div_latency=2e-9), 3.75e9) == 10
+    assert standby.release_cycles(dict(values, div_delay=0.7e-9), 3.75e9) == 7
+    assert standby.release_cycles(dict(values, dtc_offset=0.7e-9), 3.75e9) == 8
+    with pytest.raises(standby.spice.BenchError):
+        standby.release_cycles(values, 3.75e9, early=10)
+    with pytest.raises(KeyError):
+        standby.release_cycles({"div_latency": 1e-9}, 3.75e9)
+
+
+def test_statuses_in_order():
+    line = ("synth_ctrl cycle={} lock={} calibration_fail={} lock_lost={} word_refused=0 "
+            "band=19 trim=7 swap=0 gain=2476 state={}")
+    text = (line.format(1183, 1, 0, 0, 9) + " Reference value :  1.37e-05"
+            + line.format(1740, 1, 0, 1, 10) + "\n" + line.format(14533, 1, 1, 0, 9))
+    lines = standby.statuses(text)
+    assert [entry["cycle"] for entry in lines] == [1183, 1740, 14533]
+    assert [entry["lock_lost"] for entry in lines] == [0, 1, 0]
+    assert [entry["calibration_fail"] for entry in lines] == [0, 0, 1]
+    for garbled in ("", "synth_ctrl cycle=1 lock=x"):
+        with pytest.raises(standby.spice.BenchError):
+            standby.statuses(garbled)
+
+
+def test_measured():
+    text = "vtune_sleep         =  1.340041e+00\nvtune_wake          =  1.339890e+00\n"
+    assert standby.measured(text, "vtune_sleep") == pytest.approx(1.340041)
+    assert standby.measured(text, "vtune_wake") == pytest.approx(1.339890)
+    for garbled in ("", "vtune_sleep = failed\n"):
+        with pytest.raises(standby.spice.BenchError):
+            standby.measured(garbled, "vtune_sleep")
 
 
 def test_rise_after():

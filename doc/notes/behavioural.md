@@ -82,7 +82,7 @@ With the scripted control no status bit can be raised, so the G3 check of the st
 
 ## 5. Comparison with the transistors
 
-behavioural.step_response runs the model from the settling run's start (the loop bench's plan, filter and pump current, the first feedback edge start_error late) and gives the phase error at every reference edge. The modulator's outputs are presented as in the settling run, from the falling edge after the first reference edge that follows its reset. A short run first finds where the first feedback edge lands, and the release is moved so that the first error equals start_error. behavioural.agreement_pct gives the largest difference between two such transients over their common reference edges, counted from each one's first judged edge, as a percentage of the transistor run's first error.
+behavioural.step_response runs the model from the settling run's start (the loop bench's plan, filter and pump current, the first feedback edge start_error late) and gives the phase error at every reference edge. The modulator's outputs are presented as in the settling run, from the falling edge after the first reference edge that follows its reset. A short run first finds where the first feedback edge lands, and the release is moved so that the first error equals start_error. behavioural.agreement_pct gives the largest difference between two such transients over their common reference edges, counted from each one's first judged edge, as a percentage of the transistor run's first error. The loop bench calls step_response with vtune_start at the preset level that its settling run holds until the enable, and prints agreement_pct against that run (closed-loop notes, Section 3).
 
 ## 6. Run times
 

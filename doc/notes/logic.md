@@ -154,7 +154,7 @@ The registers are listed below. The channel word is P in units of 2^-20, so N = 
 | | | 1 | 0 | trim loop left toggling between its two nearest codes while the LMS runs |
 | | | 2 | 0 | icp from the by-band table |
 | | | 5:3 | 4 | icp when the table is off |
-| | | 9:6 | 4 | release_cycles, oscillator periods taken off the first count after a release |
+| | | 9:6 | 4 | release_cycles, oscillator periods taken off the first count after a release, for the release latency |
 | | | 10 | 1 | LMS enabled |
 | | | 11 | 0 | early_lag, early paired with the residue one count further back |
 | 2 | ICP_TABLE | 23:0 | 0x924924 | eight 3-bit icp codes, entry k for bands 4k to 4k + 3 |
@@ -183,12 +183,14 @@ The sequencer steps are given below in reference cycles.
 | SETTLE | preset, band stepped by the window rule | after 64 cycles |
 | ALIGN | divider stopped two cycles, p shortened for the next count | to RELEASE |
 | RELEASE | divider_enable rises on a rising edge | next cycle, with loop_enable requested and preset released |
-| TRACK | loop closed; trim loop from cycle 512; LMS once trim has settled | to LOCKED on lock, to PRESET on a new word, a loss or 8192 cycles without lock |
-| LOCKED | as TRACK | to SETTLE on the window rule, to PRESET on a new word or a loss |
+| TRACK | loop closed; trim loop from cycle 512; LMS once trim has settled | to LOCKED on lock from its second cycle, to PRESET on a new word, a loss or 8192 cycles without lock |
+| LOCKED | as TRACK, counting on from the cycles of TRACK | to SETTLE on the window rule, to PRESET on a new word or a loss |
 | STANDBY | QVCO, divider, pump and preset off; band, trim, gain, modulator and lock held | to START at wake |
 | FAILED | held, trim and LMS frozen | to PRESET on a new word |
 
-A channel word written during standby is held pending, and the wake then passes through PRESET and the search. A wake with nothing pending goes from SENSE straight to ALIGN, so vtune keeps its held value, and lock is cleared only at the TRACK that follows. The window rule acts only in LOCKED, which is entered again only when lock is declared after the wake (review G3). A loss of lock or an acquisition that runs past 8192 cycles raises lock_lost.
+A channel word written during standby is held pending, and the wake then passes through PRESET and the search. A wake with nothing pending goes from SENSE straight to ALIGN, so vtune keeps its held value, and lock is cleared only at the TRACK that follows. The window rule acts only while lock is declared, and lock is declared again only after the wake (review G3). TRACK ignores lock in its first cycle, because lock there is still the one from before the restart. The trim loop starts at cycle 512 counted from the start of TRACK also when lock comes first, which after a wake it does within about 300 cycles. A loss of lock or an acquisition that runs past 8192 cycles raises lock_lost.
+
+The first count after a release is p - release_cycles, less one more period when the residue that the modulator shows at the release is at least one half (residue bit 19). That residue belongs to the count before the held P, and the held P and its code span N plus that residue in oscillator periods. Without the extra period the first feedback edge would move with the residue held at standby by up to one period. With it the edge stays within half a period of the rounding of release_cycles to the release latency.
 
 ### 7.4 Calibration loops
 
@@ -206,10 +208,10 @@ benches/synth_ctrl_cosim.sv gives synth_ctrl one input and one output vector for
 
 | Vector | Bits |
 |---|---|
-| drive[11:0] | scenario[3:0], standby, reset, tune_high, tune_low, sense, early, divided, ref |
+| drive[20:0] | release[3:0], band[4:0], scenario[3:0], standby, reset, tune_high, tune_low, sense, early, divided, ref |
 | word[31:0] | band[4:0], qvco_enable, swap, preset, loop_enable, icp[2:0], trim[3:0], divider_enable, p[3:0], code[9:0], lock |
 
-The shim passes no plusargs, so a host inside the wrapper writes the registers after reset. The scenario bits select the channel script below, standby is copied to the control register when it changes, and the initial gain is the parameter GAIN (2464). The wrapper prints the status of the logic whenever it changes, as a line that starts with synth_ctrl.
+The shim passes no plusargs, so a host inside the wrapper writes the registers after reset. The scenario bits select the channel script below, standby is copied to the control register when it changes, and the initial gain is the parameter GAIN (2464). The wrapper prints the status of the logic whenever it changes, as a line that starts with synth_ctrl. It also prints each count of the band search, band and count, as a line that starts with synth_ctrl_search.
 
 | Scenario | Channel |
 |---|---|
@@ -222,6 +224,9 @@ The shim passes no plusargs, so a host inside the wrapper writes the registers a
 | 6 | N = 30.3, then 31.0 written at cycle 1000 and refused |
 | 7 | N = 30.3, then 29.6 written during the first standby |
 | 8 | N = 30.3, trim left toggling |
+| 9 | N = 30.3 from reset, no channel write, started on drive band with release_cycles from drive release |
+
+Scenario 9 serves the standby bench. In the first cycle after reset the wrapper writes the band into the sequencer's held band and sets its searched and waking flags by hierarchical reference, so the start after BIAS goes from SENSE to ALIGN as a wake does and the band search is not run. The other scenarios tie the release and band bits to zero.
 
 `make rtl` builds build/rtl/synth_ctrl_cosim.so with vlnggen and --build-jobs 1.
 
@@ -239,6 +244,12 @@ The shim passes no plusargs, so a host inside the wrapper writes the registers a
 - In Icarus a continuous assignment that calls a function of plant variables is not evaluated again when they change, so the plant's window flags never rose. They are now set by a task wherever vtune moves.
 - vlnggen names the library after the first .v source and the sources are .sv, so the library came out as .so. The Makefile renames it.
 - A deck with both a .tran line and a .control block with run ran the transient twice in batch mode. The control_model.cir deck has no .control block.
+- The cold start at 3.7875 GHz on the model locked on band 14 but read 170 ppm low, and 183 ppm low at N = 30.0 with the DTC code at 0. The model's divider added too few cycles a count. Each count took its 16 + P cycles as a current pulse of two 50 ps ramps, and ngspice integrates the first step after each ramp corner by backward Euler, which lost about 0.003 cycles a count at reltol 1e-5 (0.0003 at 1e-6). A closed loop on the model without the logic at N = 30.0 read -110 ppm at reltol 1e-5 and -9 ppm at 1e-6. The cycles now pass through a bucket that a conductance tops up to exactly 16 + P and another drains back to its idle level, so the count gets exactly the charge that leaves the bucket. The same loop then read +0.3 ppm, with under 1e-6 cycles a count unaccounted. The bucket costs about 20% more time points a reference period.
+- The bucket first idled at 0 V, and its drain took about 75 time points a period, because the charge tolerance of a nearly empty capacitor is tight. It idles at 30 V, and the drain takes a few.
+- After a wake TRACK went to LOCKED in its first cycle on the lock left from before the standby, because the restart from RELEASE clears lock one cycle later. LOCKED then also never raised the trim loop, which starts at cycle 512 of TRACK, so the trim loop and the LMS stayed off after every wake and an acquisition that failed after a wake had no time limit. The standby cases of control_tb.sv now check both, and they failed (listed misses) until TRACK ignored lock in its first cycle and LOCKED went on counting the cycles of TRACK to start the trim loop.
+- The standby deck had both a .tran line and a .control block with run, so its transient ran twice. It now starts the transient in the control block.
+- With the reference from a d_source of exact edges, the cold start on the model chose band 13 for 3.7875 GHz where band 14 is nearer. The wrapper's print of each search count showed 2037 and 2041 for band 14 and 2052 and 2050 for band 13, while the model's divided net held 2044 and 2059 edges over the same windows, so the logic's edge counter missed 3 to 9 edges a window. The same deck with the reference from a 1 ps pulse source through an adc_bridge counted 2044 and 2059 exactly, and chose band 14. The cause inside d_cosim was not traced. The logic bench keeps the pulse source. The standby bench keeps the d_source, because it runs no band search and in lock the divided edge sits near the rising reference edge, where no edge was missed (no loss of lock was raised in any standby run), and because the pulse source's breakpoints cost it about 25 CPU-seconds a run.
+- The first feedback edge after a wake landed 352 ps late on the model at every corner, and 355 ps in the standby test of the behavioural model, against one oscillator period (264 ps). There were two causes. The bench rounded release_cycles from a first count at N, which gave 5 where the release latency is 5.7 periods (6.1 with the logic's 100 ps clock-to-output time). And the held P and its code span N plus the residue of the count before, so with a fixed release_cycles the edge moved with the residue held at standby by up to one period. With release_cycles at 6 and the old logic, standby times stepped over six reference cycles (the behavioural test's tuning, 2 us of standby, working tree on top of commit 1b96bc6) put the edge between 66 and 256 ps. The logic now takes one more period off the first count when the residue shown at the release is at least one half, and the bench sets release_cycles to the latency of the logic, divider and DTC at code 0, rounded to whole periods. The same six runs then read -100 to 140 ps. In control_tb.sv the standby cases now check the first feedback edge against the plant's latency. With the old logic the edge came 238 ps late in the standby case and 160 ps late in the two window cases (three listed misses), and with the new logic 26 and 104 ps early.
 
 ## 9. Logic bench
 
@@ -260,7 +271,7 @@ The cases of part 2 are listed below.
 | early_late | N = 29.6, early one cycle late, CONTROL bit 11 set | lock, gain within 1% |
 | channel_change | 29.6 in lock, then 30.8 | lock cleared, relock on the band nearest 3.85 GHz within 10 ppm, no loss raised |
 | loss_of_lock | 30.3 in lock, oscillator 200 MHz higher | lock_lost raised and kept, relock on the band nearest the new target |
-| standby | 100 us of standby | band, trim, gain held, everything off; band kept through the wake, within 10 ppm 4 us after wake, no status |
+| standby | 100 us of standby | band, trim, gain held, everything off; band kept through the wake, within 10 ppm 4 us after wake, first feedback edge within half a period of the plant's latency, LOCKED entered only on a lock declared after the wake, trim loop running again 600 cycles later, no status |
 | standby_channel | 29.6 written during standby | search at wake, lock on the band nearest 3.70 GHz |
 | standby_window | Kv 20 MHz/V, lock at 0.61 V, 30 mV droop, first feedback edge one period early | as standby |
 | standby_window_held | as standby_window with tune_low held 200 cycles after wake | as standby, the band kept although tune_low was held past 64 cycles |
@@ -273,17 +284,17 @@ The model case checks lock, the band nearest the target, the frequency within 10
 
 ### 9.1 Results
 
-The figures below come from `signoff sim signoff/dryquadsynth.toml logic --corner tt` on the working tree on top of commit 1bac7b4. Parts 1 and 2 are RTL in Icarus, part 3 is the RTL in Verilator around the behavioural model with typed-in tt values (schematic).
+The figures below come from `signoff sim signoff/dryquadsynth.toml logic --corner tt` on the working tree on top of commit 1b96bc6. Parts 1 and 2 are RTL in Icarus, part 3 is the RTL in Verilator around the behavioural model with typed-in tt values (schematic).
 
 | Figure | Value |
 |---|---|
 | logic.reset_unknowns | 0 |
-| logic.checks | 108 |
-| logic.failures | 1 |
-| cpu_s, whole bench | 139.9 |
-| cpu_s, ngspice run of the model case | 126.3 |
+| logic.checks | 119 |
+| logic.failures | 0 |
+| cpu_s, whole bench | 165.4 |
+| cpu_s, ngspice run of the model case | 152.1 |
 
-Every case of part 2 met its checks. Their lock figures are listed below.
+The run shared the machine with other runs at a load average of about 8, and the same bench read 147.7 CPU-seconds (116 checks, before the first-edge check) at a lower load. Every case of part 2 met its checks. Their lock figures are listed below.
 
 | Case | Band | vtune (V) | Error (ppm) | Gain | Trim |
 |---|---|---|---|---|---|
@@ -297,8 +308,41 @@ Every case of part 2 met its checks. Their lock figures are listed below.
 | early_late | 16 | 1.183 | 0.02 | 2521 | 8 |
 | channel_change | 11 | 1.100 | -0.08 | 2423 | 8 |
 
-One period is 2521 gain steps at 3.70 GHz, 2464 at 3.7875 GHz and 2424 at 3.85 GHz, and the initial gain is 2452. After 100 us of standby the plant locked again 294 cycles (2.35 us) after wake, and 376 cycles with the lock point at 0.61 V, a 30 mV droop and the first feedback edge one period early. tune_low was then held for 58 cycles after wake, and for 200 in the held variant, and the band did not move in either.
+One period is 2521 gain steps at 3.70 GHz, 2464 at 3.7875 GHz and 2424 at 3.85 GHz, and the initial gain is 2452. After 100 us of standby the plant locked again 294 cycles (2.35 us) after wake, and 344 cycles with the lock point at 0.61 V, a 30 mV droop and the first feedback edge one period early. The first feedback edge after the wake came 26 ps before the plant's expected latency in the standby case and 104 ps before it in the two window cases, against a limit of half a period (132 ps). tune_low was then held for 86 cycles after wake, and for 200 in the held variant, and the band did not move in either.
 
-The one listed miss is model_cold_3787. On the model the logic searched band 14 (the nearest at 1.25 V) and declared lock at cycle 15866 (127 us) with no status bit, trim 6 and gain 2463, but the mean of the model's frequency output over the last microsecond is 3786.88 MHz, 170 ppm under 3787.5 MHz, with vtune at 1.353 V against 1.362 V from the typed-in tuning. The divided edges held one a cycle over the 23 us after lock, so the model's divider averages about 30.295 counts. A scratch run of the same deck at N = 30.0 (scenario 3, outside the bench, 99 CPU-seconds) locked on band 15 and read 3749.32 MHz, 183 ppm under, with the DTC code held at 0, so the shortfall is not in the fractional path. It has not been traced further.
+On the model the logic counted 2044 edges on band 14 and 2059 on band 13 in its neighbour comparison, kept band 14 (the nearest at 1.25 V) and declared lock at cycle 15738 (126 us) with no status bit, trim 7 and gain 2454. The mean of the model's frequency output over the last microsecond reads 3787.500 MHz (0.00 ppm at the printed resolution of 0.13 ppm), with vtune at 1.362 V as the typed-in tuning gives. The earlier reading of 170 ppm low was the model's divider (Section 8).
 
 Not run on the model: every case other than the cold start at 3.7875 GHz, because each needs its own band search of about 120 us, about 100 CPU-seconds on the model, against the bench's share of 3 CPU-minutes. They run in part 2 only.
+
+## 10. Standby bench with the logic
+
+The standby bench (bench standby, row relock at 125 C) runs the logic through d_cosim and Verilator around the behavioural synthesizer in both of its wake runs (benches/standby_wake.cir). It fits the tuning of the band nearest 3.7875 GHz and measures the standby leakage on transistors as before (behavioural model notes, Section 4). The reference is a d_source of exact edges written by the bench (Section 8). The logic starts in scenario 9 on that band, with release_cycles set to the release latency of the logic (its 100 ps clock-to-output time in d_cosim), the divider and the DTC at code 0, rounded to whole oscillator periods at the target (6 at N = 30.3), and locks through the wake path from the preset. Standby is asked for at 12 us, at least 1 us after the first lock, and held for 100 us. The bench fails when lock was not declared 1 us before standby, when the band moves, when lock is not declared again after the wake, or when any of calibration_fail, lock_lost or word_refused was raised during the run.
+
+The G3 case puts the lock point at 0.61 V, sets the leakage for a 30 mV droop and takes one more oscillator period off the first count than the release that best aligns the normal case's first edge, so its first feedback edge comes early. relock_us runs from the wake request to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm for at least 1 us, and is the worse of the two cases.
+
+The figures below come from `signoff sim signoff/dryquadsynth.toml standby --corner ss` (then tt and ff) on the working tree on top of commit 1b96bc6. The band, lock voltage and leakage come from transistor runs on the schematic, the rest from the model with the logic's RTL.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock voltage (V) | 13, 1.123 | 7, 1.347 | 19, 1.339 |
+| first lock (us) | 9.04 | 9.55 | 9.55 |
+| first feedback edge after wake (ps) | 87.5 | 87.5 | 87.5 |
+| up pulses in standby | 0 | 0 | 0 |
+| droop over the standby (mV) | 0.18 | 0.33 | 0.18 |
+| lock declared again after wake (us) | 2.36 | 2.36 | 2.36 |
+| relock (us) | 1.570 | 1.570 | 1.570 |
+| G3 first feedback edge (ps) | -173.2 | -172.9 | -174.4 |
+| G3 droop (mV) | 30.8 | 30.8 | 30.8 |
+| G3 longest tune_low after wake (cycles) | 67.3 | 64.3 | 82.3 |
+| G3 lock declared again after wake (us) | 2.63 | 2.61 | 2.77 |
+| G3 relock (us) | 1.922 | 1.922 | 1.946 |
+| calibration_fail, lock_lost, word_refused in either case | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| relock_us (the worse) | 1.922 | 1.922 | 1.946 |
+| model CPU, normal and G3 (s) | 24.8, 30.2 | 25.3, 25.3 | 31.2, 27.5 |
+| bench CPU (s) | 128.2 | 110.8 | 156.0 |
+
+The tt and ff runs shared the machine with other runs (load average up to 8.6), so their CPU times compare poorly with ss. In the G3 case tune_low stayed high for more than the window rule's 64 cycles after the wake at every corner (by a fraction of a cycle at ss), the band did not move and no status bit was raised, so the rule was held through the wake on the RTL.
+
+The first feedback edge lands 87.5 ps late in the normal case at every corner, within one oscillator period (264 ps). The release latency is 6.06 periods and release_cycles is 6. At the bench's standby time the held residue is below one half, so the logic takes no extra period there and the 87.5 ps follow from release_cycles alone. The runs over six standby times in Section 8 show the effect of the residue. The G3 case takes release_cycles 7, one period more, so its edge comes 173 to 174 ps early.
+
+Scenario 9 skips the band search by writing into the sequencer, so the standby bench shows neither the search nor a cold start. A cold start with the search costs about 100 CPU-seconds a run on the model, which two runs a corner cannot afford within the bench's 3 CPU-minutes. The logic bench runs one cold start on the model.

@@ -91,7 +91,95 @@ step, and in a run at ff of the same deck before that change 80% of the
 | ten cycles | 168 ns | 885 s |
 | whole bench, with the preparation runs | | 1879 s |
 
-## 2. Refspur bench
+## 2. Model against transistors
+
+After both runs the bench runs behavioural.step_response from the settling
+run's start. It takes the plan, the filter read from its netlist, a pump of
+500 uA (code 4), the measured start error and the preset level, which it
+reads on vtune at the enable of the settling run. The model's reference
+starts two reference periods later than the settling run's (failure 8).
+agreement_pct is behavioural.agreement_pct of the two phase-error
+transients, counted from each one's first judged edge, as a percentage of
+the transistor run's first error. The pump current is the nominal 500 uA,
+not the current that the pump bench measures at the corner.
+
+## 3. Steady start and CPU levers that were tried
+
+A steady start of the ten cycles was tried for F4 of the design review and
+is not in the bench. Two warm-up runs of the ten-cycle deck, 6.2 ns each,
+read where the QVCO's slow nodes (varactor and coupling-slice gates, bias_a,
+bias_b, bias_k, the common nodes, tail_gate, vtune, the filter's mid node
+and vpreset) sit once the swing has built, and the ten-cycle deck started
+each node lower by what the swing adds. The pump's preset fell 1 ns in, the
+free-running part stopped at the first feedback edge, and the enable waited
+12 ns plus ten reference periods. Loop bench runs of that version
+(`signoff sim signoff/dryquadsynth.toml loop`, schematic, working tree on top
+of commit 1b96bc6; ss with a 4 ns wait) read the figures below.
+
+| Figure | ss | tt |
+|---|---|---|
+| band, vtune_lock_v, kv_mhz_per_v | 9, 1.413, 57.18 | 12, 1.274, 67.67 |
+| start_error_ps, settle_error_ps, settle_mean_ps | 565.8, 18.65, -3.437 | 554.8, 23.22, -15.04 |
+| count_error, counts_min, counts_max | 0, 30, 31 | 0, 30, 31 |
+| correction_mv | -0.3925 | -1.865 |
+| start_lag_ps, end_lag_ps, lag_drift_ps | 23.08, -1.387, -24.47 | -2.594, -4.175, -1.581 |
+| osc_error_ppm, reference_offset_ppm | 143.6, -1870 | 23.57, -5101 |
+| power_mw | 41.34 | 48.57 |
+| agreement_pct | 17.25 | 7.423 |
+
+At tt the first judged lag read -2.6 ps instead of the 20 ps that align()
+aims at, and settle_error_ps read 23.22 ps, over the 20 ps of lock_corners,
+with a band and lock voltage other than in the CI run (band 14 there). Neither
+was looked into.
+
+The correction has the wrong sign and lag_drift misses its row, because the
+oscillator still ran 143.6 ppm fast against the grid (failure 10).
+
+The correction then had the wrong sign at both corners, because the
+oscillator ran fast against the grid (failures 9 and 10), while the start of
+Section 1 gives the right sign, so the bench keeps that start and lag_drift
+stays open. The tt run also read a settle_error_ps over 20 ps on band 12,
+with a QVCO core whose varactor bias was being changed at the same time
+(QVCO notes, Section 7), which is not in the design. The CPU of that bench
+run is listed below.
+
+| Run | Simulated | CPU, this run | CPU, CI run |
+|---|---|---|---|
+| settling | 2.0 us | 666.4 s | 724 s |
+| warm-up, two passes | 2 x 6.2 ns | 93.5 s | |
+| free-running part | 22.5 ns | 127.6 s | 180 s |
+| ten cycles | 168.3 ns | 820.6 s | 898 s |
+| model | 2.0 us | 3.5 s | |
+| whole bench, with the preparation runs | | 1894 s | 1978 s |
+
+At tt the same runs took 726.2, 101.0, 109.5, 860.8 and 3.4 s, and the whole
+bench 1945 s (CI run 2188 s).
+
+The levers below were timed on short runs at ff of the loop bench's own
+decks (schematic, copied from a loop bench run of commit 1b96bc6), one
+thread each, on a machine shared with other runs, so the times carry some
+load.
+
+| Lever | Run | Result |
+|---|---|---|
+| ten-cycle step 10 ps instead of 5 ps | first 12 ns | 89.5 s against 119.6 s, 1520 against 2467 points, 7.3 against 5.8 Newton iterations a point. The oscillator read 3784.53 against 3797.76 MHz, the 0.35% that trapezoidal integration takes off at 26 steps a cycle. Not adopted |
+| settling run at trtol 7 instead of 1 | first 0.4 us | 102.3 s against 228.4 s, 9520 against 22079 points, but the edges jittered (failure 7). Not adopted |
+| settling run at trtol 2 and 3 | first 0.2 us | 7887 and 6683 points against 7859 at trtol 1, errors moved by up to 12 and 17 ps. Not adopted |
+| free-running part stopped at the first feedback edge instead of 26 ns | whole part | 13.75 ns at ff, 22.5 ns at ss |
+| steady start, two warm-up runs of 6.2 ns | whole passes | 53 s a pass at ss, 78 s at ff |
+
+A coarser ten-cycle step saves far less than its share of points, because the
+Newton iterations a point rise, and the oscillator's numerical frequency then
+depends more on where breakpoints cut a step, which differs between the free
+part and the ten cycles. The settling run's time step is set by the
+transistor blocks (PFD reset and pump after each reference edge, and the
+code change and DTC after the falling edge) together with the behavioural
+count window, at about 440 points a reference cycle during pull-in. It needs
+2.0 us from the preset at ss (Section 1), and the ten cycles need ten
+reference periods before the enable and ten after it, so neither run can
+be shortened within what it proves. The preparation runs were not changed.
+
+## 4. Refspur bench
 
 The refspur bench (benches/refspur.py) fits the band and measures the DTC step
 in two runs one after the other, takes the divider delay as a fixed 0.5 ns
@@ -109,7 +197,7 @@ drift and reads the 125 MHz component. The spur is that ripple through the
 fitted Kv as narrowband FM. The 1 kohm and varactor pole at the oscillator's
 tuning pin, which would lower it, is left out.
 
-## 3. Design failures
+## 5. Design failures
 
 The following failures were met on the way, each with its cause and fix.
 
@@ -169,3 +257,41 @@ The following failures were met on the way, each with its cause and fix.
    and still moved by 70 ppm in 4 ns at 66 ns. Waiting that out would take
    well over 100 ns more of every block on transistors in both runs. The fix
    left open is to start those nodes at their values in steady oscillation.
+7. Restoring the default trtol in the settling run cut its time points by
+   more than half, but the behavioural divided edge then jittered. Over the
+   first 0.4 us at ff the phase error at the reference edges differed from
+   the run at trtol 1 by up to 125 ps, and it no longer fell smoothly from
+   one edge to the next. trtol 2 and 3 left up to 12 and 17 ps over 0.2 us.
+   The settling run keeps trtol 1.
+8. The model's step response moved with the time at which it started. At
+   N = 30.3 from a 520 ps start, the same run started 8 ns later put the
+   fifth feedback edge 61 ps off and then came back, and started 16 ns later
+   it left single edges 28 and 8 ps off over 0.6 us. A 0.2 ns largest step
+   in place of 1 ns made it worse (up to 175 ps). The cause is not found. The
+   loop bench starts the model 16 ns later than the settling run, because at
+   ss the model's first count does not fit before the second reference edge,
+   and the test of the comparison allows 10% between a run and itself.
+9. With the steady start of Section 3 and preset held until the modulator's
+   release, a loop bench run at ss (schematic, working tree on top of commit
+   1b96bc6) read count_error 0 but correction_mv -0.47, lag_drift_ps -25.3
+   and osc_error_ppm +160.6. Under preset vtune sat 4 mV below the filter's
+   mid node, and once preset fell at 28 ns it rose towards mid over about
+   30 ns. The oscillator rose from 3780.49 MHz (20 to 28 ns, where align()
+   read its period) to 3781.36 MHz (76 to 84 ns), so the feedback edges
+   caught up with the grid during the ten cycles. Two faults lay behind it.
+   The .ic of vtune had been written under the bias block's path, and
+   ngspice passes over an .ic on a node that does not exist, so vtune
+   started wherever the preset and the common nodes put it. And preset held
+   vtune on vpreset, which the bias block was still restoring, while mid
+   kept its own value. The .ic now names vtune in full, the second warm-up
+   run fails when a node did not start where it was asked, and preset falls
+   1 ns in, before the swing builds.
+10. With both fixes of failure 9, the loop bench run of Section 3 still read
+    correction_mv -0.39, lag_drift_ps -24.47 and osc_error_ppm +143.6. After
+    the second warm-up run vtune read 4.7 mV above its target over 4 to 6 ns,
+    but over 20 to 36 ns it sat 3.7 mV below mid, and from about 36 ns it rose
+    towards mid. The oscillator went from 3780.55 MHz (20 to 36 ns, where
+    align() read its period) to 3781.20 MHz (68 to 84 ns) and 3781.55 MHz
+    after the enable. The single 4 to 6 ns window does not read where the
+    tuning line settles, so this failure is open. A later or second window
+    for the tuning line, or more passes, are the next things to try.
