@@ -24,13 +24,6 @@ START  = 3.0e-9
 SETTLE = 0.4e-9
 WINDOW = 0.5e-9
 
-# The bench runs at 7.5 ps with KLU and reads each frequency as a run at the
-# 5 ps step of the other frequency benches would (oscillator.referred). On
-# bands 0, 15 and 31 at ss that moved the window ends by at most 0.9 MHz.
-STEP    = 7.5e-12
-OPTIONS = ".option klu noopiter"
-STUCK   = "Timestep too small"
-
 
 # ==============================================================================
 # Figures from the plateau frequencies
@@ -95,22 +88,11 @@ def report(result, amplitudes):
 # Bench
 # ==============================================================================
 
-def sweep(corner, options):
-    return oscillator.plateaus(corner, BANDS, LEVELS, corner.folder / "plateaus", start=START,
-                               settle=SETTLE, window=WINDOW, step=STEP, options=options)
-
-
 def main():
     corner = spice.corner()
-    try:
-        found = sweep(corner, OPTIONS)
-    except spice.BenchError as error:
-        if STUCK not in str(error):
-            raise
-        # KLU can stop a run on a too small time step where the default solver does not
-        print(f"bands: {STUCK.lower()} with KLU, run again without it", file=sys.stderr)
-        found = sweep(corner, "")
-    table = {band: oscillator.referred(frequencies, STEP) for band, (frequencies, _) in found.items()}
+    found = oscillator.plateaus(corner, BANDS, LEVELS, corner.folder / "plateaus",
+                                start=START, settle=SETTLE, window=WINDOW)
+    table = {band: frequencies for band, (frequencies, _) in found.items()}
     amplitudes = {band: float(np.min(swing)) for band, (_, swing) in found.items()}
     report(figures(table), amplitudes)
     spice.cpu_figure()

@@ -2,8 +2,6 @@
 # oscillator.py            QVCO deck with real loads, shared by benches
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -61,19 +59,15 @@ def plateau_wave(levels, start=START, settle=SETTLE, window=MEASURE):
     return points, windows
 
 
-def circuit(corner, band, vtune, sign=1, guess=GUESS, delay=None, initial=None, kick=KICK):
+def circuit(corner, band, vtune, sign=1, guess=GUESS):
     """QVCO at one band with the divider cell and buffers as loads.
 
     vtune is a level or a list of (time, level) points. The band bits are the
     parameters bit0 to bit4, so alterparam and reset change the band. A kit hv
     nmos on each tank node pulls a short current pulse: core I first
-    (tank_ip for sign +1, tank_in for -1), core Q a quarter period later, or
-    delay seconds later if given. kick is the width of each pulse, and initial
-    holds {node: volts} for .ic lines.
+    (tank_ip for sign +1, tank_in for -1), core Q a quarter period later.
     """
-    quarter = 0.25 / guess if delay is None else delay
-    if quarter <= 0:
-        raise spice.BenchError(f"kick delay {quarter:.3g} s is not positive")
+    quarter = 0.25 / guess
     kick_i = ("tank_ip", "tank_in") if sign > 0 else ("tank_in", "tank_ip")
     lines = [f"Vdd vdd 0 {corner.vdd}", f"Vcmos vdd_cmos 0 {corner.vdd_cmos}"]
 
@@ -131,16 +125,14 @@ def circuit(corner, band, vtune, sign=1, guess=GUESS, delay=None, initial=None, 
                      " as=1.36p ad=1.36p ps=8.68u pd=8.68u")
     for gate, start in (("kick_i", 50e-12), ("kick_q", 50e-12 + quarter)):
         lines.append(f"V{gate} {gate} 0 pwl(0 0 {start:.4e} 0 {start + 10e-12:.4e} {corner.vdd:g}"
-                     f" {start + kick:.4e} {corner.vdd:g} {start + kick + 10e-12:.4e} 0)")
+                     f" {start + KICK:.4e} {corner.vdd:g} {start + KICK + 10e-12:.4e} 0)")
 
     lines += [".option method=trap", nodesets("xqvco.")]
-    lines += [f".ic v({node})={value:.5f}" for node, value in sorted((initial or {}).items())]
     return lines
 
 
-def deck(corner, title, lines, control=None):
-    """Deck of the QVCO bench circuit; with no control block for a Session."""
-    body = "\n".join(lines + ([] if control is None else [".control"] + control + [".endc"]))
+def deck(corner, title, lines, control):
+    body = "\n".join(lines + [".control"] + control + [".endc"])
     return spice.deck(title, body, corner, levels=LEVELS)
 
 
@@ -159,125 +151,20 @@ def op_failed(error):
     return any(text in str(error) for text in OP_FAILED)
 
 
-def run(name, text, folder, retries=RETRIES):
+def run(name, text, folder):
     """spice.run, retried with other operating-point options when only the operating point failed."""
-    for attempt, option in enumerate(retries):
+    for attempt, option in enumerate(RETRIES):
         try:
             return spice.run(name, text.replace(".option method=trap", f".option method=trap\n{option}"),
                              folder)
         except spice.BenchError as error:
-            if not op_failed(error) or attempt == len(retries) - 1:
-                raise
-
-
-# ==============================================================================
-# Paused runs
-# ==============================================================================
-
-class Session:
-    """ngspice in pipe mode on one deck, so that a transient can be paused, read and resumed."""
-
-    READY = "@@ready"
-
-    def __init__(self, name, text, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(spice.spiceinit())
-        path = self.folder / f"{name}.cir"
-        path.write_text(text)
-        self.path = path
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.cpu_s = None
-
-    def send(self, *commands):
-        """Run commands and wait for them; raise on any error that ngspice prints."""
-        try:
-            for command in commands + (f"echo {self.READY}",):
-                self.process.stdin.write(command + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            self.close()
-            raise spice.BenchError(f"{self.path}: ngspice stopped") from None
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.close()
-                raise spice.BenchError(f"{self.path}: ngspice stopped; " + "; ".join(
-                    text.strip() for text in lines[-3:]))
-            self.log.write(line)
-            if line.strip() == self.READY:
-                break
-            lines.append(line)
-        self.log.flush()
-        problems = [line.strip() for line in lines if spice.ERROR.search(line) or UNKNOWN in line]
-        if problems:
-            self.close()
-            raise spice.BenchError(f"{self.path}: " + "; ".join(problems[:5]))
-        return lines
-
-    def close(self):
-        """Quit ngspice and keep its CPU time."""
-        if self.cpu_s is not None:
-            return self.cpu_s
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except (BrokenPipeError, ValueError):
-            pass
-        rest = self.process.stdout.read()
-        self.log.write(rest)
-        self.log.close()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_s = usage.ru_utime + usage.ru_stime
-        return self.cpu_s
-
-
-UNKNOWN = "no such command"
-
-
-def session(name, text, folder, first, retries=RETRIES):
-    """Session whose first commands (the start of a transient) succeed, retried like run."""
-    for attempt, option in enumerate(retries):
-        opened = Session(name, text.replace(".option method=trap", f".option method=trap\n{option}"),
-                         folder)
-        try:
-            opened.send(*first)
-            return opened
-        except spice.BenchError as error:
-            opened.close()
-            if not op_failed(error) or attempt == len(retries) - 1:
+            if not op_failed(error) or attempt == len(RETRIES) - 1:
                 raise
 
 
 # ==============================================================================
 # Frequency against band and tuning voltage
 # ==============================================================================
-
-def unwarped(frequency, step):
-    """Frequency of an LC oscillation whose trapezoidal simulation at step ran at frequency.
-
-    The trapezoidal rule maps an oscillation at f onto one at
-    atan(pi f step) / (pi step), so a simulation reads low by about
-    (pi f step)^2 / 3, 0.5% at 3.85 GHz and 10 ps.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    if step <= 0 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
-        raise spice.BenchError(f"no frequency to correct ({frequency}, step {step})")
-    angle = np.pi * frequency * step
-    if np.any(angle >= np.pi / 2):
-        raise spice.BenchError(f"{step:.3g} s is not a step of an oscillation at {frequency} Hz")
-    return np.tan(angle) / (np.pi * step)
-
-
-def referred(frequency, step, reference=STEP):
-    """Frequency read at step, as a simulation at the reference step would read it."""
-    return np.arctan(np.pi * reference * unwarped(frequency, step)) / (np.pi * reference)
-
 
 def half_cycle_frequency(time, wave):
     """Mean frequency over the largest even number of half cycles between zero crossings.
@@ -296,7 +183,7 @@ def half_cycle_frequency(time, wave):
 
 
 def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle=SETTLE,
-             window=MEASURE, step=STEP, options=""):
+             window=MEASURE):
     """Frequency (Hz) and tank amplitude (V, single-ended peak) at each level of each band.
 
     One transient a band, with vtune stepped through the levels. The band
@@ -315,7 +202,7 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
     # one process for all bands; a band whose operating point fails is run
     # again in a process of its own, and the bands after it go on together
     def steps(band):
-        return [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata band{band}.txt {TANKS}",
+        return [f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", f"wrdata band{band}.txt {TANKS}",
                 "destroy all"]
 
     waiting = list(bands)
@@ -325,7 +212,7 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
             control += [f"alterparam bit{b}={x}" for b, x in enumerate(bits(band))] + ["reset"]
             control += steps(band)
         text = deck(corner, f"* QVCO tuning plateaus, {len(waiting)} bands",
-                    circuit(corner, waiting[0], wave) + ([options] if options else []), control)
+                    circuit(corner, waiting[0], wave), control)
         try:
             spice.run(name, text, folder)
             break

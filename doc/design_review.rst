@@ -251,7 +251,7 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
        each band's window. A four-slice varactor whose nmos gates do not
        follow vdd holds Kv within a factor of 1.7 over the window at every
        corner in a settled C-V reading, but is not yet judged with the loop
-       (QVCO notes, Section 7).
+       (QVCO notes, Section 8).
    * - F8
      - DTC range was shown at tt only.
      - serious
@@ -287,11 +287,14 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
    * - G2
      - The CPU table did not add up, and the qvco cases were too costly.
      - serious
-     - Each qvco case starts with the tails and base bias at their steady
-       values and runs until its phase has settled, checked every 0.8 ns.
-       Halving the 10 ps step moved the phase by 0.038 degree (QVCO notes).
-     - A qvco sample takes 44 to 105 CPU-seconds, about its share of one
-       minute on average, but the loop bench keeps F6 open.
+     - Each qvco case starts from the operating point with the tank kicked and
+       stops once the phase has settled. Halving the 5 ps step moved the phase
+       by 0.010 degree (QVCO notes).
+     - A qvco sample still takes 2.5 to 4 CPU-minutes against its share of
+       one, so F6 stays open. A faster bench that starts the tails and base
+       bias at their steady values took 44 to 124 CPU-seconds a sample at ss
+       and ff, but stopped on too small a time step at tt, so it is not in use
+       (QVCO notes, Section 7).
    * - G3
      - The window rule could fire during wake after a droop.
      - moderate

@@ -140,7 +140,7 @@ oscillator ran fast against the grid (failures 9 and 10), while the start of
 Section 1 gives the right sign, so the bench keeps that start and lag_drift
 stays open. The tt run also read a settle_error_ps over 20 ps on band 12,
 with a QVCO core whose varactor bias was being changed at the same time
-(QVCO notes, Section 7), which is not in the design. The CPU of that bench
+(QVCO notes, Section 8), which is not in the design. The CPU of that bench
 run is listed below.
 
 | Run | Simulated | CPU, this run | CPU, CI run |

@@ -41,15 +41,11 @@ The three benches run the QVCO through `benches/oscillator.py`, which feeds the 
 
 The varactor bench drives tank I of qvco_core differentially at 3.775 GHz with the tails off and band code 0, and sweeps vtune from 0.3 to 2.2 V in AC analyses. It prints the differential capacitance change and ratio between 0.6 and 1.9 V, the lowest Q of the tank capacitance and the vtune at the C-V step of each slice (the peaks of -dC/dvtune).
 
-The bands bench runs every band code in one transient each, with vtune held at 0.6, 0.8, 1.15, 1.35, 1.7 and 1.9 V. The window ends are the pump's window comparator thresholds, 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and each later one over the last 0.5 ns of a 0.9 ns plateau. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. The bench runs at a 7.5 ps step with KLU and refers each frequency to the 5 ps step of the other frequency benches, through the trapezoidal rule's frequency error (below). A sweep that stops on a too small time step is run again without KLU. Kv is the difference of the two levels 0.2 V around 0.7, 1.25 and 1.8 V. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. lock_band is the band whose frequency at 1.25 V is nearest 3.7875 GHz.
+The bands bench runs every band code in one transient each, with vtune held at 0.6, 0.8, 1.15, 1.35, 1.7 and 1.9 V. The window ends are the pump's window comparator thresholds, 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and each later one over the last 0.5 ns of a 0.9 ns plateau. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. Kv is the difference of the two levels 0.2 V around 0.7, 1.25 and 1.8 V. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. lock_band is the band whose frequency at 1.25 V is nearest 3.7875 GHz.
 
-The trapezoidal rule turns an LC oscillation at f into one at atan(pi f h) / (pi h) for a step h, so a run reads low by about (pi f h)^2 / 3, 0.12% at 5 ps and 0.49% at 10 ps at 3.85 GHz. `oscillator.unwarped` inverts that relation and `oscillator.referred` gives the reading of a run at 5 ps. After this correction a case at 10 ps and the same case at 5 ps read 3846.5 and 3847.8 MHz (the step-halving runs below).
+The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in, for 16 ns. The run is repeated to 24 ns if the phase has not settled (below). The phase, frequency and device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
 
-The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. A band that cannot reach the target inside 0.6 to 1.9 V is stepped by one towards it, as the window rule of the logic does after lock. Each target is then run twice, with the start kick on tank_ip and then on tank_in. Every run of the bench uses a 10 ps step, and every frequency it prints is corrected by `oscillator.unwarped`.
-
-When the QVCO starts, the DC level of each tail rises by about 0.1 V. Through the 2 pF coupling capacitors that pushes the couple nodes and bias_k up by some 50 mV, and bias_k leaks back through 22.5 kohm onto its 2 pF and the couple network with a time constant of about 100 ns. base_bias falls by 10 to 25 mV with a time constant of about 4 ns, because the pair draws more base current at its current peaks. No DC current flows into the coupling slices, so in steady oscillation bias_k returns to its operating-point value. Each run therefore starts with an .ic that holds both tails and base_bias at their steady values, so that the tails fall back at the start and the push cancels. A probe band takes these values from a run of its own band from the operating point, read over 2.2 to 3.0 ns. A case takes them from the probes, straight through the two probe bands in tail current, then from the case run before it. What is left shows as bias_offset_mv, the distance of bias_k from its operating point over the last window of a case. The .ic on the tails moves the I/Q phase of sample 7 at ss (band 7, 1.499 V, kick on tank_ip) from 86.72 degree, read by the previous bench at 24 ns, to 86.24 degree, and the frequency from 3854 to 3843 MHz. A 40 ns run with those start values held that phase within 0.02 degree from 16 ns on, while the devices kept cooling by 0.3 K with the self-heating time constant of npn13G2 (about 11 ns at ss).
-
-Each case runs in ngspice's pipe mode (`oscillator.Session`), paused first at 3.6 ns and then every 0.8 ns. At each pause the phase is taken over the last three windows of three I periods each. The case ends once those three phases leave under 0.1 degree of an exponential decay still to come, or fails at 24 ns. The core Q is kicked at the phase at which the case before it settled. The phase, frequency and device stress come from the last window, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase. f_miss_mhz is the largest distance of a case from its target, and the bench fails above 20 MHz.
+Every case starts from the operating point of its own deck, with the tank kicked. No DC current flows into the AC-coupled varactor gates and coupling nodes, so bias_a, bias_b and bias_k return to their operating-point values in steady oscillation as well, and an .ic on them would hold the values that the operating point already gives. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come. At ss the phase decays with about 2 ns on band 15 at 1.25 V and with about 5 ns at 3.85 GHz. A slower drift remains, because the coupling slices' bias node (bias_k, 2 pF and the couple nodes behind 22.5 kohm) is pushed by about 50 mV when the oscillation starts and returns with a time constant of about 100 ns. In a 60 ns run of sample 7 at ss (band 15, 1.25 V, kick on tank_ip, with a 3.36 kohm upper base resistor before the final 3.12 kohm) the phase moved by a further 0.1 degree after 12 ns (87.49 to 87.39 degree) and still fell by 0.003 degree a nanosecond at the end. A diagnostic run of the same deck with ideal sources holding bias_a, bias_b, bias_k and base_bias at their operating point settled by 20 ns at 87.21 degree. The bench's error can therefore lie 0.1 to 0.3 degree under the fully settled one.
 
 ## 4. Results
 
@@ -62,74 +58,68 @@ The varactor bench gives the following figures (schematic). The slice steps move
 | q_min (tank without coil, tails off) | 37.2 | 35.8 | 39.7 |
 | mid_v_a / mid_v_b / mid_v_c (V) | 1.56 / 1.16 / 0.77 | 1.42 / 0.99 / 0.56 | 1.72 / 1.36 / 1.00 |
 
-The bands bench gives the following figures at ss (signoff sim, schematic, working tree on top of commit 1b96bc6). The previous bench at 5 ps (same tree, run outside signoff with the signoff header of ss) read 3202 MHz, 4142 MHz and 73.7% for the first three rows.
+The bands bench gives the following figures (schematic, nominal, working tree on top of commit 1bac7b4, the bench run outside signoff with the signoff header of each corner). The previous bench, with a 3.6 ns start and 1 ns windows after 0.75 ns of settling, read 3345, 3202 and 3495 MHz for f_low, 4318, 4143 and 4490 MHz for f_high and 158.5, 72.2 and 189.0% for the overlap at tt, ss and ff.
 
-| Figure | ss |
-|---|---|
-| f_low_mhz (band 31 at 0.6 V) | 3201 |
-| f_high_mhz (band 0 at 1.9 V) | 4142 |
-| overlap_pct, worst pair | 76.0 |
-| reach_steps, worst band | 1.78 |
-| Kv at 0.7 V, min / max (MHz/V) | 25.0 / 66.1 |
-| Kv at 1.25 V, min / max (MHz/V) | 38.6 / 101.4 |
-| Kv at 1.8 V, min / max (MHz/V) | 9.7 / 54.4 |
-| lock_band | 9 |
-| swing_min_v / swing_max_v (a side) | 0.28 / 0.36 |
-| CPU time (load average about 6) | 323 s |
-
-The window ends of bands 0, 15 and 31 at ss were read at three steps with the bench's plateau timing, in scratch runs of the same tree. The table gives the readings referred to 5 ps.
-
-| Step | Band 0 at 0.6 / 1.9 V (MHz) | Band 31 at 0.6 / 1.9 V (MHz) | CPU time |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| 5 ps | 4050.8 / 4142.3 | 3201.8 / 3239.1 | 52.7 s |
-| 7.5 ps, KLU | 4049.9 / 4141.7 | 3201.5 / 3238.8 | 30.8 s |
-| 10 ps | 4048.6 / 4140.6 | 3201.4 / 3238.7 | 45.3 s |
+| f_low_mhz (band 31 at 0.6 V) | 3347 | 3202 | 3496 |
+| f_high_mhz (band 0 at 1.9 V) | 4318 | 4142 | 4489 |
+| overlap_pct, worst pair | 158.9 | 73.7 | 190.8 |
+| reach_steps, worst band | 2.64 | 1.77 | 3.07 |
+| Kv at 0.7 V, min / max (MHz/V) | 18.3 / 64.1 | 24.8 / 64.8 | 15.3 / 30.6 |
+| Kv at 1.25 V, min / max (MHz/V) | 46.2 / 105.4 | 38.2 / 101.9 | 63.7 / 151.6 |
+| Kv at 1.8 V, min / max (MHz/V) | 31.4 / 83.7 | 13.0 / 52.6 | 56.8 / 139.7 |
+| swing_min_v / swing_max_v (a side) | 0.38 / 0.50 | 0.28 / 0.36 | 0.41 / 0.58 |
+| CPU time (load average about 6) | 8.9 min | 9.9 min | 11.0 min |
 
-At 7.5 ps the window ends moved by at most 0.9 MHz, and at 10 ps by up to 2.2 MHz, so the bench runs at 7.5 ps. The range rows hold with wide margins. The levels inside the window lag a vtune step by a few hundred picoseconds through the common node, so the Kv of this bench is a reading 0.4 ns after a step, not a settled gain. The bands bench starts every band from its operating point, so its frequencies carry the bias_k push described in Section 3 and read about 10 to 16 MHz above steady oscillation at ss. It is kept that way because its figures must stay comparable with those of the loop benches.
+The range and overlap rows hold at every corner with wide margins. The window ends moved by at most 1.4 MHz against twice the settling time and window (bands 0, 15 and 31 at ss), against a margin of about 9 MHz in the worst pair at ss. The levels inside the window moved by up to 6 MHz, because the frequency still lags a vtune step by a few hundred picoseconds through the common node. The Kv of this bench is therefore a reading 0.4 ns after a step, not a settled gain. In those three bands at ss it differs from the reading after 0.8 ns by -10 to +11 MHz/V, at 0.7 and 1.8 V more than at 1.25 V. The loop and model benches measure their own Kv with the longer plateaus.
 
-The qvco bench gives the following figures over its 10 mismatch samples (signoff sim, schematic, working tree on top of commit 1b96bc6 with qvco_core as committed there). The bands runs above used the same core.
+The qvco bench gives the following figures for mismatch sample 7, the worst sample of the last CI run at every corner (schematic, working tree on top of commit 1bac7b4, the bench run outside signoff with the signoff header of each corner and seed 7). Phases are those of the kick on tank_ip and on tank_in.
 
-| Figure | ss | ff |
-|---|---|---|
-| band at 3.70 GHz | 11 | 22 or 23 |
-| band at 3.85 GHz | 6 or 7 | 16 or 17 |
-| iq_error_deg, worst (sample) | 3.92 (7) | 1.86 (7) |
-| iq_error_deg, samples 1 to 10 | 3.45, 2.81, 1.88, 0.98, 1.70, 1.17, 3.92, 2.71, 0.70, 1.66 | 1.42, 1.73, 0.93, 0.48, 1.22, 1.16, 1.86, 1.48, 0.43, 0.76 |
-| sense_errors | 0 | 0 |
-| vce_peak_v, worst | 1.524 | 1.564 |
-| vbc_peak_v, worst | 0.09 | 0.56 |
-| f_miss_mhz, worst | 17.8 | 13.3 |
-| bias_offset_mv, worst | 13.4 | 31.0 |
-| CPU time a sample, mean (range) | 71 s (44 to 105 s) | 75 s (61 to 94 s) |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band / vtune at 3.70 GHz | 17 / 1.251 V | 11 / 1.032 V | 23 / 1.246 V |
+| band / vtune at 3.85 GHz | 12 / 1.401 V | 7 / 1.499 V | 17 / 1.219 V |
+| phase at 3.70 GHz (deg) | 88.48 / -91.52 | 87.38 / -92.63 | 88.44 / -91.55 |
+| phase at 3.85 GHz (deg) | 87.79 / -92.20 | 86.72 / -93.23 | 88.13 / -91.87 |
+| iq_error_deg | 2.21 | 3.28 | 1.87 |
+| sense_errors | 0 | 0 | 0 |
+| vce_peak_v | 1.553 | 1.518 | 1.552 |
+| vbc_peak_v | 0.40 | 0.06 | 0.54 |
+| swing_v (a side, least case) | 0.45 | 0.32 | 0.51 |
+| f_miss_mhz | 10.5 | 5.1 | 12.3 |
+| unsettled_deg | 0.004 | 0.045 | 0.002 |
+| CPU time of the sample | 185 s | 252 s | 197 s |
 
-Sample 7 at ss reads 86.97 / -93.06 degree at 3.70 GHz (band 11, 1.138 V) and 86.08 / -93.82 degree at 3.85 GHz (band 6, 1.000 V), and sample 1 reads 3.45 degree at 3.85 GHz. Both are over the specification's limit of 3 degree (Section 6, failure 12). The previous bench read 3.28 and 2.60 degree for these samples, because its cases still carried the bias_k push, which lowers the error (Section 6, failure 16). The qvco bench was not run at tt with 10 samples. Sample 7 at tt read 2.41 degree at 75 s in a scratch run of an earlier state of the bench, with probe plateaus from 2.4 ns and no band step at the window edge.
-
-At ff bias_k ends 19 to 31 mV from its operating point, against 3 to 13 mV at ss, because the steady tail level changes more between the probe bands and the case bands there. At ss 1 mV of bias_k moved the phase of sample 7 by about 0.01 degree, so the ff figures may lie up to about 0.3 degree from steady oscillation. That sensitivity was not measured at ff.
+The 3.85 GHz end at ss misses the specification's limit of 3 degree by 0.28 degree (Section 6, failure 12), so the iq_error row is not met. The sense read by iq_buffer agrees with the phase in every case. The peak Vce stays 47 mV under the 1.6 V vce_max at every corner for this sample. The nominal runs (no mismatch, same tree) read a peak Vce of 1.563, 1.524 and 1.559 V, a peak Vbc of 0.41, 0.06 and 0.55 V, no sense error, f_miss_mhz of 12.4, 2.6 and 12.9 and a CPU time of 190, 164 and 205 s at tt, ss and ff. At ss the nominal run picks band 12 at 1.49 V for 3.70 GHz where sample 7 picks band 11 at 1.03 V, because that target lies near the middle of two bands there. The signoff sim of the qvco bench at ss over its 10 samples (same tree) read iq_error_deg of 2.60, 1.92, 1.23, 0.56, 1.14, 1.06, 3.28, 2.20 and 1.32 for samples 1 to 8 and 10, no sense error and a peak Vce of 1.517 to 1.539 V, at 143 to 194 s of CPU time a sample. Sample 9 stopped on the operating point of probe band 4, and after the fix of Section 6, failure 15, it reads 0.63 degree. The previous bench, with band 15 at 1.25 V alone, read at most 2.04, 2.54 and 2.58 degree at tt, ss and ff over 10 samples (CI run of commit 8e599cb).
 
 ### Time step of the qvco bench
 
-The step was halved on the worst case, sample 7 at ss, 3.85 GHz (band 7, vtune 1.499 V), kick on tank_ip, in scratch runs of the bench's deck to 16 ns with start values on base_bias, bias_a, bias_b, bias_k, the couple nodes and the varactor gates (schematic, working tree on top of commit 1b96bc6). The table gives the phase over the last three I periods before 14.3 ns.
+The step was halved on the worst case, sample 7 at ss, 3.85 GHz (band 7, vtune 1.492 V), kick on tank_ip, in scratch runs of the bench's own deck to 16 ns with the final core (schematic). The table gives the phase over the last 1.5 ns and the CPU time of each run.
 
-| Step | Phase (deg) | Frequency, corrected (MHz) | CPU time (load 5) |
+| Step | Phase (deg) | Frequency (MHz) | CPU time |
 |---|---|---|---|
-| 10 ps | 86.280 | 3846.5 | 31.6 s |
-| 5 ps | 86.318 | 3847.8 | 55.4 s |
+| 5 ps | 86.784 | 3854.7 | 34.8 s |
+| 2.5 ps | 86.794 | 3858.5 | 54.1 s |
 
-Halving the step moved the phase by 0.038 degree, and by at most 0.056 degree at every earlier window from 3.3 ns on, so the bench runs at 10 ps.
+Halving the step moved the phase by 0.010 degree, far under 0.1 degree, so the bench runs at 5 ps throughout. An earlier halving on band 15 at 1.25 V gave 0.007 degree. The frequency read at 5 ps is 0.1% lower, the trapezoidal rule's error at about 50 points a cycle, and f_mhz of this bench carries it.
 
 ### CPU time
 
-The CPU time of each bench is the user and system time of ngspice and the bench script on one core. The machine was shared and the CPU time of a run grows with the load, so the load average (8 cores) is given. The qvco runs of the table above had a load average of 4 to 7. A sample at ss costs two runs of the probe bands from their operating point, two probe runs and four cases, each about 4 s of parsing and operating point, plus 3 to 12 ns of transient a case. The cases that start from poor values take longest (up to 11.6 ns).
+The CPU times of the two benches are listed below. Each is the user and system time of ngspice and the bench script on one core. The machine was shared, and the CPU time of a run grows with the load, so the load average (8 cores) is given with each time.
 
-| Run | Corner | CPU time |
-|---|---|---|
-| qvco, previous bench, last CI | tt / ss / ff | 158 to 202 s a sample |
-| qvco, 10 samples | ss | 44 to 105 s a sample, 11.8 min in all |
-| qvco, 10 samples | ff | 61 to 94 s a sample, 12.5 min in all |
-| bands, previous bench, last CI | tt / ss / ff | 8.3 / 8.5 / 9.8 min |
-| bands | ss | 5.4 min |
+| Run | Corner | Load | CPU time |
+|---|---|---|---|
+| One qvco case before the change (band 15, 1.25 V, 12 ns, nominal) | ss | 0.4 | 21.6 s |
+| qvco bench before the change, sample 7 (two cases) | ss | 0.5 | 47 s |
+| qvco bench, sample 7 (probes and four cases, one case run again to 24 ns) | ss | 6 | 252 s |
+| qvco bench, sample 7 | tt / ff | 6 | 185 s / 197 s |
+| bands bench before the change (previous record) | ss | idle | 11.3 min |
+| bands bench | ss | 6 | 9.9 min |
+| Bands 0, 15 and 31, old plateau timing (3.6 ns start, 0.8 ns settling, 1 ns window) | ss | 6 | 84.3 s |
+| Bands 0, 15 and 31, new plateau timing (3.0 ns, 0.4 ns, 0.5 ns) | ss | 6 | 50.2 s |
 
-Neither bench meets its share of the architecture, Section 7, at every sample: 8 of the 20 qvco samples (3 at ss, 5 at ff) ran over 1.2 CPU-minutes, and the bands bench at ss ran 0.4 min over its 5 minutes.
+Under the same load the new plateau timing takes 0.60 of the old, which puts the bands bench at ss near 6.8 min on an idle machine (an estimate from that ratio, not a run), above the 5 min that the architecture, Section 7, gives it. A qvco sample takes 3 to 4 CPU-minutes under load against the 1 minute aimed at, because the phase at the 3.85 GHz end settles with a 5 ns time constant at ss and the cases run 16 ns.
 
 ## 5. Tuning gain at the lock point
 
@@ -162,20 +152,27 @@ The following failures were met in the order given. Each was seen in simulation 
 13. The bands bench with a 2.4 ns start read band 31 at 0.6 V 13 MHz low at ss, because its swing had reached only 70% of its final value. The start is 3.0 ns, where the same reading lies within 1.4 MHz of a 3.6 ns start.
 14. The probe bands of the qvco bench are read within 3 ns of the start and the cases at 16 ns, after the bias has drifted, so the cases run 5 to 12 MHz below the probes' prediction (12.3 MHz at ff for sample 7). The bench accepts a case within 20 MHz of its target, about two thirds of a band step, and prints the distance as f_miss_mhz.
 15. In the signoff sim of the qvco bench at ss, sample 9 found no operating point for probe band 4 with any of the retry options (timestep too small at the initial time point), and the bench stopped. Bands 5 and 3 failed the same way, while the core with the earlier 4 kohm upper base resistor converged, so the base-bias change moved the deck onto a start that ngspice cannot solve. Of further options tried on that deck, source stepping and gmin stepping failed and a 1 Tohm shunt on every node (rshunt) converged, so it is the last retry of the benches. A probe band whose operating point still fails gives way to a neighbour (5 or 3 for band 4, 23 or 25 for band 24). The bench then ran sample 9 at ss (scratch run with the signoff header of that sample) to an iq_error_deg of 0.63 with no sense error and a peak Vce of 1.525 V, at 289 s of CPU time, much of it in the failed retries of the probe's operating point.
-16. The previous qvco bench judged a case settled at 16 to 24 ns, but bias_k was still about 45 mV above its operating point and leaking back with about 100 ns. The oscillation lifts the tails by about 0.1 V, and the 2 pF coupling capacitors pass that step to the couple nodes and bias_k. For sample 7 at ss the case read 86.72 degree and 3854 MHz, while a run started with that charge removed settled at 86.24 degree and 3843 MHz (scratch runs of band 7 at 1.499 V, 10 and 40 ns). An .ic on bias_k alone cannot remove the push, because it is the tails' own step that makes it. The runs now start with the tails and base_bias at their steady values.
-17. Start values read from 2.2 to 3.0 ns of a run from the operating point were 10 to 30 mV low at ss, because the swing of bands 4 and 24 was still growing. With the probe windows from 1.9 ns, the probes read up to 23 MHz from the cases (f_miss_mhz 23.1, scratch run of sample 7 at ss). The probe plateaus now start at 3.0 ns, and a case takes the probe values over the last two plateaus.
-18. Start values taken straight through probe bands 4 and 24 in band code left bias_k 28 mV off at ff (band 16 after band 22, both with 5.2 mA), because the tail level steps with the tail current. They are now taken straight through in the tail current step. bias_k still ends up to 31 mV off at ff, which is open (Section 4).
-19. A run of the probe band from its operating point at a 20 ps step stopped on a too small time step in an npn13G2 of the dummy divider cell. These runs use 10 ps.
-20. With KLU a case at tt (sample 7, band 11, kick on tank_in) stopped at 8.7 ns on a too small time step, while the default solver ran the same deck through. KLU takes about a quarter less CPU time, so it stays, and a run that stops so is run again without it.
-21. Windows of 0.8 ns held only two rising edges of the I tank at 3.7 GHz, and the phase could not be read. The windows are now three I periods long.
-22. With the pick on the settled probe frequencies, sample 1 at ss chose band 7 for 3.85 GHz, which does not reach it below 1.9 V because Kv falls to about 10 MHz/V there. The bench stopped. The pick now steps such a band by one towards the target, as the logic's window rule does after lock.
-23. Read at 10 ps and referred to 5 ps, the window ends of band 0 at ss moved by up to 2.2 MHz against the 5 ps reading. The bands bench runs at 7.5 ps, where they moved by at most 0.9 MHz.
 
-## 7. Varactor bias across corners
+## 7. A faster qvco bench that is not in use
 
-The four-slice varactor below was built and measured, but circuits/qvco_core.spice keeps the three-slice core of Section 1. The four-slice core is kept on the branch varactor-four-slice. It is not yet in the design because it came too late to be judged with the loop and model benches, and a loop bench run at tt on it (schematic, working tree on top of commit 1b96bc6) read settle_error_ps 23.22 on band 12, over the 20 ps of lock_typical, which the three-slice core meets. A model bench run on it read bandwidth_mhz 1.818, 1.140 and 2.094 and phase_margin_deg 61.2, 60.2 and 57.2 at tt, ss and ff (schematic, same tree), against 0.684 MHz at ss and 0.592 MHz with 47.3 deg at ff on the three-slice core. Its plateau benches read Kv before the slice terminals settle (Section 7.1), so those model figures are not the settled gain either.
+A faster qvco bench was built and is not in use. Every run took a 10 ps step,
+each probe band started from a short run of its own operating point, the tails
+and base_bias started from their steady values by .ic, and each case ran
+until its phase had settled, checked every 0.8 ns. In the signoff runs at ss
+and ff (schematic, working tree on top of commit 1b96bc6) a sample took 44 to
+124 CPU-seconds, and halving the 10 ps step moved the phase by 0.038 degree.
+It read iq_error 3.92 deg at ss sample 7 and 3.45 at sample 1, against 3.28 on
+this bench, because the cases here end before bias_k, pushed up by the start
+through its 2 pF, has leaked back (about 100 ns). In the CI run of commit
+1c8d18c nine of the ten samples at tt stopped on "Timestep too small" at 1.7
+to 4.5 ns in a start or probe run of band 4 or 24, with KLU and again without
+it, so the bench was set back to this one. The cause at tt is not found.
 
-### 7.1 Design
+## 8. Varactor bias across corners
+
+The four-slice varactor below was built and measured, but circuits/qvco_core.spice keeps the three-slice core of Section 1. The four-slice core is kept on the branch varactor-four-slice. It is not yet in the design because it came too late to be judged with the loop and model benches, and a loop bench run at tt on it (schematic, working tree on top of commit 1b96bc6) read settle_error_ps 23.22 on band 12, over the 20 ps of lock_typical, which the three-slice core meets. A model bench run on it read bandwidth_mhz 1.818, 1.140 and 2.094 and phase_margin_deg 61.2, 60.2 and 57.2 at tt, ss and ff (schematic, same tree), against 0.684 MHz at ss and 0.592 MHz with 47.3 deg at ff on the three-slice core. Its plateau benches read Kv before the slice terminals settle (Section 8.1), so those model figures are not the settled gain either.
+
+### 8.1 Design
 
 The varactor of each core has four tuning slices, two hv pmos slices above two hv nmos slices, all with their channels on the common node. The nmos slices (c and d) take their gates from bias_var through a string of rppd to a diode-connected sg13_hv_nmos (w = 4 um, l = 1 um), so their C-V steps do not follow vdd. The bias block's current is a voltage over an rppd, so the string holds its voltages at every corner (1.755, 1.772 and 1.723 V on bias_var at tt, ss and ff with the bias block as the source). At a fixed 20 uA the diode moves by +26 mV at ss and -41 mV at ff, which offsets the -20 mV and +45 mV that the nmos steps move at a fixed gate bias. The pmos slices (a and b) take the common node on their gates, with source and drain AC-coupled to the tank and the well on vdd. Their step lies about 0.6 V under their source and drain bias, which is how the top of the window is reached with a bias below vdd. Slice a sits at vdd and slice b at vdd - 0.44 V on the vdd string, which the diode's mirror feeds with 20 uA. The coupling slice keeps its gate at bias_a (vdd - 50 mV) and its channel at bias_k (vdd - 0.99 V), as before.
 
@@ -190,7 +187,7 @@ The slices are listed below with the step of each in the small-signal C-V of the
 
 The tank swing spreads each step over about 0.8 V of vtune, so the four steps fill the window from 0.6 to 1.9 V. Kv was read in a scratch deck, which runs the qvco level with the loads of the bands bench at vtune 0.6 to 1.9 V in 0.1 V steps. Each level starts from its own operating point and is read from 3.0 to 3.5 ns, and Kv is the difference of neighbouring levels. The bands bench instead steps vtune within one run, and the AC-coupled slice terminals (40 kohm, 0.3 to 1 pF) follow each step for tens of nanoseconds, so its Kv is not the settled gain.
 
-### 7.2 Attempts
+### 8.2 Attempts
 
 Each attempt below was run in the deck above on one band a corner that holds the channel (band 14 at tt, 8 at ss and 19 at ff, band 5 at ss and 15 at ff for the present core), schematic, nominal, with the bias ports fed as the benches feed them. The figures are Kv min and max over 0.6 to 1.9 V in MHz/V, with max/min in parentheses (working tree on top of commit 1b96bc6).
 
@@ -207,7 +204,7 @@ Each attempt below was run in the deck above on one band a corner that holds the
 
 Attempt 5 was the flattest but has no gate_a node, which the loop bench reads and starts by name, so the design keeps slice a AC-coupled (attempts 6 and 7). The qvco bench for mismatch sample 7 at ss, run outside signoff with the signoff header of that sample, read an iq_error_deg of 2.34 degree and a peak Vce of 1.499 V on attempt 4, 2.55 degree and 1.501 V on attempt 5 and 0.71 degree and 1.493 V on attempt 7, against 3.28 degree and 1.518 V for the present core.
 
-### 7.3 Results
+### 8.3 Results
 
 The bands and qvco benches give the following figures for the design (signoff sim of each bench with the project's configuration, schematic, working tree on top of commit 1b96bc6, at ss and ff; tt through the same bands bench in a private copy of the configuration that differs only in the path of the core's netlist, with the same netlist). The bench's Kv is its own three-point reading over the bands that hold 3.70 to 3.85 GHz, and the Kv deck's figure is max/min over 0.6 to 1.9 V on the bands named.
 
@@ -236,7 +233,7 @@ The qvco bench at ss over its 10 samples (signoff sim, schematic, same tree) rea
 | mid_v_1 to mid_v_4 (V) | 1.93 / 1.31 / 0.96 / 0.50 | 1.85 / 1.06 / 0.54 | 2.05 / 1.50 / 0.88 / 0.47 |
 | CPU time (user, with signoff) | 6 s | 20 s | 11 s |
 
-### 7.4 Design failures
+### 8.4 Design failures
 
 1. The first Kv sweeps stepped vtune through 0.1 V plateaus in one run, as the bands bench does, and read the slices 0.1 to 0.2 V higher at the end of the sweep than the small-signal C-V. Each vtune step pushes the AC-coupled slice terminals, which return through 40 kohm with a time constant of about 20 ns. The Kv deck now starts every level from its own operating point.
 2. The slice d capacitors were first named XCdp and XCdn, which the base drive capacitors of the cell already use, and ngspice stopped with "device already exists". They are XCgp and XCgn.
