@@ -15,9 +15,10 @@ thread, and the benches that print ``cpu_s`` count the bench and every
 simulator it started. ``.ci/run`` prints the CPU time of each ``signoff run``
 and of the whole run at its end.
 
-The budget is not met. The CI run of commit c5c1fef is about 100 CPU-minutes
-over it, because the loop, qvco and model benches each take two to three times
-their share. The list of open items holds this as ``ci_cpu``.
+The budget is not met. The CI run of commit d022855 took 293.3 CPU-minutes,
+because the loop and qvco benches each take about three times their share and
+the bands bench twice its share. The list of open items holds this as
+``ci_cpu``.
 
 2. Times measured at ss before the benches changed
 ==================================================
@@ -46,7 +47,7 @@ ss on one core, taken before they were changed.
 =======================================
 
 The table gives each bench's share of the budget at one corner and its CPU
-time in the CI run of commit c5c1fef (``signoff run`` with eight jobs on an
+time in the CI run of commit d022855 (``signoff run`` with eight jobs on an
 eight-core machine, so every figure holds some contention). A qvco corner is
 ten samples.
 
@@ -62,65 +63,72 @@ ten samples.
      - Note
    * - qvco (10 samples)
      - 10 min
-     - 26.4 min
-     - 27.3 min
-     - 33.6 min
-     - four 16 ns cases and a band pick a sample, 158 to 202 s
+     - 31.4 min
+     - 31.5 min
+     - 36.9 min
+     - four 16 ns cases and a band pick a sample
    * - bands
      - 5 min
-     - 8.3 min
-     - 8.5 min
-     - 9.8 min
-     - shorter plateaus, down from 17.5 to 20.5 min in the CI run of 8e599cb
+     - 9.7 min
+     - 9.9 min
+     - 11.7 min
+     - 32 bands at six levels
    * - loop
      - 12 min
-     - 32.5 min
-     - 29.8 min
-     - 40.2 min
-     - settling run of 2.0 us and the ten cycles of 168 ns
+     - 31.4 min
+     - 29.2 min
+     - 37.6 min
+     - settling run of 2.0 us, the ten cycles of 168 ns and the model run
    * - model
      - 6 min
-     - 9.4 min
-     - 9.4 min
-     - 11.1 min
-     - QVCO plateaus of the bands in use take about half
+     - 6.9 min
+     - 7.1 min
+     - 8.4 min
+     - plateaus of eight to ten bands take about half
    * - refspur
      - 3 min
-     - 2.9 min
+     - 3.0 min
      - 2.7 min
-     - 3.2 min
+     - 3.3 min
      - 30 cycles near lock
    * - pfd
      - 2 min
-     - 2.7 min
-     - 2.4 min
-     - 3.3 min
+     - 3.0 min
+     - 2.6 min
+     - 3.5 min
      - skew sweeps without the fine runs
    * - standby
      - 3 min
+     - 2.4 min
+     - 2.4 min
      - 2.3 min
-     - 2.3 min
-     - 2.3 min
-     - at 125 C
+     - at 125 C, two wake runs with the logic
    * - logic
      - 3 min
-     - 1.4 min
-     -
-     -
+     - 2.7 min
+     - 
+     - 
      - one corner
 
 Two planted faults rerun their rows in the same CI run: the pump fault reruns
 the pfd bench at every corner and the logic fault reruns the logic bench. The
 model fault is not entered, because it would rerun the model bench at every
-corner for about 28 more CPU-minutes.
+corner for about 18.5 more CPU-minutes.
 
-The sign-off run took 284.8 CPU-minutes and the whole of ``.ci/run`` 285.4, as
-``.ci/run`` printed them, in about 50 minutes on eight cores. The two faults
-took 227 s of wall time. Against the shares, the loop bench is over by about
-60 CPU-minutes over the three corners, the qvco bench by about 57 and the model
-bench by about 12. The CI run of commit fbc51e4, with the same benches, took
-298.9 CPU-minutes in all, the loop bench 36.5, 33.0 and 43.1 of them at tt, ss
-and ff.
+The sign-off run took 292.1 CPU-minutes and the whole of ``.ci/run`` 293.3,
+as ``.ci/run`` printed them, in about 49 minutes on eight cores. The
+model bench came down from 9.4 to 11.1 CPU-minutes a corner to 6.9 to 8.4.
+
+Three faster benches were built and timed but are not in use. A qvco bench
+that starts the tails and base bias at their steady values took 44 to 124
+CPU-seconds a sample at ss and ff, but stopped on too small a time step in
+nine of ten samples at tt in the CI run of commit 1c8d18c (QVCO notes,
+Section 7). A bands bench at a 7.5 ps step took 5.4 to 7.4 CPU-minutes a
+corner in the same run, and depends on that qvco bench's changes to
+benches/oscillator.py. A loop bench whose ten cycles start from warm-up runs
+took 31.6 CPU-minutes at ss and 32.4 at tt and turned the correction's sign
+(closed-loop notes, Section 3), which also lists the timed levers that were
+not adopted.
 
 4. Benches run outside the sign-off
 ===================================

@@ -232,11 +232,11 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
    * - F6
      - CI needed more CPU than a two-core machine gives in 120 minutes.
      - serious
-     - The pfd and refspur benches and the bands plateaus were shortened. The
-       loop, qvco and model benches are still over their shares, so CI is
-       over 200 CPU-minutes. Not fixed.
-     - The CPU total printed by ``.ci/run`` (285.4 CPU-minutes in the CI run of
-       commit c5c1fef), and doc/cpu_time.rst.
+     - The pfd, refspur and model benches and the bands plateaus were
+       shortened. The loop, qvco and bands benches are still over their
+       shares, so CI is over 200 CPU-minutes. Not fixed.
+     - The CPU total printed by ``.ci/run`` (293.3 CPU-minutes in the CI run of
+       commit d022855), and doc/cpu_time.rst.
    * - F7
      - Bandwidth was judged at one Kv.
      - serious
@@ -262,8 +262,9 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
      - serious
      - The model's spur is judged with the offset at half a measured trim step,
        both signs, and at the offset the model bench measures.
-     - Row frac_spur, -41.5, -39.0 and -41.8 dBc at tt, ss and ff. The
-       trim loop need not toggle while the LMS runs.
+     - Row frac_spur, -40.5, -39.1 and -41.8 dBc at tt, ss and ff in the CI
+       run of commit d022855. The trim loop need not toggle while the LMS
+       runs.
 
 4. Findings of the review of the updated plan
 =============================================

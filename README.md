@@ -33,13 +33,11 @@ and the logic is synthesisable SystemVerilog.
 
 ## 2. Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit c5c1fef
+The figures below come from the CI run of `.ci/run` on a clean clone of commit d022855
 with an empty HOME, at the typical (tt), slow (ss) and fast (ff) corners of the
 specification. No block is drawn yet, so every transistor figure is from the schematic. The
-model figures come from the loop model fitted to block runs at the same corner. That run
-ended SIGNOFF FAIL for one reason only: lock_corners, listed as open from an earlier run that
-read 20.38 ps at ss, was met, so its open row had to go. Rows marked unmet stand in
-signoff/pending with their reason.
+model figures come from the loop model fitted to block runs at the same corner. Rows marked
+unmet stand in signoff/pending with their reason.
 
 | Row (figure) | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -56,25 +54,28 @@ signoff/pending with their reason.
 | correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 8.73 | 5.56 | 11.35 | met |
 | lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | 97.3 | 54.3 | 106.4 | unmet, the ten cycles do not start in lock |
 | power (loop.power_mw) | schematic | at most 90 mW | 48.7 | | | met |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | | | | unmet, the comparison is not wired into the loop bench |
-| bandwidth (model.bandwidth_mhz) | model | 1.05 to 1.95 MHz | 1.984 | 0.664 | 0.637 | unmet, Kv falls at the window ends |
-| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 60.6 | 57.7 | 49.0 | unmet at ff |
-| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.84 | 1.03 | 0.80 | met, and the 1.2 ps stretch |
-| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -41.45 | -39.08 | -41.76 | met |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 13.19 | 17.25 | 8.91 | met |
+| bandwidth (model.bandwidth_mhz) | model | 1.05 to 1.95 MHz | 1.979 | 0.684 | 0.592 | unmet, Kv falls at one window end |
+| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 60.8 | 58.1 | 47.3 | unmet at ff |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.80 | 0.92 | 0.73 | met, and the 1.2 ps stretch |
+| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.49 | -39.08 | -41.75 | met |
 | dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 440.8 | 573.0 | 326.0 | met |
-| relock (standby.relock_us), at 125 C | model | at most 4 us | 1.719 | 1.671 | 1.791 | met, with a scripted control in place of the logic |
-| logic_bench (logic.failures) | RTL and model | 0 | 1 | | | unmet, one listed miss |
-| logic_checks (logic.checks) | RTL and model | at least 1 | 108 | | | met |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.922 | 1.922 | 1.946 | met |
+| logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
+| logic_checks (logic.checks) | RTL and model | at least 1 | 119 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
 
-The jitter is an estimate from the QVCO's impulse sensitivity (20 charge kicks in one
-transient) and .noise of the tank and the pump, with the reference as a crystal of -150 dBc/Hz
-floor and the DTC and divider taken as their 0.4 ps allowance, not simulated. The bandwidth
-row takes the worst crossover over every lock point that the band search and the window rule
-can leave, at the channel's ends and at 14 channels between, with the pump current set by
-band. Kv falls to 18 to 38 MHz/V near both window ends of a band, so a channel that locks
-there crosses over near 0.64 MHz. At the channel's two ends alone the crossover is 1.07 to
-1.98 MHz. The loop model's notes and the design review give the analysis.
+The jitter is an estimate from the QVCO's impulse sensitivity (eight charge kicks after a lead
+kick in one transient) and .noise of the tank and the pump, with the reference as a crystal of
+-150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not simulated. The
+bandwidth row takes the worst crossover over every lock point that the band search and the
+window rule can leave, at the channel's ends and at 14 channels between, with the pump
+current set by band. The varactor gates follow vdd, so Kv falls at the high end of the
+window at ss and at the low end at ff, down to 16 MHz/V, and a channel that locks there
+crosses over near 0.6 MHz. At the channel's two ends alone the crossover is 1.10 to 2.12 MHz.
+A four-slice varactor whose gates do not follow vdd is recorded in the QVCO notes but is not
+yet in the design. The agreement compares the behavioural model, started from the settling
+run's start error, with the settling run's phase-error transient.
 
 Other figures of the same run are given below.
 
@@ -85,25 +86,25 @@ Other figures of the same run are given below.
 | ten cycles: oscillator error over the ten periods before the pump acts | -575 ppm | -278 ppm | -509 ppm |
 | ten cycles: power of both supplies | 48.7 mW | 41.4 mW | 60.8 mW |
 | model: DTC step and INL | 0.431, 0.28 ps | 0.561, 0.30 ps | 0.319, 0.39 ps |
-| model: trim step and residual arbiter offset | 1.91, -0.09 ps | 2.59, -0.16 ps | 1.52, +0.09 ps |
-| standby: longest tune_low after wake in the G3 case | 59.9 cycles | 61.9 cycles | 72.9 cycles |
+| model: trim step and residual arbiter offset | 2.05, -0.09 ps | 2.55, -0.16 ps | 1.55, +0.09 ps |
+| standby: first feedback edge after wake | 87.5 ps | 87.5 ps | 87.5 ps |
+| standby: longest tune_low after wake in the G3 case, no status bit raised | 67.3 cycles | 70.3 cycles | 82.3 cycles |
 
-The run took about 50 minutes on eight cores and 285.4 CPU-minutes, far over the 200
-CPU-minutes in which CI must stay to finish on two cores in 120 minutes. The CI run of commit
-fbc51e4, which only takes lock_corners off the open list and updates the documents, ended
-SIGNOFF OPEN with exit code 0 and the same figures, in about 55 minutes and 298.9
-CPU-minutes. The loop, qvco and
-model benches each take two to three times their share. doc/cpu_time.rst gives every bench's
-time and share, and signoff/pending lists the overrun as ci_cpu.
+The run took 49 minutes on eight cores and 293.3 CPU-minutes, far over the 200 CPU-minutes
+in which CI must stay to finish on two cores in 120 minutes. The loop bench alone takes 29 to
+38 of them a corner. doc/cpu_time.rst gives every bench's time and
+share, and signoff/pending lists the overrun as ci_cpu.
 
 The settling run has a behavioural oscillator and divider fitted at the corner and every
 other block on transistors, and the ten-cycle run has every block on transistors (doc/notes/loop.md).
 The loop model, the behavioural model in ngspice and the logic are described in
-doc/notes/model.md, doc/notes/behavioural.md and doc/notes/logic.md. doc/plots/ holds the
-lock transient of the 2.4 us settling run at tt from the CI run of commit 2e37dc2 (written
-by doc/plots.py from that run's folder), not yet redrawn, and the phase noise by source at tt
-written by doc/plot_budget.py from a `make model CORNER=tt` run on the working tree before
-commit c5c1fef. doc/design_review.rst gives every finding of the reviews with its cover.
+doc/notes/model.md, doc/notes/behavioural.md and doc/notes/logic.md. The standby bench and
+one case of the logic bench run the RTL through d_cosim around the behavioural model.
+doc/plots/ holds the lock transient of the 2.4 us settling run at tt from the CI run of
+commit 2e37dc2 (written by doc/plots.py from that run's folder), not yet redrawn, and the
+phase noise by source at tt written by doc/plot_budget.py from a `make model CORNER=tt` run
+on the working tree before commit c5c1fef. doc/design_review.rst gives every finding of the
+reviews with its cover.
 
 ## 3. Use
 
