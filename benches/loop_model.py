@@ -5,7 +5,6 @@
 import json
 import resource
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -52,23 +51,8 @@ DTC_DIVIDER  = 0.4e-12                 # allowance, not simulated
 
 
 # ==============================================================================
-# CPU of each ngspice run
+# CPU of the bench's own process
 # ==============================================================================
-
-RUN_CPU = []
-_lock = threading.Lock()
-_simulate = spice.simulate
-
-
-def _timed_simulate(name, folder, log):
-    status, cpu = _simulate(name, folder, log)
-    with _lock:
-        RUN_CPU.append((f"{Path(folder).name}/{name}", cpu))
-    return status, cpu
-
-
-spice.simulate = _timed_simulate
-
 
 def own_cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF)
@@ -501,8 +485,6 @@ def main():
     (folder / "noise_sources.json").write_text(json.dumps(sources, indent=1))
     spice.figure("jitter_ps", worst_jitter * 1e12)
     print(f"bench cpu {own_cpu():.1f} s at the end")
-    for run, cpu in RUN_CPU:
-        print(f"run cpu {cpu:7.1f} s  {run}")
     spice.cpu_figure()
 
 

@@ -112,7 +112,7 @@ The planted fault tests/faults/model_dtc_bit7.patch gives bit 7 of the DTC 112 u
 
 ## 6. CPU time
 
-The CPU time of each ngspice run is printed by the bench as a "run cpu" line. The table gives it for the bench of commit 1b96bc6, with only the printout added, and for the present bench, both at tt on the QVCO core before the varactor bias change (working tree on top of commit 1b96bc6, schematic, load average 3 to 6), and for the present bench at ff on the same core. The ff run read bands 15 to 24, one band more than the first guess, so it took a second round of plateaus.
+The CPU time of each ngspice run was printed as a "run cpu" line by a version of the bench that wrapped the runner for it. That wrapper replaced a function of the shared run helpers at import, so it is not in the bench, which prints its own CPU after each stage. The table gives the run times for the bench of commit 1b96bc6, with only the printout added, and for the present bench, both at tt on the QVCO core before the varactor bias change (working tree on top of commit 1b96bc6, schematic, load average 3 to 6), and for the present bench at ff on the same core. The ff run read bands 15 to 24, one band more than the first guess, so it took a second round of plateaus.
 
 | Run | Before, tt (s) | Now, tt (s) | Now, ff (s) |
 |---|---|---|---|
