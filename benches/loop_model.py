@@ -243,7 +243,7 @@ def trim_offset(corner, folder):
 def band_case(point, extra=()):
     bits = [f".param b{k}={(point.band >> k) & 1}" for k in range(5)]
     levels = [f".include {spice.CIRCUITS / name}" for name in oscillator.LEVELS]
-    return bits + [f".param vtune={point.vtune:.4f}"] + levels + list(extra)
+    return bits + [f".param vtune={point.vtune:.4f} tune_step=0 tune_at=1"] + levels + list(extra)
 
 
 def kicks(corner, folder, point, carrier):

@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------
-* model_qvco.inc           QVCO with its real loads for the noise decks
+* model_qvco.inc           QVCO with its real loads for the model decks
 * ------------------------------------------------------------------------------
 
-* Needs .param b0 .. b4 (band bits) and vtune, the corner's vdd and vdd_cmos,
-* and the coil and qvco levels included before it. The fixture matches the
-* QVCO benches: hv pmos bias mirrors, the first divider cell on I, the I/Q
-* buffers with kit inverters and 40 fF on every output.
+* Needs .param b0 .. b4 (band bits), vtune, tune_step and tune_at, the
+* corner's vdd and vdd_cmos, and the coil and qvco levels included before it.
+* The fixture matches the QVCO benches: hv pmos bias mirrors, the first
+* divider cell on I, the I/Q buffers with kit inverters and 40 fF on every
+* output.
 
 * ==============================================================================
 * Supplies and bias feeds
@@ -45,8 +46,9 @@ Venable  set_on   0        {vdd_cmos}
 Xenable  enable   set_on   vdd_cmos 0 sg13g2_buf_2
 Xswap    swap     vdd_cmos 0 sg13g2_tielo
 
-* vtune through 10 ohm onto 2 pF, about the loop filter's C2
-Vtune    set_tune 0        {vtune}
+* vtune through 10 ohm onto 2 pF, about the loop filter's C2, stepping by
+* tune_step over 50 ps at tune_at
+Vtune    set_tune 0        pwl(0 {vtune} {tune_at} {vtune} {tune_at+50p} {vtune+tune_step})
 Rtune    set_tune vtune    10
 Ctune    vtune    0        2p
 

@@ -188,3 +188,90 @@ def counts(clock, marks):
     if marks[0] < clock[0] or marks[-1] > clock[-1]:
         raise MeasureError("the marks reach outside the clock record")
     return np.diff(np.searchsorted(clock, marks))
+
+
+# ==============================================================================
+# Tuning response
+# ==============================================================================
+
+def edges(t, v, level=0.0):
+    """Rising and falling crossings in time order, one every half cycle."""
+    return np.sort(np.concatenate([crossings(t, v, level, 1), crossings(t, v, level, -1)]))
+
+
+def extra_phase(stepped, still, at, tolerance=1e-13):
+    """Cycles by which the stepped run leads the still one, at each edge of still after at.
+
+    Both are edge lists from edges(). The two runs must be the same run up
+    to at, so the edges before it must agree within tolerance (s).
+    """
+    stepped, still = np.asarray(stepped, dtype=float), np.asarray(still, dtype=float)
+    for name, times in (("stepped", stepped), ("still", still)):
+        if times.ndim != 1 or times.size < 8 or not np.all(np.isfinite(times)) \
+                or np.any(np.diff(times) <= 0):
+            raise MeasureError(f"the {name} edges are too few, not finite or not increasing")
+    before = np.count_nonzero(still < at)
+    if before < 4 or np.count_nonzero(stepped < at) != before:
+        raise MeasureError("the runs do not hold the same edges before the step")
+    if np.max(np.abs(stepped[:before] - still[:before])) > tolerance:
+        raise MeasureError("the runs differ before the step")
+    after = (still > at) & (still < stepped[-1])
+    if np.count_nonzero(after) < 8:
+        raise MeasureError("fewer than eight edges after the step")
+    index = np.interp(still[after], stepped, np.arange(stepped.size))
+    return still[after], (index - np.nonzero(after)[0]) / 2.0
+
+
+def step_phase(u, gain, share, tau):
+    """Extra cycles u seconds after a frequency step gain (Hz) of which share acts at once."""
+    return gain * (u - (1.0 - share) * tau * (1.0 - np.exp(-u / tau)))
+
+
+def tuning_response(time, extra, at, step, spans=4.0, misfit=0.02):
+    """Kv (Hz/V), the share that acts at once and tau (s) from the extra phase of a step.
+
+    The frequency follows f0 + Kv step (a + (1 - a)(1 - exp(-u / tau))), so
+    the extra phase is step_phase(). The record after the step must span
+    spans times tau, and the fit must leave an rms misfit under misfit of
+    the last extra phase.
+    """
+    time, extra = np.asarray(time, dtype=float), np.asarray(extra, dtype=float)
+    if time.ndim != 1 or time.shape != extra.shape or time.size < 8:
+        raise MeasureError("the extra phase is garbled or holds fewer than eight points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(extra))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the extra phase is not finite or its times do not increase")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError("the step must be a finite voltage other than zero")
+    u = time - at
+    if u[0] <= 0:
+        raise MeasureError("the extra phase starts before the step")
+    span = u[-1]
+    if abs(extra[-1]) < 1e-3:
+        raise MeasureError(f"the step moved the phase by only {extra[-1]:.2g} cycles")
+
+    # start from the end slope and the slope over the first tenth
+    from scipy.optimize import least_squares
+    tail = u > 0.7 * span
+    head = u < 0.1 * span
+    gain = np.polyfit(u[tail], extra[tail], 1)[0]
+    share = np.clip(np.polyfit(u[head], extra[head], 1)[0] / gain, -1.0, 3.0) if gain else 1.0
+
+    def residual(x):
+        return step_phase(u, x[0], x[1], np.exp(x[2])) - extra
+
+    scale = abs(extra[-1])
+    found = least_squares(residual, [gain, share, np.log(span / 8)],
+                          bounds=([-np.inf, -2.0, np.log(1e-12)], [np.inf, 4.0, np.log(10 * span)]),
+                          x_scale=[abs(gain), 1.0, 1.0], xtol=1e-12, ftol=1e-12, max_nfev=400)
+    gain, share, tau = found.x[0], found.x[1], float(np.exp(found.x[2]))
+    rms = float(np.sqrt(np.mean(found.fun ** 2)))
+    if not found.success or rms > misfit * scale:
+        raise MeasureError(f"the extra phase does not follow one time constant "
+                           f"(rms misfit {rms / scale:.3f} of its end)")
+    if span < spans * tau:
+        raise MeasureError(f"a record of {span * 1e9:.1f} ns is too short for tau "
+                           f"{tau * 1e9:.1f} ns")
+    kv = gain / step
+    if kv <= 0:
+        raise MeasureError(f"the settled gain {kv:.3g} Hz/V is not positive")
+    return float(kv), float(share), tau

@@ -116,6 +116,76 @@ def test_ripple_spur_of_a_known_ripple():
 
 
 # ==============================================================================
+# Tuning response
+# ==============================================================================
+
+CARRIER = 3.8e9
+AT      = 5e-9
+
+
+def tuning_runs(kv, share, tau, step, record=40e-9, drift=2e6):
+    """Edges of a still and a stepped run that share a start-up drift."""
+    t = np.linspace(0, AT + record, 400001)
+    start = drift * 8e-9 * (1 - np.exp(-t / 8e-9))
+    still = CARRIER * t - start
+    u = np.clip(t - AT, 0, None)
+    stepped = still + measure.step_phase(u, kv * step, share, tau)
+
+    def edges(phase):
+        return np.interp(np.arange(1, int(2 * phase[-1])) / 2, phase, t)
+    return edges(stepped), edges(still)
+
+
+@pytest.mark.parametrize("step", [0.02, -0.02])
+@pytest.mark.parametrize("share, tau", [(0.5, 6e-9), (1.3, 3e-9)])
+def test_tuning_response_of_a_known_step(step, share, tau):
+    stepped, still = tuning_runs(70e6, share, tau, step)
+    time, extra = measure.extra_phase(stepped, still, AT)
+    kv, found_share, found_tau = measure.tuning_response(time, extra, AT, step)
+    assert kv == pytest.approx(70e6, rel=2e-3)
+    assert found_share == pytest.approx(share, abs=5e-3)
+    assert found_tau == pytest.approx(tau, rel=1e-2)
+
+
+def test_tuning_response_refuses_a_record_too_short_for_its_tau():
+    stepped, still = tuning_runs(70e6, 0.5, 20e-9, 0.02)
+    time, extra = measure.extra_phase(stepped, still, AT)
+    with pytest.raises(MeasureError):
+        measure.tuning_response(time, extra, AT, 0.02)
+
+
+def test_tuning_response_refuses_too_few_edges_after_the_step():
+    stepped, still = tuning_runs(70e6, 0.5, 5e-9, 0.02, record=1e-9)
+    with pytest.raises(MeasureError):
+        measure.extra_phase(stepped, still, AT)
+
+
+def test_runs_that_differ_before_the_step_fail():
+    stepped, still = tuning_runs(70e6, 0.5, 5e-9, 0.02)
+    stepped[3] += 1e-12
+    with pytest.raises(MeasureError):
+        measure.extra_phase(stepped, still, AT)
+
+
+def test_a_garbled_extra_phase_fails():
+    stepped, still = tuning_runs(70e6, 0.5, 5e-9, 0.02)
+    time, extra = measure.extra_phase(stepped, still, AT)
+    noisy = extra + np.random.default_rng(7).normal(0, 0.2 * abs(extra[-1]), extra.size)
+    with pytest.raises(MeasureError):
+        measure.tuning_response(time, noisy, AT, 0.02)
+    extra[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tuning_response(time, extra, AT, 0.02)
+
+
+def test_a_step_that_moves_nothing_fails():
+    stepped, still = tuning_runs(70e6, 0.5, 5e-9, 0.02)
+    time, extra = measure.extra_phase(still, still, AT)
+    with pytest.raises(MeasureError):
+        measure.tuning_response(time, extra, AT, 0.02)
+
+
+# ==============================================================================
 # Garbled input
 # ==============================================================================
 
