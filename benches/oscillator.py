@@ -19,6 +19,10 @@ SETTLE  = 0.75e-9    # a tuning step settles through the common node
 MEASURE = 1.0e-9     # frequency window, three rising crossings down to 3.0 GHz
 SLEW    = 50e-12     # edge of a tuning step
 
+# settled levels, read once the bias nodes have settled from the start
+SETTLED_START  = 6.0e-9
+SETTLED_WINDOW = 1.0e-9
+
 # Bias ports are fed like the bias block feeds them, by hv pmos mirrors from
 # vdd. An ideal source with 200 kohm in parallel on the dummy divider's bias
 # leaves the slow-corner operating point without a solution in ngspice.
@@ -62,7 +66,8 @@ def plateau_wave(levels, start=START, settle=SETTLE, window=MEASURE):
 def circuit(corner, band, vtune, sign=1, guess=GUESS):
     """QVCO at one band with the divider cell and buffers as loads.
 
-    vtune is a level or a list of (time, level) points. The band bits are the
+    vtune is a level, a list of (time, level) points or the name of a parameter
+    that alterparam may change. The band bits are the
     parameters bit0 to bit4, so alterparam and reset change the band. A kit hv
     nmos on each tank node pulls a short current pulse: core I first
     (tank_ip for sign +1, tank_in for -1), core Q a quarter period later.
@@ -89,7 +94,9 @@ def circuit(corner, band, vtune, sign=1, guess=GUESS):
               "Xswap swap vdd_cmos 0 sg13g2_tielo"]
 
     # tuning voltage
-    if np.ndim(vtune) == 0:
+    if isinstance(vtune, str):
+        lines.append(f"Vtune set_vtune 0 {{{vtune}}}")
+    elif np.ndim(vtune) == 0:
         lines.append(f"Vtune set_vtune 0 {float(vtune):g}")
     else:
         points = " ".join(f"{t:.6e} {v:.4f}" for t, v in vtune)
@@ -239,6 +246,56 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
             amplitudes.append(np.ptp(tank[inside]) / 4)
         found[band] = (np.array(frequencies), np.array(amplitudes))
     return found
+
+
+def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
+            window=SETTLED_WINDOW):
+    """Frequency (Hz) of one band at each vtune level, each level from its own operating point.
+
+    One process steps the level by alterparam and reset. A level whose
+    operating point fails is run again alone with the retry options. The
+    frequency is read from start to start + window.
+    """
+    levels = [float(level) for level in levels]
+    if not levels:
+        raise spice.BenchError("no tuning level to simulate")
+    folder = Path(folder)
+    for k in range(len(levels)):
+        (folder / f"level{k}.txt").unlink(missing_ok=True)
+    stop = start + window
+
+    def steps(k):
+        return [f"tran {STEP:.3e} {stop:.4e} {start:.4e} {STEP:.3e}",
+                f"wrdata level{k}.txt {TANKS}", "destroy all"]
+
+    def text(first, control):
+        return deck(corner, f"* QVCO settled tuning, band {band}, {len(levels) - first} levels",
+                    circuit(corner, band, "vtune_level", guess=GUESS)
+                    + [f".param vtune_level={levels[first]:.4f}"], control)
+
+    waiting = list(range(len(levels)))
+    while waiting:
+        control = steps(waiting[0])
+        for k in waiting[1:]:
+            control += [f"alterparam vtune_level={levels[k]:.4f}", "reset"] + steps(k)
+        try:
+            spice.run(name, text(waiting[0], control), folder)
+            break
+        except spice.BenchError as error:
+            if not op_failed(error):
+                raise
+        waiting = [k for k in waiting if not (folder / f"level{k}.txt").is_file()]
+        run(f"{name}_level{waiting[0]}", text(waiting[0], steps(waiting[0])), folder)
+        waiting = waiting[1:]
+
+    found = []
+    for k, level in enumerate(levels):
+        table = spice.wrdata(folder / f"level{k}.txt", 2)
+        try:
+            found.append(half_cycle_frequency(table[:, 0], table[:, 1]))
+        except measure.MeasureError as error:
+            raise spice.BenchError(f"band {band} at {level:.3f} V: {error}") from error
+    return np.array(found)
 
 
 def frequencies(corner, band, vtunes, folder):

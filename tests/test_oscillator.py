@@ -60,3 +60,14 @@ def test_a_garbled_wave_fails():
     v[10] = np.nan
     with pytest.raises(MeasureError):
         oscillator.half_cycle_frequency(t, v)
+
+
+def test_settled_refuses_an_empty_level_list(tmp_path):
+    with pytest.raises(oscillator.spice.BenchError):
+        oscillator.settled(None, 14, [], tmp_path)
+
+
+def test_a_named_tuning_level_becomes_a_parameter():
+    corner = oscillator.spice.Corner("tt", "tt", 2.5, 1.2, 27, "", Path("h"), Path("n"), Path("."))
+    lines = oscillator.circuit(corner, 14, "vtune_level")
+    assert "Vtune set_vtune 0 {vtune_level}" in lines
