@@ -39,6 +39,8 @@ LIMITS = {
     "tune_a1":         (-1.0, 1.0),
     "tune_abv":        (-1.0, 1.0),
     "tune_a2":         (-1.0, 1.0),
+    "tune_share":      (-2.0, 4.0),
+    "tune_tau":        (1e-12, 1e-5),
     "t_start":         (1e-12, 1e-5),
     "start_shift":     (-0.1, 0.1),
     "start_tau":       (1e-12, 1e-3),
@@ -136,6 +138,16 @@ def lock_voltage(tune, band, target, window=(0.5, 2.0)):
     if not roots:
         raise ModelError(f"band {band} does not reach {target / 1e6:.2f} MHz inside {window} V")
     return min(roots, key=lambda r: abs(r - 1.25))
+
+
+def tuning_dynamics(response):
+    """tune_share and tune_tau of a tuning response dict (share, tau); none when it is None."""
+    if response is None:
+        return {}
+    try:
+        return {"tune_share": float(response["share"]), "tune_tau": float(response["tau"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the tuning response {response!r} holds no share and tau") from error
 
 
 # ==============================================================================
@@ -337,11 +349,13 @@ def pwl_bits(name, width, times, values, high=1.0, edge=50e-12):
 
 
 def step_response(plan, filter_rc, icp, start_error, first_rise, stop, folder, n=30.3,
-                  vtune_start=None, extra=None):
+                  vtune_start=None, extra=None, response=None):
     """Model run from the settling run's start; gives its Transient and CPU seconds.
 
     plan holds band, tuning (f(vtune) in Hz, constant term first),
     divider_delay, dtc_lsb, dtc_offset and gain, as the loop bench's Plan.
+    response is the tuning response of benches/tuning_step.py (share and
+    tau are used); without it the oscillator follows vtune at once.
     The first feedback edge lands start_error after the second reference
     edge, with vtune at vtune_start (the lock voltage when None) and the
     pump enabled half a period after the first reference edge.
@@ -357,7 +371,9 @@ def step_response(plan, filter_rc, icp, start_error, first_rise, stop, folder, n
     vtune_start = vtune_lock if vtune_start is None else vtune_start
     values = dict(DEFAULTS, **tune, div_delay=plan.divider_delay, dtc_lsb=plan.dtc_lsb,
                   dtc_offset=plan.dtc_offset, icp_unit=icp / (4 + ICP_CODE), c1=c1, c2=c2, r=r,
-                  vpreset=vtune_start, **(extra or {}))
+                  vpreset=vtune_start)
+    values.update(tuning_dynamics(response))
+    values.update(extra or {})
 
     # release so that the first count, 16 + p_int cycles at vtune_start, ends start_error late
     cycles = int(np.ceil(stop / period)) + 2
@@ -406,6 +422,7 @@ def step_response(plan, filter_rc, icp, start_error, first_rise, stop, folder, n
 # Typical values of the parameters that a run does not measure (see the notes)
 DEFAULTS = {
     "tune_a0": 0.07, "tune_ab": 0.0, "tune_a1": 0.0, "tune_abv": 0.0, "tune_a2": 0.0,
+    "tune_share": 1.0, "tune_tau": 1e-9,
     "t_start": 100e-9, "start_shift": 0.0, "start_tau": 100e-9,
     "sense_first": 1, "sense_alternate": 0,
     "div_latency": 1e-9, "div_delay": 400e-12, "dtc_offset": 100e-12, "dtc_lsb": 0.4e-12,

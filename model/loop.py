@@ -8,10 +8,12 @@ Minimum Phase Noise in Frequency Synthesizers", Section 4.
 The filter is R in series with C1, both across C2, so
 Z(s) = (1 + s T2) / (s (C1 + C2) (1 + s T1)) with T2 = R C1 and
 T1 = R C1 C2 / (C1 + C2). Eq. 1 of the paper prints T2 = 1/(R C1) where
-T2 = R C1 is meant. The open-loop gain is A(s) = Icp Kv Z(s) / (N s) with
+T2 = R C1 is meant. The open-loop gain is A(s) = Icp Kv(s) Z(s) / (N s) with
 Icp in A and Kv in Hz/V, because the 2 pi of the detector and of the
-oscillator cancel. G = A / (1 + A) is the G of the noise budget, and N G
-the response of the output phase to the reference phase.
+oscillator cancel. The oscillator's tuning response gives
+Kv(s) = Kv (1 + s a tau) / (1 + s tau), with Kv the settled gain and a the
+share that acts at once. G = A / (1 + A) is the G of the noise budget, and
+N G the response of the output phase to the reference phase.
 """
 
 from dataclasses import dataclass
@@ -97,16 +99,29 @@ def design(fc, margin, icp, kv, n):
 class Loop:
     filter: Filter
     icp: float
-    kv: float
+    kv: float                          # settled gain, Hz/V
     n: float
+    share: float = 1.0                 # of the gain that acts at once
+    tau: float = 0.0                   # of the rest, s
 
     def __post_init__(self):
         _positive(icp=self.icp, kv=self.kv, n=self.n)
+        for name, value in (("share", self.share), ("tau", self.tau)):
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                    or not np.isfinite(value):
+                raise LoopError(f"{name} must be a finite number, not {value!r}")
+        if self.tau < 0:
+            raise LoopError(f"tau must not be negative, not {self.tau!r}")
+
+    def tuning_gain(self, f):
+        """Kv(f), the oscillator's gain with its tuning response."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.kv * (1 + s * self.share * self.tau) / (1 + s * self.tau)
 
     def open_loop(self, f):
         """A(f), the open-loop gain."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return self.icp * self.kv * self.filter.impedance(f) / (self.n * s)
+        return self.icp * self.tuning_gain(f) * self.filter.impedance(f) / (self.n * s)
 
     def transfer(self, f):
         """G(f) = A / (1 + A)."""

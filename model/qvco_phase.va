@@ -8,7 +8,7 @@
 module qvco_phase(vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq);
     inout vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq;
     electrical vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq;
-    electrical age;
+    electrical age, slow;
 
     // ==========================================================================
     // Tuning curve, 1/f^2 in 1/GHz^2
@@ -18,6 +18,12 @@ module qvco_phase(vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq
     parameter real tune_a1     = 0.0;
     parameter real tune_abv    = 0.0;
     parameter real tune_a2     = 0.0;
+
+    // ==========================================================================
+    // Tuning response, share acting at once and time constant of the rest
+    // ==========================================================================
+    parameter real tune_share  = 1.0;
+    parameter real tune_tau    = 1e-9 from (0:inf);
 
     // ==========================================================================
     // Start after enable
@@ -31,12 +37,16 @@ module qvco_phase(vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq
     // ==========================================================================
     parameter real edge_step   = 0.5e-12 from (0:inf);
 
-    real band, inverse, ghz, on_us, started, shifted, rate, remaining;
+    real band, tune, inverse, ghz, on_us, started, shifted, rate, remaining;
 
     analog begin
+        // tau dv_slow/dt = v - v_slow, and the curve sees a v + (1 - a) v_slow
+        I(slow) <+ 1e-6 * (V(slow) - V(vtune) + tune_tau * ddt(V(slow)));
+        tune = tune_share * V(vtune) + (1.0 - tune_share) * V(slow);
+
         band = V(b0) + 2.0 * V(b1) + 4.0 * V(b2) + 8.0 * V(b3) + 16.0 * V(b4);
-        inverse = tune_a0 + tune_ab * band + (tune_a1 + tune_abv * band) * V(vtune)
-                  + tune_a2 * V(vtune) * V(vtune);
+        inverse = tune_a0 + tune_ab * band + (tune_a1 + tune_abv * band) * tune
+                  + tune_a2 * tune * tune;
         ghz = 1.0 / sqrt(max(inverse, 1e-3));
 
         // Time since enable in microseconds. It falls back to zero within about

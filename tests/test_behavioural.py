@@ -216,6 +216,33 @@ def test_divided_rate(tmp_path):
     assert measured == pytest.approx(expected, rel=20e-6)
 
 
+@pytest.mark.parametrize("share, tau", [(0.5, 20e-9), (1.3, 8e-9)])
+def test_oscillator_follows_its_tuning_response(tmp_path, share, tau):
+    """After a vtune step the curve sees v + (1 - a)(v_slow - v), with v_slow lagging by tau."""
+    values = dict(behavioural.DEFAULTS, tune_a0=0.0701, tune_a1=-0.0026, tune_a2=0.0001,
+                  tune_share=share, tune_tau=tau, t_start=1e-9)
+    shutil.copyfile(behavioural.SUBCIRCUIT, tmp_path / behavioural.SUBCIRCUIT.name)
+    behavioural.run(CASES / "behavioural_tuning.cir", tmp_path,
+                    {"params.cir": behavioural.parameters(**values)})
+    table = np.loadtxt(tmp_path / "tuning.txt")
+    time, ghz = table[:, 0], table[:, 1]
+    after = time > 20.05e-9
+    seen = 1.1 + 0.02 * (share + (1 - share) * (1 - np.exp(-(time[after] - 20e-9) / tau)))
+    expected = behavioural.frequency(values, 8, seen) / 1e9
+    step = (behavioural.frequency(values, 8, 1.12) - behavioural.frequency(values, 8, 1.1)) / 1e9
+    assert np.max(np.abs(ghz[after] - expected)) < 0.01 * step
+    before = (time > 5e-9) & (time < 19.9e-9)
+    assert ghz[before] == pytest.approx(behavioural.frequency(values, 8, 1.1) / 1e9, rel=1e-9)
+
+
+def test_tuning_dynamics_of_a_response():
+    assert behavioural.tuning_dynamics(None) == {}
+    assert behavioural.tuning_dynamics({"kv": 70e6, "share": 0.6, "tau": 5e-9, "f0": 3.8e9}) \
+        == {"tune_share": 0.6, "tune_tau": 5e-9}
+    with pytest.raises(ModelError):
+        behavioural.tuning_dynamics({"kv": 70e6})
+
+
 def linear_response(plan, filter_rc, icp, start_error, edges, n):
     """Phase error of the continuous linear loop, A = Icp Kv Z / (N s), at edges."""
     r, c1, c2 = filter_rc

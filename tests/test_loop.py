@@ -92,6 +92,53 @@ def test_margin_falls_either_side_of_the_design_point():
 
 
 # ==============================================================================
+# Tuning response
+# ==============================================================================
+
+def tuned_loop(share, tau):
+    return loop.Loop(loop.design(**PLAN), icp=PLAN["icp"], kv=PLAN["kv"], n=PLAN["n"],
+                     share=share, tau=tau)
+
+
+def test_tuning_gain_at_its_corner_and_ends():
+    model = tuned_loop(0.5, 24e-9)
+    corner = 1 / (2 * math.pi * 24e-9)
+    assert model.tuning_gain(1.0) == pytest.approx(PLAN["kv"], rel=1e-6)
+    assert model.tuning_gain(1e6 * corner) == pytest.approx(0.5 * PLAN["kv"], rel=1e-5)
+    assert model.tuning_gain(corner) == pytest.approx(PLAN["kv"] * (1 + 0.5j) / (1 + 1j), rel=1e-12)
+
+
+def test_tuning_response_costs_the_phase_of_its_pole_and_zero():
+    # a = 0.5 and tau = 24 ns near 1.5 MHz: atan(w tau) - atan(w a tau) = 6.3 degrees
+    model = tuned_loop(0.5, 24e-9)
+    plain = plan_loop()
+    fc = model.crossover()
+    w = 2 * math.pi * fc
+    lost = math.degrees(math.atan(w * 24e-9) - math.atan(w * 0.5 * 24e-9))
+    expected = 180 + math.degrees(np.angle(plain.open_loop(fc))) - lost
+    assert model.phase_margin() == pytest.approx(expected, abs=1e-6)
+    assert 6.0 < plain.phase_margin() - model.phase_margin() < 6.6
+    assert 0.97 * plain.crossover() < fc < plain.crossover()
+
+
+def test_a_share_of_one_is_the_plain_loop():
+    model = tuned_loop(1.0, 40e-9)
+    assert model.crossover() == pytest.approx(plan_loop().crossover(), rel=1e-12)
+    assert model.phase_margin() == pytest.approx(plan_loop().phase_margin(), abs=1e-9)
+
+
+def test_a_share_above_one_adds_phase():
+    assert tuned_loop(1.3, 10e-9).phase_margin() > plan_loop().phase_margin()
+
+
+@pytest.mark.parametrize("share, tau", [(float("nan"), 1e-9), (0.5, -1e-9), (0.5, float("inf")),
+                                        ("0.5", 1e-9), (True, 1e-9)])
+def test_loop_refuses_a_garbled_tuning_response(share, tau):
+    with pytest.raises(LoopError):
+        tuned_loop(share, tau)
+
+
+# ==============================================================================
 # Garbled input
 # ==============================================================================
 
