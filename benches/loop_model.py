@@ -5,31 +5,30 @@
 import json
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 import dtc
 import oscillator
 import pfd
 import spice
-from model import loop, noise, spur, tuning
+import tuning_step
+from model import loop, noise, registers, spur, tuning
 
-HERE       = Path(__file__).resolve().parent
-CHANNEL    = (3.70e9, 3.85e9)
-LEVELS     = (0.6, 0.85, 1.1, 1.35, 1.6, 1.9)
-ENDS       = (4, 24)                   # bands that set the first guess
-ENDS_START = 2.0e-9                    # a guess within a band step needs no more
-
-# Plateau start, settling and window (s). The first window is centred at
-# 3.1 ns and later ones 1.0 ns after each step.
-PLATEAU    = (3.35e-9, 0.75e-9, 0.5e-9)
-ICP_CODE   = 4                         # nominal code, 500 uA
-LIMITS     = (1.05e6, 1.95e6)          # the specification's bandwidth row
-JOBS       = 2                         # ngspice runs at once
-DTC_STOP   = 2.2e-9                    # code 1023 lands near 1.2 ns at tt
+HERE        = Path(__file__).resolve().parent
+CHANNEL     = (3.70e9, 3.85e9)
+LEVELS      = (0.6, 0.85, 1.1, 1.35, 1.6, 1.9)
+ENDS        = (4, 24)                  # bands that set the first guess
+ENDS_START  = 2.0e-9                   # a guess within a band step needs no more
+ENDS_WINDOW = 0.5e-9
+BANK_CHECK  = 0.10                     # of the check band's span, about 0.1 V of vtune
+INNER       = 14                       # channels between the ends
+NOISE_CODE  = 4                        # icp code of the pump deck's .noise
+LIMITS      = (1.05e6, 1.95e6)         # the specification's bandwidth row
+DTC_STOP    = 2.2e-9                   # code 1023 lands near 1.2 ns at tt
 TRIM_GUESS = 2.3                          # ps a code, between the corners' 1.5 and 3.2
 TRIM_SWEEP = np.arange(-3.0, 3.25, 0.5)   # ps about a code's guessed threshold
 TRIM_WIDE  = np.arange(-8.0, 8.25, 0.5)   # the same when the guess misses by more
@@ -57,6 +56,13 @@ DTC_DIVIDER  = 0.4e-12                 # allowance, not simulated
 def own_cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
+
+
+def stage(name):
+    """CPU of the bench's own process and of the simulators it ran so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench cpu {own_cpu():.1f} s, simulators {usage.ru_utime + usage.ru_stime:.1f} s "
+          f"after {name}", flush=True)
 
 
 # ==============================================================================
@@ -107,61 +113,37 @@ def pump_currents(corner, folder):
     return currents, (table[:, 0], table[:, 1] ** 2)
 
 
-def bands_in_use(corner, folder):
-    """Plateau frequencies of every band that can hold a channel end, and the
-    window-end readings of the bands beside them."""
+def settled_bank(corner, folder):
+    """Settled frequency of every band, from one band read over the window and two at its ends.
+
+    The guess from bands 4 and 24 takes 1/f^2 as linear in the band code.
+    The band between the codes that can hold the channel ends is read at
+    every level, the band on the side of 3.85 GHz gives the share of a code,
+    and the band on the side of 3.70 GHz checks the model.
+    """
     ends = oscillator.plateaus(corner, ENDS, [tuning.PRESET], folder / "ends", name="ends",
-                               start=ENDS_START, window=PLATEAU[2])
+                               start=ENDS_START, window=ENDS_WINDOW)
     low, high = (1.0 / ends[b][0][0] ** 2 for b in ENDS)
 
     def guess(target):
         code = ENDS[0] + (ENDS[1] - ENDS[0]) * (1 / target ** 2 - low) / (high - low)
-        return int(np.clip(round(code), 0, 31))
+        return int(np.clip(round(code), 1, 30))
 
-    # Each band spans about two steps over the window, so the bands holding a
-    # target lie within one code of the guess. The codes beside that range are
-    # read only at the window end that decides whether they hold it.
-    first, last = guess(max(CHANNEL)) - 1, guess(min(CHANNEL)) + 1
-    table, edges = {}, {}
-    for attempt in range(6):
-        first, last = max(first, 0), min(last, 31)
-        full = [b for b in range(first, last + 1) if b not in table]
-        parts = [full[k::JOBS] for k in range(JOBS)]
-        jobs = [(part, LEVELS, f"levels{attempt}_{k}") for k, part in enumerate(parts) if part]
-        for band, level, side in ((first - 1, tuning.WINDOW[0], "low"),
-                                  (last + 1, tuning.WINDOW[1], "high")):
-            if 0 <= band <= 31 and band not in table and level not in edges.get(band, {}):
-                jobs.append(([band], (level,), f"edge{attempt}_{side}"))
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            runs = [(levels, pool.submit(oscillator.plateaus, corner, bands, levels,
-                                         folder / name, name="levels", start=PLATEAU[0],
-                                         settle=PLATEAU[1], window=PLATEAU[2]))
-                    for bands, levels, name in jobs]
-            for levels, job in runs:
-                for band, (frequencies, _) in job.result().items():
-                    if len(levels) == len(LEVELS):
-                        table[band] = frequencies
-                    else:
-                        edges.setdefault(band, {}).update(zip(levels, frequencies))
-
-        # widen on the side where a band beside the range may still hold a target
-        try:
-            covered = [tuning.covering(table, LEVELS, target, edges=edges) for target in CHANNEL]
-        except tuning.TuningError as error:
-            raise spice.BenchError(str(error)) from error
-        if all(closed for _, closed in covered):
-            return table, edges
-        holding = [b for bands, _ in covered for b in bands]
-        if not holding:
-            first, last = first - 2, last + 2
-            continue
-        if min(holding) - 1 >= 0 and min(holding) - 1 not in table \
-                and not all(tuning.misses(edges, min(holding) - 1, t, True) for t in CHANNEL):
-            first = min(holding) - 1
-        if max(holding) + 1 <= 31 and max(holding) + 1 not in table \
-                and not all(tuning.misses(edges, max(holding) + 1, t, False) for t in CHANNEL):
-            last = max(holding) + 1
-    raise spice.BenchError("the bands holding the channel ends were not found")
+    share, check = guess(max(CHANNEL)) - 1, guess(min(CHANNEL)) + 1
+    full = (share + check) // 2
+    if not share < full < check:
+        raise spice.BenchError(f"bands {share} to {check} leave no band between them")
+    read = {}
+    for band, levels in ((full, LEVELS), (share, tuning.WINDOW), (check, tuning.WINDOW)):
+        read[band] = oscillator.settled(corner, band, levels, folder / f"settled{band}",
+                                        name="settled")
+    try:
+        bank = tuning.fit_bank(full, LEVELS, read[full], share, tuning.WINDOW, read[share])
+        miss = tuning.misfit(bank, check, tuning.WINDOW, read[check])
+    except tuning.TuningError as error:
+        raise spice.BenchError(str(error)) from error
+    span = read[check][-1] - read[check][0]
+    return bank, read, miss / span
 
 
 def dtc_delays(corner, folder):
@@ -277,10 +259,11 @@ def tank_noise(corner, folder, point, carrier):
 # Loop figures
 # ==============================================================================
 
-def loop_cases(points, filter_, currents, table):
-    """Loop at every lock point with its pump current."""
-    return [(p, loop.Loop(filter_, icp=currents[table.get(p.band, ICP_CODE)], kv=p.kv,
-                          n=p.target / spur.REFERENCE)) for p in points]
+def loop_cases(points, filter_, currents, codes, response):
+    """Loop at every lock point with the pump code of its band and the tuning response."""
+    return [(p, loop.Loop(filter_, icp=currents[codes[p.band]], kv=p.kv,
+                          n=p.target / spur.REFERENCE, share=response["share"],
+                          tau=response["tau"])) for p in points]
 
 
 def worst_crossover(cases):
@@ -288,19 +271,11 @@ def worst_crossover(cases):
     return loop.farthest([case.crossover() for _, case in cases], *LIMITS)
 
 
-def icp_by_band(points, filter_, currents):
-    """Code for each band that keeps its lock points' crossovers nearest the middle of the limits."""
-    centre = np.sqrt(LIMITS[0] * LIMITS[1])
-    table = {}
-    for band in sorted({p.band for p in points}):
-        mine = [p for p in points if p.band == band]
-
-        def spread(code):
-            return max(abs(np.log(loop.Loop(filter_, icp=currents[code], kv=p.kv,
-                                            n=p.target / spur.REFERENCE).crossover() / centre))
-                       for p in mine)
-        table[band] = min(range(len(currents)), key=spread)
-    return table
+def channel_points(bank):
+    """Lock points of the channel ends, and of every channel between them."""
+    ends = bank.lock_points(CHANNEL)
+    inner = bank.lock_points(np.linspace(min(CHANNEL), max(CHANNEL), INNER + 2)[1:-1])
+    return ends, ends + inner
 
 
 # ==============================================================================
@@ -346,18 +321,13 @@ def main():
     corner = spice.corner()
     folder = corner.folder
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        filter_job = pool.submit(filter_values, corner, folder / "filter")
-        pump_job = pool.submit(pump_currents, corner, folder / "pump")
-        filter_ = filter_job.result()
-        currents, pump_noise = pump_job.result()
-        dtc_job = pool.submit(dtc_delays, corner, folder / "dtc")
-        trim_job = pool.submit(trim_offset, corner, folder / "pfd")
-        delays, dtc_codes, dtc_read = dtc_job.result()
-        trim_step, residual, trim_code = trim_job.result()
-    print(f"bench cpu {own_cpu():.1f} s after the block runs")
-    table, edges = bands_in_use(corner, folder / "qvco")
-    print(f"bench cpu {own_cpu():.1f} s after the bands")
+    filter_ = filter_values(corner, folder / "filter")
+    currents, pump_noise = pump_currents(corner, folder / "pump")
+    delays, dtc_codes, dtc_read = dtc_delays(corner, folder / "dtc")
+    trim_step, residual, trim_code = trim_offset(corner, folder / "pfd")
+    stage("the block runs")
+    bank, read, miss = settled_bank(corner, folder / "qvco")
+    stage("the settled levels")
 
     # DTC
     slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
@@ -370,55 +340,58 @@ def main():
     print(f"filter R {filter_.r / 1e3:.3f} kohm, C1 {filter_.c1 * 1e12:.2f} pF, "
           f"C2 {filter_.c2 * 1e12:.3f} pF")
     print("icp uA by code: " + " ".join(f"{i * 1e6:.1f}" for i in currents))
-    spice.figure("icp_ua", currents[ICP_CODE] * 1e6)
     spice.figure("trim_step_ps", trim_step * 1e12)
     spice.figure("residual_offset_ps", residual * 1e12)
 
-    # lock points and loop
-    points = tuning.lock_points(table, LEVELS, CHANNEL, edges)
-    for p in points:
-        print(f"{p.target / 1e6:.0f} MHz: band {p.band} at {p.vtune:.3f} V, Kv {p.kv / 1e6:.1f} MHz/V")
-    kvs = [p.kv for p in points]
-    spice.figure("kv_min_mhz_v", min(kvs) / 1e6)
-    spice.figure("kv_max_mhz_v", max(kvs) / 1e6)
+    # pump code of every band, as the logic leaves it after reset
+    try:
+        codes, word = registers.read()
+    except registers.RegisterError as error:
+        raise spice.BenchError(f"pump codes: {error}") from error
+    spice.figure("icp_table_word", word, digits=8)
+    print("icp code by band group: " + " ".join(str(codes[4 * k]) for k in range(8)))
 
-    # lock points inside the channel too, since any channel word may sit on a window edge
-    inner = []
-    for target in np.linspace(min(CHANNEL), max(CHANNEL), 16)[1:-1]:
-        bands, closed = tuning.covering(table, LEVELS, target, edges=edges)
-        if not closed:
-            raise spice.BenchError(f"the bands holding {target / 1e6:.1f} MHz reach past those measured")
-        inner += [tuning.lock_point(LEVELS, table[b], b, target) for b in bands]
-    every = points + inner
-    spice.figure("kv_channel_min_mhz_v", min(p.kv for p in every) / 1e6)
-    spice.figure("kv_channel_max_mhz_v", max(p.kv for p in every) / 1e6)
+    # settled tuning
+    for band, frequencies in read.items():
+        levels = LEVELS if band == bank.band else tuning.WINDOW
+        print(f"band {band} settled: " + " ".join(f"{f / 1e6:.1f} MHz at {v} V"
+                                                  for v, f in zip(levels, frequencies)))
+    spice.figure("bank_check_pct", 100 * miss)
+    if miss > BANK_CHECK:
+        raise spice.BenchError(f"the bank model misses band {max(read)} by {100 * miss:.1f}% "
+                               f"of its span")
+    ends, every = channel_points(bank)
+    for p in ends:
+        print(f"{p.target / 1e6:.0f} MHz: band {p.band} at {p.vtune:.3f} V, "
+              f"Kv {p.kv / 1e6:.1f} MHz/V")
+    spice.figure("kv_settled_min_mhz_v", min(p.kv for p in every) / 1e6)
+    spice.figure("kv_settled_max_mhz_v", max(p.kv for p in every) / 1e6)
+    spice.figure("icp_ua", currents[codes[ends[0].band]] * 1e6)
 
-    table_icp = {}
-    judged = loop_cases(every, filter_, currents, table_icp)
-    nominal = [case.crossover() for _, case in judged]
-    spice.figure("bandwidth_fixed_icp_low_mhz", min(nominal) / 1e6)
-    spice.figure("bandwidth_fixed_icp_high_mhz", max(nominal) / 1e6)
-    if loop.distance_outside(worst_crossover(judged), *LIMITS) > 0:
-        table_icp = icp_by_band(every, filter_, currents)
-        print("icp by band: " + " ".join(f"{b}:{c}" for b, c in table_icp.items()))
-        judged = loop_cases(every, filter_, currents, table_icp)
-    spice.figure("icp_by_band", 1 if table_icp else 0)
-    cases = loop_cases(points, filter_, currents, table_icp)
-    for band in sorted(table):
-        print(f"band {band}: " + " ".join(f"{x / 1e6:.1f}" for x in table[band]) + " MHz")
-    for band in sorted(set(edges) - set(table)):
-        print(f"band {band} at the window end: "
-              + " ".join(f"{f / 1e6:.1f} MHz at {v} V" for v, f in edges[band].items()))
+    # tuning response at the lock point of lowest margin without it
+    still = loop_cases(every, filter_, currents, codes, dict(share=1.0, tau=0.0))
+    step_point = min(still, key=lambda case: case[1].phase_margin())[0]
+    response = tuning_step.response(corner, step_point.band, step_point.vtune, folder / "step")
+    print(f"tuning step at band {step_point.band}, {step_point.vtune:.3f} V: Kv "
+          f"{response['kv'] / 1e6:.1f} MHz/V against {step_point.kv / 1e6:.1f} settled, "
+          f"f0 {response['f0'] / 1e6:.1f} MHz")
+    spice.figure("tune_share", response["share"])
+    spice.figure("tune_tau_ns", response["tau"] * 1e9)
+    spice.figure("tune_kv_mhz_v", response["kv"] / 1e6)
+    stage("the tuning step")
 
     # the rows take the worst over the channel's ends and every lock point between
+    judged = loop_cases(every, filter_, currents, codes, response)
+    cases = loop_cases(ends, filter_, currents, codes, response)
     crossovers = [case.crossover() for _, case in judged]
-    ends = [case.crossover() for _, case in cases]
-    spice.figure("bandwidth_ends_low_mhz", min(ends) / 1e6)
-    spice.figure("bandwidth_ends_high_mhz", max(ends) / 1e6)
+    at_ends = [case.crossover() for _, case in cases]
+    spice.figure("bandwidth_ends_low_mhz", min(at_ends) / 1e6)
+    spice.figure("bandwidth_ends_high_mhz", max(at_ends) / 1e6)
     spice.figure("bandwidth_mhz", worst_crossover(judged) / 1e6)
     spice.figure("bandwidth_low_mhz", min(crossovers) / 1e6)
     spice.figure("bandwidth_high_mhz", max(crossovers) / 1e6)
     spice.figure("phase_margin_deg", min(case.phase_margin() for _, case in judged))
+    spice.figure("phase_margin_no_response_deg", min(case.phase_margin() for _, case in still))
     spice.figure("bandwidth_3db_low_mhz", min(case.bandwidth_3db() for _, case in judged) / 1e6)
     spice.figure("bandwidth_3db_high_mhz", max(case.bandwidth_3db() for _, case in judged) / 1e6)
     spice.figure("peaking_db", max(case.peaking_db() for _, case in judged))
@@ -433,17 +406,13 @@ def main():
     spice.figure("frac_spur_dbc", level)
     spice.figure("frac_spur_measured_dbc", worst_of(spurs, [residual, -residual])[0])
     spice.figure("frac_spur_no_offset_dbc", worst_of(spurs, [0.0])[0])
-    print(f"bench cpu {own_cpu():.1f} s after every spur")
+    stage("every spur")
 
     # noise at the searched band of the top channel end, where the carrier is highest
     top = max(CHANNEL)
-    point = next(p for p in points
-                 if p.target == top and p.band == tuning.searched_band(table, LEVELS, top))
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        kick_job = pool.submit(kicks, corner, folder / "kicks", point, top)
-        tank_job = pool.submit(tank_noise, corner, folder / "tank", point, top)
-        k_rms, k_mean = kick_job.result()
-        tank = tank_job.result()
+    point = next(p for p in ends if p.target == top and p.band == bank.searched_band(top))
+    k_rms, k_mean = kicks(corner, folder / "kicks", point, top)
+    tank = tank_noise(corner, folder / "tank", point, top)
     spice.figure("isf_rms_rad_per_fc", k_rms * 1e-15)
     spice.figure("isf_mean_rad_per_fc", k_mean * 1e-15)
     spice.figure("tank_noise_pa_rthz", np.sqrt(tank) * 1e12)
@@ -458,7 +427,7 @@ def main():
         parts = {
             "qvco": noise.shaped(f, case, at_oscillator=noise.oscillator(f, k_rms, tank)),
             "pump": noise.shaped(f, case, at_input=noise.pump(
-                f, pump_noise[0], pump_noise[1] * case.icp / currents[ICP_CODE], RESET_PULSE,
+                f, pump_noise[0], pump_noise[1] * case.icp / currents[NOISE_CODE], RESET_PULSE,
                 1 / spur.REFERENCE, case.icp)),
             "reference": noise.shaped(f, case, at_input=noise.reference(f)),
             "resistor": noise.shaped(f, case, at_oscillator=noise.resistor(f, filter_, case.kv,
@@ -476,7 +445,7 @@ def main():
     # sources for make budget, in this run's own folder
     lines, amplitudes = spur.tones(where["error"])
     sources = dict(corner=corner.name, carrier=point.target, kv=point.kv, band=point.band,
-                   vtune=point.vtune, icp=float(currents[ICP_CODE]), temperature=kelvin,
+                   vtune=point.vtune, icp=float(currents[codes[point.band]]), temperature=kelvin,
                    isf_rms=k_rms, tank_noise=tank, pump_f=list(pump_noise[0]),
                    pump_density=list(pump_noise[1]), reset_pulse=RESET_PULSE,
                    dtc_divider=DTC_DIVIDER, residual_f=list(lines),
@@ -484,7 +453,40 @@ def main():
                    residual_offset=where["offset"])
     (folder / "noise_sources.json").write_text(json.dumps(sources, indent=1))
     spice.figure("jitter_ps", worst_jitter * 1e12)
-    print(f"bench cpu {own_cpu():.1f} s at the end")
+    stage("the noise runs")
+    spice.cpu_figure()
+
+
+def spur_bench():
+    """DTC, arbiter offset and the fractional spur on loops at the ends and middle of the row.
+
+    The loop takes the filter as measured, with Icp Kv set so that the
+    crossover lands at 1.05, 1.5 and 1.95 MHz, since G depends on nothing else.
+    """
+    corner = spice.corner()
+    folder = corner.folder
+    filter_ = filter_values(corner, folder / "filter")
+    currents, _ = pump_currents(corner, folder / "pump")
+    delays, dtc_codes, dtc_read = dtc_delays(corner, folder / "dtc")
+    trim_step, residual, _ = trim_offset(corner, folder / "pfd")
+    spice.figure("dtc_range_ps", (delays[-1] - delays[0]) * 1e12)
+    slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
+    spice.figure("dtc_inl_ps", np.max(np.abs(dtc_read - (slope * dtc_codes + intercept))) * 1e12)
+    spice.figure("trim_step_ps", trim_step * 1e12)
+    spice.figure("residual_offset_ps", residual * 1e12)
+
+    n = float(np.mean(spur_channels()))
+    cases = []
+    for fc in (LIMITS[0], np.sqrt(LIMITS[0] * LIMITS[1]), LIMITS[1]):
+        unit = loop.Loop(filter_, icp=currents[NOISE_CODE], kv=1e6, n=n)
+        kv = float(brentq(lambda kv: replace(unit, kv=kv).crossover() - fc, 1e6, 1e9))
+        point = tuning.LockPoint(target=n * spur.REFERENCE, band=-1, vtune=0.0, kv=kv)
+        cases.append((point, replace(unit, kv=kv)))
+    offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
+    level, where = worst_of(fractional_spur(delays, offsets, cases), offsets)
+    print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
+          f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}")
+    spice.figure("frac_spur_dbc", level)
     spice.cpu_figure()
 
 
@@ -500,7 +502,12 @@ def residual_jitter(error, cases):
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["spur"]:
+            spur_bench()
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {sys.argv[1:]}; give none or spur")
+        else:
+            main()
     except (spice.BenchError, loop.LoopError, noise.NoiseError, spur.SpurError, tuning.TuningError,
             OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1,10 +1,17 @@
 # ------------------------------------------------------------------------------
-# tuning.py                bands in use, lock voltages and Kv
+# tuning.py                settled tuning of every band, lock points and Kv
 # ------------------------------------------------------------------------------
+
+"""The bank and the varactor add capacitance to the tank, so 1/f^2 of band b
+at vtune v is the curve c(v) of one band s read in full plus (b - s) p(v),
+where p is the share of one bank code, taken as linear in v. The settled
+gain is Kv = df/dv = -f^3 (c'(v) + (b - s) p'(v)) / 2.
+"""
 
 from dataclasses import dataclass
 
 import numpy as np
+from numpy.polynomial import Polynomial
 
 
 class TuningError(ValueError):
@@ -13,10 +20,7 @@ class TuningError(ValueError):
 
 WINDOW = (0.6, 1.9)        # window rule of the band logic
 PRESET = 1.25              # tuning voltage during the band search
-
-# A band beside those in use is read once, from its start, while the frequency
-# still runs up to about 1 MHz high, so it must miss the target by this much.
-EDGE_MARGIN = 1.5e6
+CODES  = 32
 
 
 @dataclass(frozen=True)
@@ -24,86 +28,107 @@ class LockPoint:
     target: float          # Hz
     band: int
     vtune: float
-    kv: float              # Hz/V
+    kv: float              # settled, Hz/V
 
 
-def curve(levels, frequencies):
-    """Cubic fit f(v) of one band, as a numpy Polynomial."""
+def _frequencies(levels, frequencies, least):
     levels = np.asarray(levels, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if levels.shape != frequencies.shape or levels.size < 4:
-        raise TuningError("a band needs at least four levels with one frequency each")
-    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+    if levels.ndim != 1 or levels.shape != frequencies.shape or levels.size < least:
+        raise TuningError(f"a band needs at least {least} levels with one frequency each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies))
+            and np.all(frequencies > 0)):
         raise TuningError("band frequencies must be positive and finite")
-    if np.any(np.diff(frequencies) <= 0):
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
         raise TuningError("band frequency does not rise with vtune at every level")
-    return np.polynomial.Polynomial.fit(levels, frequencies, 3)
+    return levels, frequencies
 
 
-def searched_band(table, levels, target):
-    """Band whose frequency at the preset voltage lies nearest the target."""
-    at = {band: curve(levels, f)(PRESET) for band, f in table.items()}
-    return min(at, key=lambda band: abs(at[band] - target))
+# ==============================================================================
+# Bank model
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Bank:
+    band: int              # read in full
+    curve: Polynomial      # c(v), 1/f^2 of that band in 1/GHz^2
+    per_code: Polynomial   # p(v), 1/f^2 of one code in 1/GHz^2
+
+    def inverse(self, band, vtune):
+        return self.curve(vtune) + (band - self.band) * self.per_code(vtune)
+
+    def frequency(self, band, vtune):
+        """Settled frequency (Hz)."""
+        inverse = self.inverse(band, vtune)
+        if np.any(inverse <= 0):
+            raise TuningError(f"band {band} lies outside the bank model")
+        return 1e9 / np.sqrt(inverse)
+
+    def kv(self, band, vtune):
+        """Settled gain (Hz/V)."""
+        slope = self.curve.deriv()(vtune) + (band - self.band) * self.per_code.deriv()(vtune)
+        return -0.5 * self.frequency(band, vtune) ** 3 * slope / 1e18
+
+    def holding(self, target, window=WINDOW):
+        """Bands that hold the target inside the window."""
+        return [b for b in range(CODES)
+                if self.frequency(b, window[0]) <= target <= self.frequency(b, window[1])]
+
+    def searched_band(self, target):
+        """Band whose frequency at the preset voltage lies nearest the target."""
+        return min(range(CODES), key=lambda b: abs(self.frequency(b, PRESET) - target))
+
+    def lock_point(self, band, target, window=WINDOW):
+        """Tuning voltage of the target on one band and the settled Kv there."""
+        equation = self.curve + (band - self.band) * self.per_code - (1e9 / target) ** 2
+        roots = [r.real for r in equation.roots()
+                 if abs(r.imag) < 1e-9 and window[0] - 1e-9 <= r.real <= window[1] + 1e-9]
+        if not roots:
+            raise TuningError(f"band {band} does not reach {target / 1e6:.1f} MHz in the window")
+        vtune = float(min(roots, key=lambda r: abs(r - PRESET)))
+        kv = float(self.kv(band, vtune))
+        if kv <= 0:
+            raise TuningError(f"band {band} has Kv {kv:.3g} Hz/V at {vtune:.3f} V")
+        return LockPoint(target=target, band=band, vtune=vtune, kv=kv)
+
+    def lock_points(self, targets, window=WINDOW):
+        """Every lock point that the band search and the window rule can leave."""
+        points = []
+        for target in targets:
+            bands = self.holding(target, window)
+            if not bands:
+                raise TuningError(f"no band holds {target / 1e6:.1f} MHz")
+            if self.searched_band(target) not in bands:
+                raise TuningError(f"the band searched for {target / 1e6:.1f} MHz cannot hold it")
+            if bands[0] == 0 or bands[-1] == CODES - 1:
+                raise TuningError(f"{target / 1e6:.1f} MHz is held by an end band of the bank")
+            points += [self.lock_point(b, target, window) for b in bands]
+        return points
 
 
-def misses(edges, band, target, below, window=WINDOW, margin=EDGE_MARGIN):
-    """Whether a band read only at one window end misses the target by more than margin.
+def fit_bank(band, levels, frequencies, second, second_levels, second_frequencies):
+    """Bank from one band read at four or more levels and a second band at two or more.
 
-    edges holds {band: {level: frequency}}. The band next below the holding
-    set in code runs higher, so it must start above the target at the low
-    window end. The band next above must end below it at the high end.
+    c(v) is a cubic through 1/f^2 of the first band, and p(v) the straight
+    line through the second band's excess over it, per code.
     """
-    readings = edges.get(band, {})
-    if below:
-        return window[0] in readings and readings[window[0]] > target + margin
-    return window[1] in readings and readings[window[1]] < target - margin
+    levels, frequencies = _frequencies(levels, frequencies, 4)
+    second_levels, second_frequencies = _frequencies(second_levels, second_frequencies, 2)
+    if second == band or not (0 <= band < CODES and 0 <= second < CODES):
+        raise TuningError(f"bands {band} and {second} cannot give the share of a code")
+    if second_levels[0] < levels[0] - 1e-9 or second_levels[-1] > levels[-1] + 1e-9:
+        raise TuningError("the second band is read outside the first band's levels")
+    curve = Polynomial.fit(levels, (1e9 / frequencies) ** 2, 3).convert()
+    excess = ((1e9 / second_frequencies) ** 2 - curve(second_levels)) / (second - band)
+    if np.any(excess <= 0):
+        raise TuningError(f"band {second} does not run below band {band} by its code")
+    per_code = Polynomial.fit(second_levels, excess, 1).convert()
+    return Bank(band=band, curve=curve, per_code=per_code)
 
 
-def covering(table, levels, target, window=WINDOW, edges=None):
-    """Bands that hold the target inside the window, and whether the set is closed.
-
-    The set is closed when the bands on either side of it miss the target,
-    measured in full or at the window end that decides (edges), or it ends
-    at code 0 or 31.
-    """
-    edges = edges or {}
-    holding = []
-    for band, frequencies in table.items():
-        fit = curve(levels, frequencies)
-        if fit(window[0]) <= target <= fit(window[1]):
-            holding.append(band)
-    holding.sort()
-    if not holding:
-        return [], False
-    closed = all(edge in (0, 31) or neighbour in table
-                 or misses(edges, neighbour, target, below, window)
-                 for edge, neighbour, below in ((holding[0], holding[0] - 1, True),
-                                                (holding[-1], holding[-1] + 1, False)))
-    return holding, closed
-
-
-def lock_point(levels, frequencies, band, target, window=WINDOW):
-    """Tuning voltage of the target on one band and Kv there."""
-    fit = curve(levels, frequencies)
-    roots = [r.real for r in (fit - target).roots()
-             if abs(r.imag) < 1e-9 and window[0] - 1e-9 <= r.real <= window[1] + 1e-9]
-    if not roots:
-        raise TuningError(f"band {band} does not reach {target / 1e6:.1f} MHz in the window")
-    vtune = min(roots, key=lambda r: abs(r - PRESET))
-    kv = float(fit.deriv()(vtune))
-    if kv <= 0:
-        raise TuningError(f"band {band} has Kv {kv:.3g} Hz/V at {vtune:.3f} V")
-    return LockPoint(target=target, band=band, vtune=float(vtune), kv=kv)
-
-
-def lock_points(table, levels, targets, edges=None):
-    """Every lock point that the band search and the window rule can leave."""
-    points = []
-    for target in targets:
-        bands, closed = covering(table, levels, target, edges=edges)
-        if not closed:
-            raise TuningError(f"the bands holding {target / 1e6:.1f} MHz reach past those measured")
-        if searched_band(table, levels, target) not in bands:
-            raise TuningError(f"the band searched for {target / 1e6:.1f} MHz cannot hold it")
-        points += [lock_point(levels, table[band], band, target) for band in bands]
-    return points
+def misfit(bank, band, levels, frequencies):
+    """Largest |model - reading| of a check band over its levels (Hz)."""
+    levels, frequencies = _frequencies(levels, frequencies, 1)
+    return float(np.max(np.abs(bank.frequency(band, levels) - frequencies)))

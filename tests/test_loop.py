@@ -232,3 +232,59 @@ def test_fit_refuses_another_network_or_garbled_data():
     bad[10] = np.nan
     with pytest.raises(LoopError):
         loop.fit_filter(f, bad)
+
+
+# ==============================================================================
+# Pump code from the RTL's reset
+# ==============================================================================
+
+from model import registers  # noqa: E402
+from model.registers import RegisterError  # noqa: E402
+
+TOP = "    assign icp = icp_by_band ? icp_table[3 * band[4:2] +: 3] : icp_fixed;\n"
+FIELDS = "    assign icp_by_band = control[2];\n    assign icp_fixed = control[5:3];\n"
+
+
+def source(control, table):
+    return (FIELDS + "    always_ff @(posedge clk) begin\n        if (reset) begin\n"
+            f"            control <= {control};\n            icp_table <= {table};\n"
+            "        end else begin\n            control <= write_data;\n        end\n    end\n")
+
+
+def test_project_reset_gives_code_4_to_every_band():
+    codes, word = registers.read()
+    assert codes == [4] * 32
+    assert word == 0o44444444
+
+
+def test_fixed_code_wins_while_icp_by_band_is_clear():
+    text = source("{1'b0, 1'b1, 4'd4, 3'd6, 1'b0, 1'b0, 1'b0}", "{8{3'd4}}")
+    codes, word = registers.reset_codes(text, TOP)
+    assert codes == [6] * 32
+    assert word == 0o66666666
+
+
+def test_table_is_indexed_by_the_top_three_band_bits():
+    # entry k for bands 4k to 4k + 3, entry 0 in the low bits
+    table = "{3'd7, 3'd6, 3'd5, 3'd4, 3'd3, 3'd2, 3'd1, 3'd0}"
+    codes, word = registers.reset_codes(source("{1'b0, 1'b1, 4'd4, 3'd4, 1'b1, 1'b0, 1'b0}",
+                                               table), TOP)
+    assert codes[0:4] == [0] * 4 and codes[4] == 1 and codes[31] == 7
+    assert codes[9] == 2 and codes[15] == 3 and codes[16] == 4
+    assert word == 0o76543210
+
+
+@pytest.mark.parametrize("text, top", [
+    (source("{1'b0, 1'b1, 4'd4, 3'd4, 1'b0, 1'b0, 1'b0}", "{7{3'd4}}"), TOP),
+    (source("{1'b0, 1'b1, 4'd4, 3'd9, 1'b0, 1'b0, 1'b0}", "{8{3'd4}}"), TOP),
+    (source("{1'b0, 1'b1, 4'd4, 3'd4, 1'b0, 1'b0, 1'b0", "{8{3'd4}}"), TOP),
+    (source("{1'b0, 1'b1, 4'd4, 3'd4, 1'b0, 1'b0, 1'b0}", "{8{3'd4}}"), "assign icp = 3'd4;"),
+    (FIELDS, TOP)])
+def test_garbled_register_source_fails(text, top):
+    with pytest.raises(RegisterError):
+        registers.reset_codes(text, top)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(RegisterError):
+        registers.read(tmp_path)

@@ -116,63 +116,85 @@ def test_pump_noise_by_hand():
 
 
 # ==============================================================================
-# Lock points
+# Bank model and lock points
 # ==============================================================================
 
 LEVELS = (0.6, 0.85, 1.1, 1.35, 1.6, 1.9)
+ENDS   = (0.6, 1.9)
 
 
-def band(centre, kv=60e6):
-    return [centre + kv * (v - 1.25) for v in LEVELS]
+def true_inverse(b, v):
+    """1/f^2 in 1/GHz^2: a cubic in v and a code share that grows with v."""
+    x = np.asarray(v, dtype=float) - 1.25
+    return (0.0700 - 0.0026 * x + 0.0004 * x ** 2 - 0.0003 * x ** 3
+            + (b - 12) * (0.00095 + 0.00004 * x))
 
 
-def test_lock_point_and_kv_of_a_straight_band():
-    point = tuning.lock_point(LEVELS, band(3.75e9), 7, 3.76e9)
-    assert point.vtune == pytest.approx(1.25 + 10e6 / 60e6, abs=1e-6)
-    assert point.kv == pytest.approx(60e6, rel=1e-6)
+def true_frequency(b, v):
+    return 1e9 / np.sqrt(true_inverse(b, v))
 
 
-def test_covering_bands_and_a_closed_set():
-    # code 0 highest, 30 MHz a step, each band 78 MHz wide
-    table = {b: band(3.9e9 - 30e6 * b) for b in range(3, 10)}
-    holding, closed = tuning.covering(table, LEVELS, 3.78e9)
-    assert holding == [3, 4, 5]
-    assert not closed
-    holding, closed = tuning.covering(table, LEVELS, 3.72e9)
-    assert holding == [5, 6, 7]
-    assert closed
-    assert tuning.searched_band(table, LEVELS, 3.72e9) == 6
+def fitted(first=12, second=8):
+    return tuning.fit_bank(first, LEVELS, true_frequency(first, LEVELS),
+                           second, ENDS, true_frequency(second, ENDS))
 
 
-def test_bands_read_at_one_window_end_close_the_set():
-    table = {b: band(3.9e9 - 30e6 * b) for b in range(5, 8)}
-    below, above = band(3.9e9 - 30e6 * 4), band(3.9e9 - 30e6 * 8)
-    edges = {4: {0.6: below[0]}, 8: {1.9: above[-1]}}
-    holding, closed = tuning.covering(table, LEVELS, 3.72e9, edges=edges)
-    assert holding == [5, 6, 7]
-    assert closed
-    assert tuning.lock_points(table, LEVELS, [3.72e9], edges)
+@pytest.mark.parametrize("first, second", [(12, 8), (12, 16), (8, 12)])
+def test_bank_gives_back_a_third_band(first, second):
+    bank = fitted(first, second)
+    v = np.linspace(0.6, 1.9, 14)
+    assert bank.frequency(15, v) == pytest.approx(true_frequency(15, v), rel=1e-9)
+    assert tuning.misfit(bank, 15, ENDS, true_frequency(15, ENDS)) < 1.0
 
 
-def test_a_window_end_reading_that_holds_or_is_missing_leaves_the_set_open():
-    table = {b: band(3.9e9 - 30e6 * b) for b in range(5, 8)}
-    # band 4 starts only 0.2 MHz above the target, inside the margin
-    edges = {4: {0.6: 3.72e9 + 0.2e6}, 8: {1.9: band(3.9e9 - 30e6 * 8)[-1]}}
-    assert tuning.covering(table, LEVELS, 3.72e9, edges=edges) == ([5, 6, 7], False)
-    # the high end of band 4 does not decide, nor does a reading that is not a number
-    edges = {4: {1.9: 4.0e9}, 8: {1.9: float("nan")}}
-    assert tuning.covering(table, LEVELS, 3.72e9, edges=edges) == ([5, 6, 7], False)
+def test_settled_gain_by_hand():
+    bank = fitted()
+    step = 1e-5
+    slope = (true_frequency(10, 1.3 + step) - true_frequency(10, 1.3 - step)) / (2 * step)
+    assert bank.kv(10, 1.3) == pytest.approx(slope, rel=1e-6)
+    # Kv = -f^3 c'(v) / 2 on the band read in full
+    f = true_frequency(12, 1.25)
+    assert bank.kv(12, 1.25) == pytest.approx(0.5 * f ** 3 * 0.0026 / 1e18, rel=1e-9)
+
+
+def test_lock_points_of_the_bank():
+    bank = fitted()
+    target = 3.78e9
+    bands = bank.holding(target)
+    assert bands == [b for b in range(32)
+                     if true_frequency(b, 0.6) <= target <= true_frequency(b, 1.9)]
+    assert len(bands) >= 2
+    at_preset = [abs(true_frequency(b, 1.25) - target) for b in range(32)]
+    assert bank.searched_band(target) == int(np.argmin(at_preset))
+    for point in bank.lock_points([target]):
+        assert true_frequency(point.band, point.vtune) == pytest.approx(target, rel=1e-12)
+        assert 0.6 <= point.vtune <= 1.9
+        assert point.kv == pytest.approx(bank.kv(point.band, point.vtune), rel=1e-12)
+
+
+def test_a_reading_off_by_two_megahertz_is_its_misfit():
+    bank = fitted()
+    read = true_frequency(15, ENDS) + np.array([0.0, 2e6])
+    assert tuning.misfit(bank, 15, ENDS, read) == pytest.approx(2e6, rel=1e-6)
+
+
+def test_garbled_bands_are_refused():
+    good = true_frequency(12, LEVELS)
     with pytest.raises(TuningError):
-        tuning.lock_points(table, LEVELS, [3.72e9], {})
-
-
-def test_garbled_band_is_refused():
+        tuning.fit_bank(12, LEVELS, good[::-1], 8, ENDS, true_frequency(8, ENDS))
     with pytest.raises(TuningError):
-        tuning.curve(LEVELS, band(3.75e9)[::-1])
+        tuning.fit_bank(12, LEVELS[:3], good[:3], 8, ENDS, true_frequency(8, ENDS))
     with pytest.raises(TuningError):
-        tuning.curve(LEVELS[:3], band(3.75e9)[:3])
+        tuning.fit_bank(12, LEVELS, good, 12, ENDS, true_frequency(12, ENDS))
+    broken = good.copy()
+    broken[2] = np.nan
     with pytest.raises(TuningError):
-        tuning.lock_point(LEVELS, band(3.75e9), 7, 3.9e9)
+        tuning.fit_bank(12, LEVELS, broken, 8, ENDS, true_frequency(8, ENDS))
+    # the second band must run below the first by its code
+    with pytest.raises(TuningError):
+        tuning.fit_bank(12, LEVELS, good, 8, ENDS, true_frequency(16, ENDS))
+    with pytest.raises(TuningError):
+        fitted().lock_point(12, 4.5e9)
 
 
 def test_kick_shifts_survive_a_drifting_frequency():
