@@ -163,8 +163,10 @@ def dtc_delays(corner, folder):
         raise spice.BenchError(f"the DTC deck gave {len(read)} of {len(wanted)} delays")
     codes = np.array(sorted(read))
     delays = np.array([read[c] for c in codes])
-    if np.any(np.diff(delays) <= 0):
-        raise spice.BenchError("DTC delay does not grow with code")
+    # A step back between codes is a DTC fault that the INL and the spur
+    # must show, so only a delay that does not grow over the range is refused.
+    if not (np.all(np.isfinite(delays)) and delays[-1] > delays[0]):
+        raise spice.BenchError("DTC delay does not grow over the range")
     return np.interp(np.arange(1024), codes, delays), codes, delays
 
 
@@ -335,6 +337,7 @@ def main():
     spice.figure("dtc_range_ps", (delays[-1] - delays[0]) * 1e12)
     spice.figure("dtc_lsb_ps", slope * 1e12)
     spice.figure("dtc_inl_ps", np.max(np.abs(inl)) * 1e12)
+    spice.figure("dtc_least_step_ps", np.min(np.diff(dtc_read) / np.diff(dtc_codes)) * 1e12)
 
     # blocks
     print(f"filter R {filter_.r / 1e3:.3f} kohm, C1 {filter_.c1 * 1e12:.2f} pF, "
@@ -472,6 +475,7 @@ def spur_bench():
     spice.figure("dtc_range_ps", (delays[-1] - delays[0]) * 1e12)
     slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
     spice.figure("dtc_inl_ps", np.max(np.abs(dtc_read - (slope * dtc_codes + intercept))) * 1e12)
+    spice.figure("dtc_least_step_ps", np.min(np.diff(dtc_read) / np.diff(dtc_codes)) * 1e12)
     spice.figure("trim_step_ps", trim_step * 1e12)
     spice.figure("residual_offset_ps", residual * 1e12)
 
