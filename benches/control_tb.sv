@@ -370,6 +370,61 @@ module control_tb;
         report_case();
     endtask
 
+    // The band is forced into the sequencer's held band while it idles in
+    // BIAS, so the icp output is read as the logic indexes it at each band.
+    logic [4:0] forced_band;
+
+    task automatic every_band_icp(input string what, input logic [23:0] table_word);
+        logic [2:0] wanted;
+        int         wrong = 0;
+        force dut.control.held_band = forced_band;
+        for (int b = 0; b < 32; b++) begin
+            forced_band = 5'(b);
+            #0.1;
+            wanted = dut.icp_by_band ? table_word[3 * (b / 4) +: 3] : 3'd4;
+            if (band != 5'(b) || icp !== wanted)
+                wrong++;
+        end
+        release dut.control.held_band;
+        expect_true(what, wrong == 0);
+    endtask
+
+    // the trim loop must stay off from a band step until TRACK's settling count
+    task automatic band_step(input string title, input real offset, input logic [3:0] settled_code);
+        int early_run;
+        begin_case(title, N_30_3, 0.060);
+        pump_offset = offset;
+        wait_lock(40000, waited);
+        expect_true("lock declared", waited >= 0);
+        cycles_wait(2000);
+        expect_true("trim settled at the end code before the step",
+                    trim == settled_code && dut.trim_settled);
+        band_before = band;
+        force_low = 1'b1;
+        window();
+        early_run = 0;
+        for (int i = 0; i < 80; i++) begin
+            @(posedge clk);
+            if (dut.trim_run && (dut.state >= 4'd5 && dut.state <= 4'd7))
+                early_run++;
+        end
+        force_low = 1'b0;
+        window();
+        expect_true("band stepped up by one", band == band_before + 5'd1);
+        for (int i = 0; i < 40000 && !lock; i++) begin
+            @(posedge clk);
+            if (dut.trim_run && ((dut.state >= 4'd5 && dut.state <= 4'd7) ||
+                                 (dut.state == 4'd8 && dut.control.timer < 13'd511)))
+                early_run++;
+        end
+        expect_true("trim loop off from the step to the settling count", early_run == 0);
+        expect_true("lock declared again", lock);
+        cycles_wait(2000);
+        expect_true("trim loop running again", dut.trim_run);
+        expect_true("no status raised", !calibration_fail && !lock_lost);
+        report_case();
+    endtask
+
     initial begin
         sense_state = 1'b1;
         plant(0.060);
@@ -385,10 +440,14 @@ module control_tb;
         host_read(3'd2, value);
         expect_true("icp table of code 4", value == 24'h924924);
         expect_true("icp nominal", icp == 3'd4);
-        host_write(3'd2, 24'h000007 << 3 * 4);
+        every_band_icp("icp 4 for every band, fixed code", 24'h924924);
         host_write(3'd1, CONTROL_DEFAULT | 24'h4);
+        every_band_icp("icp 4 for every band, reset table", 24'h924924);
+        host_write(3'd2, 24'h000007 << 3 * 4);
         expect_true("icp by band from the table", icp == (band[4:2] == 3'd4 ? 3'd7 : 3'd0));
+        every_band_icp("icp by band, entry k for bands 4k to 4k + 3", 24'h000007 << 3 * 4);
         host_write(3'd1, CONTROL_DEFAULT);
+        host_write(3'd2, 24'h924924);
         host_read(3'd4, value);
         expect_true("trim starts mid-code", value == 24'd8);
         host_read(3'd3, value);
@@ -457,10 +516,11 @@ module control_tb;
         report_case();
 
         // standby and wake
-        standby_case("standby", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0);
-        standby_case("standby_channel", 1'b1, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0);
-        standby_case("standby_window", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 0);
-        standby_case("standby_window_held", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 200);
+        standby_case("standby", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0);
+        standby_case("standby_channel", 1'b1, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0);
+        standby_case("standby_window", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 0, 1'b0);
+        standby_case("standby_window_held", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 200, 1'b0);
+        standby_case("standby_other_sense", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b1);
 
         // the window rule after lock
         begin_case("window_step", N_30_3, 0.060);
@@ -476,6 +536,30 @@ module control_tb;
         wait_lock(40000, waited);
         expect_true("lock declared again", waited >= 0);
         expect_true("no status raised", !calibration_fail && !lock_lost);
+        report_case();
+
+        // band steps with the trim settled at either end code
+        band_step("band_step_trim_15", 0.017, 4'd15);
+        band_step("band_step_trim_0", -0.019, 4'd0);
+
+        // a DTC short of one period rails the LMS after lock
+        begin_case("lms_rail", N_29_6, 0.060);
+        lsb = 0.26e-3;
+        host_write(3'd3, 24'd4060);
+        wait_lock(40000, waited);
+        expect_true("lock declared", waited >= 0);
+        for (int i = 0; i < 40000 && !calibration_fail; i++)
+            @(posedge clk);
+        expect_true("calibration failure raised", calibration_fail);
+        cycles_wait(4);
+        host_read(3'd5, value);
+        expect_true("cause is the LMS gain", value[16:14] == 3'b010);
+        expect_true("gain at the rail", dut.lms.gain == 12'hfff);
+        expect_true("lock cleared", !lock);
+        expect_true("loop off and preset on", !loop_enable && preset);
+        cycles_wait(4000);
+        expect_true("lock stays clear in FAILED", !lock && dut.state == 4'd11);
+        expect_true("no loss of lock raised", !lock_lost);
         report_case();
 
         // wrong sense at start
@@ -496,6 +580,24 @@ module control_tb;
         expect_true("band search ends at code 31", band == 5'd31);
         host_read(3'd5, value);
         expect_true("cause is the band search", value[16:14] == 3'b001);
+        report_case();
+
+        name = "failed_standby";
+        band_before = band;
+        host_write(3'd1, CONTROL_DEFAULT | 24'h1);
+        cycles_wait(1000);
+        host_write(3'd1, CONTROL_DEFAULT);
+        changes = 0;
+        for (int i = 0; i < 15000; i++) begin
+            @(posedge clk);
+            if (loop_enable || lock)
+                changes++;
+        end
+        host_read(3'd5, value);
+        expect_true("FAILED held through the wake", value[8:5] == 4'd11);
+        expect_true("loop kept off after the wake", changes == 0 && preset);
+        expect_true("causes unchanged", calibration_fail && value[16:14] == 3'b001);
+        expect_true("band kept", band == band_before);
         report_case();
 
         begin_case("above_every_band", N_30_8, 0.060);
@@ -527,7 +629,8 @@ module control_tb;
 
     task automatic standby_case(input string title, input bit new_word, input real kv_wanted,
                                 input real leak, input real first_latency, input real lock_point,
-                                input int hold_low);
+                                input int hold_low, input bit other_sense);
+        bit  swap_before;
         real wake;
         int  low_cycles;
         int  relock;
@@ -553,6 +656,8 @@ module control_tb;
             target = ratio(N_29_6) * FREF;
         end
         latency = first_latency;
+        swap_before = swap;
+        start_wrong = other_sense;
         host_write(3'd1, CONTROL_DEFAULT);
         droop = 0.0;
         wake  = $realtime;
@@ -589,6 +694,10 @@ module control_tb;
         if (hold_low > 0)
             expect_true("tune_low held over the window rule's 64 cycles", low_cycles > 64);
         expect_true("LOCKED entered only on a lock declared after the wake", stale_locked == 0);
+        if (other_sense) begin
+            expect_true("swap changed by the sense read at the wake", swap != swap_before);
+            expect_true("sense right after the wake", sense);
+        end
 
         // The plant starts the first count half a cycle into the oscillator
         // period and adds the DTC offset, against release_cycles of 4. The

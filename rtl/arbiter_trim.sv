@@ -17,6 +17,7 @@ module arbiter_trim #(
     input  logic       load,
     input  logic [3:0] load_value,
     input  logic       early,
+    input  logic       steady,
     output logic [3:0] trim,
     output logic       settled,
     output logic       fail
@@ -27,6 +28,7 @@ module arbiter_trim #(
     logic [1:0] reversals;
     logic       last_up;
     logic       stepped;
+    logic       slipped;
     logic       too_early;
     logic       too_late;
     logic [7:0] highs_now;
@@ -45,6 +47,7 @@ module arbiter_trim #(
             reversals <= '0;
             last_up   <= 1'b0;
             stepped   <= 1'b0;
+            slipped   <= 1'b0;
             settled   <= 1'b0;
             fail      <= 1'b0;
         end else if (load) begin
@@ -54,16 +57,23 @@ module arbiter_trim #(
             highs     <= '0;
             reversals <= '0;
             stepped   <= 1'b0;
+            slipped   <= 1'b0;
             settled   <= 1'b0;
             fail      <= 1'b0;
         end else if (run) begin
-            cycles <= cycles + 8'd1;
-            highs  <= highs_now;
+            cycles  <= cycles + 8'd1;
+            highs   <= highs_now;
+            slipped <= slipped || !steady;
 
             if (cycles == 8'(WINDOW - 1)) begin
-                cycles <= '0;
-                highs  <= '0;
+                cycles  <= '0;
+                highs   <= '0;
+                slipped <= 1'b0;
+            end
 
+            // A window with a cycle slip or a window flag is dropped, because
+            // early means nothing while the loop still pulls in.
+            if (cycles == 8'(WINDOW - 1) && !slipped && steady) begin
                 if (!too_early && !too_late) begin
                     settled <= 1'b1;
                 end else if ((too_early && trim == 4'd0) || (too_late && trim == 4'd15)) begin

@@ -19,6 +19,7 @@ module lock_detect #(
     input  logic trim_settled,
     input  logic tune_low,
     input  logic tune_high,
+    output logic one_edge,
     output logic lock,
     output logic lost,
     output logic step_up,
@@ -61,7 +62,8 @@ module lock_detect #(
         end
     end
 
-    assign seen = toggle_sync ^ toggle_last;
+    assign seen     = toggle_sync ^ toggle_last;
+    assign one_edge = seen;
 
     // ==========================================================================
     // Lock and loss of lock

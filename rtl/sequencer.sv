@@ -57,6 +57,7 @@ module sequencer #(
     logic        pending;
     logic        searched;
     logic        waking;
+    logic        failed;
 
     assign state = current;
     assign band  = search_busy ? search_band : held_band;
@@ -70,6 +71,19 @@ module sequencer #(
         timer   <= '0;
     endtask
 
+    // FAILED stops short of lock from every state that enters it
+    task automatic fail(input logic [2:0] cause);
+        enter(FAILED);
+        failed       <= 1'b1;
+        fail_event   <= 1'b1;
+        fail_cause   <= cause;
+        preset       <= 1'b1;
+        loop_enable  <= 1'b0;
+        tracking     <= 1'b0;
+        trim_run     <= 1'b0;
+        lock_restart <= 1'b1;
+    endtask
+
     always_ff @(posedge clk) begin
         if (reset) begin
             current        <= BIAS;
@@ -78,6 +92,7 @@ module sequencer #(
             pending        <= 1'b0;
             searched       <= 1'b0;
             waking         <= 1'b0;
+            failed         <= 1'b0;
             qvco_enable    <= 1'b0;
             swap           <= 1'b0;
             preset         <= 1'b0;
@@ -135,11 +150,16 @@ module sequencer #(
                     SENSE: begin
                         if (!sense)
                             swap <= ~swap;
-                        if (waking && searched && !pending) begin
+                        if (waking && failed && !pending) begin
+                            enter(FAILED);
+                            preset         <= 1'b1;
+                            divider_enable <= 1'b1;
+                        end else if (waking && searched && !pending) begin
                             enter(ALIGN);
                             divider_enable <= 1'b0;
                         end else begin
                             enter(PRESET);
+                            failed         <= 1'b0;
                             preset         <= 1'b1;
                             divider_enable <= 1'b1;
                             trim_restart   <= 1'b1;
@@ -160,9 +180,7 @@ module sequencer #(
                         if (pending) begin
                             enter(PRESET);
                         end else if (search_fail) begin
-                            enter(FAILED);
-                            fail_event <= 1'b1;
-                            fail_cause <= 3'b001;
+                            fail(3'b001);
                         end else begin
                             enter(ALIGN);
                             divider_enable <= 1'b0;
@@ -207,11 +225,7 @@ module sequencer #(
                             trim_restart   <= 1'b1;
                             lock_restart   <= 1'b1;
                         end else if (trim_fail || lms_fail) begin
-                            enter(FAILED);
-                            fail_event <= 1'b1;
-                            fail_cause <= {trim_fail, lms_fail, 1'b0};
-                            tracking   <= 1'b0;
-                            trim_run   <= 1'b0;
+                            fail({trim_fail, lms_fail, 1'b0});
                         end else if (current == LOCKED && (step_up || step_down) &&
                                      !(step_up && held_band == 5'd31) &&
                                      !(step_down && held_band == 5'd0)) begin
@@ -220,6 +234,8 @@ module sequencer #(
                             preset       <= 1'b1;
                             loop_enable  <= 1'b0;
                             tracking     <= 1'b0;
+                            trim_run     <= 1'b0;
+                            trim_restart <= 1'b1;
                             lock_restart <= 1'b1;
                         // lock is still the stale one in the first cycle of
                         // TRACK, until the restart from RELEASE has cleared it
@@ -234,9 +250,10 @@ module sequencer #(
                         waking      <= 1'b1;
                     end
 
-                    // stops short of lock until a new channel word
+                    // held across standby and wake until a new channel word
                     FAILED: if (pending) begin
                         enter(PRESET);
+                        failed         <= 1'b0;
                         preset         <= 1'b1;
                         loop_enable    <= 1'b0;
                         divider_enable <= 1'b1;

@@ -65,6 +65,7 @@ module synth_ctrl #(
     logic        trim_restart;
     logic        trim_settled;
     logic        trim_fail;
+    logic        one_edge;
     logic        lock_restart;
     logic        lost;
     logic        step_up;
@@ -228,6 +229,7 @@ module synth_ctrl #(
         .load       (trim_load),
         .load_value (write_data[3:0]),
         .early      (early_taken),
+        .steady     (one_edge && !tune_low_sync && !tune_high_sync),
         .trim       (trim),
         .settled    (trim_settled),
         .fail       (trim_fail)
@@ -257,6 +259,7 @@ module synth_ctrl #(
         .trim_settled (trim_settled),
         .tune_low     (tune_low_sync),
         .tune_high    (tune_high_sync),
+        .one_edge     (one_edge),
         .lock         (lock),
         .lost         (lost),
         .step_up      (step_up),

@@ -106,7 +106,7 @@ synth_ctrl (rtl/synth_ctrl.sv) holds the control logic, one module a file, all c
 | edge_counter | 12-bit counter of divided edges, handshake to the reference domain |
 | arbiter_trim | trim loop that balances early |
 | dtc_lms | sign-sign LMS on the DTC gain over balanced windows |
-| lock_detect | lock, loss of lock and the window flags |
+| lock_detect | lock, loss of lock, the window flags and the one-edge flag of each cycle |
 | synchronizer | two-stage synchroniser of sense, tune_low and tune_high |
 | modulator | first-order modulator and DTC code (Section 1) |
 
@@ -169,6 +169,14 @@ The registers are listed below. The channel word is P in units of 2^-20, so N = 
 | | | 13:9 | | band, read only |
 | | | 16:14 | | failure causes: trim, LMS gain, band search |
 
+The pump current is one code for every part and every corner, code 4 (500 uA), for every band. The logic gives icp as icp_table[3 k +: 3] for band 4k to 4k + 3 when CONTROL bit 2 is set and as CONTROL bits 5:3 otherwise. The reset values make both sources give code 4, as listed below, so the register layout needs no change and the code does not depend on how icp is chosen. The model reads these reset values from rtl/registers.sv and judges every lock point with the code they give.
+
+| Reset value | Source in rtl/registers.sv | icp it gives |
+|---|---|---|
+| CONTROL bit 2 = 0 (icp_by_band) | control reset {1'b0, 1'b1, 4'd4, 3'd4, 1'b0, 1'b0, 1'b0} | CONTROL bits 5:3 |
+| CONTROL bits 5:3 = 4 (icp_fixed) | same | 4 for every band |
+| ICP_TABLE = 0x924924 | icp_table reset {8{3'd4}} | 4 for every band with bit 2 set |
+
 ### 7.3 Sequences
 
 The sequencer steps are given below in reference cycles.
@@ -177,18 +185,20 @@ The sequencer steps are given below in reference cycles.
 |---|---|---|
 | BIAS | all off | after 250 cycles (2 us) |
 | START | QVCO on, preset on at a cold start | after 32 cycles |
-| SENSE | swap toggled when sense is low | next cycle, to PRESET, or to ALIGN at a wake with nothing pending |
+| SENSE | swap toggled when sense is low | next cycle, to PRESET, or at a wake with nothing pending to FAILED after a failed calibration and to ALIGN otherwise |
 | PRESET | preset, divider and modulator running | after 64 cycles, starting the search |
 | SEARCH | band from the search | at its end, to ALIGN, to FAILED on an end code out of range, to PRESET on a word written meanwhile |
-| SETTLE | preset, band stepped by the window rule | after 64 cycles |
+| SETTLE | preset, band stepped by the window rule, loop off, trim loop and LMS stopped and restarted | after 64 cycles |
 | ALIGN | divider stopped two cycles, p shortened for the next count | to RELEASE |
 | RELEASE | divider_enable rises on a rising edge | next cycle, with loop_enable requested and preset released |
 | TRACK | loop closed; trim loop from cycle 512; LMS once trim has settled | to LOCKED on lock from its second cycle, to PRESET on a new word, a loss or 8192 cycles without lock |
 | LOCKED | as TRACK, counting on from the cycles of TRACK | to SETTLE on the window rule, to PRESET on a new word or a loss |
 | STANDBY | QVCO, divider, pump and preset off; band, trim, gain, modulator and lock held | to START at wake |
-| FAILED | held, trim and LMS frozen | to PRESET on a new word |
+| FAILED | preset on, loop off, lock cleared, trim and LMS frozen, divider running | to PRESET on a new word; standby and wake return to it |
 
 A channel word written during standby is held pending, and the wake then passes through PRESET and the search. A wake with nothing pending goes from SENSE straight to ALIGN, so vtune keeps its held value, and lock is cleared only at the TRACK that follows. The window rule acts only while lock is declared, and lock is declared again only after the wake (review G3). TRACK ignores lock in its first cycle, because lock there is still the one from before the restart. The trim loop starts at cycle 512 counted from the start of TRACK also when lock comes first, which after a wake it does within about 300 cycles. A loss of lock or an acquisition that runs past 8192 cycles raises lock_lost.
+
+Every entry to FAILED, from the search or from TRACK and LOCKED, clears lock through the lock detector's restart, drops loop_enable and sets preset, so the part never reports lock and a calibration failure at once (review H5). A failed flag keeps the state across standby. The wake reads the sense again and then returns to FAILED with the loop off and the causes unchanged, until a new channel word restarts the sequence from the search (review H6). A band step by the window rule clears trim_run and restarts the trim loop and the LMS windows, as a channel change does, and TRACK starts the trim loop again at cycle 512 (review H4). The trim code itself is kept.
 
 The first count after a release is p - release_cycles, less one more period when the residue that the modulator shows at the release is at least one half (residue bit 19). That residue belongs to the count before the held P, and the held P and its code span N plus that residue in oscillator periods. Without the extra period the first feedback edge would move with the residue held at standby by up to one period. With it the edge stays within half a period of the rounding of release_cycles to the release latency.
 
@@ -196,7 +206,7 @@ The first count after a release is p - release_cycles, less one more period when
 
 Band search counts divided edges over 2048 reference cycles per band. The count runs in edge_counter, clocked by the divided edge. run is raised in the reference domain for 2048 cycles, and the counter starts and stops two divided edges after each change of run, so the window is 2048 cycles within one edge. Its busy flag returns through a synchroniser, and the count is taken when busy has fallen. A divider that never answers within 64 cycles gives a count of zero. A count above 2048 keeps the bit under trial, because a higher code lowers the frequency. After five trials the two neighbours c and c + 1 are counted again (30 and 31 at the top), and the one nearer 2048 is kept, so both end codes are counted. The search fails when it ends at code 0 with a count more than 16 under 2048, or at code 31 with a count more than 16 over it (16 counts are 29 MHz at N = 30).
 
-early is taken on the falling edge after the rising edge that it judged. The residue taken on the same edge is still the one of the count whose feedback edge was judged, because the modulator moves it on that edge too. An arbiter whose decision comes a cycle later is paired one residue further back when CONTROL bit 11 is set. The trim loop counts early over 64-cycle windows. Over 40 highs steps trim down, under 24 steps it up, and in between the loop has settled. Two reversals of direction also count as settled, because a quiet loop gives early all high or all low. An end code that wants to step further is a calibration failure. With CONTROL bit 1 set the loop goes on stepping after it has settled, so trim toggles between its two nearest codes (review F9).
+early is taken on the falling edge after the rising edge that it judged. The residue taken on the same edge is still the one of the count whose feedback edge was judged, because the modulator moves it on that edge too. An arbiter whose decision comes a cycle later is paired one residue further back when CONTROL bit 11 is set. The trim loop counts early over 64-cycle windows. Over 40 highs steps trim down, under 24 steps it up, and in between the loop has settled. Two reversals of direction also count as settled, because a quiet loop gives early all high or all low. An end code that wants to step further is a calibration failure. A window is dropped, with no step and no failure, when any of its cycles saw other than exactly one divided edge or had a window flag set, because early means nothing while the loop still pulls in or holds vtune at a window end. With CONTROL bit 1 set the loop goes on stepping after it has settled, so trim toggles between its two nearest codes (review F9).
 
 The LMS counts, over 64-cycle windows, the residues above one half and the agreements of early with that bit. A window is balanced when 16 to 48 residues are above one half, and only a balanced window moves the gain, by one step in the sign of the agreements less the disagreements. An integer channel, or a fraction a few steps from one, never balances, so the gain holds there (review R9). A balanced window that would move the gain past 0 or 4095 is a calibration failure.
 
@@ -248,6 +258,11 @@ Scenario 9 serves the standby bench. In the first cycle after reset the wrapper 
 - The bucket first idled at 0 V, and its drain took about 75 time points a period, because the charge tolerance of a nearly empty capacitor is tight. It idles at 30 V, and the drain takes a few.
 - After a wake TRACK went to LOCKED in its first cycle on the lock left from before the standby, because the restart from RELEASE clears lock one cycle later. LOCKED then also never raised the trim loop, which starts at cycle 512 of TRACK, so the trim loop and the LMS stayed off after every wake and an acquisition that failed after a wake had no time limit. The standby cases of control_tb.sv now check both, and they failed (listed misses) until TRACK ignored lock in its first cycle and LOCKED went on counting the cycles of TRACK to start the trim loop.
 - The standby deck had both a .tran line and a .control block with run, so its transient ran twice. It now starts the transient in the control block.
+- A band step by the window rule left trim_run set, so the trim loop and the LMS ran through the preset and the pull-in (review H4). On the RTL of commit 6c5825d the band_step_trim_15 and band_step_trim_0 cases each gave four listed misses: trim_run high during SETTLE, ALIGN and RELEASE, a trim failure at the end code during the pull-in, no lock again and a status bit. The band step now clears trim_run and restarts the trim loop and the LMS windows, and TRACK starts the trim loop at cycle 512.
+- With the trim loop restarted at a band step, loss_of_lock failed with five listed misses. The oscillator moved by 200 MHz, the window rule stepped the band by one, and the plant's integrator sat at its 0 V rail while the proportional path held the phase about 3 ns off with no cycle slip. The restarted trim loop read early high in every window and walked to code 0, so the part went to FAILED with a trim cause instead of timing out the acquisition and searching again. Dropping only the windows with a cycle slip left the case failing, because the plant slipped no cycle. The trim loop now also drops every window in which tune_low or tune_high was set.
+- FAILED entered from TRACK or LOCKED kept lock and loop_enable (review H5). On the RTL of commit 6c5825d the lms_rail case gave three listed misses: lock still high after the LMS failure, the loop still on with preset off, and lock still high 4000 cycles later. Every entry to FAILED now restarts the lock detector, drops loop_enable and sets preset.
+- A wake after a failed calibration passed SENSE with searched set and enabled the loop on the failed band (review H6). On the RTL of commit 6c5825d failed_standby gave two listed misses: the loop was enabled after the wake, and the trim walked to code 0 and added the trim cause. A failed flag now returns the wake to FAILED until a new channel word.
+- Only the cold start of wrong_sense set the wrong sense, so a sequencer that skipped the sense read at a wake passed every case (review H7). A copy of the RTL with the swap gated off at a wake (outside the project) gave the two listed misses of standby_other_sense and met every other check, so the case now holds that read.
 - With the reference from a d_source of exact edges, the cold start on the model chose band 13 for 3.7875 GHz where band 14 is nearer. The wrapper's print of each search count showed 2037 and 2041 for band 14 and 2052 and 2050 for band 13, while the model's divided net held 2044 and 2059 edges over the same windows, so the logic's edge counter missed 3 to 9 edges a window. The same deck with the reference from a 1 ps pulse source through an adc_bridge counted 2044 and 2059 exactly, and chose band 14. The cause inside d_cosim was not traced. The logic bench keeps the pulse source. The standby bench keeps the d_source, because it runs no band search and in lock the divided edge sits near the rising reference edge, where no edge was missed (no loss of lock was raised in any standby run), and because the pulse source's breakpoints cost it about 25 CPU-seconds a run.
 - The first feedback edge after a wake landed 352 ps late on the model at every corner, and 355 ps in the standby test of the behavioural model, against one oscillator period (264 ps). There were two causes. The bench rounded release_cycles from a first count at N, which gave 5 where the release latency is 5.7 periods (6.1 with the logic's 100 ps clock-to-output time). And the held P and its code span N plus the residue of the count before, so with a fixed release_cycles the edge moved with the residue held at standby by up to one period. With release_cycles at 6 and the old logic, standby times stepped over six reference cycles (the behavioural test's tuning, 2 us of standby, working tree on top of commit 1b96bc6) put the edge between 66 and 256 ps. The logic now takes one more period off the first count when the residue shown at the release is at least one half, and the bench sets release_cycles to the latency of the logic, divider and DTC at code 0, rounded to whole periods. The same six runs then read -100 to 140 ps. In control_tb.sv the standby cases now check the first feedback edge against the plant's latency. With the old logic the edge came 238 ps late in the standby case and 160 ps late in the two window cases (three listed misses), and with the new logic 26 and 104 ps early.
 
@@ -263,7 +278,7 @@ The cases of part 2 are listed below.
 
 | Case | Set-up | Checked |
 |---|---|---|
-| registers | reset values | channel, control, icp table, trim and gain read back; icp from the table |
+| registers | reset values | channel, control, icp table, trim and gain read back; icp 4 for every band forced into the sequencer, with the table off and on; a written table read by entry k for bands 4k to 4k + 3 |
 | refused | words of 31.0, 29.5 and one step under 29.6, then 30.8 | refused with the old word kept and the bit raised; cleared by a write of one; 30.8 taken |
 | cold_3700, cold_3787, cold_3850 | N = 29.6, 30.3, 30.8 from reset | lock, band nearest the target, vtune inside 0.6 to 1.9 V, within 10 ppm, gain within 1% of one period, no status, sense right |
 | integer_30, near_integer | N = 30.0 and 30.0 plus 3 steps | lock, gain unchanged over 8000 cycles after lock |
@@ -275,26 +290,31 @@ The cases of part 2 are listed below.
 | standby_channel | 29.6 written during standby | search at wake, lock on the band nearest 3.70 GHz |
 | standby_window | Kv 20 MHz/V, lock at 0.61 V, 30 mV droop, first feedback edge one period early | as standby |
 | standby_window_held | as standby_window with tune_low held 200 cycles after wake | as standby, the band kept although tune_low was held past 64 cycles |
+| standby_other_sense | as standby, the QVCO restarts in the other sense at wake | as standby, swap changed by the sense read at the wake and the sense right |
 | window_step | tune_low forced 80 cycles in lock | band up by one, lock cleared and declared again |
+| band_step_trim_15, band_step_trim_0 | N = 30.3, pump zero 17 ps late or 19 ps early, so trim settles at 15 or 0; tune_low forced 80 cycles in lock | trim settled at the end code before the step, band up by one, trim_run low from the step until cycle 512 of TRACK, lock again, trim loop running, no status |
+| lms_rail | N = 29.6, DTC of 0.26 ps a code (one period needs gain 4158), gain loaded at 4060 | lock, then calibration failure with cause 010 and gain 4095, lock cleared, loop off and preset on, lock still clear 4000 cycles later in FAILED, no loss of lock |
 | wrong_sense | first start in the wrong sense | swap set, sense right, lock |
 | below_every_band, above_every_band | oscillator faster, slower than the target in every band | no lock, calibration failure from the band search at code 31, 0 |
+| failed_standby | below_every_band, then 1000 cycles of standby and a wake | FAILED held over 15000 cycles after the wake, loop_enable and lock never high, preset on, causes still 001, band kept |
 | trim_end | arbiter offset of 60 ps | no lock, trim at an end code, calibration failure from the trim |
 
 The model case checks lock, the band nearest the target, the frequency within 10 ppm over the last microsecond, vtune inside the window and no status bit.
 
 ### 9.1 Results
 
-The figures below come from `signoff sim signoff/dryquadsynth.toml logic --corner tt` on the working tree on top of commit 1b96bc6. Parts 1 and 2 are RTL in Icarus, part 3 is the RTL in Verilator around the behavioural model with typed-in tt values (schematic).
+The figures below come from `signoff sim signoff/dryquadsynth.toml logic` (run folder build/runs/logic, one core) on the working tree on top of commit 6c5825d. Parts 1 and 2 are RTL in Icarus, part 3 is the RTL in Verilator around the behavioural model with typed-in tt values (schematic).
 
 | Figure | Value |
 |---|---|
 | logic.reset_unknowns | 0 |
-| logic.checks | 119 |
+| logic.checks | 159 |
 | logic.failures | 0 |
-| cpu_s, whole bench | 165.4 |
-| cpu_s, ngspice run of the model case | 152.1 |
+| cpu_s, whole bench | 160.6 |
+| cpu_s, ngspice run of the model case | 145.8 |
+| user and system time of the signoff sim command | 153.9 and 8.1 s |
 
-The run shared the machine with other runs at a load average of about 8, and the same bench read 147.7 CPU-seconds (116 checks, before the first-edge check) at a lower load. Every case of part 2 met its checks. Their lock figures are listed below.
+Every case of part 2 met its checks. Their lock figures are listed below.
 
 | Case | Band | vtune (V) | Error (ppm) | Gain | Trim |
 |---|---|---|---|---|---|
@@ -307,6 +327,10 @@ The run shared the machine with other runs at a load average of about 8, and the
 | mismatch_minus | 16 | 1.183 | 0.00 | 2521 | 4 |
 | early_late | 16 | 1.183 | 0.02 | 2521 | 8 |
 | channel_change | 11 | 1.100 | -0.08 | 2423 | 8 |
+| band_step_trim_15, after the step | 14 | 1.608 | -0.01 | 2461 | 14 |
+| band_step_trim_0, after the step | 14 | 1.608 | -0.02 | 2453 | 1 |
+
+In both band step cases the trim had settled at its end code (15 and 0) before the step, stayed stopped from the step to cycle 512 of TRACK, and settled one code inside after it. In lms_rail the gain reached 4095 after lock, the part entered FAILED with cause 010, and lock, loop_enable and lock_lost were low 4000 cycles later. In failed_standby the part returned to FAILED at the wake on band 31 with cause 001. In standby_other_sense swap was set by the sense read at the wake and the plant locked again 294 cycles after it.
 
 One period is 2521 gain steps at 3.70 GHz, 2464 at 3.7875 GHz and 2424 at 3.85 GHz, and the initial gain is 2452. After 100 us of standby the plant locked again 294 cycles (2.35 us) after wake, and 344 cycles with the lock point at 0.61 V, a 30 mV droop and the first feedback edge one period early. The first feedback edge after the wake came 26 ps before the plant's expected latency in the standby case and 104 ps before it in the two window cases, against a limit of half a period (132 ps). tune_low was then held for 86 cycles after wake, and for 200 in the held variant, and the band did not move in either.
 
