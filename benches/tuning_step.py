@@ -15,7 +15,7 @@ HERE    = Path(__file__).resolve().parent
 DECK    = HERE / "tuning_step.cir"
 FIXTURE = HERE / "model_qvco.inc"
 AT      = 5.0e-9       # swing within 1% by 3.6 ns
-RECORD  = 40e-9        # after the step, four times the longest tau it can judge
+RECORDS = (25e-9, 60e-9)  # after the step, the longer for a tau over 6.25 ns
 GUESS   = 3.775e9      # timing of the Q start kick only
 
 
@@ -26,12 +26,25 @@ def case(band, vtune, step, stop):
                    f".param quarter={0.25 / GUESS:.4e}", f".csparam stop={stop:.4e}"] + levels
 
 
-def response(corner, band, vtune, folder, step=0.02, record=RECORD):
+def response(corner, band, vtune, folder, step=0.02, records=RECORDS):
     """Settled gain kv (Hz/V), share acting at once, tau (s) and f0 (Hz) at one lock point.
 
     One vtune step on transistors at band and vtune, read against the same
-    run without the step.
+    run without the step. A record too short for the tau it shows is run
+    again with the next, longer one.
     """
+    for k, record in enumerate(records):
+        try:
+            return step_run(corner, band, vtune, folder, step, record)
+        except measure.ShortRecord as error:
+            message = f"tuning step at band {band}, {vtune:.3f} V: {error}"
+            if k == len(records) - 1:
+                raise spice.BenchError(message) from error
+            print(f"{message}, run again longer", flush=True)
+    raise spice.BenchError("no record length to run")
+
+
+def step_run(corner, band, vtune, folder, step, record):
     if not (0.0 < vtune < corner.vdd and step != 0 and record > 0):
         raise spice.BenchError(f"no step of {step} V from {vtune} V over {record} s")
     folder = Path(folder)
@@ -55,6 +68,8 @@ def response(corner, band, vtune, folder, step=0.02, record=RECORD):
         if last.size < 3:
             raise measure.MeasureError("too few edges at the end of the still run")
         f0 = (last.size - 1) / (2.0 * (last[-1] - last[0]))
+    except measure.ShortRecord:
+        raise
     except measure.MeasureError as error:
         raise spice.BenchError(f"tuning step at band {band}, {vtune:.3f} V: {error}") from error
     return dict(kv=kv, share=share, tau=tau, f0=float(f0))

@@ -9,6 +9,10 @@ class MeasureError(ValueError):
     """A waveform that cannot give the figure asked of it."""
 
 
+class ShortRecord(MeasureError):
+    """A record too short for the time constant it holds."""
+
+
 def _trace(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -269,7 +273,7 @@ def tuning_response(time, extra, at, step, spans=4.0, misfit=0.02):
         raise MeasureError(f"the extra phase does not follow one time constant "
                            f"(rms misfit {rms / scale:.3f} of its end)")
     if span < spans * tau:
-        raise MeasureError(f"a record of {span * 1e9:.1f} ns is too short for tau "
+        raise ShortRecord(f"a record of {span * 1e9:.1f} ns is too short for tau "
                            f"{tau * 1e9:.1f} ns")
     kv = gain / step
     if kv <= 0:

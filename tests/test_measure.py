@@ -150,7 +150,7 @@ def test_tuning_response_of_a_known_step(step, share, tau):
 def test_tuning_response_refuses_a_record_too_short_for_its_tau():
     stepped, still = tuning_runs(70e6, 0.5, 20e-9, 0.02)
     time, extra = measure.extra_phase(stepped, still, AT)
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.ShortRecord):
         measure.tuning_response(time, extra, AT, 0.02)
 
 

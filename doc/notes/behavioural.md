@@ -6,9 +6,13 @@ The behavioural synthesizer is the subcircuit synth_model in model/synth_model.c
 
 The oscillator computes its frequency from the tuning curve below, with b the band code and v the tuning voltage, in GHz.
 
-    1 / f^2 = tune_a0 + tune_ab b + (tune_a1 + tune_abv b) v + tune_a2 v^2
+    1 / f^2 = tune_a0 + tune_ab b + (tune_a1 + tune_abv b) u + tune_a2 u^2
 
-The frequency is held at zero until t_start after qvco_enable rises, and is scaled by 1 + start_shift exp(-t / start_tau) after that, with t the time since the start. The module integrates the frequency into a count node of 1 V a cycle (1 pF charged by 1 mA a GHz) while the divider runs. The count holds the cycles still to go. Each divided edge that opens a count latches P and adds 16 + P cycles to it, and the feedback edge (divided) rises when the count falls to the threshold below.
+The curve is the settled one, and u carries the oscillator's tuning response. A share a (tune_share) of a vtune step acts at once and the rest follows with the time constant tau (tune_tau), so the gain is Kv (1 + s a tau) / (1 + s tau).
+
+    u = a v + (1 - a) v_slow,    tau dv_slow/dt = v - v_slow
+
+v_slow is an internal node of the module, at v in the operating point. With tune_share = 1 (the default of the subcircuit) the oscillator follows vtune at once, as before. The frequency is held at zero until t_start after qvco_enable rises, and is scaled by 1 + start_shift exp(-t / start_tau) after that, with t the time since the start. The module integrates the frequency into a count node of 1 V a cycle (1 pF charged by 1 mA a GHz) while the divider runs. The count holds the cycles still to go. Each divided edge that opens a count latches P and adds 16 + P cycles to it, and the feedback edge (divided) rises when the count falls to the threshold below.
 
     threshold = -f (div_delay + dtc_offset + dtc_lsb code + dtc_inl sin(2 pi dtc_inl_periods code / 1024))
 
@@ -47,6 +51,7 @@ The parameters, their units and what each is measured from are given in the foll
 | Parameter | Unit | Measured from |
 |---|---|---|
 | tune_a0 ... tune_a2 | 1/GHz^2 | QVCO plateau runs on transistors (standby bench: the band nearest 3.7875 GHz at 0.7, 1.25 and 1.8 V), fitted by behavioural.fit_tuning |
+| tune_share, tune_tau | 1, s | benches/tuning_step.py, one 20 mV step of vtune at a lock point on transistors (step_response takes them from its response argument); 1 and 1 ns by default, which is no lag |
 | t_start | s | the QVCO bench's start window (3.6 ns from its operating point to a swing within 1%) |
 | start_shift, start_tau | 1, s | 0 in the standby bench, which takes the frequency after enable from plateau runs that start at enable |
 | div_latency, div_delay | s | 1 ns and 400 ps by default, the loop bench's divider delay in step_response |
