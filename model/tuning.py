@@ -6,12 +6,17 @@
 at vtune v is the curve c(v) of one band s read in full plus (b - s) p(v),
 where p is the share of one bank code, taken as linear in v. The settled
 gain is Kv = df/dv = -f^3 (c'(v) + (b - s) p'(v)) / 2.
+
+c(v) is a cubic spline through the levels, not one cubic fitted to all of
+them, because the varactor's slices give Kv a shape that a single cubic
+bends away from at the window ends.
 """
 
 from dataclasses import dataclass
 
 import numpy as np
 from numpy.polynomial import Polynomial
+from scipy.interpolate import CubicSpline, PPoly
 
 
 class TuningError(ValueError):
@@ -53,8 +58,8 @@ def _frequencies(levels, frequencies, least):
 @dataclass(frozen=True)
 class Bank:
     band: int              # read in full
-    curve: Polynomial      # c(v), 1/f^2 of that band in 1/GHz^2
-    per_code: Polynomial   # p(v), 1/f^2 of one code in 1/GHz^2
+    curve: CubicSpline     # c(v), 1/f^2 of that band in 1/GHz^2
+    per_code: Polynomial   # p(v), 1/f^2 of one code in 1/GHz^2, a straight line
 
     def inverse(self, band, vtune):
         return self.curve(vtune) + (band - self.band) * self.per_code(vtune)
@@ -68,7 +73,7 @@ class Bank:
 
     def kv(self, band, vtune):
         """Settled gain (Hz/V)."""
-        slope = self.curve.deriv()(vtune) + (band - self.band) * self.per_code.deriv()(vtune)
+        slope = self.curve(vtune, 1) + (band - self.band) * self.per_code.deriv()(vtune)
         return -0.5 * self.frequency(band, vtune) ** 3 * slope / 1e18
 
     def holding(self, target, window=WINDOW):
@@ -82,9 +87,15 @@ class Bank:
 
     def lock_point(self, band, target, window=WINDOW):
         """Tuning voltage of the target on one band and the settled Kv there."""
-        equation = self.curve + (band - self.band) * self.per_code - (1e9 / target) ** 2
-        roots = [r.real for r in equation.roots()
-                 if abs(r.imag) < 1e-9 and window[0] - 1e-9 <= r.real <= window[1] + 1e-9]
+        # the straight line added to each piece of the spline, in its local variable
+        line = (band - self.band) * self.per_code - (1e9 / target) ** 2
+        offset, slope = (list(line.convert().coef) + [0.0, 0.0])[:2]
+        pieces = self.curve.c.copy()
+        pieces[-1] += offset + slope * self.curve.x[:-1]
+        pieces[-2] += slope
+        equation = PPoly(pieces, self.curve.x)
+        roots = [float(r) for r in equation.roots(extrapolate=False)
+                 if window[0] - 1e-9 <= r <= window[1] + 1e-9]
         if not roots:
             raise TuningError(f"band {band} does not reach {target / 1e6:.1f} MHz in the window")
         vtune = float(min(roots, key=lambda r: abs(r - PRESET)))
@@ -111,8 +122,8 @@ class Bank:
 def fit_bank(band, levels, frequencies, second, second_levels, second_frequencies):
     """Bank from one band read at four or more levels and a second band at two or more.
 
-    c(v) is a cubic through 1/f^2 of the first band, and p(v) the straight
-    line through the second band's excess over it, per code.
+    c(v) is a cubic spline through 1/f^2 of the first band, and p(v) the
+    straight line through the second band's excess over it, per code.
     """
     levels, frequencies = _frequencies(levels, frequencies, 4)
     second_levels, second_frequencies = _frequencies(second_levels, second_frequencies, 2)
@@ -120,7 +131,7 @@ def fit_bank(band, levels, frequencies, second, second_levels, second_frequencie
         raise TuningError(f"bands {band} and {second} cannot give the share of a code")
     if second_levels[0] < levels[0] - 1e-9 or second_levels[-1] > levels[-1] + 1e-9:
         raise TuningError("the second band is read outside the first band's levels")
-    curve = Polynomial.fit(levels, (1e9 / frequencies) ** 2, 3).convert()
+    curve = CubicSpline(levels, (1e9 / frequencies) ** 2)
     excess = ((1e9 / second_frequencies) ** 2 - curve(second_levels)) / (second - band)
     if np.any(excess <= 0):
         raise TuningError(f"band {second} does not run below band {band} by its code")
