@@ -12,7 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+import divider
 import loop
+import loop_model
 import oscillator
 import spice
 from control import FIELDS, LIBRARY, RTL, STATUS, WRAPPER, reference_edges
@@ -34,6 +36,8 @@ HOLD     = 1e-6                        # the frequency must hold inside its wind
 WINDOW   = 0.6                         # tune_low threshold, V
 INSIDE   = 0.010                       # G3 lock point above the window edge, V
 DROOP    = 0.030                       # G3 droop over the standby, V
+FIRST_COUNT = 30                       # cycles of the divider delay run's first count, P = 14
+ENABLE_EDGE = 50e-12                   # ramp of that run's enable source
 
 
 # ==============================================================================
@@ -48,6 +52,51 @@ def leakage(corner, vlock, folder):
     body = f".param vdd={corner.vdd} vdd_cmos={corner.vdd_cmos} vlock={vlock:.6f}\n" + body
     result = spice.run("leak", spice.deck(title, body, corner, levels=levels), folder)
     return result["i(vprobe_pump)"], result["i(vprobe_var)"]
+
+
+def divider_timing(corner, folder):
+    """Divider delay, release latency and first edge after the release, from one run."""
+    delay = loop.divider_delay(corner, folder)
+    table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
+    latency, first = release_latency(table, corner.vdd_cmos / 2, delay)
+    return delay, latency, first
+
+
+def release_latency(table, half, delay):
+    """Latency that puts the model's first divided edge where the transistors put theirs.
+
+    table is the divider delay run's wrdata. The latency is the first edge
+    after the release, less the first count and the delay, as the model adds
+    them. Gives the latency and that first edge, both from the release.
+    """
+    column = 2 * divider.SIGNALS.index("v(xdut.mod1)") + 1
+    if table.ndim != 2 or table.shape[1] <= column:
+        raise spice.BenchError(f"the divider table has shape {table.shape}")
+    try:
+        edges = measure.crossings(table[:, 0], table[:, column], half, 1)
+    except measure.MeasureError as error:
+        raise spice.BenchError(f"divider table: {error}") from error
+    edges = edges[edges > divider.RELEASE]
+    if edges.size == 0:
+        raise spice.BenchError("the divider gave no edge after its release")
+    first = edges[0] - divider.RELEASE - ENABLE_EDGE / 2
+    latency = first - FIRST_COUNT / TARGET - delay
+    if not np.isfinite(latency) or latency <= 0:
+        raise spice.BenchError(f"the first divider edge at {first * 1e9:.3f} ns comes before "
+                               "its first count could end")
+    return float(latency), float(first)
+
+
+def blocks(corner, folder):
+    """Model parameters of the filter, pump, divider and DTC, from their runs at the corner."""
+    filter_ = loop_model.filter_values(corner, folder / "filter")
+    currents, _ = loop_model.pump_currents(corner, folder / "pump")
+    delay, latency, first = divider_timing(corner, folder / "divider")
+    lsb, offset = loop.dtc_step(corner, folder / "dtc")
+    values = {"r": filter_.r, "c1": filter_.c1, "c2": filter_.c2,
+              "icp_unit": currents[behavioural.ICP_CODE] / (4 + behavioural.ICP_CODE),
+              "div_delay": delay, "div_latency": latency, "dtc_lsb": lsb, "dtc_offset": offset}
+    return values, first
 
 
 # ==============================================================================
@@ -67,6 +116,12 @@ def release_cycles(values, f, early=0):
     """
     latency = LOGIC + values["div_latency"] + values["div_delay"] + values["dtc_offset"]
     cycles = int(round(latency * f)) + early
+
+    # A latency past the register's reach aims the first feedback edge one
+    # reference period later, at the first reference edge that the PFD sees
+    # after its enable. Two periods would leave that edge unpaired.
+    if cycles > 15:
+        cycles = int(round(latency * f - N)) + early
     if not 0 <= cycles <= 15:
         raise spice.BenchError(f"release_cycles of {cycles} is out of the register's reach")
     return cycles
@@ -151,6 +206,9 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
         raise spice.BenchError("loop_enable did not fall at standby and rise after the wake")
     asleep = np.count_nonzero((up > held[0]) & (up < freed[0]))
     droop = measured(text, "vtune_sleep") - measured(text, "vtune_wake")
+    for name in ("swap", "sequence"):
+        if name not in changes:
+            raise spice.BenchError(f"{name} was not recorded")
     return {"relock_us": 1e6 * relock, "first_edge_ps": 1e12 * first_error,
             "up_in_standby": asleep, "droop_mv": 1e3 * droop,
             "tune_low_cycles": longest_high(changes.get("tune_low", []), wake, stop) / PERIOD,
@@ -159,7 +217,16 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
             "calibration_fail": max(line["calibration_fail"] for line in lines),
             "lock_lost": max(line["lock_lost"] for line in lines),
             "word_refused": max(line["word_refused"] for line in lines),
-            "band_after_wake": lines[-1]["band"], "cpu_s": cpu}
+            "band_after_wake": lines[-1]["band"],
+            "swap_before": int(level_at(changes["swap"], sleep) == "1"),
+            "swap_after": int(level_at(changes["swap"], stop) == "1"),
+            "sequence_after": int(level_at(changes["sequence"], stop) == "1"), "cpu_s": cpu}
+
+
+def level_at(changes, moment):
+    """Level of a recorded signal at moment, 0 before its first change."""
+    before = [level for time, level in changes if time <= moment]
+    return before[-1] if before else "0"
 
 
 def longest_high(changes, start, stop):
@@ -187,7 +254,8 @@ def main():
     corner = spice.corner()
     folder = corner.folder
 
-    # tuning of the band nearest the target, on transistors at the corner
+    # blocks and the tuning of the band nearest the target, on transistors at the corner
+    measured_values, first_divided = blocks(corner, folder)
     band, tuning, frequencies = loop.band_for(corner, folder / "qvco")
     points = [(band, v, f) for v, f in zip(loop.FIT_VOLTS, frequencies)]
     tune = behavioural.fit_tuning(points)
@@ -195,8 +263,29 @@ def main():
     pump, varactor = leakage(corner, vlock, folder / "leak")
     leak = pump + varactor
 
-    values = dict(behavioural.DEFAULTS, **tune, leak=leak, t_start=oscillator.START)
+    print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
+    spice.figure("band", band)
+    spice.figure("vtune_lock_v", vlock)
+    spice.figure("kv_lock_mhz_v", 1e-6 * kv_at(tune, band, vlock))
+    spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
+    spice.figure("leak_pump_na", 1e9 * pump)
+    spice.figure("leak_varactor_na", 1e9 * varactor)
+    spice.figure("filter_r_kohm", 1e-3 * measured_values["r"])
+    spice.figure("filter_c1_pf", 1e12 * measured_values["c1"])
+    spice.figure("filter_c2_pf", 1e12 * measured_values["c2"])
+    spice.figure("div_delay_ps", 1e12 * measured_values["div_delay"])
+    spice.figure("div_first_edge_ns", 1e9 * first_divided)
+    spice.figure("div_latency_ns", 1e9 * measured_values["div_latency"])
+    spice.figure("dtc_offset_ps", 1e12 * measured_values["dtc_offset"])
+    spice.figure("dtc_lsb_ps", 1e12 * measured_values["dtc_lsb"])
+
+    values = dict(behavioural.DEFAULTS, **measured_values, **tune, leak=leak,
+                  t_start=oscillator.START)
+    spice.figure("release_cycles", release_cycles(values, behavioural.frequency(tune, band, vlock)))
     normal = wake_run(values, band, vlock, folder / "wake")
+
+    # H7: the QVCO restarts in the other sense at the wake
+    other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense")
 
     # G3: lock 10 mV inside the low window edge, 30 mV of droop, first edge one period early
     shifted = dict(tune)
@@ -210,16 +299,13 @@ def main():
     early = int(round(normal["first_edge_ps"] * 1e-12 * TARGET)) + 1
     edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=early)
 
-    print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
-    spice.figure("band", band)
-    spice.figure("vtune_lock_v", vlock)
-    spice.figure("leak_pump_na", 1e9 * pump)
-    spice.figure("leak_varactor_na", 1e9 * varactor)
     raised = []
-    for name, case in (("", normal), ("g3_", edge_case)):
+    cases = (("", normal), ("sense_", other), ("g3_", edge_case))
+    for name, case in cases:
         for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
                     "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
-                    "word_refused", "band_after_wake"):
+                    "word_refused", "band_after_wake", "swap_before", "swap_after",
+                    "sequence_after"):
             if np.isfinite(case[key]):
                 spice.figure(name + key, case[key])
         spice.figure(name + "relock_case_us", case["relock_us"])
@@ -230,10 +316,26 @@ def main():
             raised.append(f"{name}band moved to {case['band_after_wake']}")
         if not np.isfinite(case["lock_again_us"]):
             raised.append(f"{name}lock not declared after the wake")
-    spice.figure("relock_us", max(normal["relock_us"], edge_case["relock_us"]))
+        if not case["sequence_after"]:
+            raised.append(f"{name}sequence reads the wrong sense after the wake")
+    for name, case in cases[:2]:
+        if abs(case["first_edge_ps"]) * 1e-12 * TARGET > 1:
+            raised.append(f"{name}first feedback edge {case['first_edge_ps']:.1f} ps "
+                          "from the reference")
+    for name, case, flipped in (("", normal, 0), ("sense_", other, 1)):
+        if case["swap_after"] != case["swap_before"] ^ flipped:
+            raised.append(f"{name}swap {case['swap_before']} before and {case['swap_after']} "
+                          "after the wake")
+    spice.figure("relock_us", max(case["relock_us"] for _, case in cases))
     spice.cpu_figure()
     if raised:
         raise spice.BenchError("after the wake: " + ", ".join(raised))
+
+
+def kv_at(tune, band, vtune, step=1e-3):
+    """Slope of the fitted tuning curve (Hz/V)."""
+    return (behavioural.frequency(tune, band, vtune + step)
+            - behavioural.frequency(tune, band, vtune - step)) / (2 * step)
 
 
 if __name__ == "__main__":

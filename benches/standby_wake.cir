@@ -94,7 +94,7 @@ Xsynth ref band0 band1 band2 band3 band4 qvco_enable swap preset loop_enable
 
 .control
 tran 10p $&stop_time 0 1n
-eprvcd ref fb early tune_low tune_high xsynth.up xsynth.dn qvco_enable divider_enable loop_enable lock > wake.vcd
+eprvcd ref fb early tune_low tune_high xsynth.up xsynth.dn qvco_enable divider_enable loop_enable lock swap sequence > wake.vcd
 .endc
 
 .end

@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,6 +40,14 @@ def test_release_cycles_known_answer():
     assert standby.release_cycles(dict(values, dtc_offset=0.7e-9), 3.75e9) == 8
     with pytest.raises(standby.spice.BenchError):
         standby.release_cycles(values, 3.75e9, early=10)
+
+    # 8.3 ns is 31.5 cycles at 3.7875 GHz, so one reference period (30.3) later
+    late = dict(values, div_latency=7.1e-9, div_delay=0.45e-9, dtc_offset=0.65e-9)
+    assert standby.release_cycles(late, 3.7875e9) == 1
+    assert standby.release_cycles(late, 3.7875e9, early=2) == 3
+    for latency in (3.5e-9, 11.5e-9):
+        with pytest.raises(standby.spice.BenchError):
+            standby.release_cycles(dict(late, div_latency=latency), 3.7875e9)
     with pytest.raises(KeyError):
         standby.release_cycles({"div_latency": 1e-9}, 3.75e9)
 
@@ -75,3 +84,51 @@ def test_wake_refuses_garbled(tmp_path):
     values = dict(behavioural.DEFAULTS, leak=float("nan"))
     with pytest.raises(behavioural.ModelError):
         standby.wake_run(values, 14, 1.25, tmp_path, standby=1e-6, after=1e-6)
+
+
+def divider_table(first_rise, stop=40e-9, step=5e-12):
+    """wrdata table of the divider signals with mod1 rising every 8 ns from first_rise."""
+    time = np.arange(0.0, stop, step)
+    mod1 = np.where((time >= first_rise) & ((time - first_rise) % 8e-9 < 2e-9), 1.2, 0.0)
+    columns = []
+    for name in standby.divider.SIGNALS:
+        columns += [time, mod1 if name == "v(xdut.mod1)" else np.zeros_like(time)]
+    return np.column_stack(columns)
+
+
+def test_release_latency_known_answer():
+    delay = 0.45e-9
+    first = 15.5e-9
+    latency, edge = standby.release_latency(divider_table(first), 0.6, delay)
+    release = standby.divider.RELEASE + standby.ENABLE_EDGE / 2
+    assert edge == pytest.approx(first - release, abs=10e-12)
+    assert latency == pytest.approx(first - release - 30 / standby.TARGET - delay, abs=10e-12)
+
+
+def test_release_latency_refuses_garbled():
+    with pytest.raises(standby.spice.BenchError):
+        standby.release_latency(divider_table(60e-9), 0.6, 0.45e-9)
+    with pytest.raises(standby.spice.BenchError):
+        standby.release_latency(divider_table(3e-9), 0.6, 0.45e-9)
+    with pytest.raises(standby.spice.BenchError):
+        standby.release_latency(divider_table(15e-9)[:, :5], 0.6, 0.45e-9)
+    garbled = divider_table(15e-9)
+    garbled[100, 0] = np.nan
+    with pytest.raises(standby.spice.BenchError):
+        standby.release_latency(garbled, 0.6, 0.45e-9)
+
+
+def test_level_at():
+    changes = [(1e-6, "1"), (2e-6, "0"), (3e-6, "1")]
+    assert standby.level_at(changes, 0.5e-6) == "0"
+    assert standby.level_at(changes, 1e-6) == "1"
+    assert standby.level_at(changes, 2.5e-6) == "0"
+    assert standby.level_at(changes, 9e-6) == "1"
+    assert standby.level_at([], 1e-6) == "0"
+
+
+def test_kv_at_known_answer():
+    # 1/f^2 = 0.07 - 0.004 v in 1/GHz^2 gives df/dv = 0.002 f^3 GHz/V
+    tune = dict(tune_a0=0.07, tune_ab=0.0, tune_a1=-0.004, tune_abv=0.0, tune_a2=0.0)
+    f = behavioural.frequency(tune, 0, 1.2)
+    assert standby.kv_at(tune, 0, 1.2) == pytest.approx(0.002 * (f / 1e9) ** 3 * 1e9, rel=1e-6)
