@@ -35,21 +35,21 @@ def test_release_cycles_known_answer():
     assert standby.release_cycles(values, 3.75e9) == 6
     assert standby.release_cycles(values, 3.2e9) == 5
     assert standby.release_cycles(values, 3.75e9, early=1) == 7
+    assert standby.release_cycles(values, 3.75e9, early=10) == 16
     assert standby.release_cycles(dict(values, div_latency=2e-9), 3.75e9) == 10
     assert standby.release_cycles(dict(values, div_delay=0.7e-9), 3.75e9) == 7
     assert standby.release_cycles(dict(values, dtc_offset=0.7e-9), 3.75e9) == 8
-    with pytest.raises(standby.spice.BenchError):
-        standby.release_cycles(values, 3.75e9, early=10)
+    with pytest.raises(KeyError):
+        standby.release_cycles({"div_latency": 1e-9}, 3.75e9)
 
     # 8.3 ns is 31.5 cycles at 3.7875 GHz, so one reference period (30.3) later
     late = dict(values, div_latency=7.1e-9, div_delay=0.45e-9, dtc_offset=0.65e-9)
     assert standby.release_cycles(late, 3.7875e9) == 1
     assert standby.release_cycles(late, 3.7875e9, early=2) == 3
-    for latency in (3.5e-9, 11.5e-9):
-        with pytest.raises(standby.spice.BenchError):
-            standby.release_cycles(dict(late, div_latency=latency), 3.7875e9)
-    with pytest.raises(KeyError):
-        standby.release_cycles({"div_latency": 1e-9}, 3.75e9)
+
+    # past the reach either way: 17.8 cycles ask for -12, 48.1 for 18
+    assert standby.release_cycles(dict(late, div_latency=3.5e-9), 3.7875e9) == -12
+    assert standby.release_cycles(dict(late, div_latency=11.5e-9), 3.7875e9) == 18
 
 
 def test_statuses_in_order():
