@@ -2,8 +2,11 @@
 # standby.py               standby and wake on the model with the logic
 # ------------------------------------------------------------------------------
 
+import os
 import re
+import resource
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,15 +15,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+import closed_loop
 import divider
 import loop
 import loop_model
 import oscillator
 import spice
+import tuning_step
 from control import FIELDS, LIBRARY, RTL, STATUS, WRAPPER, reference_edges
 from model import behavioural, measure
 
 HERE     = Path(__file__).resolve().parent
+VLNGGEN  = Path("/usr/local/share/ngspice/scripts/vlnggen")
 PERIOD   = 1 / behavioural.REFERENCE
 N        = 30.3                        # the channel of the loop bench's band choice
 TARGET   = N * behavioural.REFERENCE
@@ -28,7 +34,7 @@ FIRST    = 2e-9                        # first reference rise
 SLEEP    = 12e-6                       # standby asked for, at least HOLD after the first lock
 STANDBY  = 100e-6
 START    = 32                          # reference cycles from wake to the divider release
-AFTER    = 4e-6                        # run after the release
+AFTER    = 5e-6                        # run after the release, past 4 us and the hold
 SCENARIO = 9                           # logic started on the given band, as from a wake
 LOGIC    = 100e-12                     # clock-to-output time of the logic in d_cosim
 PPM      = 10.0
@@ -39,6 +45,9 @@ DROOP    = 0.030                       # G3 droop over the standby, V
 FIRST_COUNT = 30                       # cycles of the divider delay run's first count, P = 14
 ENABLE_EDGE = 50e-12                   # ramp of that run's enable source
 REACH    = 15                          # top of the release_cycles register
+MIDDLE   = 1.25                        # preset level, where the band search counts
+LEVELS   = (0.6, 1.25, 1.9)            # window ends and the preset
+ENDS     = (4, 24)                     # bands that set the first guess
 
 
 # ==============================================================================
@@ -56,10 +65,26 @@ def leakage(corner, vlock, folder):
 
 
 def divider_timing(corner, folder):
-    """Divider delay, release latency and first edge after the release, from one run."""
-    delay = loop.divider_delay(corner, folder)
+    """Divider delay, release latency and first edge after the release, from one run.
+
+    The loop bench's divider delay run with no judged counts, the shortest
+    that the divider deck gives, which still holds six edges after the first.
+    """
+    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=0)
+    text = spice.deck("* divider release and delay", body, corner, levels=("divider.spice",))
+    spice.run("divider", text, folder)
     table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
-    latency, first = release_latency(table, corner.vdd_cmos / 2, delay)
+    t = table[:, 0]
+    wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
+    half = corner.vdd_cmos / 2
+    div = measure.crossings(t, wave["v(div)"], half, 1)
+    div = div[div > divider.RELEASE][1:]
+    if div.size < 2:
+        raise spice.BenchError(f"only {div.size} div edges after the first")
+    counted = divider.trace(t, wave, div, half)
+    mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
+    delay = float(np.mean(mod1 - counted))
+    latency, first = release_latency(table, half, delay)
     return delay, latency, first
 
 
@@ -86,6 +111,47 @@ def release_latency(table, half, delay):
         raise spice.BenchError(f"the first divider edge at {first * 1e9:.3f} ns comes before "
                                "its first count could end")
     return float(latency), float(first)
+
+
+def lock_band(corner, folder):
+    """Band nearest the target at the preset level, its settled levels and their tuning fit.
+
+    The bank adds capacitance in nearly equal steps, so 1/f^2 at the preset
+    is close to linear in code. The two end bands set a guess and the step a
+    code, and the guess moves until it is the nearest code.
+    """
+    ends = [oscillator.settled(corner, band, [MIDDLE], folder / f"end{band}", name="end")[0]
+            for band in ENDS]
+    low, high = (1 / f ** 2 for f in ends)
+    step = (high - low) / (ENDS[1] - ENDS[0])
+    aim = 1 / TARGET ** 2
+    band = int(np.clip(round(ENDS[0] + (aim - low) / step), 0, 31))
+    tried = set()
+    while band not in tried:
+        tried.add(band)
+        frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}", name="levels")
+        move = int(round((aim - 1 / frequencies[LEVELS.index(MIDDLE)] ** 2) / step))
+        if move == 0 or not 0 <= band + move <= 31:
+            tune = behavioural.fit_tuning([(band, v, f) for v, f in zip(LEVELS, frequencies)])
+            return band, tune, frequencies
+        band += move
+    raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz after {sorted(tried)}")
+
+
+def through_lock(tune, band, vlock, kv):
+    """tune_* turned about the lock point so that its slope there is kv (Hz/V).
+
+    The frequency at vlock and the curvature stay as fitted.
+    """
+    ghz = behavioural.frequency(tune, band, vlock) / 1e9
+    slope = tune["tune_a1"] + tune["tune_abv"] * band + 2 * tune["tune_a2"] * vlock
+    wanted = -2 * (kv / 1e9) / ghz ** 3
+    if not (np.isfinite(wanted) and wanted < 0):
+        raise spice.BenchError(f"a settled Kv of {kv / 1e6:.2f} MHz/V cannot set the tuning curve")
+    turned = dict(tune)
+    turned["tune_a1"] += wanted - slope
+    turned["tune_a0"] -= (wanted - slope) * vlock
+    return turned
 
 
 def blocks(corner, folder):
@@ -142,19 +208,44 @@ def measured(text, name):
     return float(match.group(1))
 
 
-def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY, after=AFTER):
-    """Start on band, lock, standby, wake, with the logic co-simulated.
+def logic_library(gain, folder):
+    """The co-simulated logic built with gain as its initial LMS gain word, inside folder.
+
+    The bench's lock lasts far less than the LMS needs to walk the gain to
+    the corner's DTC step, so the logic starts from the gain word of that
+    step, as a part locked long before its standby would hold.
+    """
+    for source in RTL + [WRAPPER, VLNGGEN]:
+        if not source.is_file():
+            raise spice.BenchError(f"{source} is missing")
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    command = ["ngspice", "-b", str(VLNGGEN), "--", "--build-jobs", "1", "--top-module",
+               "synth_ctrl_cosim", f"-GGAIN={gain}"] + [str(path) for path in RTL + [WRAPPER]]
+    with open(folder / "vlnggen.log", "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    status, cpu = os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+    built = folder / ".so"
+    if status != 0 or not built.is_file():
+        raise spice.BenchError(f"the logic did not build with gain {gain}; see {folder / 'vlnggen.log'}")
+    library = folder / LIBRARY.name
+    built.rename(library)
+    return library, cpu
+
+
+def wake_run(values, band, vlock, library, folder, early=0, sleep=SLEEP, standby=STANDBY,
+             after=AFTER):
+    """Start on band, lock, standby, wake, with the logic of library co-simulated.
 
     early takes that many more oscillator periods off the first count after a
     release. sleep is when standby is asked for, after the first lock.
     """
     tune = {k: values[k] for k in values if k.startswith("tune_")}
     f = behavioural.frequency(tune, band, vlock)
-    for source in RTL + [WRAPPER, LIBRARY]:
-        if not source.is_file():
-            raise spice.BenchError(f"{source} is missing")
-        if source.stat().st_mtime > LIBRARY.stat().st_mtime:
-            raise spice.BenchError(f"{LIBRARY} is older than {source.name}; run make rtl")
+    if not Path(library).is_file():
+        raise spice.BenchError(f"{library} is missing")
 
     wake = sleep + standby
     stop = rise_after(wake + START * PERIOD) + after
@@ -169,7 +260,7 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
         ("release_cycles", used)))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(LIBRARY, folder / LIBRARY.name)
+    shutil.copyfile(library, folder / LIBRARY.name)
     cpu = behavioural.run(HERE / "standby_wake.cir", folder,
                           {"params.cir": behavioural.parameters(**values) + timing,
                            "reference.txt": reference_edges(stop, FIRST, PERIOD)})
@@ -261,17 +352,26 @@ def main():
 
     # blocks and the tuning of the band nearest the target, on transistors at the corner
     measured_values, first_divided = blocks(corner, folder)
-    band, tuning, frequencies = loop.band_for(corner, folder / "qvco")
-    points = [(band, v, f) for v, f in zip(loop.FIT_VOLTS, frequencies)]
-    tune = behavioural.fit_tuning(points)
-    vlock = behavioural.lock_voltage(tune, band, TARGET)
+    print(f"cpu {own_cpu():.1f} s after the blocks")
+    band, fitted, frequencies = lock_band(corner, folder / "qvco")
+    vlock = behavioural.lock_voltage(fitted, band, TARGET)
+    print(f"cpu {own_cpu():.1f} s after the settled levels")
+    response = tuning_step.response(corner, band, vlock, folder / "step")
+    print(f"cpu {own_cpu():.1f} s after the tuning step")
+    tune = through_lock(fitted, band, vlock, response["kv"])
     pump, varactor = leakage(corner, vlock, folder / "leak")
     leak = pump + varactor
+    print(f"cpu {own_cpu():.1f} s after the leakage")
 
     print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
     spice.figure("band", band)
     spice.figure("vtune_lock_v", vlock)
-    spice.figure("kv_lock_mhz_v", 1e-6 * kv_at(tune, band, vlock))
+    for level, f in zip(LEVELS, frequencies):
+        spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
+    spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
+    spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
+    spice.figure("tune_share", response["share"])
+    spice.figure("tune_tau_ns", 1e9 * response["tau"])
     spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
     spice.figure("leak_pump_na", 1e9 * pump)
     spice.figure("leak_varactor_na", 1e9 * varactor)
@@ -284,12 +384,16 @@ def main():
     spice.figure("dtc_offset_ps", 1e12 * measured_values["dtc_offset"])
     spice.figure("dtc_lsb_ps", 1e12 * measured_values["dtc_lsb"])
 
-    values = dict(behavioural.DEFAULTS, **measured_values, **tune, leak=leak,
-                  t_start=oscillator.START)
-    normal = wake_run(values, band, vlock, folder / "wake")
+    values = dict(behavioural.DEFAULTS, **measured_values, **tune,
+                  **behavioural.tuning_dynamics(response), leak=leak, t_start=oscillator.START)
+    gain = closed_loop.gain_word(measured_values["dtc_lsb"])
+    spice.figure("gain_word", gain)
+    library, build_cpu = logic_library(gain, folder / "rtl")
+    print(f"cpu {own_cpu():.1f} s after the logic build ({build_cpu:.1f} s)")
+    normal = wake_run(values, band, vlock, library, folder / "wake")
 
     # H7: the QVCO restarts in the other sense at the wake
-    other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense")
+    other = wake_run(dict(values, sense_alternate=1), band, vlock, library, folder / "wake_sense")
 
     # G3: lock 10 mV inside the low window edge, 30 mV of droop, first edge one period early
     shifted = dict(tune)
@@ -302,7 +406,8 @@ def main():
     # one period earlier than the release that best aligns the normal case's first edge
     early = (normal["release_used"] - normal["release_wanted"]
              + int(round(normal["first_edge_ps"] * 1e-12 * TARGET)) + 1)
-    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=early)
+    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, library, folder / "wake_g3",
+                         early=early)
 
     raised = []
     cases = (("", normal), ("sense_", other), ("g3_", edge_case))
@@ -331,6 +436,13 @@ def main():
     spice.cpu_figure()
     if raised:
         raise spice.BenchError("after the wake: " + ", ".join(raised))
+
+
+def own_cpu():
+    """CPU seconds of this bench and the runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def kv_at(tune, band, vtune, step=1e-3):

@@ -83,7 +83,7 @@ def test_rise_after():
 def test_wake_refuses_garbled(tmp_path):
     values = dict(behavioural.DEFAULTS, leak=float("nan"))
     with pytest.raises(behavioural.ModelError):
-        standby.wake_run(values, 14, 1.25, tmp_path, standby=1e-6, after=1e-6)
+        standby.wake_run(values, 14, 1.25, standby.LIBRARY, tmp_path, standby=1e-6, after=1e-6)
 
 
 def divider_table(first_rise, stop=40e-9, step=5e-12):
@@ -132,3 +132,21 @@ def test_kv_at_known_answer():
     tune = dict(tune_a0=0.07, tune_ab=0.0, tune_a1=-0.004, tune_abv=0.0, tune_a2=0.0)
     f = behavioural.frequency(tune, 0, 1.2)
     assert standby.kv_at(tune, 0, 1.2) == pytest.approx(0.002 * (f / 1e9) ** 3 * 1e9, rel=1e-6)
+
+
+def test_through_lock_known_answer():
+    tune = dict(tune_a0=0.07, tune_ab=0.0, tune_a1=-0.004, tune_abv=0.0, tune_a2=0.0005)
+    f = behavioural.frequency(tune, 3, 1.1)
+    turned = standby.through_lock(tune, 3, 1.1, 85e6)
+    assert behavioural.frequency(turned, 3, 1.1) == pytest.approx(f, rel=1e-12)
+    assert standby.kv_at(turned, 3, 1.1) == pytest.approx(85e6, rel=1e-5)
+    assert turned["tune_a2"] == tune["tune_a2"]
+    for kv in (0.0, -5e6, float("nan")):
+        with pytest.raises(standby.spice.BenchError):
+            standby.through_lock(tune, 3, 1.1, kv)
+
+
+def test_wake_refuses_a_missing_library(tmp_path):
+    values = dict(behavioural.DEFAULTS)
+    with pytest.raises(standby.spice.BenchError):
+        standby.wake_run(values, 14, 1.25, tmp_path / "none.so", tmp_path, standby=1e-6, after=1e-6)
