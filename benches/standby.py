@@ -235,8 +235,8 @@ def logic_library(gain, folder):
     return library, cpu
 
 
-def wake_run(values, band, vlock, library, folder, early=0, sleep=SLEEP, standby=STANDBY,
-             after=AFTER):
+def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY, after=AFTER,
+             library=LIBRARY):
     """Start on band, lock, standby, wake, with the logic of library co-simulated.
 
     early takes that many more oscillator periods off the first count after a
@@ -244,8 +244,15 @@ def wake_run(values, band, vlock, library, folder, early=0, sleep=SLEEP, standby
     """
     tune = {k: values[k] for k in values if k.startswith("tune_")}
     f = behavioural.frequency(tune, band, vlock)
-    if not Path(library).is_file():
+    library = Path(library)
+    if not library.is_file():
         raise spice.BenchError(f"{library} is missing")
+    if library == LIBRARY:
+        for source in RTL + [WRAPPER]:
+            if not source.is_file():
+                raise spice.BenchError(f"{source} is missing")
+            if source.stat().st_mtime > LIBRARY.stat().st_mtime:
+                raise spice.BenchError(f"{LIBRARY} is older than {source.name}; run make rtl")
 
     wake = sleep + standby
     stop = rise_after(wake + START * PERIOD) + after
@@ -390,10 +397,11 @@ def main():
     spice.figure("gain_word", gain)
     library, build_cpu = logic_library(gain, folder / "rtl")
     print(f"cpu {own_cpu():.1f} s after the logic build ({build_cpu:.1f} s)")
-    normal = wake_run(values, band, vlock, library, folder / "wake")
+    normal = wake_run(values, band, vlock, folder / "wake", library=library)
 
     # H7: the QVCO restarts in the other sense at the wake
-    other = wake_run(dict(values, sense_alternate=1), band, vlock, library, folder / "wake_sense")
+    other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense",
+                     library=library)
 
     # G3: lock 10 mV inside the low window edge, 30 mV of droop, first edge one period early
     shifted = dict(tune)
@@ -406,8 +414,8 @@ def main():
     # one period earlier than the release that best aligns the normal case's first edge
     early = (normal["release_used"] - normal["release_wanted"]
              + int(round(normal["first_edge_ps"] * 1e-12 * TARGET)) + 1)
-    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, library, folder / "wake_g3",
-                         early=early)
+    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=early,
+                         library=library)
 
     raised = []
     cases = (("", normal), ("sense_", other), ("g3_", edge_case))

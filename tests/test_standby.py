@@ -83,7 +83,7 @@ def test_rise_after():
 def test_wake_refuses_garbled(tmp_path):
     values = dict(behavioural.DEFAULTS, leak=float("nan"))
     with pytest.raises(behavioural.ModelError):
-        standby.wake_run(values, 14, 1.25, standby.LIBRARY, tmp_path, standby=1e-6, after=1e-6)
+        standby.wake_run(values, 14, 1.25, tmp_path, standby=1e-6, after=1e-6)
 
 
 def divider_table(first_rise, stop=40e-9, step=5e-12):
@@ -149,4 +149,5 @@ def test_through_lock_known_answer():
 def test_wake_refuses_a_missing_library(tmp_path):
     values = dict(behavioural.DEFAULTS)
     with pytest.raises(standby.spice.BenchError):
-        standby.wake_run(values, 14, 1.25, tmp_path / "none.so", tmp_path, standby=1e-6, after=1e-6)
+        standby.wake_run(values, 14, 1.25, tmp_path, standby=1e-6, after=1e-6,
+                         library=tmp_path / "none.so")
