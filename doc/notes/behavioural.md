@@ -58,27 +58,7 @@ The parameters, their units and what each is measured from are given in the foll
 
 ## 4. Standby bench
 
-The standby bench (bench standby, row relock at 125 C) fits the tuning of the band nearest 3.7875 GHz on transistors, measures the leakage into vtune with the pump and the QVCO in standby and the bias on, and then runs the model. A scripted control stands in for the logic until the logic is co-simulated. It locks at N = 30.3 for 3 us, goes to standby for 100 us (loop_enable low, then the divider and the QVCO off 8 ns later, modulator held), wakes the QVCO, releases the divider on the reference edge 32 cycles later with the first count shortened so its feedback edge meets the next reference edge, and enables the loop one cycle after the release. relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency, taken from the slope of the phase error, stays within 10 ppm of the target for at least 1 us. A second case (G3) puts the lock point at 0.61 V, sets the leakage to a 30 mV droop over the standby and shortens the first count by one more cycle. relock_us is the worse of the two.
-
-The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ss and ff, working tree on top of commit 1bac7b4). The band, lock voltage and leakage come from transistor runs on the schematic, the rest from the model. Leakage is positive out of vtune, and the G3 case sets its own leakage for a 30 mV droop (15.7 nA).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, lock voltage (V) | 13, 1.123 | 9, 1.413 | 19, 1.339 |
-| pump leakage (nA) | -0.289 | -0.205 | -0.300 |
-| varactor node leakage (nA) | 0.017 | 0.019 | 0.019 |
-| vtune droop over the standby (mV) | -0.47 | -0.34 | -0.52 |
-| first feedback edge after wake (ps) | 142.9 | 142.9 | 142.9 |
-| up pulses in standby | 0 | 0 | 0 |
-| relock (us) | 1.479 | 1.591 | 1.463 |
-| G3 droop (mV) | 30.1 | 30.1 | 30.1 |
-| G3 first feedback edge (ps) | -117.9 | -118.2 | -119.1 |
-| G3 longest tune_low after wake (cycles) | 59.9 | 61.9 | 72.9 |
-| G3 relock (us) | 1.719 | 1.671 | 1.791 |
-| relock_us (the worse) | 1.719 | 1.671 | 1.791 |
-| bench CPU (s) | 161.4 | 144.0 | 131.8 |
-
-With the scripted control no status bit can be raised, so the G3 check of the status bits waits for the logic in the loop. The longest tune_low run after wake is printed so that it can be set against the window rule's 64 cycles. At ff it exceeds them, so the rule must be held through the wake as the design review's G3 asks.
+The standby bench, what it measures at its corner and its figures are given in the standby bench notes.
 
 ## 5. Comparison with the transistors
 
