@@ -15,13 +15,20 @@ SETTLE    = 2           # cycles before the first sweep segment, one before each
 MID       = 8           # trim code at start-up
 CODES     = 16
 COARSE    = {MID: np.arange(-18.0, 18.5, 3.0),     # also the pump charge sweep
-             0: np.arange(-35.0, 0.5, 5.0),
+             0: np.arange(-40.0, 0.5, 5.0),
              15: np.arange(0.0, 35.5, 5.0)}
-SKEWED    = np.arange(-18.0, 18.5, 6.0)            # around the zero expected with mismatch
-SHIFT     = 0.02 * 0.6e3                           # 2% of a 0.6 ns reset pulse, in ps
-FINE      = {MID: (0.25, 6), 0: (0.75, 5), 15: (0.75, 5)}    # step and steps either side
-FINE_NEAR = (0.5, 6)    # a code beside the zero, centred by interpolation
+ENDS      = (0, 15)
+FINE      = (0.75, 5)   # step and steps either side of a coarse end threshold
 ZERO_SPAN = 6.0         # fit span either side of the smallest net charge
+LEVEL     = 1.25        # out for the thresholds
+WINDOW    = {"low": 0.6, "high": 1.9}              # window ends, where the zero moves most
+
+# A 2% pump's zero-charge point at each window end, from the tt runs; a sweep
+# that finds no sign change moves on by its own span.
+ZERO_GUESS = {("up", "low"): -20.0, ("dn", "low"): 4.0,
+              ("up", "high"): -10.0, ("dn", "high"): 14.0}
+SKEWED     = np.arange(-12.0, 12.5, 6.0)
+MOVES      = 2
 
 # A scaled copy of one pump half adds 2% to that half. It uses the pump's own
 # bias and switch lines, so its current flows to out exactly while that half
@@ -37,8 +44,8 @@ Vmis      mis_o  out 0
     "dn": """
 XMmis_src mis_s  xpump.vbn       0           0   sg13_hv_nmos w=1.8u  l=1.0u  as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMmis_cas mis_c  xpump.vcn       mis_s       0   sg13_hv_nmos w=0.9u  l=0.5u  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMmis_on  mis_c  xpump.dn_out_n  mis_o       0   sg13_hv_nmos w=0.44u l=0.45u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-XMmis_du  mis_c  xpump.dn_dump_n xpump.dump  0   sg13_hv_nmos w=0.44u l=0.45u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
+XMmis_on  mis_c  xpump.dn_out_n  mis_o       0   sg13_hv_nmos w=0.32u l=0.45u as=0.1088p ad=0.1088p ps=1.32u pd=1.32u
+XMmis_du  mis_c  xpump.dn_dump_n xpump.dump  0   sg13_hv_nmos w=0.32u l=0.45u as=0.1088p ad=0.1088p ps=1.32u pd=1.32u
 Vmis      out    mis_o 0
 """,
 }
@@ -88,27 +95,28 @@ Vhigh     high_s 0 {vdd_cmos}
 Xlow      low low_s vdd_cmos 0 sg13g2_buf_1
 Xhigh     high high_s vdd_cmos 0 sg13g2_buf_1
 
-* PFD and pump at icp 4, output held near mid-window
+* PFD and pump at icp 4, the code of the logic's reset table for every
+* band, with out held at hold_level
 Xpfd      ref fb enable trim0 trim1 trim2 trim3 up up_b dn dn_b early vdd_cmos 0 pfd
 Xpump     up up_b dn dn_b out enable low vpreset low low high tune_low tune_high bias_cp
 +         vdd vdd_cmos 0 chargepump
 Ibias     vdd bias_cp 50u
 Rbias     vdd bias_cp 1Meg
-Vpreset   preset_s 0 1.25
+Vpreset   preset_s 0 {hold_level}
 Rpreset   preset_s vpreset 5k
 Rhold     out hold 20
-Vhold     hold 0 1.25
+Vhold     hold 0 {hold_level}
 Cearly    early 0 5f
 """
 
 NODESET = """
 * starting guess for the pump bias loops
 .nodeset v(xpump.vbp)={vdd-1.0} v(xpump.vcp)={vdd-1.3} v(xpump.vbn)=0.95
-+        v(xpump.vcn)=1.25 v(xpump.dump)=1.25 v(xpump.replica)=1.25
++        v(xpump.vcn)=1.25 v(xpump.dump)={hold_level} v(xpump.replica)={hold_level}
 """
 
 
-def deck(corner, cycles, mismatch=None):
+def deck(corner, cycles, mismatch=None, level=LEVEL):
     ref = [FIRST + k * PERIOD for k in range(len(cycles))]
     fb = [t + 1e-12 * (skew or 0.0) for t, (_, skew) in zip(ref, cycles)]
     changes = {bit: [(0.0, (cycles[0][0] >> bit) & 1)] for bit in range(4)}
@@ -121,6 +129,8 @@ def deck(corner, cycles, mismatch=None):
         f"Xtrim{bit} trim{bit} trim{bit}_s vdd_cmos 0 sg13g2_buf_1" for bit in range(4))
     stop = ref[-1] + PERIOD
     body = f"""
+.param hold_level={level}
+
 * reference and feedback through kit drivers
 Vref      ref_s 0 PWL({pwl(ref, '{vdd_cmos}')})
 Vfb       fb_s  0 PWL({pwl(fb, '{vdd_cmos}')})
@@ -142,9 +152,10 @@ wrdata pfd.txt v(early) i(Vhold)
     return spice.deck("* pfd arbiter and pump zero", body, corner), ref
 
 
-def applied(corner):
+def applied(corner, level):
     """Extra current of each mismatch copy against its pump half, both held on."""
     body = f"""
+.param hold_level={level}
 {COMMON.replace("Xpfd ", "*Xpfd").replace("PWL(0 0 2n 0 2.05n {vdd_cmos})", "{vdd_cmos}")}
 
 * up and dn held as levels, each half in turn
@@ -171,8 +182,9 @@ let extra_dn = i(Vmisd)
 print pump_dn extra_dn
 .endc
 """
-    result = spice.run("applied", spice.deck("* pfd mismatch copies", body, corner),
-                       corner.folder / "applied")
+    name = f"applied_{level:g}"
+    result = spice.run(name, spice.deck("* pfd mismatch copies", body, corner),
+                       corner.folder / name)
     return (100.0 * result["extra_up"] / result["pump_up"],
             100.0 * result["extra_dn"] / result["pump_dn"])
 
@@ -181,8 +193,8 @@ print pump_dn extra_dn
 # Measurement
 # ==============================================================================
 
-def run(corner, name, cycles, mismatch=None):
-    text, ref = deck(corner, cycles, mismatch)
+def run(corner, name, cycles, mismatch=None, level=LEVEL):
+    text, ref = deck(corner, cycles, mismatch, level)
     spice.run(name, text, corner.folder / name)
     table = spice.wrdata(corner.folder / name / "pfd.txt", 2)
     t, early, current = table[:, 0], table[:, 1], table[:, 3]
@@ -234,98 +246,67 @@ def pump_zero(rows, trim=MID):
     return -offset / slope
 
 
-def candidates(points, zero):
-    """The two codes around the code whose threshold, read off a line
-    through the measured codes, lands on the zero."""
-    codes = sorted(points)
-    estimate = np.interp(zero, [points[c] for c in codes], codes)
-    low = int(np.clip(np.floor(estimate), 0, CODES - 1))
-    return sorted({low, min(low + 1, CODES - 1)})
+def mismatch_zero(corner, sign, end):
+    """Zero-charge point of the pump with one half 2% strong, out held at a window end."""
+    centre = ZERO_GUESS[(sign, end)]
+    span = SKEWED[-1] - SKEWED[0]
+    before, direction = [], 0
+    for move in range(MOVES + 1):
+        name = f"mismatch_{sign}_{end}" + (f"_moved{move}" if move else "")
+        rows = run(corner, name, plan([(MID, np.round(centre + SKEWED, 1))]), sign, WINDOW[end])
+        charge = [q for _, _, _, q in rows]
+        if charge[0] > 0 > charge[-1]:
+            raise spice.BenchError(f"{name}: pump charge falls as fb lags")
+        if charge[0] < 0 < charge[-1]:
+            return pump_zero(rows)
+
+        # A sweep starts on the skew where the one before ended, but the
+        # first cycle after a settling cycle reads a little off, so a zero
+        # on that shared skew can show as a change of direction.
+        later = 1 if charge[-1] < 0 else -1
+        if direction and later != direction:
+            return pump_zero(before + rows)
+        before, direction = rows, later
+        centre += later * span
+    raise spice.BenchError(f"mismatch_{sign}_{end}: no zero-charge point within "
+                           f"{MOVES} moves of {ZERO_GUESS[(sign, end)]} ps")
 
 
-def beside(points, zero):
-    """The code beside the measured threshold nearer the zero, on its side, while
-    no two neighbouring measured codes lie either side of the zero; else None."""
-    below = [c for c in points if points[c] <= zero]
-    above = [c for c in points if points[c] > zero]
-    if not below or not above:
-        raise spice.BenchError(f"the zero at {zero:.2f} ps lies beyond the trim reach")
-    low, high = max(below), min(above)
-    if high < low:
-        raise spice.BenchError(f"threshold falls from trim {high} to {low}")
-    if high == low + 1:
-        return None
-    return low + 1 if zero - points[low] < points[high] - zero else high - 1
-
-
-def settled(points, zero):
-    """Code nearest the zero among two measured neighbours either side of it,
-    the signed offset of its threshold from the zero, and the step between them."""
-    for code in sorted(points):
-        if code + 1 not in points:
-            continue
-        below, above = points[code], points[code + 1]
-        if above <= below:
-            raise spice.BenchError(f"threshold falls from trim {code} to {code + 1} "
-                                   f"({below:.2f} to {above:.2f} ps)")
-        if below <= zero < above:
-            nearest = code if zero - below <= above - zero else code + 1
-            return nearest, points[nearest] - zero, above - below
-    raise spice.BenchError(f"no two neighbouring trim codes measured either side of {zero:.2f} ps")
+def margins(low, high, zeros):
+    """Distance of the earliest zero above the low end and of the latest below the high end."""
+    if not zeros or not high > low:
+        raise spice.BenchError(f"no trim reach from {low} to {high} ps or no zero to hold")
+    return min(zeros) - low, high - max(zeros)
 
 
 def main():
     corner = spice.corner()
 
-    coarse = run(corner, "coarse", plan([(trim, COARSE[trim]) for trim in (MID, 0, 15)]))
-    zero = pump_zero(coarse)
-    centres = {trim: threshold(coarse, trim) for trim in (MID, 0, 15)}
+    # both ends of the trim, coarse then fine
+    coarse = run(corner, "coarse", plan([(trim, COARSE[trim]) for trim in ENDS]))
+    step, count = FINE
+    segments = [(trim, np.round(threshold(coarse, trim) + step * np.arange(-count, count + 1), 2))
+                for trim in ENDS]
+    fine = run(corner, "fine", plan(segments))
+    low, high = (threshold(fine, trim) for trim in ENDS)
 
     # up 2% strong moves the zero to earlier fb edges, dn 2% strong to later
-    zeros = {sign: pump_zero(run(corner, f"mismatch_{sign}",
-                                 plan([(MID, np.round(zero + direction * SHIFT, 1) + SKEWED)]),
-                                 sign))
-             for sign, direction in (("up", -1), ("dn", 1))}
+    zeros = {(sign, end): mismatch_zero(corner, sign, end)
+             for end in WINDOW for sign in ("up", "dn")}
+    applied_pct = {end: applied(corner, level) for end, level in WINDOW.items()}
 
-    # the two codes either side of the zero, and both ends of the trim
-    wanted = sorted(set(centres) | set(candidates(centres, zero)))
-    segments = []
-    for code in wanted:
-        centre = float(np.interp(code, sorted(centres), [centres[c] for c in sorted(centres)]))
-        step, count = FINE.get(code, FINE_NEAR)
-        segments.append((code, np.round(centre + step * np.arange(-count, count + 1), 2)))
-    fine = run(corner, "fine", plan(segments))
-    points = {code: threshold(fine, code) for code in wanted}
-
-    # the line through the coarse thresholds can miss by a code, because the
-    # bank's steps differ, so a short run adds the code that closes the gap
-    for number in range(CODES):
-        code = beside(points, zero)
-        if code is None:
-            break
-        known = sorted(points)
-        centre = float(np.interp(code, known, [points[c] for c in known]))
-        step, count = FINE_NEAR
-        skews = np.round(centre + step * np.arange(-count, count + 1), 2)
-        points[code] = threshold(run(corner, f"near{number}", plan([(code, skews)])), code)
-
-    up_pct, dn_pct = applied(corner)
-
-    low, high = points[0], points[15]
-    spice.figure("arbiter_point_ps", points[MID])
-    spice.figure("pump_zero_ps", zero)
     spice.figure("trim_low_ps", low)
     spice.figure("trim_high_ps", high)
     spice.figure("trim_span_ps", high - low)
-    spice.figure("trim_margin_ps", min(high - max(zeros.values()), min(zeros.values()) - low))
-    for sign, pct in (("up", up_pct), ("dn", dn_pct)):
-        spice.figure(f"mismatch_{sign}_pct", pct)
-        spice.figure(f"pump_zero_{sign}_ps", zeros[sign])
-
-    code, offset, step = settled(points, zero)
-    spice.figure("trim_code", code)
-    spice.figure("residual_offset_ps", offset)
-    spice.figure("trim_step_ps", step)
+    for (sign, end), zero in zeros.items():
+        spice.figure(f"pump_zero_{sign}_{end}_ps", zero)
+    for end, (up_pct, dn_pct) in applied_pct.items():
+        spice.figure(f"mismatch_up_{end}_pct", up_pct)
+        spice.figure(f"mismatch_dn_{end}_pct", dn_pct)
+    below, above = margins(low, high, list(zeros.values()))
+    spice.figure("trim_margin_low_ps", below)
+    spice.figure("trim_margin_high_ps", above)
+    spice.figure("trim_margin_ps", min(below, above))
     spice.cpu_figure()
 
 

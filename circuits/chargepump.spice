@@ -77,8 +77,8 @@ XMup_src s_up  vbp       vdd   vdd sg13_hv_pmos w=450u l=1.0u  ng=30 as=90p ad=8
 XMup_cas c_up  vcp       s_up  vdd sg13_hv_pmos w=225u l=0.5u  ng=30 as=45p ad=42.75p ps=252u pd=236.4u     ; holds the source off out
 XMup_on  c_up  up_out_p  out   vdd sg13_hv_pmos w=44u  l=0.45u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u    ; 0.15 V at the top of the window
 XMup_du  c_up  up_dump_p dump  vdd sg13_hv_pmos w=44u  l=0.45u ng=20 as=9.02p ad=8.36p ps=56.6u pd=51.6u    ; same as to out
-XMdn_on  c_dn  dn_out_n  out   vss sg13_hv_nmos w=22u  l=0.45u ng=20 as=4.51p ad=4.18p ps=32.4u pd=29.6u    ; 0.1 V at the bottom of the window
-XMdn_du  c_dn  dn_dump_n dump  vss sg13_hv_nmos w=22u  l=0.45u ng=20 as=4.51p ad=4.18p ps=32.4u pd=29.6u    ; same as to out
+XMdn_on  c_dn  dn_out_n  out   vss sg13_hv_nmos w=16u  l=0.45u ng=20 as=3.28p ad=3.04p ps=25.8u pd=23.6u    ; 0.1 V at the bottom of the window at icp 4, less channel charge
+XMdn_du  c_dn  dn_dump_n dump  vss sg13_hv_nmos w=16u  l=0.45u ng=20 as=3.28p ad=3.04p ps=25.8u pd=23.6u    ; same as to out
 XMdn_cas c_dn  vcn       s_dn  vss sg13_hv_nmos w=45u  l=0.5u  ng=15 as=9p ad=9p ps=54u pd=54u              ; holds the source off out
 XMdn_src s_dn  vbn       vss   vss sg13_hv_nmos w=90u  l=1.0u  ng=30 as=18p ad=17.1p ps=108u pd=101.4u      ; 500 uA near 0.2 V of headroom
 
@@ -182,14 +182,17 @@ XMp2  out  mid  vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.
 XMn2  out  mid  vss vss sg13_hv_nmos w=8u  l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 44 um of pmos gate and wire, about 130 fF
 .ends chargepump_even
 
+* The nmos lines turn off through a wide last stage. A slow turn-off at
+* the bottom of the window and the cold corner left the switch's channel
+* charge on out, which put the zero-charge point 23 ps early at ff.
 .subckt chargepump_odd in out off vdd vss
 XMp1  mid  in   vdd vdd sg13_hv_pmos w=4u  l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; light load on the latch
 XMn1  mid  in   vss vss sg13_hv_nmos w=2u  l=0.45u      as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; light load on the latch
 XMoff mid  off  vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; twice the first pmos at 1.14 V and 125 C
 XMp2  mid2 mid  vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; as the even line, loaded by the last stage
 XMn2  mid2 mid  vss vss sg13_hv_nmos w=8u  l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; as the even line, loaded by the last stage
-XMp3  out  mid2 vdd vdd sg13_hv_pmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; 22 um of nmos gate and wire, about 80 fF
-XMn3  out  mid2 vss vss sg13_hv_nmos w=6u  l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; 22 um of nmos gate and wire, about 80 fF
+XMp3  out  mid2 vdd vdd sg13_hv_pmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; 16 um of nmos gate and wire, about 65 fF
+XMn3  out  mid2 vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; fast turn-off, see above
 .ends chargepump_odd
 
 * ==============================================================================

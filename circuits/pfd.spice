@@ -45,9 +45,9 @@ XMrst_ne rst_s  enable vss      vss      sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0
 * Arbiter
 * ==============================================================================
 
-* ref side carries the trim bank, fb side the same bank tied at code 7.
-* The pump's own zero-charge point lies about one step late at every
-* corner, so the start code 8 then lands on it and the reach is centred.
+* ref side carries the trim bank, fb side the same 15 units with 8.5 of
+* them on. The half unit centres the reach on the pump's zero-charge
+* points over the window ends and the corners, with 2% mismatch either way.
 * open holds both inputs asserted until the flip-flops have cleared and
 * then releases them together, because a release with one input still
 * asserted would hand a brief win to the losing side.
@@ -67,17 +67,21 @@ XMfb_on  fb_r   open   vss      vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.
 * switch keeps the load's charge off the bit line, so the step does not
 * depend on what drives trim.
 XMsw0    ref_t  trim0    st0      vss      sg13_lv_nmos w=0.7u  l=0.13u      as=0.238p ad=0.238p ps=2.08u pd=2.08u   ; one unit
-XMld0    vss    st0      vss      vss      sg13_lv_nmos w=0.7u  l=0.2u       as=0.238p ad=0.238p ps=2.08u pd=2.08u   ; about 2.5 ps a unit with the NAND drive
+XMld0    vss    st0      vss      vss      sg13_lv_nmos w=0.7u  l=0.34u      as=0.238p ad=0.238p ps=2.08u pd=2.08u   ; about 3.1 ps a unit at tt with the NAND drive
 XMsw1    ref_t  trim1    st1      vss      sg13_lv_nmos w=1.4u  l=0.13u ng=2 as=0.476p ad=0.266p ps=4.16u pd=2.16u   ; two units
-XMld1    vss    st1      vss      vss      sg13_lv_nmos w=1.4u  l=0.2u  ng=2 as=0.476p ad=0.266p ps=4.16u pd=2.16u   ; two units
+XMld1    vss    st1      vss      vss      sg13_lv_nmos w=1.4u  l=0.34u ng=2 as=0.476p ad=0.266p ps=4.16u pd=2.16u   ; two units
 XMsw2    ref_t  trim2    st2      vss      sg13_lv_nmos w=2.8u  l=0.13u ng=4 as=0.742p ad=0.532p ps=6.32u pd=4.32u   ; four units
-XMld2    vss    st2      vss      vss      sg13_lv_nmos w=2.8u  l=0.2u  ng=4 as=0.742p ad=0.532p ps=6.32u pd=4.32u   ; four units
+XMld2    vss    st2      vss      vss      sg13_lv_nmos w=2.8u  l=0.34u ng=4 as=0.742p ad=0.532p ps=6.32u pd=4.32u   ; four units
 XMsw3    ref_t  trim3    st3      vss      sg13_lv_nmos w=5.6u  l=0.13u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units
-XMld3    vss    st3      vss      vss      sg13_lv_nmos w=5.6u  l=0.2u  ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units
-XMsw_7   fb_t   vdd_cmos st_7     vss      sg13_lv_nmos w=4.9u  l=0.13u ng=7 as=1.036p ad=1.036p ps=8.56u pd=8.56u   ; bits 0 to 2 high
-XMld_7   vss    st_7     vss      vss      sg13_lv_nmos w=4.9u  l=0.2u  ng=7 as=1.036p ad=1.036p ps=8.56u pd=8.56u   ; bits 0 to 2 high
-XMsw_8   fb_t   vss      st_8     vss      sg13_lv_nmos w=5.6u  l=0.13u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; bit 3 low
-XMld_8   vss    st_8     vss      vss      sg13_lv_nmos w=5.6u  l=0.2u  ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; bit 3 low
+XMld3    vss    st3      vss      vss      sg13_lv_nmos w=5.6u  l=0.34u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units
+XMsw_on  fb_t   vdd_cmos st_on    vss      sg13_lv_nmos w=5.6u  l=0.13u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units on
+XMld_on  vss    st_on    vss      vss      sg13_lv_nmos w=5.6u  l=0.34u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units on
+XMsw_h1  fb_t   vdd_cmos st_h1    vss      sg13_lv_nmos w=0.35u l=0.13u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit on
+XMld_h1  vss    st_h1    vss      vss      sg13_lv_nmos w=0.35u l=0.34u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit on
+XMsw_h0  fb_t   vss      st_h0    vss      sg13_lv_nmos w=0.35u l=0.13u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit off
+XMld_h0  vss    st_h0    vss      vss      sg13_lv_nmos w=0.35u l=0.34u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit off
+XMsw_off fb_t   vss      st_off   vss      sg13_lv_nmos w=4.2u  l=0.13u ng=6 as=1.008p ad=0.798p ps=8.48u pd=6.48u   ; six units off
+XMld_off vss    st_off   vss      vss      sg13_lv_nmos w=4.2u  l=0.34u ng=6 as=1.008p ad=0.798p ps=8.48u pd=6.48u   ; six units off
 
 * mutual-exclusion element
 XMref_pa ref_g ref_t vdd_cmos vdd_cmos sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; input side

@@ -94,52 +94,76 @@ def test_pump_zero_refuses_too_few_cycles():
 
 
 # ==============================================================================
-# Trim landing
+# Zero-charge point at a window end
 # ==============================================================================
 
-def test_settled_on_the_nearer_code_above():
-    code, offset, step = pfd.settled({7: 1.0, 8: 3.5, 0: -20.0, 15: 22.0}, 3.0)
-    assert (code, offset, step) == (8, pytest.approx(0.5), pytest.approx(2.5))
+def fake_runs(monkeypatch, zero, slope=0.5e-15):
+    """pfd.run replaced by rows with the charge zero at zero; gives the runs made."""
+    made = []
+
+    def fake(corner, name, cycles, mismatch=None, level=pfd.LEVEL):
+        made.append((name, mismatch, level, [s for _, s in cycles if s is not None]))
+        return sweep(pfd.MID, [s for _, s in cycles if s is not None], zero=zero, slope=slope)
+
+    monkeypatch.setattr(pfd, "run", fake)
+    return made
 
 
-def test_settled_on_either_neighbour():
-    code, offset, step = pfd.settled({15: 22.0, 9: 6.0, 8: 3.5, 0: -20.0}, 4.2)
-    assert (code, offset, step) == (8, pytest.approx(-0.7), pytest.approx(2.5))
-    code, offset, step = pfd.settled({15: 22.0, 9: 6.0, 8: 3.5, 0: -20.0}, 5.3)
-    assert (code, offset, step) == (9, pytest.approx(0.7), pytest.approx(2.5))
+def test_mismatch_zero_known_answer_at_the_end(monkeypatch):
+    made = fake_runs(monkeypatch, zero=-15.3)
+    assert pfd.mismatch_zero(None, "up", "low") == pytest.approx(-15.3, abs=1e-9)
+    assert [(m, level) for _, m, level, _ in made] == [("up", 0.6)]
 
 
-def test_settled_offset_sign_follows_the_threshold():
-    assert pfd.settled({7: 1.0, 8: 3.5}, 1.6)[1] == pytest.approx(-0.6)
-    assert pfd.settled({7: 1.0, 8: 3.5}, 3.1)[1] == pytest.approx(0.4)
+def test_mismatch_zero_moves_the_sweep_either_way(monkeypatch):
+    later = fake_runs(monkeypatch, zero=pfd.ZERO_GUESS[("dn", "high")] + 20.0)
+    assert pfd.mismatch_zero(None, "dn", "high") == pytest.approx(
+        pfd.ZERO_GUESS[("dn", "high")] + 20.0, abs=1e-9)
+    assert len(later) == 2 and later[1][3][0] > later[0][3][0] and later[1][2] == 1.9
+    earlier = fake_runs(monkeypatch, zero=pfd.ZERO_GUESS[("up", "high")] - 20.0)
+    pfd.mismatch_zero(None, "up", "high")
+    assert len(earlier) == 2 and earlier[1][3][0] < earlier[0][3][0]
 
 
-def test_settled_refuses_a_gap_around_the_zero():
+def test_mismatch_zero_between_two_sweeps(monkeypatch):
+    # the second sweep reads 0.5 fC high, so the zero on the shared skew
+    # shows in neither sweep alone
+    guess = pfd.ZERO_GUESS[("dn", "low")]
+    made = []
+
+    def fake(corner, name, cycles, mismatch=None, level=pfd.LEVEL):
+        skews = [s for _, s in cycles if s is not None]
+        made.append(skews)
+        rows = sweep(pfd.MID, skews, zero=guess + 12.5)
+        return [(t, s, e, q + 0.5e-15 * (len(made) - 1)) for t, s, e, q in rows]
+
+    monkeypatch.setattr(pfd, "run", fake)
+    assert pfd.mismatch_zero(None, "dn", "low") == pytest.approx(guess + 12.5, abs=1.0)
+    assert len(made) == 2 and made[1][0] == made[0][-1]
+
+
+def test_mismatch_zero_refuses_a_falling_charge(monkeypatch):
+    fake_runs(monkeypatch, zero=pfd.ZERO_GUESS[("up", "low")], slope=-0.5e-15)
     with pytest.raises(spice.BenchError):
-        pfd.settled({7: 1.0, 9: 6.0}, 3.0)
+        pfd.mismatch_zero(None, "up", "low")
 
 
-def test_settled_refuses_a_zero_outside_the_reach():
+def test_mismatch_zero_gives_up_after_its_moves(monkeypatch):
+    made = fake_runs(monkeypatch, zero=200.0)
     with pytest.raises(spice.BenchError):
-        pfd.settled({0: -20.0, 1: -17.5, 14: 19.5, 15: 22.0}, 25.0)
+        pfd.mismatch_zero(None, "dn", "low")
+    assert len(made) == pfd.MOVES + 1
 
 
-def test_settled_refuses_a_falling_threshold():
+def test_margins_take_the_outermost_zeros_in_either_order():
+    zeros = [-10.0, 12.0, -3.0, 5.0]
+    assert pfd.margins(-17.0, 20.0, zeros) == (pytest.approx(7.0), pytest.approx(8.0))
+    assert pfd.margins(-17.0, 20.0, zeros[::-1]) == (pytest.approx(7.0), pytest.approx(8.0))
+    assert pfd.margins(-17.0, 20.0, [-18.5, 21.0]) == (pytest.approx(-1.5), pytest.approx(-1.0))
+
+
+def test_margins_refuse_a_missing_reach():
     with pytest.raises(spice.BenchError):
-        pfd.settled({7: 3.5, 8: 1.0}, 2.0)
-
-
-
-def test_beside_closes_the_gap_from_either_side():
-    assert pfd.beside({0: -20.0, 7: 1.0, 8: 3.5, 15: 22.0}, 3.0) is None
-    assert pfd.beside({0: -20.0, 11: 12.0, 12: 14.0, 15: 22.0}, 17.0) == 13
-    assert pfd.beside({0: -20.0, 8: 3.5, 13: 16.0, 15: 22.0}, 1.0) == 7
-
-
-def test_beside_refuses_a_zero_beyond_the_reach_or_a_falling_threshold():
+        pfd.margins(-17.0, 20.0, [])
     with pytest.raises(spice.BenchError):
-        pfd.beside({0: -20.0, 15: 22.0}, 25.0)
-    with pytest.raises(spice.BenchError):
-        pfd.beside({0: -20.0, 15: 22.0}, -21.0)
-    with pytest.raises(spice.BenchError):
-        pfd.beside({0: -20.0, 7: 5.0, 9: 2.0, 15: 22.0}, 3.0)
+        pfd.margins(20.0, -17.0, [1.0])
