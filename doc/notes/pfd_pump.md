@@ -4,9 +4,9 @@
 
 The PFD is a pair of edge flip-flops with a reset path, held reset while enable is low. Each flip-flop is a precharged stage that clears in three steps and holds x and qb by charge between events. Lv leakage at the ss corner and 125 C is below 1 nA per um, which moves those nodes by millivolts in a reference period, so the flip-flop has no keepers. The flip-flop outputs drive the pump kicks directly, and up_b and dn_b are one inverter later. The reset path starts with a NAND of two stacks in opposite order, so up and dn load it alike and the pulse does not depend on which edge came last. Two long-channel stages stretch the reset pulse to about 0.6 ns, because the pump's sg13_hv latch needs that long to flip both ways.
 
-The arbiter is a cross-coupled NAND mutual-exclusion element with a metastability filter. Its inputs come from the flip-flops, so it judges the same edges the pump sees, and the open signal holds both inputs asserted until the flip-flops have cleared and then releases them together. Two inverters isolate the hold latch from the filter, and two pull-ups overpower a weak latch that drives early. The ref input carries a binary trim bank, one switch and one gate load per bit, each a single fingered device. The fb input carries the same bank tied at code 7. The pump's own zero-charge point lies about one step late at every corner, so the start code 8 lands on it and the trim reach is centred there.
+The arbiter is a cross-coupled NAND mutual-exclusion element with a metastability filter. Its inputs come from the flip-flops, so it judges the same edges the pump sees, and the open signal holds both inputs asserted until the flip-flops have cleared and then releases them together. Two inverters isolate the hold latch from the filter, and two pull-ups overpower a weak latch that drives early. The ref input carries a binary trim bank, one switch and one gate load per bit, each a single fingered device. The fb input carries the same 15 units with 8.5 of them on, through one eight-unit and one half-unit switch. The half unit centres the trim reach on the spread of the pump's zero-charge points over both window ends and the three corners with 2% mismatch either way (Section 4). Each unit is about 3.1 ps at tt, 3.9 ps at ss and 2.5 ps at ff.
 
-The charge pump has one cascoded source on each side. The up source's drain is steered by a pmos pair to out or to the dump node, and the down source's drain by an nmos pair, each on the side of the window where it has headroom to spare. A follower holds dump at out, so the drain nodes do not move when a half switches. Each half is driven by a latch to vdd, kicked by an hv nmos on each of its two inputs, and the lines to out follow the node that the kick pulls, so each pair of switches makes before it breaks.
+The charge pump has one cascoded source on each side. The up source's drain is steered by a pmos pair to out or to the dump node, and the down source's drain by an nmos pair, each on the side of the window where it has headroom to spare. A follower holds dump at out, so the drain nodes do not move when a half switches. Each half is driven by a latch to vdd, kicked by an hv nmos on each of its two inputs, and the lines to out follow the node that the kick pulls, so each pair of switches makes before it breaks. The nmos switches are sized for icp 4, the one code of the logic's table, and their lines turn off through a wide last stage, because a slow turn-off left part of the switch's channel charge on out at the bottom of the window (failure 19 in Section 8).
 
 The up sources mirror a reference that carries a fifth of the pump current: four fixed units and one, two and four units under icp, each unit one finger of the bias_cp input diode. A one-unit replica steered to its own node sets the down sources through its own loop, so up and down match wherever out lies in the window. The dump follower has a second stage, because any up and down mismatch flows into dump while both halves are steered there (failure 11 in Section 8). The preset switch is one pmos whose gate is pulled to vdd by a small current and to vss by preset, and the two window comparators compare out with taps of an rppd ladder fed from a fixed current.
 
@@ -18,77 +18,96 @@ The ports are those of the architecture's block table. The MOS instance counts b
 
 | Block | MOS instances | Previous design |
 |---|---|---|
-| pfd | 78 | 160 |
+| pfd | 82 | 160 |
 | chargepump | 117 | 353 |
 
 The closed-loop deck keeps the pump's bias node names, so its starting guess for vbp, vcp and vbn still applies, and with preset high the pump's operating point converges at tt, ss and ff with that guess alone (an operating point outside the benches, schematic).
 
 ## 3. Results
 
-The chargepump bench holds out at each level of the window for the currents, sweeps it slowly for the flags and settles the filter from 0.5 V with preset. The bias input is an ideal 50 uA, so the flag thresholds follow the rppd corner, which the bias block's own current cancels in the loop. The figures below are from the schematic.
+The chargepump bench holds out at each level of the window for the currents, sweeps it slowly for the flags and settles the filter from 0.5 V with preset. The bias input is an ideal 50 uA, so the flag thresholds follow the rppd corner, which the bias block's own current cancels in the loop. The figures below come from `signoff sim` runs of the chargepump bench (run folders build/runs/cp_tt, cp_ss and cp_ff, one core) on the working tree of commit 5dae084, schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_pct (worst over 0.5 to 2.0 V) | 0.12 | 1.45 | 0.01 |
-| icp_ua (icp 4) | 487.9 | 471.3 | 498.1 |
+| mismatch_pct (worst over 0.5 to 2.0 V) | 0.44 | 1.98 | 0.12 |
+| mismatch at 0.6 V and 1.9 V (%) | 0.18, 0.05 | 0.96, 0.38 | 0.06, 0.07 |
+| icp_ua (icp 4) | 487.8 | 471.0 | 498.0 |
 | icp_min_ua / icp_max_ua | 244.1 / 670.5 | 235.9 / 646.9 | 249.1 / 684.8 |
 | icp_step_ua | 60.9 | 58.7 | 62.2 |
 | leakage_na (enable low) | 2.05 | 1.95 | 1.14 |
 | tune_low_v / tune_high_v | 0.603 / 1.912 | 0.647 / 2.052 | 0.554 / 1.758 |
-| preset_settle_ns | 2137 | 2194 | 1919 |
-| power_mw | 3.68 | 3.08 | 4.03 |
-| CPU time (one core) | 37 s | 32 s | 39 s |
+| preset_settle_ns | 2711 | 2671 | 2611 |
+| power_mw | 3.75 | 3.12 | 4.11 |
+| cpu_s (one core) | 28.2 | 26.6 | 29.5 |
+
+The worst mismatch at ss lies at 0.5 V, the bottom of the pump's range and below the window, where the narrower down switches of Section 4 leave the down half less headroom. The same bench with the previous pump netlist (22 um down switches, 6 um last driver stage) on the same tree read 1.45% at ss, at 2.0 V, with 0.01% at 0.5 V, and the same preset_settle_ns of 2711 at tt and 2671 at ss, 0.07 mW less power at tt and otherwise the same figures. The mismatch at each level was read from the bench's own plateau files.
 
 With enable low and up held high the pump sources 0.2 nA at ss (an operating point outside the benches, schematic), so the pulse inputs cannot reach out while the pump is disabled.
 
-The pfd bench drives the PFD through kit buffers into the pump at icp 4 with out held at 1.25 V. Its first run sweeps the fb-to-ref skew coarsely at trims 8, 0 and 15 (3 ps steps over ±18 ps at trim 8, 5 ps steps over the 35 ps on the side of zero where each end code's threshold lies) and reads the pump's zero-charge point from the net charge of each cycle at trim 8. Two runs repeat the charge sweep with a 2% scaled copy of one pump half beside the pump, built from kit devices on the pump's own bias and switch lines, so that its current reaches out exactly while that half is on. The last run sweeps finely around the thresholds of trims 0, 8 and 15 and of the code on the other side of the zero (0.75 ps at the ends, 0.25 ps at trim 8, 0.5 ps at its neighbour), and Section 5 gives the short runs that follow where needed. The figures below come from `signoff sim` runs of the pfd bench on the working tree on top of commit 1bac7b4, schematic, on a machine that other runs held at a load average of 5 to 8, which raises cpu_s.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| arbiter_point_ps (trim 8) | 3.38 | 4.88 | 2.38 |
-| pump_zero_ps | 3.34 | 5.42 | 2.16 |
-| trim_low_ps / trim_high_ps | -17.12 / 20.62 | -21.38 / 26.38 | -13.62 / 16.38 |
-| trim_span_ps | 37.75 | 47.75 | 30.00 |
-| mismatch_up_pct / mismatch_dn_pct (applied) | 2.01 / 2.15 | 2.01 / 2.05 | 2.01 / 2.29 |
-| pump_zero_up_ps / pump_zero_dn_ps | -8.40 / 14.67 | -8.69 / 18.63 | -6.09 / 12.35 |
-| trim_margin_ps | 5.95 | 7.75 | 4.03 |
-| trim_code | 8 | 8 | 8 |
-| residual_offset_ps | 0.03 | -0.54 | 0.21 |
-| trim_step_ps | 1.38 | 3.17 | 1.25 |
-| cpu_s (one core) | 164.3 | 190.9 | 199.0 |
-
-Near lock the up and dn pulses are about 630 ps wide and the reset pulse about 575 ps (tt, a short PFD and pump run outside the benches, schematic). With the previous blocks the pfd bench took 9.3 min and the chargepump bench 1.7 min at tt.
-
-## 4. Trim reach and pump mismatch
-
-With up 2% stronger than down, charge balance moves the lock point by the mismatch times the time both halves are on, which is 11 to 14 ps at the 0.6 ns reset pulse. The trim must reach that point at both signs. A trim step of about 1 ps gave a reach of -8.6 to +7.0 ps at tt, so it did not. The reset pulse cannot be shortened, because the sg13_hv latch does not switch cleanly for pulses shorter than about 0.6 ns at ss (pulse runs of the pump alone outside the benches), so the trim step was raised instead. Each trim unit now has about 2.5 ps at tt, 3.2 ps at ss and 2.0 ps at ff. The step and the shift both follow gate delay, so the ratio between them holds across the corners. With the fb bank at code 7 the reach is centred on the pump's own zero, and both mismatch signs land two or more codes inside the ends at every corner (Section 3). The price is resolution: the arbiter threshold lands within half a step of the zero, about 1.3 ps at tt, where 1 ps steps gave 0.5 ps.
-
-The zero-charge point also moves with the output level, because the switch charge that reaches out depends on it. With the pump matched it lies at -3.5, +3.2 and +6.1 ps for out at 0.7, 1.25 and 1.8 V. At the window ends with the worse mismatch sign it lies at -16.2 ps (up 2% strong, 0.7 V) and +17.9 ps (down 2% strong, 1.8 V), inside the reach by 0.9 and 2.7 ps. These are tt figures from short PFD and pump runs outside the benches, on the schematic. The window ends were not run at ss and ff, so the reach there is still open.
-
-## 5. Residual arbiter offset
-
-In lock the loop holds fb where the pump's net charge is zero, and the trim loop steps trim until early is high in half the cycles. In a noiseless loop it then toggles between the two codes whose thresholds lie either side of that point, and it is taken to settle on the nearer one. The pfd bench reads the zero-charge point of the matched pump at trim 8 (pump_zero_ps). It picks the two codes whose thresholds, read off a line through the coarse thresholds of trims 0, 8 and 15, lie either side of that point, and sweeps both finely in its last run. The figures are defined below.
+The pfd bench drives the PFD through kit buffers into the pump at icp 4, the one code of the logic's table for every band, with out held at a fixed level through 20 ohm. Its first run sweeps the fb-to-ref skew coarsely at trims 0 and 15 (5 ps steps over the 40 and 35 ps on the side of zero where each end code's threshold lies), with out at 1.25 V, because the arbiter does not see the pump's level. The second run sweeps both codes finely, 0.75 ps steps over 3.75 ps either side of each coarse threshold. Four runs then read the pump's zero-charge point from the net charge of each cycle at trim 8, with a 2% scaled copy of one pump half beside the pump and out held at 0.6 V or 1.9 V, the two ends of the window that the window rule allows. The copy is built from kit devices on the pump's own bias and switch lines, so that its current reaches out exactly while that half is on. Each of these runs sweeps five skews 6 ps apart about a zero expected from the tt runs, and a sweep whose charge does not change sign is followed by one a sweep span further on (Section 6). Two operating points give the copy's current against its pump half at each end. The figures are defined below.
 
 | Figure | Definition |
 |---|---|
-| trim_code | the code of the two whose threshold lies nearer the zero-charge point |
-| residual_offset_ps | threshold of trim_code less the zero-charge point, in ps of fb lag; positive means early stays high up to a later fb edge than the pump's zero |
-| trim_step_ps | threshold of the upper code less that of the lower, so the residual offset lies within half of it |
+| trim_low_ps, trim_high_ps | fb lag at which early is high in half the cycles, at trims 0 and 15 |
+| pump_zero_SIGN_END_ps | zero-charge point with the up or dn half 2% strong and out at the low (0.6 V) or high (1.9 V) end, in ps of fb lag |
+| mismatch_SIGN_END_pct | current of the copy against its half at that end |
+| trim_margin_low_ps | earliest of the four zero-charge points less trim_low_ps |
+| trim_margin_high_ps | trim_high_ps less the latest of the four |
+| trim_margin_ps | the smaller of the two, held by the row trim_reach |
 
-The steps of the binary bank differ, so the line can miss by a code. While no two neighbouring codes measured lie either side of the zero-charge point, a short run sweeps the code beside the measured threshold nearer it, on the zero's side. The bench fails if the zero-charge point lies beyond the thresholds of trims 0 and 15, or if the threshold falls from one code to the next. The loop model takes the residual offset and the step at the corner (review F9). Both are read with the matched pump at out 1.25 V. With the pump 2% off, the landing error is bounded by half the local step in the same way. The local step can be well under the average (1.38 ps between trims 7 and 8 at tt, against 2.52 ps over the trim span, Section 3).
+The figures below come from `signoff sim` runs of the pfd bench (run folders build/runs/pfd_final_tt, pfd_final_ss and pfd_final_ff, one core, one run at a time) on the working tree of commit 5dae084, schematic.
 
-The thresholds are read by sweeps in which the skew rises by one step a cycle and trim is held. The threshold then depends on the cycle before it (failure 16), which the trim loop in lock does not reproduce, so the residual offset carries that uncertainty as well as the scatter of the zero-charge point (Section 6).
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_low_ps / trim_high_ps | -25.62 / 20.62 | -32.88 / 26.38 | -20.62 / 16.38 |
+| trim_span_ps | 46.25 | 59.25 | 37.00 |
+| pump_zero_up_low_ps / pump_zero_dn_low_ps | -17.68 / 6.29 | -21.40 / 7.03 | -16.95 / 2.36 |
+| pump_zero_up_high_ps / pump_zero_dn_high_ps | -6.11 / 16.67 | -15.79 / 10.89 | -3.66 / 13.88 |
+| mismatch_up_pct / mismatch_dn_pct at 0.6 V | 2.01 / 2.13 | 2.01 / 2.04 | 2.01 / 2.28 |
+| mismatch_up_pct / mismatch_dn_pct at 1.9 V | 2.01 / 2.15 | 2.01 / 2.05 | 2.01 / 2.29 |
+| trim_margin_low_ps / trim_margin_high_ps | 7.95 / 3.95 | 11.47 / 15.49 | 3.67 / 2.50 |
+| trim_margin_ps | 3.95 | 11.47 | 2.50 |
+| cpu_s (one core) | 117.8 | 109.6 | 125.5 |
+
+Near lock the up and dn pulses are about 630 ps wide and the reset pulse about 575 ps (tt, a short PFD and pump run outside the benches, schematic, previous pump). With the previous blocks the pfd bench took 9.3 min and the chargepump bench 1.7 min at tt.
+
+## 4. Trim reach and pump mismatch
+
+With one half 2% stronger, charge balance moves the lock point by the mismatch times the time both halves are on, 10 to 14 ps at the 0.5 to 0.7 ns reset pulse. The reset pulse cannot be shortened, because the sg13_hv latch does not switch cleanly for pulses shorter than about 0.6 ns at ss (pulse runs of the pump alone outside the benches), so the trim step was raised instead, from about 1 ps, which gave a reach of -8.6 to +7.0 ps at tt. The price is resolution, because the arbiter threshold lands up to half a step from the zero.
+
+The zero-charge point also moves with the output level, because part of the switches' channel charge reaches out and the channel charge follows the gate overdrive. The nmos down switches carry most at the bottom of the window and the pmos up switches at the top. The trim must reach the zero with 2% either way at both window ends and every corner (review J3). The previous pump and trim missed it at tt and ff, as the runs below show (pfd bench as it stands, previous pump and PFD netlists, working tree on top of commit 6a4595c, schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_low_ps / trim_high_ps | -17.12 / 20.62 | -21.38 / 26.38 | -13.62 / 16.38 |
+| pump_zero_up_low_ps / pump_zero_dn_low_ps | -20.82 / 4.51 | -14.57 / 15.77 | -27.68 / -8.29 |
+| pump_zero_up_high_ps / pump_zero_dn_high_ps | -2.58 / 19.86 | -11.47 / 13.95 | -1.78 / 16.22 |
+| trim_margin_ps | -3.70 | 6.81 | -14.06 |
+| cpu_s (one core) | 120.9 | 108.7 | 141.6 |
+
+Short runs of the same deck with the pump matched (five skews about a guess, outside the benches, schematic) then located the cause. At ff with out at 0.6 V the matched zero lay at -22.7 ps, against about +2 ps at 1.25 V. Halving the down switches moved it to -7.5 ps, halving the up switches to -26.3 ps, and a last nmos stage of 12 or 24 um in place of 6 um in the down switch drivers, a faster turn-off, to -15.3 and -11.7 ps. The down switches were narrowed to 16 um, which is sized for icp 4 and keeps the down half's headroom at ss (11 um put the matched zero at 0.6 V at ss to -10.2 ps and 8 um beyond -17 ps), and the last driver stage was widened to 24 um. The matched zero-charge points of that pump, from the same short runs, are listed below. They span -8.8 to +4.0 ps, against about -22.7 to +8.6 ps before.
+
+| Out level (V) | tt | ss | ff |
+|---|---|---|---|
+| 0.6 | -6.2 | -7.9 | -8.8 |
+| 1.25 | -3.1 | -1.7 | -2.7 |
+| 1.9 | 3.9 | -2.6 | 4.0 |
+
+The short runs scatter by about 1.5 ps with the skews they sweep, because the first cycles of a sweep depend on the cycle before (Section 6). With 2% either way the zeros then spread over about 31 ps at ff, where the trim spanned 30 ps, so the trim unit's load was lengthened from 0.2 to 0.34 um, which raised the step by 23%, and the fb bank was set to 8.5 units on, which moved the reach earlier by 1.5 units to sit on the zeros' spread. The reach then holds all four zero-charge points at every corner, by 2.50 ps at ff and more at tt and ss (Section 3). Section 3 reads the zeros at the window ends only. At 1.25 V the matched zeros lie between those at the ends at every corner (table above).
+
+## 5. Residual arbiter offset
+
+In lock the loop holds fb where the pump's net charge is zero, and the trim loop steps trim until early is high in half the cycles. In a noiseless loop it then toggles between the two codes whose thresholds lie either side of that point, and it is taken to settle on the nearer one, so the arbiter lands up to half the local step from the zero. The pfd bench no longer reads that landing. The model bench reads the local step and the residual offset at the corner from its own sweeps of the same deck, and its fractional spur takes the worst of that offset and half the local step (loop model design notes, Section 3). The step of Section 4 is about 23% larger than before, which raises a spur set by half the step by about 1.8 dB. The model bench has not been run on this netlist.
+
+The thresholds are read by sweeps in which the skew rises by one step a cycle and trim is held. The threshold then depends on the cycle before it (failure 16).
 
 ## 6. Bench run time
 
-The pfd and refspur benches were each run on one core at ss before and after the changes below, on the working tree on top of commit 1bac7b4 (schematic). The pfd runs are `signoff sim` runs. The refspur run before the change started its three preparation runs side by side through loop.prepare, so it was run through a wrapper that ran them one at a time; the run after it is a `signoff sim` run. Each bench prints its own CPU time (cpu_s). The machine carried other runs, with a load average near 0.2 for the pfd run before, near 2 for the refspur run before and between 4 and 8 for the runs after, and the CPU time of a run grows with the load.
+The pfd bench's target is 2 CPU-minutes a corner. The bench before the window ends took 185.6 s at tt on the working tree on top of commit 6c5825d (`signoff sim`, one core, load average about 3). It spent 33 of its 108 reference cycles on the trim-8 sweep and about 26 on the fine sweeps of the codes around the zero, which gave the residual offset that the model bench now reads itself. The bench as it stands runs 19 cycles in its coarse run, 25 in its fine run and 7 in each of its four zero runs, 72 in all, and took 117.8, 109.6 and 125.5 s at tt, ss and ff (Section 3). A zero run that moves on costs about 13 s more. With the planted fault at tt two zero runs moved and the bench took 166.4 s.
 
-| Bench | Before (cpu_s at ss) | After (cpu_s at ss) | Figures at ss, before and after |
-|---|---|---|---|
-| pfd | 230.1 s | 190.9 s | trim_margin_ps 7.60 and 7.75 ps |
-| refspur | 266.4 s | 190.6 s | spur_dbc -71.27 and -71.17 dBc |
+A sweep moves on by its own span, so its first skew is the last of the sweep before. The first cycle after a settling cycle reads a little off, so a zero on that shared skew can show in neither sweep alone. When the second sweep points back, the two sweeps are fitted together (failure 23).
 
-The pfd bench no longer sweeps the four codes around the two mismatched zero-charge points, which gave trim_code_up, trim_code_dn, trim_error_up_ps and trim_error_dn_ps and 48 of its 142 cycles. The trim_reach row does not use them, and the residual offset of Section 5 now gives the landing error with its step. Its coarse sweeps at trims 0 and 15 cover only the side of zero on which each end code's threshold lies, over the same 35 ps as before. The sweep at trim 8 was widened from ±15 to ±18 ps, two cycles more, because the zero-charge point of the planted fault of Section 7 lies near 17 ps at ss and the fit needs a sign change of the charge inside the sweep. The time step, the tolerances and the fine sweeps are unchanged. With the trim-8 sweep still at ±15 ps every remaining figure at ss was identical to the run before (152.5 s). Widening it to ±18 ps moved pump_zero_ps from 5.18 to 5.42 ps, pump_zero_up_ps from -7.92 to -8.69 ps, pump_zero_dn_ps from 18.78 to 18.63 ps and trim_margin_ps from 7.60 to 7.75 ps at ss, while the thresholds stayed the same. The net charge of a cycle depends on the cycles before it through the slow replica and dump loops, and in the fine run before the change it scattered by 0.13 to 0.80 fC rms about a straight line in skew, 0.3 to 1.5 ps at the pump's 0.5 fC/ps, so these moves lie within the scatter of the zero-charge points. Two faster schemes were tried and dropped. A 200 ps maximum step instead of 20 ps cut the CPU time to 147.5 s but moved trim_high_ps from 26.38 to 27.88 ps, trim_low_ps from -21.38 to -22.12 ps and arbiter_point_ps from 4.88 to 4.63 ps (bench copy at ss, schematic). A bisection of the thresholds, one cycle a code in each of four runs, took 141.6 s but moved arbiter_point_ps to 3.47 ps and trim_high_ps to 25.31 ps (failure 16).
+The refspur bench was run on one core at ss before and after the change below, on the working tree on top of commit 1bac7b4 (schematic). The run before the change started its three preparation runs side by side through loop.prepare, so it was run through a wrapper that ran them one at a time, and took 266.4 s. The run after it is a `signoff sim` run and took 190.6 s, with the machine at a load average between 4 and 8. spur_dbc read -71.27 and -71.17 dBc.
 
 The refspur bench no longer runs the divider. The behavioural divided edge lies where the cycle count crosses f(vtune) times the divider delay, and the first edge is placed by time, so the delay moves the edges only by Kv times the change of vtune times the delay, well under 0.1 ps near lock. The bench therefore takes 0.5 ns in place of the measured 571 ps at ss. Its in-lock run is 30 reference cycles instead of 40, still judged over the last ten. The spur read over ten cycles from the waveform of the 40-cycle run at ss (the run before the change) is given below, by the cycle at which the window ends. A shorter run gives the same waveform up to its end, because its maximum step is the same 200 ps.
 
@@ -107,15 +126,18 @@ From cycle 28 on the figure stays within 0.25 dB, while the loop still pulls in 
 
 ## 7. Planted fault
 
-The fault pump_up_source_width in tests/faults/ changes the main up source of the pump from 450u to 442u wide, a slip of the kind a retyped width makes. The up current then falls to about 98.2% of five replica units while the down sources still follow the replica, so every zero-charge point moves to later fb edges. signoff applies it to a copy of the project and reruns the trim_reach row at every corner, which costs three pfd runs. The patched copy was run by hand in a copy of the working tree (pfd bench, `signoff sim`, schematic), and the row's figure is given below.
+The fault pump_up_source_width in tests/faults/ changes the main up source of the pump from 450u to 442u wide, a slip of the kind a retyped width makes. The up current then falls to about 98.2% of five replica units while the down sources still follow the replica, so every zero-charge point moves to later fb edges. signoff applies it to a copy of the project and reruns the trim_reach row at every corner, which costs three pfd runs. The patch applies to the pump of Section 4 unchanged (`patch -p1 --dry-run`). The patched copy was run in a copy of the working tree of commit 5dae084 (pfd bench, `signoff sim`, tt, schematic), and its figures are given below against the product.
 
-| Corner | pump_zero_ps | pump_zero_dn_ps | trim_high_ps | trim_margin_ps | Row |
-|---|---|---|---|---|---|
-| tt | 12.31 | 25.28 | 20.62 | -4.65 | missed |
-| ss | 17.06 | 32.22 | 26.38 | -5.84 | missed |
-| ff | 9.50 | 20.03 | 16.38 | -3.66 | missed |
+| Figure | Product | Fault |
+|---|---|---|
+| pump_zero_up_low_ps / pump_zero_dn_low_ps | -17.68 / 6.29 | -5.57 / 16.89 |
+| pump_zero_up_high_ps / pump_zero_dn_high_ps | -6.11 / 16.67 | 2.95 / 26.08 |
+| trim_high_ps | 20.62 | 20.62 |
+| trim_margin_ps | 3.95 | -5.45 |
+| trim_reach | met | missed |
+| cpu_s (one core) | 117.8 | 166.4 |
 
-The runs at tt and ff used the bench with the trim-8 sweep at ±15 ps and without the short runs of Section 5, and the run at ss the bench as it stands. Without those short runs the bench stopped at ss with no figure (failure 18). On the product the same three corners give margins of 5.95, 7.75 and 4.03 ps (Section 3).
+The fault was not run at ss and ff. At ss the product's margin on the late side is 15.49 ps, so the row may hold there with the fault, and the miss at tt is the one that catches it.
 
 ## 8. Design failures
 
@@ -138,4 +160,9 @@ The following failures were met on the way, each with its cause and fix.
 15. The fine sweep window was narrower than the error of the coarse estimate, so the threshold at trim 15 fell outside it. The coarse step at trims 0 and 15 is now 5 ps and the fine window spans 7.5 ps.
 16. A bisection of the arbiter thresholds, with trim changed every cycle and one cycle a code in each of four runs, read arbiter_point_ps 1.4 ps and trim_high_ps 1.1 ps below the sweeps at ss. The decision depends on the cycle before it, either through the trim change half a period ahead or through the previous decision, and the two were not separated. The bench keeps the sweeps, in which trim is held for a settling cycle and the skew then rises one step a cycle.
 17. A 200 ps maximum time step in the pfd bench moved the thresholds at trims 0 and 15 by 0.7 and 1.5 ps at ss against the 20 ps step, so the 20 ps step stays.
-18. With the planted fault at ss the zero-charge point lay at 17.06 ps, and both codes picked from the line through the coarse thresholds lay on one side of it, so the bench stopped without a figure. The product at ff stopped the same way, with the zero-charge point at 2.16 ps. Short runs now add the code that closes the gap (Section 5).
+18. With the planted fault at ss the zero-charge point lay at 17.06 ps, and both codes picked from the line through the coarse thresholds lay on one side of it, so the bench stopped without a figure. The product at ff stopped the same way, with the zero-charge point at 2.16 ps. Short runs then added the code that closed the gap. The bench no longer reads the codes around the zero (Section 5).
+19. At the window ends (review J3) the zero-charge point with up 2% strong and out at 0.6 V lay at -20.82 ps at tt and -27.68 ps at ff, beyond the trim's low end by 3.70 and 14.06 ps (Section 4). The nmos down switches, sized for icp 7 and turned off through a 6 um last driver stage, left part of their channel charge on out at the bottom of the window, most at the cold corner. The down switches are now 16 um and the last stage of their drivers 24 um, which brought the matched zero at 0.6 V at ff from -22.7 to -8.8 ps.
+20. Narrower down switches alone moved the problem to ss. At 11 um the matched zero at 0.6 V lay at -10.2 ps at ss, and at 8 um beyond -17 ps, because the down half lost headroom at the hot corner. 16 um with the faster turn-off kept it at -7.9 ps.
+21. A dummy nmos on out, driven by the dump switch's line, moved the matched zero at 0.6 V by about +9 ps at every corner. That is an offset the trim's centre can take anyway, not a cut in the spread, so it was dropped.
+22. After the pump change the zeros with 2% either way still spread over about 31 ps at ff, where the trim spanned 30 ps. With the fb bank at 8.5 units on, a load 0.26 um long in place of 0.2 um raised the step by 10% and left 0.53 ps at ff. The load is now 0.34 um long (23% more step), which gave 2.50 ps at ff.
+23. With the planted fault at tt the zero with down 2% strong at 0.6 V lay on the skew shared by two sweeps. Its charge read -0.9 fC as the last cycle of one sweep and +0.3 fC as the first of the next, so the bench moved back and forth and stopped with no figure. Two sweeps that point at each other are now fitted together (Section 6).
