@@ -14,7 +14,7 @@ FIRST     = 6e-9        # first reference edge, after enable has settled
 SETTLE    = 2           # cycles before the first sweep segment, one before each other
 MID       = 8           # trim code at start-up
 CODES     = 16
-COARSE    = {MID: np.arange(-18.0, 18.5, 3.0),     # also the pump charge sweep
+COARSE    = {MID: np.arange(-18.0, 18.5, 3.0),     # read by the model bench
              0: np.arange(-40.0, 0.5, 5.0),
              15: np.arange(0.0, 35.5, 5.0)}
 ENDS      = (0, 15)
