@@ -23,8 +23,8 @@ ZERO_SPAN = 6.0         # fit span either side of the smallest net charge
 LEVEL     = 1.25        # out for the thresholds
 WINDOW    = {"low": 0.6, "high": 1.9}              # window ends, where the zero moves most
 
-# A 2% pump's zero-charge point at each window end, from the tt runs; a sweep
-# that finds no sign change moves on by its own span.
+# Zero-charge point of a 2% pump at each window end, from the tt runs. A
+# sweep that finds no sign change moves on by its own span.
 ZERO_GUESS = {("up", "low"): -20.0, ("dn", "low"): 4.0,
               ("up", "high"): -10.0, ("dn", "high"): 14.0}
 SKEWED     = np.arange(-12.0, 12.5, 6.0)

@@ -314,6 +314,8 @@ The figures below come from `signoff sim signoff/dryquadsynth.toml logic` (run f
 | cpu_s, ngspice run of the model case | 145.8 |
 | user and system time of the signoff sim command | 153.9 and 8.1 s |
 
+The same bench on commit 6a4595c, the logic merged with main (run folder build/runs/logic_merge), read the same 0 unknowns, 159 checks and 0 failures in 166.9 CPU-seconds.
+
 Every case of part 2 met its checks. Their lock figures are listed below.
 
 | Case | Band | vtune (V) | Error (ppm) | Gain | Trim |
