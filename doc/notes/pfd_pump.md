@@ -126,18 +126,18 @@ From cycle 28 on the figure stays within 0.25 dB, while the loop still pulls in 
 
 ## 7. Planted fault
 
-The fault pump_up_source_width in tests/faults/ changes the main up source of the pump from 450u to 442u wide, a slip of the kind a retyped width makes. The up current then falls to about 98.2% of five replica units while the down sources still follow the replica, so every zero-charge point moves to later fb edges. signoff applies it to a copy of the project and reruns the trim_reach row at every corner, which costs three pfd runs. The patch applies to the pump of Section 4 unchanged (`patch -p1 --dry-run`). The patched copy was run in a copy of the working tree of commit 5dae084 (pfd bench, `signoff sim`, tt, schematic), and its figures are given below against the product.
+The fault pump_up_source_width in tests/faults/ changes the main up source of the pump from 450u to 442u wide, a slip of the kind a retyped width makes. The up current then falls to about 98.2% of five replica units while the down sources still follow the replica, so every zero-charge point moves to later fb edges. signoff applies it to a copy of the project and reruns the trim_reach row at every corner, which costs three pfd runs. The patch applies to the pump of Section 4 unchanged (`patch -p1 --dry-run`). The patched copy was run in a copy of the working tree of commit 5dae084 (pfd bench, `signoff sim`, one corner at a time, schematic), and its figures are given below. The product's figures are those of Section 3.
 
-| Figure | Product | Fault |
-|---|---|---|
-| pump_zero_up_low_ps / pump_zero_dn_low_ps | -17.68 / 6.29 | -5.57 / 16.89 |
-| pump_zero_up_high_ps / pump_zero_dn_high_ps | -6.11 / 16.67 | 2.95 / 26.08 |
-| trim_high_ps | 20.62 | 20.62 |
-| trim_margin_ps | 3.95 | -5.45 |
-| trim_reach | met | missed |
-| cpu_s (one core) | 117.8 | 166.4 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump_zero_up_low_ps / pump_zero_dn_low_ps | -5.57 / 16.89 | -9.11 / 19.98 | -8.14 / 11.40 |
+| pump_zero_up_high_ps / pump_zero_dn_high_ps | 2.95 / 26.08 | -5.55 / 25.37 | 2.38 / 20.71 |
+| trim_high_ps | 20.62 | 26.38 | 16.38 |
+| trim_margin_ps (product) | -5.45 (3.95) | 1.01 (11.47) | -4.33 (2.50) |
+| trim_reach | missed | met | missed |
+| cpu_s (one core) | 166.4 | 127.0 | 156.8 |
 
-The fault was not run at ss and ff. At ss the product's margin on the late side is 15.49 ps, so the row may hold there with the fault, and the miss at tt is the one that catches it.
+The row misses at tt and ff, so the fault fails the check. At ss the reach is wider than the fault's shift, so the row still holds there. The three runs cost 450 CPU-seconds, because several zero runs move on once.
 
 ## 8. Design failures
 
