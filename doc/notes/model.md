@@ -82,7 +82,7 @@ The specification's budget equation is printed by `make budget`, which reads the
 
 ## 6. Loop filter
 
-RESULTS_FILTER
+circuits/loop_filter.spice holds C2 = 3.26 pF, R = 8.67 kohm and C1 = 49.1 pF, sized by the design equations of model/loop.py (loop.design) for a crossover of 1.5 MHz and a margin of 62 degrees (eta = T2/T1 = 16.1) with Icp = 500 uA, N = 30.3 and the Kv of 70.6 MHz/V that the first loop read at band 14 at tt. Read at the corner, the filter gives R, C1 and C2 of 8.654 kohm, 49.23 pF and 3.273 pF at tt, 9.707 kohm, 54.17 pF and 3.600 pF at ss, and 7.720 kohm, 44.31 pF and 2.946 pF at ff (Section 7.1), and Icp R at code 4 reads 4.10, 4.05 and 4.13 V against the 4.34 V of that design.
 
 ## 7. Results
 
