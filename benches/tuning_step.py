@@ -14,8 +14,8 @@ from model import measure
 HERE    = Path(__file__).resolve().parent
 DECK    = HERE / "tuning_step.cir"
 FIXTURE = HERE / "model_qvco.inc"
-AT      = 5.0e-9       # swing within 1% by 3.6 ns
-RECORDS = (25e-9, 60e-9)  # after the step, the longer for a tau over 6.25 ns
+AT      = 4.0e-9       # swing within 1% by 3.6 ns
+RECORDS = (15e-9, 60e-9)  # after the step, the longer for a tau over 3.75 ns
 GUESS   = 3.775e9      # timing of the Q start kick only
 
 

@@ -38,11 +38,11 @@ bandwidth_mhz is the crossover farthest outside 1.05 to 1.95 MHz over all these 
 
 ## 3. Tuning response
 
-benches/tuning_step.py steps vtune by 20 mV over 50 ps, 5 ns after the start, on the QVCO deck of the noise runs (benches/model_qvco.inc with the start kicks, in benches/tuning_step.cir). The same ngspice process then runs the deck again without the step, so the two runs share every time point up to the step. The frequency after the start drifts by about 9 MHz over 40 ns while the bias nodes settle (tt, band 12 at 1.25 V, present core), five times the 1.9 MHz of the step, so the response is read from the difference of the two runs. The phase by which the stepped run leads is taken at every zero crossing of the still run's I tank voltage and fitted to
+benches/tuning_step.py steps vtune by 20 mV over 50 ps, 4 ns after the start, on the QVCO deck of the noise runs (benches/model_qvco.inc with the start kicks, in benches/tuning_step.cir). The same ngspice process then runs the deck again without the step, so the two runs share every time point up to the step. The frequency after the start drifts by about 9 MHz over 40 ns while the bias nodes settle (tt, band 12 at 1.25 V, present core), five times the 1.9 MHz of the step, so the response is read from the difference of the two runs. The phase by which the stepped run leads is taken at every zero crossing of the still run's I tank voltage and fitted to
 
     phi(u) = Kv dV (u - (1 - a) tau (1 - exp(-u / tau)))
 
-the integral of f - f0 = Kv dV (a + (1 - a) (1 - exp(-u / tau))), with u the time since the step (model/measure.py). The record after the step lasts 25 ns. A fit whose tau exceeds a quarter of the record is run again with a record of 60 ns, and fails there too if its tau exceeds 15 ns. A fit whose rms misfit exceeds 2% of the last extra phase fails. f0 is the still run's frequency over the last quarter of the record. The function tuning_step.response(corner, band, vtune, folder, step=0.02) gives kv, share, tau and f0, and other benches call it.
+the integral of f - f0 = Kv dV (a + (1 - a) (1 - exp(-u / tau))), with u the time since the step (model/measure.py). The record after the step lasts 15 ns. A fit whose tau exceeds a quarter of the record is run again with a record of 60 ns, and fails there too if its tau exceeds 15 ns. A fit whose rms misfit exceeds 2% of the last extra phase fails. f0 is the still run's frequency over the last quarter of the record. The function tuning_step.response(corner, band, vtune, folder, step=0.02) gives kv, share, tau and f0, and other benches call it.
 
 The model bench runs the step at the lock point with the lowest margin without the response, applies its share and tau to every lock point, and prints tune_share, tune_tau_ns and tune_kv_mhz_v. The last is set against the bank model's Kv at that point. The Verilog-A oscillator carries the same response (behavioural notes, Section 1).
 
