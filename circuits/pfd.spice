@@ -54,34 +54,41 @@ XMrst_ne rst_s  enable vss      vss      sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0
 XMopen_p open   reset  vdd_cmos vdd_cmos sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.7616p ad=0.4256p ps=5.84u pd=3u  ; four NAND inputs
 XMopen_n open   reset  vss      vss      sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u ; four NAND inputs
 
-XMref_ip ref_t  up_qb  vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; sets the trim step with the bank
-XMref_op ref_t  open   vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; sets the trim step with the bank
-XMref_in ref_t  up_qb  ref_r    vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.7632p ad=0.5472p ps=6.44u pd=4.4u ; releases with open
+XMref_ip ref_n  up_qb  vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; drives the trim resistor
+XMref_op ref_n  open   vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; drives the trim resistor
+XMref_in ref_n  up_qb  ref_r    vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.7632p ad=0.5472p ps=6.44u pd=4.4u ; releases with open
 XMref_on ref_r  open   vss      vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.7632p ad=0.5472p ps=6.44u pd=4.4u ; releases with open
-XMfb_ip  fb_t   dn_qb  vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; mirror of ref side
-XMfb_op  fb_t   open   vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; mirror of ref side
-XMfb_in  fb_t   dn_qb  fb_r     vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.7632p ad=0.5472p ps=6.44u pd=4.4u ; mirror of ref side
+XMfb_ip  fb_n   dn_qb  vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; mirror of ref side
+XMfb_op  fb_n   open   vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.187p ad=0.8512p ps=8.84u pd=6u  ; mirror of ref side
+XMfb_in  fb_n   dn_qb  fb_r     vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.7632p ad=0.5472p ps=6.44u pd=4.4u ; mirror of ref side
 XMfb_on  fb_r   open   vss      vss      sg13_lv_nmos w=2.88u l=0.13u ng=4 as=0.7632p ad=0.5472p ps=6.44u pd=4.4u ; mirror of ref side
+
+* The trim step is mostly this resistor's RC with one unit, which follows
+* the corner far less than the NAND's drive. Set by the NAND alone, the
+* step was 1.6 times larger at ss than at ff, so a reach wide enough at ff
+* left too coarse a step at ss for the fractional spur.
+XRref    ref_n  ref_t    vss      rppd w=1u l=11.2u  ; 3 kohm, most of the trim step
+XRfb     fb_n   fb_t     vss      rppd w=1u l=11.2u  ; 3 kohm, mirror of ref side
 
 * Trim bank: each unit is a small switch and a gate load behind it; the
 * switch keeps the load's charge off the bit line, so the step does not
 * depend on what drives trim.
-XMsw0    ref_t  trim0    st0      vss      sg13_lv_nmos w=0.7u  l=0.13u      as=0.238p ad=0.238p ps=2.08u pd=2.08u   ; one unit
-XMld0    vss    st0      vss      vss      sg13_lv_nmos w=0.7u  l=0.34u      as=0.238p ad=0.238p ps=2.08u pd=2.08u   ; about 3.1 ps a unit at tt with the NAND drive
-XMsw1    ref_t  trim1    st1      vss      sg13_lv_nmos w=1.4u  l=0.13u ng=2 as=0.476p ad=0.266p ps=4.16u pd=2.16u   ; two units
-XMld1    vss    st1      vss      vss      sg13_lv_nmos w=1.4u  l=0.34u ng=2 as=0.476p ad=0.266p ps=4.16u pd=2.16u   ; two units
-XMsw2    ref_t  trim2    st2      vss      sg13_lv_nmos w=2.8u  l=0.13u ng=4 as=0.742p ad=0.532p ps=6.32u pd=4.32u   ; four units
-XMld2    vss    st2      vss      vss      sg13_lv_nmos w=2.8u  l=0.34u ng=4 as=0.742p ad=0.532p ps=6.32u pd=4.32u   ; four units
-XMsw3    ref_t  trim3    st3      vss      sg13_lv_nmos w=5.6u  l=0.13u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units
-XMld3    vss    st3      vss      vss      sg13_lv_nmos w=5.6u  l=0.34u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units
-XMsw_on  fb_t   vdd_cmos st_on    vss      sg13_lv_nmos w=5.6u  l=0.13u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units on
-XMld_on  vss    st_on    vss      vss      sg13_lv_nmos w=5.6u  l=0.34u ng=8 as=1.274p ad=1.064p ps=10.64u pd=8.64u  ; eight units on
-XMsw_h1  fb_t   vdd_cmos st_h1    vss      sg13_lv_nmos w=0.35u l=0.13u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit on
-XMld_h1  vss    st_h1    vss      vss      sg13_lv_nmos w=0.35u l=0.34u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit on
-XMsw_h0  fb_t   vss      st_h0    vss      sg13_lv_nmos w=0.35u l=0.13u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit off
-XMld_h0  vss    st_h0    vss      vss      sg13_lv_nmos w=0.35u l=0.34u      as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; half a unit off
-XMsw_off fb_t   vss      st_off   vss      sg13_lv_nmos w=4.2u  l=0.13u ng=6 as=1.008p ad=0.798p ps=8.48u pd=6.48u   ; six units off
-XMld_off vss    st_off   vss      vss      sg13_lv_nmos w=4.2u  l=0.34u ng=6 as=1.008p ad=0.798p ps=8.48u pd=6.48u   ; six units off
+XMsw0    ref_t  trim0    st0      vss      sg13_lv_nmos w=0.35u  l=0.13u      as=0.119p ad=0.119p ps=1.38u pd=1.38u ; one unit
+XMld0    vss    st0      vss      vss      sg13_lv_nmos w=0.35u  l=0.2u       as=0.119p ad=0.119p ps=1.38u pd=1.38u ; one unit, with the series resistor about 2.8 ps at tt
+XMsw1    ref_t  trim1    st1      vss      sg13_lv_nmos w=0.7u   l=0.13u ng=2 as=0.238p ad=0.133p ps=2.76u pd=1.46u ; two units
+XMld1    vss    st1      vss      vss      sg13_lv_nmos w=0.7u   l=0.2u  ng=2 as=0.238p ad=0.133p ps=2.76u pd=1.46u ; two units
+XMsw2    ref_t  trim2    st2      vss      sg13_lv_nmos w=1.4u   l=0.13u ng=4 as=0.371p ad=0.266p ps=4.22u pd=2.92u ; four units
+XMld2    vss    st2      vss      vss      sg13_lv_nmos w=1.4u   l=0.2u  ng=4 as=0.371p ad=0.266p ps=4.22u pd=2.92u ; four units
+XMsw3    ref_t  trim3    st3      vss      sg13_lv_nmos w=2.8u   l=0.13u ng=8 as=0.637p ad=0.532p ps=7.14u pd=5.84u ; eight units
+XMld3    vss    st3      vss      vss      sg13_lv_nmos w=2.8u   l=0.2u  ng=8 as=0.637p ad=0.532p ps=7.14u pd=5.84u ; eight units
+XMsw_on  fb_t   vdd_cmos st_on    vss      sg13_lv_nmos w=2.8u   l=0.13u ng=8 as=0.637p ad=0.532p ps=7.14u pd=5.84u ; eight units on
+XMld_on  vss    st_on    vss      vss      sg13_lv_nmos w=2.8u   l=0.2u  ng=8 as=0.637p ad=0.532p ps=7.14u pd=5.84u ; eight units on
+XMsw_h1  fb_t   vdd_cmos st_h1    vss      sg13_lv_nmos w=0.175u l=0.13u      as=0.0595p ad=0.0595p ps=1.03u pd=1.03u ; half a unit on
+XMld_h1  vss    st_h1    vss      vss      sg13_lv_nmos w=0.175u l=0.2u       as=0.0595p ad=0.0595p ps=1.03u pd=1.03u ; half a unit on
+XMsw_h0  fb_t   vss      st_h0    vss      sg13_lv_nmos w=0.175u l=0.13u      as=0.0595p ad=0.0595p ps=1.03u pd=1.03u ; half a unit off
+XMld_h0  vss    st_h0    vss      vss      sg13_lv_nmos w=0.175u l=0.2u       as=0.0595p ad=0.0595p ps=1.03u pd=1.03u ; half a unit off
+XMsw_off fb_t   vss      st_off   vss      sg13_lv_nmos w=2.1u   l=0.13u ng=6 as=0.504p ad=0.399p ps=5.68u pd=4.38u ; six units off
+XMld_off vss    st_off   vss      vss      sg13_lv_nmos w=2.1u   l=0.2u  ng=6 as=0.504p ad=0.399p ps=5.68u pd=4.38u ; six units off
 
 * mutual-exclusion element
 XMref_pa ref_g ref_t vdd_cmos vdd_cmos sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; input side

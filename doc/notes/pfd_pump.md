@@ -4,7 +4,7 @@
 
 The PFD is a pair of edge flip-flops with a reset path, held reset while enable is low. Each flip-flop is a precharged stage that clears in three steps and holds x and qb by charge between events. Lv leakage at the ss corner and 125 C is below 1 nA per um, which moves those nodes by millivolts in a reference period, so the flip-flop has no keepers. The flip-flop outputs drive the pump kicks directly, and up_b and dn_b are one inverter later. The reset path starts with a NAND of two stacks in opposite order, so up and dn load it alike and the pulse does not depend on which edge came last. Two long-channel stages stretch the reset pulse to about 0.6 ns, because the pump's sg13_hv latch needs that long to flip both ways.
 
-The arbiter is a cross-coupled NAND mutual-exclusion element with a metastability filter. Its inputs come from the flip-flops, so it judges the same edges the pump sees, and the open signal holds both inputs asserted until the flip-flops have cleared and then releases them together. Two inverters isolate the hold latch from the filter, and two pull-ups overpower a weak latch that drives early. The ref input carries a binary trim bank, one switch and one gate load per bit, each a single fingered device. The fb input carries the same 15 units with 8.5 of them on, through one eight-unit and one half-unit switch. The half unit centres the trim reach on the spread of the pump's zero-charge points over both window ends and the three corners with 2% mismatch either way (Section 4). Each unit is about 3.1 ps at tt, 3.9 ps at ss and 2.5 ps at ff.
+The arbiter is a cross-coupled NAND mutual-exclusion element with a metastability filter. Its inputs come from the flip-flops, so it judges the same edges the pump sees, and the open signal holds both inputs asserted until the flip-flops have cleared and then releases them together. Two inverters isolate the hold latch from the filter, and two pull-ups overpower a weak latch that drives early. The ref input carries a binary trim bank, one switch and one gate load per bit, each a single fingered device. The fb input carries the same 15 units with 8.5 of them on, through one eight-unit and one half-unit switch. The half unit centres the trim reach on the spread of the pump's zero-charge points over both window ends and the three corners with 2% mismatch either way (Section 4). The NAND that drives each side reaches its bank and the arbiter input through a 3 kohm rppd resistor, which sets most of the step, so a unit is about 2.8 ps at tt, 3.0 ps at ss and 2.6 ps at ff.
 
 The charge pump has one cascoded source on each side. The up source's drain is steered by a pmos pair to out or to the dump node, and the down source's drain by an nmos pair, each on the side of the window where it has headroom to spare. A follower holds dump at out, so the drain nodes do not move when a half switches. Each half is driven by a latch to vdd, kicked by an hv nmos on each of its two inputs, and the lines to out follow the node that the kick pulls, so each pair of switches makes before it breaks. The nmos switches are sized for icp 4, the one code of the logic's table, and their lines turn off through a wide last stage, because a slow turn-off left part of the switch's channel charge on out at the bottom of the window (failure 19 in Section 8).
 
@@ -55,19 +55,19 @@ The pfd bench drives the PFD through kit buffers into the pump at icp 4, the one
 | trim_margin_high_ps | trim_high_ps less the latest of the four |
 | trim_margin_ps | the smaller of the two, held by the row trim_reach |
 
-The figures below come from `signoff sim` runs of the pfd bench (run folders build/runs/pfd_final_tt, pfd_final_ss and pfd_final_ff, one core, one run at a time) on the working tree of commit 5dae084, schematic.
+The figures below come from `signoff sim` runs of the pfd bench at each corner (one core, one run at a time, load average 5 to 6 from other runs) on the working tree on top of commit 719458a with the PFD netlist of Section 4, schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim_low_ps / trim_high_ps | -25.62 / 20.62 | -32.88 / 26.38 | -20.62 / 16.38 |
-| trim_span_ps | 46.25 | 59.25 | 37.00 |
-| pump_zero_up_low_ps / pump_zero_dn_low_ps | -17.68 / 6.29 | -21.40 / 7.03 | -16.95 / 2.36 |
-| pump_zero_up_high_ps / pump_zero_dn_high_ps | -6.11 / 16.67 | -15.79 / 10.89 | -3.66 / 13.88 |
+| trim_low_ps / trim_high_ps | -22.12 / 19.38 | -24.38 / 20.62 | -21.38 / 17.88 |
+| trim_span_ps | 41.50 | 45.00 | 39.25 |
+| pump_zero_up_low_ps / pump_zero_dn_low_ps | -17.80 / 6.60 | -21.56 / 7.05 | -17.00 / 2.52 |
+| pump_zero_up_high_ps / pump_zero_dn_high_ps | -6.36 / 16.67 | -15.98 / 11.10 | -3.86 / 13.86 |
 | mismatch_up_pct / mismatch_dn_pct at 0.6 V | 2.01 / 2.13 | 2.01 / 2.04 | 2.01 / 2.28 |
 | mismatch_up_pct / mismatch_dn_pct at 1.9 V | 2.01 / 2.15 | 2.01 / 2.05 | 2.01 / 2.29 |
-| trim_margin_low_ps / trim_margin_high_ps | 7.95 / 3.95 | 11.47 / 15.49 | 3.67 / 2.50 |
-| trim_margin_ps | 3.95 | 11.47 | 2.50 |
-| cpu_s (one core) | 117.8 | 109.6 | 125.5 |
+| trim_margin_low_ps / trim_margin_high_ps | 4.33 / 2.71 | 2.82 / 9.53 | 4.37 / 4.02 |
+| trim_margin_ps | 2.71 | 2.82 | 4.02 |
+| cpu_s (one core) | 148.4 | 118.2 | 131.8 |
 
 Near lock the up and dn pulses are about 630 ps wide and the reset pulse about 575 ps (tt, a short PFD and pump run outside the benches, schematic, previous pump). With the previous blocks the pfd bench took 9.3 min and the chargepump bench 1.7 min at tt.
 
@@ -93,17 +93,37 @@ Short runs of the same deck with the pump matched (five skews about a guess, out
 | 1.25 | -3.1 | -1.7 | -2.7 |
 | 1.9 | 3.9 | -2.6 | 4.0 |
 
-The short runs scatter by about 1.5 ps with the skews they sweep, because the first cycles of a sweep depend on the cycle before (Section 6). With 2% either way the zeros then spread over about 31 ps at ff, where the trim spanned 30 ps, so the trim unit's load was lengthened from 0.2 to 0.34 um, which raised the step by 23%, and the fb bank was set to 8.5 units on, which moved the reach earlier by 1.5 units to sit on the zeros' spread. The reach then holds all four zero-charge points at every corner, by 2.50 ps at ff and more at tt and ss (Section 3). Section 3 reads the zeros at the window ends only. At 1.25 V the matched zeros lie between those at the ends at every corner (table above).
+The short runs scatter by about 1.5 ps with the skews they sweep, because the first cycles of a sweep depend on the cycle before (Section 6). With 2% either way the zeros then spread over about 31 ps at ff, where the trim spanned 30 ps. The step had to grow at ff without growing at ss, where half the local step sets the fractional spur (Section 5). A step set by the NAND's drive alone was 1.6 times larger at ss than at ff. Longer unit loads (0.34 um in place of 0.2 um) gave 2.50 ps of margin at ff but a local step of 3.8 ps at ss, and the model's spur bench then read -35.53 dBc at ss against -39.03 dBc with the previous PFD (failure 24). Each side's NAND now drives its bank and arbiter input through a 3 kohm rppd resistor, and the units are half as wide with 0.2 um loads, so the resistor's RC sets most of the step and the step is 1.15 times larger at ss than at ff. The fb bank has 8.5 units on, which moved the reach earlier by 1.5 units to sit on the zeros' spread. The reach then holds all four zero-charge points at every corner, by 2.71 ps at tt, 2.82 ps at ss and 4.02 ps at ff (Section 3). The intermediate designs read as follows (pfd bench, same tree and pump, schematic).
+
+| PFD trim | trim_margin_ps tt / ss / ff | unit at ss / ff (ps) |
+|---|---|---|
+| previous (0.2 um loads, fb at 7 units) | with the previous pump -3.70 / 6.81 / -14.06 | 3.18 / 2.00 |
+| 0.26 um loads, fb at 8.5 units | not run / not run / 0.53 | not run / 2.20 |
+| 0.34 um loads, fb at 8.5 units | 3.95 / 11.47 / 2.50 | 3.95 / 2.47 |
+| 1 kohm resistor, 0.34 um loads | not run / 18.63 / 9.04 | 4.92 / 3.33 |
+| 4 kohm resistor, half-width units, 0.2 um loads | not run / 7.81 / 8.30 | 3.67 / 3.18 |
+| 3 kohm resistor, half-width units, 0.2 um loads (in use) | 2.71 / 2.82 / 4.02 | 3.00 / 2.62 |
+
+Section 3 reads the zeros at the window ends only. At 1.25 V the matched zeros lie between those at the ends at every corner (table above).
 
 ## 5. Residual arbiter offset
 
-In lock the loop holds fb where the pump's net charge is zero, and the trim loop steps trim until early is high in half the cycles. In a noiseless loop it then toggles between the two codes whose thresholds lie either side of that point, and it is taken to settle on the nearer one, so the arbiter lands up to half the local step from the zero. The pfd bench no longer reads that landing. The model bench reads the local step and the residual offset at the corner from its own sweeps of the same deck, and its fractional spur takes the worst of that offset and half the local step (loop model design notes, Section 3). The step of Section 4 is about 23% larger than before, which raises a spur set by half the step by about 1.8 dB. The model bench has not been run on this netlist.
+In lock the loop holds fb where the pump's net charge is zero, and the trim loop steps trim until early is high in half the cycles. In a noiseless loop it then toggles between the two codes whose thresholds lie either side of that point, and it is taken to settle on the nearer one, so the arbiter lands up to half the local step from the zero. The pfd bench no longer reads that landing. The model bench reads the local step and the residual offset at the corner from its own sweeps of the same deck, and its fractional spur takes the worst of that offset and half the local step (loop model design notes, Section 3). The short spur bench of the model (model_spur, row frac_spur_design) was run on the PFD and pump of Section 4, and its figures are given below (`signoff sim`, one core, working tree on top of commit 719458a, schematic). The previous PFD and pump on the same tree read trim_step_ps 2.55, residual_offset_ps -0.16 and -39.03 dBc at ss.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_step_ps (local) | 2.30 | 2.80 | 2.05 |
+| residual_offset_ps | -0.65 | 0.15 | 0.66 |
+| frac_spur_dbc | -39.63 | -38.12 | -39.46 |
+| cpu_s (one core) | 182.8 | 131.0 | 152.5 |
+
+The model bench itself (row frac_spur) was not run on this netlist.
 
 The thresholds are read by sweeps in which the skew rises by one step a cycle and trim is held. The threshold then depends on the cycle before it (failure 16).
 
 ## 6. Bench run time
 
-The pfd bench's target is 2 CPU-minutes a corner. The bench before the window ends took 185.6 s at tt on the working tree on top of commit 6c5825d (`signoff sim`, one core, load average about 3). It spent 33 of its 108 reference cycles on the trim-8 sweep and about 26 on the fine sweeps of the codes around the zero, which gave the residual offset that the model bench now reads itself. The bench as it stands runs 19 cycles in its coarse run, 25 in its fine run and 7 in each of its four zero runs, 72 in all, and took 117.8, 109.6 and 125.5 s at tt, ss and ff (Section 3). A zero run that moves on costs about 13 s more. With the planted fault at tt two zero runs moved and the bench took 166.4 s.
+The pfd bench's target is 2 CPU-minutes a corner. The bench before the window ends took 185.6 s at tt on the working tree on top of commit 6c5825d (`signoff sim`, one core, load average about 3). It spent 33 of its 108 reference cycles on the trim-8 sweep and about 26 on the fine sweeps of the codes around the zero, which gave the residual offset that the model bench now reads itself. The bench as it stands runs 19 cycles in its coarse run, 25 in its fine run and 7 in each of its four zero runs, 72 in all. It took 117.8, 109.6 and 125.5 s at tt, ss and ff with the 0.34 um trim loads (load average about 3), and 148.4, 118.2 and 131.8 s with the PFD in use (Section 3, load average 5 to 6). A zero run that moves on costs about 13 s more.
 
 A sweep moves on by its own span, so its first skew is the last of the sweep before. The first cycle after a settling cycle reads a little off, so a zero on that shared skew can show in neither sweep alone. When the second sweep points back, the two sweeps are fitted together (failure 23).
 
@@ -164,5 +184,6 @@ The following failures were met on the way, each with its cause and fix.
 19. At the window ends (review J3) the zero-charge point with up 2% strong and out at 0.6 V lay at -20.82 ps at tt and -27.68 ps at ff, beyond the trim's low end by 3.70 and 14.06 ps (Section 4). The nmos down switches, sized for icp 7 and turned off through a 6 um last driver stage, left part of their channel charge on out at the bottom of the window, most at the cold corner. The down switches are now 16 um and the last stage of their drivers 24 um, which brought the matched zero at 0.6 V at ff from -22.7 to -8.8 ps.
 20. Narrower down switches alone moved the problem to ss. At 11 um the matched zero at 0.6 V lay at -10.2 ps at ss, and at 8 um beyond -17 ps, because the down half lost headroom at the hot corner. 16 um with the faster turn-off kept it at -7.9 ps.
 21. A dummy nmos on out, driven by the dump switch's line, moved the matched zero at 0.6 V by about +9 ps at every corner. That is an offset the trim's centre can take anyway, not a cut in the spread, so it was dropped.
-22. After the pump change the zeros with 2% either way still spread over about 31 ps at ff, where the trim spanned 30 ps. With the fb bank at 8.5 units on, a load 0.26 um long in place of 0.2 um raised the step by 10% and left 0.53 ps at ff. The load is now 0.34 um long (23% more step), which gave 2.50 ps at ff.
+22. After the pump change the zeros with 2% either way still spread over about 31 ps at ff, where the trim spanned 30 ps. With the fb bank at 8.5 units on, a load 0.26 um long in place of 0.2 um raised the step by 10% and left 0.53 ps at ff. A load 0.34 um long (23% more step) gave 2.50 ps at ff, and was then replaced (failure 24).
 23. With the planted fault at tt the zero with down 2% strong at 0.6 V lay on the skew shared by two sweeps. Its charge read -0.9 fC as the last cycle of one sweep and +0.3 fC as the first of the next, so the bench moved back and forth and stopped with no figure. Two sweeps that point at each other are now fitted together (Section 6).
+24. The 0.34 um loads raised the local trim step at ss to 3.8 ps, and the model's spur bench read -35.53 dBc at ss, over the specification's -36 dBc, where the previous PFD read -39.03 dBc. The step followed the NAND's drive, 1.6 times larger at ss than at ff, so no one load size gave both the reach at ff and the step at ss. A 3 kohm rppd resistor between each NAND and its bank now sets most of the step, with half-width units and 0.2 um loads. The step is 2.6 ps at ff and 3.0 ps at ss, the reach holds at every corner, and the spur bench reads -38.12 dBc at ss.
