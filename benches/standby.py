@@ -2,8 +2,11 @@
 # standby.py               standby and wake on the model with the logic
 # ------------------------------------------------------------------------------
 
+import os
 import re
+import resource
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,13 +15,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+import closed_loop
+import divider
 import loop
+import loop_model
 import oscillator
 import spice
+import tuning_step
 from control import FIELDS, LIBRARY, RTL, STATUS, WRAPPER, reference_edges
 from model import behavioural, measure
 
 HERE     = Path(__file__).resolve().parent
+VLNGGEN  = Path("/usr/local/share/ngspice/scripts/vlnggen")
 PERIOD   = 1 / behavioural.REFERENCE
 N        = 30.3                        # the channel of the loop bench's band choice
 TARGET   = N * behavioural.REFERENCE
@@ -26,7 +34,7 @@ FIRST    = 2e-9                        # first reference rise
 SLEEP    = 12e-6                       # standby asked for, at least HOLD after the first lock
 STANDBY  = 100e-6
 START    = 32                          # reference cycles from wake to the divider release
-AFTER    = 4e-6                        # run after the release
+AFTER    = 5e-6                        # run after the release, past 4 us and the hold
 SCENARIO = 9                           # logic started on the given band, as from a wake
 LOGIC    = 100e-12                     # clock-to-output time of the logic in d_cosim
 PPM      = 10.0
@@ -34,6 +42,12 @@ HOLD     = 1e-6                        # the frequency must hold inside its wind
 WINDOW   = 0.6                         # tune_low threshold, V
 INSIDE   = 0.010                       # G3 lock point above the window edge, V
 DROOP    = 0.030                       # G3 droop over the standby, V
+FIRST_COUNT = 30                       # cycles of the divider delay run's first count, P = 14
+ENABLE_EDGE = 50e-12                   # ramp of that run's enable source
+REACH    = 15                          # top of the release_cycles register
+MIDDLE   = 1.25                        # preset level, where the band search counts
+LEVELS   = (0.6, 1.25, 1.9)            # window ends and the preset
+ENDS     = (4, 24)                     # bands that set the first guess
 
 
 # ==============================================================================
@@ -50,6 +64,108 @@ def leakage(corner, vlock, folder):
     return result["i(vprobe_pump)"], result["i(vprobe_var)"]
 
 
+def divider_timing(corner, folder):
+    """Divider delay, release latency and first edge after the release, from one run.
+
+    The loop bench's divider delay run with no judged counts, the shortest
+    that the divider deck gives, which still holds six edges after the first.
+    """
+    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=0)
+    text = spice.deck("* divider release and delay", body, corner, levels=("divider.spice",))
+    spice.run("divider", text, folder)
+    table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
+    t = table[:, 0]
+    wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
+    half = corner.vdd_cmos / 2
+    div = measure.crossings(t, wave["v(div)"], half, 1)
+    div = div[div > divider.RELEASE][1:]
+    if div.size < 2:
+        raise spice.BenchError(f"only {div.size} div edges after the first")
+    counted = divider.trace(t, wave, div, half)
+    mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
+    delay = float(np.mean(mod1 - counted))
+    latency, first = release_latency(table, half, delay)
+    return delay, latency, first
+
+
+def release_latency(table, half, delay):
+    """Latency that puts the model's first divided edge where the transistors put theirs.
+
+    table is the divider delay run's wrdata. The latency is the first edge
+    after the release, less the first count and the delay, as the model adds
+    them. Gives the latency and that first edge, both from the release.
+    """
+    column = 2 * divider.SIGNALS.index("v(xdut.mod1)") + 1
+    if table.ndim != 2 or table.shape[1] <= column:
+        raise spice.BenchError(f"the divider table has shape {table.shape}")
+    try:
+        edges = measure.crossings(table[:, 0], table[:, column], half, 1)
+    except measure.MeasureError as error:
+        raise spice.BenchError(f"divider table: {error}") from error
+    edges = edges[edges > divider.RELEASE]
+    if edges.size == 0:
+        raise spice.BenchError("the divider gave no edge after its release")
+    first = edges[0] - divider.RELEASE - ENABLE_EDGE / 2
+    latency = first - FIRST_COUNT / TARGET - delay
+    if not np.isfinite(latency) or latency <= 0:
+        raise spice.BenchError(f"the first divider edge at {first * 1e9:.3f} ns comes before "
+                               "its first count could end")
+    return float(latency), float(first)
+
+
+def lock_band(corner, folder):
+    """Band nearest the target at the preset level, its settled levels and their tuning fit.
+
+    The bank adds capacitance in nearly equal steps, so 1/f^2 at the preset
+    is close to linear in code. The two end bands set a guess and the step a
+    code, and the guess moves until it is the nearest code.
+    """
+    ends = [oscillator.settled(corner, band, [MIDDLE], folder / f"end{band}", name="end")[0]
+            for band in ENDS]
+    low, high = (1 / f ** 2 for f in ends)
+    step = (high - low) / (ENDS[1] - ENDS[0])
+    aim = 1 / TARGET ** 2
+    band = int(np.clip(round(ENDS[0] + (aim - low) / step), 0, 31))
+    tried = set()
+    while band not in tried:
+        tried.add(band)
+        frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}", name="levels")
+        move = int(round((aim - 1 / frequencies[LEVELS.index(MIDDLE)] ** 2) / step))
+        if move == 0 or not 0 <= band + move <= 31:
+            tune = behavioural.fit_tuning([(band, v, f) for v, f in zip(LEVELS, frequencies)])
+            return band, tune, frequencies
+        band += move
+    raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz after {sorted(tried)}")
+
+
+def through_lock(tune, band, vlock, kv):
+    """tune_* turned about the lock point so that its slope there is kv (Hz/V).
+
+    The frequency at vlock and the curvature stay as fitted.
+    """
+    ghz = behavioural.frequency(tune, band, vlock) / 1e9
+    slope = tune["tune_a1"] + tune["tune_abv"] * band + 2 * tune["tune_a2"] * vlock
+    wanted = -2 * (kv / 1e9) / ghz ** 3
+    if not (np.isfinite(wanted) and wanted < 0):
+        raise spice.BenchError(f"a settled Kv of {kv / 1e6:.2f} MHz/V cannot set the tuning curve")
+    turned = dict(tune)
+    turned["tune_a1"] += wanted - slope
+    turned["tune_a0"] -= (wanted - slope) * vlock
+    return turned
+
+
+def blocks(corner, folder):
+    """Model parameters of the filter, pump, divider and DTC, from their runs at the corner."""
+    filter_ = loop_model.filter_values(corner, folder / "filter")
+    currents, _ = loop_model.pump_currents(corner, folder / "pump")
+    delay, latency, first = divider_timing(corner, folder / "divider")
+    lsb, offset = loop.dtc_step(corner, folder / "dtc")
+    values = {"r": filter_.r, "c1": filter_.c1, "c2": filter_.c2,
+              "icp_unit": currents[behavioural.ICP_CODE] / (4 + behavioural.ICP_CODE),
+              "div_delay": delay, "div_latency": latency, "dtc_lsb": lsb, "dtc_offset": offset}
+    return values, first
+
+
 # ==============================================================================
 # Model runs
 # ==============================================================================
@@ -60,16 +176,21 @@ def rise_after(moment):
 
 
 def release_cycles(values, f, early=0):
-    """CONTROL release_cycles for the release latency of the logic, divider and DTC at code 0.
+    """release_cycles asked for by the release latency of the logic, divider and DTC at code 0.
 
     The logic takes one more period off when the held residue is at least one
-    half, so the count itself needs no allowance here.
+    half, so the count itself needs no allowance here. The value may lie
+    outside the register's reach.
     """
     latency = LOGIC + values["div_latency"] + values["div_delay"] + values["dtc_offset"]
-    cycles = int(round(latency * f)) + early
-    if not 0 <= cycles <= 15:
-        raise spice.BenchError(f"release_cycles of {cycles} is out of the register's reach")
-    return cycles
+    cycles = latency * f
+
+    # A latency past the register's reach aims the first feedback edge one
+    # reference period later, at the first reference edge that the PFD sees
+    # after its enable. Two periods would leave that edge unpaired.
+    if round(cycles) > REACH:
+        cycles -= N
+    return int(round(cycles)) + early
 
 
 def statuses(text):
@@ -87,29 +208,66 @@ def measured(text, name):
     return float(match.group(1))
 
 
-def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY, after=AFTER):
-    """Start on band, lock, standby, wake, with the logic co-simulated.
+def logic_library(gain, folder):
+    """The co-simulated logic built with gain as its initial LMS gain word, inside folder.
+
+    The bench's lock lasts far less than the LMS needs to walk the gain to
+    the corner's DTC step, so the logic starts from the gain word of that
+    step, as a part locked long before its standby would hold.
+    """
+    for source in RTL + [WRAPPER, VLNGGEN]:
+        if not source.is_file():
+            raise spice.BenchError(f"{source} is missing")
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    command = ["ngspice", "-b", str(VLNGGEN), "--", "--build-jobs", "1", "--top-module",
+               "synth_ctrl_cosim", f"-GGAIN={gain}"] + [str(path) for path in RTL + [WRAPPER]]
+    with open(folder / "vlnggen.log", "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    status, cpu = os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+    built = folder / ".so"
+    if status != 0 or not built.is_file():
+        raise spice.BenchError(f"the logic did not build with gain {gain}; see {folder / 'vlnggen.log'}")
+    library = folder / LIBRARY.name
+    built.rename(library)
+    return library, cpu
+
+
+def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY, after=AFTER,
+             library=LIBRARY):
+    """Start on band, lock, standby, wake, with the logic of library co-simulated.
 
     early takes that many more oscillator periods off the first count after a
     release. sleep is when standby is asked for, after the first lock.
     """
     tune = {k: values[k] for k in values if k.startswith("tune_")}
     f = behavioural.frequency(tune, band, vlock)
-    for source in RTL + [WRAPPER, LIBRARY]:
-        if not source.is_file():
-            raise spice.BenchError(f"{source} is missing")
-        if source.stat().st_mtime > LIBRARY.stat().st_mtime:
-            raise spice.BenchError(f"{LIBRARY} is older than {source.name}; run make rtl")
+    library = Path(library)
+    if not library.is_file():
+        raise spice.BenchError(f"{library} is missing")
+    if library == LIBRARY:
+        for source in RTL + [WRAPPER]:
+            if not source.is_file():
+                raise spice.BenchError(f"{source} is missing")
+            if source.stat().st_mtime > LIBRARY.stat().st_mtime:
+                raise spice.BenchError(f"{LIBRARY} is older than {source.name}; run make rtl")
 
     wake = sleep + standby
     stop = rise_after(wake + START * PERIOD) + after
+
+    # The register holds what it can reach, as a part would be programmed, and
+    # the first feedback edge shows what the rest costs.
+    wanted = release_cycles(values, f, early)
+    used = int(np.clip(wanted, 0, REACH))
     timing = "".join(f".param {name} = {value:.12g}\n" for name, value in (
         ("t_sleep", sleep), ("t_wake", wake), ("t_stop", stop),
         ("band_code", band), ("scenario", SCENARIO), ("logic_delay", LOGIC),
-        ("release_cycles", release_cycles(values, f, early))))
+        ("release_cycles", used)))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(LIBRARY, folder / LIBRARY.name)
+    shutil.copyfile(library, folder / LIBRARY.name)
     cpu = behavioural.run(HERE / "standby_wake.cir", folder,
                           {"params.cir": behavioural.parameters(**values) + timing,
                            "reference.txt": reference_edges(stop, FIRST, PERIOD)})
@@ -151,6 +309,9 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
         raise spice.BenchError("loop_enable did not fall at standby and rise after the wake")
     asleep = np.count_nonzero((up > held[0]) & (up < freed[0]))
     droop = measured(text, "vtune_sleep") - measured(text, "vtune_wake")
+    for name in ("swap", "sequence"):
+        if name not in changes:
+            raise spice.BenchError(f"{name} was not recorded")
     return {"relock_us": 1e6 * relock, "first_edge_ps": 1e12 * first_error,
             "up_in_standby": asleep, "droop_mv": 1e3 * droop,
             "tune_low_cycles": longest_high(changes.get("tune_low", []), wake, stop) / PERIOD,
@@ -159,7 +320,16 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
             "calibration_fail": max(line["calibration_fail"] for line in lines),
             "lock_lost": max(line["lock_lost"] for line in lines),
             "word_refused": max(line["word_refused"] for line in lines),
-            "band_after_wake": lines[-1]["band"], "cpu_s": cpu}
+            "band_after_wake": lines[-1]["band"], "release_wanted": wanted, "release_used": used,
+            "swap_before": int(level_at(changes["swap"], sleep) == "1"),
+            "swap_after": int(level_at(changes["swap"], stop) == "1"),
+            "sequence_after": int(level_at(changes["sequence"], stop) == "1"), "cpu_s": cpu}
+
+
+def level_at(changes, moment):
+    """Level of a recorded signal at moment, 0 before its first change."""
+    before = [level for time, level in changes if time <= moment]
+    return before[-1] if before else "0"
 
 
 def longest_high(changes, start, stop):
@@ -187,16 +357,51 @@ def main():
     corner = spice.corner()
     folder = corner.folder
 
-    # tuning of the band nearest the target, on transistors at the corner
-    band, tuning, frequencies = loop.band_for(corner, folder / "qvco")
-    points = [(band, v, f) for v, f in zip(loop.FIT_VOLTS, frequencies)]
-    tune = behavioural.fit_tuning(points)
-    vlock = behavioural.lock_voltage(tune, band, TARGET)
+    # blocks and the tuning of the band nearest the target, on transistors at the corner
+    measured_values, first_divided = blocks(corner, folder)
+    print(f"cpu {own_cpu():.1f} s after the blocks")
+    band, fitted, frequencies = lock_band(corner, folder / "qvco")
+    vlock = behavioural.lock_voltage(fitted, band, TARGET)
+    print(f"cpu {own_cpu():.1f} s after the settled levels")
+    response = tuning_step.response(corner, band, vlock, folder / "step")
+    print(f"cpu {own_cpu():.1f} s after the tuning step")
+    tune = through_lock(fitted, band, vlock, response["kv"])
     pump, varactor = leakage(corner, vlock, folder / "leak")
     leak = pump + varactor
+    print(f"cpu {own_cpu():.1f} s after the leakage")
 
-    values = dict(behavioural.DEFAULTS, **tune, leak=leak, t_start=oscillator.START)
-    normal = wake_run(values, band, vlock, folder / "wake")
+    print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
+    spice.figure("band", band)
+    spice.figure("vtune_lock_v", vlock)
+    for level, f in zip(LEVELS, frequencies):
+        spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
+    spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
+    spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
+    spice.figure("tune_share", response["share"])
+    spice.figure("tune_tau_ns", 1e9 * response["tau"])
+    spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
+    spice.figure("leak_pump_na", 1e9 * pump)
+    spice.figure("leak_varactor_na", 1e9 * varactor)
+    spice.figure("filter_r_kohm", 1e-3 * measured_values["r"])
+    spice.figure("filter_c1_pf", 1e12 * measured_values["c1"])
+    spice.figure("filter_c2_pf", 1e12 * measured_values["c2"])
+    spice.figure("div_delay_ps", 1e12 * measured_values["div_delay"])
+    spice.figure("div_first_edge_ns", 1e9 * first_divided)
+    spice.figure("div_latency_ns", 1e9 * measured_values["div_latency"])
+    spice.figure("dtc_offset_ps", 1e12 * measured_values["dtc_offset"])
+    spice.figure("dtc_lsb_ps", 1e12 * measured_values["dtc_lsb"])
+
+    values = dict(behavioural.DEFAULTS, **measured_values, **tune,
+                  **behavioural.tuning_dynamics(response), leak=leak, t_start=oscillator.START)
+    gain = closed_loop.gain_word(measured_values["dtc_lsb"])
+    spice.figure("gain_word", gain)
+    library, build_cpu = logic_library(gain, folder / "rtl")
+    print(f"cpu {own_cpu():.1f} s after the logic build ({build_cpu:.1f} s)")
+    normal = wake_run(values, band, vlock, folder / "wake", library=library)
+
+    # H7: the QVCO restarts in the other sense at the wake
+    other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense",
+                     library=library)
 
     # G3: lock 10 mV inside the low window edge, 30 mV of droop, first edge one period early
     shifted = dict(tune)
@@ -207,19 +412,18 @@ def main():
     capacitance = values["c1"] + values["c2"]
     values_g3 = dict(values, **shifted, leak=max(leak, DROOP * capacitance / STANDBY))
     # one period earlier than the release that best aligns the normal case's first edge
-    early = int(round(normal["first_edge_ps"] * 1e-12 * TARGET)) + 1
-    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=early)
+    early = (normal["release_used"] - normal["release_wanted"]
+             + int(round(normal["first_edge_ps"] * 1e-12 * TARGET)) + 1)
+    edge_case = wake_run(values_g3, band, WINDOW + INSIDE, folder / "wake_g3", early=early,
+                         library=library)
 
-    print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
-    spice.figure("band", band)
-    spice.figure("vtune_lock_v", vlock)
-    spice.figure("leak_pump_na", 1e9 * pump)
-    spice.figure("leak_varactor_na", 1e9 * varactor)
     raised = []
-    for name, case in (("", normal), ("g3_", edge_case)):
+    cases = (("", normal), ("sense_", other), ("g3_", edge_case))
+    for name, case in cases:
         for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
                     "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
-                    "word_refused", "band_after_wake"):
+                    "word_refused", "band_after_wake", "swap_before", "swap_after",
+                    "sequence_after", "release_wanted", "release_used"):
             if np.isfinite(case[key]):
                 spice.figure(name + key, case[key])
         spice.figure(name + "relock_case_us", case["relock_us"])
@@ -230,10 +434,29 @@ def main():
             raised.append(f"{name}band moved to {case['band_after_wake']}")
         if not np.isfinite(case["lock_again_us"]):
             raised.append(f"{name}lock not declared after the wake")
-    spice.figure("relock_us", max(normal["relock_us"], edge_case["relock_us"]))
+        if not case["sequence_after"]:
+            raised.append(f"{name}sequence reads the wrong sense after the wake")
+    for name, case, flipped in (("", normal, 0), ("sense_", other, 1)):
+        if case["swap_after"] != case["swap_before"] ^ flipped:
+            raised.append(f"{name}swap {case['swap_before']} before and {case['swap_after']} "
+                          "after the wake")
+    spice.figure("relock_us", max(case["relock_us"] for _, case in cases))
     spice.cpu_figure()
     if raised:
         raise spice.BenchError("after the wake: " + ", ".join(raised))
+
+
+def own_cpu():
+    """CPU seconds of this bench and the runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def kv_at(tune, band, vtune, step=1e-3):
+    """Slope of the fitted tuning curve (Hz/V)."""
+    return (behavioural.frequency(tune, band, vtune + step)
+            - behavioural.frequency(tune, band, vtune - step)) / (2 * step)
 
 
 if __name__ == "__main__":
