@@ -29,7 +29,7 @@ INNER       = 14                       # channels between the ends
 NOISE_CODE  = 4                        # icp code of the pump deck's .noise
 LIMITS      = (1.05e6, 1.95e6)         # the specification's bandwidth row
 DTC_STOP    = 2.2e-9                   # code 1023 lands near 1.2 ns at tt
-TRIM_GUESS = 2.9                          # ps a code, between the corners' 2.05 and 3.8
+TRIM_GUESS = 2.8                          # ps a code, between the corners' 2.6 and 3.0
 TRIM_SWEEP = np.arange(-2.0, 2.25, 0.5)   # ps about a code's guessed threshold
 TRIM_WIDE  = np.arange(-8.0, 8.25, 0.5)   # the same when the guess misses by more
 
