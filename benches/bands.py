@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bands.py                 QVCO range, band overlap and Kv per band
+# bands.py                 QVCO range and band overlap
 # ------------------------------------------------------------------------------
 
 import sys
@@ -9,12 +9,10 @@ import numpy as np
 import oscillator
 import spice
 
-# The window ends are the chargepump's tune_low and tune_high thresholds. Kv is
-# the difference of the two levels around each point, 0.2 V apart.
+# The window ends are the chargepump's tune_low and tune_high thresholds. The
+# settled Kv is read by the model bench, each level from its own operating point.
 LOW, HIGH = 0.6, 1.9
-KV_POINTS = ((0.7, 0.6, 0.8), (1.25, 1.15, 1.35), (1.8, 1.7, 1.9))
-LEVELS    = (0.6, 0.8, 1.15, 1.35, 1.7, 1.9)
-TARGET    = 3.7875e9
+LEVELS    = (LOW, HIGH)
 BANDS     = range(32)
 
 # Plateau timing. Against twice the window and settling time and a 3.6 ns
@@ -30,7 +28,7 @@ WINDOW = 0.5e-9
 # ==============================================================================
 
 def figures(table):
-    """Range, overlap and Kv from {band: frequencies at LEVELS} in Hz."""
+    """Range and overlap from {band: frequencies at LEVELS} in Hz."""
     bands = sorted(table)
     if bands != list(BANDS):
         raise spice.BenchError(f"bands {bands} measured, every code expected")
@@ -47,39 +45,22 @@ def figures(table):
         raise spice.BenchError(f"band order breaks after code {int(np.argmin(steps))}")
     overlap = 100.0 * (high[1:] - low[:-1]) / steps
 
-    kv = {}
-    for point, below, above in KV_POINTS:
-        kv[point] = np.array([(table[b][at[above]] - table[b][at[below]]) / (above - below)
-                              for b in bands])
-    middle = np.array([(table[b][at[1.15]] + table[b][at[1.35]]) / 2 for b in bands])
-    lock = int(np.argmin(np.abs(middle - TARGET)))
-    return dict(low=low, high=high, steps=steps, overlap=overlap, kv=kv, middle=middle,
-                lock=lock, reach=(high - low) / np.concatenate([steps, steps[-1:]]))
+    return dict(low=low, high=high, steps=steps, overlap=overlap,
+                reach=(high - low) / np.concatenate([steps, steps[-1:]]))
 
 
 def report(result, amplitudes):
-    print("band | f(0.6 V) MHz | f(1.9 V) MHz | step MHz | overlap % | "
-          "Kv 0.7 / 1.25 / 1.8 V MHz/V | swing V")
+    print("band | f(0.6 V) MHz | f(1.9 V) MHz | step MHz | overlap % | swing V")
     for b in BANDS:
         step = f"{result['steps'][b] / 1e6:8.1f}" if b < 31 else "       -"
         overlap = f"{result['overlap'][b]:7.0f}" if b < 31 else "      -"
-        kv = " / ".join(f"{result['kv'][p][b] / 1e6:5.1f}" for p, _, _ in KV_POINTS)
         print(f"{b:4d} | {result['low'][b] / 1e6:12.1f} | {result['high'][b] / 1e6:12.1f} | "
-              f"{step} | {overlap} | {kv} | {amplitudes[b]:.3f}")
+              f"{step} | {overlap} | {amplitudes[b]:.3f}")
 
     spice.figure("f_low_mhz", result["low"].min() / 1e6)
     spice.figure("f_high_mhz", result["high"].max() / 1e6)
     spice.figure("overlap_pct", result["overlap"].min())
     spice.figure("reach_steps", result["reach"].min())
-    for point, _, _ in KV_POINTS:
-        name = f"{point:g}".replace(".", "v")
-        spice.figure(f"kv_{name}_min_mhz_v", result["kv"][point].min() / 1e6)
-        spice.figure(f"kv_{name}_max_mhz_v", result["kv"][point].max() / 1e6)
-    lock = result["lock"]
-    spice.figure("lock_band", lock)
-    for point, _, _ in KV_POINTS:
-        name = f"{point:g}".replace(".", "v")
-        spice.figure(f"lock_kv_{name}_mhz_v", result["kv"][point][lock] / 1e6)
     spice.figure("swing_min_v", min(amplitudes.values()))
     spice.figure("swing_max_v", max(amplitudes.values()))
 

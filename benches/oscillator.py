@@ -28,6 +28,10 @@ SETTLED_WINDOW = 1.0e-9
 # leaves the slow-corner operating point without a solution in ngspice.
 BIAS = (("bias_tail", 200e-6), ("bias_var", 20e-6), ("bias_buf", 100e-6), ("bias_cml", 100e-6))
 
+# The varactor bias string turns bias_var into voltages over rppd, so the feed
+# follows the rppd corner as the bias block's does: 1.06 V over 53 kohm at tt.
+GAP_LENGTH = "104.6u"
+
 # vtune comes through 10 ohm onto 2 pF, about the loop filter's C2
 TUNE_OHM = 10
 TUNE_CAP = 2e-12
@@ -76,9 +80,13 @@ def circuit(corner, band, vtune, sign=1, guess=GUESS):
     kick_i = ("tank_ip", "tank_in") if sign > 0 else ("tank_in", "tank_ip")
     lines = [f"Vdd vdd 0 {corner.vdd}", f"Vcmos vdd_cmos 0 {corner.vdd_cmos}"]
 
-    # bias feeds
+    # bias feeds, bias_var as the bias block gives it, a voltage over an rppd
+    lines += ["Vgap gap 0 1.06", f"XRgap gap gap_sense 0 rppd w=0.5u l={GAP_LENGTH}",
+              "Vgap_sense gap_sense 0 0"]
     for port, current in BIAS:
-        lines += [f"I{port} {port}_ref 0 {current:g}",
+        source = (f"F{port} {port}_ref 0 Vgap_sense 1" if port == "bias_var"
+                  else f"I{port} {port}_ref 0 {current:g}")
+        lines += [source,
                   f"XM{port}_ref {port}_ref {port}_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1"
                   " as=3.4p ad=3.4p ps=20.68u pd=20.68u",
                   f"XM{port}_out {port} {port}_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1"
@@ -144,26 +152,61 @@ def deck(corner, title, lines, control):
 
 
 # ngspice sometimes meets a NaN in the first Newton step of the operating point
-# (the npn13G2 self-heating node) and then fails it. The same deck converges
-# with the first step skipped or with a different gmin, so a failed operating
-# point is retried with these options before the run counts as failed. The
-# last one, a 1 Tohm shunt on every node, was the only one to converge for
-# sample 9 at ss with the final base bias.
-RETRIES = ("", ".option noopiter", ".option gmin=1e-10", ".option noopiter gmin=1e-10",
-           ".option rshunt=1e12")
+# (the npn13G2 self-heating node) and then fails it, whatever the options.
+# Which mismatch samples fail moves with every change of the netlist, since
+# each instance draws from the same stream. The same deck without mismatch
+# converges, and its solution, given to every net by .nodeset, starts Newton
+# close enough to converge, so that is the first retry. The options follow.
+RETRIES = ("", "nominal", ".option noopiter", ".option gmin=1e-10", ".option rshunt=1e12")
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
+NODESET_LINE = 8                 # nets a .nodeset line
 
 
 def op_failed(error):
     return any(text in str(error) for text in OP_FAILED)
 
 
+def nominal_nodesets(name, text, folder):
+    """.nodeset lines of every net, from the operating point of the deck with mismatch off.
+
+    Returns None when the deck draws no mismatch.
+    """
+    folder = Path(folder)
+    header = next(line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include"))
+    if "_mismatch" not in Path(header).read_text():
+        return None
+    nominal = folder / f"{name}_nominal_header.spice"
+    nominal.write_text(Path(header).read_text().replace("_mismatch", ""))
+    body = text.split(".control")[0].replace(f".include {header}", f".include {nominal}")
+    op_deck = body + f".control\nop\nprint all > {name}_nominal_op.txt\n.endc\n.end\n"
+    spice.run(f"{name}_nominal", op_deck, folder)
+
+    nets = []
+    for line in (folder / f"{name}_nominal_op.txt").read_text().splitlines():
+        if "=" not in line:
+            continue
+        net, value = (part.strip() for part in line.split("=", 1))
+        if "#" not in net and "(" not in net:
+            nets.append(f"v({net})={float(value):.6g}")
+    return "\n".join(".nodeset " + " ".join(nets[k:k + NODESET_LINE])
+                     for k in range(0, len(nets), NODESET_LINE))
+
+
 def run(name, text, folder):
-    """spice.run, retried with other operating-point options when only the operating point failed."""
+    """spice.run, retried as RETRIES lists when only the operating point failed."""
     for attempt, option in enumerate(RETRIES):
+        deck_text = text
+        if option == "nominal":
+            try:
+                option = nominal_nodesets(name, text, folder)
+            except spice.BenchError:
+                option = None
+            if option is None:
+                continue
+            deck_text = "\n".join(line for line in text.splitlines() if not line.startswith(".nodeset"))
         try:
-            return spice.run(name, text.replace(".option method=trap", f".option method=trap\n{option}"),
-                             folder)
+            return spice.run(name, deck_text.replace(".option method=trap",
+                                                     f".option method=trap\n{option}"), folder)
         except spice.BenchError as error:
             if not op_failed(error) or attempt == len(RETRIES) - 1:
                 raise

@@ -26,10 +26,10 @@ PROBE_WINDOW = 1.0e-9
 
 # Each case ends once the phase has settled. The phase of three consecutive
 # windows gives the rest of an exponential decay, which must be under SETTLED.
-# At ss the phase decays with about 5 ns at 3.85 GHz and 2 ns mid-channel.
+# At ss the phase decays with about 3.5 ns.
 # A case that has not settled by STOP is run once more to LONG_STOP.
-STOP      = 16e-9
-LONG_STOP = 24e-9
+STOP      = 12e-9
+LONG_STOP = 20e-9
 WINDOW    = 1.5e-9
 SETTLED   = 0.1
 STILL     = 0.01               # degree a window, the scatter of a settled phase
@@ -77,12 +77,22 @@ def pick(table, target):
     band = int(np.argmin(np.abs(at_preset ** -0.5 - target)))
 
     tuning = np.mean([inverse[b] - inverse[b][preset] for b in bands], axis=0)
-    curve = np.polynomial.polynomial.polyfit(LEVELS, tuning, 2)
-    curve[0] -= 1.0 / target ** 2 - at_preset[band]
-    roots = [r.real for r in np.polynomial.polynomial.polyroots(curve)
-             if abs(r.imag) < 1e-9 and 0.6 <= r.real <= 1.9]
+    shape = np.polynomial.polynomial.polyfit(LEVELS, tuning, 2)
+
+    def reach(code):
+        curve = shape.copy()
+        curve[0] -= 1.0 / target ** 2 - at_preset[code]
+        return [r.real for r in np.polynomial.polynomial.polyroots(curve)
+                if abs(r.imag) < 1e-9 and 0.6 <= r.real <= 1.9]
+
+    # a target the band cannot reach makes the window rule step the band
+    roots = reach(band)
     if not roots:
-        raise spice.BenchError(f"band {band} does not reach {target / 1e6:.1f} MHz in the window")
+        band += -1 if target > at_preset[band] ** -0.5 else 1
+        roots = reach(band) if 0 <= band <= 31 else []
+    if not roots:
+        raise spice.BenchError(f"neither band {band} nor its neighbour reaches "
+                               f"{target / 1e6:.1f} MHz in the window")
     vtune = min(roots, key=lambda r: abs(r - PRESET))
     return band, float(vtune), float(at_preset[band] ** -0.5)
 

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import oscillator
 import spice
 
 FREQ    = 3.775e9
@@ -24,8 +25,12 @@ def deck(corner):
     """qvco_core with its tails off and tank I driven differentially at FREQ."""
     bits = [(BAND >> k) & 1 for k in range(5)]
     lines = [f"Vdd vdd 0 {corner.vdd}", f"Vcmos vdd_cmos 0 {corner.vdd_cmos}"]
+    lines += ["Vgap gap 0 1.06", f"XRgap gap gap_sense 0 rppd w=0.5u l={oscillator.GAP_LENGTH}",
+              "Vgap_sense gap_sense 0 0"]
     for port, current in (("bias_tail", 200e-6), ("bias_var", 20e-6)):
-        lines += [f"I{port} {port}_ref 0 {current:g}",
+        source = (f"F{port} {port}_ref 0 Vgap_sense 1" if port == "bias_var"
+                  else f"I{port} {port}_ref 0 {current:g}")
+        lines += [source,
                   f"XM{port}_ref {port}_ref {port}_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1"
                   " as=3.4p ad=3.4p ps=20.68u pd=20.68u",
                   f"XM{port}_out {port} {port}_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1"

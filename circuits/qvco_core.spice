@@ -22,7 +22,7 @@ XR2 side_n drain vss       rppd         w=0.5u l=198u
 * ==============================================================================
 
 .subckt qvco_core_cell plus minus tail common couple vtune base_bias tail_gate tail_gate3 tail_gate4
-+ bias_a bias_b bias_k
++ bias_b bias_c bias_d vdd
 + gate0 gate1 gate2 gate3 gate4 drain0 drain1 drain2 drain3 drain4 vss
 
 * cross-coupled pair
@@ -50,40 +50,38 @@ XMt  tail tail_gate vss vss      sg13_hv_nmos  w=72u l=0.5u ng=8 as=16.4p ad=13.
 XMt3 tail tail_gate3 vss vss     sg13_hv_nmos  w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u     ; 0.8 mA with band3
 XMt4 tail tail_gate4 vss vss     sg13_hv_nmos  w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u     ; 1.6 mA with band4
 
-* varactors, inversion-mode nmos with source and drain on the common node
-* Each slice is one instance a side. The kit puts a fixed series resistance in
-* every instance, so Q falls as an instance grows, but splitting a slice costs
-* more CPU time than the tank loses.
-XRc  vtune common vss            rppd          w=6u l=2u                                                   ; 100 ohm, common node settles in 0.3 ns
-XCap plus gate_ap                cap_cmim      w=18.3u l=18.3u                                             ; 500 fF, five times the slice
-XCan minus gate_an               cap_cmim      w=18.3u l=18.3u
-XRap gate_ap bias_a vss          rppd          w=0.5u l=78.9u                                              ; 40 kohm
-XRan gate_an bias_a vss          rppd          w=0.5u l=78.9u
-XVap common gate_ap common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; slice a, centred near 1.55 V
-XVan common gate_an common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XCbp plus gate_bp                cap_cmim      w=15.8u l=15.8u                                             ; 375 fF
-XCbn minus gate_bn               cap_cmim      w=15.8u l=15.8u
-XRbp gate_bp bias_b vss          rppd          w=0.5u l=78.9u
-XRbn gate_bn bias_b vss          rppd          w=0.5u l=78.9u
-XVbp common gate_bp common vss   sg13_hv_nmos  w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u      ; slice b, near 1.15 V
-XVbn common gate_bn common vss   sg13_hv_nmos  w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-XCcp plus gate_cp                cap_cmim      w=18.3u l=18.3u
-XCcn minus gate_cn               cap_cmim      w=18.3u l=18.3u
-XRcp gate_cp bias_k vss          rppd          w=0.5u l=78.9u
-XRcn gate_cn bias_k vss          rppd          w=0.5u l=78.9u
-XVcp common gate_cp common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; slice c, near 0.75 V
-XVcn common gate_cn common vss   sg13_hv_nmos  w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* varactors, two hv pmos slices above two hv nmos slices
+* Every slice has its channel on the common node. Slice a sits on the tank,
+* the others are AC-coupled, and each coupled terminal returns to its bias
+* through about 3 kohm so that it follows a vtune step for only 1.3 ns.
+XRc  vtune common vss             rppd          w=6u l=2u                          ; 100 ohm, common node settles in 0.3 ns
+XVap plus common plus vdd         sg13_hv_pmos  w=36u l=0.45u ng=4                 ; slice a, step near 1.9 V at tt
+XVan minus common minus vdd       sg13_hv_pmos  w=36u l=0.45u ng=4
+XCbp plus plate_bp                cap_cmim      w=12.9u l=12.9u                    ; 260 fF
+XCbn minus plate_bn               cap_cmim      w=12.9u l=12.9u
+XRbp plate_bp bias_b vss          rppd          w=0.5u l=7u                        ; 3.6 kohm
+XRbn plate_bn bias_b vss          rppd          w=0.5u l=7u
+XVbp plate_bp common plate_bp vdd sg13_hv_pmos  w=18u l=0.45u ng=3                 ; slice b, near 1.3 V
+XVbn plate_bn common plate_bn vdd sg13_hv_pmos  w=18u l=0.45u ng=3
+XCcp plus gate_cp                 cap_cmim      w=14.6u l=14.6u                    ; 340 fF
+XCcn minus gate_cn                cap_cmim      w=14.6u l=14.6u
+XRcp gate_cp bias_c vss           rppd          w=0.5u l=6u                        ; 3.1 kohm
+XRcn gate_cn bias_c vss           rppd          w=0.5u l=6u
+XVcp common gate_cp common vss    sg13_hv_nmos  w=27u l=0.45u ng=3                 ; slice c, near 0.95 V
+XVcn common gate_cn common vss    sg13_hv_nmos  w=27u l=0.45u ng=3
+XCgp plus gate_dp                 cap_cmim      w=15.3u l=15.3u                    ; 375 fF
+XCgn minus gate_dn                cap_cmim      w=15.3u l=15.3u
+XRgp gate_dp bias_d vss           rppd          w=0.5u l=6u
+XRgn gate_dn bias_d vss           rppd          w=0.5u l=6u
+XVdp common gate_dp common vss    sg13_hv_nmos  w=34u l=0.45u ng=3                 ; slice d, near 0.5 V
+XVdn common gate_dn common vss    sg13_hv_nmos  w=34u l=0.45u ng=3
 
 * coupling slice
-* Its common node sits at a fixed bias on the steepest point of its C-V and
-* takes the other core's tail, so the second-harmonic coupling does not fade
-* where the tuning slices flatten out near the window ends.
-XCkp plus gate_kp                cap_cmim      w=24.5u l=24.5u                                             ; 900 fF
-XCkn minus gate_kn               cap_cmim      w=24.5u l=24.5u
-XRkp gate_kp bias_a vss          rppd          w=0.5u l=78.9u
-XRkn gate_kn bias_a vss          rppd          w=0.5u l=78.9u
-XVkp couple gate_kp couple vss   sg13_hv_nmos  w=144u l=0.45u ng=16 as=31.5p ad=27.4p ps=178.6u pd=150.1u  ; slice k, near 3.5 times slice a
-XVkn couple gate_kn couple vss   sg13_hv_nmos  w=144u l=0.45u ng=16 as=31.5p ad=27.4p ps=178.6u pd=150.1u
+* Its gate is on the tank and its channel at a fixed bias on the steepest point
+* of its C-V, and it takes the other core's tail, so the second-harmonic
+* coupling does not fade where the tuning slices flatten out.
+XVkp couple plus couple vss       sg13_hv_nmos  w=72u l=0.45u ng=8                 ; half the AC-coupled slice, which saw 0.6 of the swing
+XVkn couple minus couple vss      sg13_hv_nmos  w=72u l=0.45u ng=8
 
 * bank, binary in step
 * The LSB carries more fixed parasitic share, so it is drawn 7% over binary.
@@ -139,9 +137,14 @@ XMg4n gate4 drain4 vss vss           sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=
 XMg4p gate4 drain4 vdd vdd           sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail mirror and its off switch
+* 200 uA alone would slew the tail gates of both cores for 5 ns after enable,
+* so the rising edge of enabled pushes most of their charge in through XCkk.
 XMd   bias_tail bias_tail vss vss    sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 200 uA in
-XRg   bias_tail tail_gate vss        rppd         w=0.5u l=39.3u                                         ; 20 kohm, filters the tail gate
-XCg   tail_gate vss                  cap_cmim     w=20u l=20u                                            ; 600 fF
+XRg   bias_tail tail_gate vss        rppd         w=0.5u l=1.8u                                          ; 1 kohm, filters the tail gate
+XCg   tail_gate vss                  cap_cmim     w=11u l=11u                                            ; 200 fF
+XMen  enabled disabled vss vss       sg13_hv_nmos w=2u l=0.45u ng=1
+XMep  enabled disabled vdd vdd       sg13_hv_pmos w=8u l=0.4u ng=2
+XCkk  enabled tail_gate              cap_cmim     w=14u l=14u                                            ; 300 fF, charges the tail gates at enable
 XMoff tail_gate disabled vss vss     sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tails off in standby
 XMp3  tail_gate gate3 tail_gate3 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; passes the bias while band3 is set
 XMz3  tail_gate3 drain3 vss vss      sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; grounds it while clear
@@ -156,37 +159,47 @@ XRbt  vdd base_bias vss              rppd         w=0.5u l=5.9u                 
 XRbb  base_bias vss vss              rppd         w=0.5u l=33.4u                                         ; 17 kohm
 XCbb  base_bias vss                  cap_cmim     w=26u l=26u                                            ; 1 pF
 
-* varactor gate bias
-* At a fixed gate bias the C-V midpoint of a slice moves by under 40 mV across
-* the corners, and the top slice needs a gate as high as vdd allows. So the
-* gates take fixed steps below vdd, each bias_var times an rppd, which the bias
-* block holds constant. The slices then follow vdd by 0.86 V/V.
-XMvd  bias_var bias_var vss vss      sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; 20 uA diode, long for matching
-XMvs  sink bias_var vss vss          sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRva  vdd bias_a vss                 rppd         w=0.5u l=4.7u                                          ; 2.5 kohm, 50 mV
-XRvb  bias_a bias_b vss              rppd         w=0.5u l=44.3u                                         ; 22.5 kohm, 0.45 V
-XRvk  bias_b bias_k vss              rppd         w=0.5u l=44.3u
-XRvs  bias_k sink vss                rppd         w=0.5u l=4.7u                                          ; keeps the mirror drain off bias_k
-XCva  bias_a vss                     cap_cmim     w=36u l=36u                                            ; 2 pF
-XCvb  bias_b vss                     cap_cmim     w=36u l=36u
-XCvk  bias_k vss                     cap_cmim     w=36u l=36u
+* varactor bias
+* The nmos slice gates come from bias_var through rppd to a diode, so their
+* steps hold against vdd, and the diode's drift offsets that of the slices. The
+* pmos slices and the coupling slice are set from vdd, as their steps are.
+* Every node has a 10 pF cap_cmim, which holds the charge that a vtune step
+* moves through the slices to under 3% of the step.
+XRvc  bias_var bias_d vss            rppd         w=0.5u l=53.2u                     ; 27 kohm, 0.54 V at 20 uA
+XRvd  bias_d diode vss               rppd         w=0.5u l=28.1u                     ; 14.2 kohm
+XMvd  diode diode vss vss            sg13_hv_nmos w=4u l=1u ng=1
+XMvs  follow diode vss vss           sg13_hv_nmos w=20u l=1u ng=5                    ; 100 uA
+XRvb  vdd bias_b vss                 rppd         w=0.5u l=8.6u                      ; 4.4 kohm, 0.44 V
+XRvf  bias_b follow vss              rppd         w=0.5u l=34u                       ; 17 kohm
+XCvb  bias_b vss                     cap_cmim     w=80u l=80u                        ; 10 pF
+XCvc  bias_var vss                   cap_cmim     w=80u l=80u
+XCvd  bias_d vss                     cap_cmim     w=80u l=80u
+
+* coupling slice bias
+* A pmos follower with its well on its source holds bias_k near vdd - 0.94 V,
+* low enough in impedance that the couple nodes settle within a few
+* nanoseconds of the tails' step at start-up.
+XMkn  bias_p diode vss vss           sg13_hv_nmos w=8u l=1u ng=2                     ; 40 uA
+XMkr  bias_p bias_p vdd vdd          sg13_hv_pmos w=4u l=1u ng=1
+XMkp  bias_k bias_p vdd vdd          sg13_hv_pmos w=40u l=1u ng=4                    ; 400 uA pull-up
+XMkf  vss follow bias_k bias_k       sg13_hv_pmos w=40u l=0.45u ng=4                 ; about 250 ohm out
 
 * cores, each tail driving the other core's varactor common node
-XI tank_ip tank_in tail_i common_i couple_i vtune base_bias tail_gate tail_gate3 tail_gate4 bias_a bias_b bias_k
+XI tank_ip tank_in tail_i common_i couple_i vtune base_bias tail_gate tail_gate3 tail_gate4 bias_b bias_var bias_d vdd
 +  gate0 gate1 gate2 gate3 gate4 drain0 drain1 drain2 drain3 drain4 vss qvco_core_cell
-XQ tank_qp tank_qn tail_q common_q couple_q vtune base_bias tail_gate tail_gate3 tail_gate4 bias_a bias_b bias_k
+XQ tank_qp tank_qn tail_q common_q couple_q vtune base_bias tail_gate tail_gate3 tail_gate4 bias_b bias_var bias_d vdd
 +  gate0 gate1 gate2 gate3 gate4 drain0 drain1 drain2 drain3 drain4 vss qvco_core_cell
 XCxi  tail_i common_q                cap_cmim     w=26u l=26u                                            ; 1 pF, second-harmonic coupling
 XCxq  tail_q common_i                cap_cmim     w=26u l=26u
 XCki  tail_i couple_q                cap_cmim     w=36.5u l=36.5u                                        ; 2 pF into the coupling slices
 XCkq  tail_q couple_i                cap_cmim     w=36.5u l=36.5u
-XRki  bias_k couple_i vss            rppd         w=0.5u l=1.7u                                          ; 1 kohm, far above the slices at 2f
-XRkq  bias_k couple_q vss            rppd         w=0.5u l=1.7u
+XRki  bias_k couple_i vss            rppd         w=1u l=1.1u                                            ; 350 ohm, ten times the slice at 2f
+XRkq  bias_k couple_q vss            rppd         w=1u l=1.1u  
 
 * wiring
 Xw1   tail_gate vss                  cparasitic   c=20f                                                  ; about 200 um to both tails
 Xw2   base_bias vss                  cparasitic   c=20f
-Xw3   bias_a vss                     cparasitic   c=10f
+Xw3   bias_d vss                     cparasitic   c=10f
 Xw4   bias_b vss                     cparasitic   c=10f
 Xw5   bias_k vss                     cparasitic   c=10f
 Xw6   gate4 vss                      cparasitic   c=20f                                                  ; control lines to both banks

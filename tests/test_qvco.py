@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_qvco.py             band pick and sense count of the qvco bench
+# test_qvco.py             band pick, sense count and band overlap
 # ------------------------------------------------------------------------------
 
 import sys
@@ -10,6 +10,7 @@ import pytest
 
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
+import bands                                          # noqa: E402
 import qvco                                           # noqa: E402
 import spice                                          # noqa: E402
 
@@ -68,6 +69,21 @@ def test_pick_refuses_a_target_out_of_reach():
         qvco.pick(table(), 5.0e9)
 
 
+def bent(code, vtune):
+    """A bank whose tuning flattens above the preset."""
+    shift = vtune - qvco.PRESET
+    return (1.0 / F0 ** 2 + code * PER_CODE - 1.0e-21 * shift + 0.7e-21 * shift ** 2) ** -0.5
+
+
+def test_pick_steps_the_band_when_the_nearest_cannot_reach():
+    probes = {b: [bent(b, v) for v in qvco.LEVELS] for b in qvco.PROBES}
+    target = bent(9.6, qvco.PRESET)
+    band, vtune, _ = qvco.pick(probes, target)
+    assert band == 9
+    assert 0.6 <= vtune < qvco.PRESET
+    assert bent(band, vtune) == pytest.approx(target, rel=1e-6)
+
+
 def test_sense_errors_count_each_disagreement():
     right = [dict(phase=88.0, sequence=1.0), dict(phase=-91.0, sequence=0.0)]
     wrong = [dict(phase=88.0, sequence=0.0), dict(phase=-91.0, sequence=1.0)]
@@ -101,3 +117,28 @@ def test_rest_refuses_a_garbled_phase():
         qvco.rest([87.0, np.nan, 87.1])
     with pytest.raises(spice.BenchError):
         qvco.rest([87.0, 87.1])
+
+
+def window_ends():
+    return {b: [bank(b, v) for v in bands.LEVELS] for b in bands.BANDS}
+
+
+def test_overlap_of_the_made_up_bank():
+    result = bands.figures(window_ends())
+    low, high = result["low"], result["high"]
+    assert result["overlap"][0] == pytest.approx(100 * (high[1] - low[0]) / (low[0] - low[1]))
+    assert result["reach"].min() > 1
+
+
+def test_a_band_that_does_not_tune_up_fails():
+    table = window_ends()
+    table[7] = table[7][::-1]
+    with pytest.raises(spice.BenchError):
+        bands.figures(table)
+
+
+def test_a_missing_band_fails():
+    table = window_ends()
+    del table[31]
+    with pytest.raises(spice.BenchError):
+        bands.figures(table)
