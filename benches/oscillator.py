@@ -192,9 +192,17 @@ def nominal_nodesets(name, text, folder):
                      for k in range(0, len(nets), NODESET_LINE))
 
 
+# A sample whose operating point fails once tends to fail in every deck of the
+# bench, and a failed attempt costs a minute, so the retry that last converged
+# goes first in the later decks of the same process.
+first_retry = 0
+
+
 def run(name, text, folder):
     """spice.run, retried as RETRIES lists when only the operating point failed."""
-    for attempt, option in enumerate(RETRIES):
+    global first_retry
+    order = [first_retry] + [k for k in range(len(RETRIES)) if k != first_retry]
+    for attempt, option in ((k, RETRIES[k]) for k in order):
         deck_text = text
         if option == "nominal":
             try:
@@ -205,11 +213,15 @@ def run(name, text, folder):
                 continue
             deck_text = "\n".join(line for line in text.splitlines() if not line.startswith(".nodeset"))
         try:
-            return spice.run(name, deck_text.replace(".option method=trap",
-                                                     f".option method=trap\n{option}"), folder)
+            result = spice.run(name, deck_text.replace(".option method=trap",
+                                                       f".option method=trap\n{option}"), folder)
         except spice.BenchError as error:
-            if not op_failed(error) or attempt == len(RETRIES) - 1:
+            if not op_failed(error) or attempt == order[-1]:
                 raise
+            continue
+        first_retry = attempt
+        return result
+    raise spice.BenchError(f"{name}: no operating point with any retry")
 
 
 # ==============================================================================

@@ -71,3 +71,35 @@ def test_a_named_tuning_level_becomes_a_parameter():
     corner = oscillator.spice.Corner("tt", "tt", 2.5, 1.2, 27, "", Path("h"), Path("n"), Path("."))
     lines = oscillator.circuit(corner, 14, "vtune_level")
     assert "Vtune set_vtune 0 {vtune_level}" in lines
+
+
+def test_the_retry_that_converged_goes_first_next_time(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(name, text, folder):
+        option = text.split(".option method=trap\n")[1].splitlines()[0]
+        tried.append(option)
+        if option != ".option gmin=1e-10":
+            raise oscillator.spice.BenchError("Transient op failed")
+        return "done"
+
+    monkeypatch.setattr(oscillator.spice, "run", fake_run)
+    monkeypatch.setattr(oscillator, "first_retry", 0)
+    monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: None)
+    deck = ".include header\n.option method=trap\nend\n"
+    assert oscillator.run("case", deck, tmp_path) == "done"
+    assert tried == ["", ".option noopiter", ".option gmin=1e-10"]
+    tried.clear()
+    assert oscillator.run("case", deck, tmp_path) == "done"
+    assert tried == [".option gmin=1e-10"]
+
+
+def test_a_deck_that_never_converges_fails(monkeypatch, tmp_path):
+    def fake_run(name, text, folder):
+        raise oscillator.spice.BenchError("Transient op failed")
+
+    monkeypatch.setattr(oscillator.spice, "run", fake_run)
+    monkeypatch.setattr(oscillator, "first_retry", 0)
+    monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: None)
+    with pytest.raises(oscillator.spice.BenchError):
+        oscillator.run("case", ".include header\n.option method=trap\nend\n", tmp_path)
