@@ -159,6 +159,8 @@ The fault pump_up_source_width in tests/faults/ changes the main up source of th
 
 The row misses at tt and ff, so the fault fails the check. At ss the reach is wider than the fault's shift, so the row still holds there. The three runs cost 450 CPU-seconds, because several zero runs move on once.
 
+Those runs used the PFD with 0.34 um trim loads. With the PFD in use (Section 4) the patched copy was run at tt only (working tree on top of commit 719458a, load average 5 to 6). It read trim_high_ps 19.38, pump_zero_dn_high_ps 26.02 and trim_margin_ps -6.65 ps, so the row misses, in 211.3 CPU-seconds. It was not run at ss and ff with this PFD.
+
 ## 8. Design failures
 
 The following failures were met on the way, each with its cause and fix.
