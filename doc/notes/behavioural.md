@@ -6,9 +6,13 @@ The behavioural synthesizer is the subcircuit synth_model in model/synth_model.c
 
 The oscillator computes its frequency from the tuning curve below, with b the band code and v the tuning voltage, in GHz.
 
-    1 / f^2 = tune_a0 + tune_ab b + (tune_a1 + tune_abv b) v + tune_a2 v^2
+    1 / f^2 = tune_a0 + tune_ab b + (tune_a1 + tune_abv b) u + tune_a2 u^2
 
-The frequency is held at zero until t_start after qvco_enable rises, and is scaled by 1 + start_shift exp(-t / start_tau) after that, with t the time since the start. The module integrates the frequency into a count node of 1 V a cycle (1 pF charged by 1 mA a GHz) while the divider runs. The count holds the cycles still to go. Each divided edge that opens a count latches P and adds 16 + P cycles to it, and the feedback edge (divided) rises when the count falls to the threshold below.
+The curve is the settled one, and u carries the oscillator's tuning response. A share a (tune_share) of a vtune step acts at once and the rest follows with the time constant tau (tune_tau), so the gain is Kv (1 + s a tau) / (1 + s tau).
+
+    u = a v + (1 - a) v_slow,    tau dv_slow/dt = v - v_slow
+
+v_slow is an internal node of the module, at v in the operating point. With tune_share = 1 (the default of the subcircuit) the oscillator follows vtune at once, as before. The frequency is held at zero until t_start after qvco_enable rises, and is scaled by 1 + start_shift exp(-t / start_tau) after that, with t the time since the start. The module integrates the frequency into a count node of 1 V a cycle (1 pF charged by 1 mA a GHz) while the divider runs. The count holds the cycles still to go. Each divided edge that opens a count latches P and adds 16 + P cycles to it, and the feedback edge (divided) rises when the count falls to the threshold below.
 
     threshold = -f (div_delay + dtc_offset + dtc_lsb code + dtc_inl sin(2 pi dtc_inl_periods code / 1024))
 
@@ -47,6 +51,7 @@ The parameters, their units and what each is measured from are given in the foll
 | Parameter | Unit | Measured from |
 |---|---|---|
 | tune_a0 ... tune_a2 | 1/GHz^2 | QVCO plateau runs on transistors (standby bench: the band nearest 3.7875 GHz at 0.7, 1.25 and 1.8 V), fitted by behavioural.fit_tuning |
+| tune_share, tune_tau | 1, s | benches/tuning_step.py, one 20 mV step of vtune at a lock point on transistors (step_response takes them from its response argument); 1 and 1 ns by default, which is no lag |
 | t_start | s | the QVCO bench's start window (3.6 ns from its operating point to a swing within 1%) |
 | start_shift, start_tau | 1, s | 0 in the standby bench, which takes the frequency after enable from plateau runs that start at enable |
 | div_latency, div_delay | s | 1 ns and 400 ps by default, the loop bench's divider delay in step_response |
@@ -58,27 +63,7 @@ The parameters, their units and what each is measured from are given in the foll
 
 ## 4. Standby bench
 
-The standby bench (bench standby, row relock at 125 C) fits the tuning of the band nearest 3.7875 GHz on transistors, measures the leakage into vtune with the pump and the QVCO in standby and the bias on, and then runs the model. A scripted control stands in for the logic until the logic is co-simulated. It locks at N = 30.3 for 3 us, goes to standby for 100 us (loop_enable low, then the divider and the QVCO off 8 ns later, modulator held), wakes the QVCO, releases the divider on the reference edge 32 cycles later with the first count shortened so its feedback edge meets the next reference edge, and enables the loop one cycle after the release. relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency, taken from the slope of the phase error, stays within 10 ppm of the target for at least 1 us. A second case (G3) puts the lock point at 0.61 V, sets the leakage to a 30 mV droop over the standby and shortens the first count by one more cycle. relock_us is the worse of the two.
-
-The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ss and ff, working tree on top of commit 1bac7b4). The band, lock voltage and leakage come from transistor runs on the schematic, the rest from the model. Leakage is positive out of vtune, and the G3 case sets its own leakage for a 30 mV droop (15.7 nA).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, lock voltage (V) | 13, 1.123 | 9, 1.413 | 19, 1.339 |
-| pump leakage (nA) | -0.289 | -0.205 | -0.300 |
-| varactor node leakage (nA) | 0.017 | 0.019 | 0.019 |
-| vtune droop over the standby (mV) | -0.47 | -0.34 | -0.52 |
-| first feedback edge after wake (ps) | 142.9 | 142.9 | 142.9 |
-| up pulses in standby | 0 | 0 | 0 |
-| relock (us) | 1.479 | 1.591 | 1.463 |
-| G3 droop (mV) | 30.1 | 30.1 | 30.1 |
-| G3 first feedback edge (ps) | -117.9 | -118.2 | -119.1 |
-| G3 longest tune_low after wake (cycles) | 59.9 | 61.9 | 72.9 |
-| G3 relock (us) | 1.719 | 1.671 | 1.791 |
-| relock_us (the worse) | 1.719 | 1.671 | 1.791 |
-| bench CPU (s) | 161.4 | 144.0 | 131.8 |
-
-With the scripted control no status bit can be raised, so the G3 check of the status bits waits for the logic in the loop. The longest tune_low run after wake is printed so that it can be set against the window rule's 64 cycles. At ff it exceeds them, so the rule must be held through the wake as the design review's G3 asks.
+The standby bench, what it measures at its corner and its figures are given in the standby bench notes.
 
 ## 5. Comparison with the transistors
 
