@@ -172,8 +172,9 @@ def nominal_nodesets(name, text, folder):
     Returns None when the deck draws no mismatch.
     """
     folder = Path(folder)
-    header = next(line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include"))
-    if "_mismatch" not in Path(header).read_text():
+    header = next((line.split(None, 1)[1] for line in text.splitlines()
+                   if line.startswith(".include")), None)
+    if header is None or not Path(header).is_file() or "_mismatch" not in Path(header).read_text():
         return None
     nominal = folder / f"{name}_nominal_header.spice"
     nominal.write_text(Path(header).read_text().replace("_mismatch", ""))
