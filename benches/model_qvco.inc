@@ -18,7 +18,11 @@ Vcmos    vdd_cmos 0        {vdd_cmos}
 Itail    tail_ref 0        200u
 XMtr     tail_ref tail_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMto     bias_tail tail_ref vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Ivar     var_ref  0        20u
+* bias_var as the bias block gives it, a voltage over an rppd, 20 uA at tt
+Vgap     gap      0        1.06
+XRgap    gap      gap_sense 0 rppd w=0.5u l=104.6u
+Vgap_s   gap_sense 0       0
+Fvar     var_ref  0        Vgap_s 1
 XMvr     var_ref  var_ref  vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMvo     bias_var var_ref  vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Ibuf     buf_ref  0        100u
