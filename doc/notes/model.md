@@ -78,11 +78,21 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 The kick response is read from a single fit of every rising crossing after the first kick, with a cubic drift in the cycle count and a step at each kick, and the three crossings after each kick left out while the swing recovers. A lead kick 5 ns after the start comes before the eight that are judged, and its shift is dropped, because its step also takes up the start-up drift that the cubic cannot follow (failure 9). Kicks are six cycles apart, so the slow settling of the I-to-Q phase after a kick is only partly over when the shift is read. The tank noise is taken at the balanced point only, where every core device conducts, and applied over the whole cycle, which overstates it. The PFD's own gate noise and the flicker noise upconverted by the QVCO (k_mean is printed) are not included.
 
-The specification's budget equation is printed by `make budget`, which reads the sources that the last tt run of the model bench wrote (noise_sources.json in its run folder) and sets the filter by wc = 1/sqrt(T1 T2) at 1.5 MHz with T2/T1 = 16.1 for 62 degrees. It writes doc/plots/phase_noise_tt.png with doc/plot_budget.py. The plot in the repository was written from the model bench's tt run of the working tree on top of commit 1bac7b4 (schematic), for which the budget prints 0.83 ps in all (QVCO 0.39, pump 0.27, reference 0.10, resistor 0.04, DTC residual 0.55, allowance 0.40) at band 12, 3.85 GHz and Kv 79.0 MHz/V on the designed filter (8.27 kohm, 51.4 pF, 3.41 pF).
+The specification's budget equation is printed by `make budget`, which reads the sources that the last tt run of the model bench wrote (noise_sources.json in its run folder) and sets the filter by wc = 1/sqrt(T1 T2) at 1.5 MHz with T2/T1 = 16.1 for 62 degrees. It writes doc/plots/phase_noise_tt.png with doc/plot_budget.py. The plot in the repository was written from the model bench's tt run of commit 1449fd7 (schematic, model estimate), for which the budget prints 0.86 ps in all (QVCO 0.20, pump 0.27, reference 0.10, resistor 0.04, DTC residual 0.68, allowance 0.40) at band 12, 3.85 GHz and a settled Kv of 75.0 MHz/V on the designed filter (8.71 kohm, 48.8 pF, 3.24 pF).
 
 ## 6. Loop filter
 
-circuits/loop_filter.spice holds C2 = 3.26 pF, R = 8.67 kohm and C1 = 49.1 pF, sized by the design equations of model/loop.py (loop.design) for a crossover of 1.5 MHz and a margin of 62 degrees (eta = T2/T1 = 16.1) with Icp = 500 uA, N = 30.3 and the Kv of 70.6 MHz/V that the first loop read at band 14 at tt. Read at the corner, the filter gives R, C1 and C2 of 8.654 kohm, 49.23 pF and 3.273 pF at tt, 9.707 kohm, 54.17 pF and 3.600 pF at ss, and 7.720 kohm, 44.31 pF and 2.946 pF at ff (Section 7.1), and Icp R at code 4 reads 4.10, 4.05 and 4.13 V against the 4.34 V of that design.
+The loop gain at a lock point follows Icp R Kv / N, so the filter is centred on that product. The pump current is a voltage over an rppd in the bias block, so Icp R tracks over the corners. At code 4 it reads 4.098, 4.045 and 4.133 V at tt, ss and ff with the filter resistance read at the same corner, against the 4.34 V of the first design (500 uA on 8.67 kohm). The settled Kv over every lock point of the three corners spans 54.8 to 95.0 MHz/V (tt 61.2 to 95.0, ss 54.8 to 94.8, ff 57.8 to 91.8). These figures come from model bench runs of a copy of commit 7dddf8f that held the four-slice QVCO core as it stood just before commit 98e2419, which adds one 40 kohm rppd from each tail to vss for standby (Section 7.2 gives the runs on the landed core).
+
+The filter is sized by loop.design for a crossover of 1.5 MHz and a margin of 62 degrees (eta = T2/T1 = 16.1) at the geometric centres, 4.089 V and 72.2 MHz/V, with N = 30.2 in the middle of the channel. Icp R enters as 472.4 uA on the 8.654 kohm that the first filter read at tt, because the drawn rppd of the filter moves with that of the bias block at every corner. The drawn sizes take the rppd at 260 ohm a square and the cap_cmim at 1.5 fF/um2, scaled by what the first filter read at tt against the same rule. The table gives the design, the devices and the filter as the model_filter deck reads it at each corner.
+
+| Part | Design | Devices | tt | ss | ff |
+|---|---|---|---|---|---|
+| R (kohm) | 8.900 | rppd, 2 um by 68.6 um | 8.900 | 9.983 | 7.939 |
+| C1 (pF) | 47.82 | four cap_cmim of 89.2 um square | 47.83 | 52.63 | 43.04 |
+| C2 (pF) | 3.170 | cap_cmim of 45.9 um square | 3.176 | 3.493 | 2.859 |
+
+The loop equations on those runs' lock points give crossovers of 1.318 to 1.891 MHz at tt, 1.152 to 1.824 MHz at ss and 1.294 to 1.895 MHz at ff with this filter, and a margin of at least 60.06 degrees, against 1.125 to 1.851 MHz and 60.19 degrees on the first filter. The values moved by +2.6% (R), -2.6% (C1) and -2.8% (C2). The pump gives 473.5 uA at tt, not 500 uA, and the centre Kv is 72.2 MHz/V, not 70.6, so the first filter ran the loop 3.4% under its design gain. The upper crossover lies 2.8% under the specification's 1.95 MHz and the lower one 9.7% over its 1.05 MHz, because 1.5 MHz sits above the geometric middle of the row (1.43 MHz).
 
 ## 7. Results
 
@@ -115,21 +125,52 @@ The figures below come from `signoff sim` runs of the model bench (schematic, lo
 
 Read settled, the present core's Kv falls to 7 to 30 MHz/V near the top of the window (ss, band 8 reads 3837.6 MHz at 1.6 V and 3844.6 MHz at 1.9 V), so the bandwidth and phase margin rows are missed at every corner, by far more than the plateau readings showed (1.979, 0.684 and 0.592 MHz before). The short spur bench read frac_spur_design -40.49, -39.03 and -41.58 dBc at tt, ss and ff (commit bf4c62b at tt, commit 20cf708 at ss and ff) at 143, 145 and 168 CPU-seconds. With tests/faults/model_dtc_bit7.patch applied to a copy of commit bf4c62b it read -25.13 dBc at tt (DTC range 434.3 ps, INL 4.49 ps, 140 CPU-seconds), which misses the row.
 
+### 7.2 Four-slice core and re-centred filter
+
+The figures below come from `signoff sim` runs of the model bench at tt, ss and ff, one after the other, on commit 1449fd7 (schematic, loop model), with the four-slice QVCO core of commit 98e2419 and the filter of Section 6. Every row of the specification that the bench feeds is met at every corner: bandwidth 1.163 to 1.942 MHz, margin at least 59.86 degrees, fractional spur at most -38.09 dBc and jitter at most 1.00 ps (estimate). The landed core reads a settled Kv of 55.6 to 95.3 MHz/V over every lock point and corner, centre 72.8 MHz/V, within 1% of the 72.2 MHz/V that the filter was centred on. The tuning step reads a time constant of 0.16 to 0.22 ns, so the response costs under 0.2 degree of margin, and its share is not meaningful at that speed. Its Kv agrees with the bank model's within 3%.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| dtc_range_ps | 440.8 | 573 | 326 |
+| trim_step_ps (local) | 2.3 | 2.8 | 2.05 |
+| residual_offset_ps | -0.6509 | 0.1459 | 0.6606 |
+| bank_check_pct | 6.298 | 3.453 | 0.8029 |
+| kv_settled_min_mhz_v | 61.08 | 55.64 | 57.72 |
+| kv_settled_max_mhz_v | 95.28 | 95.05 | 93.77 |
+| icp_ua (code 4) | 473.5 | 416.7 | 535.3 |
+| tune_share | -0.6503 | -0.2899 | -0.6097 |
+| tune_tau_ns | 0.1595 | 0.1973 | 0.2155 |
+| tune_kv_mhz_v | 94.49 | 92.52 | 58.79 |
+| tuning step: band, vtune (V), bank model's Kv there (MHz/V) | 13, 1.651, 95.3 | 9, 1.610, 95.0 | 22, 1.055, 57.7 |
+| bandwidth_mhz | 1.892 | 1.823 | 1.942 |
+| bandwidth_low_mhz | 1.318 | 1.163 | 1.295 |
+| bandwidth_high_mhz | 1.892 | 1.823 | 1.942 |
+| bandwidth_ends_low_mhz | 1.318 | 1.219 | 1.295 |
+| bandwidth_ends_high_mhz | 1.892 | 1.711 | 1.901 |
+| phase_margin_deg | 61.16 | 59.86 | 60.23 |
+| phase_margin_no_response_deg | 61.34 | 60.03 | 60.39 |
+| peaking_db | 1.718 | 1.615 | 2.042 |
+| frac_spur_dbc | -39.72 | -38.09 | -39.67 |
+| frac_spur_measured_dbc | -45.3 | -52.75 | -43.09 |
+| jitter_ps (estimate) | 0.8645 | 0.9972 | 0.8534 |
+| icp_table_word | 9586980 | 9586980 | 9586980 |
+| cpu_s | 433.1 | 452.3 | 412.7 |
+
 ## 8. CPU time
 
-The bench prints the CPU of its own process and of the simulators after each stage. The table gives those stages for the ss and ff runs of Section 7.1 (present core, schematic, one thread, on a machine shared with other runs). The tt run took 145 s for its tuning step with a 40 ns record.
+The bench prints the CPU of its own process and of the simulators after each stage. The table gives those stages for the runs of Section 7.2 (schematic, one thread, on a machine shared with other runs). The tuning step records 15 ns after a step at 4 ns, and the fine trim sweeps span 2 ps either side of a guess of 2.8 ps a code.
 
-| Stage | ss (s) | ff (s) |
-|---|---|---|
-| Filter, pump, DTC and PFD decks | 134.8 | 133.5 |
-| QVCO guess and 10 settled levels | 158.7 | 161.1 |
-| Tuning step, both runs | 144.8 (40 ns) | 115.9 (25 ns) |
-| Spur model (own process) | 3.5 | 5.0 |
-| Kicks and tank .noise | 34.8 | 40.4 |
-| cpu_s | 477.7 | 456.6 |
+| Stage | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| Filter, pump, DTC and PFD decks | 121.8 | 135.2 | 114.4 |
+| QVCO guess and 10 settled levels | 166.2 | 190.1 | 173.9 |
+| Tuning step, both runs | 87.0 | 83.5 | 75.3 |
+| Kicks and tank .noise | 49.6 | 37.8 | 42.7 |
+| Bench's own process (spur model, fits) | 8.5 | 5.7 | 6.4 |
+| cpu_s | 433.1 | 452.3 | 412.7 |
 
-Each settled level costs about 15 s (7 ns at a 5 ps step), and the tuning step about 2 s a nanosecond of its two runs. The bench is 37 to 58 s over the 420 s aimed at.
 
+Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 6.9 to 7.5 CPU-minutes a corner against the 7 aimed at. The short spur bench took 143 to 168 CPU-seconds a corner on the present core (Section 7.1), so with the planted fault's rerun it adds about 15 CPU-minutes over the three corners.
 
 ## 9. Design failures met
 
