@@ -25,33 +25,33 @@ import tuning_step
 from control import FIELDS, LIBRARY, RTL, STATUS, WRAPPER, reference_edges
 from model import behavioural, measure
 
-HERE     = Path(__file__).resolve().parent
-VLNGGEN  = Path("/usr/local/share/ngspice/scripts/vlnggen")
-PERIOD   = 1 / behavioural.REFERENCE
-N        = 30.3                        # the channel of the loop bench's band choice
-TARGET   = N * behavioural.REFERENCE
-FIRST    = 2e-9                        # first reference rise
-SLEEP    = 12e-6                       # standby asked for, at least HOLD after the first lock
-STANDBY  = 100e-6
-START    = 32                          # reference cycles from wake to the divider release
-AFTER    = 5e-6                        # run after the release, past 4 us and the hold
-SCENARIO = 9                           # logic started on the given band, as from a wake
-LOGIC    = 100e-12                     # clock-to-output time of the logic in d_cosim
-PPM      = 10.0
-HOLD     = 1e-6                        # the frequency must hold inside its window this long
-WINDOW   = 0.6                         # tune_low threshold, V
-INSIDE   = 0.010                       # G3 lock point above the window edge, V
-DROOP    = 0.030                       # G3 droop over the standby, V
-FIRST_COUNT = 30                       # cycles of the divider delay run's first count, P = 14
-ENABLE_EDGE = 50e-12                   # ramp of that run's enable source
-REACH    = 15                          # top of the release_cycles register
-MIDDLE   = 1.25                        # preset level, where the band search counts
-LEVELS   = (0.6, 1.25, 1.9)            # window ends and the preset
-ENDS     = (4, 24)                     # bands that set the first guess
-ENABLE_AT   = 20e-12                   # QVCO enable in the start run
-KICK_AT     = 2e-9                     # start kicks, once the core's tails conduct
-START_STOP  = 40e-9                    # room for three 9 ns time constants after the start
-START_SLICE = 1e-9                     # window of each frequency and swing reading
+HERE        = Path(__file__).resolve().parent
+VLNGGEN     = Path("/usr/local/share/ngspice/scripts/vlnggen")
+PERIOD      = 1 / behavioural.REFERENCE
+N           = 30.3                        # the channel of the loop bench's band choice
+TARGET      = N * behavioural.REFERENCE
+FIRST       = 2e-9                        # first reference rise
+SLEEP       = 12e-6                       # standby asked for, at least HOLD after the first lock
+STANDBY     = 100e-6
+START       = 32                          # reference cycles from wake to the divider release
+AFTER       = 5e-6                        # run after the release, past 4 us and the hold
+SCENARIO    = 9                           # logic started on the given band, as from a wake
+LOGIC       = 100e-12                     # clock-to-output time of the logic in d_cosim
+PPM         = 10.0
+HOLD        = 1e-6                        # the frequency must hold inside its window this long
+WINDOW      = 0.6                         # tune_low threshold, V
+INSIDE      = 0.010                       # G3 lock point above the window edge, V
+DROOP       = 0.030                       # G3 droop over the standby, V
+FIRST_COUNT = 30                          # cycles of the divider delay run's first count, P = 14
+ENABLE_EDGE = 50e-12                      # ramp of that run's enable source
+REACH       = 15                          # top of the release_cycles register
+MIDDLE      = 1.25                        # preset level, where the band search counts
+LEVELS      = (0.6, 1.25, 1.9)            # window ends and the preset
+ENDS        = (4, 24)                     # bands that set the first guess
+ENABLE_AT   = 20e-12                      # QVCO enable in the start run
+KICK_AT     = 2e-9                        # start kicks, once the core's tails conduct
+START_STOP  = 40e-9                       # room for three 9 ns time constants after the start
+START_SLICE = 1e-9                        # window of each frequency and swing reading
 
 
 # ==============================================================================
@@ -133,13 +133,15 @@ def lock_band(corner, folder):
     tried = set()
     while band not in tried:
         tried.add(band)
-        frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}", name="levels")
+        frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}",
+                                         name="levels")
         move = int(round((aim - 1 / frequencies[LEVELS.index(MIDDLE)] ** 2) / step))
         if move == 0 or not 0 <= band + move <= 31:
             tune = behavioural.fit_tuning([(band, v, f) for v, f in zip(LEVELS, frequencies)])
             return band, tune, frequencies
         band += move
-    raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz after {sorted(tried)}")
+    raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz "
+                           f"after {sorted(tried)}")
 
 
 def qvco_start(corner, band, vlock, folder):
@@ -190,8 +192,8 @@ def start_figures(time, tank, enable):
     outside = np.nonzero(np.abs(swings / swings[-1] - 1) > 0.01)[0]
     first = outside[-1] + 1 if outside.size else 0
     if swings.size - first < 6:
-        raise spice.BenchError(f"the QVCO swing is not within 1% by {1e9 * edges[first - 1]:.1f} ns "
-                               "and stays there too briefly to judge")
+        raise spice.BenchError(f"the QVCO swing is not within 1% by "
+                               f"{1e9 * edges[first - 1]:.1f} ns and stays there too briefly")
     if not np.all(np.isfinite(frequencies[first:])):
         raise spice.BenchError("a frequency reading after the start failed")
 
@@ -213,8 +215,8 @@ def start_figures(time, tank, enable):
     if misfit > 0.5 * flat:
         f_end, extra, tau = readings.mean(), 0.0, START_SLICE
     elif tau > moments[-1] / 3:
-        raise spice.BenchError(f"the QVCO frequency still moves {1e9 * tau:.1f} ns after the start, "
-                               f"beyond a third of the {1e9 * moments[-1]:.1f} ns judged")
+        raise spice.BenchError(f"the QVCO frequency still moves {1e9 * tau:.1f} ns after the "
+                               f"start, beyond a third of the {1e9 * moments[-1]:.1f} ns judged")
     return {"t_start": float(edges[first] - enable), "shift": float(extra / f_end),
             "tau": float(tau), "f_end": float(f_end)}
 
@@ -310,7 +312,8 @@ def logic_library(gain, folder):
     status, cpu = os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
     built = folder / ".so"
     if status != 0 or not built.is_file():
-        raise spice.BenchError(f"the logic did not build with gain {gain}; see {folder / 'vlnggen.log'}")
+        raise spice.BenchError(f"the logic did not build with gain {gain}, "
+                               f"see {folder / 'vlnggen.log'}")
     library = folder / LIBRARY.name
     built.rename(library)
     return library, cpu
@@ -438,44 +441,50 @@ def main():
     corner = spice.corner()
     folder = corner.folder
 
-    # blocks and the tuning of the band nearest the target, on transistors at the corner
-    measured_values, first_divided = blocks(corner, folder)
-    print(f"cpu {own_cpu():.1f} s after the blocks")
-    band, fitted, frequencies = lock_band(corner, folder / "qvco")
-    vlock = behavioural.lock_voltage(fitted, band, TARGET)
-    print(f"cpu {own_cpu():.1f} s after the settled levels")
-    response = tuning_step.response(corner, band, vlock, folder / "step")
-    print(f"cpu {own_cpu():.1f} s after the tuning step")
-    tune = through_lock(fitted, band, vlock, response["kv"])
-    pump, varactor = leakage(corner, vlock, folder / "leak")
-    leak = pump + varactor
-    start = qvco_start(corner, band, vlock, folder / "start")
-    print(f"cpu {own_cpu():.1f} s after the leakage and the start")
-
+    # Each figure is printed once measured, so a later stage that fails
+    # leaves the ones before it in the log.
     print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
-    spice.figure("band", band)
-    spice.figure("vtune_lock_v", vlock)
-    for level, f in zip(LEVELS, frequencies):
-        spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
-    spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
-    spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
-    spice.figure("tune_share", response["share"])
-    spice.figure("tune_tau_ns", 1e9 * response["tau"])
-    spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
-    spice.figure("leak_pump_na", 1e9 * pump)
-    spice.figure("leak_varactor_na", 1e9 * varactor)
+
+    # filter, pump, divider and DTC
+    measured_values, first_divided = blocks(corner, folder)
     spice.figure("filter_r_kohm", 1e-3 * measured_values["r"])
     spice.figure("filter_c1_pf", 1e12 * measured_values["c1"])
     spice.figure("filter_c2_pf", 1e12 * measured_values["c2"])
+    spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
     spice.figure("div_delay_ps", 1e12 * measured_values["div_delay"])
     spice.figure("div_first_edge_ns", 1e9 * first_divided)
     spice.figure("div_latency_ns", 1e9 * measured_values["div_latency"])
     spice.figure("dtc_offset_ps", 1e12 * measured_values["dtc_offset"])
     spice.figure("dtc_lsb_ps", 1e12 * measured_values["dtc_lsb"])
+    print(f"cpu {own_cpu():.1f} s after the blocks")
+
+    # lock band, settled levels and tuning step
+    band, fitted, frequencies = lock_band(corner, folder / "qvco")
+    vlock = behavioural.lock_voltage(fitted, band, TARGET)
+    spice.figure("band", band)
+    spice.figure("vtune_lock_v", vlock)
+    for level, f in zip(LEVELS, frequencies):
+        spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
+    spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
+    print(f"cpu {own_cpu():.1f} s after the settled levels")
+    response = tuning_step.response(corner, band, vlock, folder / "step")
+    tune = through_lock(fitted, band, vlock, response["kv"])
+    spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
+    spice.figure("tune_share", response["share"])
+    spice.figure("tune_tau_ns", 1e9 * response["tau"])
+    print(f"cpu {own_cpu():.1f} s after the tuning step")
+
+    # leakage in standby and the start at the wake
+    pump, varactor = leakage(corner, vlock, folder / "leak")
+    leak = pump + varactor
+    spice.figure("leak_pump_na", 1e9 * pump)
+    spice.figure("leak_varactor_na", 1e9 * varactor)
+    start = qvco_start(corner, band, vlock, folder / "start")
     spice.figure("start_ns", 1e9 * start["t_start"])
     spice.figure("start_shift_ppm", 1e6 * start["shift"])
     spice.figure("start_tau_ns", 1e9 * start["tau"])
     spice.figure("start_end_ppm", 1e6 * (start["f_end"] / TARGET - 1))
+    print(f"cpu {own_cpu():.1f} s after the leakage and the start")
 
     values = dict(behavioural.DEFAULTS, **measured_values, **tune,
                   **behavioural.tuning_dynamics(response), leak=leak, t_start=start["t_start"],
@@ -486,7 +495,7 @@ def main():
     print(f"cpu {own_cpu():.1f} s after the logic build ({build_cpu:.1f} s)")
     normal = wake_run(values, band, vlock, folder / "wake", library=library)
 
-    # H7: the QVCO restarts in the other sense at the wake
+    # the QVCO restarts in the other sense at the wake
     other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense",
                      library=library)
 
