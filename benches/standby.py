@@ -493,11 +493,10 @@ def main():
     spice.figure("gain_word", gain)
     library, build_cpu = logic_library(gain, folder / "rtl")
     print(f"cpu {own_cpu():.1f} s after the logic build ({build_cpu:.1f} s)")
-    normal = wake_run(values, band, vlock, folder / "wake", library=library)
-
-    # the QVCO restarts in the other sense at the wake
-    other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense",
-                     library=library)
+    # The QVCO restarts in the other sense at this wake, and in the same sense
+    # in the window-edge case. The sense does not move the model's frequency.
+    normal = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake",
+                      library=library)
 
     # G3: lock 10 mV inside the low window edge, 30 mV of droop, first edge one period early
     shifted = dict(tune)
@@ -514,7 +513,7 @@ def main():
                          library=library)
 
     raised = []
-    cases = (("", normal), ("sense_", other), ("g3_", edge_case))
+    cases = (("", normal), ("g3_", edge_case))
     for name, case in cases:
         for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
                     "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
@@ -532,7 +531,7 @@ def main():
             raised.append(f"{name}lock not declared after the wake")
         if not case["sequence_after"]:
             raised.append(f"{name}sequence reads the wrong sense after the wake")
-    for name, case, flipped in (("", normal, 0), ("sense_", other, 1)):
+    for name, case, flipped in (("", normal, 1), ("g3_", edge_case, 0)):
         if case["swap_after"] != case["swap_before"] ^ flipped:
             raised.append(f"{name}swap {case['swap_before']} before and {case['swap_after']} "
                           "after the wake")

@@ -16,6 +16,7 @@ The measurements, the runs that give them and the model parameters they set are 
 | DTC code-0 delay and step | the loop bench's dtc_step | dtc_offset, dtc_lsb, the gain word |
 | lock band and its settled levels | oscillator.settled at 1.25 V on bands 4 and 24 for the guess, then the guess at 0.6, 1.25 and 1.9 V | tune_a0, tune_a1, tune_a2 |
 | settled Kv, instant share and time constant | tuning_step.response, a 20 mV step at the lock voltage | slope at the lock voltage, tune_share, tune_tau |
+| QVCO start after enable | the QVCO benches' deck at the lock voltage, started from its operating point with enable low, kicked 2 ns after the enable, 40 ns | t_start, start_shift, start_tau |
 
 The pump current at code 4 sets icp_unit as one eighth of it, since the model's Icp is icp_unit (4 + icp). The band is the one nearest 3.7875 GHz at 1.25 V. The bank adds capacitance in nearly equal steps, so 1/f^2 at 1.25 V is close to linear in code, and the step a code comes from bands 4 and 24. The guess moves by that step until it is the nearest code.
 
@@ -23,7 +24,9 @@ The three settled levels fix a curve of 1/f^2 in vtune, which is exact at those 
 
 The logic is built in the run folder with the gain word of the measured DTC step as the LMS gain it starts from (vlnggen with -GGAIN). The bench's lock before standby lasts 10 us, far less than the sign-sign LMS needs to walk the gain from another corner's word, and a part that has been locked before its standby holds a converged gain.
 
-Parameters that the bench does not measure keep the model's defaults: pump mismatch 0, pfd_reset 600 ps, trim_step 2.5 ps, trim_fixed 7, arb_offset 0, dtc_inl 0, r_preset 2 kohm. t_start is the QVCO benches' start window of 3.6 ns, with no frequency shift after the start.
+The start run reads the tank's swing and frequency over 1 ns windows from the enable. The start (t_start) is the first window after which every swing reading stays within 1% of the last one. After it the frequency readings are fitted to f_end (1 + start_shift exp(-(t - t_start) / start_tau)), with start_tau taken from a grid and f_end and start_shift by least squares. A fit whose start_tau exceeds a third of the time judged is undecided and fails the bench. Readings of which the best exponential leaves more than half the variance count as no shift. start_end_ppm compares f_end with the target, at which the turned curve sits at the lock voltage, so it shows how far the start run's end lies from the settled levels.
+
+Parameters that the bench does not measure keep the model's defaults: pump mismatch 0, pfd_reset 600 ps, trim_step 2.5 ps, trim_fixed 7, arb_offset 0, dtc_inl 0, r_preset 2 kohm.
 
 ## 2. Cases
 
