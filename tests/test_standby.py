@@ -188,3 +188,20 @@ def test_wake_refuses_a_missing_library(tmp_path):
     with pytest.raises(standby.spice.BenchError):
         standby.wake_run(values, 14, 1.25, tmp_path, standby=1e-6, after=1e-6,
                          library=tmp_path / "none.so")
+
+
+def test_logic_library_refuses_a_missing_tool(tmp_path, monkeypatch):
+    monkeypatch.setattr(standby, "VLNGGEN", tmp_path / "vlnggen")
+    with pytest.raises(standby.spice.BenchError):
+        standby.logic_library(2530, tmp_path / "rtl")
+
+
+def test_qvco_start_refuses_a_deck_without_its_sources(tmp_path, monkeypatch):
+    corner = standby.spice.Corner(name="tt", process="", vdd=2.5, vdd_cmos=1.2, temp=125.0, seed="",
+                                  header=tmp_path / "h", netlist=tmp_path / "n", folder=tmp_path)
+    lines = standby.oscillator.circuit(corner, 13, 1.1)
+    for dropped in ("Venable ", "Vkick_q "):
+        kept = [line for line in lines if not line.startswith(dropped)]
+        monkeypatch.setattr(standby.oscillator, "circuit", lambda *args, kept=kept, **kw: kept)
+        with pytest.raises(standby.spice.BenchError):
+            standby.qvco_start(corner, 13, 1.1, tmp_path / "start")

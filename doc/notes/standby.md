@@ -30,15 +30,14 @@ Parameters that the bench does not measure keep the model's defaults: pump misma
 
 ## 2. Cases
 
-The bench runs three cases on the same measured parameters, listed in the following table. Each starts on the lock band as from a wake (scenario 9), locks at N = 30.3, enters standby at 12 us and wakes 100 us later.
+The bench runs two cases on the same measured parameters, listed in the following table. Each starts on the lock band as from a wake (scenario 9), locks at N = 30.3, enters standby at 12 us and wakes 100 us later.
 
 | Case | Prefix | Lock point | Leakage | Release | Sense at the wake |
 |---|---|---|---|---|---|
-| wake | none | measured | measured | release_cycles of the measured latency | as before |
-| other sense | sense_ | measured | measured | as the wake | the other one |
+| wake | none | measured | measured | release_cycles of the measured latency | the other one |
 | window edge | g3_ | 0.61 V | a 30 mV droop over the standby | one oscillator period earlier than the best alignment | as before |
 
-A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must keep its level in the wake and the window-edge cases and change it in the other-sense case. relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worst of the three cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
+A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a third case that woke in the same sense on the measured lock point relocked exactly as the first at tt and ff (1.562 and 2.034 us, Section 6, item 2). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
 
 ## 3. Release alignment
 
