@@ -48,6 +48,10 @@ REACH       = 15                          # top of the release_cycles register
 MIDDLE      = 1.25                        # preset level, where the band search counts
 LEVELS      = (0.6, 1.25, 1.9)            # window ends and the preset
 ENDS        = (4, 24)                     # bands that set the first guess
+ENABLE_AT   = 20e-12                      # QVCO enable in the start run
+KICK_AT     = 2e-9                        # start kicks, once the core's tails conduct
+START_STOP  = 40e-9                       # room for three 9 ns time constants after the start
+START_SLICE = 1e-9                        # window of each frequency and swing reading
 
 
 # ==============================================================================
@@ -138,6 +142,83 @@ def lock_band(corner, folder):
         band += move
     raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz "
                            f"after {sorted(tried)}")
+
+
+def qvco_start(corner, band, vlock, folder):
+    """QVCO from its standby operating point to a settled swing after enable, at vlock.
+
+    The QVCO benches' deck with the enable stepped and the kicks moved after
+    it. Gives the start time, frequency shift and its time constant.
+    """
+    lines = oscillator.circuit(corner, band, vlock)
+    found = {name: [k for k, line in enumerate(lines) if line.startswith(f"V{name} ")]
+             for name in ("enable", "kick_i", "kick_q")}
+    if any(len(places) != 1 for places in found.values()):
+        raise spice.BenchError("the QVCO deck's enable or kick sources were not found")
+    lines[found["enable"][0]] = (f"Venable set_enable 0 pwl(0 0 {ENABLE_AT:.4e} 0 "
+                                 f"{ENABLE_AT + 20e-12:.4e} {corner.vdd_cmos:g})")
+    quarter = 0.25 / oscillator.GUESS
+    for gate, at in (("kick_i", KICK_AT), ("kick_q", KICK_AT + quarter)):
+        lines[found[gate][0]] = (f"V{gate} {gate} 0 pwl(0 0 {at:.4e} 0 {at + 10e-12:.4e} "
+                                 f"{corner.vdd:g} {at + oscillator.KICK:.4e} {corner.vdd:g} "
+                                 f"{at + oscillator.KICK + 10e-12:.4e} 0)")
+    control = [f"tran {oscillator.STEP:.3e} {START_STOP:.4e} 0 {oscillator.STEP:.3e}",
+               f"wrdata start.txt {oscillator.TANKS}"]
+    oscillator.run("start", oscillator.deck(corner, f"* QVCO start, band {band}", lines, control),
+                   folder)
+    table = spice.wrdata(Path(folder) / "start.txt", 2)
+    return start_figures(table[:, 0], table[:, 1], ENABLE_AT)
+
+
+def start_figures(time, tank, enable):
+    """Start time, shift and time constant of f = f_end (1 + shift exp(-(t - t_start) / tau)).
+
+    The start is the first window after which every swing reading stays
+    within 1% of the last. Gives a dict with t_start from enable, shift, tau
+    and f_end.
+    """
+    edges = np.arange(enable, time[-1] - START_SLICE / 2, START_SLICE)
+    swings, frequencies = [], []
+    for begin in edges:
+        inside = (time >= begin) & (time <= begin + START_SLICE)
+        swings.append(np.ptp(tank[inside]) / 2 if np.any(inside) else 0.0)
+        try:
+            frequencies.append(oscillator.half_cycle_frequency(time[inside], tank[inside]))
+        except measure.MeasureError:
+            frequencies.append(np.nan)
+    swings, frequencies = np.array(swings), np.array(frequencies)
+    if swings.size < 8 or not np.all(np.isfinite(swings)) or swings[-1] <= 0:
+        raise spice.BenchError("the start run is too short or holds no swing")
+    outside = np.nonzero(np.abs(swings / swings[-1] - 1) > 0.01)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if swings.size - first < 6:
+        raise spice.BenchError(f"the QVCO swing is not within 1% by "
+                               f"{1e9 * edges[first - 1]:.1f} ns and stays there too briefly")
+    if not np.all(np.isfinite(frequencies[first:])):
+        raise spice.BenchError("a frequency reading after the start failed")
+
+    # A grid of time constants, each with its linear fit of f_end and shift
+    moments = edges[first:] + START_SLICE / 2 - edges[first]
+    readings = frequencies[first:]
+    flat = np.sum((readings - readings.mean()) ** 2)
+    best = None
+    for tau in np.geomspace(0.1e-9, moments[-1], 80):
+        matrix = np.column_stack([np.ones_like(moments), np.exp(-moments / tau)])
+        coefficients, *_ = np.linalg.lstsq(matrix, readings, rcond=None)
+        misfit = np.sum((matrix @ coefficients - readings) ** 2)
+        if best is None or misfit < best[0]:
+            best = (misfit, tau, coefficients)
+    misfit, tau, (f_end, extra) = best
+
+    # A drift that no exponential explains better than a constant is no shift
+    # at all, and one still running at the end is undecided.
+    if misfit > 0.5 * flat:
+        f_end, extra, tau = readings.mean(), 0.0, START_SLICE
+    elif tau > moments[-1] / 3:
+        raise spice.BenchError(f"the QVCO frequency still moves {1e9 * tau:.1f} ns after the "
+                               f"start, beyond a third of the {1e9 * moments[-1]:.1f} ns judged")
+    return {"t_start": float(edges[first] - enable), "shift": float(extra / f_end),
+            "tau": float(tau), "f_end": float(f_end)}
 
 
 def through_lock(tune, band, vlock, kv):
@@ -393,15 +474,21 @@ def main():
     spice.figure("tune_tau_ns", 1e9 * response["tau"])
     print(f"cpu {own_cpu():.1f} s after the tuning step")
 
-    # leakage in standby
+    # leakage in standby and the start at the wake
     pump, varactor = leakage(corner, vlock, folder / "leak")
     leak = pump + varactor
     spice.figure("leak_pump_na", 1e9 * pump)
     spice.figure("leak_varactor_na", 1e9 * varactor)
-    print(f"cpu {own_cpu():.1f} s after the leakage")
+    start = qvco_start(corner, band, vlock, folder / "start")
+    spice.figure("start_ns", 1e9 * start["t_start"])
+    spice.figure("start_shift_ppm", 1e6 * start["shift"])
+    spice.figure("start_tau_ns", 1e9 * start["tau"])
+    spice.figure("start_end_ppm", 1e6 * (start["f_end"] / TARGET - 1))
+    print(f"cpu {own_cpu():.1f} s after the leakage and the start")
 
     values = dict(behavioural.DEFAULTS, **measured_values, **tune,
-                  **behavioural.tuning_dynamics(response), leak=leak, t_start=oscillator.START)
+                  **behavioural.tuning_dynamics(response), leak=leak, t_start=start["t_start"],
+                  start_shift=start["shift"], start_tau=start["tau"])
     gain = closed_loop.gain_word(measured_values["dtc_lsb"])
     spice.figure("gain_word", gain)
     library, build_cpu = logic_library(gain, folder / "rtl")

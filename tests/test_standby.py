@@ -134,6 +134,43 @@ def test_kv_at_known_answer():
     assert standby.kv_at(tune, 0, 1.2) == pytest.approx(0.002 * (f / 1e9) ** 3 * 1e9, rel=1e-6)
 
 
+def start_record(stop=30e-9, grow=0.5e-9, shift=2e-3, tau=3e-9, f_end=3.78e9, step=2e-12):
+    """Tank of a start: swing from 2 ns rising over grow, frequency settling over tau."""
+    time = np.arange(0.0, stop, step)
+    since = np.clip(time - standby.ENABLE_AT, 0, None)
+    swing = np.where(time > 2e-9, 1 - np.exp(-np.clip(time - 2e-9, 0, None) / grow), 0.0)
+    frequency = f_end * (1 + shift * np.exp(-since / tau))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    return time, 0.8 * swing * np.sin(phase)
+
+
+def test_start_figures_known_answer():
+    time, tank = start_record()
+    found = standby.start_figures(time, tank, standby.ENABLE_AT)
+    # within 1% once exp(-t / 0.5 ns) < 0.01, 2.3 ns after the 2 ns onset
+    assert 4.3e-9 - 1e-9 <= found["t_start"] <= 4.3e-9 + 1e-9
+    assert found["f_end"] == pytest.approx(3.78e9, rel=5e-6)
+    assert found["tau"] == pytest.approx(3e-9, rel=0.15)
+    assert found["shift"] == pytest.approx(2e-3 * np.exp(-found["t_start"] / 3e-9), rel=0.15)
+
+    time, tank = start_record(shift=-1e-3, tau=1.5e-9)
+    found = standby.start_figures(time, tank, standby.ENABLE_AT)
+    assert found["shift"] == pytest.approx(-1e-3 * np.exp(-found["t_start"] / 1.5e-9), rel=0.2)
+
+    time, tank = start_record(shift=0.0)
+    found = standby.start_figures(time, tank, standby.ENABLE_AT)
+    assert abs(found["shift"]) < 1e-6
+
+
+def test_start_figures_refuses_unsettled():
+    for record in (start_record(stop=8e-9), start_record(grow=8e-9), start_record(tau=20e-9)):
+        with pytest.raises(standby.spice.BenchError):
+            standby.start_figures(*record, standby.ENABLE_AT)
+    time, tank = start_record()
+    with pytest.raises(standby.spice.BenchError):
+        standby.start_figures(time, np.zeros_like(tank), standby.ENABLE_AT)
+
+
 def test_through_lock_known_answer():
     tune = dict(tune_a0=0.07, tune_ab=0.0, tune_a1=-0.004, tune_abv=0.0, tune_a2=0.0005)
     f = behavioural.frequency(tune, 3, 1.1)
@@ -157,3 +194,14 @@ def test_logic_library_refuses_a_missing_tool(tmp_path, monkeypatch):
     monkeypatch.setattr(standby, "VLNGGEN", tmp_path / "vlnggen")
     with pytest.raises(standby.spice.BenchError):
         standby.logic_library(2530, tmp_path / "rtl")
+
+
+def test_qvco_start_refuses_a_deck_without_its_sources(tmp_path, monkeypatch):
+    corner = standby.spice.Corner(name="tt", process="", vdd=2.5, vdd_cmos=1.2, temp=125.0, seed="",
+                                  header=tmp_path / "h", netlist=tmp_path / "n", folder=tmp_path)
+    lines = standby.oscillator.circuit(corner, 13, 1.1)
+    for dropped in ("Venable ", "Vkick_q "):
+        kept = [line for line in lines if not line.startswith(dropped)]
+        monkeypatch.setattr(standby.oscillator, "circuit", lambda *args, kept=kept, **kw: kept)
+        with pytest.raises(standby.spice.BenchError):
+            standby.qvco_start(corner, 13, 1.1, tmp_path / "start")
