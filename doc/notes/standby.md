@@ -37,7 +37,7 @@ The bench runs two cases on the same measured parameters, listed in the followin
 | wake | none | measured | measured | release_cycles of the measured latency | the other one |
 | window edge | g3_ | 0.61 V | a 30 mV droop over the standby | one oscillator period earlier than the best alignment | as before |
 
-A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a third case that woke in the same sense on the measured lock point relocked exactly as the first at tt and ff (1.562 and 2.034 us, Section 6, item 2). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
+A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a case that woke in the same sense on the measured lock point relocked exactly as the one in the other sense at tt and ff (1.562 and 2.034 us in the runs of Section 4, which held both). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
 
 ## 3. Release alignment
 
@@ -60,9 +60,9 @@ The measured block figures and the case figures are given in the following table
 | instant share, time constant (ns) | 0.808, 7.87 | 0.834, 5.18 | 0.820, 8.62 |
 | pump current at icp 4 (uA) | 469.3 | 416.9 | 529.0 |
 | pump, varactor node leakage (nA) | -0.293, 0.017 | -0.216, 0.018 | -0.310, 0.018 |
-| filter R (kohm), C1, C2 (pF) | 8.83, 49.25, 3.27 | 3734.27, 3782.15, 3811.74ILTER | 7.95, 44.33, 2.95 |
+| filter R (kohm), C1, C2 (pF) | 8.83, 49.25, 3.27 | 9.71, 54.17, 3.60 | 7.95, 44.33, 2.95 |
 | divider delay (ps) | 454.7 | 571.2 | 376.8 |
-| first divider edge after the release (ns) | 15.48 | 3734.27, 3782.15, 3811.74IRST | 13.29 |
+| first divider edge after the release (ns) | 15.48 | 19.06 | 13.29 |
 | divider release latency (ns) | 7.11 | 10.57 | 4.99 |
 | DTC code-0 delay (ps), step (ps) | 641, 0.417 | 898, 0.561 | 470, 0.302 |
 | gain word | 2530 | 1883 | 3498 |
@@ -105,4 +105,4 @@ The bench takes 5.9 to 6.2 CPU-minutes a corner, against about 4.5 that the plan
 2. At ff with the logic built for the tt gain word (2464 against the 3498 of a 0.302 ps DTC step), the DTC cancelled about 70% of the quantization, and after the wake the frequency wandered by up to 20 ppm over 250 ns windows with the phase error moving by 30 ps. relock was not reached within 4 us. The logic is now built with the gain word of the measured step, and ff relocks in 2.03 us.
 3. The bench ran 4 us after the release, so a relock later than about 3.2 us could not be decided (the 1 us hold would not fit). It now runs 5 us.
 4. The slope of the three-level settled fit at the lock voltage read 75.4, 56.0 and 72.5 MHz/V at tt, ss and ff, against 85.9, 74.5 and 89.2 MHz/V from the tuning step there, because the varactor's curve is not a parabola in 1/f^2 over the whole window. The curve is turned about the lock point to the tuning step's Kv.
-5. A QVCO started from its standby operating point by stepping its enable, with the kicks 50 ps or 2 ns later, did not start within 30 ns on the present core at tt, because its tail current was still rising 30 ns after the enable (tail_i 1.87 V falling to 1.39 V). Its frequency after enable is therefore still taken as settled from the start window.
+5. A QVCO started from its standby operating point by stepping its enable, with the kicks 50 ps or 2 ns later, did not start within 30 ns on the three-slice core at tt, because its tail current was still rising 30 ns after the enable (tail_i 1.87 V falling to 1.39 V). The start run waited for the four-slice core, whose bias settles after an enable, and is part of the bench from commit 6884597 on.
