@@ -37,7 +37,7 @@ The bench runs two cases on the same measured parameters, listed in the followin
 | wake | none | measured | measured | release_cycles of the measured latency | the other one |
 | window edge | g3_ | 0.61 V | a 30 mV droop over the standby | one oscillator period earlier than the best alignment | as before |
 
-A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a case that woke in the same sense on the measured lock point relocked exactly as the one in the other sense at tt and ff (1.562 and 2.034 us in the runs of Section 4, which held both). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
+A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a case that woke in the same sense on the measured lock point relocked exactly as one in the other sense at tt and ff (1.562 and 2.034 us, standby bench with both cases on the three-slice core, working tree on top of commit 2a2f14f). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
 
 ## 3. Release alignment
 
@@ -47,62 +47,64 @@ The window-edge case asks for one period more than the release that best aligns 
 
 ## 4. Results
 
-The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner ff`, likewise tt, working tree on top of commit 2a2f14f, the content of commit 0a1c889). The block figures come from transistor runs on the schematic, relock and the case figures from the model with the logic co-simulated.
-
-The measured block figures and the case figures are given in the following table. Leakage is positive out of vtune, and a negative droop is a rise of vtune over the standby.
+The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ff and ss, working tree on top of commit 6884597, with the four-slice core and the re-centred filter). The block figures come from transistor runs on the schematic, relock and the case figures from the model with the logic co-simulated. Leakage is positive out of vtune, and a negative droop is a rise of vtune over the standby. The figures are given in the following table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock voltage (V) | 13, 1.094 | 9, 1.342 | 19, 1.291 |
-| settled frequency at 0.6, 1.25, 1.9 V (MHz) | 3748.27, 3799.02, 3842.50 | 3734.27, 3782.15, 3811.74 | 3744.08, 3784.56, 3837.19 |
-| slope of the settled fit at the lock voltage (MHz/V) | 75.4 | 56.0 | 72.5 |
-| settled Kv from the tuning step (MHz/V) | 85.9 | 74.5 | 89.2 |
-| instant share, time constant (ns) | 0.808, 7.87 | 0.834, 5.18 | 0.820, 8.62 |
-| pump current at icp 4 (uA) | 469.3 | 416.9 | 529.0 |
-| pump, varactor node leakage (nA) | -0.293, 0.017 | -0.216, 0.018 | -0.310, 0.018 |
-| filter R (kohm), C1, C2 (pF) | 8.83, 49.25, 3.27 | 9.71, 54.17, 3.60 | 7.95, 44.33, 2.95 |
+| band, lock voltage (V) | 13, 1.092 | 10, 1.388 | 18, 1.171 |
+| settled frequency at 0.6, 1.25, 1.9 V (MHz) | 3755.70, 3798.69, 3849.65 | 3730.09, 3776.86, 3829.22 | 3754.28, 3792.44, 3836.91 |
+| slope of the settled fit at the lock voltage (MHz/V) | 69.1 | 78.0 | 62.3 |
+| settled Kv from the tuning step (MHz/V) | 66.5 | 78.4 | 54.4 |
+| instant share, time constant (ns) | 0.158, 0.391 | 0.125, 0.280 | 0.045, 0.342 |
+| pump current at icp 4 (uA) | 469.1 | 416.7 | 528.9 |
+| pump, varactor node leakage (nA) | -0.294, 0.010 | -0.209, 0.011 | -0.336, 0.010 |
+| filter R (kohm), C1, C2 (pF) | 9.08, 47.85, 3.18 | 9.98, 52.63, 3.49 | 8.17, 43.07, 2.86 |
 | divider delay (ps) | 454.7 | 571.2 | 376.8 |
 | first divider edge after the release (ns) | 15.48 | 19.06 | 13.29 |
 | divider release latency (ns) | 7.11 | 10.57 | 4.99 |
 | DTC code-0 delay (ps), step (ps) | 641, 0.417 | 898, 0.561 | 470, 0.302 |
+| QVCO start (ns), shift (ppm), time constant (ns) | 10, -2130, 4.88 | 12, -3421, 5.76 | 7, -1062, 4.18 |
+| start run's end against the target (ppm) | -1140 | -1470 | -976 |
 | gain word | 2530 | 1883 | 3498 |
 | release_cycles asked for, programmed | 1, 1 | 16 by the rule of Section 3, not run | -8, 0 |
-| first feedback edge after the wake (ps) | 199.6 | not run | -1904 |
-| vtune droop over the standby (mV) | -0.49 | not run | -0.60 |
-| longest tune_low after the wake (cycles) | 0 | not run | 1.0 |
-| lock declared again after the wake (us) | 2.37 | not run | 2.47 |
-| relock (us) | 1.562 | not run | 2.034 |
-| other sense: swap before, after the wake | 0, 1 | not run | 0, 1 |
-| other sense: relock (us) | 1.562 | not run | 2.034 |
+| first feedback edge after the wake (ps) | 199.2 | not run | -1904 |
+| vtune droop over the standby (mV) | -0.52 | not run | -0.69 |
+| longest tune_low after the wake (cycles) | 0 | not run | 16.0 |
+| lock declared again after the wake (us) | 2.37 | not run | 2.54 |
+| swap before, after the wake | 0, 1 | not run | 0, 1 |
+| relock (us) | 1.666 | not run | 1.922 |
 | window edge: release_cycles asked for, programmed | 3, 3 | not run | -6, 0 |
-| window edge: first feedback edge (ps) | -323.4 | not run | -1900 |
+| window edge: first feedback edge (ps) | -325.5 | not run | -1901 |
 | window edge: droop (mV) | 30.1 | not run | 30.1 |
-| window edge: longest tune_low after the wake (cycles) | 62.3 | not run | 78.3 |
-| window edge: relock (us) | 1.850 | not run | 2.010 |
-| relock_us (the worst) | 1.850 | fails | 2.034 |
+| window edge: longest tune_low after the wake (cycles) | 76.3 | not run | 93.3 |
+| window edge: swap before, after the wake | 0, 0 | not run | 0, 0 |
+| window edge: relock (us) | 1.930 | not run | 2.570 |
+| relock_us (the worse) | 1.930 | fails | 2.570 |
 
-No case raised a status bit, moved the band or left sequence at 0, and swap changed only in the other-sense case. At ss the bench stops at the model, which refuses a div_latency of 10.57 ns (Section 6, item 1). At ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The longest tune_low run after the wake exceeds the window rule's 64 cycles in the window-edge case at ff, and the band holds, as the rule is held from standby entry until lock is declared again.
+No case raised a status bit, moved the band or left sequence at 0, and swap changed at the wake and held in the window-edge case at tt and ff. At ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The window-edge case holds tune_low for 76 and 93 cycles after the wake at tt and ff, past the window rule's 64, and the band holds, as the rule is held from standby entry until lock is declared again. At ss the bench stops at the model, which refuses a div_latency of 10.57 ns, so the row is not measured there (Section 6, item 1).
+
+The start run ends 976 to 1140 ppm below the target, at which the curve through the settled levels sits at the lock voltage. The settled levels, read 6 to 7 ns after their operating point, therefore lie above the frequency that the QVCO holds 40 ns after its enable. The shift that the model takes from the fit dies out long before the release, 256 ns after the wake.
 
 ## 5. Run times
 
-The CPU time of each stage of the bench is given in the following table (same runs, one thread, on a machine shared with other runs).
+The CPU time of each stage of the bench is given in the following table, in seconds (same runs, one thread, on a machine shared with other runs).
 
 | Stage | tt | ss | ff |
 |---|---|---|---|
-| filter, pump, divider and DTC runs | 74.6 | 76.2 | 73.0 |
-| settled levels (five runs) | 61.5 | 64.3 | 67.8 |
-| tuning step (two 45 ns runs) | 133.9 | 143.9 | 146.5 |
-| leakage operating point | 2.5 | 2.7 | 2.2 |
-| logic build | 7.5 | 8.0 | 7.7 |
-| three model runs | 74.3 | not run | 72.7 |
-| bench (cpu_s) | 354.6 | 296.3 up to the model's refusal | 370.2 |
+| filter, pump, divider and DTC runs | 76.1 | 82.0 | 82.9 |
+| settled levels (five runs) | 82.2 | 67.2 | 88.8 |
+| tuning step | 80.8 | 64.3 | 81.7 |
+| leakage and QVCO start | 98.9 | 68.8 | 79.4 |
+| logic build | 10.4 | 7.9 | 8.3 |
+| two model runs | 56.1 | not run | 52.2 |
+| bench (cpu_s) | 404.7 | 291.8 up to the model's refusal | 393.6 |
 
-The bench takes 5.9 to 6.2 CPU-minutes a corner, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements). The tuning step takes the most, because its record must span four time constants and the present core's settles over 8 ns.
+The bench takes 6.6 to 6.7 CPU-minutes a corner at tt and ff, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements). The QVCO runs take the most, about 250 s for the five settled levels, the tuning step and the 40 ns start run.
 
 ## 6. Design failures
 
 1. With the divider's release latency measured at the corner, the wake alignment needs more than the 4-bit release_cycles register can hold. The divider's first edge comes 13.3 to 19.1 ns after its release at 125 C, because the CML tails and the converter bias settle first (divider notes), which is 5.0 to 10.6 ns more than a count and the delay. At tt the count asked for is 31.5 periods, so the edge is aimed one reference period later with 1 period off. At ff it asks for 22.5 periods, which lies between the reaches of one and two reference periods, so the register holds 0 and the first feedback edge leads the reference by 1.9 ns. The loop still relocks within the row at ff. At ss the model refuses the latency of 10.57 ns, because its range of div_latency ends at 10 ns, so the bench fails there. The alignment needs a wider release register, a release that starts the divider a fixed number of cycles early, or a divider that starts within a few nanoseconds.
-2. At ff with the logic built for the tt gain word (2464 against the 3498 of a 0.302 ps DTC step), the DTC cancelled about 70% of the quantization, and after the wake the frequency wandered by up to 20 ppm over 250 ns windows with the phase error moving by 30 ps. relock was not reached within 4 us. The logic is now built with the gain word of the measured step, and ff relocks in 2.03 us.
+2. At ff on the three-slice core, with the logic built for the tt gain word (2464 against the 3498 of a 0.302 ps DTC step), the DTC cancelled about 70% of the quantization, and after the wake the frequency wandered by up to 20 ppm over 250 ns windows with the phase error moving by 30 ps. relock was not reached within 4 us. The logic is now built with the gain word of the measured step, and ff relocks in 2.03 us.
 3. The bench ran 4 us after the release, so a relock later than about 3.2 us could not be decided (the 1 us hold would not fit). It now runs 5 us.
-4. The slope of the three-level settled fit at the lock voltage read 75.4, 56.0 and 72.5 MHz/V at tt, ss and ff, against 85.9, 74.5 and 89.2 MHz/V from the tuning step there, because the varactor's curve is not a parabola in 1/f^2 over the whole window. The curve is turned about the lock point to the tuning step's Kv.
-5. A QVCO started from its standby operating point by stepping its enable, with the kicks 50 ps or 2 ns later, did not start within 30 ns on the three-slice core at tt, because its tail current was still rising 30 ns after the enable (tail_i 1.87 V falling to 1.39 V). The start run waited for the four-slice core, whose bias settles after an enable, and is part of the bench from commit 6884597 on.
+4. On the three-slice core the slope of the three-level settled fit at the lock voltage read 75.4, 56.0 and 72.5 MHz/V at tt, ss and ff, against 85.9, 74.5 and 89.2 MHz/V from the tuning step there, because the varactor's curve is not a parabola in 1/f^2 over the whole window. The curve is turned about the lock point to the tuning step's Kv.
+5. A QVCO started from its standby operating point by stepping its enable, with the kicks 50 ps or 2 ns later, did not start within 30 ns on the three-slice core at tt, because its tail current was still rising 30 ns after the enable (tail_i 1.87 V falling to 1.39 V). The start run waited for the four-slice core, whose bias settles after an enable, and is in the bench with that core.
