@@ -295,3 +295,45 @@ The following failures were met on the way, each with its cause and fix.
     after the enable. The single 4 to 6 ns window does not read where the
     tuning line settles, so this failure is open. A later or second window
     for the tuning line, or more passes, are the next things to try.
+
+## 6. Ten cycles on the 125 MHz reference, not yet in the bench
+
+A version of the loop bench with the ten cycles on the specification's
+125 MHz reference was built and run, and is not in the bench yet because its
+ten-cycle run stopped at tt on the present core (below). Its design is
+recorded here.
+
+The ten-cycle deck starts both filter nodes by .ic with preset low. A first
+reference pulse at 0.5 ns clocks the modulator in reset in every run, since
+its reset is synchronous and P otherwise reads 0 until a grid edge. Up to
+three free runs of the deck (pump and PFD off) end on the second feedback
+edge, which a two-flop XSPICE counter reads on fb, because the divider's
+first count after its start is 0.08 oscillator cycles short. Each run gives
+the frequency that the oscillator settles to (three equal counts of cycles
+over the last 6 ns, with the rest of their geometric approach added) and
+vtune and mid over the last 2 ns. The next level steps by the frequency error
+over the settled Kv, or over the secant of two runs more than 10 mV apart.
+The swing lifts vtune by 40 to 63 mV above mid at the start (180 to 190 fC
+onto C2), so vtune starts below mid by an offset stepped by the end offset
+over the share of a start offset that survives to the end. The runs stop
+once the next step is under 2 mV. align() then sets only the grid phase, so
+that the predicted feedback edges lag by 20 ps, releases the modulator as
+early as leaves P at 14 until 1 ns past the second divided edge, and enables
+the pump and PFD on the first settled edge, about 14 reference periods in all.
+The settling run lasts 1.6 us and is judged over its last 62 edges, with the
+settled curve and the tuning response (share, tau) in the behavioural
+oscillator; the model takes the pump current of the corner's pump deck.
+
+The figures of these runs at tt (schematic) are listed below.
+
+| Run | Figures |
+|---|---|
+| core of commit 6c5825d (earlier core), tree of commit a899909 | start_lag 23.1 ps, lag_drift 51.4 ps, osc_error -88.8 ppm, count_error 0, correction +2.46 mV, settle_error 24.5 ps (mean -19.2 ps), start_error 553.1 ps |
+| core still being changed, tt, earlier start rule | lag_drift 3.2 ps, osc_error -18.7 ppm, count_error 0, correction -1.69 mV (start lag 0.5 ps, before the second-edge stop), settle_error 21.8 ps, agreement 6.23% |
+| core and filter of commit 1449fd7, tree on top of it | free runs -641.8, -396.0 and +6.8 ppm; the ten-cycle run then stopped with a time step too small at 43.84 ns, the enable of the pump and PFD |
+
+On every core the settling run at tt settles towards a mean error of -14 to
+-19 ps with about 6 ps of ripple, so settle_error reads 20 to 24.5 ps at
+1.6 us with trim at its start code. The whole bench took 1492 to 1932 CPU-s
+at tt (settling 541 to 559 s, free runs 150 to 206 s, ten cycles 487 to
+656 s, tuning step 163 s), against a target of 960 s.
