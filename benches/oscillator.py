@@ -176,6 +176,7 @@ def nominal_nodesets(name, text, folder):
                    if line.startswith(".include")), None)
     if header is None or not Path(header).is_file() or "_mismatch" not in Path(header).read_text():
         return None
+    folder.mkdir(parents=True, exist_ok=True)
     nominal = folder / f"{name}_nominal_header.spice"
     nominal.write_text(Path(header).read_text().replace("_mismatch", ""))
     body = text.split(".control")[0].replace(f".include {header}", f".include {nominal}")

@@ -5,13 +5,14 @@
 """Settled tuning curves of the bands that hold the channel, and their plots.
 
     python doc/plot_tuning.py measure BAND [BAND ...]
-    python doc/plot_tuning.py plot build/tuning
+    python doc/plot_tuning.py plot build/tuning "RUN"
 
 measure runs in the environment that signoff gives a bench (SIGNOFF_CORNER,
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the supplies) and writes
 tuning.csv in SIGNOFF_DIR, one row a band and level. plot reads the
 tuning.csv of every corner folder below its argument, prints the settled Kv
-range of each corner and writes doc/plots/tuning_<corner>.png. The plots are
+range of each corner and writes doc/plots/tuning_<corner>.png, whose title
+names RUN (the commit the curves were measured on). The plots are
 generated files; rerun both steps after a change of the core.
 """
 
@@ -80,7 +81,7 @@ def gains(curves):
     return np.array(found)
 
 
-def plot(folder):
+def plot(folder, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -113,7 +114,7 @@ def plot(folder):
         left.legend(fontsize=6, ncol=2, title="band", title_fontsize=6)
         right.set_xlabel("vtune (V)")
         right.set_ylabel("settled Kv (MHz/V)")
-        figure.suptitle(f"QVCO settled tuning, {corner}, schematic", fontsize=9)
+        figure.suptitle(f"QVCO settled tuning, {corner}, schematic, {run}", fontsize=9)
         figure.tight_layout()
         figure.savefig(OUT / f"tuning_{corner}.png")
         plt.close(figure)
@@ -128,7 +129,7 @@ def plot(folder):
 if __name__ == "__main__":
     if len(sys.argv) >= 3 and sys.argv[1] == "measure":
         measure([int(band) for band in sys.argv[2:]])
-    elif len(sys.argv) == 3 and sys.argv[1] == "plot":
-        plot(sys.argv[2])
+    elif len(sys.argv) == 4 and sys.argv[1] == "plot":
+        plot(sys.argv[2], sys.argv[3])
     else:
         raise SystemExit(__doc__)

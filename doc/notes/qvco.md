@@ -2,31 +2,32 @@
 
 ## 1. Design
 
-The QVCO is two npn13G2 LC oscillators coupled at the second harmonic, as in A new robust capacitively coupled second harmonic quadrature LC oscillator, Section 3. Each core is a cross-coupled pair of four single-emitter devices a side, with the bases AC-coupled through 100 fF and biased 0.155 vdd under vdd by a stiff rppd divider, so the collectors can swing above the bases. The base bias sets the tail node and so the peak Vce of the pair, which is held under the 1.6 V vce_max that the npn13G2 model states (Section 6, failure 11). The tank is a centre-tapped 1.4 nH coil (a pi model with Q = 10 at 3.775 GHz) in parallel with a fixed 620 fF cap_cmim, a 5-bit switched bank and the varactor. The tail of each core is a narrow sg13_hv nmos mirror of bias_tail, kept light so the emitter node carries a strong second harmonic.
+The QVCO is two npn13G2 LC oscillators coupled at the second harmonic, as in A new robust capacitively coupled second harmonic quadrature LC oscillator, Section 3. Each core is a cross-coupled pair of four single-emitter devices a side, with the bases AC-coupled through 100 fF and biased 0.155 vdd under vdd by a stiff rppd divider, so the collectors can swing above the bases. The base bias sets the tail node and so the peak Vce of the pair, which is held under the 1.6 V vce_max that the npn13G2 model states (Section 7, failure 11). The tank is a centre-tapped 1.4 nH coil (a pi model with Q = 10 at 3.775 GHz) in parallel with a fixed 620 fF cap_cmim, a 5-bit switched bank and the varactor. The tail of each core is a narrow sg13_hv nmos mirror of bias_tail, kept light so the emitter node carries a strong second harmonic.
 
-The varactor of each core has three tuning slices of inversion-mode sg13_hv nmos with source and drain on the common node, which rppd feeds from vtune. Each gate is AC-coupled to the tank through a cap_cmim of about five times the slice and biased through 40 kohm from a string that drops fixed steps of bias_var times an rppd below vdd (0.05, 0.5 and 0.95 V). The slices centre near 1.55, 1.15 and 0.75 V of vtune at tt and follow vdd by 0.86 V/V. An inversion-mode nmos gives a C ratio of 2.5 and a Q of 10 to 23 at 3.8 GHz, where the kit's accumulation-mode pmos with its well on the common node gives a Q of 2 to 4 at the same capacitance. The top slice sits as high as a gate below vdd allows, so Kv falls towards 1.8 V.
+The varactor of each core has four tuning slices, two sg13_hv pmos slices (a and b) above two sg13_hv nmos slices (c and d), all with their channels or gates on the common node, which rppd feeds from vtune. Slice a sits on the tank itself, with source and drain on the tank and its well on vdd, so its step lies one pmos threshold under vdd. Slice b has its source and drain AC-coupled to the tank and biased at vdd - 0.44 V. The nmos slices have their gates AC-coupled to the tank and biased from bias_var through an rppd string to a diode-connected sg13_hv nmos, at 1.75 V for slice c and 1.21 V for slice d. The bias block's current is a voltage over an rppd, so the string holds these voltages at every corner, and the diode moves by +29 mV at ss and -41 mV at ff, which offsets the drift of the nmos steps at a fixed gate bias. The pmos steps follow vdd, as their bias does. The tank swing spreads each step over about 0.8 V of vtune, so the four steps (near 1.92, 1.33, 0.95 and 0.49 V at tt in the small-signal C-V) fill the window from 0.6 to 1.9 V. The sizes are those of the netlist, and Section 9 gives how they were found.
 
-Each tail drives the other core's varactor common node through 1 pF, as the architecture sets. The parametric coupling of the tuning slices follows their C-V slope, so it fades where vtune leaves the slices' steps. Each core therefore has a fourth, coupling slice (144 um a side) whose common node sits at bias_k, on the steepest point of its C-V, and takes the other core's tail through 2 pF. Its capacitance does not move with vtune. With it, one femtofarad of differential capacitance added to core Q moves the I/Q phase by 1.0 degree at tt and at ss, where the tuning slices alone gave 1.5 degree at 1.25 V and 2.8 degree at 1.8 V at tt (scratch runs of band 15, schematic).
+Each AC-coupled terminal returns to its bias through 3.1 to 3.6 kohm, so after a vtune step it recovers with a time constant of about 1.3 ns. Every bias node of the strings carries 10 pF, which holds the charge that a vtune step moves through the slices to under 3% of the step. The loss of the lower resistors is part of the q_min of the varactor bench (Section 4).
 
-The bank bits are cap_cmim pairs across the tank with an odd-fingered sg13_hv nmos switch between them, so both plates see the same junction. Open, the plates sit at vdd through 100 kohm and every junction is reverse biased. The LSB is drawn 7% over binary, because it carries a larger share of fixed parasitic capacitance. Band code 0 is the highest frequency. The coil's Q falls with frequency, so band3 and band4 each switch a further tail mirror (0.8 and 1.6 mA) and the swing stays between 0.4 and 0.52 V a side at tt.
+Each tail drives the other core's varactor common node through 1 pF, as the architecture sets. The parametric coupling of the tuning slices follows their C-V slope, so it fades where vtune leaves the slices' steps. Each core therefore has a fifth, coupling slice (72 um a side) with its gate on the tank and its channel at bias_k (vdd - 0.94 V), on the steepest point of its C-V, which takes the other core's tail through 2 pF. Its capacitance does not move with vtune. A pmos source follower with its well on its source drives bias_k from the vdd string, and each couple node returns to bias_k through 350 ohm. When the oscillation starts, the tails' DC level rises by about 0.1 V and pushes the couple nodes through the 2 pF, and the follower takes that charge back within a few nanoseconds.
 
-The control inputs are 1.2 V CMOS. Each band bit pulls an rppd load to vss through one sg13_hv nmos (the inverse of the bit at 2.5 V, which biases the bank plates) and an hv inverter drives the switch gates of both cores. Enable low grounds the tail gate and stops both cores. Every static path draws 12 uA while its input is high.
+The bank bits are cap_cmim pairs across the tank with an odd-fingered sg13_hv nmos switch between them, so both plates see the same junction. Open, the plates sit at vdd through 100 kohm and every junction is reverse biased. The LSB is drawn 7% over binary, because it carries a larger share of fixed parasitic capacitance. Band code 0 is the highest frequency. The coil's Q falls with frequency, so band3 and band4 each switch a further tail mirror (0.8 and 1.6 mA).
+
+The control inputs are 1.2 V CMOS. Each band bit pulls an rppd load to vss through one sg13_hv nmos (the inverse of the bit at 2.5 V, which biases the bank plates) and an hv inverter drives the switch gates of both cores. Enable low grounds the tail gate and stops both cores. At enable, 200 uA alone would slew the tail gates of both cores for about 5 ns, so an hv inverter of the disable line drives a 300 fF cap_cmim onto the tail gate and its rising edge pushes in most of that charge. The tail gate then settles through 1 kohm. The varactor strings and the bias_k follower stay on in standby, so their nodes need not settle again at wake.
 
 ## 2. Ports and devices
 
 The ports of qvco_core and qvco are those of the architecture's block table. The table below gives the device instances of qvco_core, which the closed-loop run evaluates at every time point.
 
-| Device | qvco_core | Previous design |
+| Device | qvco_core | Three-slice core |
 |---|---|---|
-| sg13_hv_nmos and sg13_hv_pmos | 56 | 135 |
-| lv MOS in kit cells | 0 | 12 |
+| sg13_hv_nmos and sg13_hv_pmos | 66 | 56 |
 | npn13G2 | 16 | 16 |
-| rppd | 57 | 39 |
-| cap_cmim | 51 | 40 |
+| rppd | 53 | 57 |
+| cap_cmim | 48 | 51 |
 
-The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails, so the benches retry a failed operating point with `.option noopiter`, then with gmin at 1e-10, before the run fails. In the benches' deck the first attempt converged in 24 of 24 cases (tt, ss and ff, eight band codes each) with and without the starting guess, in scratch runs of the final schematic.
+The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails with every option tried (Section 7, failure 19). The same deck with the kit's mismatch libraries swapped for the nominal ones converges, so the benches' first retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges. The options `noopiter`, gmin at 1e-10 and a 1 Tohm shunt on every node follow.
 
-The tail currents follow the band code as listed below, each from the 200 uA of bias_tail.
+The tail currents follow the band code as listed below, each from the 200 uA of bias_tail. The varactor strings and the bias_k follower add 0.54 mA from vdd (1.35 mW at 2.5 V) in every band.
 
 | Band codes | Tail current a core | Power of both cores at 2.5 V |
 |---|---|---|
@@ -37,103 +38,99 @@ The tail currents follow the band code as listed below, each from the 200 uA of 
 
 ## 3. Benches
 
-The three benches run the QVCO through `benches/oscillator.py`, which feeds the bias ports by hv pmos mirrors from vdd, the controls through kit buffers and vtune through 10 ohm onto 2 pF. The I tank drives a cml_div23 cell dividing by two and both tanks drive an iq_buffer whose outputs each carry a kit sg13g2_inv_4 and 40 fF. Each tank node has a further 15 fF of wire, and a 4 um hv nmos on each tank node gives the start kick.
+The benches run the QVCO through `benches/oscillator.py`, which feeds the bias ports by hv pmos mirrors from vdd, the controls through kit buffers and vtune through 10 ohm onto 2 pF. bias_var is fed as the bias block feeds it, 1.06 V over a kit rppd (20 uA at tt, 17.7 uA at ss and 22.3 uA at ff), because the varactor string turns it into voltages over rppd. The other bias ports take fixed currents. The I tank drives a cml_div23 cell dividing by two and both tanks drive an iq_buffer whose outputs each carry a kit sg13g2_inv_4 and 40 fF. Each tank node has a further 15 fF of wire, and a 4 um hv nmos on each tank node gives the start kick.
+
+`oscillator.settled(corner, band, levels, folder)` gives the frequency of one band at each vtune level, every level started from its own operating point by alterparam and reset in one ngspice process. Each level is read from 6 to 7 ns, after the bias nodes have settled from the start. A level whose operating point fails runs again alone with the retries of Section 2. The model, standby and loop benches read the settled Kv through it, and `doc/plot_tuning.py` runs it over the bands that hold the channel.
 
 The varactor bench drives tank I of qvco_core differentially at 3.775 GHz with the tails off and band code 0, and sweeps vtune from 0.3 to 2.2 V in AC analyses. It prints the differential capacitance change and ratio between 0.6 and 1.9 V, the lowest Q of the tank capacitance and the vtune at the C-V step of each slice (the peaks of -dC/dvtune).
 
-The bands bench runs every band code in one transient each, with vtune held at 0.6, 0.8, 1.15, 1.35, 1.7 and 1.9 V. The window ends are the pump's window comparator thresholds, 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and each later one over the last 0.5 ns of a 0.9 ns plateau. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. Kv is the difference of the two levels 0.2 V around 0.7, 1.25 and 1.8 V. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. lock_band is the band whose frequency at 1.25 V is nearest 3.7875 GHz.
+The bands bench runs every band code in one transient each, with vtune at the two window ends, the pump's window comparator thresholds of 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and the second from 3.4 to 3.9 ns. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. The reading at 1.9 V comes 0.4 ns after the step, while the AC-coupled terminals still follow it, so it lies below the settled frequency and the overlap reads low.
 
-The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in, for 16 ns. The run is repeated to 24 ns if the phase has not settled (below). The phase, frequency and device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
+The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in, for 12 ns. The run is repeated to 20 ns if the phase has not settled. The phase, frequency and device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
 
-Every case starts from the operating point of its own deck, with the tank kicked. No DC current flows into the AC-coupled varactor gates and coupling nodes, so bias_a, bias_b and bias_k return to their operating-point values in steady oscillation as well, and an .ic on them would hold the values that the operating point already gives. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come. At ss the phase decays with about 2 ns on band 15 at 1.25 V and with about 5 ns at 3.85 GHz. A slower drift remains, because the coupling slices' bias node (bias_k, 2 pF and the couple nodes behind 22.5 kohm) is pushed by about 50 mV when the oscillation starts and returns with a time constant of about 100 ns. In a 60 ns run of sample 7 at ss (band 15, 1.25 V, kick on tank_ip, with a 3.36 kohm upper base resistor before the final 3.12 kohm) the phase moved by a further 0.1 degree after 12 ns (87.49 to 87.39 degree) and still fell by 0.003 degree a nanosecond at the end. A diagnostic run of the same deck with ideal sources holding bias_a, bias_b, bias_k and base_bias at their operating point settled by 20 ns at 87.21 degree. The bench's error can therefore lie 0.1 to 0.3 degree under the fully settled one.
+Every case starts from the operating point of its own deck, with the tank kicked. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come, and unsettled_deg prints the largest such rest. At ss the phase decays with a time constant of about 3.5 ns from the start (sample 2, 3.70 GHz, 87.79 degree at 4.5 ns, 87.94 at 12 ns and 87.96 at 15 ns in the first run of Section 4, whose cases ran 16 ns).
 
 ## 4. Results
 
-The varactor bench gives the following figures (schematic). The slice steps move with vdd and with the threshold, by -0.14 to -0.21 V at ss and +0.16 to +0.23 V at ff, so the middle slice stays between 0.99 and 1.36 V. Each run takes about 5 s of CPU time. The signoff sim of the varactor bench with the final core (working tree on top of commit 1bac7b4) gave the same figures at all three corners.
+The varactor bench gives the following small-signal figures (signoff sim of the bench, schematic, commit 2cc0864). The three-slice core read a q_min of 37.2, 35.8 and 39.7 at tt, ss and ff. The loss of the 72 um coupling slice on the tank and of the 3 kohm returns brings it down to 22 to 34, which lowers the tank Q with the coil from 7.9 to between 6.9 and 7.7.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| delta_c_ff (0.6 to 1.9 V, differential) | 59.6 | 43.0 | 63.8 |
-| c_ratio (tank, band 0) | 1.064 | 1.042 | 1.076 |
-| q_min (tank without coil, tails off) | 37.2 | 35.8 | 39.7 |
-| mid_v_a / mid_v_b / mid_v_c (V) | 1.56 / 1.16 / 0.77 | 1.42 / 0.99 / 0.56 | 1.72 / 1.36 / 1.00 |
+| delta_c_ff (0.6 to 1.9 V, differential) | 57.3 | 65.6 | 42.1 |
+| c_ratio (tank, band 0) | 1.062 | 1.068 | 1.047 |
+| q_min (tank without coil, tails off) | 27.9 | 33.5 | 22.4 |
+| steps | 4 | 4 | 4 |
+| mid_v_1 to mid_v_4 (V) | 1.92 / 1.33 / 0.95 / 0.49 | 1.85 / 1.26 / 0.94 / 0.49 | 2.05 / 1.46 / 0.97 / 0.51 |
 
-The bands bench gives the following figures (schematic, nominal, working tree on top of commit 1bac7b4, the bench run outside signoff with the signoff header of each corner). The previous bench, with a 3.6 ns start and 1 ns windows after 0.75 ns of settling, read 3345, 3202 and 3495 MHz for f_low, 4318, 4143 and 4490 MHz for f_high and 158.5, 72.2 and 189.0% for the overlap at tt, ss and ff.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| f_low_mhz (band 31 at 0.6 V) | 3347 | 3202 | 3496 |
-| f_high_mhz (band 0 at 1.9 V) | 4318 | 4142 | 4489 |
-| overlap_pct, worst pair | 158.9 | 73.7 | 190.8 |
-| reach_steps, worst band | 2.64 | 1.77 | 3.07 |
-| Kv at 0.7 V, min / max (MHz/V) | 18.3 / 64.1 | 24.8 / 64.8 | 15.3 / 30.6 |
-| Kv at 1.25 V, min / max (MHz/V) | 46.2 / 105.4 | 38.2 / 101.9 | 63.7 / 151.6 |
-| Kv at 1.8 V, min / max (MHz/V) | 31.4 / 83.7 | 13.0 / 52.6 | 56.8 / 139.7 |
-| swing_min_v / swing_max_v (a side) | 0.38 / 0.50 | 0.28 / 0.36 | 0.41 / 0.58 |
-| CPU time (load average about 6) | 8.9 min | 9.9 min | 11.0 min |
-
-The range and overlap rows hold at every corner with wide margins. The window ends moved by at most 1.4 MHz against twice the settling time and window (bands 0, 15 and 31 at ss), against a margin of about 9 MHz in the worst pair at ss. The levels inside the window moved by up to 6 MHz, because the frequency still lags a vtune step by a few hundred picoseconds through the common node. The Kv of this bench is therefore a reading 0.4 ns after a step, not a settled gain. In those three bands at ss it differs from the reading after 0.8 ns by -10 to +11 MHz/V, at 0.7 and 1.8 V more than at 1.25 V. The loop and model benches measure their own Kv with the longer plateaus.
-
-The qvco bench gives the following figures for mismatch sample 7, the worst sample of the last CI run at every corner (schematic, working tree on top of commit 1bac7b4, the bench run outside signoff with the signoff header of each corner and seed 7). Phases are those of the kick on tank_ip and on tank_in.
+The bands bench gives the following figures (signoff sim of the bench, schematic, working tree on top of commit c3f9856 holding the core of commit 2cc0864). The swing is read 2.5 to 3.9 ns after the start, while it still grows, so it lies under the qvco bench's swing of the same band.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band / vtune at 3.70 GHz | 17 / 1.251 V | 11 / 1.032 V | 23 / 1.246 V |
-| band / vtune at 3.85 GHz | 12 / 1.401 V | 7 / 1.499 V | 17 / 1.219 V |
-| phase at 3.70 GHz (deg) | 88.48 / -91.52 | 87.38 / -92.63 | 88.44 / -91.55 |
-| phase at 3.85 GHz (deg) | 87.79 / -92.20 | 86.72 / -93.23 | 88.13 / -91.87 |
-| iq_error_deg | 2.21 | 3.28 | 1.87 |
-| sense_errors | 0 | 0 | 0 |
-| vce_peak_v | 1.553 | 1.518 | 1.552 |
-| vbc_peak_v | 0.40 | 0.06 | 0.54 |
-| swing_v (a side, least case) | 0.45 | 0.32 | 0.51 |
-| f_miss_mhz | 10.5 | 5.1 | 12.3 |
-| unsettled_deg | 0.004 | 0.045 | 0.002 |
-| CPU time of the sample | 185 s | 252 s | 197 s |
+| f_low_mhz (band 31 at 0.6 V) | 3357 | 3219 | 3497 |
+| f_high_mhz (band 0 at 1.9 V) | 4318 | 4179 | 4424 |
+| overlap_pct, worst pair | 138.6 | 76.8 | 109.3 |
+| reach_steps, worst band | 2.33 | 1.82 | 2.15 |
+| bands holding 3.70 to 3.85 GHz | 11 to 18 | 7 to 13 | 16 to 24 |
+| swing_min_v / swing_max_v (a side) | 0.27 / 0.40 | 0.20 / 0.28 | 0.29 / 0.46 |
+| CPU time (cpu_s, two or three runs at once) | 331 s | 365 s | 329 s |
 
-The 3.85 GHz end at ss misses the specification's limit of 3 degree by 0.28 degree (Section 6, failure 12), so the iq_error row is not met. The sense read by iq_buffer agrees with the phase in every case. The peak Vce stays 47 mV under the 1.6 V vce_max at every corner for this sample. The nominal runs (no mismatch, same tree) read a peak Vce of 1.563, 1.524 and 1.559 V, a peak Vbc of 0.41, 0.06 and 0.55 V, no sense error, f_miss_mhz of 12.4, 2.6 and 12.9 and a CPU time of 190, 164 and 205 s at tt, ss and ff. At ss the nominal run picks band 12 at 1.49 V for 3.70 GHz where sample 7 picks band 11 at 1.03 V, because that target lies near the middle of two bands there. The signoff sim of the qvco bench at ss over its 10 samples (same tree) read iq_error_deg of 2.60, 1.92, 1.23, 0.56, 1.14, 1.06, 3.28, 2.20 and 1.32 for samples 1 to 8 and 10, no sense error and a peak Vce of 1.517 to 1.539 V, at 143 to 194 s of CPU time a sample. Sample 9 stopped on the operating point of probe band 4, and after the fix of Section 6, failure 15, it reads 0.63 degree. The previous bench, with band 15 at 1.25 V alone, read at most 2.04, 2.54 and 2.58 degree at tt, ss and ff over 10 samples (CI run of commit 8e599cb).
+The range and overlap rows hold at every corner. At ss a band tunes 1.82 steps at the least, so a target half a step from the preset can lie outside the window of the nearest band, and the window rule then steps to the neighbour. The qvco bench does the same (sample 9 at ss, 3.70 GHz, band 12 in place of 13).
+
+The qvco bench at ss over its 10 samples gives the following figures (signoff sim, schematic, samples 1 to 8 and 10 on the working tree on top of commit c3f9856 holding the core, retries and cases of commit 98e2419, sample 9 run again outside signoff with its signoff header after the band step of the pick). Both channel ends fall on band 13 and band 8 in every sample but sample 9.
+
+| Figure | Least | Greatest | Sample of the greatest |
+|---|---|---|---|
+| iq_error_deg | 0.06 | 1.49 | 6 |
+| sense_errors | 0 | 0 | - |
+| vce_peak_v | 1.515 | 1.539 | 9 |
+| vbc_peak_v | 0.060 | 0.081 | 1 |
+| swing_v (a side, least case) | 0.317 | 0.331 | 9 |
+| f_miss_mhz | 9.4 | 12.8 | 6 |
+| unsettled_deg | 0.001 | 0.070 | 5 |
+| CPU time of the sample | 107 s | 420 s | 3 |
+
+The iq_error row, missed at ss by the three-slice core (3.28 degree, sample 7), holds with 1.5 degree of margin, and the peak Vce stays 61 mV under the 1.6 V vce_max. The samples that took 335 to 420 s spent most of it in operating points that failed before a retry converged (Section 7, failure 20). The ten samples took 35.2 CPU-minutes in all, against the 13 minutes that the architecture, Section 7, aims at. Mismatch samples are not the same devices as with the three-slice core, because every added instance moves the draws of the later ones.
+
+The qvco bench at tt gives the following figures over its 10 samples (signoff sim, schematic, commit 2cc0864 for samples 1 to 5 and 7 to 9; samples 6 and 10 stopped on a retry that wrote into a folder not yet made, fixed in the next commit, and were run again outside signoff with their signoff headers). The channel ends fall on band 17 or 18 and band 12. iq_error_deg reads 0.04 to 1.32 degree (sample 7), sense_errors 0, vce_peak_v 1.525 to 1.541 V, unsettled_deg at most 0.04 degree and f_miss_mhz 15.5 to 17.8 MHz, against the bench's own limit of 20 MHz. A sample took 133 to 184 s of CPU time, 26.1 CPU-minutes in all. The qvco bench was not run at ff on this core.
 
 ### Time step of the qvco bench
 
-The step was halved on the worst case, sample 7 at ss, 3.85 GHz (band 7, vtune 1.492 V), kick on tank_ip, in scratch runs of the bench's own deck to 16 ns with the final core (schematic). The table gives the phase over the last 1.5 ns and the CPU time of each run.
+The step was halved on the worst case at ss, sample 6 at 3.70 GHz (band 13, vtune 1.445 V), kick on tank_ip, 20 ns, in a run of the bench's own deck outside signoff with that sample's signoff header (schematic, core of commit 2cc0864). The table gives the phase over the last 1.5 ns.
 
 | Step | Phase (deg) | Frequency (MHz) | CPU time |
 |---|---|---|---|
-| 5 ps | 86.784 | 3854.7 | 34.8 s |
-| 2.5 ps | 86.794 | 3858.5 | 54.1 s |
+| 5 ps | 91.4856 | 3696.4 | part of the sample's 394 s |
+| 2.5 ps | 91.4855 | 3699.8 | 61 s |
 
-Halving the step moved the phase by 0.010 degree, far under 0.1 degree, so the bench runs at 5 ps throughout. An earlier halving on band 15 at 1.25 V gave 0.007 degree. The frequency read at 5 ps is 0.1% lower, the trapezoidal rule's error at about 50 points a cycle, and f_mhz of this bench carries it.
-
-### CPU time
-
-The CPU times of the two benches are listed below. Each is the user and system time of ngspice and the bench script on one core. The machine was shared, and the CPU time of a run grows with the load, so the load average (8 cores) is given with each time.
-
-| Run | Corner | Load | CPU time |
-|---|---|---|---|
-| One qvco case before the change (band 15, 1.25 V, 12 ns, nominal) | ss | 0.4 | 21.6 s |
-| qvco bench before the change, sample 7 (two cases) | ss | 0.5 | 47 s |
-| qvco bench, sample 7 (probes and four cases, one case run again to 24 ns) | ss | 6 | 252 s |
-| qvco bench, sample 7 | tt / ff | 6 | 185 s / 197 s |
-| bands bench before the change (previous record) | ss | idle | 11.3 min |
-| bands bench | ss | 6 | 9.9 min |
-| Bands 0, 15 and 31, old plateau timing (3.6 ns start, 0.8 ns settling, 1 ns window) | ss | 6 | 84.3 s |
-| Bands 0, 15 and 31, new plateau timing (3.0 ns, 0.4 ns, 0.5 ns) | ss | 6 | 50.2 s |
-
-Under the same load the new plateau timing takes 0.60 of the old, which puts the bands bench at ss near 6.8 min on an idle machine (an estimate from that ratio, not a run), above the 5 min that the architecture, Section 7, gives it. A qvco sample takes 3 to 4 CPU-minutes under load against the 1 minute aimed at, because the phase at the 3.85 GHz end settles with a 5 ns time constant at ss and the cases run 16 ns.
+Halving the step moved the phase by 0.0001 degree, far under 0.1 degree, so the bench keeps 5 ps throughout. The frequency read at 5 ps is 0.09% lower, the trapezoidal rule's error at about 50 points a cycle, and f_mhz of this bench carries it.
 
 ## 5. Tuning gain at the lock point
 
-The band nearest 3.7875 GHz at 1.25 V is band 14 at tt (3779.6 MHz at 1.25 V), band 9 at ss and band 19 at ff. Its Kv is listed below (bands bench, schematic, from the runs behind the previous figures of Section 4, before the base-bias change and the shorter plateaus). At tt band 14 reaches 3787.5 MHz near 1.37 V. The lock bands of the present bench are the same (14, 9 and 19).
+The settled Kv is read by `doc/plot_tuning.py`, which runs `oscillator.settled` at vtune 0.6 to 1.9 V in 0.1 V steps on the highest, a middle and the lowest band that hold a channel frequency at the corner, and takes the difference of neighbouring levels. Every level starts from its own operating point and is read from 6 to 7 ns. The table gives the range over the whole window and over the pairs whose mean frequency lies inside the channel (schematic, nominal, the bench's deck with the signoff header of each corner, commit 2cc0864). The plots doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png come from the same runs.
 
-| Corner | Lock band | Kv at 0.7 V | Kv at 1.25 V | Kv at 1.8 V |
+| Corner | Bands run | Kv over 0.6 to 1.9 V (MHz/V) | Kv inside the channel (MHz/V) | CPU time |
 |---|---|---|---|---|
-| tt | 14 | 50.8 MHz/V | 62.4 MHz/V | 46.0 MHz/V |
-| ss | 9 | 54.1 MHz/V | 70.3 MHz/V | 27.3 MHz/V |
-| ff | 19 | 26.4 MHz/V | 77.9 MHz/V | 69.1 MHz/V |
+| tt | 11, 14, 18 | 60.5 to 98.9 | 66.2 to 95.1 | 585 s |
+| ss | 7, 10, 13 | 55.6 to 105.0 | 64.5 to 93.3 | 594 s |
+| ff | 16, 20, 24 | 54.5 to 94.3 | 56.8 to 90.0 | 795 s |
 
-At tt the Kv at 0.7 and 1.8 V lies within 26% of that at 1.25 V, but at ss and ff it does not, because the slices follow vdd and the threshold. The architecture's target of 25% over 0.7 to 1.8 V is therefore not met. The top slice would need a gate above vdd to centre near 1.8 V. Across the bands Kv grows roughly with the cube of the frequency, from 45 MHz/V in band 31 to 100 MHz/V in band 0 at 1.25 V and tt, so every lock point has more gain than the 40 MHz/V the loop filter was first sized for.
+Over the three corners the settled Kv spans 54.5 to 105.0 MHz/V, a factor of 1.93, with its geometric centre at 75.7 MHz/V. Inside the channel it spans 56.8 to 95.1 MHz/V. Three of the seven to nine bands that hold the channel were run at each corner, so a band between them may read slightly outside these ranges, though the extremes lie in the outer bands.
 
-## 6. Design failures
+A lock point in any of these bands and anywhere in the window then lies within 0.72 to 1.39 times the geometric centre of 75.7 MHz/V, against the 0.70 to 1.40 that the loop filter allows, with a margin of 0.02 at the low end and 0.01 at the top. Kv is highest in the top band of each corner near 1.6 V, where slices a and b overlap, and lowest in the bottom band near 1.25 V, between slices b and c. Kv grows with the cube of the frequency at a fixed slope of the capacitance, so the bands beyond the channel ends set both extremes.
+
+## 6. Settling of the bias nodes
+
+A 20 mV step of vtune and an enable were run on band 8 at ss at 1.25 V in the bench's deck (schematic, nominal, commit 2cc0864). The step came 6 ns after the start. The step run and a run without the step were started from the same operating point, and their difference over 1 ns windows gives the gain that the step has reached, listed below.
+
+| Window after the step | 0 to 1 ns | 1 to 2 ns | 2 to 3 ns | 4 to 5 ns | 6 to 7 ns | 8 to 9 ns | 14 to 15 ns |
+|---|---|---|---|---|---|---|---|
+| Gain reached (MHz/V) | 44.5 | 70.0 | 70.7 | 69.6 | 68.3 | 68.3 | 68.2 |
+
+The gain reaches its final value within 3% in 2 ns and within 1% in 6 ns, and it does not move over the last 7 ns of the run. The slower drop of 3% is the charge that the step leaves on the bias strings and bias_k. The frequency of both runs drifts by 1.4 MHz a nanosecond at first and under 0.1 MHz a nanosecond after 10 ns, because bias_k, pushed up by 73 mV when the oscillation starts, returns with a time constant of about 3 ns, and the base bias falls by 20 mV over 20 ns as the npn13G2 devices heat. That drift is common to every level of the settled deck.
+
+After an enable, the tail gate reaches its current within 5 ns, with a 4% overshoot that has gone by 14 ns. The tails step down from their standby level of 1.64 V to 1.16 V, and the 2 pF coupling capacitors pull bias_k 0.3 V down with them. The 400 uA pull-up brings bias_k back to within 20 mV of its level at 22 ns (1.47 V against 1.49 V), so the frequency is within 6 MHz of its final value 8 ns after enable but moves by another 6 MHz over the next 10 ns. The 5 ns that the architecture, Section 3, sets after an enable is therefore missed for bias_k and the couple nodes, and met for the tail gate, the varactor strings and base_bias. The qvco and settled decks start with enable high, so their cases see only the start of the oscillation and its 73 mV push on bias_k.
+
+## 7. Design failures
 
 The following failures were met in the order given. Each was seen in simulation of the schematic in a scratch folder unless the bench is named.
 
@@ -148,12 +145,18 @@ The following failures were met in the order given. Each was seen in simulation 
 9. At ss the base divider of 10 and 42.6 kohm sagged 0.2 V under 27 uA of base current (a current gain near 290 at 125 C), which put the tail node at 0.89 V. The divider is now 4 and 17 kohm.
 10. At ss a mismatched sample took 10 ns to settle its I/Q phase, and at 8 ns one still read 0.9 degree more than its final error. The qvco bench then ran 12 ns, and the coupling slice was doubled to 144 um with 2 pF from the tail, which cut the error of that sample from 1.9 to 1.6 degree. The bench then read at most 2.5 degree at ss, but 2.0 degree at tt, where the earlier run had given 1.2 degree with the 72 um slice, 12% less tail current and the softer base divider. A likely cause, not separated by a run, is that a slice on the steepest point of its C-V turns its own threshold mismatch into capacitance mismatch. The worst sample (seed 7) reads 2.0 to 2.6 degree at the three corners, under the 3 degree limit with little margin.
 11. The qvco bench read a peak Vce of 1.612 V at tt, 1.624 V at ss and 1.618 V at ff over 10 samples (CI run of commit 8e599cb), over the 1.6 V vce_max of npn13G2. The bases were biased 0.19 vdd under vdd, which put the tail node low enough for the collector peak to reach 1.6 V above it. The upper base resistor went from 4 to 3.36 kohm first, which gave 1.527 to 1.545 V on band 15 for sample 7 but 1.58 V at tt and ff on band 17, the first band of the 5.2 mA group, which the wider case set of the qvco bench reaches. At 3.12 kohm (0.155 vdd under vdd) those cases read 1.554 and 1.553 V. The collector-base junction then swings up to 0.56 V forward at ff, where it carries no current at -40 C, and the I/Q phase of those cases moved by under 0.05 degree.
-12. With both channel ends in the qvco bench, sample 7 at ss reads 3.2 to 3.3 degree at 3.85 GHz (band 7, vtune 1.50 V), over the specification's limit of 3 degree, while 3.70 GHz and the old single case (band 15) stay near 2.5 degree. The core before the change of failure 11 read 3.25 degree in the same case, so that change did not cause it. Band 7 is the last band of the 3.6 mA group and has the smallest swing, 0.32 V a side at ss. In single-case runs (16 ns) a tail 11% stronger gave 2.94 degree and one 22% stronger 2.74 degree, but the latter raised the peak Vce at ss by 48 mV, and a coupling slice 1.5 times larger gave 3.22 degree at a frequency 78 MHz lower. The kit draws the npn13G2 area with a 10% deviation for every instance, which moves each device's junction capacitance, and this is a likely main source of the detuning between the cores, not yet separated by a run. The failure is open (Section 4).
+12. With both channel ends in the qvco bench, sample 7 at ss reads 3.2 to 3.3 degree at 3.85 GHz (band 7, vtune 1.50 V), over the specification's limit of 3 degree, while 3.70 GHz and the old single case (band 15) stay near 2.5 degree. The core before the change of failure 11 read 3.25 degree in the same case, so that change did not cause it. Band 7 is the last band of the 3.6 mA group and has the smallest swing, 0.32 V a side at ss. In single-case runs (16 ns) a tail 11% stronger gave 2.94 degree and one 22% stronger 2.74 degree, but the latter raised the peak Vce at ss by 48 mV, and a coupling slice 1.5 times larger gave 3.22 degree at a frequency 78 MHz lower. The kit draws the npn13G2 area with a 10% deviation for every instance, which moves each device's junction capacitance, and this is a likely main source of the detuning between the cores, not yet separated by a run. The four-slice core reads at most 1.49 degree at ss over the ten samples (Section 4).
 13. The bands bench with a 2.4 ns start read band 31 at 0.6 V 13 MHz low at ss, because its swing had reached only 70% of its final value. The start is 3.0 ns, where the same reading lies within 1.4 MHz of a 3.6 ns start.
 14. The probe bands of the qvco bench are read within 3 ns of the start and the cases at 16 ns, after the bias has drifted, so the cases run 5 to 12 MHz below the probes' prediction (12.3 MHz at ff for sample 7). The bench accepts a case within 20 MHz of its target, about two thirds of a band step, and prints the distance as f_miss_mhz.
 15. In the signoff sim of the qvco bench at ss, sample 9 found no operating point for probe band 4 with any of the retry options (timestep too small at the initial time point), and the bench stopped. Bands 5 and 3 failed the same way, while the core with the earlier 4 kohm upper base resistor converged, so the base-bias change moved the deck onto a start that ngspice cannot solve. Of further options tried on that deck, source stepping and gmin stepping failed and a 1 Tohm shunt on every node (rshunt) converged, so it is the last retry of the benches. A probe band whose operating point still fails gives way to a neighbour (5 or 3 for band 4, 23 or 25 for band 24). The bench then ran sample 9 at ss (scratch run with the signoff header of that sample) to an iq_error_deg of 0.63 with no sense error and a peak Vce of 1.525 V, at 289 s of CPU time, much of it in the failed retries of the probe's operating point.
+16. The three-slice and the first four-slice varactors returned their AC-coupled terminals through 40 kohm, so each terminal followed a vtune step for 20 to 44 ns, and their bias strings (2 pF behind 22.5 kohm) relaxed over about 45 ns. The loop saw a pole under 10 MHz, and the plateau benches read Kv before the terminals had returned. The terminals now return through 3.1 to 3.6 kohm (1.3 ns), every string node carries 10 pF, and the coupling slice's bias comes from a pmos follower.
+17. The benches fed bias_var from a fixed 20 uA, while the bias block's current follows the rppd corner, so the string's drops were 11% larger at ss and 10% smaller at ff than in the synthesizer and the nmos steps moved by about 0.1 V. The oscillator deck now feeds bias_var with 1.06 V over a kit rppd, which cut max/min of the settled Kv on band 19 at ff from 1.73 to 1.43 (Section 9, attempts 9 and 10).
+18. With the tail gate filtered by 20 kohm and 600 fF, the tails took over 15 ns to reach their current after enable, and the oscillation started only after 13 ns at ss. The tail gate now has 1 kohm and 200 fF and takes its charge at enable through a 300 fF capacitor from an hv inverter of the disable line.
+19. A switch that turned the bias_k pull-up off in standby let bias_k fall to 0.37 V, and after enable the 400 uA pull-up took over 20 ns to bring it back. The pull-up stays on in standby (1 mW).
+20. In the qvco bench at ss, sample 9 found no operating point for any probe band with any retry option (NaN in the first npn13G2 of core I, at every temperature from 100 to 125 C and with source stepping from vdd = 0). A change of the netlist moves the mismatch draws of every later instance, so removing one capacitor or resistor from the core let sample 9 converge and made samples 3, 7 and 9 fail in their cases instead. The deck without mismatch converged in every such case, and its operating point given to every net by .nodeset let the mismatched deck converge (sample 9, the deck that had failed every option), so that is now the first retry.
+21. A 40 kohm rppd from each tail to vss held the tails near their running level in standby and halved the step that enable puts on the couple nodes, but it was removed while the operating point of sample 9 was chased (failure 20) and was not put back.
 
-## 7. A faster qvco bench that is not in use
+## 8. A faster qvco bench that is not in use
 
 A faster qvco bench was built and is not in use. Every run took a 10 ps step,
 each probe band started from a short run of its own operating point, the tails
@@ -168,75 +171,28 @@ through its 2 pF, has leaked back (about 100 ns). In the CI run of commit
 to 4.5 ns in a start or probe run of band 4 or 24, with KLU and again without
 it, so the bench was set back to this one. The cause at tt is not found.
 
-## 8. Varactor bias across corners
+## 9. Varactor history
 
-The four-slice varactor below was built and measured, but circuits/qvco_core.spice keeps the three-slice core of Section 1. The four-slice core is kept on the branch varactor-four-slice. It is not yet in the design because it came too late to be judged with the loop and model benches, and a loop bench run at tt on it (schematic, working tree on top of commit 1b96bc6) read settle_error_ps 23.22 on band 12, over the 20 ps of lock_typical, which the three-slice core meets. A model bench run on it read bandwidth_mhz 1.818, 1.140 and 2.094 and phase_margin_deg 61.2, 60.2 and 57.2 at tt, ss and ff (schematic, same tree), against 0.684 MHz at ss and 0.592 MHz with 47.3 deg at ff on the three-slice core. Its plateau benches read Kv before the slice terminals settle (Section 8.1), so those model figures are not the settled gain either.
-
-### 8.1 Design
-
-The varactor of each core has four tuning slices, two hv pmos slices above two hv nmos slices, all with their channels on the common node. The nmos slices (c and d) take their gates from bias_var through a string of rppd to a diode-connected sg13_hv_nmos (w = 4 um, l = 1 um), so their C-V steps do not follow vdd. The bias block's current is a voltage over an rppd, so the string holds its voltages at every corner (1.755, 1.772 and 1.723 V on bias_var at tt, ss and ff with the bias block as the source). At a fixed 20 uA the diode moves by +26 mV at ss and -41 mV at ff, which offsets the -20 mV and +45 mV that the nmos steps move at a fixed gate bias. The pmos slices (a and b) take the common node on their gates, with source and drain AC-coupled to the tank and the well on vdd. Their step lies about 0.6 V under their source and drain bias, which is how the top of the window is reached with a bias below vdd. Slice a sits at vdd and slice b at vdd - 0.44 V on the vdd string, which the diode's mirror feeds with 20 uA. The coupling slice keeps its gate at bias_a (vdd - 50 mV) and its channel at bias_k (vdd - 0.99 V), as before.
-
-The slices are listed below with the step of each in the small-signal C-V of the varactor bench at tt (schematic, working tree on top of commit 1b96bc6).
-
-| Slice | Device | Coupling | Bias | Step at tt |
-|---|---|---|---|---|
-| a | sg13_hv_pmos 40 um | 1 pF | source and drain at vdd | 1.93 V |
-| b | sg13_hv_pmos 21 um | 260 fF | source and drain at vdd - 0.44 V | 1.31 V |
-| c | sg13_hv_nmos 27 um | 340 fF | gate at 1.75 V | 0.96 V |
-| d | sg13_hv_nmos 30 um | 375 fF | gate at 1.21 V | 0.50 V |
-
-The tank swing spreads each step over about 0.8 V of vtune, so the four steps fill the window from 0.6 to 1.9 V. Kv was read in a scratch deck, which runs the qvco level with the loads of the bands bench at vtune 0.6 to 1.9 V in 0.1 V steps. Each level starts from its own operating point and is read from 3.0 to 3.5 ns, and Kv is the difference of neighbouring levels. The bands bench instead steps vtune within one run, and the AC-coupled slice terminals (40 kohm, 0.3 to 1 pF) follow each step for tens of nanoseconds, so its Kv is not the settled gain.
-
-### 8.2 Attempts
-
-Each attempt below was run in the deck above on one band a corner that holds the channel (band 14 at tt, 8 at ss and 19 at ff, band 5 at ss and 15 at ff for the present core), schematic, nominal, with the bias ports fed as the benches feed them. The figures are Kv min and max over 0.6 to 1.9 V in MHz/V, with max/min in parentheses (working tree on top of commit 1b96bc6).
+The three-slice core before this one had three nmos slices whose gates took fixed steps below vdd, so its steps followed vdd by 0.86 V/V and its settled Kv spread from 5.3 to 97 MHz/V at ss. A four-slice varactor was then designed in a scratch Kv deck that runs the qvco level with the loads of the bands bench at vtune 0.6 to 1.9 V in 0.1 V steps, each level from its own operating point and read from 3.0 to 3.5 ns, with the slice terminals returning through 40 kohm. The attempts below were run on one band a corner that holds the channel (band 14 at tt, 8 at ss and 19 at ff, band 5 at ss and 15 at ff for the three-slice core), schematic, nominal, with bias_var at a fixed 20 uA (working tree on top of commit 1b96bc6). The figures are Kv min and max over 0.6 to 1.9 V in MHz/V, with max/min in parentheses.
 
 | Attempt | Change | tt | ss | ff |
 |---|---|---|---|---|
-| 0 | present core, three nmos slices from a vdd string | 34 / 97 (2.85) | 5.3 / 97 (18.2) | 32 / 114 (3.56) |
+| 0 | three-slice core, three nmos slices from a vdd string | 34 / 97 (2.85) | 5.3 / 97 (18.2) | 32 / 114 (3.56) |
 | 1 | nmos slices c (36 um, 1.75 V) and d (40 um, 1.21 V) on a ground string, pmos slices a (48 um, vdd - 50 mV) and b (18 um, vdd - 0.42 V) | 67 / 99 (1.48) | 70 / 101 (1.44) | 53 / 92 (1.75) |
 | 2 | sizes from a describing-function model fitted to attempts 0 and 1 (a 44, b 34 at vdd - 0.54 V, c 18, d 30 um) | 65 / 102 (1.56) | 62 / 106 (1.71) | 58 / 99 (1.70) |
 | 3 | attempt 1 with b 28 um at vdd - 0.48 V | 75 / 106 (1.41) | 69 / 118 (1.70) | 63 / 101 (1.60) |
 | 4 | attempt 3 with slice a on the tank itself, no coupling capacitor | 77 / 111 (1.45) | 79 / 120 (1.52) | 70 / 107 (1.54) |
-| 5 | attempt 4 with every slice 0.75 times as large, so the mean Kv returns to that of the present core | 64 / 87 (1.37) | 65 / 92 (1.42) | 58 / 83 (1.43) |
+| 5 | attempt 4 with every slice 0.75 times as large (a 36, b 21, c 27, d 30 um) | 64 / 87 (1.37) | 65 / 92 (1.42) | 58 / 83 (1.43) |
 | 6 | attempt 5 with slice a coupled through 500 fF and biased at vdd, 40 um | - | 61 / 91 (1.48) | 46 / 81 (1.78) |
-| 7 | attempt 6 with 1 pF on slice a and b at vdd - 0.44 V (the design) | 61 / 91 (1.48) | 59 / 91 (1.55) | 51 / 85 (1.67) |
+| 7 | attempt 6 with 1 pF on slice a and b at vdd - 0.44 V | 61 / 91 (1.48) | 59 / 91 (1.55) | 51 / 85 (1.67) |
 
-Attempt 5 was the flattest but has no gate_a node, which the loop bench reads and starts by name, so the design keeps slice a AC-coupled (attempts 6 and 7). The qvco bench for mismatch sample 7 at ss, run outside signoff with the signoff header of that sample, read an iq_error_deg of 2.34 degree and a peak Vce of 1.499 V on attempt 4, 2.55 degree and 1.501 V on attempt 5 and 0.71 degree and 1.493 V on attempt 7, against 3.28 degree and 1.518 V for the present core.
+The netlist of attempts 1 to 7 was not kept. The present varactor was rebuilt from the sizes in the table (b through 260 fF, c through 340 fF and d through 375 fF, as in attempt 7) and then changed as listed below. The runs use `oscillator.settled`, read from 6 to 7 ns, on the same bands, schematic, nominal (working tree on top of commit c3f9856).
 
-### 8.3 Results
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 8 | attempt 5 rebuilt with b at vdd - 0.44 V, terminals returning through 3.1 to 3.6 kohm, 10 pF on every bias node, the coupling slice (144 um) with its gate on the tank | q_min 17.9 at tt, not run for Kv | - | - |
+| 9 | attempt 8 with a 72 um coupling slice (q_min 26.9 at tt) | 65 / 96 (1.48) | 64 / 96 (1.48) | 54 / 93 (1.73) |
+| 10 | attempt 9 with bias_var fed as the bias block feeds it | 66 / 96 (1.47) | 70 / 95 (1.36) | 64 / 91 (1.43) |
+| 11 | attempt 10 with b 18 um and d 34 um (the design) | 66 / 94 (1.41) | 70 / 93 (1.34) | - |
 
-The bands and qvco benches give the following figures for the design (signoff sim of each bench with the project's configuration, schematic, working tree on top of commit 1b96bc6, at ss and ff; tt through the same bands bench in a private copy of the configuration that differs only in the path of the core's netlist, with the same netlist). The bench's Kv is its own three-point reading over the bands that hold 3.70 to 3.85 GHz, and the Kv deck's figure is max/min over 0.6 to 1.9 V on the bands named.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| f_low_mhz | 3314 | 3162 | 3470 |
-| f_high_mhz | 4248 | 4081 | 4404 |
-| overlap_pct, worst pair | 163.9 | 144.5 | 147.8 |
-| reach_steps, worst band | 2.79 | 2.49 | 2.51 |
-| bands holding 3.70 to 3.85 GHz | 9 to 16 | 4 to 11 | 15 to 22 |
-| bands bench, Kv min / max in those bands (MHz/V) | 39.0 / 104.4 | 31.7 / 115.1 | 43.5 / 104.4 |
-| bands bench, max/min of the three points, worst band | 2.61 | 3.01 | 2.07 |
-| Kv deck, max/min | 1.48 (band 14) | 1.69, 1.55, 1.64 (bands 4, 8, 11) | 1.67 (band 19) |
-| bands bench CPU time (cpu_s) | 341 s | 323 s | 368 s |
-
-The range and overlap rows hold with wider margins than before (overlap 72 to 74% at ss before). In the Kv deck every band measured stays within a factor 1.7. The bands bench reads the low end at about half and the top at about 1.1 to 1.3 times the Kv deck on the same band (ss, band 8: 31.7, 83.7 and 83.3 MHz/V against 63, 72 and 74 MHz/V), so its three points spread by up to 3.0. The difference is the reading time of the bench's plateaus, 0.4 to 0.9 ns after each step, against the 20 to 44 ns in which the AC-coupled slice terminals follow a step of vtune. The loop moves vtune far more slowly, so the Kv deck is the nearer figure for the loop, but the model bench reads its Kv in plateaus as the bands bench does.
-
-The qvco bench at ss over its 10 samples (signoff sim, schematic, same tree) read iq_error_deg of 1.41, 3.07, 1.79, 2.45, 2.25, 1.62, 0.71, 0.88, 1.63 and 1.04 for samples 1 to 10, no sense error, and a peak Vce of 1.493 to 1.520 V, at 59 to 421 s of CPU time a sample (20.8 CPU-minutes in all). Sample 2 misses the specification's limit of 3 degree at 3.85 GHz (band 4, vtune 0.89 V, 93.07 and -87.01 degree), so the iq_error row stays unmet, with its worst figure down from 3.28 degree (sample 7) to 3.07 degree. The varactor bench gives the following small-signal figures (signoff sim, schematic, same tree).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| delta_c_ff (0.6 to 1.9 V, differential) | 56.6 | 66.5 | 41.9 |
-| c_ratio (tank, band 0) | 1.059 | 1.064 | 1.047 |
-| q_min (tank without coil, tails off) | 32.6 | 32.5 | 33.9 |
-| steps | 4 | 3 | 4 |
-| mid_v_1 to mid_v_4 (V) | 1.93 / 1.31 / 0.96 / 0.50 | 1.85 / 1.06 / 0.54 | 2.05 / 1.50 / 0.88 / 0.47 |
-| CPU time (user, with signoff) | 6 s | 20 s | 11 s |
-
-### 8.4 Design failures
-
-1. The first Kv sweeps stepped vtune through 0.1 V plateaus in one run, as the bands bench does, and read the slices 0.1 to 0.2 V higher at the end of the sweep than the small-signal C-V. Each vtune step pushes the AC-coupled slice terminals, which return through 40 kohm with a time constant of about 20 ns. The Kv deck now starts every level from its own operating point.
-2. The slice d capacitors were first named XCdp and XCdn, which the base drive capacitors of the cell already use, and ngspice stopped with "device already exists". They are XCgp and XCgn.
-3. The benches feed bias_var from a fixed 20 uA, while the bias block's current follows the rppd corner. In the benches the string's drops are therefore 11% larger at ss and 10% smaller at ff, which moves the nmos steps by about +0.1 V at ss and -0.1 V at ff, and the step of pmos slice b by about 0.06 V the other way. The Kv figures of the benches include that shift, which the synthesizer does not have. Not changed, because the feeds are part of the shared oscillator deck.
-4. With slice a on the tank (attempt 5), the loop bench would have stopped on its start values, which it writes by node name and which include gate_ap and gate_an. Slice a is coupled through 1 pF, which costs about 0.2 in max/min at ff against attempt 5.
-5. At ss the steps of slices b and c lie 0.1 V apart in the benches and merge into one peak of the small-signal C-V, so the varactor bench stopped on "3 slice steps, 4 expected". The bench now prints each separate step (mid_v_1 and down) and their count (steps), and fails when it finds none or more than four.
+Slice a on the tank keeps 3% more swing than slice a coupled through 1 pF and returning to vdd through 3 kohm (0.338 against 0.328 V a side on band 8 at ss and 0.6 V, plateau runs of the scratch deck), and no node of the loop bench's start values lies inside the varactor. Without the coupling slice the tank read q_min 32.8 at tt, so the 72 um slice on the tank costs about a fifth of the varactor's Q.
