@@ -25,29 +25,33 @@ import tuning_step
 from control import FIELDS, LIBRARY, RTL, STATUS, WRAPPER, reference_edges
 from model import behavioural, measure
 
-HERE     = Path(__file__).resolve().parent
-VLNGGEN  = Path("/usr/local/share/ngspice/scripts/vlnggen")
-PERIOD   = 1 / behavioural.REFERENCE
-N        = 30.3                        # the channel of the loop bench's band choice
-TARGET   = N * behavioural.REFERENCE
-FIRST    = 2e-9                        # first reference rise
-SLEEP    = 12e-6                       # standby asked for, at least HOLD after the first lock
-STANDBY  = 100e-6
-START    = 32                          # reference cycles from wake to the divider release
-AFTER    = 5e-6                        # run after the release, past 4 us and the hold
-SCENARIO = 9                           # logic started on the given band, as from a wake
-LOGIC    = 100e-12                     # clock-to-output time of the logic in d_cosim
-PPM      = 10.0
-HOLD     = 1e-6                        # the frequency must hold inside its window this long
-WINDOW   = 0.6                         # tune_low threshold, V
-INSIDE   = 0.010                       # G3 lock point above the window edge, V
-DROOP    = 0.030                       # G3 droop over the standby, V
-FIRST_COUNT = 30                       # cycles of the divider delay run's first count, P = 14
-ENABLE_EDGE = 50e-12                   # ramp of that run's enable source
-REACH    = 15                          # top of the release_cycles register
-MIDDLE   = 1.25                        # preset level, where the band search counts
-LEVELS   = (0.6, 1.25, 1.9)            # window ends and the preset
-ENDS     = (4, 24)                     # bands that set the first guess
+HERE        = Path(__file__).resolve().parent
+VLNGGEN     = Path("/usr/local/share/ngspice/scripts/vlnggen")
+PERIOD      = 1 / behavioural.REFERENCE
+N           = 30.3                        # the channel of the loop bench's band choice
+TARGET      = N * behavioural.REFERENCE
+FIRST       = 2e-9                        # first reference rise
+SLEEP       = 12e-6                       # standby asked for, at least HOLD after the first lock
+STANDBY     = 100e-6
+START       = 32                          # reference cycles from wake to the divider release
+AFTER       = 5e-6                        # run after the release, past 4 us and the hold
+SCENARIO    = 9                           # logic started on the given band, as from a wake
+LOGIC       = 100e-12                     # clock-to-output time of the logic in d_cosim
+PPM         = 10.0
+HOLD        = 1e-6                        # the frequency must hold inside its window this long
+WINDOW      = 0.6                         # tune_low threshold, V
+INSIDE      = 0.010                       # G3 lock point above the window edge, V
+DROOP       = 0.030                       # G3 droop over the standby, V
+FIRST_COUNT = 30                          # cycles of the divider delay run's first count, P = 14
+ENABLE_EDGE = 50e-12                      # ramp of that run's enable source
+REACH       = 15                          # top of the release_cycles register
+MIDDLE      = 1.25                        # preset level, where the band search counts
+LEVELS      = (0.6, 1.25, 1.9)            # window ends and the preset
+ENDS        = (4, 24)                     # bands that set the first guess
+ENABLE_AT   = 20e-12                      # QVCO enable in the start run
+KICK_AT     = 2e-9                        # start kicks, once the core's tails conduct
+START_STOP  = 40e-9                       # room for three 9 ns time constants after the start
+START_SLICE = 1e-9                        # window of each frequency and swing reading
 
 
 # ==============================================================================
@@ -129,13 +133,92 @@ def lock_band(corner, folder):
     tried = set()
     while band not in tried:
         tried.add(band)
-        frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}", name="levels")
+        frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}",
+                                         name="levels")
         move = int(round((aim - 1 / frequencies[LEVELS.index(MIDDLE)] ** 2) / step))
         if move == 0 or not 0 <= band + move <= 31:
             tune = behavioural.fit_tuning([(band, v, f) for v, f in zip(LEVELS, frequencies)])
             return band, tune, frequencies
         band += move
-    raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz after {sorted(tried)}")
+    raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz "
+                           f"after {sorted(tried)}")
+
+
+def qvco_start(corner, band, vlock, folder):
+    """QVCO from its standby operating point to a settled swing after enable, at vlock.
+
+    The QVCO benches' deck with the enable stepped and the kicks moved after
+    it. Gives the start time, frequency shift and its time constant.
+    """
+    lines = oscillator.circuit(corner, band, vlock)
+    found = {name: [k for k, line in enumerate(lines) if line.startswith(f"V{name} ")]
+             for name in ("enable", "kick_i", "kick_q")}
+    if any(len(places) != 1 for places in found.values()):
+        raise spice.BenchError("the QVCO deck's enable or kick sources were not found")
+    lines[found["enable"][0]] = (f"Venable set_enable 0 pwl(0 0 {ENABLE_AT:.4e} 0 "
+                                 f"{ENABLE_AT + 20e-12:.4e} {corner.vdd_cmos:g})")
+    quarter = 0.25 / oscillator.GUESS
+    for gate, at in (("kick_i", KICK_AT), ("kick_q", KICK_AT + quarter)):
+        lines[found[gate][0]] = (f"V{gate} {gate} 0 pwl(0 0 {at:.4e} 0 {at + 10e-12:.4e} "
+                                 f"{corner.vdd:g} {at + oscillator.KICK:.4e} {corner.vdd:g} "
+                                 f"{at + oscillator.KICK + 10e-12:.4e} 0)")
+    control = [f"tran {oscillator.STEP:.3e} {START_STOP:.4e} 0 {oscillator.STEP:.3e}",
+               f"wrdata start.txt {oscillator.TANKS}"]
+    oscillator.run("start", oscillator.deck(corner, f"* QVCO start, band {band}", lines, control),
+                   folder)
+    table = spice.wrdata(Path(folder) / "start.txt", 2)
+    return start_figures(table[:, 0], table[:, 1], ENABLE_AT)
+
+
+def start_figures(time, tank, enable):
+    """Start time, shift and time constant of f = f_end (1 + shift exp(-(t - t_start) / tau)).
+
+    The start is the first window after which every swing reading stays
+    within 1% of the last. Gives a dict with t_start from enable, shift, tau
+    and f_end.
+    """
+    edges = np.arange(enable, time[-1] - START_SLICE / 2, START_SLICE)
+    swings, frequencies = [], []
+    for begin in edges:
+        inside = (time >= begin) & (time <= begin + START_SLICE)
+        swings.append(np.ptp(tank[inside]) / 2 if np.any(inside) else 0.0)
+        try:
+            frequencies.append(oscillator.half_cycle_frequency(time[inside], tank[inside]))
+        except measure.MeasureError:
+            frequencies.append(np.nan)
+    swings, frequencies = np.array(swings), np.array(frequencies)
+    if swings.size < 8 or not np.all(np.isfinite(swings)) or swings[-1] <= 0:
+        raise spice.BenchError("the start run is too short or holds no swing")
+    outside = np.nonzero(np.abs(swings / swings[-1] - 1) > 0.01)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if swings.size - first < 6:
+        raise spice.BenchError(f"the QVCO swing is not within 1% by "
+                               f"{1e9 * edges[first - 1]:.1f} ns and stays there too briefly")
+    if not np.all(np.isfinite(frequencies[first:])):
+        raise spice.BenchError("a frequency reading after the start failed")
+
+    # A grid of time constants, each with its linear fit of f_end and shift
+    moments = edges[first:] + START_SLICE / 2 - edges[first]
+    readings = frequencies[first:]
+    flat = np.sum((readings - readings.mean()) ** 2)
+    best = None
+    for tau in np.geomspace(0.1e-9, moments[-1], 80):
+        matrix = np.column_stack([np.ones_like(moments), np.exp(-moments / tau)])
+        coefficients, *_ = np.linalg.lstsq(matrix, readings, rcond=None)
+        misfit = np.sum((matrix @ coefficients - readings) ** 2)
+        if best is None or misfit < best[0]:
+            best = (misfit, tau, coefficients)
+    misfit, tau, (f_end, extra) = best
+
+    # A drift that no exponential explains better than a constant is no shift
+    # at all, and one still running at the end is undecided.
+    if misfit > 0.5 * flat:
+        f_end, extra, tau = readings.mean(), 0.0, START_SLICE
+    elif tau > moments[-1] / 3:
+        raise spice.BenchError(f"the QVCO frequency still moves {1e9 * tau:.1f} ns after the "
+                               f"start, beyond a third of the {1e9 * moments[-1]:.1f} ns judged")
+    return {"t_start": float(edges[first] - enable), "shift": float(extra / f_end),
+            "tau": float(tau), "f_end": float(f_end)}
 
 
 def through_lock(tune, band, vlock, kv):
@@ -229,7 +312,8 @@ def logic_library(gain, folder):
     status, cpu = os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
     built = folder / ".so"
     if status != 0 or not built.is_file():
-        raise spice.BenchError(f"the logic did not build with gain {gain}; see {folder / 'vlnggen.log'}")
+        raise spice.BenchError(f"the logic did not build with gain {gain}, "
+                               f"see {folder / 'vlnggen.log'}")
     library = folder / LIBRARY.name
     built.rename(library)
     return library, cpu
@@ -357,51 +441,62 @@ def main():
     corner = spice.corner()
     folder = corner.folder
 
-    # blocks and the tuning of the band nearest the target, on transistors at the corner
-    measured_values, first_divided = blocks(corner, folder)
-    print(f"cpu {own_cpu():.1f} s after the blocks")
-    band, fitted, frequencies = lock_band(corner, folder / "qvco")
-    vlock = behavioural.lock_voltage(fitted, band, TARGET)
-    print(f"cpu {own_cpu():.1f} s after the settled levels")
-    response = tuning_step.response(corner, band, vlock, folder / "step")
-    print(f"cpu {own_cpu():.1f} s after the tuning step")
-    tune = through_lock(fitted, band, vlock, response["kv"])
-    pump, varactor = leakage(corner, vlock, folder / "leak")
-    leak = pump + varactor
-    print(f"cpu {own_cpu():.1f} s after the leakage")
-
+    # Each figure is printed once measured, so a later stage that fails
+    # leaves the ones before it in the log.
     print("control: logic co-simulated, started on the band as from a wake, N = 30.3")
-    spice.figure("band", band)
-    spice.figure("vtune_lock_v", vlock)
-    for level, f in zip(LEVELS, frequencies):
-        spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
-    spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
-    spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
-    spice.figure("tune_share", response["share"])
-    spice.figure("tune_tau_ns", 1e9 * response["tau"])
-    spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
-    spice.figure("leak_pump_na", 1e9 * pump)
-    spice.figure("leak_varactor_na", 1e9 * varactor)
+
+    # filter, pump, divider and DTC
+    measured_values, first_divided = blocks(corner, folder)
     spice.figure("filter_r_kohm", 1e-3 * measured_values["r"])
     spice.figure("filter_c1_pf", 1e12 * measured_values["c1"])
     spice.figure("filter_c2_pf", 1e12 * measured_values["c2"])
+    spice.figure("icp_ua", 1e6 * measured_values["icp_unit"] * (4 + behavioural.ICP_CODE))
     spice.figure("div_delay_ps", 1e12 * measured_values["div_delay"])
     spice.figure("div_first_edge_ns", 1e9 * first_divided)
     spice.figure("div_latency_ns", 1e9 * measured_values["div_latency"])
     spice.figure("dtc_offset_ps", 1e12 * measured_values["dtc_offset"])
     spice.figure("dtc_lsb_ps", 1e12 * measured_values["dtc_lsb"])
+    print(f"cpu {own_cpu():.1f} s after the blocks")
+
+    # lock band, settled levels and tuning step
+    band, fitted, frequencies = lock_band(corner, folder / "qvco")
+    vlock = behavioural.lock_voltage(fitted, band, TARGET)
+    spice.figure("band", band)
+    spice.figure("vtune_lock_v", vlock)
+    for level, f in zip(LEVELS, frequencies):
+        spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
+    spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
+    print(f"cpu {own_cpu():.1f} s after the settled levels")
+    response = tuning_step.response(corner, band, vlock, folder / "step")
+    tune = through_lock(fitted, band, vlock, response["kv"])
+    spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
+    spice.figure("tune_share", response["share"])
+    spice.figure("tune_tau_ns", 1e9 * response["tau"])
+    print(f"cpu {own_cpu():.1f} s after the tuning step")
+
+    # leakage in standby and the start at the wake
+    pump, varactor = leakage(corner, vlock, folder / "leak")
+    leak = pump + varactor
+    spice.figure("leak_pump_na", 1e9 * pump)
+    spice.figure("leak_varactor_na", 1e9 * varactor)
+    start = qvco_start(corner, band, vlock, folder / "start")
+    spice.figure("start_ns", 1e9 * start["t_start"])
+    spice.figure("start_shift_ppm", 1e6 * start["shift"])
+    spice.figure("start_tau_ns", 1e9 * start["tau"])
+    spice.figure("start_end_ppm", 1e6 * (start["f_end"] / TARGET - 1))
+    print(f"cpu {own_cpu():.1f} s after the leakage and the start")
 
     values = dict(behavioural.DEFAULTS, **measured_values, **tune,
-                  **behavioural.tuning_dynamics(response), leak=leak, t_start=oscillator.START)
+                  **behavioural.tuning_dynamics(response), leak=leak, t_start=start["t_start"],
+                  start_shift=start["shift"], start_tau=start["tau"])
     gain = closed_loop.gain_word(measured_values["dtc_lsb"])
     spice.figure("gain_word", gain)
     library, build_cpu = logic_library(gain, folder / "rtl")
     print(f"cpu {own_cpu():.1f} s after the logic build ({build_cpu:.1f} s)")
-    normal = wake_run(values, band, vlock, folder / "wake", library=library)
-
-    # H7: the QVCO restarts in the other sense at the wake
-    other = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake_sense",
-                     library=library)
+    # The QVCO restarts in the other sense at this wake, and in the same sense
+    # in the window-edge case. The sense does not move the model's frequency.
+    normal = wake_run(dict(values, sense_alternate=1), band, vlock, folder / "wake",
+                      library=library)
 
     # G3: lock 10 mV inside the low window edge, 30 mV of droop, first edge one period early
     shifted = dict(tune)
@@ -418,7 +513,7 @@ def main():
                          library=library)
 
     raised = []
-    cases = (("", normal), ("sense_", other), ("g3_", edge_case))
+    cases = (("", normal), ("g3_", edge_case))
     for name, case in cases:
         for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
                     "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
@@ -436,7 +531,7 @@ def main():
             raised.append(f"{name}lock not declared after the wake")
         if not case["sequence_after"]:
             raised.append(f"{name}sequence reads the wrong sense after the wake")
-    for name, case, flipped in (("", normal, 0), ("sense_", other, 1)):
+    for name, case, flipped in (("", normal, 1), ("g3_", edge_case, 0)):
         if case["swap_after"] != case["swap_before"] ^ flipped:
             raised.append(f"{name}swap {case['swap_before']} before and {case['swap_after']} "
                           "after the wake")
