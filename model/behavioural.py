@@ -46,7 +46,7 @@ LIMITS = {
     "start_tau":       (1e-12, 1e-3),
     "sense_first":     (0, 1),
     "sense_alternate": (0, 1),
-    "div_latency":     (1e-12, 1e-8),
+    "div_latency":     (1e-12, 5e-8),
     "div_delay":       (0.0, 2e-9),
     "dtc_offset":      (0.0, 2e-9),
     "dtc_lsb":         (1e-14, 2e-12),
