@@ -335,20 +335,19 @@ def start_error(t, ref, div, fb, level):
     return float(first - nearest), float(first)
 
 
-def frequency_error(t, wave, start, stop, target):
-    """Relative error of the frequency of wave's rising zero crossings from start to stop."""
+def frequency(t, wave, start, stop):
+    """Frequency of wave's rising zero crossings from start to stop."""
     crossings = measure.crossings(t, wave, 0.0, 1)
     crossings = crossings[(crossings >= start) & (crossings <= stop)]
     if start < t[0] or stop > t[-1] or crossings.size < 3:
         raise spice.BenchError(f"{crossings.size} crossings from {start * 1e9:.2f} to "
                                f"{stop * 1e9:.2f} ns")
-    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
-    return float(frequency / target - 1.0)
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
 
 
-def reference_offset(period):
-    """Relative error of a reference of the given period from 125 MHz."""
-    return 1.0 / (period * logic.REFERENCE) - 1.0
+def frequency_error(t, wave, start, stop, target):
+    """Relative error of the frequency of wave from start to stop."""
+    return frequency(t, wave, start, stop) / target - 1.0
 
 
 # ==============================================================================
@@ -393,27 +392,25 @@ def held(bias):
 # Ten cycles with every block on transistors
 # ==============================================================================
 
-# The ten cycles take two runs of one deck. In the first, up to FREE_RUN,
-# the oscillator runs free with vtune held at vpreset by the pump, the
-# modulator is held in reset (P = p_int, code 0), and the PFD and pump are
-# off. align() then reads the last feedback edge, the div edge before it and
-# the oscillator period, models the RTL and the divider cycle by cycle to
-# predict the feedback edges once the modulator runs, and sets a reference
-# grid of N times the measured period whose rising edges lead those edges by
-# LATE. The second run repeats the first exactly up to FREE_RUN, since only
-# sources that have not yet moved differ, and then goes on with that grid: the
-# modulator and preset are released, and the PFD and pump are enabled once
-# the feedback edges sit on the grid. The operating point needs preset high;
-# with the filter held by .ic instead it was not found. A stop and resume in
-# one run would save the repeat, but ngspice 45 crashed on resume with the
-# co-simulated modulator in this deck.
+# The ten cycles run on the 125 MHz reference, so the oscillator must start
+# on N times 125 MHz. Free runs of the same deck, with the PFD and pump off
+# and the modulator in reset, find the filter level that gives that
+# frequency (tuning_start). The last of them also gives the divider's first
+# edges, from which align() models the RTL and the divider cycle by cycle
+# and sets the phase of the reference grid so that the feedback edges lag it
+# by LATE. The ten-cycle run then starts the filter at the level found,
+# releases the modulator after the first feedback edge, and enables the PFD
+# and pump once the predicted feedback edges sit on the grid. A stop and
+# resume in one run would save the repeat of the free part, but ngspice 45
+# crashed on resume with the co-simulated modulator in this deck.
 
 FULL_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(vtune)", "v(xsynth.xfilter.mid)",
                 "v(xsynth.tank_ip)", "v(xsynth.tank_in)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
                 "v(early)", "i(vsupply)", "i(vsupply_cmos)")
-STAGE_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(xsynth.tank_ip)", "v(xsynth.tank_in)")
-FREE_RUN = 26e-9                      # the divider's first edge comes 15 to 20 ns after release
-WARM     = 2e-9                       # the kicked oscillator reaches its swing
+STAGE_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(xsynth.tank_ip)", "v(xsynth.tank_in)",
+                 "v(vtune)", "v(xsynth.xfilter.mid)")
+FREE_RUN = 30e-9                      # first feedback edge by 22.5 ns at ss
+SETTLED  = 6e-9                       # swing built and the QVCO's bias nodes settled
 
 # ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is
 # present. The ten-cycle runs restore the default; the settling run keeps 1,
@@ -421,25 +418,17 @@ WARM     = 2e-9                       # the kicked oscillator reaches its swing
 XTRTOL = 7
 
 
-def first_reference(reference):
-    """125 MHz pulses whose last falling edge comes before FREE_RUN, then low."""
-    points = ["0 0"]
-    rise = reference.first_rise
-    while rise + reference.period / 2 + 50e-12 < FREE_RUN:
-        fall = rise + reference.period / 2
-        points += [f"{rise - 50e-12:.12g} 0", f"{rise + 50e-12:.12g} {{vdd_cmos}}",
-                   f"{fall - 50e-12:.12g} {{vdd_cmos}}", f"{fall + 50e-12:.12g} 0"]
-        rise += reference.period
-    return " ".join(points)
+def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", stop=FREE_RUN):
+    """Deck of the ten cycles: a free run up to the first feedback edge, or the ten cycles.
 
+    A free run ends where fb has risen, or at stop; the ten cycles take their
+    timing from align().
 
-def full_deck(corner, plan, bias, reference, step, timing=None, options="noopiter"):
-    """Deck of the ten cycles: the free-running part alone, or with timing from align().
-
-    bias gives the values at which HELD_LINES are held through the operating point.
+    start gives the filter's starting levels (vtune and mid), bias the values
+    at which HELD_LINES are held through the operating point.
     """
     channel = logic.channel_word(N)
-    levels = {"enable_bias": 1, "enable_qvco": 1, "enable_buf": 1, "swap": 0}
+    levels = {"enable_bias": 1, "enable_qvco": 1, "enable_buf": 1, "swap": 0, "preset": 0}
     levels.update(bits("band", plan.band, 5))
     levels.update(bits("trim", TRIM, 4))
     levels.update(bits("icp", ICP, 3))
@@ -449,14 +438,15 @@ def full_deck(corner, plan, bias, reference, step, timing=None, options="noopite
                   f"Xw_{node} {node} vss cparasitic c=40f"]
     for node in ("early", "tune_low", "tune_high", "sequence"):
         loads.append(f"Xload_{node} next_{node} {node} vdd_bench vss sg13g2_inv_1")
-    vdd, cmos = corner.vdd, corner.vdd_cmos
+    cmos = corner.vdd_cmos
     quarter = 0.25 / (N * logic.REFERENCE)
 
-    # sources that wait for align(), parked 1 s out in the first run
-    far = {"second_td": 1.0, "second_per": 8e-9, "second_pw": 4e-9, "release": 1.0, "enable": 1.0}
-    when = dict(far, **(timing or {}))
+    # sources that wait for align(), parked 1 s out in a free run
+    when = {"phase": 2e-9, "release": 1.0, "enable": 1.0, **(timing or {})}
+    reference = logic.Reference("ref", first_rise=when["phase"])
     if timing is None:
-        run = [f"tran {step:.3g} {FREE_RUN:.4g} 0 {step:.3g}",
+        run = [f"stop when v(fb) > {0.9 * cmos:.4g}",
+               f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", "rusage all",
                f"wrdata stage.txt {' '.join(STAGE_SIGNALS)}"]
     else:
         run = [f"tran {step:.3g} {timing['stop']:.12g} 0 {step:.3g}", "rusage all",
@@ -473,19 +463,13 @@ def full_deck(corner, plan, bias, reference, step, timing=None, options="noopite
 * Supplies, reference and controls
 * ==============================================================================
 {SUPPLIES}
-* The reference is two sources in series: the first gives 125 MHz pulses
-* while the modulator is held in reset, the second the grid from align().
-Vref_first  ref_mid    vss PWL({first_reference(reference)})
-Vref_second ref_source ref_mid PULSE(0 {cmos} {when['second_td']:.12g} 100p 100p
-+                                  {when['second_pw']:.12g} {when['second_per']:.12g})
-Xref_driver ref ref_source vdd_bench vss sg13g2_buf_2
+{logic.reference(reference, vdd_cmos="vdd_bench")}
 {controls(levels)}
 {stepped("enable_dtc", [(0, False), (DTC_ON, True)])}
 {stepped("enable_div", [(0, False), (0.2e-9, True)])}
 {waiting("enable_pfd", when["enable"])}
 {waiting("enable_pump", when["enable"])}
 {waiting("reset", when["release"], high_first=True)}
-{waiting("preset", when["release"], high_first=True)}
 
 * ==============================================================================
 * Logic and the synthesizer
@@ -508,12 +492,13 @@ Xsynth ref lo_ip lo_in lo_qp lo_qn vtune div fb early tune_low tune_high sequenc
 * tanks set apart by .ic instead.
 XMkick_i xsynth.tank_ip kick_i vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMkick_q xsynth.tank_qp kick_q vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vkick_i kick_i vss PWL(0 0 50p 0 60p {vdd} 100p {vdd} 110p 0)
-Vkick_q kick_q vss PWL(0 0 {50e-12 + quarter:.4e} 0 {60e-12 + quarter:.4e} {vdd} {100e-12 + quarter:.4e} {vdd} {110e-12 + quarter:.4e} 0)
+Vkick_i kick_i vss PWL(0 0 50p 0 60p {corner.vdd} 100p {corner.vdd} 110p 0)
+Vkick_q kick_q vss PWL(0 0 {50e-12 + quarter:.4e} 0 {60e-12 + quarter:.4e} {corner.vdd} {100e-12 + quarter:.4e} {corner.vdd} {110e-12 + quarter:.4e} 0)
 
 {nodesets("xsynth.", corner)}
 {oscillator.nodesets("xsynth.xqvco.")}
 {held(bias)}
+.ic v(vtune)={start["vtune"]:.6f} v(xsynth.xfilter.mid)={start["mid"]:.6f}
 .options method=trap {options}
 .control
 set numdgt=12
@@ -575,78 +560,105 @@ def predict(setup, outputs, first_div, delay0, osc_period, count, margin=1e-9):
     return np.array(fb), opened, np.array(doubtful)
 
 
-def align(folder, data):
-    """Read the free-running part and give the reference grid the run goes on with."""
-    folder = Path(folder)
-    table = spice.wrdata(folder / "stage.txt", len(STAGE_SIGNALS))
+def free_reading(folder, data, start):
+    """Frequency, mean vtune, filter charge taken and the last divider edges of a free run."""
+    table = spice.wrdata(Path(folder) / "stage.txt", len(STAGE_SIGNALS))
     t = table[:, 0]
-    ref, div, fb, tank_p, tank_n = (table[:, 2 * k + 1] for k in range(5))
+    ref, div, fb, tank_p, tank_n, vtune, mid = (table[:, 2 * k + 1]
+                                                for k in range(len(STAGE_SIGNALS)))
     half = data["vdd_cmos"] / 2
     stop = t[-1]
 
     fb_edges = measure.crossings(t, fb, half, 1)
     div_edges = measure.crossings(t, div, half, 1)
     if fb_edges.size < 1 or div_edges.size < 1 or div_edges[0] >= fb_edges[-1]:
-        raise spice.BenchError(f"the free-running part holds {div_edges.size} div and "
+        raise spice.BenchError(f"the free run holds {div_edges.size} div and "
                                f"{fb_edges.size} fb edges")
     first_div = div_edges[div_edges < fb_edges[-1]][-1]
-    delay0 = fb_edges[-1] - first_div
-    crossings = measure.crossings(t, tank_p - tank_n, 0.0, 1)
-    crossings = crossings[crossings > stop - 4e-9]
-    if crossings.size < 8:
-        raise spice.BenchError(f"the oscillator crossed zero {crossings.size} times in 4 ns")
-    osc_period = (crossings[-1] - crossings[0]) / (crossings.size - 1)
-    period = logic.ratio((data["p_int"], data["frac"])) * osc_period
+    oscillator = frequency(t, tank_p - tank_n, SETTLED, stop)
+    window = t >= SETTLED
+    level = np.trapezoid(vtune[window], t[window]) / (t[window][-1] - t[window][0])
+
+    # charge that the swing took off the filter since the start
+    parts = filter_values()
+    taken = parts["C2"] * (start["vtune"] - vtune[-1]) + parts["C1"] * (start["mid"] - mid[-1])
 
     # kit driver delay of the reference, source crossing to ref
     ref_edges = measure.crossings(t, ref, half, 1)
     programmed = data["first_rise"] + data["period"] * np.round(
         (ref_edges - data["first_rise"]) / data["period"])
-    driver = float(np.mean(ref_edges - programmed))
+    return {"stop": float(stop), "first_div": float(first_div), "last_fb": float(fb_edges[-1]),
+            "delay0": float(fb_edges[-1] - first_div), "frequency": oscillator,
+            "vtune": float(level), "taken": float(taken),
+            "driver": float(np.mean(ref_edges - programmed))}
 
-    # Iterate the grid until the predicted feedback edges sit LATE behind it.
-    # The pump is enabled no earlier than CYCLES periods after the start, so the
-    # oscillator's frequency can be read over the ten periods before it acts.
-    first = stop + period / 4 + 0.5e-9
-    waiting = max(0, int(np.ceil((CYCLES * period + WARM - first) / period)))
-    cycles = 8 + CYCLES + waiting
+
+def next_start(readings, target, kv):
+    """Filter levels for the next run, from the free runs so far.
+
+    The step uses kv until two runs lie more than 2 mV apart, and their
+    secant after that. vtune starts above mid by the charge that the swing
+    takes off C2, so both sit at the level once the swing has built.
+    """
+    last = readings[-1]
+    slope = kv
+    if len(readings) > 1 and abs(last["vtune"] - readings[-2]["vtune"]) > 2e-3:
+        slope = ((last["frequency"] - readings[-2]["frequency"])
+                 / (last["vtune"] - readings[-2]["vtune"]))
+    if not slope > 0:
+        raise spice.BenchError(f"free runs give a tuning slope of {slope / 1e6:.2f} MHz/V")
+    level = last["vtune"] + (target - last["frequency"]) / slope
+    if not 0.5 < level < 2.0:
+        raise spice.BenchError(f"free runs put the lock level at {level:.4f} V")
+    return {"vtune": level + last["taken"] / filter_values()["C2"], "mid": level}
+
+
+def align(folder, data, reading, frequency):
+    """Grid phase, release and enable of the ten cycles, from the last free run.
+
+    The free run's edges are scaled to frequency, at which the ten-cycle run
+    starts, and the grid phase is iterated until the predicted feedback edges
+    sit LATE behind it.
+    """
+    period = data["period"]
+    scale = reading["frequency"] / frequency
+    first_div, last_fb = reading["first_div"] * scale, reading["last_fb"] * scale
+    osc_period = 1.0 / frequency
+    cycles = 8 + CYCLES
+
+    # The modulator is released a quarter period before a grid edge that
+    # comes after the last free feedback edge, so that edge reads p_int.
+    phase = data["first_rise"]
     for _ in range(8):
-        rises = first + driver + period * np.arange(cycles + 4)
+        first = phase + period * np.ceil((last_fb + 0.1e-9 + period / 4 - phase) / period)
+        rises = first + reading["driver"] + period * np.arange(cycles + 4)
         outputs = modulator_outputs(data, rises, period)
-        edges, opened, doubtful = predict(data, outputs, first_div, delay0, osc_period, cycles)
+        edges, opened, doubtful = predict(data, outputs, first_div, reading["delay0"], osc_period,
+                                          cycles)
         nearest = rises[np.clip(np.searchsorted(rises, edges - period / 2), 0, rises.size - 1)]
         lag = edges - nearest
         shift = float(np.mean(lag[-CYCLES:])) - LATE
         if abs(shift) < 0.01e-12:
             break
-        first += shift
-        while first - period / 4 < stop + 0.1e-9:
-            first += period
+        phase = (phase + shift - 1e-9) % period + 1e-9
     else:
         raise spice.BenchError("the reference grid did not settle")
-    settled = np.nonzero(np.abs(lag - LATE) > 3e-12)[0]
-    start = (settled[-1] + 1) if settled.size else 0
-    while first + period * (np.argmin(np.abs(rises - nearest[start])) - 0.25) < CYCLES * period + WARM:
-        start += 1
-        if start >= cycles:
-            raise spice.BenchError("no predicted feedback edge late enough to enable the pump")
+    unsettled = np.nonzero(np.abs(lag - LATE) > 3e-12)[0]
+    start = (unsettled[-1] + 1) if unsettled.size else 0
     if cycles - start < CYCLES or np.ptp(lag[start:]) > 5e-12:
         raise spice.BenchError(f"predicted feedback lags {np.round(lag * 1e12, 2)} ps")
     if np.any(doubtful):
         raise spice.BenchError("a divider edge reads a P or code that changes within 1 ns of it")
-    enable_cycle = int(np.argmin(np.abs(rises - nearest[start])))
-    enable = first + period * (enable_cycle - 0.25)
+    enable = nearest[start] - reading["driver"] - 0.25 * period
     values = {
-        "second_td": first - 50e-12,
-        "second_per": period,
-        "second_pw": period / 2 - 100e-12,
-        "release": first - period / 4,
-        "enable": enable,
-        "stop": enable + CYCLES * period + 0.5 * period,
+        "phase": float(phase),
+        "release": float(first - period / 4),
+        "enable": float(enable),
+        "stop": float(enable + CYCLES * period + 0.5 * period),
     }
-    data = dict(data, **values, period_osc=osc_period, period=period, driver=driver,
-                delay0=delay0, predicted=list(edges[start:]), opened=opened[start + 1:])
-    (folder / "aligned.json").write_text(json.dumps(data, indent=1))
+    data = dict(data, **values, frequency=frequency, reading=reading,
+                predicted=list(edges[start:]), opened=opened[start + 1:])
+    (Path(folder) / "aligned.json").write_text(json.dumps(data, indent=1))
     return values
 
 
@@ -674,7 +686,7 @@ def ten_cycles(folder, corner, plan):
         raise spice.BenchError("a reference edge of the ten cycles has no feedback edge near it")
     lags = lags[inside]
     before = frequency_error(t, wave["v(xsynth.tank_ip)"] - wave["v(xsynth.tank_in)"],
-                             enable - CYCLES * period, enable, N / period)
+                             SETTLED, enable, N / period)
 
     # oscillator cycles between divider edges against 16 + P at the opening edge
     div = measure.crossings(t, wave["v(div)"], half, 1)
@@ -714,7 +726,6 @@ def ten_cycles(folder, corner, plan):
         "end_lag_ps": 1e12 * float(lags[-1]),
         "lag_drift_ps": 1e12 * float(lags[-1] - lags[0]),
         "osc_error_ppm": 1e6 * before,
-        "reference_offset_ppm": 1e6 * reference_offset(period),
         "counts_min": float(np.min(counted)),
         "counts_max": float(np.max(counted)),
     }

@@ -145,9 +145,18 @@ def frequency(tuning, vtune):
     return float(np.polynomial.polynomial.polyval(vtune, tuning))
 
 
+def horner(coefficients, variable):
+    """Polynomial of a SPICE expression, constant term first."""
+    text = f"({coefficients[-1]:.17g})"
+    for c in reversed(coefficients[:-1]):
+        text = f"({c:.17g} + {variable}*{text})"
+    return text
+
+
 def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *, vtune_start,
                         name="divider", vdd_cmos="vdd_cmos", vss="vss",
-                        window=(2.0e-9, 2.6e-9), steepness=30.0, vtune_load=100e-15):
+                        window=(2.0e-9, 2.6e-9), steepness=30.0, vtune_load=100e-15,
+                        response=None):
     """Oscillator and divider that emit only the divided edge.
 
     The node NAME_cycles counts oscillator cycles (1 V a cycle): a current
@@ -162,6 +171,11 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
     first divided edge lands at start_phase (seconds) when vtune starts at
     vtune_start, inside the second cycle before its window. vtune is loaded by vtune_load, an estimate of
     the oscillator's tuning pin.
+
+    tuning is the settled curve. response, when given as (share, tau), makes
+    the oscillator follow a vtune step at once by share of the settled gain
+    and by the rest with the time constant tau, as the QVCO does through its
+    AC-coupled bias nodes.
     """
     if len(p_nodes) != 4:
         raise BenchError("the divider reads four p nets")
@@ -178,9 +192,21 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
 
     capacitance = 1e-12
     cycles = f"{name}_cycles"
-    rate = f"({tuning[-1]:.17g})"
-    for c in reversed(tuning[:-1]):
-        rate = f"({c:.17g} + v({vtune})*{rate})"
+    lag = []
+    if response is None:
+        rate = horner(tuning, f"v({vtune})")
+    else:
+        share, tau = response
+        if not (0 <= share <= 1 and tau > 0):
+            raise BenchError(f"tuning response share {share} and tau {tau} are not usable")
+        lagged = f"v({name}_lagged)"
+        slope = [k * c for k, c in enumerate(tuning)][1:] or [0.0]
+        rate = (f"({horner(tuning, lagged)} + {share:.6g}*{horner(slope, lagged)}"
+                f"*(v({vtune}) - {lagged}))")
+        lag = ["* tuning response, vtune through a lag of tau",
+               f"B{name}_follow {name}_follow 0 V = v({vtune})",
+               f"R{name}_lag {name}_follow {name}_lagged {tau / 1e-12:.6g}",
+               f"C{name}_lag {name}_lagged 0 1p", ""]
     bits = " + ".join(f"{2 ** i}*u(v({node}) - 0.5*v({vdd_cmos}))" for i, node in enumerate(p_nodes))
     span = closes - opens
     ramp = 50e-12
@@ -195,6 +221,7 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
         f"* {name}: behavioural oscillator and divider, ideal elements in a bench stand-in",
         f"C{name}_tune {vtune} {vss} {vtune_load:g}",
         "",
+        *lag,
         "* cycle count",
         f"C{name}_cycles {cycles} 0 {capacitance:g}",
         f"B{name}_oscillator 0 {cycles} I = {capacitance:g}*{rate}",

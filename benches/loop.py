@@ -22,9 +22,11 @@ MIDDLE      = 1.25                     # middle of the tuning window
 FIT_VOLTS   = (0.7, 1.25, 1.8)
 ENDS        = (4, 24)                  # bands that set the first guess
 START_ERROR = 520e-12                  # first feedback edge behind the reference, at least 500 ps
-SETTLE_STOP = 2.0e-6                   # judged from 1.0 us, where ss still pulls in
-JUDGED      = 1e-6                     # the last microsecond
+SETTLE_STOP = 1.6e-6                   # in lock by 0.4 us at tt and 1.1 us at ss
+JUDGED      = 0.5e-6                   # the last 62 reference edges
+JUDGED_EDGES = 60                      # fewer fails the run
 STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
+FREE_RUNS   = 2                        # from the fitted lock voltage, then corrected once
 PUMP        = 62.5e-6 * (4 + closed_loop.ICP)
 REFERENCE   = logic.Reference("ref", first_rise=2e-9)
 CPU_FIGURES = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
@@ -149,7 +151,7 @@ def settling(corner, plan, folder):
     keep = edges > first_fb - REFERENCE.period / 2
     edges, errors = edges[keep], errors[keep]
     judged = edges > edges[-1] - JUDGED
-    if np.count_nonzero(judged) < 100:
+    if np.count_nonzero(judged) < JUDGED_EDGES:
         raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the judged microsecond")
     figures = {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
                "start_error_ps": 1e12 * start,
@@ -181,24 +183,38 @@ def agreement(plan, transient, folder):
 
 def ten_cycles(corner, plan, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("aligned.json", "stage.txt", "full.txt"):
+    for stale in ("aligned.json", "full.txt"):
         (folder / stale).unlink(missing_ok=True)
     bias = bias_lines(corner, folder / "bias")
-    results = []
+    data = closed_loop.setup(corner, plan, REFERENCE)
+    start = {"vtune": plan.vtune_lock, "mid": plan.vtune_lock}
+    readings, free_cpu = [], 0.0
 
-    def free(options):
-        body = closed_loop.full_deck(corner, plan, bias, REFERENCE, STEP_FULL, options=options)
-        results.append(spice.run("free", spice.deck("* ten cycles, free-running part", body,
-                                                    corner, levels=LEVELS), folder))
+    # free runs that find the filter level of N times 125 MHz
+    for k in range(FREE_RUNS):
+        results = []
+        run_folder = folder / f"free{k}"
+        (run_folder / "stage.txt").unlink(missing_ok=True)
 
-    # the second run repeats the first up to its end, so it takes the same options
-    options = closed_loop.first_converging(free)
-    timing = closed_loop.align(folder, closed_loop.setup(corner, plan, REFERENCE))
-    body = closed_loop.full_deck(corner, plan, bias, REFERENCE, STEP_FULL, timing, options=options)
+        def free(options):
+            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, options=options)
+            results.append(spice.run("free", spice.deck("* ten cycles, free run", body, corner,
+                                                        levels=LEVELS), run_folder))
+
+        options = closed_loop.first_converging(free)
+        free_cpu += results[-1].cpu_s
+        readings.append(closed_loop.free_reading(run_folder, data, start))
+        print(f"free run {k}: vtune {start['vtune']:.5f} V, mid {start['mid']:.5f} V, "
+              f"{1e6 * (readings[-1]['frequency'] / TARGET - 1):+.1f} ppm")
+        start = closed_loop.next_start(readings, TARGET, plan.kv)
+
+    # the ten cycles, with the operating-point options of the last free run
+    timing = closed_loop.align(folder, data, readings[-1], TARGET)
+    body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing, options=options)
     full = spice.run("full", spice.deck("* ten cycles on transistors", body, corner,
                                         levels=LEVELS), folder)
     figures = closed_loop.ten_cycles(folder, corner, plan)
-    figures.update(free_cpu_s=results[-1].cpu_s, full_cpu_s=full.cpu_s)
+    figures.update(free_cpu_s=free_cpu, full_cpu_s=full.cpu_s)
     return figures
 
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_closed_loop.py      filter values, start error and frequency error
+# test_closed_loop.py      filter values, edges and the ten-cycle start
 # ------------------------------------------------------------------------------
 
 import sys
@@ -144,9 +144,47 @@ def test_frequency_error_refuses_a_flat_wave():
         closed_loop.frequency_error(t, np.zeros_like(t), 10e-9, 40e-9, 3.7875e9)
 
 
-def test_reference_offset_is_positive_for_a_short_period():
-    assert closed_loop.reference_offset(8e-9 / 1.001) == pytest.approx(1e-3, rel=1e-9)
-    assert closed_loop.reference_offset(8e-9 * 1.001) == pytest.approx(-1e-3 / 1.001, rel=1e-9)
+# ==============================================================================
+# Filter start of the ten cycles
+# ==============================================================================
+
+def reading(level, kv=70e6, lock=1.30, taken=0.0):
+    return {"vtune": level, "frequency": 3.7875e9 + kv * (level - lock), "taken": taken}
+
+
+def test_next_start_lands_on_a_linear_curve_with_its_own_slope():
+    readings = [reading(1.40), reading(1.35)]
+    start = closed_loop.next_start(readings, 3.7875e9, kv=35e6)
+    assert start["mid"] == pytest.approx(1.30, abs=1e-9)
+    assert start["vtune"] == pytest.approx(1.30, abs=1e-9)
+
+
+def test_next_start_steps_by_kv_from_one_run():
+    start = closed_loop.next_start([reading(1.35)], 3.7875e9, kv=35e6)
+    assert start["mid"] == pytest.approx(1.35 - 0.05 * 70 / 35, abs=1e-9)
+    below = closed_loop.next_start([reading(1.25)], 3.7875e9, kv=35e6)
+    assert below["mid"] == pytest.approx(1.25 + 0.05 * 70 / 35, abs=1e-9)
+
+
+def test_next_start_takes_kv_for_runs_too_close_for_a_secant():
+    readings = [reading(1.3010, kv=90e6), reading(1.3005, kv=90e6)]
+    start = closed_loop.next_start(readings, 3.7875e9, kv=60e6)
+    assert start["mid"] == pytest.approx(1.3005 - 0.0005 * 90 / 60, abs=1e-9)
+
+
+def test_next_start_puts_back_the_charge_taken_off_c2():
+    c2 = closed_loop.filter_values()["C2"]
+    start = closed_loop.next_start([reading(1.30, taken=-0.2e-12)], 3.7875e9, kv=70e6)
+    assert start["mid"] == pytest.approx(1.30, abs=1e-9)
+    assert start["vtune"] == pytest.approx(1.30 - 0.2e-12 / c2, abs=1e-9)
+
+
+def test_next_start_refuses_a_falling_curve_and_a_level_outside_the_window():
+    falling = [reading(1.40, kv=-70e6), reading(1.35, kv=-70e6)]
+    with pytest.raises(spice.BenchError):
+        closed_loop.next_start(falling, 3.7875e9, kv=70e6)
+    with pytest.raises(spice.BenchError):
+        closed_loop.next_start([reading(1.30, lock=2.2)], 3.7875e9, kv=70e6)
 
 
 # ==============================================================================
