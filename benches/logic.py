@@ -172,10 +172,9 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
     vtune_start, inside the second cycle before its window. vtune is loaded by vtune_load, an estimate of
     the oscillator's tuning pin.
 
-    tuning is the settled curve. response, when given as (share, tau), makes
-    the oscillator follow a vtune step at once by share of the settled gain
-    and by the rest with the time constant tau, as the QVCO does through its
-    AC-coupled bias nodes.
+    tuning is the settled curve. With a response (share and tau), the curve
+    sees share of vtune at once and the rest through a lag of tau, as the
+    QVCO follows a step through its AC-coupled bias nodes.
     """
     if len(p_nodes) != 4:
         raise BenchError("the divider reads four p nets")
@@ -196,13 +195,10 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
     if response is None:
         rate = horner(tuning, f"v({vtune})")
     else:
-        share, tau = response
-        if not (0 <= share <= 1 and tau > 0):
+        share, tau = float(response["share"]), float(response["tau"])
+        if not (np.isfinite(share) and tau > 0):
             raise BenchError(f"tuning response share {share} and tau {tau} are not usable")
-        lagged = f"v({name}_lagged)"
-        slope = [k * c for k, c in enumerate(tuning)][1:] or [0.0]
-        rate = (f"({horner(tuning, lagged)} + {share:.6g}*{horner(slope, lagged)}"
-                f"*(v({vtune}) - {lagged}))")
+        rate = horner(tuning, f"({share:.6g}*v({vtune}) + {1 - share:.6g}*v({name}_lagged))")
         lag = ["* tuning response, vtune through a lag of tau",
                f"B{name}_follow {name}_follow 0 V = v({vtune})",
                f"R{name}_lag {name}_follow {name}_lagged {tau / 1e-12:.6g}",

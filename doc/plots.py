@@ -4,9 +4,10 @@
 
 """Writes the PNG plots of doc/plots/ from the run folders of a sign-off run.
 
-    python doc/plots.py build/signoff/dryquadsynth/spec
+    python doc/plots.py build/signoff/dryquadsynth/spec "loop bench, commit 1234567"
 
-The plots are generated files; rerun this script after a run that changes them.
+The second argument names the run in each title. The plots are generated
+files; rerun this script after a run that changes them.
 """
 
 import sys
@@ -28,7 +29,7 @@ OUT = ROOT / "doc" / "plots"
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9}
 
 
-def lock(spec, corner="tt"):
+def lock(spec, run, corner="tt"):
     """Phase error and tuning voltage of the settling run."""
     path = spec / "loop" / corner / "settling" / "settling.txt"
     table = np.loadtxt(path)
@@ -39,7 +40,7 @@ def lock(spec, corner="tt"):
     top.axhline(20, color="grey", linewidth=0.5)
     top.axhline(-20, color="grey", linewidth=0.5)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Settling run, loop bench, {corner}, schematic")
+    top.set_title(f"Settling run, {corner}, schematic ({run})")
     bottom.plot(t * 1e6, table[:, 5], linewidth=0.5)
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
@@ -48,7 +49,7 @@ def lock(spec, corner="tt"):
     plt.close(figure)
 
 
-def ten_cycles(spec, corner="tt"):
+def ten_cycles(spec, run, corner="tt"):
     """I tank and tuning voltage of the ten cycles on transistors."""
     folder = spec / "loop" / corner / "full"
     table = np.loadtxt(folder / "full.txt")
@@ -62,7 +63,7 @@ def ten_cycles(spec, corner="tt"):
     pairs = [(r, fb[np.argmin(np.abs(fb - r))]) for r in ref]
     top.plot([r * 1e9 for r, _ in pairs], [(f - r) * 1e12 for r, f in pairs], "o-", markersize=3)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Ten cycles on transistors, loop bench, {corner}, schematic")
+    top.set_title(f"Ten cycles on transistors, {corner}, schematic ({run})")
     bottom.plot(t * 1e9, wave["v(vtune)"], linewidth=0.6)
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (ns)")
@@ -72,14 +73,14 @@ def ten_cycles(spec, corner="tt"):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: plots.py SPEC_FOLDER", file=sys.stderr)
+    if len(sys.argv) != 3:
+        print("usage: plots.py SPEC_FOLDER RUN", file=sys.stderr)
         sys.exit(2)
-    spec = Path(sys.argv[1])
+    spec, run = Path(sys.argv[1]), sys.argv[2]
     OUT.mkdir(parents=True, exist_ok=True)
     plt.rcParams.update(STYLE)
-    lock(spec)
-    ten_cycles(spec)
+    lock(spec, run)
+    ten_cycles(spec, run)
 
 
 if __name__ == "__main__":
