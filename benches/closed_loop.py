@@ -205,7 +205,7 @@ XRbuf   bias_buf  vss vss rppd w=1u l=16u
 # ==============================================================================
 
 def settling_deck(corner, plan, reference, start_error, stop, vtune_start, preset=True,
-                  signals="v(ref) v(fb) v(vtune) v(early)", options="noopiter"):
+                  signals="v(ref) v(fb) v(vtune) v(early)", options="noopiter", response=None):
     """The loop with the first feedback edge start_error late.
 
     With preset the pump holds vtune at vpreset until the start, which the
@@ -244,7 +244,8 @@ Vreset reset vss PWL(0 {{vdd_cmos}} {release:.12g} {{vdd_cmos}} {release + 100e-
 {logic.modulator(reference, P_NODES, CODE_NODES, channel, plan.gain, reset="reset",
                  vdd_cmos="vdd_bench")}
 {logic.behavioural_divider("vtune", P_NODES, reference, "div", plan.tuning, plan.divider_delay,
-                           first_edge, vtune_start=vtune_start, steepness=STEEPNESS)}
+                           first_edge, vtune_start=vtune_start, steepness=STEEPNESS,
+                           response=response)}
 * ==============================================================================
 * Blocks on transistors
 * ==============================================================================
@@ -409,8 +410,10 @@ FULL_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(vtune)", "v(xsynth.xfilter.mid)"
                 "v(early)", "i(vsupply)", "i(vsupply_cmos)")
 STAGE_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(xsynth.tank_ip)", "v(xsynth.tank_in)",
                  "v(vtune)", "v(xsynth.xfilter.mid)")
-FREE_RUN = 30e-9                      # first feedback edge by 22.5 ns at ss
-SETTLED  = 6e-9                       # swing built and the QVCO's bias nodes settled
+FREE_RUN   = 30e-9                    # first feedback edge by 22.5 ns at ss
+SETTLED    = 6e-9                     # swing built and the QVCO's bias nodes settled
+GRID_FROM  = 2.5e-9                   # earliest grid edge, after the first pulse
+FREE_PHASE = 4e-9                     # grid phase of the free runs
 
 # ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is
 # present. The ten-cycle runs restore the default; the settling run keeps 1,
@@ -442,8 +445,9 @@ def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", 
     quarter = 0.25 / (N * logic.REFERENCE)
 
     # sources that wait for align(), parked 1 s out in a free run
-    when = {"phase": 2e-9, "release": 1.0, "enable": 1.0, **(timing or {})}
+    when = {"phase": FREE_PHASE, "release": 1.0, "enable": 1.0, **(timing or {})}
     reference = logic.Reference("ref", first_rise=when["phase"])
+    period = reference.period
     if timing is None:
         run = [f"stop when v(fb) > {0.9 * cmos:.4g}",
                f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", "rusage all",
@@ -463,7 +467,14 @@ def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", 
 * Supplies, reference and controls
 * ==============================================================================
 {SUPPLIES}
-{logic.reference(reference, vdd_cmos="vdd_bench")}
+* The first pulse clocks the modulator in reset at the same moment in every
+* run, so P holds p_int from 1.7 ns on, whatever the phase of the grid. The
+* divider's first counts would otherwise read P from a moment that differs
+* between the free runs and the ten cycles.
+Vref_first  ref_mid    vss PWL(0 0 0.45n 0 0.55n {cmos} 1.45n {cmos} 1.55n 0)
+Vref_grid   ref_source ref_mid PULSE(0 {cmos} {when["phase"] - 50e-12:.12g} 100p 100p
++                                {period / 2 - 100e-12:.12g} {period:.12g})
+Xref_driver ref ref_source vdd_bench vss sg13g2_buf_2
 {controls(levels)}
 {stepped("enable_dtc", [(0, False), (DTC_ON, True)])}
 {stepped("enable_div", [(0, False), (0.2e-9, True)])}
@@ -585,8 +596,8 @@ def free_reading(folder, data, start):
 
     # kit driver delay of the reference, source crossing to ref
     ref_edges = measure.crossings(t, ref, half, 1)
-    programmed = data["first_rise"] + data["period"] * np.round(
-        (ref_edges - data["first_rise"]) / data["period"])
+    ref_edges = ref_edges[ref_edges > GRID_FROM]
+    programmed = FREE_PHASE + data["period"] * np.round((ref_edges - FREE_PHASE) / data["period"])
     return {"stop": float(stop), "first_div": float(first_div), "last_fb": float(fb_edges[-1]),
             "delay0": float(fb_edges[-1] - first_div), "frequency": oscillator,
             "vtune": float(level), "taken": float(taken),
@@ -622,17 +633,28 @@ def align(folder, data, reading, frequency):
     """
     period = data["period"]
     scale = reading["frequency"] / frequency
-    first_div, last_fb = reading["first_div"] * scale, reading["last_fb"] * scale
+    first_div = reading["first_div"] * scale
     osc_period = 1.0 / frequency
     cycles = 8 + CYCLES
 
-    # The modulator is released a quarter period before a grid edge that
-    # comes after the last free feedback edge, so that edge reads p_int.
-    phase = data["first_rise"]
+    def release_edge(phase):
+        """First grid edge whose release leaves P at p_int until 1 ns past first_div."""
+        first = phase + period * np.ceil((SETTLED + period / 4 - phase) / period)
+        while True:
+            rises = first + reading["driver"] + period * np.arange(cycles + 4)
+            outputs = modulator_outputs(data, rises, period)
+            early = [p for moment, p, _ in outputs if moment < first_div + 1e-9]
+            if all(p == data["p_int"] for p in early):
+                return first, rises, outputs
+            first += period
+
+    # The modulator is released a quarter period before the grid edge found,
+    # before the free run's first feedback edge where its first carry allows,
+    # because its first two outputs hold code 0 and the lags settle only after
+    # them. The first free count and its feedback edge are then unchanged.
+    phase = FREE_PHASE
     for _ in range(8):
-        first = phase + period * np.ceil((last_fb + 0.1e-9 + period / 4 - phase) / period)
-        rises = first + reading["driver"] + period * np.arange(cycles + 4)
-        outputs = modulator_outputs(data, rises, period)
+        first, rises, outputs = release_edge(phase)
         edges, opened, doubtful = predict(data, outputs, first_div, reading["delay0"], osc_period,
                                           cycles)
         nearest = rises[np.clip(np.searchsorted(rises, edges - period / 2), 0, rises.size - 1)]
@@ -640,7 +662,7 @@ def align(folder, data, reading, frequency):
         shift = float(np.mean(lag[-CYCLES:])) - LATE
         if abs(shift) < 0.01e-12:
             break
-        phase = (phase + shift - 1e-9) % period + 1e-9
+        phase = (phase + shift - GRID_FROM) % period + GRID_FROM
     else:
         raise spice.BenchError("the reference grid did not settle")
     unsettled = np.nonzero(np.abs(lag - LATE) > 3e-12)[0]

@@ -13,8 +13,10 @@ import closed_loop
 import divider
 import dtc
 import logic
+import loop_model
 import oscillator
 import spice
+import tuning_step
 from model import behavioural, measure
 
 TARGET      = closed_loop.N * logic.REFERENCE
@@ -27,7 +29,6 @@ JUDGED      = 0.5e-6                   # the last 62 reference edges
 JUDGED_EDGES = 60                      # fewer fails the run
 STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
 FREE_RUNS   = 2                        # from the fitted lock voltage, then corrected once
-PUMP        = 62.5e-6 * (4 + closed_loop.ICP)
 REFERENCE   = logic.Reference("ref", first_rise=2e-9)
 CPU_FIGURES = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
 LEVELS      = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
@@ -37,19 +38,22 @@ LEVELS      = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
 # What the behavioural blocks and the start need
 # ==============================================================================
 
-def band_for(corner, folder):
-    """Band nearest the target at the preset voltage, and its fitted tuning curve."""
+def band_for(corner, folder, levels=FIT_VOLTS):
+    """Band nearest the target at the middle of the window, and its plateau frequencies at levels."""
     # Two bands well inside the bank, because the lowest band may not start at
     # the slow corner. The bank adds capacitance in equal steps, so 1 / f^2 is
     # close to linear in code.
+    levels = tuple(levels)
+    if MIDDLE not in levels:
+        raise spice.BenchError(f"the levels {levels} leave out the middle, {MIDDLE} V")
     first, last = ENDS
     ends = oscillator.plateaus(corner, ENDS, [MIDDLE], folder / "ends", name="ends")
     low, high = 1.0 / ends[first][0][0] ** 2, 1.0 / ends[last][0][0] ** 2
     guess = first + (last - first) * (1 / TARGET ** 2 - low) / (high - low)
     guess = int(np.clip(round(guess), 0, 31))
     bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
-    found = oscillator.plateaus(corner, bands, FIT_VOLTS, folder / "fit", name="fit")
-    middle = FIT_VOLTS.index(MIDDLE)
+    found = oscillator.plateaus(corner, bands, levels, folder / "fit", name="fit")
+    middle = levels.index(MIDDLE)
     for tries in range(4):
         band = min(found, key=lambda b: abs(found[b][0][middle] - TARGET))
         beyond = band - 1 if band == min(found) else band + 1 if band == max(found) else None
@@ -58,11 +62,25 @@ def band_for(corner, folder):
         if tries == 3:
             raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz "
                                    f"near band {guess}")
-        found.update(oscillator.plateaus(corner, [beyond], FIT_VOLTS, folder / f"band{beyond}",
+        found.update(oscillator.plateaus(corner, [beyond], levels, folder / f"band{beyond}",
                                          name=f"band{beyond}"))
-    frequencies = found[band][0]
-    tuning = tuple(np.polynomial.polynomial.polyfit(FIT_VOLTS, frequencies, 2))
-    return band, tuning, list(frequencies)
+    return band, list(found[band][0])
+
+
+def fit(levels, frequencies):
+    """Quadratic f(vtune) through the levels, constant term first."""
+    return tuple(float(c) for c in np.polynomial.polynomial.polyfit(levels, frequencies, 2))
+
+
+def tuning_curve(corner, folder):
+    """Band, settled tuning curve and tuning response at the lock point."""
+    band, _ = band_for(corner, folder, levels=(MIDDLE,))
+    frequencies = oscillator.settled(corner, band, FIT_VOLTS, folder / "settled")
+    curve = fit(FIT_VOLTS, frequencies)
+    vtune_lock = closed_loop.lock_voltage(curve, TARGET)
+    found = tuning_step.response(corner, band, vtune_lock, folder / "step")
+    response = {"share": found["share"], "tau": found["tau"], "kv": found["kv"]}
+    return band, curve, list(frequencies), response
 
 
 def divider_delay(corner, folder):
@@ -107,19 +125,28 @@ def bias_lines(corner, folder):
     return {line: results[-1][f"v(xbias.{line})"] for line in closed_loop.HELD_LINES}
 
 
+def pump_current(corner, folder):
+    """Mean of the up and down currents at the loop's icp code, fed by the bias block."""
+    currents, _ = loop_model.pump_currents(corner, folder)
+    return float(currents[closed_loop.ICP])
+
+
 def prepare(corner, folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tuning_job = pool.submit(band_for, corner, folder / "qvco")
+        tuning_job = pool.submit(tuning_curve, corner, folder / "qvco")
         divider_job = pool.submit(divider_delay, corner, folder / "divider")
         dtc_job = pool.submit(dtc_step, corner, folder / "dtc")
-        band, tuning, frequencies = tuning_job.result()
+        pump_job = pool.submit(pump_current, corner, folder / "pump")
+        band, curve, frequencies, response = tuning_job.result()
         delay = divider_job.result()
         lsb, offset = dtc_job.result()
-    vtune_lock = closed_loop.lock_voltage(tuning, TARGET)
-    kv = float(np.polynomial.polynomial.polyval(vtune_lock, np.polynomial.polynomial.polyder(tuning)))
-    return closed_loop.Plan(band=band, tuning=tuning, kv=kv, vtune_lock=vtune_lock,
+        pump = pump_job.result()
+    vtune_lock = closed_loop.lock_voltage(curve, TARGET)
+    kv = float(np.polynomial.polynomial.polyval(vtune_lock, np.polynomial.polynomial.polyder(curve)))
+    plan = closed_loop.Plan(band=band, tuning=curve, kv=kv, vtune_lock=vtune_lock,
                             divider_delay=delay, dtc_lsb=lsb, dtc_offset=offset,
-                            gain=closed_loop.gain_word(lsb)), frequencies
+                            gain=closed_loop.gain_word(lsb))
+    return plan, frequencies, response, pump
 
 
 # ==============================================================================
@@ -129,14 +156,14 @@ def prepare(corner, folder):
 SETTLE_SIGNALS = ("v(ref)", "v(fb)", "v(vtune)", "v(early)", "v(div)")
 
 
-def settling(corner, plan, folder):
+def settling(corner, plan, response, folder):
     """Figures of the settling run, and its phase-error transient from the first divided edge."""
     results = []
 
     def run(options):
         body = closed_loop.settling_deck(corner, plan, REFERENCE, START_ERROR, SETTLE_STOP,
                                          corner.vdd / 2, signals=" ".join(SETTLE_SIGNALS),
-                                         options=options)
+                                         options=options, response=response)
         results.append(spice.run("settling", spice.deck("* settling run", body, corner), folder))
 
     closed_loop.first_converging(run)
@@ -163,7 +190,7 @@ def settling(corner, plan, folder):
     return figures, transient
 
 
-def agreement(plan, transient, folder):
+def agreement(plan, transient, pump, response, folder):
     """The behavioural model from the settling run's start, against its phase-error transient."""
     parts = closed_loop.filter_values()
 
@@ -174,9 +201,9 @@ def agreement(plan, transient, folder):
     # failure 8).
     later = 2 * REFERENCE.period
     model, cpu = behavioural.step_response(
-        plan, (parts["R"], parts["C1"], parts["C2"]), PUMP, transient["start"],
+        plan, (parts["R"], parts["C1"], parts["C2"]), pump, transient["start"],
         REFERENCE.first_rise + later, SETTLE_STOP + later, folder, n=closed_loop.N,
-        vtune_start=transient["preset"])
+        vtune_start=transient["preset"], response=response)
     measured = behavioural.Transient(transient["edges"], transient["errors"])
     return {"agreement_pct": behavioural.agreement_pct(model, measured), "model_cpu_s": cpu}
 
@@ -201,42 +228,52 @@ def ten_cycles(corner, plan, folder):
             results.append(spice.run("free", spice.deck("* ten cycles, free run", body, corner,
                                                         levels=LEVELS), run_folder))
 
-        options = closed_loop.first_converging(free)
+        closed_loop.first_converging(free)
         free_cpu += results[-1].cpu_s
         readings.append(closed_loop.free_reading(run_folder, data, start))
         print(f"free run {k}: vtune {start['vtune']:.5f} V, mid {start['mid']:.5f} V, "
               f"{1e6 * (readings[-1]['frequency'] / TARGET - 1):+.1f} ppm")
         start = closed_loop.next_start(readings, TARGET, plan.kv)
 
-    # the ten cycles, with the operating-point options of the last free run
+    # the ten cycles
     timing = closed_loop.align(folder, data, readings[-1], TARGET)
-    body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing, options=options)
-    full = spice.run("full", spice.deck("* ten cycles on transistors", body, corner,
-                                        levels=LEVELS), folder)
+    results = []
+
+    def full(options):
+        body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing, options=options)
+        results.append(spice.run("full", spice.deck("* ten cycles on transistors", body, corner,
+                                                    levels=LEVELS), folder))
+
+    closed_loop.first_converging(full)
     figures = closed_loop.ten_cycles(folder, corner, plan)
-    figures.update(free_cpu_s=free_cpu, full_cpu_s=full.cpu_s)
+    figures.update(free_cpu_s=free_cpu, full_cpu_s=results[-1].cpu_s)
     return figures
 
 
 def main():
     corner = spice.corner()
     folder = corner.folder
-    plan, frequencies = prepare(corner, folder)
-    (folder / "plan.json").write_text(json.dumps(asdict(plan), indent=1))
+    plan, frequencies, response, pump = prepare(corner, folder)
+    (folder / "plan.json").write_text(json.dumps(dict(asdict(plan), response=response, pump=pump),
+                                                 indent=1))
     for volts, frequency in zip(FIT_VOLTS, frequencies):
-        print(f"band {plan.band} at {volts} V: {frequency / 1e6:.2f} MHz")
+        print(f"band {plan.band} at {volts} V, settled: {frequency / 1e6:.2f} MHz")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling, corner, plan, folder / "settling")
+        settle_job = pool.submit(settling, corner, plan, response, folder / "settling")
         full_job = pool.submit(ten_cycles, corner, plan, folder / "full")
         figures, transient = settle_job.result()
         figures.update(full_job.result())
-    figures.update(agreement(plan, transient, folder / "model"))
+    figures.update(agreement(plan, transient, pump, response, folder / "model"))
     cpu = {name: figures.pop(name) for name in CPU_FIGURES}
 
     spice.figure("band", plan.band)
     spice.figure("vtune_lock_v", plan.vtune_lock)
     spice.figure("kv_mhz_per_v", plan.kv / 1e6)
+    spice.figure("step_kv_mhz_per_v", response["kv"] / 1e6)
+    spice.figure("share", response["share"])
+    spice.figure("tau_ns", response["tau"] * 1e9)
+    spice.figure("pump_ua", pump * 1e6)
     spice.figure("divider_delay_ps", plan.divider_delay * 1e12)
     spice.figure("dtc_lsb_ps", plan.dtc_lsb * 1e12)
     spice.figure("gain", plan.gain)

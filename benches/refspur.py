@@ -27,7 +27,8 @@ DIVIDER_DELAY = 0.5e-9
 
 def prepare(corner, folder):
     """Band, tuning curve and DTC step at the corner, one run at a time."""
-    band, tuning, _ = loop.band_for(corner, folder / "qvco")
+    band, frequencies = loop.band_for(corner, folder / "qvco")
+    tuning = loop.fit(loop.FIT_VOLTS, frequencies)
     lsb, offset = loop.dtc_step(corner, folder / "dtc")
     vtune_lock = closed_loop.lock_voltage(tuning, loop.TARGET)
     slope = np.polynomial.polynomial.polyder(tuning)

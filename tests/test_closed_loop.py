@@ -200,19 +200,21 @@ def test_agreement_reads_the_model_against_a_transient(tmp_path):
                             vtune_lock=1.25, divider_delay=450e-12, dtc_lsb=0.43e-12,
                             dtc_offset=120e-12, gain=2456)
     parts = closed_loop.filter_values()
-    model, _ = behavioural.step_response(plan, (parts["R"], parts["C1"], parts["C2"]), loop.PUMP,
+    pump, response = 480e-6, {"share": 0.6, "tau": 5e-9}
+    model, _ = behavioural.step_response(plan, (parts["R"], parts["C1"], parts["C2"]), pump,
                                          520e-12, loop.REFERENCE.first_rise, 0.6e-6,
-                                         tmp_path / "first", n=closed_loop.N, vtune_start=1.2)
+                                         tmp_path / "first", n=closed_loop.N, vtune_start=1.2,
+                                         response=response)
     transient = {"edges": model.edges, "errors": model.errors, "start": 520e-12, "preset": 1.2}
     stop = loop.SETTLE_STOP
     loop.SETTLE_STOP = 0.6e-6
     try:
-        same = loop.agreement(plan, transient, tmp_path / "same")["agreement_pct"]
-        doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors),
+        same = loop.agreement(plan, transient, pump, response, tmp_path / "same")["agreement_pct"]
+        doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors), pump, response,
                                  tmp_path / "doubled")["agreement_pct"]
         with pytest.raises(behavioural.ModelError):
-            loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)),
-                           tmp_path / "garbled")
+            loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)), pump,
+                           response, tmp_path / "garbled")
     finally:
         loop.SETTLE_STOP = stop
     # the model places a single edge up to about 30 ps off now and then (closed-loop notes, failure 8)
