@@ -571,8 +571,28 @@ def predict(setup, outputs, first_div, delay0, osc_period, count, margin=1e-9):
     return np.array(fb), opened, np.array(doubtful)
 
 
+def settled_frequency(t, wave, stop, span=6e-9):
+    """Frequency that wave settles to, from three equal counts of cycles over span before stop.
+
+    Where the three readings fall geometrically, the rest of the geometric
+    series is added to the last; otherwise the last reading stands.
+    """
+    crossings = measure.crossings(t, wave, 0.0, 1)
+    crossings = crossings[(crossings >= stop - span) & (crossings <= stop)]
+    count = (crossings.size - 1) // 3
+    if count < 3:
+        raise spice.BenchError(f"{crossings.size} crossings in the last {span * 1e9:.1f} ns")
+    marks = crossings[crossings.size - 1 - 3 * count::count]
+    readings = count / np.diff(marks)
+    first_step, second_step = readings[1] - readings[0], readings[2] - readings[1]
+    if first_step != 0 and 0 < second_step / first_step < 0.8:
+        ratio = second_step / first_step
+        return float(readings[2] + second_step * ratio / (1 - ratio))
+    return float(readings[2])
+
+
 def free_reading(folder, data, start):
-    """Frequency, mean vtune, filter charge taken and the last divider edges of a free run."""
+    """Settled frequency, filter levels and the first divider edges of a free run."""
     table = spice.wrdata(Path(folder) / "stage.txt", len(STAGE_SIGNALS))
     t = table[:, 0]
     ref, div, fb, tank_p, tank_n, vtune, mid = (table[:, 2 * k + 1]
@@ -586,34 +606,38 @@ def free_reading(folder, data, start):
         raise spice.BenchError(f"the free run holds {div_edges.size} div and "
                                f"{fb_edges.size} fb edges")
     first_div = div_edges[div_edges < fb_edges[-1]][-1]
-    oscillator = frequency(t, tank_p - tank_n, SETTLED, stop)
-    window = t >= SETTLED
-    level = np.trapezoid(vtune[window], t[window]) / (t[window][-1] - t[window][0])
+    if stop < SETTLED + 6e-9:
+        raise spice.BenchError(f"the free run stopped at {stop * 1e9:.2f} ns")
+    oscillator = settled_frequency(t, tank_p - tank_n, stop)
 
-    # charge that the swing took off the filter since the start
-    parts = filter_values()
-    taken = parts["C2"] * (start["vtune"] - vtune[-1]) + parts["C1"] * (start["mid"] - mid[-1])
+    # filter levels over the last 2 ns
+    last = t >= stop - 2e-9
+    level = float(np.mean(vtune[last]))
+    offset = level - float(np.mean(mid[last]))
 
     # kit driver delay of the reference, source crossing to ref
     ref_edges = measure.crossings(t, ref, half, 1)
     ref_edges = ref_edges[ref_edges > GRID_FROM]
     programmed = FREE_PHASE + data["period"] * np.round((ref_edges - FREE_PHASE) / data["period"])
     return {"stop": float(stop), "first_div": float(first_div), "last_fb": float(fb_edges[-1]),
-            "delay0": float(fb_edges[-1] - first_div), "frequency": oscillator,
-            "vtune": float(level), "taken": float(taken),
-            "driver": float(np.mean(ref_edges - programmed))}
+            "delay0": float(fb_edges[-1] - first_div), "frequency": float(oscillator),
+            "vtune": level, "offset": offset, "mid_drift": float(np.mean(mid[last]) - start["mid"]),
+            "start": dict(start), "driver": float(np.mean(ref_edges - programmed))}
 
 
-def next_start(readings, target, kv):
+def next_start(readings, target, kv, stop=16e-9, lift=2e-9):
     """Filter levels for the next run, from the free runs so far.
 
-    The step uses kv until two runs lie more than 2 mV apart, and their
-    secant after that. vtune starts above mid by the charge that the swing
-    takes off C2, so both sit at the level once the swing has built.
+    The level steps by the frequency error over kv, or over the secant of
+    the last two runs once they lie more than 10 mV apart. The swing lifts
+    vtune above mid at the start, so vtune starts below mid by an offset that
+    should leave both equal at the end of the run. That offset steps by the
+    end offset over the share of it that survives to the end, from the
+    filter's time constant at first and from the secant of two runs after.
     """
     last = readings[-1]
     slope = kv
-    if len(readings) > 1 and abs(last["vtune"] - readings[-2]["vtune"]) > 2e-3:
+    if len(readings) > 1 and abs(last["vtune"] - readings[-2]["vtune"]) > 10e-3:
         slope = ((last["frequency"] - readings[-2]["frequency"])
                  / (last["vtune"] - readings[-2]["vtune"]))
     if not slope > 0:
@@ -621,7 +645,18 @@ def next_start(readings, target, kv):
     level = last["vtune"] + (target - last["frequency"]) / slope
     if not 0.5 < level < 2.0:
         raise spice.BenchError(f"free runs put the lock level at {level:.4f} V")
-    return {"vtune": level + last["taken"] / filter_values()["C2"], "mid": level}
+
+    parts = filter_values()
+    tau = parts["R"] * parts["C1"] * parts["C2"] / (parts["C1"] + parts["C2"])
+    kept = np.exp(-(stop - lift) / tau)
+    started = last["start"]["vtune"] - last["start"]["mid"]
+    if len(readings) > 1:
+        before = readings[-2]["start"]["vtune"] - readings[-2]["start"]["mid"]
+        if abs(started - before) > 2e-3:
+            kept = float(np.clip((last["offset"] - readings[-2]["offset"]) / (started - before),
+                                 0.2, 1.0))
+    mid = level - last["mid_drift"]
+    return {"vtune": mid + started - last["offset"] / kept, "mid": mid}
 
 
 def align(folder, data, reading, frequency):
@@ -708,7 +743,7 @@ def ten_cycles(folder, corner, plan):
         raise spice.BenchError("a reference edge of the ten cycles has no feedback edge near it")
     lags = lags[inside]
     before = frequency_error(t, wave["v(xsynth.tank_ip)"] - wave["v(xsynth.tank_in)"],
-                             SETTLED, enable, N / period)
+                             enable - period, enable, N / period)
 
     # oscillator cycles between divider edges against 16 + P at the opening edge
     div = measure.crossings(t, wave["v(div)"], half, 1)

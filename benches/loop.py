@@ -19,19 +19,20 @@ import spice
 import tuning_step
 from model import behavioural, measure
 
-TARGET      = closed_loop.N * logic.REFERENCE
-MIDDLE      = 1.25                     # middle of the tuning window
-FIT_VOLTS   = (0.7, 1.25, 1.8)
-ENDS        = (4, 24)                  # bands that set the first guess
-START_ERROR = 520e-12                  # first feedback edge behind the reference, at least 500 ps
-SETTLE_STOP = 1.6e-6                   # in lock by 0.4 us at tt and 1.1 us at ss
-JUDGED      = 0.5e-6                   # the last 62 reference edges
-JUDGED_EDGES = 60                      # fewer fails the run
-STEP_FULL   = 5e-12                    # about 50 steps an oscillator cycle
-FREE_RUNS   = 2                        # from the fitted lock voltage, then corrected once
-REFERENCE   = logic.Reference("ref", first_rise=2e-9)
-CPU_FIGURES = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
-LEVELS      = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
+TARGET       = closed_loop.N * logic.REFERENCE
+MIDDLE       = 1.25                     # middle of the tuning window
+FIT_VOLTS    = (0.7, 1.25, 1.8)
+ENDS         = (4, 24)                  # bands that set the first guess
+START_ERROR  = 520e-12                  # first feedback edge behind the reference, at least 500 ps
+SETTLE_STOP  = 1.6e-6                   # in lock by 0.4 us at tt and 1.1 us at ss
+JUDGED       = 0.5e-6                   # the last 62 reference edges
+LEAST_EDGES  = 60                       # fewer fails the run
+STEP_FULL    = 5e-12                    # about 50 steps an oscillator cycle
+FREE_RUNS    = 3                        # at most, the first from the settled lock voltage
+STEP_RECORDS = (20e-9, 40e-9)           # tuning step records after the step
+REFERENCE    = logic.Reference("ref", first_rise=2e-9)
+CPU_FIGURES  = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
+LEVELS       = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
 
 
 # ==============================================================================
@@ -78,7 +79,15 @@ def tuning_curve(corner, folder):
     frequencies = oscillator.settled(corner, band, FIT_VOLTS, folder / "settled")
     curve = fit(FIT_VOLTS, frequencies)
     vtune_lock = closed_loop.lock_voltage(curve, TARGET)
-    found = tuning_step.response(corner, band, vtune_lock, folder / "step")
+    # A record of four times the time constant judges it; the short record
+    # serves a core whose bias nodes settle within 5 ns, the long one the rest.
+    for record in STEP_RECORDS:
+        found = tuning_step.response(corner, band, vtune_lock, folder / "step", record=record)
+        if found["tau"] < record / 4:
+            break
+    else:
+        raise spice.BenchError(f"the tuning response's tau of {found['tau'] * 1e9:.1f} ns "
+                               f"needs a record over {STEP_RECORDS[-1] * 1e9:.0f} ns")
     response = {"share": found["share"], "tau": found["tau"], "kv": found["kv"]}
     return band, curve, list(frequencies), response
 
@@ -178,8 +187,9 @@ def settling(corner, plan, response, folder):
     keep = edges > first_fb - REFERENCE.period / 2
     edges, errors = edges[keep], errors[keep]
     judged = edges > edges[-1] - JUDGED
-    if np.count_nonzero(judged) < JUDGED_EDGES:
-        raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the judged microsecond")
+    if np.count_nonzero(judged) < LEAST_EDGES:
+        raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the last "
+                               f"{JUDGED * 1e6:.1f} us")
     figures = {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
                "start_error_ps": 1e12 * start,
                "settle_mean_ps": 1e12 * float(np.mean(errors[judged])),
@@ -217,7 +227,8 @@ def ten_cycles(corner, plan, folder):
     start = {"vtune": plan.vtune_lock, "mid": plan.vtune_lock}
     readings, free_cpu = [], 0.0
 
-    # free runs that find the filter level of N times 125 MHz
+    # free runs that find the filter level of N times 125 MHz, until one
+    # needs a step under 2 mV
     for k in range(FREE_RUNS):
         results = []
         run_folder = folder / f"free{k}"
@@ -233,7 +244,10 @@ def ten_cycles(corner, plan, folder):
         readings.append(closed_loop.free_reading(run_folder, data, start))
         print(f"free run {k}: vtune {start['vtune']:.5f} V, mid {start['mid']:.5f} V, "
               f"{1e6 * (readings[-1]['frequency'] / TARGET - 1):+.1f} ppm")
-        start = closed_loop.next_start(readings, TARGET, plan.kv)
+        level = start["mid"]
+        start = closed_loop.next_start(readings, TARGET, plan.kv, stop=readings[-1]["stop"])
+        if abs(start["mid"] - level) < 2e-3:
+            break
 
     # the ten cycles
     timing = closed_loop.align(folder, data, readings[-1], TARGET)

@@ -148,8 +148,9 @@ def test_frequency_error_refuses_a_flat_wave():
 # Filter start of the ten cycles
 # ==============================================================================
 
-def reading(level, kv=70e6, lock=1.30, taken=0.0):
-    return {"vtune": level, "frequency": 3.7875e9 + kv * (level - lock), "taken": taken}
+def reading(level, kv=70e6, lock=1.30, offset=0.0, started=0.0):
+    return {"vtune": level, "frequency": 3.7875e9 + kv * (level - lock), "offset": offset,
+            "mid_drift": 0.0, "start": {"vtune": level + started, "mid": level}}
 
 
 def test_next_start_lands_on_a_linear_curve_with_its_own_slope():
@@ -167,16 +168,24 @@ def test_next_start_steps_by_kv_from_one_run():
 
 
 def test_next_start_takes_kv_for_runs_too_close_for_a_secant():
-    readings = [reading(1.3010, kv=90e6), reading(1.3005, kv=90e6)]
+    readings = [reading(1.305, kv=90e6), reading(1.3005, kv=90e6)]
     start = closed_loop.next_start(readings, 3.7875e9, kv=60e6)
     assert start["mid"] == pytest.approx(1.3005 - 0.0005 * 90 / 60, abs=1e-9)
 
 
-def test_next_start_puts_back_the_charge_taken_off_c2():
-    c2 = closed_loop.filter_values()["C2"]
-    start = closed_loop.next_start([reading(1.30, taken=-0.2e-12)], 3.7875e9, kv=70e6)
-    assert start["mid"] == pytest.approx(1.30, abs=1e-9)
-    assert start["vtune"] == pytest.approx(1.30 - 0.2e-12 / c2, abs=1e-9)
+def test_next_start_cancels_the_end_offset_through_the_secant():
+    # the end offset is 0.6 of the start offset plus a 40 mV lift
+    readings = [reading(1.30, offset=0.040, started=0.0),
+                reading(1.30, offset=0.040 - 0.6 * 0.050, started=-0.050)]
+    start = closed_loop.next_start(readings, 3.7875e9, kv=70e6)
+    assert start["vtune"] - start["mid"] == pytest.approx(-0.040 / 0.6, abs=1e-9)
+
+
+def test_next_start_moves_vtune_below_mid_after_a_lift():
+    start = closed_loop.next_start([reading(1.30, offset=0.040)], 3.7875e9, kv=70e6)
+    assert start["vtune"] < start["mid"] - 0.040
+    lowered = closed_loop.next_start([reading(1.30, offset=-0.010)], 3.7875e9, kv=70e6)
+    assert lowered["vtune"] > lowered["mid"]
 
 
 def test_next_start_refuses_a_falling_curve_and_a_level_outside_the_window():
@@ -185,6 +194,24 @@ def test_next_start_refuses_a_falling_curve_and_a_level_outside_the_window():
         closed_loop.next_start(falling, 3.7875e9, kv=70e6)
     with pytest.raises(spice.BenchError):
         closed_loop.next_start([reading(1.30, lock=2.2)], 3.7875e9, kv=70e6)
+
+
+def test_settled_frequency_adds_the_rest_of_a_geometric_approach():
+    t = np.arange(0, 16e-9, 1e-12)
+    settled, tau = 3.7875e9, 4e-9
+    phase = settled * t + 4000e-6 * settled * tau * (1 - np.exp(-t / tau))
+    wave = np.sin(2 * np.pi * phase)
+    found = closed_loop.settled_frequency(t, wave, t[-1])
+    assert found / settled - 1 == pytest.approx(0.0, abs=5e-6)
+    last = closed_loop.frequency(t, wave, t[-1] - 2e-9, t[-1])
+    assert last / settled - 1 > 50e-6
+
+
+def test_settled_frequency_keeps_the_last_reading_of_a_steady_wave():
+    t = np.arange(0, 16e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 3.7875e9 * (1 - 100e-6) * t)
+    found = closed_loop.settled_frequency(t, wave, t[-1])
+    assert found / 3.7875e9 - 1 == pytest.approx(-100e-6, abs=3e-6)
 
 
 # ==============================================================================
