@@ -410,7 +410,7 @@ FULL_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(vtune)", "v(xsynth.xfilter.mid)"
                 "v(early)", "i(vsupply)", "i(vsupply_cmos)")
 STAGE_SIGNALS = ("v(ref)", "v(div)", "v(fb)", "v(xsynth.tank_ip)", "v(xsynth.tank_in)",
                  "v(vtune)", "v(xsynth.xfilter.mid)")
-FREE_RUN   = 30e-9                    # first feedback edge by 22.5 ns at ss
+FREE_RUN   = 40e-9                    # second feedback edge by 30.5 ns at ss
 SETTLED    = 6e-9                     # swing built and the QVCO's bias nodes settled
 GRID_FROM  = 2.5e-9                   # earliest grid edge, after the first pulse
 FREE_PHASE = 4e-9                     # grid phase of the free runs
@@ -422,10 +422,10 @@ XTRTOL = 7
 
 
 def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", stop=FREE_RUN):
-    """Deck of the ten cycles: a free run up to the first feedback edge, or the ten cycles.
+    """Deck of the ten cycles: a free run up to the second feedback edge, or the ten cycles.
 
-    A free run ends where fb has risen, or at stop; the ten cycles take their
-    timing from align().
+    A free run ends where fb has risen for the second time, or at stop; the
+    ten cycles take their timing from align().
 
     start gives the filter's starting levels (vtune and mid), bias the values
     at which HELD_LINES are held through the operating point.
@@ -449,7 +449,7 @@ def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", 
     reference = logic.Reference("ref", first_rise=when["phase"])
     period = reference.period
     if timing is None:
-        run = [f"stop when v(fb) > {0.9 * cmos:.4g}",
+        run = ["stop when v(fb_count) > 0.5",
                f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", "rusage all",
                f"wrdata stage.txt {' '.join(STAGE_SIGNALS)}"]
     else:
@@ -497,6 +497,18 @@ Xsynth ref lo_ip lo_in lo_qp lo_qn vtune div fb early tune_low tune_high sequenc
 
 * next stages of the outputs
 {newline.join(loads)}
+
+* Counter of feedback edges that ends a free run on the second one, because
+* the divider's first count after its start comes out about 0.08 cycles
+* short. It reads fb through an ideal bridge and loads nothing.
+afb_sense [fb] [fb_digital] fb_adc
+.model fb_adc adc_bridge in_low={cmos / 2:.4g} in_high={cmos / 2:.4g} rise_delay=1e-12 fall_delay=1e-12
+afb_first fb_first_b fb_digital null null fb_first fb_first_b fb_flop
+afb_second fb_second_b fb_first_b null null fb_second fb_second_b fb_flop
+.model fb_flop d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12
+afb_count [fb_second] [fb_count] fb_dac
+.model fb_dac dac_bridge out_low=0 out_high=1 t_rise=100e-12 t_fall=100e-12
 
 * Start kicks: a kit nmos on one side of each tank draws a 40 ps pulse, core Q a
 * quarter period after core I. The operating point was not found with the
@@ -602,7 +614,7 @@ def free_reading(folder, data, start):
 
     fb_edges = measure.crossings(t, fb, half, 1)
     div_edges = measure.crossings(t, div, half, 1)
-    if fb_edges.size < 1 or div_edges.size < 1 or div_edges[0] >= fb_edges[-1]:
+    if fb_edges.size < 2 or div_edges.size < 1 or div_edges[0] >= fb_edges[-1]:
         raise spice.BenchError(f"the free run holds {div_edges.size} div and "
                                f"{fb_edges.size} fb edges")
     first_div = div_edges[div_edges < fb_edges[-1]][-1]
