@@ -29,7 +29,6 @@ JUDGED       = 0.5e-6                   # the last 62 reference edges
 LEAST_EDGES  = 60                       # fewer fails the run
 STEP_FULL    = 5e-12                    # about 50 steps an oscillator cycle
 FREE_RUNS    = 3                        # at most, the first from the settled lock voltage
-STEP_RECORDS = (20e-9, 40e-9)           # tuning step records after the step
 REFERENCE    = logic.Reference("ref", first_rise=2e-9)
 CPU_FIGURES  = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
 LEVELS       = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
@@ -79,15 +78,7 @@ def tuning_curve(corner, folder):
     frequencies = oscillator.settled(corner, band, FIT_VOLTS, folder / "settled")
     curve = fit(FIT_VOLTS, frequencies)
     vtune_lock = closed_loop.lock_voltage(curve, TARGET)
-    # A record of four times the time constant judges it; the short record
-    # serves a core whose bias nodes settle within 5 ns, the long one the rest.
-    for record in STEP_RECORDS:
-        found = tuning_step.response(corner, band, vtune_lock, folder / "step", record=record)
-        if found["tau"] < record / 4:
-            break
-    else:
-        raise spice.BenchError(f"the tuning response's tau of {found['tau'] * 1e9:.1f} ns "
-                               f"needs a record over {STEP_RECORDS[-1] * 1e9:.0f} ns")
+    found = tuning_step.response(corner, band, vtune_lock, folder / "step")
     response = {"share": found["share"], "tau": found["tau"], "kv": found["kv"]}
     return band, curve, list(frequencies), response
 

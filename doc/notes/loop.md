@@ -12,7 +12,7 @@ are listed below.
 |---|---|
 | QVCO plateaus at 1.25 V, bands 4 and 24, then the guessed band and its neighbours | the band nearest 3.7875 GHz at 1.25 V |
 | QVCO at 0.7, 1.25 and 1.8 V on that band, each level from its own operating point (oscillator.settled) | the settled f(vtune), a quadratic fit, the lock voltage and Kv there |
-| QVCO with a 20 mV vtune step at the lock voltage (tuning_step.response), 20 ns after the step, or 40 ns where tau exceeds 5 ns | settled gain, the share that acts at once and the time constant tau of the rest |
+| QVCO with a 20 mV vtune step at the lock voltage (tuning_step.response) | settled gain, the share that acts at once and the time constant tau of the rest |
 | four-cell divider at 3.7875 GHz, P = 14, through 150 ohm | delay from the oscillator edge that ends a count to the div buffer input |
 | DTC at 125 MHz, codes 0 and 1023 alternating | step and code-0 delay, and from the step the gain register (gain / 4 codes an oscillator period) |
 | pump fed by the bias block, output held at 1.25 V (the model bench's pump deck) | mean of the up and down currents at icp code 4 |
