@@ -53,26 +53,30 @@ reference pulse at 0.5 ns clocks the modulator in reset in every run, so P
 holds 14 from 1.7 ns on whatever the phase of the grid that follows
 (failure 12).
 
-Two free runs of this deck find the filter level. Each stops where the first
-feedback edge has risen (16 ns at tt). The first starts both filter nodes at
-the lock voltage of the settled curve. From each run the bench reads the
-oscillator frequency and the mean of vtune from 6 ns to the end, and the
-charge that the swing took off the filter (C2 and C1 times their fall since
-the start). The next start steps the level by the frequency error over Kv,
-or over the secant of the last two runs once they lie more than 2 mV apart,
-and starts vtune below mid by the charge taken over C2, so that both sit at
-the level once the swing has built (failure 11).
+Up to three free runs of this deck find the filter level. Each stops on the
+second feedback edge (24 ns at tt), which a counter of XSPICE flip-flops
+reads through an ideal bridge on fb (failure 14). The first starts both
+filter nodes at the lock voltage of the settled curve. From each run the
+bench reads the frequency that the oscillator settles to, from three equal
+counts of cycles over the last 6 ns with the rest of their geometric
+approach added, and vtune and mid over the last 2 ns. The next start steps
+the level by the frequency error over Kv, or over the secant of the last two
+runs once they lie more than 10 mV apart. The swing lifts vtune above mid at
+the start (failure 11), so vtune starts below mid by an offset that should
+leave both equal at the end of the run. The offset steps by the end offset
+over the share of a start offset that survives to the end, taken from the
+filter's time constant after one run and from the secant of two runs after
+that. The free runs end once the next step of the level is under 2 mV.
 
-From the last free run, align() (benches/closed_loop.py) takes the first
+From the last free run, align() (benches/closed_loop.py) takes the second
 divided and feedback edges, scaled to the frequency of the ten-cycle start,
 models the RTL and the divider cycle by cycle, and sets the phase of the grid
 so that the predicted feedback edges lag it by 20 ps. The modulator is
-released before the first feedback edge, as early as leaves P at 14 until
-1 ns past the first divided edge, because its first two outputs hold code 0
+released as early as leaves P at 14 until 1 ns past that divided edge, because its first two outputs hold code 0
 and the lags settle only after them. The PFD and pump are enabled a quarter
 period before the first reference edge whose predicted feedback edge sits on
-the grid, and the run goes on for ten reference cycles, 106 ns in all at tt
-(13 reference periods).
+the grid, and the run goes on for ten reference cycles, 114 ns in all at tt
+(14 reference periods).
 
 The figures of the ten cycles are listed below.
 
@@ -83,7 +87,7 @@ The figures of the ten cycles are listed below.
 | power_mw | mean power of vdd and vdd_cmos over the ten cycles; bench drivers and loads are on their own supply |
 | start_lag_ps, end_lag_ps | fb - ref at the first and last judged reference edge |
 | lag_drift_ps | end_lag_ps less start_lag_ps |
-| osc_error_ppm | oscillator frequency from 6 ns to the enable, with the pump off, against N times 125 MHz |
+| osc_error_ppm | oscillator frequency over the reference period before the enable, with the pump off, against N times 125 MHz |
 
 The bench checks that P at the divider edges equals the modulator's predicted
 sequence, so a misaligned start fails rather than reads as a count error.
@@ -222,3 +226,10 @@ The following failures were met on the way, each with its cause and fix.
     the last free run had converged (xsynth.xbias.xq1 at the initial time
     point, tt), since the ten cycles start from another filter level. The
     ten-cycle run now takes the option sets in turn as the free runs do.
+14. In a ten-cycle run at tt on a QVCO core whose bias nodes settle within a
+    few nanoseconds, the first judged lag read 0.5 ps where align() aimed at
+    20 ps. The divider's first count after its start came out 7.899 ns long
+    against 7.921 ns for the counts after it, 0.08 oscillator cycles short,
+    and align() had taken its first divided edge as the start of steady
+    counting. The free runs now go on to the second feedback edge, and
+    align() starts from the divided edge before it.
