@@ -603,9 +603,19 @@ def settled_frequency(t, wave, stop, span=6e-9):
     return float(readings[2])
 
 
+def distinct(table):
+    """Rows of a wrdata table with each time point once.
+
+    ngspice can take steps at a breakpoint that print as one time point at
+    12 digits, and the crossings refuse a time that does not increase.
+    """
+    keep = np.concatenate([np.diff(table[:, 0]) > 0, [True]])
+    return table[keep]
+
+
 def free_reading(folder, data, start):
     """Settled frequency, filter levels and the first divider edges of a free run."""
-    table = spice.wrdata(Path(folder) / "stage.txt", len(STAGE_SIGNALS))
+    table = distinct(spice.wrdata(Path(folder) / "stage.txt", len(STAGE_SIGNALS)))
     t = table[:, 0]
     ref, div, fb, tank_p, tank_n, vtune, mid = (table[:, 2 * k + 1]
                                                 for k in range(len(STAGE_SIGNALS)))
@@ -735,7 +745,7 @@ def ten_cycles(folder, corner, plan):
     """Count error, correction and power of the ten enabled reference cycles."""
     folder = Path(folder)
     data = json.loads((folder / "aligned.json").read_text())
-    table = spice.wrdata(folder / "full.txt", len(FULL_SIGNALS))
+    table = distinct(spice.wrdata(folder / "full.txt", len(FULL_SIGNALS)))
     t = table[:, 0]
     wave = {name: table[:, 2 * k + 1] for k, name in enumerate(FULL_SIGNALS)}
     half = corner.vdd_cmos / 2

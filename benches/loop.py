@@ -167,7 +167,7 @@ def settling(corner, plan, response, folder):
         results.append(spice.run("settling", spice.deck("* settling run", body, corner), folder))
 
     closed_loop.first_converging(run)
-    table = spice.wrdata(folder / "settling.txt", len(SETTLE_SIGNALS))
+    table = closed_loop.distinct(spice.wrdata(folder / "settling.txt", len(SETTLE_SIGNALS)))
     t = table[:, 0]
     ref, fb, div = table[:, 1], table[:, 3], table[:, 9]
     half = corner.vdd_cmos / 2

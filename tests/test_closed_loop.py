@@ -53,9 +53,9 @@ def test_filter_values_of_a_known_netlist(tmp_path):
 
 def test_filter_values_of_the_design_match_its_netlist():
     values = closed_loop.filter_values()
-    assert values["C1"] == pytest.approx(4 * cmim(90.5, 90.5) + 25e-15, rel=1e-9)
-    assert values["C2"] == pytest.approx(cmim(46.6, 46.6), rel=1e-9)
-    assert values["R"] == pytest.approx(260 * 66.7 / 2, rel=1e-9)
+    assert values["C1"] == pytest.approx(4 * cmim(89.2, 89.2) + 25e-15, rel=1e-9)
+    assert values["C2"] == pytest.approx(cmim(45.9, 45.9), rel=1e-9)
+    assert values["R"] == pytest.approx(260 * 68.6 / 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("garbled", [
@@ -248,3 +248,10 @@ def test_agreement_reads_the_model_against_a_transient(tmp_path):
     assert same < 10.0
     assert doubled > 40.0
 
+
+
+def test_distinct_drops_a_repeated_time_point():
+    table = np.array([[0.0, 1.0], [1e-9, 2.0], [1e-9, 3.0], [2e-9, 4.0]])
+    kept = closed_loop.distinct(table)
+    assert list(kept[:, 0]) == [0.0, 1e-9, 2e-9]
+    assert list(kept[:, 1]) == [1.0, 3.0, 4.0]
