@@ -105,11 +105,46 @@ percentage of the transistor run's first error.
 
 ## 3. Results
 
-RESULTS
+The figures of two loop bench runs at tt are listed below (schematic, `signoff sim
+signoff/dryquadsynth.toml loop --corner tt`). The first ran on commit a899909,
+with the QVCO core and loop filter before their change; it stopped on a
+repeated time point in full.txt, and its figures were read afterwards from
+its run folder by the bench's own functions (correction with the present
+filter values). The second ran on commit 2bd3863, with the core whose bias
+nodes settle within a few nanoseconds and the re-centred filter.
+
+FIGURES
+
+On the earlier core the oscillator still moved by about 2500 ppm over the
+first 100 ns at a constant vtune, while its bias nodes relaxed, so the free
+runs could not find one level for the ten cycles (failure 6).
 
 ## 4. CPU time
 
-CPUTIME
+The CPU time of each run at tt is listed below, from the run on commit
+2bd3863 unless stated, one thread each. The preparation runs are the rest of
+the bench's time, and the ones timed alone at tt on commit 6c5825d's core
+took 21 s (plateaus of bands 4 and 24), 23 s (three bands at 1.25 V), 41 s
+(three settled levels), 163 s (tuning step with a 40 ns record), 92 s
+(divider), 9 s (DTC) and 13 s (pump).
+
+CPU
+
+The architecture's target is 16 CPU-minutes a corner. The levers below
+were tried on the way.
+
+| Lever | Result |
+|---|---|
+| ten-cycle step 10 ps instead of 5 ps (first 12 ns at ff) | 89.5 s against 119.6 s, but the oscillator read 3784.53 against 3797.76 MHz, the 0.35% that trapezoidal integration takes off at 26 steps a cycle. Not adopted |
+| settling run at trtol 7, 2 or 3 instead of 1 | fewer points, but the behavioural edge jittered (failure 7). Not adopted |
+| settling run of 1.6 us instead of 2.0 us | 519 s against about 666 s at ss |
+| free runs ended by the feedback edge instead of at 26 ns | 75 to 100 s a run at tt instead of 152 s |
+| modulator released before the first feedback edge | ten-cycle run of 106 to 114 ns instead of 122 to 130 ns at tt |
+| a ten-period wait before the enable dropped, the grid fixed at 125 MHz | ten-cycle run of about 14 reference periods instead of 21 |
+
+The divider run holds a fixed 40 ns allowance for its first edge, set in the
+divider bench, and the settling run's time step is set by the transistor
+blocks and trtol 1, so neither was changed further.
 
 ## 5. Refspur bench
 
@@ -131,7 +166,10 @@ component. The spur is that ripple through the fitted Kv as narrowband FM.
 The 1 kohm and varactor pole at the oscillator's tuning pin, which would
 lower it, is left out.
 
-REFSPUR
+In refspur bench runs at tt (schematic) the spur read -74.24 dBc on commit
+6b557e9 and -73.63 dBc on commit a899909 (plateau Kv 69.78 MHz/V, ripple 695
+and 746 uV, 156 and 177 CPU-s), both with the loop filter before its
+re-centring.
 
 ## 6. Design failures
 
