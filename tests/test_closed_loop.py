@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_closed_loop.py      filter values, start error and frequency error
+# test_closed_loop.py      filter values, edges and the ten-cycle start
 # ------------------------------------------------------------------------------
 
 import sys
@@ -53,9 +53,9 @@ def test_filter_values_of_a_known_netlist(tmp_path):
 
 def test_filter_values_of_the_design_match_its_netlist():
     values = closed_loop.filter_values()
-    assert values["C1"] == pytest.approx(4 * cmim(90.5, 90.5) + 25e-15, rel=1e-9)
-    assert values["C2"] == pytest.approx(cmim(46.6, 46.6), rel=1e-9)
-    assert values["R"] == pytest.approx(260 * 66.7 / 2, rel=1e-9)
+    assert values["C1"] == pytest.approx(4 * cmim(89.2, 89.2) + 25e-15, rel=1e-9)
+    assert values["C2"] == pytest.approx(cmim(45.9, 45.9), rel=1e-9)
+    assert values["R"] == pytest.approx(260 * 68.6 / 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("garbled", [
@@ -144,9 +144,74 @@ def test_frequency_error_refuses_a_flat_wave():
         closed_loop.frequency_error(t, np.zeros_like(t), 10e-9, 40e-9, 3.7875e9)
 
 
-def test_reference_offset_is_positive_for_a_short_period():
-    assert closed_loop.reference_offset(8e-9 / 1.001) == pytest.approx(1e-3, rel=1e-9)
-    assert closed_loop.reference_offset(8e-9 * 1.001) == pytest.approx(-1e-3 / 1.001, rel=1e-9)
+# ==============================================================================
+# Filter start of the ten cycles
+# ==============================================================================
+
+def reading(level, kv=70e6, lock=1.30, offset=0.0, started=0.0):
+    return {"vtune": level, "frequency": 3.7875e9 + kv * (level - lock), "offset": offset,
+            "mid_drift": 0.0, "start": {"vtune": level + started, "mid": level}}
+
+
+def test_next_start_lands_on_a_linear_curve_with_its_own_slope():
+    readings = [reading(1.40), reading(1.35)]
+    start = closed_loop.next_start(readings, 3.7875e9, kv=35e6)
+    assert start["mid"] == pytest.approx(1.30, abs=1e-9)
+    assert start["vtune"] == pytest.approx(1.30, abs=1e-9)
+
+
+def test_next_start_steps_by_kv_from_one_run():
+    start = closed_loop.next_start([reading(1.35)], 3.7875e9, kv=35e6)
+    assert start["mid"] == pytest.approx(1.35 - 0.05 * 70 / 35, abs=1e-9)
+    below = closed_loop.next_start([reading(1.25)], 3.7875e9, kv=35e6)
+    assert below["mid"] == pytest.approx(1.25 + 0.05 * 70 / 35, abs=1e-9)
+
+
+def test_next_start_takes_kv_for_runs_too_close_for_a_secant():
+    readings = [reading(1.305, kv=90e6), reading(1.3005, kv=90e6)]
+    start = closed_loop.next_start(readings, 3.7875e9, kv=60e6)
+    assert start["mid"] == pytest.approx(1.3005 - 0.0005 * 90 / 60, abs=1e-9)
+
+
+def test_next_start_cancels_the_end_offset_through_the_secant():
+    # the end offset is 0.6 of the start offset plus a 40 mV lift
+    readings = [reading(1.30, offset=0.040, started=0.0),
+                reading(1.30, offset=0.040 - 0.6 * 0.050, started=-0.050)]
+    start = closed_loop.next_start(readings, 3.7875e9, kv=70e6)
+    assert start["vtune"] - start["mid"] == pytest.approx(-0.040 / 0.6, abs=1e-9)
+
+
+def test_next_start_moves_vtune_below_mid_after_a_lift():
+    start = closed_loop.next_start([reading(1.30, offset=0.040)], 3.7875e9, kv=70e6)
+    assert start["vtune"] < start["mid"] - 0.040
+    lowered = closed_loop.next_start([reading(1.30, offset=-0.010)], 3.7875e9, kv=70e6)
+    assert lowered["vtune"] > lowered["mid"]
+
+
+def test_next_start_refuses_a_falling_curve_and_a_level_outside_the_window():
+    falling = [reading(1.40, kv=-70e6), reading(1.35, kv=-70e6)]
+    with pytest.raises(spice.BenchError):
+        closed_loop.next_start(falling, 3.7875e9, kv=70e6)
+    with pytest.raises(spice.BenchError):
+        closed_loop.next_start([reading(1.30, lock=2.2)], 3.7875e9, kv=70e6)
+
+
+def test_settled_frequency_adds_the_rest_of_a_geometric_approach():
+    t = np.arange(0, 16e-9, 1e-12)
+    settled, tau = 3.7875e9, 4e-9
+    phase = settled * t + 4000e-6 * settled * tau * (1 - np.exp(-t / tau))
+    wave = np.sin(2 * np.pi * phase)
+    found = closed_loop.settled_frequency(t, wave, t[-1])
+    assert found / settled - 1 == pytest.approx(0.0, abs=5e-6)
+    last = closed_loop.frequency(t, wave, t[-1] - 2e-9, t[-1])
+    assert last / settled - 1 > 50e-6
+
+
+def test_settled_frequency_keeps_the_last_reading_of_a_steady_wave():
+    t = np.arange(0, 16e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 3.7875e9 * (1 - 100e-6) * t)
+    found = closed_loop.settled_frequency(t, wave, t[-1])
+    assert found / 3.7875e9 - 1 == pytest.approx(-100e-6, abs=3e-6)
 
 
 # ==============================================================================
@@ -162,22 +227,31 @@ def test_agreement_reads_the_model_against_a_transient(tmp_path):
                             vtune_lock=1.25, divider_delay=450e-12, dtc_lsb=0.43e-12,
                             dtc_offset=120e-12, gain=2456)
     parts = closed_loop.filter_values()
-    model, _ = behavioural.step_response(plan, (parts["R"], parts["C1"], parts["C2"]), loop.PUMP,
+    pump, response = 480e-6, {"share": 0.6, "tau": 5e-9}
+    model, _ = behavioural.step_response(plan, (parts["R"], parts["C1"], parts["C2"]), pump,
                                          520e-12, loop.REFERENCE.first_rise, 0.6e-6,
-                                         tmp_path / "first", n=closed_loop.N, vtune_start=1.2)
+                                         tmp_path / "first", n=closed_loop.N, vtune_start=1.2,
+                                         response=response)
     transient = {"edges": model.edges, "errors": model.errors, "start": 520e-12, "preset": 1.2}
     stop = loop.SETTLE_STOP
     loop.SETTLE_STOP = 0.6e-6
     try:
-        same = loop.agreement(plan, transient, tmp_path / "same")["agreement_pct"]
-        doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors),
+        same = loop.agreement(plan, transient, pump, response, tmp_path / "same")["agreement_pct"]
+        doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors), pump, response,
                                  tmp_path / "doubled")["agreement_pct"]
         with pytest.raises(behavioural.ModelError):
-            loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)),
-                           tmp_path / "garbled")
+            loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)), pump,
+                           response, tmp_path / "garbled")
     finally:
         loop.SETTLE_STOP = stop
     # the model places a single edge up to about 30 ps off now and then (closed-loop notes, failure 8)
     assert same < 10.0
     assert doubled > 40.0
 
+
+
+def test_distinct_drops_a_repeated_time_point():
+    table = np.array([[0.0, 1.0], [1e-9, 2.0], [1e-9, 3.0], [2e-9, 4.0]])
+    kept = closed_loop.distinct(table)
+    assert list(kept[:, 0]) == [0.0, 1e-9, 2e-9]
+    assert list(kept[:, 1]) == [1.0, 3.0, 4.0]
