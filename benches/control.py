@@ -38,8 +38,10 @@ BenchError = spice.BenchError
 # at 1.25 V and 28.5 MHz a band (bands bench, CI run of commit 8e599cb, the band
 # span less 1.3 V of tuning at 70 MHz/V, over 31 steps), Kv 70.3 MHz/V at the
 # lock point (loop bench fit, same run), a DTC step of 0.43 ps (dtc bench, 441
-# ps over 1023 codes), the filter of circuits/loop_filter.spice, and the pump
-# of 500 uA in eight units. The other values are the model's defaults.
+# ps over 1023 codes), the loop filter as it stood before its re-centring on
+# the four-slice core (49.1 pF, 3.26 pF, 8.67 kohm), and the pump of 500 uA in
+# eight units. They describe the three-slice core of that run, not the core in
+# use. The other values are the model's defaults.
 TUNE_F, TUNE_BAND, TUNE_KV, TUNE_STEP = 3.7796, 14, 0.0703, -0.0285      # GHz, GHz/V
 TUNE_AB = -2 / TUNE_F ** 3 * TUNE_STEP
 TUNE_A1 = -2 / TUNE_F ** 3 * TUNE_KV

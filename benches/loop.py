@@ -29,6 +29,7 @@ JUDGED       = 0.5e-6                   # the last 62 reference edges
 LEAST_EDGES  = 60                       # fewer fails the run
 STEP_FULL    = 5e-12                    # about 50 steps an oscillator cycle
 FREE_RUNS    = 3                        # at most, the first from the settled lock voltage
+RETRY_RELTOL = 2e-4                     # ten cycles again after a time step too small
 REFERENCE    = logic.Reference("ref", first_rise=2e-9)
 CPU_FIGURES  = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
 LEVELS       = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
@@ -244,10 +245,22 @@ def ten_cycles(corner, plan, folder):
     timing = closed_loop.align(folder, data, readings[-1], TARGET)
     results = []
 
+    # At tt on the four-slice core the run stopped on a time step too small in
+    # a CML divider cell at a falling reference edge, 14 ns after the enable,
+    # and went through with a tighter reltol, so that is the one retry.
     def full(options):
         body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing, options=options)
-        results.append(spice.run("full", spice.deck("* ten cycles on transistors", body, corner,
-                                                    levels=LEVELS), folder))
+        text = spice.deck("* ten cycles on transistors", body, corner, levels=LEVELS)
+        try:
+            results.append(spice.run("full", text, folder))
+        except spice.BenchError as error:
+            if oscillator.op_failed(error) or "Timestep too small" not in str(error):
+                raise
+            print(f"ten cycles: time step too small, run again at reltol {RETRY_RELTOL:g}")
+            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing,
+                                         options=f"{options} reltol={RETRY_RELTOL:g}")
+            results.append(spice.run("full", spice.deck("* ten cycles on transistors", body,
+                                                        corner, levels=LEVELS), folder))
 
     closed_loop.first_converging(full)
     figures = closed_loop.ten_cycles(folder, corner, plan)
