@@ -305,3 +305,156 @@ the working tree on top of commit 1bac7b4, unless the cell names the CI run.
        bench runs the logic through d_cosim and reads tune_low for up to 82.3
        cycles after wake at ff, over the 64 of the rule, with the band kept,
        no status bit raised and relock 1.946 us.
+
+5. Findings of the review of the logic and the model
+====================================================
+
+The landed logic, loop model, standby bench and QVCO notes were read against
+the specification, and four of the logic's faults were reproduced in Icarus
+on a scratch bench. The table below gives each finding with its fix and the
+run that covers it. The figures are from ``signoff sim`` runs of single
+benches on the schematic, on the commit named in the cell, unless the cell
+names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H1
+     - The model and bands benches read Kv 0.75 ns after each vtune step,
+       while the AC-coupled varactor gates still followed it, and the
+       three-slice core read a settled Kv of 5.3 to 97 MHz/V at ss.
+     - serious
+     - A four-slice varactor (two hv pmos slices over two hv nmos slices, the
+       nmos gates biased from bias_var through a ground-referred string) whose
+       biases do not follow vdd. Kv is read settled, each level from its own
+       operating point (oscillator.settled), and a 20 mV tuning step at the
+       lock point gives the settled gain, the instant share and the time
+       constant, which the Verilog-A oscillator, the loop equations and the
+       settling run's behavioural oscillator carry.
+     - Model bench on commit 1449fd7: settled Kv 61.1 to 95.3, 55.6 to 95.1
+       and 57.7 to 93.8 MHz/V at tt, ss and ff, tune_tau_ns 0.16 to 0.22.
+       Rows bandwidth and phase_margin.
+   * - H2
+     - The core's bias nodes settled over 20 to 45 ns, which costs 6 to 11
+       degrees of margin and kept the ten cycles hundreds of ppm off.
+     - serious
+     - Every AC-coupled slice terminal returns through 3.1 to 3.6 kohm (about
+       1.3 ns), every string node holds 10 pF, bias_k comes from a pmos
+       follower, and the tail gate is charged at enable. The tank's q_min
+       falls from 37.2, 35.8 and 39.7 to 27.9, 33.5 and 22.4 (varactor bench).
+       The ten cycles run on the 125 MHz reference, with the filter level
+       found by free runs of the whole deck.
+     - A 20 mV vtune step settles within 3% in 2 ns and 1% in 6 ns (band 8,
+       ss, QVCO notes). After an enable bias_k and the couple nodes still take
+       about 20 ns, over the 5 ns aimed at, listed as qvco_enable_settling.
+       Row lag_drift.
+   * - H3
+     - The model chose an icp code per band and per corner that no part can
+       hold.
+     - serious
+     - icp is code 4 on every band, the logic's reset table, which the model
+       reads from the RTL and prints as icp_table_word.
+     - icp_table_word 9586980 (code 4 in all eight entries) at tt, ss and ff,
+       model bench on commit 1449fd7. A logic bench case checks code 4 on all
+       32 bands with the table on and off.
+   * - H4
+     - A band step left the trim loop running through the preset and
+       pull-in, so the part could end in FAILED.
+     - serious
+     - A band step clears trim_run, and TRACK starts it again after its
+       settling count. Trim windows with a cycle slip or a window flag are
+       dropped.
+     - Logic bench cases band_step_trim_15 and band_step_trim_0.
+   * - H5
+     - FAILED entered from lock kept lock and loop_enable.
+     - serious
+     - Every entry to FAILED clears lock, drops loop_enable and sets preset.
+     - Logic bench case lms_rail (cause 010, lock low).
+   * - H6
+     - Standby and wake left FAILED and enabled the loop on the failed band.
+     - moderate
+     - FAILED holds across standby and wake until a new channel word.
+     - Logic bench case failed_standby.
+   * - H7
+     - No case woke the QVCO in the other sense.
+     - serious gap
+     - Cases with the other sense at wake in the logic bench and in the
+       standby bench.
+     - Logic bench case standby_other_sense. Standby bench wake case, in
+       which swap changes at the wake: relock 1.666 us at tt and 1.922 us at
+       ff (working tree on top of commit 6884597).
+   * - H8
+     - The standby bench used typical loop figures at ss and ff.
+     - serious
+     - The standby bench measures at its corner at 125 C every figure it
+       uses and prints each (standby notes, Section 1).
+     - Row relock: 1.930, 2.842 and 2.570 us at tt, ss and ff (standby bench,
+       model with the logic co-simulated, block figures from the schematic;
+       ss on commit 2d99a17).
+   * - H9
+     - The jitter estimate takes shortcuts in its method (8 kicks, one bias
+       point, no flicker, the DTC and divider as an allowance).
+     - moderate
+     - Not yet changed.
+     - Listed as jitter_dtc_divider. The row jitter reads 0.86, 1.00 and
+       0.85 ps on commit 1449fd7 on the present method.
+   * - H10
+     - The QVCO notes cited a design kept off the main branch.
+     - moderate
+     - The four-slice design is the netlist in use, and the notes cite only
+       what is in the project.
+     - QVCO notes, read against the tree.
+
+6. Findings of the review of the updated plan, turn 3
+=====================================================
+
+The plan as changed for H1 to H10 was checked by hand calculation with its
+own filter equations. The table below gives each finding and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - J1
+     - A Kv count in the band search would overflow its counter.
+     - serious
+     - The Kv measurement is not in the plan, so no such count exists.
+     - None needed while no such count exists.
+   * - J2
+     - A Kv read at mid-window cannot set icp for a lock point at a window
+       end.
+     - serious
+     - One icp code (H3), the flat varactor (H1) and the filter re-centred
+       on the measured settled Kv and Icp R: R 8.90 kohm, C1 47.8 pF,
+       C2 3.17 pF.
+     - Rows bandwidth (1.892, 1.823 and 1.942 MHz) and phase_margin (61.16,
+       59.86 and 60.23 deg) at tt, ss and ff, worst over every lock point,
+       model bench on commit 1449fd7.
+   * - J3
+     - Other icp codes or window ends move the pump's zero outside the trim
+       reach.
+     - serious
+     - The pfd bench reads the reach at icp 4 and at vtune 0.6 and 1.9 V with
+       the pump 2% off either way. The down switches were narrowed with a
+       faster turn-off, and a 3 kohm rppd ahead of each trim bank holds the
+       step near 2.8 ps at every corner.
+     - Row trim_reach: 2.71, 2.82 and 4.02 ps at tt, ss and ff (PFD and pump
+       notes).
+   * - J4
+     - The CPU table left out the settled Kv.
+     - serious
+     - The model reads one band's settled levels and the bank's share from a
+       second band, checked on a third. The standby bench reads only the
+       lock band's settled Kv.
+     - Each bench's CPU in doc/cpu_time.rst, from the CI run.

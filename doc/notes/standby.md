@@ -47,7 +47,7 @@ The window-edge case asks for one period more than the release that best aligns 
 
 ## 4. Results
 
-The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ff and ss, working tree on top of commit 6884597, with the four-slice core and the re-centred filter). The block figures come from transistor runs on the schematic, relock and the case figures from the model with the logic co-simulated. Leakage is positive out of vtune, and a negative droop is a rise of vtune over the standby. The figures are given in the following table.
+The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ff and ss, working tree on top of commit 6884597 at tt and ff, and commit 2d99a17 at ss, each with the four-slice core and the re-centred filter). The block figures come from transistor runs on the schematic, relock and the case figures from the model with the logic co-simulated. Leakage is positive out of vtune, and a negative droop is a rise of vtune over the standby. The figures are given in the following table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -66,22 +66,22 @@ The figures below are from the standby bench at 125 C (`signoff sim signoff/dryq
 | QVCO start (ns), shift (ppm), time constant (ns) | 10, -2130, 4.88 | 12, -3421, 5.76 | 7, -1062, 4.18 |
 | start run's end against the target (ppm) | -1140 | -1470 | -976 |
 | gain word | 2530 | 1883 | 3498 |
-| release_cycles asked for, programmed | 1, 1 | 16 by the rule of Section 3, not run | -8, 0 |
-| first feedback edge after the wake (ps) | 199.2 | not run | -1904 |
-| vtune droop over the standby (mV) | -0.52 | not run | -0.69 |
-| longest tune_low after the wake (cycles) | 0 | not run | 16.0 |
-| lock declared again after the wake (us) | 2.37 | not run | 2.54 |
-| swap before, after the wake | 0, 1 | not run | 0, 1 |
-| relock (us) | 1.666 | not run | 1.922 |
-| window edge: release_cycles asked for, programmed | 3, 3 | not run | -6, 0 |
-| window edge: first feedback edge (ps) | -325.5 | not run | -1901 |
-| window edge: droop (mV) | 30.1 | not run | 30.1 |
-| window edge: longest tune_low after the wake (cycles) | 76.3 | not run | 93.3 |
-| window edge: swap before, after the wake | 0, 0 | not run | 0, 0 |
-| window edge: relock (us) | 1.930 | not run | 2.570 |
-| relock_us (the worse) | 1.930 | fails | 2.570 |
+| release_cycles asked for, programmed | 1, 1 | 16, 15 | -8, 0 |
+| first feedback edge after the wake (ps) | 199.2 | -3629 | -1904 |
+| vtune droop over the standby (mV) | -0.52 | -0.36 | -0.69 |
+| longest tune_low after the wake (cycles) | 0 | 0 | 16.0 |
+| lock declared again after the wake (us) | 2.37 | 2.55 | 2.54 |
+| swap before, after the wake | 0, 1 | 0, 1 | 0, 1 |
+| relock (us) | 1.666 | 2.842 | 1.922 |
+| window edge: release_cycles asked for, programmed | 3, 3 | 2, 2 | -6, 0 |
+| window edge: first feedback edge (ps) | -325.5 | 3773 | -1901 |
+| window edge: droop (mV) | 30.1 | 30.1 | 30.1 |
+| window edge: longest tune_low after the wake (cycles) | 76.3 | 73.0 | 93.3 |
+| window edge: swap before, after the wake | 0, 0 | 0, 0 | 0, 0 |
+| window edge: relock (us) | 1.930 | 2.778 | 2.570 |
+| relock_us (the worse) | 1.930 | 2.842 | 2.570 |
 
-No case raised a status bit, moved the band or left sequence at 0, and swap changed at the wake and held in the window-edge case at tt and ff. At ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The window-edge case holds tune_low for 76 and 93 cycles after the wake at tt and ff, past the window rule's 64, and the band holds, as the rule is held from standby entry until lock is declared again. At ss the bench stops at the model, which refuses a div_latency of 10.57 ns, so the row is not measured there (Section 6, item 1).
+No case raised a status bit, moved the band or left sequence at 0, and swap changed at the wake and held in the window-edge case at every corner. At ss the register holds 15 of the 16 periods asked for, so the first feedback edge leads by 3.6 ns, and at ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The window-edge case holds tune_low for 76 and 93 cycles after the wake at tt and ff, past the window rule's 64, and the band holds, as the rule is held from standby entry until lock is declared again.
 
 The start run ends 976 to 1140 ppm below the target, at which the curve through the settled levels sits at the lock voltage. The settled levels, read 6 to 7 ns after their operating point, therefore lie above the frequency that the QVCO holds 40 ns after its enable. The shift that the model takes from the fit dies out long before the release, 256 ns after the wake.
 
@@ -96,14 +96,14 @@ The CPU time of each stage of the bench is given in the following table, in seco
 | tuning step | 80.8 | 64.3 | 81.7 |
 | leakage and QVCO start | 98.9 | 68.8 | 79.4 |
 | logic build | 10.4 | 7.9 | 8.3 |
-| two model runs | 56.1 | not run | 52.2 |
-| bench (cpu_s) | 404.7 | 291.8 up to the model's refusal | 393.6 |
+| two model runs | 56.1 | 53.5 | 52.2 |
+| bench (cpu_s) | 404.7 | 347.6 | 393.6 |
 
-The bench takes 6.6 to 6.7 CPU-minutes a corner at tt and ff, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements). The QVCO runs take the most, about 250 s for the five settled levels, the tuning step and the 40 ns start run.
+The bench takes 5.8 to 6.7 CPU-minutes a corner, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements). The QVCO runs take the most, about 250 s for the five settled levels, the tuning step and the 40 ns start run.
 
 ## 6. Design failures
 
-1. With the divider's release latency measured at the corner, the wake alignment needs more than the 4-bit release_cycles register can hold. The divider's first edge comes 13.3 to 19.1 ns after its release at 125 C, because the CML tails and the converter bias settle first (divider notes), which is 5.0 to 10.6 ns more than a count and the delay. At tt the count asked for is 31.5 periods, so the edge is aimed one reference period later with 1 period off. At ff it asks for 22.5 periods, which lies between the reaches of one and two reference periods, so the register holds 0 and the first feedback edge leads the reference by 1.9 ns. The loop still relocks within the row at ff. At ss the model refuses the latency of 10.57 ns, because its range of div_latency ends at 10 ns, so the bench fails there. The alignment needs a wider release register, a release that starts the divider a fixed number of cycles early, or a divider that starts within a few nanoseconds.
+1. With the divider's release latency measured at the corner, the wake alignment needs more than the 4-bit release_cycles register can hold. The divider's first edge comes 13.3 to 19.1 ns after its release at 125 C, because the CML tails and the converter bias settle first (divider notes), which is 5.0 to 10.6 ns more than a count and the delay. At tt the count asked for is 31.5 periods, so the edge is aimed one reference period later with 1 period off. At ff it asks for 22.5 periods, which lies between the reaches of one and two reference periods, so the register holds 0 and the first feedback edge leads the reference by 1.9 ns. The loop still relocks within the row at ff. At ss the model first refused the latency of 10.57 ns, because its range of div_latency ended at 10 ns; the range now ends at 50 ns, and at ss the register holds 15 of the 16 periods asked for, so the first feedback edge leads by 3.6 ns and relock reads 2.842 us. The alignment needs a wider release register, a release that starts the divider a fixed number of cycles early, or a divider that starts within a few nanoseconds.
 2. At ff on the three-slice core, with the logic built for the tt gain word (2464 against the 3498 of a 0.302 ps DTC step), the DTC cancelled about 70% of the quantization, and after the wake the frequency wandered by up to 20 ppm over 250 ns windows with the phase error moving by 30 ps. relock was not reached within 4 us. The logic is now built with the gain word of the measured step, and ff relocks in 2.03 us.
 3. The bench ran 4 us after the release, so a relock later than about 3.2 us could not be decided (the 1 us hold would not fit). It now runs 5 us.
 4. On the three-slice core the slope of the three-level settled fit at the lock voltage read 75.4, 56.0 and 72.5 MHz/V at tt, ss and ff, against 85.9, 74.5 and 89.2 MHz/V from the tuning step there, because the varactor's curve is not a parabola in 1/f^2 over the whole window. The curve is turned about the lock point to the tuning step's Kv.
