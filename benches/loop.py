@@ -6,6 +6,7 @@ import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
+from pathlib import Path
 
 import numpy as np
 
@@ -84,12 +85,16 @@ def tuning_curve(corner, folder):
     return band, curve, list(frequencies), response
 
 
-def divider_delay(corner, folder):
-    """Oscillator edge that ends a count to the input of the div buffer, at P = 14."""
-    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=3)
+def divider_run(corner, folder, counts=3):
+    """The divider deck at the loop frequency and P = 14: its table, half level and delay.
+
+    The delay runs from the oscillator edge that ends a count to the input of
+    the div buffer.
+    """
+    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=counts)
     text = spice.deck("* divider delay at the loop frequency", body, corner, levels=("divider.spice",))
     spice.run("divider", text, folder)
-    table = spice.wrdata(folder / "divider.txt", len(divider.SIGNALS))
+    table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
     t = table[:, 0]
     wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
     half = corner.vdd_cmos / 2
@@ -99,7 +104,12 @@ def divider_delay(corner, folder):
         raise spice.BenchError(f"only {div.size} div edges after the first")
     counted = divider.trace(t, wave, div, half)
     mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
-    return float(np.mean(mod1 - counted))
+    return table, half, float(np.mean(mod1 - counted))
+
+
+def divider_delay(corner, folder):
+    """Oscillator edge that ends a count to the input of the div buffer, at P = 14."""
+    return divider_run(corner, folder)[2]
 
 
 def dtc_step(corner, folder):

@@ -74,20 +74,7 @@ def divider_timing(corner, folder):
     The loop bench's divider delay run with no judged counts, the shortest
     that the divider deck gives, which still holds six edges after the first.
     """
-    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=0)
-    text = spice.deck("* divider release and delay", body, corner, levels=("divider.spice",))
-    spice.run("divider", text, folder)
-    table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
-    t = table[:, 0]
-    wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
-    half = corner.vdd_cmos / 2
-    div = measure.crossings(t, wave["v(div)"], half, 1)
-    div = div[div > divider.RELEASE][1:]
-    if div.size < 2:
-        raise spice.BenchError(f"only {div.size} div edges after the first")
-    counted = divider.trace(t, wave, div, half)
-    mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
-    delay = float(np.mean(mod1 - counted))
+    table, half, delay = loop.divider_run(corner, folder, counts=0)
     latency, first = release_latency(table, half, delay)
     return delay, latency, first
 
