@@ -97,6 +97,19 @@ def pick(table, target):
     return band, float(vtune), float(at_preset[band] ** -0.5)
 
 
+def tuning_slope(table, vtune, target):
+    """df/dvtune in Hz/V at vtune on the probes' shared curve of 1/f^2, near target."""
+    preset = LEVELS.index(PRESET)
+    inverse = [1.0 / np.asarray(table[band], dtype=float) ** 2 for band in sorted(table)]
+    tuning = np.mean([x - x[preset] for x in inverse], axis=0)
+    shape = np.polynomial.polynomial.polyfit(LEVELS, tuning, 2)
+    slope = np.polynomial.polynomial.polyval(vtune, np.polynomial.polynomial.polyder(shape))
+    kv = -0.5 * target ** 3 * slope
+    if not kv > 0:
+        raise spice.BenchError(f"the probes give a tuning slope of {kv / 1e6:.1f} MHz/V at {vtune:.3f} V")
+    return float(kv)
+
+
 def probe(corner):
     """Frequencies at LEVELS of two probe bands.
 
@@ -202,15 +215,26 @@ def main():
         band, vtune, preset = pick(table, target)
         label = f"{target / 1e9:.2f}".replace(".", "g")
         spice.figure(f"band_{label}", band)
-        spice.figure(f"vtune_{label}_v", vtune)
         spice.figure(f"f_preset_{label}_mhz", preset / 1e6)
+        retuned = False
         for sign, name in SENSES:
             result = case(corner, band, vtune, sign, target, f"{label}_{name}")
+
+            # The probes are read early and can leave the first case over
+            # MISS off, as at ff, where the loop would still lock on target,
+            # so vtune moves once by the miss over the probes' slope.
+            if abs(result["frequency"] - target) > MISS and not retuned:
+                kv = tuning_slope(table, vtune, target)
+                vtune = float(np.clip(vtune + (target - result["frequency"]) / kv, 0.6, 1.9))
+                retuned = True
+                result = case(corner, band, vtune, sign, target, f"{label}_{name}")
             spice.figure(f"phase_{label}_{name}_deg", result["phase"])
             spice.figure(f"sequence_{label}_{name}", result["sequence"])
             spice.figure(f"f_{label}_{name}_mhz", result["frequency"] / 1e6)
             result["miss"] = abs(result["frequency"] - target)
             results.append(result)
+        spice.figure(f"vtune_{label}_v", vtune)
+        spice.figure(f"retuned_{label}", int(retuned))
 
     spice.figure("iq_error_deg", measure.quadrature_error_deg([r["phase"] for r in results]))
     spice.figure("sense_errors", sense_errors(results))

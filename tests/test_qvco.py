@@ -84,6 +84,20 @@ def test_pick_steps_the_band_when_the_nearest_cannot_reach():
     assert bent(band, vtune) == pytest.approx(target, rel=1e-6)
 
 
+def test_tuning_slope_of_the_made_up_bank():
+    band, vtune, _ = qvco.pick(table(), 3.85e9)
+    target = bank(band, vtune)
+    exact = (bank(band, vtune + 1e-4) - bank(band, vtune - 1e-4)) / 2e-4
+    assert qvco.tuning_slope(table(), vtune, target) == pytest.approx(exact, rel=1e-3)
+    assert qvco.tuning_slope(table(), vtune, 2 * target) == pytest.approx(8 * exact, rel=1e-3)
+
+
+def test_tuning_slope_refuses_a_curve_that_falls():
+    falling = {b: [bank(b, 2 * qvco.PRESET - v) for v in qvco.LEVELS] for b in qvco.PROBES}
+    with pytest.raises(spice.BenchError):
+        qvco.tuning_slope(falling, qvco.PRESET, 3.8e9)
+
+
 def test_sense_errors_count_each_disagreement():
     right = [dict(phase=88.0, sequence=1.0), dict(phase=-91.0, sequence=0.0)]
     wrong = [dict(phase=88.0, sequence=0.0), dict(phase=-91.0, sequence=1.0)]
