@@ -156,7 +156,7 @@ The following failures were met in the order given. Each was seen in simulation 
 20. In the qvco bench at ss, sample 9 found no operating point for any probe band with any retry option (NaN in the first npn13G2 of core I, at every temperature from 100 to 125 C and with source stepping from vdd = 0). A change of the netlist moves the mismatch draws of every later instance, so removing one capacitor or resistor from the core let sample 9 converge and made samples 3, 7 and 9 fail in their cases instead. The deck without mismatch converged in every such case, and its operating point given to every net by .nodeset let the mismatched deck converge (sample 9, the deck that had failed every option), so that is now the first retry.
 21. A 40 kohm rppd from each tail to vss held the tails near their running level in standby and halved the step that enable puts on the couple nodes, but it was removed while the operating point of sample 9 was chased (failure 20) and was not put back.
 
-22. In a qvco bench run at ff over ten samples on the four-slice core (`signoff sim ... qvco --corner ff`, schematic, commit 2cc0864 merged into main), seven samples stopped on the bench's own check, because their 3.85 GHz cases ran 20.1 to 21.0 MHz below the target (3829 MHz on band 17 at 1.152 V). The probes are read 3 to 4.5 ns after the start, before the bias has settled, so the vtune they give is low at ff. Where the first case of a channel end misses by more than 20 MHz, the bench now moves vtune once by the miss over the probes' slope (tuning_slope) and runs that case again, and the other sense starts at the new vtune. In the same run on three samples (working tree on top of commit afb7763) the 3.85 GHz cases read 3848 to 3865 MHz after the move, f_miss_mhz 17.1 to 18.3 (set by the 3.70 GHz cases, which were not moved), iq_error_deg at most 0.44 and 170 to 208 CPU-s a sample. The other samples of the first run read iq_error_deg at most 1.26, vce_peak_v at most 1.536 V and no sense error, figures printed before the check stopped them.
+22. In a qvco bench run at ff over ten samples on the four-slice core (`signoff sim ... qvco --corner ff`, schematic, commit 2d99a17), seven samples stopped on the bench's own check, because their 3.85 GHz cases ran 20.1 to 21.0 MHz below the target (3829 MHz on band 17 at 1.152 V). The probes are read 3 to 4.5 ns after the start, before the bias has settled, so the vtune they give is low at ff. Where the first case of a channel end misses by more than 20 MHz, the bench now moves vtune once by the miss over the probes' slope (tuning_slope) and runs that case again, and the other sense starts at the new vtune. In the same run on three samples (working tree on top of commit 69a7eca) the 3.85 GHz cases read 3848 to 3865 MHz after the move, f_miss_mhz 17.1 to 18.3 (set by the 3.70 GHz cases, which were not moved), iq_error_deg at most 0.44 and 170 to 208 CPU-s a sample. The other samples of the first run read iq_error_deg at most 1.26, vce_peak_v at most 1.536 V and no sense error, figures printed before the check stopped them.
 
 ## 8. A faster qvco bench that is not in use
 
