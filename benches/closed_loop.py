@@ -473,7 +473,7 @@ def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", 
 * between the free runs and the ten cycles.
 Vref_first  ref_mid    vss PWL(0 0 0.45n 0 0.55n {cmos} 1.45n {cmos} 1.55n 0)
 Vref_grid   ref_source ref_mid PULSE(0 {cmos} {when["phase"] - 50e-12:.12g} 100p 100p
-+                                {period / 2 - 100e-12:.12g} {period:.12g})
++                                {period / 2 - 100e-12 + when.get('fall_late', 0.0):.12g} {period:.12g})
 Xref_driver ref ref_source vdd_bench vss sg13g2_buf_2
 {controls(levels)}
 {stepped("enable_dtc", [(0, False), (DTC_ON, True)])}

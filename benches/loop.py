@@ -255,22 +255,27 @@ def ten_cycles(corner, plan, folder):
     timing = closed_loop.align(folder, data, readings[-1], TARGET)
     results = []
 
-    # At tt on the four-slice core the run stopped on a time step too small in
-    # a CML divider cell at a falling reference edge, 14 ns after the enable,
-    # and went through with a tighter reltol, so that is the one retry.
+    # On the four-slice core the run stopped on a time step too small in a CML
+    # divider cell, at the breakpoint where a reference fall starts (tt and
+    # ss). A tighter reltol went through at tt and ff, and at ss only with the
+    # fall 1 ps later as well, so those are the retries, in that order.
+    retries = ((f" reltol={RETRY_RELTOL:g}", {}), (f" reltol={RETRY_RELTOL:g}", {"fall_late": 1e-12}))
+
     def full(options):
-        body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing, options=options)
-        text = spice.deck("* ten cycles on transistors", body, corner, levels=LEVELS)
-        try:
-            results.append(spice.run("full", text, folder))
-        except spice.BenchError as error:
-            if oscillator.op_failed(error) or "Timestep too small" not in str(error):
-                raise
-            print(f"ten cycles: time step too small, run again at reltol {RETRY_RELTOL:g}")
-            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, timing,
-                                         options=f"{options} reltol={RETRY_RELTOL:g}")
-            results.append(spice.run("full", spice.deck("* ten cycles on transistors", body,
-                                                        corner, levels=LEVELS), folder))
+        attempts = (("", {}),) + retries
+        for k, (extra, late) in enumerate(attempts):
+            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, dict(timing, **late),
+                                         options=options + extra)
+            text = spice.deck("* ten cycles on transistors", body, corner, levels=LEVELS)
+            try:
+                results.append(spice.run("full", text, folder))
+                return
+            except spice.BenchError as error:
+                if (oscillator.op_failed(error) or "Timestep too small" not in str(error)
+                        or k == len(attempts) - 1):
+                    raise
+            print(f"ten cycles: time step too small, run again with{attempts[k + 1][0]}"
+                  f"{' and the reference fall 1 ps later' if attempts[k + 1][1] else ''}")
 
     closed_loop.first_converging(full)
     figures = closed_loop.ten_cycles(folder, corner, plan)
