@@ -33,78 +33,61 @@ and the logic is synthesisable SystemVerilog.
 
 ## 2. Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit d022855
-with an empty HOME, at the typical (tt), slow (ss) and fast (ff) corners of the
-specification. No block is drawn yet, so every transistor figure is from the schematic. The
-model figures come from the loop model fitted to block runs at the same corner. Rows marked
+No clean-clone CI run has been made of this tree. The figures below come from
+single-bench `signoff sim` runs of the benches named, at the typical (tt), slow (ss)
+and fast (ff) corners of the specification, on the commit or working tree named in
+the design notes of each block (QVCO, model, standby, closed-loop, logic and PFD notes).
+No block is drawn yet, so every transistor figure is from the schematic, and the model
+figures come from the loop model fitted to block runs at the same corner. Rows marked
 unmet stand in signoff/pending with their reason.
 
 | Row (figure) | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| range_low (bands.f_low_mhz) | schematic | at most 3700 MHz | 3347 | 3202 | 3496 | met |
-| range_high (bands.f_high_mhz) | schematic | at least 3850 MHz | 4318 | 4142 | 4489 | met |
-| band_overlap (bands.overlap_pct) | schematic | at least 30% | 158.9 | 73.7 | 190.8 | met |
-| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 2.21 | 3.28 | 1.97 | unmet at ss, sample 7 at 3.85 GHz |
-| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.575 | 1.539 | 1.568 | met |
+| range_low (bands.f_low_mhz) | schematic | at most 3700 MHz | 3357 | 3219 | 3497 | met |
+| range_high (bands.f_high_mhz) | schematic | at least 3850 MHz | 4318 | 4179 | 4424 | met |
+| band_overlap (bands.overlap_pct) | schematic | at least 30% | 138.6 | 76.8 | 109.3 | met |
+| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 1.32 | 1.49 | 1.26 | met |
+| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.539 | 1.536 | met |
 | sense_read (qvco.sense_errors), own row | schematic | 0 | 0 | 0 | 0 | met |
-| ref_spur (refspur.spur_dbc) | schematic | at most -42 dBc | -74.24 | -71.17 | -73.79 | met, and the -45 dBc stretch |
-| trim_reach (pfd.trim_margin_ps), own row | schematic | at least 0 ps | 5.95 | 7.75 | 4.03 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 19.29 | 18.65 | 11.45 | met |
-| count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | 0 | 0 | met |
-| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 8.73 | 5.56 | 11.35 | met |
-| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | 97.3 | 54.3 | 106.4 | unmet, the ten cycles do not start in lock |
-| power (loop.power_mw) | schematic | at most 90 mW | 48.7 | | | met |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | 13.19 | 17.25 | 8.91 | met |
-| bandwidth (model.bandwidth_mhz) | model | 1.05 to 1.95 MHz | 1.979 | 0.684 | 0.592 | unmet, Kv falls at one window end |
-| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 60.8 | 58.1 | 47.3 | unmet at ff |
-| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.80 | 0.92 | 0.73 | met, and the 1.2 ps stretch |
-| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.49 | -39.08 | -41.75 | met |
+| trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.71 | 2.82 | 4.02 | met |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 27.74 | not run | 21.53 | unmet, static offset of the pump's zero |
+| count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | not run | 0 | met at tt and ff |
+| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 0.290 | not run | -1.263 | unmet at ff |
+| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -7.97 | not run | -17.74 | met at tt and ff, ss open |
+| power (loop.power_mw) | schematic | at most 90 mW | 49.95 | | | met |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 7.04 | not run | 5.23 | met at tt and ff |
+| bandwidth (model.bandwidth_mhz), worst over every lock point | model | 1.05 to 1.95 MHz | 1.892 | 1.823 | 1.942 | met |
+| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.16 | 59.86 | 60.23 | met |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.86 | 1.00 | 0.85 | met, and the 1.2 ps stretch |
+| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -39.72 | -38.09 | -39.67 | met |
+| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -39.63 | -38.12 | -39.46 | met |
 | dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 440.8 | 573.0 | 326.0 | met |
-| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.922 | 1.922 | 1.946 | met |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.930 | 2.842 | 2.570 | met |
 | logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
-| logic_checks (logic.checks) | RTL and model | at least 1 | 119 | | | met |
+| logic_checks (logic.checks) | RTL and model | at least 1 | 159 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
 
-The jitter is an estimate from the QVCO's impulse sensitivity (eight charge kicks after a lead
-kick in one transient) and .noise of the tank and the pump, with the reference as a crystal of
--150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not simulated. The
-bandwidth row takes the worst crossover over every lock point that the band search and the
-window rule can leave, at the channel's ends and at 14 channels between, with the pump
-current set by band. The varactor gates follow vdd, so Kv falls at the high end of the
-window at ss and at the low end at ff, down to 16 MHz/V, and a channel that locks there
-crosses over near 0.6 MHz. At the channel's two ends alone the crossover is 1.10 to 2.12 MHz.
-A four-slice varactor whose gates do not follow vdd is recorded in the QVCO notes but is not
-yet in the design. The agreement compares the behavioural model, started from the settling
-run's start error, with the settling run's phase-error transient.
+The QVCO is a four-slice varactor core whose slice biases do not follow vdd and whose
+bias nodes settle within a few nanoseconds of a vtune step. Its settled Kv, each level
+read from its own operating point, lies within 55.6 to 95.3 MHz/V over every lock point
+at the three corners (model bench), and the loop filter is centred on it (R 8.90 kohm,
+C1 47.8 pF, C2 3.17 pF). icp is code 4 on every band, the reset table of the logic, which
+the model reads from the RTL. The ten cycles of the loop bench run on the specification's
+125 MHz reference, with the filter level found by free runs of the whole deck. The
+settling run carries the QVCO's tuning response (instant share and time constant from a
+20 mV vtune step on transistors). The lock rows miss because the settling run settles to a
+static offset of -21 ps at tt with the arbiter trim held at its start code, after the pump
+change that holds the trim reach at both window ends. The jitter is an estimate from the
+QVCO's impulse sensitivity and .noise of the tank and the pump, with the reference as a
+crystal of -150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not
+simulated.
 
-Other figures of the same run are given below.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| loop band, fitted Kv at the lock point | 14, 69.8 MHz/V | 9, 57.2 MHz/V | 19, 67.0 MHz/V |
-| settling run: start error on the first divided edge, mean error over the last microsecond | 555.1 ps, -12.5 ps | 565.8 ps, -3.4 ps | 546.7 ps, -2.7 ps |
-| ten cycles: oscillator error over the ten periods before the pump acts | -575 ppm | -278 ppm | -509 ppm |
-| ten cycles: power of both supplies | 48.7 mW | 41.4 mW | 60.8 mW |
-| model: DTC step and INL | 0.431, 0.28 ps | 0.561, 0.30 ps | 0.319, 0.39 ps |
-| model: trim step and residual arbiter offset | 2.05, -0.09 ps | 2.55, -0.16 ps | 1.55, +0.09 ps |
-| standby: first feedback edge after wake | 87.5 ps | 87.5 ps | 87.5 ps |
-| standby: longest tune_low after wake in the G3 case, no status bit raised | 67.3 cycles | 70.3 cycles | 82.3 cycles |
-
-The run took 49 minutes on eight cores and 293.3 CPU-minutes, far over the 200 CPU-minutes
-in which CI must stay to finish on two cores in 120 minutes. The loop bench alone takes 29 to
-38 of them a corner. doc/cpu_time.rst gives every bench's time and
-share, and signoff/pending lists the overrun as ci_cpu.
-
-The settling run has a behavioural oscillator and divider fitted at the corner and every
-other block on transistors, and the ten-cycle run has every block on transistors (doc/notes/loop.md).
-The loop model, the behavioural model in ngspice and the logic are described in
-doc/notes/model.md, doc/notes/behavioural.md and doc/notes/logic.md. The standby bench and
-one case of the logic bench run the RTL through d_cosim around the behavioural model.
-doc/plots/ holds the lock transient of the 2.4 us settling run at tt from the CI run of
-commit 2e37dc2 (written by doc/plots.py from that run's folder), not yet redrawn, and the
-phase noise by source at tt written by doc/plot_budget.py from a `make model CORNER=tt` run
-on the working tree before commit c5c1fef. doc/design_review.rst gives every finding of the
-reviews with its cover.
+The CPU time of the whole of `.ci/run` is estimated near 300 CPU-minutes from the single
+bench runs, over the 200 in which CI must stay to finish on two cores in 120 minutes;
+signoff/pending lists it as ci_cpu. doc/plots/ holds the settled tuning curves of the
+four-slice core at each corner (doc/plot_tuning.py), the phase noise by source at tt
+(doc/plot_budget.py) and a lock transient of an earlier run, not yet redrawn.
+doc/design_review.rst gives every finding of the reviews with its cover.
 
 ## 3. Use
 
