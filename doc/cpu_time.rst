@@ -15,7 +15,16 @@ thread, and the benches that print ``cpu_s`` count the bench and every
 simulator it started. ``.ci/run`` prints the CPU time of each ``signoff run``
 and of the whole run at its end.
 
-The budget is not met. The CI run of commit d022855 took 293.3 CPU-minutes,
+The budget is not met. No CI run has been made of the four-slice core. Its
+single-bench ``signoff sim`` runs took, a corner, 32 to 40 CPU-minutes for the
+loop bench (1941 s at tt, 2382 s at ff, with one retry of the ten cycles), 26 to
+35 for the qvco bench over ten samples, 5.8 to 6.7 for the standby bench, 6.9 to
+7.5 for the model bench, 5.5 to 6.1 for the bands bench, 2.0 to 2.5 for the pfd
+bench and 2.2 to 3.0 for the new model_spur bench, on a machine shared with other
+runs (closed-loop, QVCO, standby, model and PFD notes). That puts ``.ci/run`` near
+300 CPU-minutes. The tables below are from the earlier core.
+
+The CI run of commit d022855 took 293.3 CPU-minutes,
 because the loop and qvco benches each take about three times their share and
 the bands bench twice its share. The list of open items holds this as
 ``ci_cpu``.

@@ -277,3 +277,21 @@ The following failures were met on the way, each with its cause and fix.
     and align() had taken its first divided edge as the start of steady
     counting. The free runs now go on to the second feedback edge, and
     align() starts from the divided edge before it.
+15. On the four-slice core the ten-cycle run stopped on a time step too small
+    (6.25e-24 s) in a bipolar device of a CML divider cell, exactly at the
+    breakpoint where a fall of the reference source starts: 43.84 ns at tt
+    and 34.15 ns at ss (loop bench runs, schematic, commit 16623da). rshunt
+    and xmu = 0.45 did not help at tt, minbreak = 1e-13 did not help at ss,
+    a reltol of 2e-4 went through at tt and ff, and at ss the same deck went
+    past the failure to 40 ns only with the fall 1 ps later (with and without
+    the tighter reltol). The bench now runs the ten cycles again after a time
+    step too small, first at reltol 2e-4 and then with the fall 1 ps later as
+    well. The whole bench with the first retry read, at tt and ff (commit
+    afb7763): settle_error_ps 27.74 and 21.53 (mean -21.16 and -12.58),
+    start_error_ps 548.5 and 546.8, count_error 0 and 0, correction_mv
+    +0.290 and -1.263, lag_drift_ps -7.97 and -17.74, osc_error_ppm 9.9 and
+    257.5, agreement_pct 7.04 and 5.23, power_mw 49.95 at tt, in 1941 and
+    2382 CPU-s (settling 561 and 601 s, free runs 384 and 424 s, ten cycles
+    547 and 926 s). The second retry has not yet been run through a whole
+    bench at ss.
+
