@@ -50,12 +50,12 @@ unmet stand in signoff/pending with their reason.
 | vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.539 | 1.536 | met |
 | sense_read (qvco.sense_errors), own row | schematic | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.71 | 2.82 | 4.02 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 27.74 | not run | 21.53 | unmet, static offset of the pump's zero |
-| count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | not run | 0 | met at tt and ff |
-| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 0.290 | not run | -1.263 | unmet at ff |
-| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -7.97 | not run | -17.74 | met at tt and ff, ss open |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 27.74 | 14.42 | 21.53 | unmet at tt and ff, static offset of the pump's zero |
+| count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | 0 | 0 | met |
+| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 0.290 | -0.606 | -1.263 | unmet at ss and ff |
+| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -7.97 | -6.60 | -17.74 | met |
 | power (loop.power_mw) | schematic | at most 90 mW | 49.95 | | | met |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | 7.04 | not run | 5.23 | met at tt and ff |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 7.04 | 17.97 | 5.23 | met |
 | bandwidth (model.bandwidth_mhz), worst over every lock point | model | 1.05 to 1.95 MHz | 1.892 | 1.823 | 1.942 | met |
 | phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.16 | 59.86 | 60.23 | met |
 | jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.86 | 1.00 | 0.85 | met, and the 1.2 ps stretch |
