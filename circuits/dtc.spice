@@ -140,8 +140,8 @@ XMdb     trip     ramp     foot     vss      sg13_lv_nmos w=2u      l=0.13u ng=1
 XMdc     foot     out      vdd_cmos vdd_cmos sg13_lv_pmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; restores foot to the rail each reset
 XMdd     trip     ramp     vdd_cmos vdd_cmos sg13_lv_pmos w=0.5u    l=0.13u ng=1   ad=0.17p    as=0.17p    pd=1.68u   ps=1.68u   ; weak pull-up, reset is untimed
 Xwt      trip     vss                        cparasitic   c=3f        ; short local net
-XMoa     out      trip     vss      vss      sg13_lv_nmos w=0.74u   l=0.13u ng=1   ad=0.2516p  as=0.2516p  pd=2.16u   ps=2.16u   ; sg13g2_inv_1 pull-down
-XMob     out      trip     vdd_cmos vdd_cmos sg13_lv_pmos w=1.5u    l=0.13u ng=1   ad=0.51p    as=0.51p    pd=3.68u   ps=3.68u   ; drives the pfd input and 10 fF
+XMoa     out      trip     vss      vss      sg13_lv_nmos w=2.96u   l=0.13u ng=4   ad=0.5624p  as=0.7844p  pd=4.48u   ps=6.56u   ; sg13g2_buf_4 output stage
+XMob     out      trip     vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u   l=0.13u ng=4   ad=0.8512p  as=1.187p   pd=6u      ps=8.84u   ; fb edge as steep as the kit buffer on ref
 Xwo      out      vss                        cparasitic   c=3f        ; output pin stub
 
 .ends dtc
