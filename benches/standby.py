@@ -50,8 +50,11 @@ LEVELS      = (0.6, 1.25, 1.9)            # window ends and the preset
 ENDS        = (4, 24)                     # bands that set the first guess
 ENABLE_AT   = 20e-12                      # QVCO enable in the start run
 KICK_AT     = 2e-9                        # start kicks, once the core's tails conduct
-START_STOP  = 40e-9                       # room for three 9 ns time constants after the start
+START_STOP  = 34e-9                       # three 6 ns time constants after a 12 ns start
 START_SLICE = 1e-9                        # window of each frequency and swing reading
+RECORDS     = (5e-9, 15e-9, 60e-9)        # tuning step records, ten of the 0.4 ns tau first
+DIVIDER_END = 48e-9                       # three edges after the first at the slowest corner
+DIVIDER_MAX = 10e-12                      # step of the divider run, 0.9 ps on its delay
 
 
 # ==============================================================================
@@ -71,12 +74,35 @@ def leakage(corner, vlock, folder):
 def divider_timing(corner, folder):
     """Divider delay, release latency and first edge after the release, from one run.
 
-    The loop bench's divider delay run with no judged counts, the shortest
-    that the divider deck gives, which still holds six edges after the first.
+    The loop bench's divider delay deck at P = 14, ended three edges after the
+    first one at the slowest corner. Its step is twice the deck's own, which
+    moved the delay by 0.9 ps and the latency by less than 0.1 ps at tt.
     """
-    table, half, delay = loop.divider_run(corner, folder, counts=0)
+    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=0)
+    body, found = re.subn(r"^\.tran .*$", f".tran {DIVIDER_MAX} {DIVIDER_END:.4e} 0 {DIVIDER_MAX}",
+                          body, flags=re.MULTILINE)
+    if found != 1:
+        raise spice.BenchError("the divider deck holds no single .tran line")
+    text = spice.deck("* divider release and delay", body, corner, levels=("divider.spice",))
+    spice.run("divider", text, folder)
+    table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
+    half = corner.vdd_cmos / 2
+    delay = divider_delay(table, half)
     latency, first = release_latency(table, half, delay)
     return delay, latency, first
+
+
+def divider_delay(table, half):
+    """Mean time from the oscillator edge that ends a count to the div edge, after the first."""
+    t = table[:, 0]
+    wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
+    div = measure.crossings(t, wave["v(div)"], half, 1)
+    div = div[div > divider.RELEASE][1:]
+    if div.size < 2:
+        raise spice.BenchError(f"only {div.size} div edges after the first")
+    counted = divider.trace(t, wave, div, half)
+    mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
+    return float(np.mean(mod1 - counted))
 
 
 def release_latency(table, half, delay):
@@ -454,7 +480,7 @@ def main():
         spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
     spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
     print(f"cpu {own_cpu():.1f} s after the settled levels")
-    response = tuning_step.response(corner, band, vlock, folder / "step")
+    response = tuning_step.response(corner, band, vlock, folder / "step", records=RECORDS)
     tune = through_lock(fitted, band, vlock, response["kv"])
     spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
     spice.figure("tune_share", response["share"])
