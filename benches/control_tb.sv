@@ -516,11 +516,12 @@ module control_tb;
         report_case();
 
         // standby and wake
-        standby_case("standby", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0);
-        standby_case("standby_channel", 1'b1, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0);
-        standby_case("standby_window", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 0, 1'b0);
-        standby_case("standby_window_held", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 200, 1'b0);
-        standby_case("standby_other_sense", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b1);
+        standby_case("standby", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0, 4);
+        standby_case("standby_channel", 1'b1, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0, 4);
+        standby_case("standby_window", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 0, 1'b0, 4);
+        standby_case("standby_window_held", 1'b0, 0.020, 0.030 / 1.0e5, 3.0 / 3.7875, 0.61, 200, 1'b0, 4);
+        standby_case("standby_other_sense", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b1, 4);
+        standby_case("standby_release_past_p", 1'b0, 0.060, 0.0, 4.0 / 3.7875, 1.25, 0, 1'b0, 15);
 
         // the window rule after lock
         begin_case("window_step", N_30_3, 0.060);
@@ -629,7 +630,8 @@ module control_tb;
 
     task automatic standby_case(input string title, input bit new_word, input real kv_wanted,
                                 input real leak, input real first_latency, input real lock_point,
-                                input int hold_low, input bit other_sense);
+                                input int hold_low, input bit other_sense,
+                                input logic [3:0] release_count);
         bit  swap_before;
         real wake;
         int  low_cycles;
@@ -658,7 +660,7 @@ module control_tb;
         latency = first_latency;
         swap_before = swap;
         start_wrong = other_sense;
-        host_write(3'd1, CONTROL_DEFAULT);
+        host_write(3'd1, (CONTROL_DEFAULT & ~24'h3c0) | {14'd0, release_count, 6'd0});
         droop = 0.0;
         wake  = $realtime;
         changes      = 0;
@@ -700,18 +702,25 @@ module control_tb;
         end
 
         // The plant starts the first count half a cycle into the oscillator
-        // period and adds the DTC offset, against release_cycles of 4. The
-        // residue held at standby may move the edge by half a period at most.
+        // period and adds the DTC offset. The residue held at standby may move
+        // the edge by half a period at most. A release count that reaches past
+        // P at N = 30.3 leaves the first count at 16 cycles.
         if (!new_word) begin
             oscillator_period = 1.0 / frequency(band, vtune());
             offset    = first_edge - released_at - PERIOD;
-            expected  = first_latency + 0.5 * oscillator_period + dtc_offset
-                        - 4.0 * oscillator_period;
-            deviation = offset > expected ? offset - expected : expected - offset;
+            if (release_count < 4'd14) begin
+                expected  = first_latency + 0.5 * oscillator_period + dtc_offset
+                            - real'(release_count) * oscillator_period;
+                deviation = offset > expected ? offset - expected : expected - offset;
+                expect_true("first feedback edge within half a period of its latency",
+                            deviation <= 0.5 * oscillator_period + 0.005);
+            end else begin
+                expected  = first_latency + 16.5 * oscillator_period + dtc_offset - PERIOD;
+                deviation = offset > expected ? offset - expected : expected - offset;
+                expect_true("first count held at 16 cycles", deviation <= 0.05 * oscillator_period);
+            end
             $display("case %s: first feedback edge %.1f ps after the reference edge, %.1f ps expected",
                      name, 1.0e3 * offset, 1.0e3 * expected);
-            expect_true("first feedback edge within half a period of its latency",
-                        deviation <= 0.5 * oscillator_period + 0.005);
         end
         cycles_wait(600);
         expect_true("trim loop running again after the wake", dut.trim_run);

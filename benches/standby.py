@@ -405,11 +405,18 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
     if not held or not freed:
         raise spice.BenchError("loop_enable did not fall at standby and rise after the wake")
     asleep = np.count_nonzero((up > held[0]) & (up < freed[0]))
+
+    # the first feedback edge that the PFD sees after its enable
+    seen = fb[fb > freed[0]]
+    if seen.size == 0:
+        raise spice.BenchError("no feedback edge after the PFD enable")
+    seen_error = seen[0] - ref[np.argmin(np.abs(ref - seen[0]))]
     droop = measured(text, "vtune_sleep") - measured(text, "vtune_wake")
     for name in ("swap", "sequence"):
         if name not in changes:
             raise spice.BenchError(f"{name} was not recorded")
     return {"relock_us": 1e6 * relock, "first_edge_ps": 1e12 * first_error,
+            "pfd_edge_ps": 1e12 * seen_error,
             "up_in_standby": asleep, "droop_mv": 1e3 * droop,
             "tune_low_cycles": longest_high(changes.get("tune_low", []), wake, stop) / PERIOD,
             "lock_before_standby_us": 1e6 * locked[0],
@@ -528,9 +535,9 @@ def main():
     raised = []
     cases = (("", normal), ("g3_", edge_case))
     for name, case in cases:
-        for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
-                    "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
-                    "word_refused", "band_after_wake", "swap_before", "swap_after",
+        for key in ("lock_before_standby_us", "first_edge_ps", "pfd_edge_ps", "up_in_standby",
+                    "droop_mv", "tune_low_cycles", "lock_again_us", "calibration_fail",
+                    "lock_lost", "word_refused", "band_after_wake", "swap_before", "swap_after",
                     "sequence_after", "release_wanted", "release_used"):
             if np.isfinite(case[key]):
                 spice.figure(name + key, case[key])

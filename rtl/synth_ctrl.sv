@@ -311,7 +311,14 @@ module synth_ctrl #(
             shorten <= release_next;
     end
 
-    assign p   = shorten ? p_modulator - release_cycles - {3'b000, residue[19]} : p_modulator;
+    // A shortening past P holds the first count at 16 cycles, since P
+    // wrapped below zero would lengthen the count by up to 16.
+    logic [4:0] shortening;
+
+    assign shortening = {1'b0, release_cycles} + {4'd0, residue[19]};
+
+    assign p   = !shorten                          ? p_modulator :
+                 shortening > {1'b0, p_modulator}  ? 4'd0        : p_modulator - shortening[3:0];
     assign icp = icp_by_band ? icp_table[3 * band[4:2] +: 3] : icp_fixed;
 
 endmodule
