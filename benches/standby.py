@@ -54,7 +54,6 @@ START_STOP  = 34e-9                       # three 6 ns time constants after a 12
 START_SLICE = 1e-9                        # window of each frequency and swing reading
 RECORDS     = (5e-9, 15e-9, 60e-9)        # tuning step records, ten of the 0.4 ns tau first
 DIVIDER_END = 48e-9                       # three edges after the first at the slowest corner
-DIVIDER_MAX = 10e-12                      # step of the divider run, 0.9 ps on its delay
 
 
 # ==============================================================================
@@ -75,11 +74,10 @@ def divider_timing(corner, folder):
     """Divider delay, release latency and first edge after the release, from one run.
 
     The loop bench's divider delay deck at P = 14, ended three edges after the
-    first one at the slowest corner. Its step is twice the deck's own, which
-    moved the delay by 0.9 ps and the latency by less than 0.1 ps at tt.
+    first one at the slowest corner.
     """
     body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=0)
-    body, found = re.subn(r"^\.tran .*$", f".tran {DIVIDER_MAX} {DIVIDER_END:.4e} 0 {DIVIDER_MAX}",
+    body, found = re.subn(r"^\.tran .*$", f".tran {divider.STEP} {DIVIDER_END:.4e} 0 {divider.STEP}",
                           body, flags=re.MULTILINE)
     if found != 1:
         raise spice.BenchError("the divider deck holds no single .tran line")
