@@ -105,6 +105,11 @@ def test_release_latency_known_answer():
     assert latency == pytest.approx(first - release - 30 / standby.TARGET - delay, abs=10e-12)
 
 
+def test_divider_delay_refuses_a_run_without_two_edges():
+    with pytest.raises(standby.spice.BenchError):
+        standby.divider_delay(divider_table(15e-9), 0.6)
+
+
 def test_release_latency_refuses_garbled():
     with pytest.raises(standby.spice.BenchError):
         standby.release_latency(divider_table(60e-9), 0.6, 0.45e-9)

@@ -154,7 +154,7 @@ The registers are listed below. The channel word is P in units of 2^-20, so N = 
 | | | 1 | 0 | trim loop left toggling between its two nearest codes while the LMS runs |
 | | | 2 | 0 | icp from the by-band table |
 | | | 5:3 | 4 | icp when the table is off |
-| | | 9:6 | 4 | release_cycles, oscillator periods taken off the first count after a release, for the release latency |
+| | | 9:6 | 4 | release_cycles, oscillator periods taken off the first count after a release, for the release latency, the count held at 16 cycles at the least |
 | | | 10 | 1 | LMS enabled |
 | | | 11 | 0 | early_lag, early paired with the residue one count further back |
 | 2 | ICP_TABLE | 23:0 | 0x924924 | eight 3-bit icp codes, entry k for bands 4k to 4k + 3 |
@@ -201,6 +201,10 @@ A channel word written during standby is held pending, and the wake then passes 
 Every entry to FAILED, from the search or from TRACK and LOCKED, clears lock through the lock detector's restart, drops loop_enable and sets preset, so the part never reports lock and a calibration failure at once (review H5). A failed flag keeps the state across standby. The wake reads the sense again and then returns to FAILED with the loop off and the causes unchanged, until a new channel word restarts the sequence from the search (review H6). A band step by the window rule clears trim_run and restarts the trim loop and the LMS windows, as a channel change does, and TRACK starts the trim loop again at cycle 512 (review H4). The trim code itself is kept.
 
 The first count after a release is p - release_cycles, less one more period when the residue that the modulator shows at the release is at least one half (residue bit 19). That residue belongs to the count before the held P, and the held P and its code span N plus that residue in oscillator periods. Without the extra period the first feedback edge would move with the residue held at standby by up to one period. With it the edge stays within half a period of the rounding of release_cycles to the release latency.
+
+A shortening that reaches past the held P, the extra period included, holds p at 0 for the first count, which then runs 16 cycles. P wrapped below zero would give a count of up to 31 cycles.
+
+A single first count spans 16 to 16 + P oscillator periods, so it aligns the first feedback edge only when the release latency, taken modulo one reference period (N periods), lies between 0 and P periods, to within half a period. At N = 30.3 (P = 14) the latencies of 14.5 to 29.8 periods modulo N are out of reach, whatever the width of release_cycles and whichever reference edge releases the divider. The standby bench at 125 C measures 31.5, 46.0 and 22.5 periods at tt, ss and ff (1.2, 15.7 and 22.5 modulo N), so only tt aligns (standby notes, Section 3). Every latency is reached when the counts that end before the PFD is enabled share the shortening and the PFD and pump may be enabled one cycle later. A sum of j counts of 16 to 16 + P periods each then has to equal K N less the latency, with K = 2, or 3 for the later enable, and j up to 3. The counts between the release and the aligned one must each read a P that is settled when the divider reads it. The behavioural divider reads P at the edge that opens a count, and the first one at the release, while the plant of control_tb.sv reads the first P once its latency has passed, so the two disagree for latencies past half a reference period. The divider's transistor bench holds P constant, so when the divider reads P during its first count is not known. The spread is therefore not built. It needs that time from the divider's transistor bench, and two more register fields (the shortening of the further counts and the later enable), which the co-simulation wrapper would also have to pass to the standby bench.
 
 ### 7.4 Calibration loops
 
@@ -266,6 +270,8 @@ Scenario 9 serves the standby bench. In the first cycle after reset the wrapper 
 - With the reference from a d_source of exact edges, the cold start on the model chose band 13 for 3.7875 GHz where band 14 is nearer. The wrapper's print of each search count showed 2037 and 2041 for band 14 and 2052 and 2050 for band 13, while the model's divided net held 2044 and 2059 edges over the same windows, so the logic's edge counter missed 3 to 9 edges a window. The same deck with the reference from a 1 ps pulse source through an adc_bridge counted 2044 and 2059 exactly, and chose band 14. The cause inside d_cosim was not traced. The logic bench keeps the pulse source. The standby bench keeps the d_source, because it runs no band search and in lock the divided edge sits near the rising reference edge, where no edge was missed (no loss of lock was raised in any standby run), and because the pulse source's breakpoints cost it about 25 CPU-seconds a run.
 - The first feedback edge after a wake landed 352 ps late on the model at every corner, and 355 ps in the standby test of the behavioural model, against one oscillator period (264 ps). There were two causes. The bench rounded release_cycles from a first count at N, which gave 5 where the release latency is 5.7 periods (6.1 with the logic's 100 ps clock-to-output time). And the held P and its code span N plus the residue of the count before, so with a fixed release_cycles the edge moved with the residue held at standby by up to one period. With release_cycles at 6 and the old logic, standby times stepped over six reference cycles (the behavioural test's tuning, 2 us of standby, working tree on top of commit 1b96bc6) put the edge between 66 and 256 ps. The logic now takes one more period off the first count when the residue shown at the release is at least one half, and the bench sets release_cycles to the latency of the logic, divider and DTC at code 0, rounded to whole periods. The same six runs then read -100 to 140 ps. In control_tb.sv the standby cases now check the first feedback edge against the plant's latency. With the old logic the edge came 238 ps late in the standby case and 160 ps late in the two window cases (three listed misses), and with the new logic 26 and 104 ps early.
 
+- At ss the standby bench asked for release_cycles 16 and the register held 15. With a held P of 14 and the residue's extra period, p - 15 - 1 wrapped to 14, so the first count ran 30 cycles instead of 16 and the first feedback edge came 3.6 ns before a reference edge (standby bench at ss, working tree on top of commit 2d99a17). p is now held at 0 when the shortening reaches past it, and the standby_release_past_p case of control_tb.sv checks the 16-cycle first count with release_cycles at 15. The standby bench at ss now reads the first feedback edge 604 ps late and relock 2.058 us, against 2.842 us before (standby notes, Section 4).
+
 ## 9. Logic bench
 
 The `logic` bench (benches/control.py, no process corner) runs three parts and prints logic.reset_unknowns, logic.checks and logic.failures. A failed check is printed as a listed miss and counts in failures.
@@ -291,6 +297,7 @@ The cases of part 2 are listed below.
 | standby_window | Kv 20 MHz/V, lock at 0.61 V, 30 mV droop, first feedback edge one period early | as standby |
 | standby_window_held | as standby_window with tune_low held 200 cycles after wake | as standby, the band kept although tune_low was held past 64 cycles |
 | standby_other_sense | as standby, the QVCO restarts in the other sense at wake | as standby, swap changed by the sense read at the wake and the sense right |
+| standby_release_past_p | as standby, release_cycles 15 written at the wake | as standby, the first count held at 16 cycles (first feedback edge no earlier than the plant's latency, 16.5 periods and the DTC offset, and less than one period later) |
 | window_step | tune_low forced 80 cycles in lock | band up by one, lock cleared and declared again |
 | band_step_trim_15, band_step_trim_0 | N = 30.3, pump zero 17 ps late or 19 ps early, so trim settles at 15 or 0; tune_low forced 80 cycles in lock | trim settled at the end code before the step, band up by one, trim_run low from the step until cycle 512 of TRACK, lock again, trim loop running, no status |
 | lms_rail | N = 29.6, DTC of 0.26 ps a code (one period needs gain 4158), gain loaded at 4060 | lock, then calibration failure with cause 010 and gain 4095, lock cleared, loop off and preset on, lock still clear 4000 cycles later in FAILED, no loss of lock |
