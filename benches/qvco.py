@@ -2,6 +2,8 @@
 # qvco.py                  I/Q phase, sense and device stress of the QVCO
 # ------------------------------------------------------------------------------
 
+import itertools
+import subprocess
 import sys
 
 import numpy as np
@@ -26,15 +28,16 @@ PROBE_WINDOW = 1.0e-9
 
 # Each case ends once the phase has settled. The phase of three consecutive
 # windows gives the rest of an exponential decay, which must be under SETTLED.
-# At ss the phase decays with about 3.5 ns.
-# A case that has not settled by STOP is run once more to LONG_STOP.
-STOP      = 12e-9
+# At ss the phase decays with about 3.5 ns. The transient pauses at STOP and
+# then after every further WINDOW until the phase has settled or LONG_STOP.
+STOP      = 9e-9
 LONG_STOP = 20e-9
 WINDOW    = 1.5e-9
 SETTLED   = 0.1
 STILL     = 0.01               # degree a window, the scatter of a settled phase
 LEAST_POINTS = 45              # a cycle, in the window
 SENSES = ((1, "plus"), (-1, "minus"))
+MARKS  = itertools.count()     # ends of the answers of ngspice in pipe mode
 
 CORE   = "xqvco.xcore"
 # (collector, base, emitter) of the four device groups of both cores
@@ -123,7 +126,7 @@ def probe(corner):
             try:
                 found = oscillator.plateaus(corner, [band], LEVELS, corner.folder / f"probe{band}",
                                             name=f"probe{band}", start=PROBE_START,
-                                            settle=PROBE_SETTLE, window=PROBE_WINDOW)
+                                            settle=PROBE_SETTLE, window=PROBE_WINDOW, klu=True)
             except spice.BenchError as error:
                 if not oscillator.op_failed(error):
                     raise
@@ -140,15 +143,69 @@ def probe(corner):
 # One case
 # ==============================================================================
 
-def run(corner, band, vtune, sign, target, name, stop):
-    folder = corner.folder / name
-    lines = oscillator.circuit(corner, band, vtune, sign=sign, guess=target)
-    control = [f"tran {oscillator.STEP:.3e} {stop:.4e} 0 {oscillator.STEP:.3e}",
-               "wrdata waves.txt " + " ".join(f"v({node})" for node in NODES)]
-    oscillator.run(name, oscillator.deck(corner, f"* QVCO quadrature, band {band}, kick sense {sign:+d}",
-                                         lines, control), folder)
-    table = spice.wrdata(folder / "waves.txt", len(NODES))
-    return table[:, 0], {node: table[:, 2 * k + 1] for k, node in enumerate(NODES)}
+def stops():
+    """Times at which a case pauses to check its phase, the last one LONG_STOP."""
+    count = int(np.ceil((LONG_STOP - STOP) / WINDOW - 1e-9))
+    return [min(STOP + k * WINDOW, LONG_STOP) for k in range(count + 1)]
+
+
+def converse(process, log, commands):
+    """Send commands to ngspice in pipe mode; the lines it answers, once it has done them all."""
+    mark = f"@@done{next(MARKS)}"
+    process.stdin.write("".join(f"{command}\n" for command in commands + [f"echo {mark}"]))
+    process.stdin.flush()
+    lines = []
+    for line in process.stdout:
+        log.write(line)
+        if line.strip() == mark:
+            return lines
+        lines.append(line)
+    raise spice.BenchError(f"ngspice stopped during: {'; '.join(commands)}")
+
+
+def follow(name, text, folder, corner):
+    """One transient in ngspice's pipe mode, paused at each of stops() until the phase has settled.
+
+    Raises as spice.run does when ngspice reports an error, so that the
+    operating point retries of the oscillator deck apply.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.spiceinit())
+    (folder / f"{name}.cir").write_text(text)
+    (folder / "waves.txt").unlink(missing_ok=True)
+    write = "wrdata waves.txt " + " ".join(f"v({node})" for node in NODES)
+    plan = stops()
+
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", f"{name}.cir"], cwd=folder, text=True,
+                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT)
+        try:
+            commands = [f"stop when time > {plan[0]:.4e}",
+                        f"tran {oscillator.STEP:.3e} {LONG_STOP:.4e} 0 {oscillator.STEP:.3e}"]
+            for k, stop in enumerate(plan):
+                lines = converse(process, log, commands + [write])
+                problems = [line.strip() for line in lines if spice.ERROR.search(line)]
+                if problems:
+                    raise spice.BenchError(f"{folder / name}.cir: " + "; ".join(problems[:5]))
+                table = spice.wrdata(folder / "waves.txt", len(NODES))
+                time = table[:, 0]
+                if time[-1] < stop:
+                    raise spice.BenchError(f"{name}: the transient ended at {time[-1]:.4e} s, "
+                                           f"before {stop:.4e} s")
+                result = analyse(time, {node: table[:, 2 * j + 1] for j, node in enumerate(NODES)},
+                                 corner, stop)
+                result["stop"] = stop
+                if result["unsettled"] <= SETTLED or k == len(plan) - 1:
+                    break
+                commands = ["delete all"]
+                commands += [f"stop when time > {plan[k + 1]:.4e}"] if k + 2 < len(plan) else []
+                commands += ["resume"]
+            process.stdin.write("quit\n")
+        finally:
+            process.stdin.close()
+            process.wait()
+    return result
 
 
 def rest(phases):
@@ -171,6 +228,10 @@ def rest(phases):
 
 
 def analyse(time, wave, corner, stop):
+    """Figures of the last WINDOW before stop; the transient may have run a step past stop."""
+    inside = time <= stop + oscillator.STEP
+    time = time[inside]
+    wave = {node: values[inside] for node, values in wave.items()}
     windows = [(time >= stop - (k + 1) * WINDOW) & (time < stop - k * WINDOW) for k in (2, 1)]
     late = time >= stop - WINDOW
     i = wave["tank_ip"] - wave["tank_in"]
@@ -189,13 +250,15 @@ def analyse(time, wave, corner, stop):
 
 
 def case(corner, band, vtune, sign, target, name):
-    for stop in (STOP, LONG_STOP):
-        time, wave = run(corner, band, vtune, sign, target, name, stop)
-        result = analyse(time, wave, corner, stop)
-        if result["unsettled"] <= SETTLED:
-            return result
-    raise spice.BenchError(f"{name}: {result['unsettled']:.3f} degree of phase still to settle "
-                           f"at {LONG_STOP * 1e9:.0f} ns")
+    lines = oscillator.circuit(corner, band, vtune, sign=sign, guess=target, klu=True)
+    text = oscillator.deck(corner, f"* QVCO quadrature, band {band}, kick sense {sign:+d}", lines,
+                           ["save " + " ".join(f"v({node})" for node in NODES)])
+    result = oscillator.run(name, text, corner.folder / name,
+                            runner=lambda name, text, folder: follow(name, text, folder, corner))
+    if result["unsettled"] > SETTLED:
+        raise spice.BenchError(f"{name}: {result['unsettled']:.3f} degree of phase still to settle "
+                               f"at {LONG_STOP * 1e9:.0f} ns")
+    return result
 
 
 def sense_errors(results):
@@ -210,6 +273,10 @@ def sense_errors(results):
 def main():
     corner = spice.corner()
     table = probe(corner)
+
+    # The probes' operating point fails on some samples where the cases' does
+    # not, so the cases start again from the plain deck.
+    oscillator.first_retry = 0
     results = []
     for target in TARGETS:
         band, vtune, preset = pick(table, target)
@@ -242,6 +309,7 @@ def main():
     spice.figure("vbc_peak_v", max(r["vbc"] for r in results))
     spice.figure("swing_v", min(r["swing"] for r in results))
     spice.figure("unsettled_deg", max(r["unsettled"] for r in results))
+    spice.figure("stop_ns", max(r["stop"] for r in results) * 1e9)
     miss = max(r["miss"] for r in results)
     spice.figure("f_miss_mhz", miss / 1e6)
     spice.cpu_figure()

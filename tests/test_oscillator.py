@@ -103,3 +103,41 @@ def test_a_deck_that_never_converges_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: None)
     with pytest.raises(oscillator.spice.BenchError):
         oscillator.run("case", ".include header\n.option method=trap\nend\n", tmp_path)
+
+
+def test_the_nominal_retry_leaves_klu_out(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(name, text, folder):
+        decks.append(text)
+        if len(decks) == 1:
+            raise oscillator.spice.BenchError("Transient op failed")
+        return "done"
+
+    monkeypatch.setattr(oscillator, "first_retry", 0)
+    monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: ".nodeset v(a)=1")
+    deck = f".include header\n.option method=trap\n{oscillator.KLU}\n.nodeset v(b)=1\nend\n"
+    assert oscillator.run("case", deck, tmp_path, runner=fake_run) == "done"
+    assert oscillator.KLU in decks[0].splitlines()
+    assert oscillator.KLU not in decks[1].splitlines()
+    assert ".nodeset v(a)=1" in decks[1] and ".nodeset v(b)=1" not in decks[1]
+
+
+def test_a_retry_already_tried_is_left_out(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(name, text, folder):
+        tried.append(text.split(".option method=trap\n")[1].splitlines()[0])
+        return "done"
+
+    monkeypatch.setattr(oscillator, "first_retry", 0)
+    monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: None)
+    deck = ".include header\n.option method=trap\nend\n"
+    assert oscillator.run("case", deck, tmp_path, runner=fake_run, tried=("",)) == "done"
+    assert tried == [".option noopiter"]
+
+
+def test_klu_is_an_option_line():
+    corner = oscillator.spice.Corner("tt", "tt", 2.5, 1.2, 27, "", Path("h"), Path("n"), Path("."))
+    assert oscillator.KLU in oscillator.circuit(corner, 14, 1.25, klu=True)
+    assert oscillator.KLU not in oscillator.circuit(corner, 14, 1.25)

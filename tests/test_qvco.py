@@ -156,3 +156,31 @@ def test_a_missing_band_fails():
     del table[31]
     with pytest.raises(spice.BenchError):
         bands.figures(table)
+
+
+def test_a_case_pauses_each_window_up_to_the_long_stop():
+    stops = qvco.stops()
+    assert stops[0] == qvco.STOP and stops[-1] == qvco.LONG_STOP
+    assert np.all(np.diff(stops) > 0) and np.all(np.diff(stops) <= qvco.WINDOW + 1e-15)
+
+
+def quadrature(stop, frequency=3.7e9, lag=90.0, step=5e-12):
+    time = np.arange(0.0, stop + 3 * step, step)
+    angle = 2 * np.pi * frequency * time
+    wave = {node: np.zeros_like(time) for node in qvco.NODES}
+    wave["tank_ip"] = 0.2 * np.sin(angle)
+    wave["tank_in"] = -wave["tank_ip"]
+    wave["tank_qp"] = 0.2 * np.sin(angle - np.radians(lag))
+    wave["tank_qn"] = -wave["tank_qp"]
+    wave["sequence"] = np.full_like(time, 1.2)
+    return time, wave
+
+
+def test_the_phase_of_a_paused_run_is_read_up_to_its_stop():
+    corner = spice.Corner("tt", "tt", 2.5, 1.2, 27, "", Path("h"), Path("n"), Path("."))
+    time, wave = quadrature(9e-9)
+    result = qvco.analyse(time, wave, corner, 9e-9)
+    assert result["phase"] == pytest.approx(90.0, abs=0.05)
+    assert result["frequency"] == pytest.approx(3.7e9, rel=1e-3)
+    assert result["unsettled"] < qvco.SETTLED
+    assert result["sequence"] == 1.0
