@@ -46,9 +46,9 @@ The varactor bench drives tank I of qvco_core differentially at 3.775 GHz with t
 
 The bands bench runs every band code in one transient each, with vtune at the two window ends, the pump's window comparator thresholds of 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and the second from 3.4 to 3.9 ns. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. The reading at 1.9 V comes 0.4 ns after the step, while the AC-coupled terminals still follow it, so it lies below the settled frequency and the overlap reads low.
 
-The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in, for 12 ns. The run is repeated to 20 ns if the phase has not settled. The phase, frequency and device stress come from the last 1.5 ns, and sequence is the iq_buffer's output at the end. Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
+The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in. Each case is one transient in ngspice's pipe mode, paused at 9 ns and then after every further 1.5 ns until its phase has settled, at most to 20 ns. The phase, frequency and device stress come from the last 1.5 ns before the pause at which the case ends, and sequence is the iq_buffer's output there. stop_ns prints the latest end over the four cases. Where the first case of a channel end runs more than 20 MHz from its target, vtune moves once by the miss over the probes' tuning slope and the case runs again (Section 7, failure 22). Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
 
-Every case starts from the operating point of its own deck, with the tank kicked. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come, and unsettled_deg prints the largest such rest. At ss the phase decays with a time constant of about 3.5 ns from the start (sample 2, 3.70 GHz, 87.79 degree at 4.5 ns, 87.94 at 12 ns and 87.96 at 15 ns in the first run of Section 4, whose cases ran 16 ns).
+Every case starts from the operating point of its own deck, with the tank kicked. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come, and unsettled_deg prints the largest such rest. The probes and cases use ngspice's KLU solver, which gives the phase, frequency and peak Vce of the SPARSE solver to six digits in 13% less time (sample 1 at tt, 3.70 GHz, kick on tank_ip, 18.3 against 21.1 CPU-s for 12 ns). The nominal retry of Section 2 falls back to SPARSE, because KLU stops on a .nodeset of a net that has no diagonal element in its matrix (gap_sense of the bias feed). At ss the phase decays with a time constant of about 3.5 ns from the start (sample 2, 3.70 GHz, 87.79 degree at 4.5 ns, 87.94 at 12 ns and 87.96 at 15 ns in the first run of Section 4, whose cases ran 16 ns).
 
 ## 4. Results
 
