@@ -11,12 +11,12 @@ The measurements, the runs that give them and the model parameters they set are 
 | filter R, C1, C2 | admittance of circuits/loop_filter.spice, fitted by the model bench's filter_values | r, c1, c2 |
 | pump current at icp 4 | the model bench's pump deck with the bias block feeding the pump | icp_unit |
 | pump and varactor leakage | standby_leak.cir, an operating point with the pump and QVCO off, the bias on and vtune held at the lock voltage | leak |
-| divider delay | the divider deck at 3.7875 GHz with P = 14 and no judged counts, edges after the first | div_delay |
+| divider delay | the divider deck at 3.7875 GHz with P = 14, ended at 48 ns, the edges after the first | div_delay |
 | divider release latency | the same run, first edge after the release less 30 cycles and the delay | div_latency |
 | DTC code-0 delay and step | the loop bench's dtc_step | dtc_offset, dtc_lsb, the gain word |
 | lock band and its settled levels | oscillator.settled at 1.25 V on bands 4 and 24 for the guess, then the guess at 0.6, 1.25 and 1.9 V | tune_a0, tune_a1, tune_a2 |
-| settled Kv, instant share and time constant | tuning_step.response, a 20 mV step at the lock voltage | slope at the lock voltage, tune_share, tune_tau |
-| QVCO start after enable | the QVCO benches' deck at the lock voltage, started from its operating point with enable low, kicked 2 ns after the enable, 40 ns | t_start, start_shift, start_tau |
+| settled Kv, instant share and time constant | tuning_step.response, a 20 mV step at the lock voltage, read over 5 ns after the step | slope at the lock voltage, tune_share, tune_tau |
+| QVCO start after enable | the QVCO benches' deck at the lock voltage, started from its operating point with enable low, kicked 2 ns after the enable, 34 ns | t_start, start_shift, start_tau |
 
 The pump current at code 4 sets icp_unit as one eighth of it, since the model's Icp is icp_unit (4 + icp). The band is the one nearest 3.7875 GHz at 1.25 V. The bank adds capacitance in nearly equal steps, so 1/f^2 at 1.25 V is close to linear in code, and the step a code comes from bands 4 and 24. The guess moves by that step until it is the nearest code.
 
@@ -41,49 +41,53 @@ A case fails the bench if the logic raises calibration_fail, lock_lost or word_r
 
 ## 3. Release alignment
 
-The logic shortens the first count after a release by release_cycles oscillator periods. The bench asks for the latency of the logic's clock-to-output (100 ps), the divider's release latency and delay and the DTC's code-0 delay, in periods of the carrier. When that count exceeds the register's 15, it aims the first feedback edge one reference period later and takes N = 30.3 periods off. That edge is then the first one that the PFD sees after its enable, one cycle after the release. The register is programmed with the count held within 0 to 15, and both the asked-for and the programmed count are printed. A count outside the register's reach leaves the first feedback edge off the reference by the rest, which first_edge_ps shows.
+The logic shortens the first count after a release by release_cycles oscillator periods, and holds that count at 16 cycles when the shortening reaches past the held P (logic notes, Section 7.3). The bench asks for the latency of the logic's clock-to-output (100 ps), the divider's release latency and delay and the DTC's code-0 delay, in periods of the carrier. When that count exceeds the register's 15, it aims the first feedback edge one reference period later and takes N = 30.3 periods off. That edge is then the first one that the PFD sees after its enable, one cycle after the release. The register is programmed with the count held within 0 to 15, and both the asked-for and the programmed count are printed. first_edge_ps is the first feedback edge after the release and pfd_edge_ps the first one after the PFD is enabled, each against the nearest reference edge.
+
+One first count spans 16 to 16 + P periods, so it aligns only a latency that lies within 0 to P periods past a whole number of reference periods. The latencies at tt, ss and ff (31.5, 46.0 and 22.5 periods) lie 1.2, 15.7 and 22.5 periods past one, so with P = 14 at N = 30.3 only tt can be aligned, whatever the width of the register. The logic notes (Section 7.3) give the spread of the shortening over two or three counts that would reach every corner, and what it still needs.
 
 The window-edge case asks for one period more than the release that best aligns the wake case's first edge. Where that lies outside the register's reach, the case runs with the count held, and its first edge is no earlier than the wake case's.
 
 ## 4. Results
 
-The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ff and ss, working tree on top of commit 6884597 at tt and ff, and commit 2d99a17 at ss, each with the four-slice core and the re-centred filter). The block figures come from transistor runs on the schematic, relock and the case figures from the model with the logic co-simulated. Leakage is positive out of vtune, and a negative droop is a rise of vtune over the standby. The figures are given in the following table.
+The figures below are from the standby bench at 125 C (`signoff sim signoff/dryquadsynth.toml standby --corner tt`, likewise ss and ff, on commit 358fbb0 at tt and ss and on commit d35fdea at ff, which differs from it only in the QVCO bench's own decks). The block figures come from transistor runs on the schematic, relock and the case figures from the model with the logic co-simulated. Leakage is positive out of vtune, and a negative droop is a rise of vtune over the standby. The figures are given in the following table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, lock voltage (V) | 13, 1.092 | 10, 1.388 | 18, 1.171 |
 | settled frequency at 0.6, 1.25, 1.9 V (MHz) | 3755.70, 3798.69, 3849.65 | 3730.09, 3776.86, 3829.22 | 3754.28, 3792.44, 3836.91 |
 | slope of the settled fit at the lock voltage (MHz/V) | 69.1 | 78.0 | 62.3 |
-| settled Kv from the tuning step (MHz/V) | 66.5 | 78.4 | 54.4 |
-| instant share, time constant (ns) | 0.158, 0.391 | 0.125, 0.280 | 0.045, 0.342 |
+| settled Kv from the tuning step (MHz/V) | 67.4 | 79.9 | 55.4 |
+| instant share, time constant (ns) | 0.270, 0.522 | 0.265, 0.420 | 0.198, 0.490 |
 | pump current at icp 4 (uA) | 469.1 | 416.7 | 528.9 |
 | pump, varactor node leakage (nA) | -0.294, 0.010 | -0.209, 0.011 | -0.336, 0.010 |
 | filter R (kohm), C1, C2 (pF) | 9.08, 47.85, 3.18 | 9.98, 52.63, 3.49 | 8.17, 43.07, 2.86 |
-| divider delay (ps) | 454.7 | 571.2 | 376.8 |
+| divider delay (ps) | 454.7 | 570.8 | 376.8 |
 | first divider edge after the release (ns) | 15.48 | 19.06 | 13.29 |
 | divider release latency (ns) | 7.11 | 10.57 | 4.99 |
 | DTC code-0 delay (ps), step (ps) | 641, 0.417 | 898, 0.561 | 470, 0.302 |
-| QVCO start (ns), shift (ppm), time constant (ns) | 10, -2130, 4.88 | 12, -3421, 5.76 | 7, -1062, 4.18 |
-| start run's end against the target (ppm) | -1140 | -1470 | -976 |
+| QVCO start (ns), shift (ppm), time constant (ns) | 10, -2143, 4.80 | 12, -3420, 5.91 | 7, -1059, 4.22 |
+| start run's end against the target (ppm) | -1143 | -1448 | -975 |
 | gain word | 2530 | 1883 | 3498 |
 | release_cycles asked for, programmed | 1, 1 | 16, 15 | -8, 0 |
-| first feedback edge after the wake (ps) | 199.2 | -3629 | -1904 |
-| vtune droop over the standby (mV) | -0.52 | -0.36 | -0.69 |
-| longest tune_low after the wake (cycles) | 0 | 0 | 16.0 |
-| lock declared again after the wake (us) | 2.37 | 2.55 | 2.54 |
+| first feedback edge after the wake, first one after the PFD enable (ps) | 199.2, 199.2 | 603.2, 603.2 | -1904, -1904 |
+| vtune droop over the standby (mV) | -0.54 | -0.36 | -0.69 |
+| longest tune_low after the wake (cycles) | 0 | 0 | 15.2 |
+| lock declared again after the wake (us) | 2.37 | 2.37 | 2.53 |
 | swap before, after the wake | 0, 1 | 0, 1 | 0, 1 |
-| relock (us) | 1.666 | 2.842 | 1.922 |
-| window edge: release_cycles asked for, programmed | 3, 3 | 2, 2 | -6, 0 |
-| window edge: first feedback edge (ps) | -325.5 | 3773 | -1901 |
+| relock (us) | 1.666 | 2.058 | 1.922 |
+| window edge: release_cycles asked for, programmed | 3, 3 | 18, 15 | -6, 0 |
+| window edge: first feedback edge (ps) | -325.5 | 605.0 | -1901 |
 | window edge: droop (mV) | 30.1 | 30.1 | 30.1 |
-| window edge: longest tune_low after the wake (cycles) | 76.3 | 73.0 | 93.3 |
+| window edge: longest tune_low after the wake (cycles) | 76.3 | 39.3 | 90.3 |
 | window edge: swap before, after the wake | 0, 0 | 0, 0 | 0, 0 |
-| window edge: relock (us) | 1.930 | 2.778 | 2.570 |
-| relock_us (the worse) | 1.930 | 2.842 | 2.570 |
+| window edge: relock (us) | 1.930 | 1.914 | 2.538 |
+| relock_us (the worse) | 1.930 | 2.058 | 2.538 |
 
-No case raised a status bit, moved the band or left sequence at 0, and swap changed at the wake and held in the window-edge case at every corner. At ss the register holds 15 of the 16 periods asked for, so the first feedback edge leads by 3.6 ns, and at ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The window-edge case holds tune_low for 76 and 93 cycles after the wake at tt and ff, past the window rule's 64, and the band holds, as the rule is held from standby entry until lock is declared again.
+No case raised a status bit, moved the band or left sequence at 0, and swap changed at the wake and held in the window-edge case at every corner. At ss the register holds 15 of the 16 periods asked for and the first count is held at 16 cycles, so the first feedback edge lags by 603 ps. At ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The window-edge case holds tune_low for 76 and 90 cycles after the wake at tt and ff, past the window rule's 64, and the band holds, as the rule is held from standby entry until lock is declared again.
 
-The start run ends 976 to 1140 ppm below the target, at which the curve through the settled levels sits at the lock voltage. The settled levels, read 6 to 7 ns after their operating point, therefore lie above the frequency that the QVCO holds 40 ns after its enable. The shift that the model takes from the fit dies out long before the release, 256 ns after the wake.
+The tuning step is read over 5 ns after the step. Cut to 5 ns, the 15 ns records of the earlier runs (commit 1331336 at tt, the runs of the earlier figures at ss and ff) gave a settled Kv 1.4, 1.9 and 1.9% higher at tt, ss and ff, an instant share of 0.27 against 0.16 at tt, and a longer time constant, because a slower part of the response, which still moves the Kv by about 1% from 8 to 15 ns, is left out. relock moved from 1.930, 2.842 and 2.570 us to 1.930, 2.058 and 2.538 us, at ss mostly by the 16-cycle first count.
+
+The start run ends 975 to 1448 ppm below the target, at which the curve through the settled levels sits at the lock voltage. The settled levels, read 6 to 7 ns after their operating point, therefore lie above the frequency that the QVCO holds 34 ns after its enable. The same runs cut at 32, 35 and 40 ns gave start time constants within 0.4 ns and shifts within 20 ppm of each other at every corner, and at 30 ns the ss fit was undecided. The shift that the model takes from the fit dies out long before the release, 256 ns after the wake.
 
 ## 5. Run times
 
@@ -91,20 +95,24 @@ The CPU time of each stage of the bench is given in the following table, in seco
 
 | Stage | tt | ss | ff |
 |---|---|---|---|
-| filter, pump, divider and DTC runs | 76.1 | 82.0 | 82.9 |
-| settled levels (five runs) | 82.2 | 67.2 | 88.8 |
-| tuning step | 80.8 | 64.3 | 81.7 |
-| leakage and QVCO start | 98.9 | 68.8 | 79.4 |
-| logic build | 10.4 | 7.9 | 8.3 |
-| two model runs | 56.1 | 53.5 | 52.2 |
-| bench (cpu_s) | 404.7 | 347.6 | 393.6 |
+| filter, pump, divider and DTC runs | 58.5 | 62.4 | 56.7 |
+| settled levels (five runs) | 61.6 | 65.8 | 65.8 |
+| tuning step | 31.3 | 30.9 | 33.8 |
+| leakage and QVCO start | 53.1 | 55.1 | 52.3 |
+| logic build | 7.5 | 7.6 | 7.6 |
+| two model runs | 48.8 | 48.2 | 49.4 |
+| bench (cpu_s) | 260.8 | 270.0 | 265.6 |
+| user and system time of the signoff sim command | 262.2 | 271.8 | 266.9 |
 
-The bench takes 5.8 to 6.7 CPU-minutes a corner, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements). The QVCO runs take the most, about 250 s for the five settled levels, the tuning step and the 40 ns start run.
+The bench takes 4.4 to 4.5 CPU-minutes a corner, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements), and 5.8 to 6.7 before. The divider run ends at 48 ns in place of 65.6 ns, the tuning step reads 5 ns after the step in place of 15 ns, and the start run lasts 34 ns in place of 40 ns. On commit 1331336 the same bench took 304.9 CPU-seconds at tt (user and system time), with 53 s in the divider run, 57 s in the tuning step and 57 s in the start run.
 
 ## 6. Design failures
 
-1. With the divider's release latency measured at the corner, the wake alignment needs more than the 4-bit release_cycles register can hold. The divider's first edge comes 13.3 to 19.1 ns after its release at 125 C, because the CML tails and the converter bias settle first (divider notes), which is 5.0 to 10.6 ns more than a count and the delay. At tt the count asked for is 31.5 periods, so the edge is aimed one reference period later with 1 period off. At ff it asks for 22.5 periods, which lies between the reaches of one and two reference periods, so the register holds 0 and the first feedback edge leads the reference by 1.9 ns. The loop still relocks within the row at ff. At ss the model first refused the latency of 10.57 ns, because its range of div_latency ended at 10 ns; the range now ends at 50 ns, and at ss the register holds 15 of the 16 periods asked for, so the first feedback edge leads by 3.6 ns and relock reads 2.842 us. The alignment needs a wider release register, a release that starts the divider a fixed number of cycles early, or a divider that starts within a few nanoseconds.
+1. With the divider's release latency measured at the corner, the wake alignment needs more than one first count can give. The divider's first edge comes 13.3 to 19.1 ns after its release at 125 C, because the CML tails and the converter bias settle first (divider notes), which is 5.0 to 10.6 ns more than a count and the delay. At tt the count asked for is 31.5 periods, so the edge is aimed one reference period later with 1 period off. At ff it asks for 22.5 periods, which lies between the reaches of one and two reference periods, so the register holds 0 and the first feedback edge leads the reference by 1.9 ns. The loop still relocks within the row at ff. At ss the model first refused the latency of 10.57 ns, because its range of div_latency ended at 10 ns; the range now ends at 50 ns. A first count spans 16 to 16 + P periods, so no width of release_cycles and no choice of the releasing reference edge reaches ss and ff (Section 3). The alignment needs the shortening spread over the counts before the PFD enable, with a later enable as an option (logic notes, Section 7.3), or a divider that starts within a few nanoseconds.
 2. At ff on the three-slice core, with the logic built for the tt gain word (2464 against the 3498 of a 0.302 ps DTC step), the DTC cancelled about 70% of the quantization, and after the wake the frequency wandered by up to 20 ppm over 250 ns windows with the phase error moving by 30 ps. relock was not reached within 4 us. The logic is now built with the gain word of the measured step, and ff relocks in 2.03 us.
 3. The bench ran 4 us after the release, so a relock later than about 3.2 us could not be decided (the 1 us hold would not fit). It now runs 5 us.
 4. On the three-slice core the slope of the three-level settled fit at the lock voltage read 75.4, 56.0 and 72.5 MHz/V at tt, ss and ff, against 85.9, 74.5 and 89.2 MHz/V from the tuning step there, because the varactor's curve is not a parabola in 1/f^2 over the whole window. The curve is turned about the lock point to the tuning step's Kv.
 5. A QVCO started from its standby operating point by stepping its enable, with the kicks 50 ps or 2 ns later, did not start within 30 ns on the three-slice core at tt, because its tail current was still rising 30 ns after the enable (tail_i 1.87 V falling to 1.39 V). The start run waited for the four-slice core, whose bias settles after an enable, and is in the bench with that core.
+6. At ss the register held 15 of the 16 periods asked for, and with the residue's extra period the logic's p wrapped below zero, so the first count ran 30 cycles and the first feedback edge led by 3.6 ns (relock 2.842 us, commit 2d99a17). The logic now holds that count at 16 cycles (logic notes, Section 8), and at ss the edge lags by 603 ps and relock reads 2.058 us.
+7. Read 2 ns after the operating point over 0.5 ns, as the model bench reads them, the end bands put the guess at band 14 at tt, where band 13 is nearest, because the frequency read at 2 to 2.5 ns lies about 11 MHz, 0.4 of a band step, above the one read at 6 to 7 ns. The settled levels of band 14 were run for nothing, which cost 35 CPU-seconds against the 15 that the short reads saved (standby bench at tt, working tree on top of commit 1331336). The end bands are read settled again.
+8. With the divider run's step raised from 5 to 10 ps, the run took 24 in place of 39 CPU-seconds at tt and the delay moved by 0.9 ps at tt and 6 ps at ss, but at ff ngspice stopped with a time step too small 7.3 ns into the run, at an npn of the first cell's clock buffer (commit 028891d). The run is back at the deck's 5 ps.
