@@ -270,7 +270,7 @@ Scenario 9 serves the standby bench. In the first cycle after reset the wrapper 
 - With the reference from a d_source of exact edges, the cold start on the model chose band 13 for 3.7875 GHz where band 14 is nearer. The wrapper's print of each search count showed 2037 and 2041 for band 14 and 2052 and 2050 for band 13, while the model's divided net held 2044 and 2059 edges over the same windows, so the logic's edge counter missed 3 to 9 edges a window. The same deck with the reference from a 1 ps pulse source through an adc_bridge counted 2044 and 2059 exactly, and chose band 14. The cause inside d_cosim was not traced. The logic bench keeps the pulse source. The standby bench keeps the d_source, because it runs no band search and in lock the divided edge sits near the rising reference edge, where no edge was missed (no loss of lock was raised in any standby run), and because the pulse source's breakpoints cost it about 25 CPU-seconds a run.
 - The first feedback edge after a wake landed 352 ps late on the model at every corner, and 355 ps in the standby test of the behavioural model, against one oscillator period (264 ps). There were two causes. The bench rounded release_cycles from a first count at N, which gave 5 where the release latency is 5.7 periods (6.1 with the logic's 100 ps clock-to-output time). And the held P and its code span N plus the residue of the count before, so with a fixed release_cycles the edge moved with the residue held at standby by up to one period. With release_cycles at 6 and the old logic, standby times stepped over six reference cycles (the behavioural test's tuning, 2 us of standby, working tree on top of commit 1b96bc6) put the edge between 66 and 256 ps. The logic now takes one more period off the first count when the residue shown at the release is at least one half, and the bench sets release_cycles to the latency of the logic, divider and DTC at code 0, rounded to whole periods. The same six runs then read -100 to 140 ps. In control_tb.sv the standby cases now check the first feedback edge against the plant's latency. With the old logic the edge came 238 ps late in the standby case and 160 ps late in the two window cases (three listed misses), and with the new logic 26 and 104 ps early.
 
-- At ss the standby bench asked for release_cycles 16 and the register held 15. With a held P of 14 and the residue's extra period, p - 15 - 1 wrapped to 14, so the first count ran 30 cycles instead of 16 and the first feedback edge came 3.6 ns before a reference edge (standby bench at ss, working tree on top of commit 2d99a17). p is now held at 0 when the shortening reaches past it, and the standby_release_past_p case of control_tb.sv checks the 16-cycle first count with release_cycles at 15. With the old logic that case read the first feedback edge 1526.5 ps after the reference edge against 2487.5 ps before it expected, a first count of 31 cycles (one listed miss, logic bench on the working tree on top of commit c3f9774), and with the new logic -2433.9 ps, inside the DTC code's period (0 misses in 168 checks, 145.4 CPU-seconds, same tree). The standby bench at ss now reads the first feedback edge 603 ps late and relock 2.058 us, against 2.842 us before (standby notes, Section 4).
+- At ss the standby bench asked for release_cycles 16 and the register held 15. With a held P of 14 and the residue's extra period, p - 15 - 1 wrapped to 14, so the first count ran 30 cycles instead of 16 and the first feedback edge came 3.6 ns before a reference edge (standby bench at ss, working tree on top of commit 2d99a17). p is now held at 0 when the shortening reaches past it, and the standby_release_past_p case of control_tb.sv checks the 16-cycle first count with release_cycles at 15. With the old logic that case read the first feedback edge 1526.5 ps after the reference edge against 2487.5 ps before it expected, a first count of 31 cycles (one listed miss, logic bench on the RTL and benches of commit c3f9774 with the old line of p), and with the new logic -2433.9 ps, inside the DTC code's period (0 misses in 168 checks, 145.4 CPU-seconds, commit c3f9774). The standby bench at ss now reads the first feedback edge 603 ps late and relock 2.058 us, against 2.842 us before (standby notes, Section 4).
 
 ## 9. Logic bench
 
