@@ -50,8 +50,10 @@ LEVELS      = (0.6, 1.25, 1.9)            # window ends and the preset
 ENDS        = (4, 24)                     # bands that set the first guess
 ENABLE_AT   = 20e-12                      # QVCO enable in the start run
 KICK_AT     = 2e-9                        # start kicks, once the core's tails conduct
-START_STOP  = 40e-9                       # room for three 9 ns time constants after the start
+START_STOP  = 34e-9                       # three 6 ns time constants after a 12 ns start
 START_SLICE = 1e-9                        # window of each frequency and swing reading
+RECORDS     = (5e-9, 15e-9, 60e-9)        # tuning step records, ten of the 0.4 ns tau first
+DIVIDER_END = 48e-9                       # three edges after the first at the slowest corner
 
 
 # ==============================================================================
@@ -71,12 +73,34 @@ def leakage(corner, vlock, folder):
 def divider_timing(corner, folder):
     """Divider delay, release latency and first edge after the release, from one run.
 
-    The loop bench's divider delay run with no judged counts, the shortest
-    that the divider deck gives, which still holds six edges after the first.
+    The loop bench's divider delay deck at P = 14, ended three edges after the
+    first one at the slowest corner.
     """
-    table, half, delay = loop.divider_run(corner, folder, counts=0)
+    body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=0)
+    body, found = re.subn(r"^\.tran .*$", f".tran {divider.STEP} {DIVIDER_END:.4e} 0 {divider.STEP}",
+                          body, flags=re.MULTILINE)
+    if found != 1:
+        raise spice.BenchError("the divider deck holds no single .tran line")
+    text = spice.deck("* divider release and delay", body, corner, levels=("divider.spice",))
+    spice.run("divider", text, folder)
+    table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
+    half = corner.vdd_cmos / 2
+    delay = divider_delay(table, half)
     latency, first = release_latency(table, half, delay)
     return delay, latency, first
+
+
+def divider_delay(table, half):
+    """Mean time from the oscillator edge that ends a count to the div edge, after the first."""
+    t = table[:, 0]
+    wave = {name: table[:, 2 * i + 1] for i, name in enumerate(divider.SIGNALS)}
+    div = measure.crossings(t, wave["v(div)"], half, 1)
+    div = div[div > divider.RELEASE][1:]
+    if div.size < 2:
+        raise spice.BenchError(f"only {div.size} div edges after the first")
+    counted = divider.trace(t, wave, div, half)
+    mod1 = divider.last_before(measure.crossings(t, wave["v(xdut.mod1)"], half, 1), div)
+    return float(np.mean(mod1 - counted))
 
 
 def release_latency(table, half, delay):
@@ -379,11 +403,18 @@ def wake_run(values, band, vlock, folder, early=0, sleep=SLEEP, standby=STANDBY,
     if not held or not freed:
         raise spice.BenchError("loop_enable did not fall at standby and rise after the wake")
     asleep = np.count_nonzero((up > held[0]) & (up < freed[0]))
+
+    # the first feedback edge that the PFD sees after its enable
+    seen = fb[fb > freed[0]]
+    if seen.size == 0:
+        raise spice.BenchError("no feedback edge after the PFD enable")
+    seen_error = seen[0] - ref[np.argmin(np.abs(ref - seen[0]))]
     droop = measured(text, "vtune_sleep") - measured(text, "vtune_wake")
     for name in ("swap", "sequence"):
         if name not in changes:
             raise spice.BenchError(f"{name} was not recorded")
     return {"relock_us": 1e6 * relock, "first_edge_ps": 1e12 * first_error,
+            "pfd_edge_ps": 1e12 * seen_error,
             "up_in_standby": asleep, "droop_mv": 1e3 * droop,
             "tune_low_cycles": longest_high(changes.get("tune_low", []), wake, stop) / PERIOD,
             "lock_before_standby_us": 1e6 * locked[0],
@@ -454,7 +485,7 @@ def main():
         spice.figure(f"f_settled_{round(1e3 * level)}mv_mhz", 1e-6 * f, digits=7)
     spice.figure("kv_settled_fit_mhz_v", 1e-6 * kv_at(fitted, band, vlock))
     print(f"cpu {own_cpu():.1f} s after the settled levels")
-    response = tuning_step.response(corner, band, vlock, folder / "step")
+    response = tuning_step.response(corner, band, vlock, folder / "step", records=RECORDS)
     tune = through_lock(fitted, band, vlock, response["kv"])
     spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
     spice.figure("tune_share", response["share"])
@@ -502,9 +533,9 @@ def main():
     raised = []
     cases = (("", normal), ("g3_", edge_case))
     for name, case in cases:
-        for key in ("lock_before_standby_us", "first_edge_ps", "up_in_standby", "droop_mv",
-                    "tune_low_cycles", "lock_again_us", "calibration_fail", "lock_lost",
-                    "word_refused", "band_after_wake", "swap_before", "swap_after",
+        for key in ("lock_before_standby_us", "first_edge_ps", "pfd_edge_ps", "up_in_standby",
+                    "droop_mv", "tune_low_cycles", "lock_again_us", "calibration_fail",
+                    "lock_lost", "word_refused", "band_after_wake", "swap_before", "swap_after",
                     "sequence_after", "release_wanted", "release_used"):
             if np.isfinite(case[key]):
                 spice.figure(name + key, case[key])
