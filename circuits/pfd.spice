@@ -142,8 +142,12 @@ Xw_early  early  vss cparasitic c=10f  ; 60 um to the logic
 * Edge flip-flop: set on the rising clock, cleared by reset
 * ==============================================================================
 
-* x and qb hold by charge between events. Leakage at the ss corner and
-* 125 C is below 1 nA per um, which moves them by millivolts in a period.
+* x holds by charge between events. Leakage at the ss corner and 125 C is
+* below 1 nA per um, which moves it by millivolts in a period. qb has a weak
+* keeper, because once x precharges qb shares its charge with stack, and
+* without it qb sat 0.23 V lower when clk fell during reset than after it.
+* The fb side, whose pulses end inside reset, then fired 16 to 26 ps sooner
+* than the ref side.
 
 .subckt pfd_edge clk reset q qb vdd vss
 XMpre_r  mid   reset vdd   vdd sg13_lv_pmos w=1.0u l=0.13u      as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; precharge, blocked in reset
@@ -153,5 +157,6 @@ XMset_p  qb    x     vdd   vdd sg13_lv_pmos w=2.0u l=0.13u      as=0.68p ad=0.68
 XMset_n1 qb    x     stack vss sg13_lv_nmos w=3.0u l=0.13u      as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; edge path, one stage to qb
 XMset_n2 stack clk   vss   vss sg13_lv_nmos w=3.0u l=0.13u      as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; edge path, one stage to qb
 XMout_p  q     qb    vdd   vdd sg13_lv_pmos w=8.0u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; hv kick gate and the up_b inverter, about 130 fF
+XMkeep   qb    q     vdd   vdd sg13_lv_pmos w=0.3u l=1.0u       as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; restores qb after the charge it shares with stack
 XMout_n  q     qb    vss   vss sg13_lv_nmos w=4.0u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; hv kick gate and the up_b inverter, about 130 fF
 .ends pfd_edge
