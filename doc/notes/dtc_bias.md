@@ -15,7 +15,8 @@ the delay are linear in code to first order at every corner.
 
 A threshold detector with positive feedback (an nmos stack whose middle node is
 pulled to the rail by a pmos driven from the output) trips near 0.85 V and an
-inverter restores the edge for the PFD. Two effects bend the delay curve. The
+inverter of the kit's sg13g2_buf_4 output size restores the edge for the PFD, so the
+fb edge at the PFD is about as steep as the reference's through its kit buffer. Two effects bend the delay curve. The
 detector delay grows with the square root of the ramp capacitance (about 0.9% of
 range with a plain inverter, 0.2% with the feedback detector), and every on unit
 lags the ramp through its pull-up. The lag term has the opposite curvature, so
@@ -174,6 +175,19 @@ The following failures were met on the way, each with its cause and fix.
     before the detector had tripped at high codes. A keeper now holds x low
     until trip falls, and the pull-up of x waits for it. The DTC bench at tt
     gives the figures above after this change (CPU 220 s).
+13. The loop's settling run locked with fb 11 to 21 ps ahead of ref, while
+    the pump's zero-charge point lay within 3 ps of zero. The output inverter
+    had the size of an sg13g2_inv_1, so fb rose in 121 ps (10 to 90%) at tt
+    against 80 ps for the reference, and the PFD's fb flip-flop fired 18 ps
+    later after the 0.6 V crossing than with a kit buffer on fb (22 ps at ss,
+    8.5 ps at ff; PFD, pump, bias and DTC in short runs outside the benches,
+    schematic). The inverter now has the sg13g2_buf_4 output stage, which left
+    1.7, -1.3 and -1.5 ps at tt, ss and ff. The DTC bench at tt then read
+    range_ps 450.1, lsb_ps 0.4403, inl_ps 0.362, dnl_lsb 0.103, offset_ps
+    640.3, power_uw 98.7 and history_ps 0.096 (`signoff sim`, working tree on
+    top of commit 1331336, schematic, 207 CPU-s), against 441.2, 0.4316,
+    0.294, 0.127, 634.2, 96.2 and 0.143 before. The model's spur bench at tt
+    read -40.48 dBc on the same tree (row frac_spur_design).
 
 ## 6. Open points
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The PFD is a pair of edge flip-flops with a reset path, held reset while enable is low. Each flip-flop is a precharged stage that clears in three steps and holds x and qb by charge between events. Lv leakage at the ss corner and 125 C is below 1 nA per um, which moves those nodes by millivolts in a reference period, so the flip-flop has no keepers. The flip-flop outputs drive the pump kicks directly, and up_b and dn_b are one inverter later. The reset path starts with a NAND of two stacks in opposite order, so up and dn load it alike and the pulse does not depend on which edge came last. Two long-channel stages stretch the reset pulse to about 0.6 ns, because the pump's sg13_hv latch needs that long to flip both ways.
+The PFD is a pair of edge flip-flops with a reset path, held reset while enable is low. Each flip-flop is a precharged stage that clears in three steps and holds x by charge between events. Lv leakage at the ss corner and 125 C is below 1 nA per um, which moves that node by millivolts in a reference period. qb has a weak keeper (0.3/1.0 um pmos gated by q), because qb shares its charge with the stack node once x precharges, and how much it keeps depends on whether clk fell inside reset (failure 25). The flip-flop outputs drive the pump kicks directly, and up_b and dn_b are one inverter later. The reset path starts with a NAND of two stacks in opposite order, so up and dn load it alike and the pulse does not depend on which edge came last. Two long-channel stages stretch the reset pulse to about 0.6 ns, because the pump's sg13_hv latch needs that long to flip both ways.
 
 The arbiter is a cross-coupled NAND mutual-exclusion element with a metastability filter. Its inputs come from the flip-flops, so it judges the same edges the pump sees, and the open signal holds both inputs asserted until the flip-flops have cleared and then releases them together. Two inverters isolate the hold latch from the filter, and two pull-ups overpower a weak latch that drives early. The ref input carries a binary trim bank, one switch and one gate load per bit, each a single fingered device. The fb input carries the same 15 units with 8.5 of them on, through one eight-unit and one half-unit switch. The half unit centres the trim reach on the spread of the pump's zero-charge points over both window ends and the three corners with 2% mismatch either way (Section 4). The NAND that drives each side reaches its bank and the arbiter input through a 3 kohm rppd resistor, which sets most of the step, so a unit is about 2.8 ps at tt, 3.0 ps at ss and 2.6 ps at ff.
 
@@ -68,6 +68,8 @@ The figures below come from `signoff sim` runs of the pfd bench at each corner (
 | trim_margin_low_ps / trim_margin_high_ps | 4.33 / 2.71 | 2.82 / 9.53 | 4.37 / 4.02 |
 | trim_margin_ps | 2.71 | 2.82 | 4.02 |
 | cpu_s (one core) | 148.4 | 118.2 | 131.8 |
+
+With the keeper on qb (failure 25) and the DTC's new output stage the pfd bench read trim_margin_ps 2.798, 3.288 and 4.088 at tt, ss and ff, trim_low_ps -22.88, -24.88 and -21.38 and trim_high_ps 19.38, 21.38 and 17.88, with every zero-charge point within 0.5 ps of the table above (`signoff sim`, working tree on top of commit 1331336, schematic, 119, 110 and 130 CPU-s).
 
 Near lock the up and dn pulses are about 630 ps wide and the reset pulse about 575 ps (tt, a short PFD and pump run outside the benches, schematic, previous pump). With the previous blocks the pfd bench took 9.3 min and the chargepump bench 1.7 min at tt.
 
@@ -189,3 +191,4 @@ The following failures were met on the way, each with its cause and fix.
 22. After the pump change the zeros with 2% either way still spread over about 31 ps at ff, where the trim spanned 30 ps. With the fb bank at 8.5 units on, a load 0.26 um long in place of 0.2 um raised the step by 10% and left 0.53 ps at ff. A load 0.34 um long (23% more step) gave 2.50 ps at ff, and was then replaced (failure 24).
 23. With the planted fault at tt the zero with down 2% strong at 0.6 V lay on the skew shared by two sweeps. Its charge read -0.9 fC as the last cycle of one sweep and +0.3 fC as the first of the next, so the bench moved back and forth and stopped with no figure. Two sweeps that point at each other are now fitted together (Section 6).
 24. The 0.34 um loads raised the local trim step at ss to 3.8 ps, and the model's spur bench read -35.53 dBc at ss, over the specification's -36 dBc, where the previous PFD read -39.03 dBc. The step followed the NAND's drive, 1.6 times larger at ss than at ff, so no one load size gave both the reach at ff and the step at ss. A 3 kohm rppd resistor between each NAND and its bank now sets most of the step, with half-width units and 0.2 um loads. The step is 2.6 ps at ff and 3.0 ps at ss, the reach holds at every corner, and the spur bench reads -38.12 dBc at ss.
+25. In the loop bench's ten cycles on transistors the pump's net charge was zero with fb about 20 ps behind ref at ff, while the settling run, whose behavioural divided edge stays high for about 2 ns, locked with fb 11 ps ahead. The real divider's pulse, and so fb's, ends within 0.8 ns, inside the PFD's reset pulse. The flip-flop then precharged x only after reset ended, and qb, floating once x was high, shared its charge with the stack node and sat at 1.01 V at ff against 1.24 V when clk fell after reset. The fb flip-flop fired 16 to 26 ps sooner than the ref flip-flop, whose clock always falls 4 ns after its edge (PFD, pump, bias and DTC in short runs with fb pulses of 0.4 to 3.9 ns, outside the benches, schematic). A 0.3/1.0 um pmos keeper on qb, gated by q, restores qb before every edge. The two sides then differ by at most 1.5 ps at tt, 5.1 ps at ss and 3.2 ps at ff over that range of pulse widths, and each fires about 9 ps later than before.
