@@ -158,12 +158,14 @@ def deck(corner, title, lines, control):
 
 
 # ngspice sometimes meets a NaN in the first Newton step of the operating point
-# (the npn13G2 self-heating node) and then fails it, whatever the options.
-# Which mismatch samples fail moves with every change of the netlist, since
-# each instance draws from the same stream. The same deck without mismatch
-# converges, and its solution, given to every net by .nodeset, starts Newton
-# close enough to converge, so that is the first retry. The options follow.
-RETRIES = ("", "nominal", ".option noopiter", ".option gmin=1e-10", ".option rshunt=1e12")
+# (the npn13G2 self-heating node) and then fails it. Which mismatch samples
+# fail moves with every change of the netlist, since each instance draws from
+# the same stream. A 1 Tohm shunt on every net mostly converges in the time of
+# a plain operating point, so it is the first retry. The same deck without
+# mismatch always has, and its solution, given to every net by .nodeset,
+# starts Newton close enough to converge, but that operating point takes
+# four times as long, so it comes second. The other options follow.
+RETRIES = ("", ".option rshunt=1e12", "nominal", ".option noopiter", ".option gmin=1e-10")
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 NODESET_LINE = 8                 # nets a .nodeset line
 

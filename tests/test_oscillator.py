@@ -88,7 +88,7 @@ def test_the_retry_that_converged_goes_first_next_time(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: None)
     deck = ".include header\n.option method=trap\nend\n"
     assert oscillator.run("case", deck, tmp_path) == "done"
-    assert tried == ["", ".option noopiter", ".option gmin=1e-10"]
+    assert tried == ["", ".option rshunt=1e12", ".option noopiter", ".option gmin=1e-10"]
     tried.clear()
     assert oscillator.run("case", deck, tmp_path) == "done"
     assert tried == [".option gmin=1e-10"]
@@ -110,7 +110,7 @@ def test_the_nominal_retry_leaves_klu_out(monkeypatch, tmp_path):
 
     def fake_run(name, text, folder):
         decks.append(text)
-        if len(decks) == 1:
+        if ".nodeset v(a)=1" not in text:
             raise oscillator.spice.BenchError("Transient op failed")
         return "done"
 
@@ -118,9 +118,9 @@ def test_the_nominal_retry_leaves_klu_out(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: ".nodeset v(a)=1")
     deck = f".include header\n.option method=trap\n{oscillator.KLU}\n.nodeset v(b)=1\nend\n"
     assert oscillator.run("case", deck, tmp_path, runner=fake_run) == "done"
-    assert oscillator.KLU in decks[0].splitlines()
-    assert oscillator.KLU not in decks[1].splitlines()
-    assert ".nodeset v(a)=1" in decks[1] and ".nodeset v(b)=1" not in decks[1]
+    assert all(oscillator.KLU in text.splitlines() for text in decks[:-1])
+    assert oscillator.KLU not in decks[-1].splitlines()
+    assert ".nodeset v(b)=1" not in decks[-1]
 
 
 def test_a_retry_already_tried_is_left_out(monkeypatch, tmp_path):
@@ -134,7 +134,7 @@ def test_a_retry_already_tried_is_left_out(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: None)
     deck = ".include header\n.option method=trap\nend\n"
     assert oscillator.run("case", deck, tmp_path, runner=fake_run, tried=("",)) == "done"
-    assert tried == [".option noopiter"]
+    assert tried == [".option rshunt=1e12"]
 
 
 def test_klu_is_an_option_line():
