@@ -25,7 +25,7 @@ The ports of qvco_core and qvco are those of the architecture's block table. The
 | rppd | 53 | 57 |
 | cap_cmim | 48 | 51 |
 
-The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails with every option tried (Section 7, failure 19). The same deck with the kit's mismatch libraries swapped for the nominal ones converges, so the benches' first retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges. The options `noopiter`, gmin at 1e-10 and a 1 Tohm shunt on every node follow.
+The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails (Section 7, failure 20). The benches' first retry puts a 1 Tohm shunt on every node, which converges most such decks in the time of a plain operating point. The same deck with the kit's mismatch libraries swapped for the nominal ones has converged in every case run so far, so the second retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges, though in four times the time. The options `noopiter` and gmin at 1e-10 follow.
 
 The tail currents follow the band code as listed below, each from the 200 uA of bias_tail. The varactor strings and the bias_k follower add 0.54 mA from vdd (1.35 mW at 2.5 V) in every band.
 
@@ -93,6 +93,23 @@ The iq_error row, missed at ss by the three-slice core (3.28 degree, sample 7), 
 
 The qvco bench at tt gives the following figures over its 10 samples (signoff sim, schematic, commit 2cc0864 for samples 1 to 5 and 7 to 9; samples 6 and 10 stopped on a retry that wrote into a folder not yet made, fixed in the next commit, and were run again outside signoff with their signoff headers). The channel ends fall on band 17 or 18 and band 12. iq_error_deg reads 0.04 to 1.32 degree (sample 7), sense_errors 0, vce_peak_v 1.525 to 1.541 V, unsettled_deg at most 0.04 degree and f_miss_mhz 15.5 to 17.8 MHz, against the bench's own limit of 20 MHz. A sample took 133 to 184 s of CPU time, 26.1 CPU-minutes in all. The qvco bench was not run at ff on this core.
 
+The paused cases of Section 3 give the figures below over the ten samples of each corner (signoff sim, schematic, one corner at a time with three samples at once). The tt run is commit 1c457ca, whose retries tried the nominal operating point before the 1 Tohm shunt, and the ss and ff runs are commit e05654b. CPU time is the sum of cpu_s over the samples, and the command's own user and system time by /usr/bin/time is given beside it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| iq_error_deg, worst (sample) | 1.304 (7) | 1.529 (6) | 1.092 (7) |
+| sense_errors | 0 | 0 | 0 |
+| vce_peak_v, worst | 1.541 | 1.536 | 1.536 |
+| unsettled_deg, worst | 0.093 | 0.084 | 0.086 |
+| stop_ns, latest | 10.5 | 10.5 | 12 |
+| f_miss_mhz, worst | 16.9 | 10.9 | 19.95 |
+| channel ends moved by tuning_slope | 0 | 0 | 3 samples (3.85 GHz) |
+| cpu_s of a sample | 75 to 128 | 73 to 226 | 95 to 234 |
+| CPU time, sum of cpu_s | 883 s (14.7 min) | 1001 s (16.7 min) | 1267 s (21.1 min) |
+| CPU time, whole command | 886 s | 1004 s | 1270 s |
+
+Eight of the ten samples at tt and seven at ss took 73 to 85 s, and at ff the samples without a retry or a move of vtune took 95 to 111 s. The rest lost their time to failed operating points, most of it to the nominal retry, whose .nodeset operating point takes about 11 s where a plain one takes 2 s (ss sample 3 needed it in all six decks, 226 s). At tt the bench takes 26% less CPU time than before the change on the same quiet machine (commit 1331336, 1195 s for the command, 102 to 173 s a sample), and its worst iq_error_deg, 1.304 against 1.318 degree on the same sample, moved by 0.014 degree. The ss run takes less than half the 35.2 CPU-minutes of the earlier ss run above, which ran on an older core and a busier machine. The architecture's 13 CPU-minutes a corner is missed by 1.7 minutes at tt, 3.7 at ss and 8.1 at ff. At ff the 3.85 GHz cases of seven samples ran 19 to 20 MHz below the target, just inside the bench's 20 MHz, and three samples ran one case again after the move of vtune (failure 22), so the probes' early reading still costs a case there.
+
 ### Time step of the qvco bench
 
 The step was halved on the worst case at ss, sample 6 at 3.70 GHz (band 13, vtune 1.445 V), kick on tank_ip, 20 ns, in a run of the bench's own deck outside signoff with that sample's signoff header (schematic, core of commit 2cc0864). The table gives the phase over the last 1.5 ns.
@@ -157,6 +174,8 @@ The following failures were met in the order given. Each was seen in simulation 
 21. A 40 kohm rppd from each tail to vss held the tails near their running level in standby and halved the step that enable puts on the couple nodes, but it was removed while the operating point of sample 9 was chased (failure 20) and was not put back.
 
 22. In a qvco bench run at ff over ten samples on the four-slice core (`signoff sim ... qvco --corner ff`, schematic, commit 2d99a17), seven samples stopped on the bench's own check, because their 3.85 GHz cases ran 20.1 to 21.0 MHz below the target (3829 MHz on band 17 at 1.152 V). The probes are read 3 to 4.5 ns after the start, before the bias has settled, so the vtune they give is low at ff. Where the first case of a channel end misses by more than 20 MHz, the bench now moves vtune once by the miss over the probes' slope (tuning_slope) and runs that case again, and the other sense starts at the new vtune. In the same run on three samples (working tree on top of commit 69a7eca) the 3.85 GHz cases read 3848 to 3865 MHz after the move, f_miss_mhz 17.1 to 18.3 (set by the 3.70 GHz cases, which were not moved), iq_error_deg at most 0.44 and 170 to 208 CPU-s a sample. The other samples of the first run read iq_error_deg at most 1.26, vce_peak_v at most 1.536 V and no sense error, figures printed before the check stopped them.
+
+23. The qvco bench took 102 to 173 CPU-s a sample at tt (signoff sim, schematic, commit 1331336), against 78 s a sample that the architecture, Section 7, aims at. In a sample without retries the two probes took 23 s and each of the four 12 ns cases 21 s, of which about 2 s went to the operating point (dynamic gmin stepping after a singular first Newton step) and 0.7 s to parsing. Two samples took 172 s. In each the probe of band 4 failed its operating point, the plain deck of that band then ran once more, and the nominal retry, which then stayed first, slowed every case by its 11 s .nodeset operating point, though the plain case decks converge (sample 10, 3.70 GHz, kick on tank_ip, the same phase to 0.001 degree in 21 instead of 28 CPU-s). The bench now solves with KLU, pauses each case from 9 ns instead of running it to 12 ns and again to 20 ns, starts the cases from the plain deck after the probes, leaves out a retry that a plateau run has already failed on, and tries the 1 Tohm shunt before the nominal operating point (it converged both case decks of the tt run of commit 1c457ca that needed the nominal retry). Over the cases of the tt run of commit 1331336, the phase read from 7.5 to 9 ns differs by at most 0.038 degree from that read from 10.5 to 12 ns. Leaving the band and enable buffers out of the deck saved another 7% but moved the mismatch draws of every later instance, so the samples were no longer the ones of the earlier runs (iq_error_deg of tt sample 10 went from 0.22 to 1.90), and the buffers were kept.
 
 ## 8. A faster qvco bench that is not in use
 
