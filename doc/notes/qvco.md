@@ -93,7 +93,7 @@ The iq_error row, missed at ss by the three-slice core (3.28 degree, sample 7), 
 
 The qvco bench at tt gives the following figures over its 10 samples (signoff sim, schematic, commit 2cc0864 for samples 1 to 5 and 7 to 9; samples 6 and 10 stopped on a retry that wrote into a folder not yet made, fixed in the next commit, and were run again outside signoff with their signoff headers). The channel ends fall on band 17 or 18 and band 12. iq_error_deg reads 0.04 to 1.32 degree (sample 7), sense_errors 0, vce_peak_v 1.525 to 1.541 V, unsettled_deg at most 0.04 degree and f_miss_mhz 15.5 to 17.8 MHz, against the bench's own limit of 20 MHz. A sample took 133 to 184 s of CPU time, 26.1 CPU-minutes in all. The qvco bench was not run at ff on this core.
 
-The paused cases of Section 3 give the figures below over the ten samples of each corner (signoff sim, schematic, one corner at a time with three samples at once). The tt run is commit 1c457ca, whose retries tried the nominal operating point before the 1 Tohm shunt, and the ss and ff runs are commit e05654b. CPU time is the sum of cpu_s over the samples, and the command's own user and system time by /usr/bin/time is given beside it.
+The paused cases of Section 3 give the figures below over the ten samples of each corner (signoff sim, schematic, one corner at a time with three samples at once). The ss and ff runs are commit e05654b and the tt run is commit 89e229a, which holds the same bench. CPU time is the sum of cpu_s over the samples, and the last row gives the user and system time of the whole command by /usr/bin/time.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -104,11 +104,11 @@ The paused cases of Section 3 give the figures below over the ten samples of eac
 | stop_ns, latest | 10.5 | 10.5 | 12 |
 | f_miss_mhz, worst | 16.9 | 10.9 | 19.95 |
 | channel ends moved by tuning_slope | 0 | 0 | 3 samples (3.85 GHz) |
-| cpu_s of a sample | 75 to 128 | 73 to 226 | 95 to 234 |
-| CPU time, sum of cpu_s | 883 s (14.7 min) | 1001 s (16.7 min) | 1267 s (21.1 min) |
-| CPU time, whole command | 886 s | 1004 s | 1270 s |
+| cpu_s of a sample | 80 to 92 | 73 to 226 | 95 to 234 |
+| CPU time, sum of cpu_s | 843 s (14.0 min) | 1001 s (16.7 min) | 1267 s (21.1 min) |
+| CPU time, whole command | 845 s | 1004 s | 1270 s |
 
-Eight of the ten samples at tt and seven at ss took 73 to 85 s, and at ff the samples without a retry or a move of vtune took 95 to 111 s. The rest lost their time to failed operating points, most of it to the nominal retry, whose .nodeset operating point takes about 11 s where a plain one takes 2 s (ss sample 3 needed it in all six decks, 226 s). At tt the bench takes 26% less CPU time than before the change on the same quiet machine (commit 1331336, 1195 s for the command, 102 to 173 s a sample), and its worst iq_error_deg, 1.304 against 1.318 degree on the same sample, moved by 0.014 degree. The ss run takes less than half the 35.2 CPU-minutes of the earlier ss run above, which ran on an older core and a busier machine. The architecture's 13 CPU-minutes a corner is missed by 1.7 minutes at tt, 3.7 at ss and 8.1 at ff. At ff the 3.85 GHz cases of seven samples ran 19 to 20 MHz below the target, just inside the bench's 20 MHz, and three samples ran one case again after the move of vtune (failure 22), so the probes' early reading still costs a case there.
+At tt the two samples that needed a retry took 89 and 92 s, the others 80 to 87 s. Seven samples at ss took 73 to 85 s, and at ff the samples that needed neither the nominal retry nor a move of vtune took 95 to 122 s. The rest at ss lost their time to failed operating points, most of it to the nominal retry, whose .nodeset operating point takes about 11 s where a plain one takes 2 s (ss sample 3 needed it in all six decks, 226 s). At tt the bench takes 29% less CPU time than before the change on the same machine with a similar load (commit 1331336, 1195 s for the command, 102 to 173 s a sample), and its worst iq_error_deg, 1.304 against 1.318 degree on the same sample, moved by 0.014 degree. With the nominal retry ahead of the shunt (commit 1c457ca) the tt run took 886 s, two samples 113 and 128 s. The ss run takes less than half the 35.2 CPU-minutes of the earlier ss run above, which ran on an older core and a busier machine. The architecture's 13 CPU-minutes a corner is missed by 1.0 minute at tt, 3.7 at ss and 8.1 at ff. At ff the 3.85 GHz cases of seven samples ran 19 to 20 MHz below the target, just inside the bench's 20 MHz, and three samples ran one case again after the move of vtune (failure 22), so the probes' early reading still costs a case there.
 
 ### Time step of the qvco bench
 
