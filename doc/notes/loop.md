@@ -294,4 +294,24 @@ The following failures were met on the way, each with its cause and fix.
     2382 CPU-s (settling 561 and 601 s, free runs 384 and 424 s, ten cycles
     547 and 926 s). The second retry has not yet been run through a whole
     bench at ss.
+16. The settling run locked with fb 11 to 21 ps ahead of ref (-17.6 ps at tt
+    from the trend of the mean, -11 ps at ff), while the ten cycles, whose
+    pump current was read through a zero-volt source in a copy of the deck at
+    ff, gave zero net charge with fb about 20 ps behind ref. Neither was the
+    pump's zero-charge point, which lies within 3 ps of zero at the middle of
+    the window. Two things in the feedback path moved it. The DTC's output
+    inverter had the size of an sg13g2_inv_1 and gave fb a slower edge than
+    the reference's kit buffer, which delayed the PFD's fb side by 8.5 to
+    22 ps (DTC and bias notes, failure 13). And the real divider's pulse ends
+    inside the PFD's reset, while the behavioural divided edge stays high
+    for about 2 ns, and the PFD's flip-flop fired 16 to 26 ps sooner on a
+    clock that fell inside reset (PFD and pump notes, failure 25). The
+    settling run saw only the first, the ten cycles both. The DTC output
+    stage is now that of an sg13g2_buf_4 and the flip-flop has a keeper on
+    qb. The loop bench at tt then read settle_error_ps 9.49 (mean -4.01),
+    correction_mv +2.578, lag_drift_ps -16.36, count_error 0, osc_error_ppm
+    9.7, agreement_pct 4.65 and power_mw 49.96, in 1738 CPU-s (settling 579
+    s, free runs 382 s, ten cycles 534 s) (`signoff sim`, working tree on top
+    of commit 1331336, schematic). The lag now falls over the ten cycles
+    because the pump pulls the 21 ps start lag in, which it did not before.
 
