@@ -25,7 +25,7 @@ MIDDLE       = 1.25                     # middle of the tuning window
 FIT_VOLTS    = (0.7, 1.25, 1.8)
 ENDS         = (4, 24)                  # bands that set the first guess
 START_ERROR  = 520e-12                  # first feedback edge behind the reference, at least 500 ps
-SETTLE_STOP  = 1.6e-6                   # in lock by 0.4 us at tt and 1.1 us at ss
+SETTLE_STOP  = 2.4e-6                   # the ss run pulls in from 190 mV below its lock voltage
 JUDGED       = 0.5e-6                   # the last 62 reference edges
 LEAST_EDGES  = 60                       # fewer fails the run
 STEP_FULL    = 5e-12                    # about 50 steps an oscillator cycle
@@ -257,9 +257,10 @@ def ten_cycles(corner, plan, folder):
 
     # On the four-slice core the run stopped on a time step too small in a CML
     # divider cell, at the breakpoint where a reference fall starts (tt and
-    # ss). A tighter reltol went through at tt and ff, and at ss only with the
-    # fall 1 ps later as well, so those are the retries, in that order.
-    retries = ((f" reltol={RETRY_RELTOL:g}", {}), (f" reltol={RETRY_RELTOL:g}", {"fall_late": 1e-12}))
+    # ss). The retries first move that fall, because a tighter reltol also
+    # moves the oscillator, by about 250 ppm at ff against the free runs.
+    retries = (("", {"fall_late": 1e-12}), ("", {"fall_late": 3e-12}),
+               (f" reltol={RETRY_RELTOL:g}", {"fall_late": 1e-12}))
 
     def full(options):
         attempts = (("", {}),) + retries
@@ -274,8 +275,9 @@ def ten_cycles(corner, plan, folder):
                 if (oscillator.op_failed(error) or "Timestep too small" not in str(error)
                         or k == len(attempts) - 1):
                     raise
-            print(f"ten cycles: time step too small, run again with{attempts[k + 1][0]}"
-                  f"{' and the reference fall 1 ps later' if attempts[k + 1][1] else ''}")
+            extra, late = attempts[k + 1]
+            print(f"ten cycles: time step too small, run again with the reference fall "
+                  f"{late['fall_late'] * 1e12:.0f} ps later{' and' + extra if extra else ''}")
 
     closed_loop.first_converging(full)
     figures = closed_loop.ten_cycles(folder, corner, plan)

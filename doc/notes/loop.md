@@ -30,7 +30,9 @@ through the operating point and enabled 0.1 ns in (failure 5). The pump holds
 vtune at vpreset until the PFD and pump are enabled half a reference period
 after the modulator leaves reset. The first divided edge is placed 520 ps
 behind the reference, so that the first feedback edge lags by at least 500 ps
-after the DTC's own delay. The run lasts 1.6 us.
+after the DTC's own delay. The run lasts 2.4 us, because at ss the preset
+level lies about 190 mV below the lock voltage and the pull-in from it decays
+with about 0.5 us (failure 17).
 
 start_error_ps is fb - ref at the first feedback edge after the first divided
 edge, and a feedback edge before the first divided edge fails the run.
@@ -314,4 +316,22 @@ The following failures were met on the way, each with its cause and fix.
     s, free runs 382 s, ten cycles 534 s) (`signoff sim`, working tree on top
     of commit 1331336, schematic). The lag now falls over the ten cycles
     because the pump pulls the 21 ps start lag in, which it did not before.
+17. With the offset of failure 16 gone, the settling run at ss read
+    settle_error_ps 34.98 (mean +21.77) over its last 0.5 us, in a run of
+    1.6 us (loop bench, working tree on top of commit 1331336, schematic).
+    The bias block's preset level lies 194 mV below the lock voltage at ss
+    (3 mV at tt), and the pull-in from it decayed by about a factor 0.83 every
+    100 ns, from a mean of 35.9 ps at 1.0 us to 15.4 ps at 1.5 us. The -22 ps
+    offset of failure 16 had hidden part of that tail before. The run now
+    lasts 2.4 us at every corner, which costs about 270 CPU-s a corner. In
+    the same run the ten cycles read correction_mv +1.63, lag_drift_ps -19.46
+    and osc_error_ppm 56.5, and at ff the settling run read at most 9.6 ps
+    over its last 0.5 us.
+18. The ten cycles at ff started 257.5 ppm off (commit afb7763) where the last
+    free run had read +28 ppm. Over 12 to 56 ns that free run and the ten-cycle
+    run held +227 to +298 ppm apart with the same start, because the ten
+    cycles had been run again at reltol 2e-4 after a time step too small, and
+    the tighter reltol moves the oscillator's frequency as the time step does
+    (Section 4). The retries now first move the reference fall by 1 ps and
+    then 3 ps at the default reltol, and only then tighten reltol.
 
