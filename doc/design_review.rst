@@ -394,9 +394,11 @@ names the CI run.
      - serious
      - The standby bench measures at its corner at 125 C every figure it
        uses and prints each (standby notes, Section 1).
-     - Row relock: 1.930, 2.842 and 2.570 us at tt, ss and ff (standby bench,
-       model with the logic co-simulated, block figures from the schematic;
-       ss on commit 2d99a17).
+     - Row relock: 1.930, 2.058 and 2.538 us at tt, ss and ff (standby bench,
+       model with the logic co-simulated, block figures from the schematic,
+       standby notes). The first feedback edge after a wake lands 199 ps from
+       the reference at tt but 603 ps and -1904 ps at ss and ff, listed as
+       wake_alignment.
    * - H9
      - The jitter estimate takes shortcuts in its method (8 kicks, one bias
        point, no flicker, the DTC and divider as an allowance).
@@ -449,8 +451,8 @@ own filter equations. The table below gives each finding and its cover.
        the pump 2% off either way. The down switches were narrowed with a
        faster turn-off, and a 3 kohm rppd ahead of each trim bank holds the
        step near 2.8 ps at every corner.
-     - Row trim_reach: 2.71, 2.82 and 4.02 ps at tt, ss and ff (PFD and pump
-       notes).
+     - Row trim_reach: 2.80, 3.29 and 4.09 ps at tt, ss and ff with the
+       keeper on the PFD flip-flop's qb (PFD and pump notes, Section 3).
    * - J4
      - The CPU table left out the settled Kv.
      - serious
