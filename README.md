@@ -46,25 +46,25 @@ unmet stand in signoff/pending with their reason.
 | range_low (bands.f_low_mhz) | schematic | at most 3700 MHz | 3357 | 3219 | 3497 | met |
 | range_high (bands.f_high_mhz) | schematic | at least 3850 MHz | 4318 | 4179 | 4424 | met |
 | band_overlap (bands.overlap_pct) | schematic | at least 30% | 138.6 | 76.8 | 109.3 | met |
-| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 1.32 | 1.49 | 1.26 | met |
-| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.539 | 1.536 | met |
+| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 1.30 | 1.53 | 1.09 | met |
+| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.536 | 1.536 | met |
 | sense_read (qvco.sense_errors), own row | schematic | 0 | 0 | 0 | 0 | met |
-| trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.71 | 2.82 | 4.02 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 27.74 | 14.42 | 21.53 | unmet at tt and ff, static offset of the pump's zero |
+| trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 6.14 | 12.38 | 7.51 | met |
 | count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | 0 | 0 | met |
-| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 0.290 | -0.606 | -1.263 | unmet at ss and ff |
-| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -7.97 | -6.60 | -17.74 | met |
-| power (loop.power_mw) | schematic | at most 90 mW | 49.95 | | | met |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | 7.04 | 17.97 | 5.23 | met |
+| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 2.578 | 1.626 | 2.664 | met |
+| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -16.36 | -19.43 | -12.17 | met |
+| power (loop.power_mw) | schematic | at most 90 mW | 49.96 | 42.4 | | met |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 4.65 | 19.63 | 5.40 | met |
 | bandwidth (model.bandwidth_mhz), worst over every lock point | model | 1.05 to 1.95 MHz | 1.892 | 1.823 | 1.942 | met |
 | phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.16 | 59.86 | 60.23 | met |
 | jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.86 | 1.00 | 0.85 | met, and the 1.2 ps stretch |
 | frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -39.72 | -38.09 | -39.67 | met |
-| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -39.63 | -38.12 | -39.46 | met |
+| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -40.48 | -38.99 | | met |
 | dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 440.8 | 573.0 | 326.0 | met |
-| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.930 | 2.842 | 2.570 | met |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.930 | 2.058 | 2.538 | met |
 | logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
-| logic_checks (logic.checks) | RTL and model | at least 1 | 159 | | | met |
+| logic_checks (logic.checks) | RTL and model | at least 1 | 168 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
 
 The QVCO is a four-slice varactor core whose slice biases do not follow vdd and whose
@@ -75,9 +75,11 @@ C1 47.8 pF, C2 3.17 pF). icp is code 4 on every band, the reset table of the log
 the model reads from the RTL. The ten cycles of the loop bench run on the specification's
 125 MHz reference, with the filter level found by free runs of the whole deck. The
 settling run carries the QVCO's tuning response (instant share and time constant from a
-20 mV vtune step on transistors). The lock rows miss because the settling run settles to a
-static offset of -21 ps at tt with the arbiter trim held at its start code, after the pump
-change that holds the trim reach at both window ends. The jitter is an estimate from the
+20 mV vtune step on transistors). The lock rows had missed on a
+static offset of -11 to -21 ps, which came from the feedback path and not from the pump: the
+DTC's output edge was slower than the reference's, and the PFD's flip-flop fired sooner on a
+clock pulse that ended inside its reset. The DTC now has a stronger output stage and the
+flip-flop a keeper (closed-loop notes, failure 16). The jitter is an estimate from the
 QVCO's impulse sensitivity and .noise of the tank and the pump, with the reference as a
 crystal of -150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not
 simulated.

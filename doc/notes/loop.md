@@ -335,3 +335,24 @@ The following failures were met on the way, each with its cause and fix.
     (Section 4). The retries now first move the reference fall by 1 ps and
     then 3 ps at the default reltol, and only then tighten reltol.
 
+The loop bench with the 2.4 us settling run and the retries of failure 18
+read as follows (`signoff sim`, one corner at a time with two threads,
+working tree on top of commit cfb8db6, schematic). The ten cycles went
+through at tt on the first try and at ss and ff with the reference fall 1 ps
+later.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle_error_ps | 6.14 | 12.38 | 7.51 |
+| settle_mean_ps | -1.30 | 5.63 | -2.28 |
+| correction_mv | +2.578 | +1.626 | +2.664 |
+| start_lag_ps | 21.31 | 12.68 | 19.73 |
+| lag_drift_ps | -16.36 | -19.43 | -12.17 |
+| osc_error_ppm | 9.7 | 56.5 | 1.9 |
+| count_error | 0 | 0 | 0 |
+| agreement_pct | 4.65 | 19.63 | 5.40 |
+| cpu_s | 2061 | 2052 | 2500 |
+
+At ss the two free runs left the ten cycles 56.5 ppm off, over the 20 ppm
+aimed at, and lag_drift_ps has 0.6 ps of margin there.
+
