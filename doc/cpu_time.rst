@@ -15,19 +15,13 @@ thread, and the benches that print ``cpu_s`` count the bench and every
 simulator it started. ``.ci/run`` prints the CPU time of each ``signoff run``
 and of the whole run at its end.
 
-The budget is not met. No CI run has been made of the four-slice core. Its
-single-bench ``signoff sim`` runs took, a corner, 32 to 40 CPU-minutes for the
-loop bench (1941 s at tt, 2382 s at ff, with one retry of the ten cycles), 26 to
-35 for the qvco bench over ten samples, 5.8 to 6.7 for the standby bench, 6.9 to
-7.5 for the model bench, 5.5 to 6.1 for the bands bench, 2.0 to 2.5 for the pfd
-bench and 2.2 to 3.0 for the new model_spur bench, on a machine shared with other
-runs (closed-loop, QVCO, standby, model and PFD notes). That puts ``.ci/run`` near
-300 CPU-minutes. The tables below are from the earlier core.
-
-The CI run of commit d022855 took 293.3 CPU-minutes,
-because the loop and qvco benches each take about three times their share and
-the bands bench twice its share. The list of open items holds this as
-``ci_cpu``.
+The budget is not met. The clean-clone run of ``.ci/run`` on commit 7108db4
+took 285.9 CPU-minutes, 284.9 of them in its sign-off run, in 51.6 minutes on
+eight cores, as ``.ci/run`` printed them. The benches' own ``cpu_s`` add up to
+262.5 CPU-minutes, and the three planted faults with the rest of the sign-off
+take the other 22.4. The loop bench takes the most, 38 to 48 CPU-minutes a
+corner against its share of 16, and the qvco bench 15 to 25 against 13. The
+list of open items holds this as ``ci_cpu``.
 
 2. Times measured at ss before the benches changed
 ==================================================
@@ -56,9 +50,9 @@ ss on one core, taken before they were changed.
 =======================================
 
 The table gives each bench's share of the budget at one corner and its CPU
-time in the CI run of commit d022855 (``signoff run`` with eight jobs on an
-eight-core machine, so every figure holds some contention). A qvco corner is
-ten samples.
+time in the clean-clone CI run of commit 7108db4 (``signoff run`` with eight
+jobs on an eight-core machine, so every figure holds some contention), from
+the ``cpu_s`` each bench printed. A qvco corner is ten samples.
 
 .. list-table::
    :header-rows: 1
@@ -71,73 +65,64 @@ ten samples.
      - ff
      - Note
    * - qvco (10 samples)
-     - 10 min
-     - 31.4 min
-     - 31.5 min
-     - 36.9 min
-     - four 16 ns cases and a band pick a sample
+     - 13 min
+     - 15.0 min
+     - 19.4 min
+     - 24.9 min
+     - cases paused from 9 ns until the phase settles
    * - bands
      - 5 min
-     - 9.7 min
-     - 9.9 min
-     - 11.7 min
-     - 32 bands at six levels
+     - 4.5 min
+     - 4.9 min
+     - 5.5 min
+     - window ends of every band
    * - loop
-     - 12 min
-     - 31.4 min
-     - 29.2 min
-     - 37.6 min
-     - settling run of 2.0 us, the ten cycles of 168 ns and the model run
+     - 16 min
+     - 38.4 min
+     - 38.5 min
+     - 48.2 min
+     - settling run of 2.4 us, free runs, the ten cycles and the model run
    * - model
-     - 6 min
+     - 7 min
+     - 7.0 min
      - 6.9 min
-     - 7.1 min
-     - 8.4 min
-     - plateaus of eight to ten bands take about half
-   * - refspur
+     - 8.7 min
+     - settled Kv, tuning step and the loop model
+   * - model_spur
      - 3 min
+     - 2.3 min
+     - 2.1 min
+     - 3.1 min
+     - DTC, arbiter offset and the spur model
+   * - refspur
+     - 2.5 min
+     - 2.9 min
+     - 2.6 min
      - 3.0 min
-     - 2.7 min
-     - 3.3 min
      - 30 cycles near lock
    * - pfd
      - 2 min
-     - 3.0 min
-     - 2.6 min
-     - 3.5 min
-     - skew sweeps without the fine runs
-   * - standby
-     - 3 min
-     - 2.4 min
-     - 2.4 min
      - 2.3 min
-     - at 125 C, two wake runs with the logic
+     - 2.1 min
+     - 2.4 min
+     - skew sweeps and the zero runs at both window ends
+   * - standby
+     - 2 min
+     - 5.0 min
+     - 5.2 min
+     - 5.1 min
+     - at 125 C, every figure measured at the corner
    * - logic
      - 3 min
-     - 2.7 min
-     - 
-     - 
+     - 2.6 min
+     -
+     -
      - one corner
 
-Two planted faults rerun their rows in the same CI run: the pump fault reruns
-the pfd bench at every corner and the logic fault reruns the logic bench. The
-model fault is not entered, because it would rerun the model bench at every
-corner for about 18.5 more CPU-minutes.
-
-The sign-off run took 292.1 CPU-minutes and the whole of ``.ci/run`` 293.3,
-as ``.ci/run`` printed them, in about 49 minutes on eight cores. The
-model bench came down from 9.4 to 11.1 CPU-minutes a corner to 6.9 to 8.4.
-
-Three faster benches were built and timed but are not in use. A qvco bench
-that starts the tails and base bias at their steady values took 44 to 124
-CPU-seconds a sample at ss and ff, but stopped on too small a time step in
-nine of ten samples at tt in the CI run of commit 1c8d18c (QVCO notes,
-Section 7). A bands bench at a 7.5 ps step took 5.4 to 7.4 CPU-minutes a
-corner in the same run, and depends on that qvco bench's changes to
-benches/oscillator.py. A loop bench whose ten cycles start from warm-up runs
-took 31.6 CPU-minutes at ss and 32.4 at tt and turned the correction's sign
-(closed-loop notes, Section 3), which also lists the timed levers that were
-not adopted.
+The pump fault reruns the pfd bench at every corner, the logic fault the
+logic bench, and the model fault the model_spur bench at every corner. The
+model_spur bench's share comes from the plan's 9 CPU-minutes for that fault
+over three corners.
 
 4. Benches run outside the sign-off
 ===================================

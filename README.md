@@ -33,13 +33,12 @@ and the logic is synthesisable SystemVerilog.
 
 ## 2. Results
 
-No clean-clone CI run has been made of this tree. The figures below come from
-single-bench `signoff sim` runs of the benches named, at the typical (tt), slow (ss)
-and fast (ff) corners of the specification, on the commit or working tree named in
-the design notes of each block (QVCO, model, standby, closed-loop, logic and PFD notes).
-No block is drawn yet, so every transistor figure is from the schematic, and the model
-figures come from the loop model fitted to block runs at the same corner. Rows marked
-unmet stand in signoff/pending with their reason.
+The figures below come from the clean-clone run of `.ci/run` on commit 7108db4, at the
+typical (tt), slow (ss) and fast (ff) corners of the specification; it ended with SIGNOFF
+OPEN, as signoff/pending holds open items. No block is drawn yet, so every transistor
+figure is from the schematic, and the model figures come from the loop model fitted to
+block runs at the same corner. Rows marked unmet stand in signoff/pending with their
+reason.
 
 | Row (figure) | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -47,22 +46,22 @@ unmet stand in signoff/pending with their reason.
 | range_high (bands.f_high_mhz) | schematic | at least 3850 MHz | 4318 | 4179 | 4424 | met |
 | band_overlap (bands.overlap_pct) | schematic | at least 30% | 138.6 | 76.8 | 109.3 | met |
 | iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 1.30 | 1.53 | 1.09 | met |
-| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.536 | 1.536 | met |
+| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.536 | 1.536 | met; the CI run's table holds tt only, ss and ff are from the qvco bench's single runs (QVCO notes) |
 | sense_read (qvco.sense_errors), own row | schematic | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
 | lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 6.14 | 12.38 | 7.51 | met |
 | count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | 0 | 0 | met |
 | correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 2.578 | 1.626 | 2.664 | met |
 | lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -16.36 | -19.43 | -12.17 | met |
-| power (loop.power_mw) | schematic | at most 90 mW | 49.96 | 42.4 | | met |
+| power (loop.power_mw) | schematic | at most 90 mW | 49.96 | 42.4 | 62.3 | met at tt, where the specification states it |
 | agreement (loop.agreement_pct) | model and settling run | at most 20% | 4.65 | 19.63 | 5.40 | met |
 | bandwidth (model.bandwidth_mhz), worst over every lock point | model | 1.05 to 1.95 MHz | 1.892 | 1.823 | 1.942 | met |
 | phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.16 | 59.86 | 60.23 | met |
-| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.86 | 1.00 | 0.85 | met, and the 1.2 ps stretch |
-| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -39.72 | -38.09 | -39.67 | met |
-| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -40.48 | -38.99 | | met |
-| dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 440.8 | 573.0 | 326.0 | met |
-| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.930 | 2.058 | 2.538 | met |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.82 | 0.93 | 0.89 | met, and the 1.2 ps stretch |
+| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.57 | -38.96 | -39.14 | met |
+| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -40.48 | -38.99 | -38.92 | met |
+| dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 449.8 | 583.2 | 335.6 | met |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.930 | 2.082 | 2.538 | met |
 | logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
 | logic_checks (logic.checks) | RTL and model | at least 1 | 168 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
@@ -84,9 +83,9 @@ QVCO's impulse sensitivity and .noise of the tank and the pump, with the referen
 crystal of -150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not
 simulated.
 
-The CPU time of the whole of `.ci/run` is estimated near 300 CPU-minutes from the single
-bench runs, over the 200 in which CI must stay to finish on two cores in 120 minutes;
-signoff/pending lists it as ci_cpu. doc/plots/ holds the settled tuning curves of the
+The whole of `.ci/run` took 285.9 CPU-minutes (284.9 in its sign-off runs, 51.6 minutes on
+eight cores), over the 200 in which CI must stay to finish on two cores in 120 minutes;
+signoff/pending lists it as ci_cpu, and doc/cpu_time.rst gives each bench's share. doc/plots/ holds the settled tuning curves of the
 four-slice core at each corner (doc/plot_tuning.py), the phase noise by source at tt
 (doc/plot_budget.py) and a lock transient of an earlier run, not yet redrawn.
 doc/design_review.rst gives every finding of the reviews with its cover.
