@@ -323,7 +323,9 @@ The following failures were met on the way, each with its cause and fix.
     (3 mV at tt), and the pull-in from it decayed by about a factor 0.83 every
     100 ns, from a mean of 35.9 ps at 1.0 us to 15.4 ps at 1.5 us. The -22 ps
     offset of failure 16 had hidden part of that tail before. The run now
-    lasts 2.4 us at every corner, which costs about 270 CPU-s a corner. In
+    lasts 2.4 us at every corner. In the CI run of commit 7108db4 the
+    settling run took 968, 811 and 1026 CPU-s at tt, ss and ff, against 579,
+    536 and 601 s for 1.6 us in the single-bench runs before it. In
     the same run the ten cycles read correction_mv +1.63, lag_drift_ps -19.46
     and osc_error_ppm 56.5, and at ff the settling run read at most 9.6 ps
     over its last 0.5 us.
