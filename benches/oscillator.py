@@ -2,6 +2,7 @@
 # oscillator.py            QVCO deck with real loads, shared by benches
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,10 @@ TUNE_CAP = 2e-12
 
 TANKS = "v(tank_ip,tank_in) v(tank_qp,tank_qn)"
 
+# The tanks alone are kept, as every net costs memory and time. A reset
+# clears the list, so it goes before every tran.
+SAVE  = "save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn)"
+
 # The same answer as SPARSE to rounding, in about 15% less time on this deck
 KLU = ".option klu"
 
@@ -55,6 +60,20 @@ def bits(band):
 def nodesets(prefix):
     """Starting guesses for the QVCO tails inside a deck, e.g. prefix 'xsynth.xqvco.'."""
     return (f".nodeset v({prefix}xcore.tail_i)=1.0 v({prefix}xcore.tail_q)=1.0")
+
+
+# Nets that a source holds need no guess, and KLU stops on a .nodeset of
+# gap_sense, which has no diagonal element in its matrix.
+HELD = re.compile(r"^(vdd|vdd_cmos|gap|gap_sense|set_\w+|kick_[iq])$")
+NODESET_LINE = 8                 # nets a .nodeset line
+
+
+def guesses(found):
+    """.nodeset lines that give every free net its voltage in found."""
+    nets = [f"v({net})={value:.6g}" for net, value in found.items()
+            if "#" not in net and not HELD.match(net)]
+    return [".nodeset " + " ".join(nets[k:k + NODESET_LINE])
+            for k in range(0, len(nets), NODESET_LINE)]
 
 
 def plateau_wave(levels, start=START, settle=SETTLE, window=MEASURE):
@@ -163,11 +182,17 @@ def deck(corner, title, lines, control):
 # the same stream. A 1 Tohm shunt on every net mostly converges in the time of
 # a plain operating point, so it is the first retry. The same deck without
 # mismatch always has, and its solution, given to every net by .nodeset,
-# starts Newton close enough to converge, but that operating point takes
-# four times as long, so it comes second. The other options follow.
-RETRIES = ("", ".option rshunt=1e12", "nominal", ".option noopiter", ".option gmin=1e-10")
+# starts Newton close enough to converge. From that guess the dynamic gmin
+# stepping fails slowly, so the spice3 gmin steps go first, then the source
+# steps (8 s in place of 20 s for the operating point, and the same solution
+# to 0.1 mV). The other options follow. A shunt or a larger gmin changes the
+# circuit, so every retry that converges is named in the bench's output.
+RETRIES = ("", ".option rshunt=1e12", "nominal\n.option gminsteps=10", "nominal",
+           ".option noopiter", ".option gmin=1e-10")
+RETRY_NAMES = ("", "a 1 Tohm shunt on every net",
+               "the nominal operating point as .nodeset and spice3 gmin steps",
+               "the nominal operating point as .nodeset", "noopiter", "gmin at 1e-10")
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
-NODESET_LINE = 8                 # nets a .nodeset line
 
 
 def op_failed(error):
@@ -191,21 +216,23 @@ def nominal_nodesets(name, text, folder):
     op_deck = body + f".control\nop\nprint all > {name}_nominal_op.txt\n.endc\n.end\n"
     spice.run(f"{name}_nominal", op_deck, folder)
 
-    nets = []
+    found = {}
     for line in (folder / f"{name}_nominal_op.txt").read_text().splitlines():
         if "=" not in line:
             continue
         net, value = (part.strip() for part in line.split("=", 1))
-        if "#" not in net and "(" not in net:
-            nets.append(f"v({net})={float(value):.6g}")
-    return "\n".join(".nodeset " + " ".join(nets[k:k + NODESET_LINE])
-                     for k in range(0, len(nets), NODESET_LINE))
+        if "(" not in net:
+            found[net] = float(value)
+    return "\n".join(guesses(found))
 
 
 # A sample whose operating point fails once tends to fail in every deck of the
 # bench, and a failed attempt costs a minute, so the retry that last converged
 # goes first in the later decks of the same process.
 first_retry = 0
+
+# decks whose operating point needed the shunt
+shunted = []
 
 
 def run(name, text, folder, runner=None, tried=()):
@@ -218,19 +245,20 @@ def run(name, text, folder, runner=None, tried=()):
     runner = runner or spice.run
     order = [first_retry] + [k for k in range(len(RETRIES)) if k != first_retry]
     order = [k for k in order if RETRIES[k] not in tried] or order
+    guessed = None
     for attempt, option in ((k, RETRIES[k]) for k in order):
         deck_text = text
-        if option == "nominal":
-            try:
-                option = nominal_nodesets(name, text, folder)
-            except spice.BenchError:
-                option = None
-            if option is None:
+        if option.startswith("nominal"):
+            if guessed is None:
+                try:
+                    guessed = nominal_nodesets(name, text, folder) or ""
+                except spice.BenchError:
+                    guessed = ""
+            if not guessed:
                 continue
-
-            # KLU stops on a .nodeset of a net without a diagonal element, so this retry takes SPARSE
+            option = guessed + option[len("nominal"):]
             deck_text = "\n".join(line for line in text.splitlines()
-                                  if not line.startswith(".nodeset") and line != KLU)
+                                  if not line.startswith(".nodeset"))
         try:
             result = runner(name, deck_text.replace(".option method=trap",
                                                     f".option method=trap\n{option}"), folder)
@@ -239,6 +267,10 @@ def run(name, text, folder, runner=None, tried=()):
                 raise
             continue
         first_retry = attempt
+        if attempt:
+            print(f"{name}: operating point found with {RETRY_NAMES[attempt]}", flush=True)
+        if RETRIES[attempt] == ".option rshunt=1e12":
+            shunted.append(name)
         return result
     raise spice.BenchError(f"{name}: no operating point with any retry")
 
@@ -283,8 +315,8 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
     # one process for all bands; a band whose operating point fails is run
     # again in a process of its own, and the bands after it go on together
     def steps(band):
-        return [f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", f"wrdata band{band}.txt {TANKS}",
-                "destroy all"]
+        return [SAVE, f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+                f"wrdata band{band}.txt {TANKS}", "destroy all"]
 
     waiting = list(bands)
     while waiting:
@@ -323,12 +355,13 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
 
 
 def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
-            window=SETTLED_WINDOW):
+            window=SETTLED_WINDOW, klu=False):
     """Frequency (Hz) of one band at each vtune level, each level from its own operating point.
 
     One process steps the level by alterparam and reset. A level whose
     operating point fails is run again alone with the retry options. The
-    frequency is read from start to start + window.
+    frequency is read from start to start + window. klu selects KLU in place
+    of SPARSE.
     """
     levels = [float(level) for level in levels]
     if not levels:
@@ -339,12 +372,12 @@ def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
     stop = start + window
 
     def steps(k):
-        return [f"tran {STEP:.3e} {stop:.4e} {start:.4e} {STEP:.3e}",
+        return [SAVE, f"tran {STEP:.3e} {stop:.4e} {start:.4e} {STEP:.3e}",
                 f"wrdata level{k}.txt {TANKS}", "destroy all"]
 
     def text(first, control):
         return deck(corner, f"* QVCO settled tuning, band {band}, {len(levels) - first} levels",
-                    circuit(corner, band, "vtune_level", guess=GUESS)
+                    circuit(corner, band, "vtune_level", guess=GUESS, klu=klu)
                     + [f".param vtune_level={levels[first]:.4f}"], control)
 
     waiting = list(range(len(levels)))

@@ -312,6 +312,7 @@ def main():
     spice.figure("stop_ns", max(r["stop"] for r in results) * 1e9)
     miss = max(r["miss"] for r in results)
     spice.figure("f_miss_mhz", miss / 1e6)
+    spice.figure("rshunt_decks", len(oscillator.shunted))
     spice.cpu_figure()
     if miss > MISS:
         raise spice.BenchError(f"a case runs {miss / 1e6:.1f} MHz from its target")

@@ -81,6 +81,10 @@ def divider_timing(corner, folder):
                           body, flags=re.MULTILINE)
     if found != 1:
         raise spice.BenchError("the divider deck holds no single .tran line")
+    body, found = re.subn(r"^\.control$", ".control\nsave " + " ".join(divider.SIGNALS), body,
+                          flags=re.MULTILINE)
+    if found != 1:
+        raise spice.BenchError("the divider deck holds no single .control line")
     text = spice.deck("* divider release and delay", body, corner, levels=("divider.spice",))
     spice.run("divider", text, folder)
     table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
@@ -135,7 +139,8 @@ def lock_band(corner, folder):
     is close to linear in code. The two end bands set a guess and the step a
     code, and the guess moves until it is the nearest code.
     """
-    ends = [oscillator.settled(corner, band, [MIDDLE], folder / f"end{band}", name="end")[0]
+    ends = [oscillator.settled(corner, band, [MIDDLE], folder / f"end{band}", name="end",
+                               klu=True)[0]
             for band in ENDS]
     low, high = (1 / f ** 2 for f in ends)
     step = (high - low) / (ENDS[1] - ENDS[0])
@@ -145,7 +150,7 @@ def lock_band(corner, folder):
     while band not in tried:
         tried.add(band)
         frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}",
-                                         name="levels")
+                                         name="levels", klu=True)
         move = int(round((aim - 1 / frequencies[LEVELS.index(MIDDLE)] ** 2) / step))
         if move == 0 or not 0 <= band + move <= 31:
             tune = behavioural.fit_tuning([(band, v, f) for v, f in zip(LEVELS, frequencies)])
@@ -161,7 +166,7 @@ def qvco_start(corner, band, vlock, folder):
     The QVCO benches' deck with the enable stepped and the kicks moved after
     it. Gives the start time, frequency shift and its time constant.
     """
-    lines = oscillator.circuit(corner, band, vlock)
+    lines = oscillator.circuit(corner, band, vlock, klu=True)
     found = {name: [k for k, line in enumerate(lines) if line.startswith(f"V{name} ")]
              for name in ("enable", "kick_i", "kick_q")}
     if any(len(places) != 1 for places in found.values()):
@@ -173,7 +178,8 @@ def qvco_start(corner, band, vlock, folder):
         lines[found[gate][0]] = (f"V{gate} {gate} 0 pwl(0 0 {at:.4e} 0 {at + 10e-12:.4e} "
                                  f"{corner.vdd:g} {at + oscillator.KICK:.4e} {corner.vdd:g} "
                                  f"{at + oscillator.KICK + 10e-12:.4e} 0)")
-    control = [f"tran {oscillator.STEP:.3e} {START_STOP:.4e} 0 {oscillator.STEP:.3e}",
+    control = [oscillator.SAVE,
+               f"tran {oscillator.STEP:.3e} {START_STOP:.4e} 0 {oscillator.STEP:.3e}",
                f"wrdata start.txt {oscillator.TANKS}"]
     oscillator.run("start", oscillator.deck(corner, f"* QVCO start, band {band}", lines, control),
                    folder)
@@ -537,8 +543,11 @@ def main():
                     "droop_mv", "tune_low_cycles", "lock_again_us", "calibration_fail",
                     "lock_lost", "word_refused", "band_after_wake", "swap_before", "swap_after",
                     "sequence_after", "release_wanted", "release_used"):
+            # a figure that cannot be measured fails the run
             if np.isfinite(case[key]):
                 spice.figure(name + key, case[key])
+            elif key != "lock_again_us":
+                raised.append(f"{name}{key} could not be measured")
         spice.figure(name + "relock_case_us", case["relock_us"])
         spice.figure(name + "model_cpu_s", case["cpu_s"])
         raised += [name + key for key in ("calibration_fail", "lock_lost", "word_refused")
