@@ -355,13 +355,12 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
 
 
 def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
-            window=SETTLED_WINDOW, klu=False):
+            window=SETTLED_WINDOW):
     """Frequency (Hz) of one band at each vtune level, each level from its own operating point.
 
     One process steps the level by alterparam and reset. A level whose
     operating point fails is run again alone with the retry options. The
-    frequency is read from start to start + window. klu selects KLU in place
-    of SPARSE.
+    frequency is read from start to start + window.
     """
     levels = [float(level) for level in levels]
     if not levels:
@@ -377,7 +376,7 @@ def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
 
     def text(first, control):
         return deck(corner, f"* QVCO settled tuning, band {band}, {len(levels) - first} levels",
-                    circuit(corner, band, "vtune_level", guess=GUESS, klu=klu)
+                    circuit(corner, band, "vtune_level", guess=GUESS)
                     + [f".param vtune_level={levels[first]:.4f}"], control)
 
     waiting = list(range(len(levels)))

@@ -139,8 +139,7 @@ def lock_band(corner, folder):
     is close to linear in code. The two end bands set a guess and the step a
     code, and the guess moves until it is the nearest code.
     """
-    ends = [oscillator.settled(corner, band, [MIDDLE], folder / f"end{band}", name="end",
-                               klu=True)[0]
+    ends = [oscillator.settled(corner, band, [MIDDLE], folder / f"end{band}", name="end")[0]
             for band in ENDS]
     low, high = (1 / f ** 2 for f in ends)
     step = (high - low) / (ENDS[1] - ENDS[0])
@@ -150,7 +149,7 @@ def lock_band(corner, folder):
     while band not in tried:
         tried.add(band)
         frequencies = oscillator.settled(corner, band, LEVELS, folder / f"band{band}",
-                                         name="levels", klu=True)
+                                         name="levels")
         move = int(round((aim - 1 / frequencies[LEVELS.index(MIDDLE)] ** 2) / step))
         if move == 0 or not 0 <= band + move <= 31:
             tune = behavioural.fit_tuning([(band, v, f) for v, f in zip(LEVELS, frequencies)])
@@ -166,7 +165,7 @@ def qvco_start(corner, band, vlock, folder):
     The QVCO benches' deck with the enable stepped and the kicks moved after
     it. Gives the start time, frequency shift and its time constant.
     """
-    lines = oscillator.circuit(corner, band, vlock, klu=True)
+    lines = oscillator.circuit(corner, band, vlock)
     found = {name: [k for k, line in enumerate(lines) if line.startswith(f"V{name} ")]
              for name in ("enable", "kick_i", "kick_q")}
     if any(len(places) != 1 for places in found.values()):

@@ -105,7 +105,7 @@ def test_a_deck_that_never_converges_fails(monkeypatch, tmp_path):
         oscillator.run("case", ".include header\n.option method=trap\nend\n", tmp_path)
 
 
-def test_the_nominal_retry_leaves_klu_out(monkeypatch, tmp_path):
+def test_the_nominal_retry_keeps_klu_and_takes_spice3_gmin_steps(monkeypatch, tmp_path):
     decks = []
 
     def fake_run(name, text, folder):
@@ -118,9 +118,30 @@ def test_the_nominal_retry_leaves_klu_out(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator, "nominal_nodesets", lambda name, text, folder: ".nodeset v(a)=1")
     deck = f".include header\n.option method=trap\n{oscillator.KLU}\n.nodeset v(b)=1\nend\n"
     assert oscillator.run("case", deck, tmp_path, runner=fake_run) == "done"
-    assert all(oscillator.KLU in text.splitlines() for text in decks[:-1])
-    assert oscillator.KLU not in decks[-1].splitlines()
+    assert all(oscillator.KLU in text.splitlines() for text in decks)
+    assert ".option gminsteps=10" in decks[-1].splitlines()
     assert ".nodeset v(b)=1" not in decks[-1]
+
+
+def test_a_shunted_deck_is_named(monkeypatch, tmp_path, capsys):
+    def fake_run(name, text, folder):
+        if ".option rshunt=1e12" not in text:
+            raise oscillator.spice.BenchError("Transient op failed")
+        return "done"
+
+    monkeypatch.setattr(oscillator, "first_retry", 0)
+    monkeypatch.setattr(oscillator, "shunted", [])
+    deck = ".include header\n.option method=trap\nend\n"
+    assert oscillator.run("probe4", deck, tmp_path, runner=fake_run) == "done"
+    assert oscillator.shunted == ["probe4"]
+    assert "probe4: operating point found with a 1 Tohm shunt" in capsys.readouterr().out
+
+
+def test_guesses_leave_out_held_and_internal_nets():
+    found = {"vdd": 2.5, "gap_sense": 0.0, "set_band0": 1.2, "kick_i": 0.0, "tank_ip": 2.4,
+             "q.x1#emitter": 0.8, "xqvco.xcore.tail_i": 1.0}
+    lines = oscillator.guesses(found)
+    assert lines == [".nodeset v(tank_ip)=2.4 v(xqvco.xcore.tail_i)=1"]
 
 
 def test_a_retry_already_tried_is_left_out(monkeypatch, tmp_path):

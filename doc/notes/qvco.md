@@ -25,7 +25,7 @@ The ports of qvco_core and qvco are those of the architecture's block table. The
 | rppd | 53 | 57 |
 | cap_cmim | 48 | 51 |
 
-The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails (Section 7, failure 20). The benches' first retry puts a 1 Tohm shunt on every node, which converges most such decks in the time of a plain operating point. The same deck with the kit's mismatch libraries swapped for the nominal ones has converged in every case run so far, so the second retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges, though in four times the time. The options `noopiter` and gmin at 1e-10 follow.
+The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails (Section 7, failure 20). The benches' first retry puts a 1 Tohm shunt on every node, which converges most such decks in the time of a plain operating point. The same deck with the kit's mismatch libraries swapped for the nominal ones has converged in every case run so far, so the second retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges. From that guess ngspice's dynamic gmin stepping fails slowly, so this retry sets spice3 gmin steps, which fail at once and leave the source steps to converge, and a third retry gives the same guess with the default steps (Section 10). The options `noopiter` and gmin at 1e-10 follow. The shunt and the larger gmin change the circuit, so every retry that converges prints a line that names its deck, and the qvco bench prints the number of decks that took the shunt as rshunt_decks.
 
 The tail currents follow the band code as listed below, each from the 200 uA of bias_tail. The varactor strings and the bias_k follower add 0.54 mA from vdd (1.35 mW at 2.5 V) in every band.
 
@@ -48,7 +48,7 @@ The bands bench runs every band code in one transient each, with vtune at the tw
 
 The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in. Each case is one transient in ngspice's pipe mode, paused at 9 ns and then after every further 1.5 ns until its phase has settled, at most to 20 ns. The phase, frequency and device stress come from the last 1.5 ns before the pause at which the case ends, and sequence is the iq_buffer's output there. stop_ns prints the latest end over the four cases. Where the first case of a channel end runs more than 20 MHz from its target, vtune moves once by the miss over the probes' tuning slope and the case runs again (Section 7, failure 22). Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
 
-Every case starts from the operating point of its own deck, with the tank kicked. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come, and unsettled_deg prints the largest such rest. The probes and cases use ngspice's KLU solver, which gives the phase, frequency and peak Vce of the SPARSE solver to six digits in 13% less time (sample 1 at tt, 3.70 GHz, kick on tank_ip, 18.3 against 21.1 CPU-s for 12 ns). The nominal retry of Section 2 falls back to SPARSE, because KLU stops on a .nodeset of a net that has no diagonal element in its matrix (gap_sense of the bias feed). At ss the phase decays with a time constant of about 3.5 ns from the start (sample 2, 3.70 GHz, 87.79 degree at 4.5 ns, 87.94 at 12 ns and 87.96 at 15 ns in the first run of Section 4, whose cases ran 16 ns).
+Every case starts from the operating point of its own deck, with the tank kicked. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come, and unsettled_deg prints the largest such rest. The probes and cases use ngspice's KLU solver, which gives the phase, frequency and peak Vce of the SPARSE solver to six digits in 13% less time (sample 1 at tt, 3.70 GHz, kick on tank_ip, 18.3 against 21.1 CPU-s for 12 ns). The nominal retry of Section 2 keeps KLU and leaves the nets that a source holds out of its guess, because KLU stops on a .nodeset of gap_sense, which has no diagonal element in its matrix. The probes and the settled levels save the four tank nets alone. At ss the phase decays with a time constant of about 3.5 ns from the start (sample 2, 3.70 GHz, 87.79 degree at 4.5 ns, 87.94 at 12 ns and 87.96 at 15 ns in the first run of Section 4, whose cases ran 16 ns).
 
 ## 4. Results
 
@@ -217,3 +217,44 @@ The netlist of attempts 1 to 7 was not kept. The present varactor was rebuilt fr
 | 11 | attempt 10 with b 18 um and d 34 um (the design) | 66 / 94 (1.41) | 70 / 93 (1.34) | - |
 
 Slice a on the tank keeps 3% more swing than slice a coupled through 1 pF and returning to vdd through 3 kohm (0.338 against 0.328 V a side on band 8 at ss and 0.6 V, plateau runs of the scratch deck), and no node of the loop bench's start values lies inside the varactor. Without the coupling slice the tank read q_min 32.8 at tt, so the 72 um slice on the tank costs about a fifth of the varactor's Q.
+
+## 10. Run time of the qvco bench
+
+The qvco bench took 15.0, 19.4 and 24.9 CPU-minutes at tt, ss and ff in the CI run of commit 7108db4, against the 13 minutes a corner of the architecture, Section 7. Most of the excess at ss and ff lies in operating points that fail before a retry converges, so the retries were made cheaper first. Every lever below keeps the time step, the 0.1 degree settling rule, both senses at both channel ends and the band search. The runs are `signoff sim` of the qvco bench (schematic, two samples at once) on a machine shared with other runs, where a sample without retries took 88 to 150 CPU-s against 73 to 122 s in the runs of Section 4, so only runs made side by side are compared.
+
+The levers are listed below with their outcome. The operating point times are those of single ngspice runs of the bench's own decks ended 0.05 ns after the start, timed by /usr/bin/time.
+
+| Lever | Deck | Outcome | Kept |
+|---|---|---|---|
+| Nominal retry on KLU, with the nets that a source holds left out of its guess | ss sample 3, probe band 24, nominal retry | operating point 19.9 s against 38.4 s on SPARSE | yes |
+| spice3 gmin steps ahead of the source steps in the nominal retry | same | 8.1 s, every net within 0.1 mV of the SPARSE solution | yes |
+| The four tank nets alone saved in the probes and settled levels, which the bands, loop, model and standby benches share | tt sample 1, probe band 4, 6 ns | 14.1 against 15.4 s (mean of three runs each, within the scatter), output identical to the byte | yes |
+| .nodeset of every net from the deck's own solution | tt sample 1, 3.70 GHz, kick on tank_ip | 9.2 s against 2.6 s plain, a NaN and gmin stepping as before | no |
+| .nodeset of every net from a probe's solution | same | 13 to 15 s, source stepping after both gmin steppings failed | no |
+| Shunt or noopiter on the first attempt | same | 2.9 and 3.3 s against 2.6 s | no |
+| .nodeset of the 84 npn13G2 thermal nets alone | ss sample 3, probe band 24, plain | still failed | no |
+| ngspice's transient operating point in place of the steppings | same | NaN in the first step, failed | no |
+| spice3 gmin steps on the first attempt | same, and the tt deck above | the failing deck gives up in 1 s, but the tt deck that converges plain fails too | no |
+| A 10 ps transient operating point after the steppings | ff sample 6, probe band 4, shunt | gives up in 9 s in place of 107 s, but ngspice accepts the end of that transient as an operating point | no |
+
+Side by side at ss on samples 1 to 3, the bench took 651.6 CPU-s on commit fea2450 and 385.2 s on commit 65df32b, which holds the kept levers. Sample 3, which needs the nominal retry in every deck, went from 370.7 to 175.8 s, and its nominal probe of band 24 from 74 to 16 s. Samples 1 and 2 need no nominal retry and took 112.2 and 97.2 s against 141.6 and 139.3 s, more than the saves explain, so part of that is the load of the machine. Every figure of the three samples is the same to the printed digit, except iq_error_deg of sample 3 (0.1511 against 0.1512 degree), whose nominal retries now solve on KLU in place of SPARSE.
+
+The full runs of commit 65df32b give the following figures over ten samples a corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| iq_error_deg, worst (sample) | 1.304 (7) | 1.529 (6) | 1.092 (7) |
+| sense_errors | 0 | 0 | 0 |
+| vce_peak_v, worst | 1.541 | 1.536 | 1.536 |
+| unsettled_deg, worst | 0.093 | 0.084 | 0.086 |
+| stop_ns, latest | 10.5 | 10.5 | 12 |
+| f_miss_mhz, worst | 16.9 | 10.9 | 19.95 |
+| channel ends moved by tuning_slope | 0 | 0 | 3 samples (3.85 GHz) |
+| decks with the shunt, with the nominal retry | 6, 0 | 4, 8 | 18, 6 |
+| cpu_s of a sample | 97 to 142 | 88 to 176 | 118 to 278 |
+| CPU time, sum of cpu_s | 1176 s (19.6 min) | 1141 s (19.0 min) | 1557 s (26.0 min) |
+| CPU time, whole command | 1180 s | 1145 s | 1561 s |
+
+The judged figures are those of the runs of Section 4 and of the CI run of commit 7108db4 at every corner. At tt, where no deck needs the nominal retry, samples 1 to 7 took 801 CPU-s against 814 s on commit fea2450 in a run on the same machine an hour earlier, so the saved nets change little there. The sums are higher than in the CI run, which ran with less load on each core, and they cannot show the gain on their own. The bench still misses the architecture's 13 CPU-minutes a corner on this machine. Where the time goes now is shown by ff sample 6 (277.5 s). Its probe of band 4 failed the plain operating point in 8 s, and the shunt retry then took about 110 s to fail, most of it in the transient operating point that ngspice runs after its gmin and source steps, which ends on a time step too small. The nominal retry then converged every deck of that sample. The decks that need the shunt pay about 9 s for the failed plain attempt of the first probe and of the first case, because the cases start from the plain deck again.
+
+The following were not tried. Moving the 3.85 GHz vtune by the miss of the 3.70 GHz cases would save the case that ff runs again in three samples, but six ff samples end within 1 MHz of the 20 MHz bound, so it would change which samples move. Both senses in one ngspice process would save about 1 s of parsing a case, because each sense needs its own operating point. A longer step is bounded by the bench's 45 points a cycle at 3.85 GHz, 5.8 ps.

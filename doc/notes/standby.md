@@ -37,7 +37,7 @@ The bench runs two cases on the same measured parameters, listed in the followin
 | wake | none | measured | measured | release_cycles of the measured latency | the other one |
 | window edge | g3_ | 0.61 V | a 30 mV droop over the standby | one oscillator period earlier than the best alignment | as before |
 
-A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, or if sequence does not read 1 at the end of the run. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a case that woke in the same sense on the measured lock point relocked exactly as one in the other sense at tt and ff (1.562 and 2.034 us, standby bench with both cases on the three-slice core, working tree on top of commit 2a2f14f). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
+A case fails the bench if the logic raises calibration_fail, lock_lost or word_refused, if the band moves, if lock is not declared again, if sequence does not read 1 at the end of the run, or if any of its figures cannot be measured. A figure that has no finite value is not printed, and the bench names it and exits non-zero once the other figures are out. swap must change its level at the wake in the first case and keep it in the window-edge case, so the logic is shown to read the sense again at every wake. The sense does not move the model's frequency, and a case that woke in the same sense on the measured lock point relocked exactly as one in the other sense at tt and ff (1.562 and 2.034 us, standby bench with both cases on the three-slice core, working tree on top of commit 2a2f14f). relock_us runs from the wake to the end of the first 250 ns window of feedback edges after which the frequency stays within 10 ppm of the target for at least 1 us, and the row takes the worse of the two cases. The run goes on for 5 us after the release, so a relock up to 4 us can be decided.
 
 ## 3. Release alignment
 
@@ -105,6 +105,24 @@ The CPU time of each stage of the bench is given in the following table, in seco
 | user and system time of the signoff sim command | 262.2 | 271.8 | 266.9 |
 
 The bench takes 4.4 to 4.5 CPU-minutes a corner, against about 4.5 that the plan gives it (2 for the bench and 2.5 for the measurements), and 5.8 to 6.7 before. The divider run ends at 48 ns in place of 65.6 ns, the tuning step reads 5 ns after the step in place of 15 ns, and the start run lasts 34 ns in place of 40 ns. On commit 1331336 the same bench took 304.9 CPU-seconds at tt (user and system time), with 53 s in the divider run, 57 s in the tuning step and 57 s in the start run.
+
+### 5.1 Levers for the CI budget
+
+The bench took 5.0, 5.2 and 5.1 CPU-minutes at tt, ss and ff in the CI run of commit 7108db4, against the 2 minutes of its share. The stages below were timed side by side at tt on a loaded machine, one core a run (`signoff sim` of the bench, schematic), with commit fea2450 against the working tree with each lever. The times are the bench's own cpu lines, in seconds.
+
+| Stage | Commit fea2450 | Saved nets and KLU | Saved nets alone |
+|---|---|---|---|
+| filter, pump, divider and DTC runs | 76.8 | 75.6 | 74.3 |
+| settled levels (five runs) | 82.8 | 67.6 | 83.7 |
+| tuning step | 43.2 | 37.5 | 39.9 |
+| leakage and QVCO start | 81.3 | 66.3 | 72.7 |
+| logic build | 11.5 | 12.4 | 11.0 |
+| two model runs | 60.7 | 60.0 | 58.6 |
+| bench (cpu_s) | 356.2 | 319.4 | 340.2 |
+
+The divider run, the settled levels, the tuning step and the start run now save only the nets that they write, which leaves the output of each run the same to the byte and every figure the same to the printed digit. KLU in the settled levels and the start run saved another 21 s, but it moved the window-edge relock from 1.930 to 1.922 us with every other figure the same to four digits, so it was not kept. The relock of that case turns on digits that no figure prints, and the CI figures of the relock row (1.930, 2.082 and 2.538 us) are held.
+
+The bench with the saved nets gives relock_us of 1.930, 2.082 and 2.538 us at tt, ss and ff in 340.2, 363.9 and 371.6 CPU-s (signoff sim, schematic, working tree on top of commit 65df32b, one corner a run, two at once). It still takes about 2.5 times its share. The settled levels, the tuning step and the start run are transistor transients of 7 ns a level, 9 ns twice and 34 ns, which hold most of the time, and each is read as the model needs it, so they were left as they are.
 
 ## 6. Design failures
 
