@@ -93,14 +93,6 @@ XB4  plus minus gate4 drain4 vss qvco_core_bit cw=22.8u sw=470u sng=49 sa=90.7p 
 
 * fixed part of the tank
 XCf  plus minus                  cap_cmim      w=20.3u l=20.3u                                             ; 620 fF, sets band 31 near 3.35 GHz
-
-* wiring
-Xw1  plus vss                    cparasitic    c=30f                                                       ; tank bus, coil to bank, about 300 um
-Xw2  minus vss                   cparasitic    c=30f
-Xw3  tail vss                    cparasitic    c=10f
-Xw4  base_p vss                  cparasitic    c=3f
-Xw5  base_n vss                  cparasitic    c=3f
-Xw6  common vss                  cparasitic    c=20f                                                       ; about 200 um
 .ends qvco_core_cell
 
 * ==============================================================================
@@ -195,13 +187,4 @@ XCki  tail_i couple_q                cap_cmim     w=36.5u l=36.5u               
 XCkq  tail_q couple_i                cap_cmim     w=36.5u l=36.5u
 XRki  bias_k couple_i vss            rppd         w=1u l=1.1u                                            ; 350 ohm, ten times the slice at 2f
 XRkq  bias_k couple_q vss            rppd         w=1u l=1.1u  
-
-* wiring
-Xw1   tail_gate vss                  cparasitic   c=20f                                                  ; about 200 um to both tails
-Xw2   base_bias vss                  cparasitic   c=20f
-Xw3   bias_d vss                     cparasitic   c=10f
-Xw4   bias_b vss                     cparasitic   c=10f
-Xw5   bias_k vss                     cparasitic   c=10f
-Xw6   gate4 vss                      cparasitic   c=20f                                                  ; control lines to both banks
-Xw7   drain4 vss                     cparasitic   c=20f
 .ends qvco_core

@@ -77,6 +77,11 @@ def cuts(cell, cut, x1, y1, x2, y2):
     size, space, _, _, _ = CUT_RULES[cut]
     columns = max(1, int((x2 - x1 + space) / (size + space)))
     rows = max(1, int((y2 - y1 + space) / (size + space)))
+
+    # arrays over 3 by 3 need a wider space (V3.b1), so they stop at 3 by 3
+    if cut.startswith("via"):
+        columns = min(columns, 3)
+        rows = min(rows, 3)
     width = columns * size + (columns - 1) * space
     height = rows * size + (rows - 1) * space
     x0 = snap((x1 + x2 - width) / 2)
@@ -141,9 +146,11 @@ def shapes_of(cell, layer):
 
 class Mos:
     """An HV MOS PCell with its fingers tied: gate bar on top in M1, source
-    stripes to an M1 bar below, drain stripes to an M2 bar through the middle."""
+    stripes to an M1 bar below, drain stripes to an M2 bar through the middle.
+    (x, y) is the lower left corner of the active area."""
 
-    def __init__(self, parent, kind, w, l, ng, x, y, drain_reach=(0.0, 0.0)):
+    def __init__(self, parent, kind, w, l, ng, x, y, tap=None):
+        self.parent = parent
         self.cell = pcell(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
         place(parent, self.cell, x, y)
         stripes = [box.moved(x, y) for box in shapes_of(self.cell, "m1")]
@@ -157,8 +164,8 @@ class Mos:
         rect(parent, "poly", gates[0].left, top + 0.25, gates[-1].right, top + 0.61)
         for gate in gates:
             rect(parent, "poly", gate.left, gate.top - 0.01, gate.right, top + 0.61)
-            centre = snap((gate.left + gate.right) / 2)
-            rect(parent, "cont", centre - 0.08, top + 0.35, centre + 0.08, top + 0.51)
+            middle = snap((gate.left + gate.right) / 2)
+            rect(parent, "cont", middle - 0.08, top + 0.35, middle + 0.08, top + 0.51)
         self.gate = rect(parent, "m1", gates[0].left, top + 0.30, gates[-1].right, top + 0.56)
 
         # source bar
@@ -166,29 +173,62 @@ class Mos:
         for stripe in sources:
             rect(parent, "m1", stripe.left, bottom - 0.60, stripe.right, stripe.bottom + 0.01)
         self.source = rect(parent, "m1", sources[0].left, bottom - 0.60, sources[-1].right, bottom - 0.25)
+        self.source_y = bottom - 0.425
 
         # drain bar
         drains = stripes[1::2]
-        middle = snap((top + bottom) / 2)
+        self.drain_y = snap((top + bottom) / 2)
         for stripe in drains:
-            centre = snap((stripe.left + stripe.right) / 2)
-            rect(parent, "m1", centre - 0.145, middle - 0.145, centre + 0.145, middle + 0.145)
-            rect(parent, "via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
-        self.drain = rect(parent, "m2", drains[0].left - drain_reach[0], middle - 0.25,
-                          drains[-1].right + drain_reach[1], middle + 0.25)
+            middle = snap((stripe.left + stripe.right) / 2)
+            rect(parent, "m1", middle - 0.145, self.drain_y - 0.145, middle + 0.145, self.drain_y + 0.145)
+            rect(parent, "via1", middle - 0.095, self.drain_y - 0.095, middle + 0.095, self.drain_y + 0.095)
+        self.drain = hwire(parent, "m2", drains[0].left, drains[-1].right, self.drain_y, 0.5)
 
         # thick oxide over the bars
-        rect(parent, "tgo", active.left - 0.52, bottom - 0.9, active.right + 0.52, top + 1.0)
-        if kind == "pmosHV":
-            rect(parent, "nwell", active.left - 0.62, bottom - 0.9, active.right + 0.62, top + 1.0)
         self.left = active.left - 0.62
         self.right = active.right + 0.62
         self.top = top + 1.0
         self.bottom = bottom - 0.9
+        rect(parent, "tgo", active.left - 0.52, self.bottom, active.right + 0.52, self.top)
+
+        # body tie beside the device
+        self.tap = None
+        if tap is not None:
+            if kind == "pmosHV":
+                tx = active.left - 2.0 if tap == "left" else active.right + 1.0
+                self.tap = ntap(parent, tx, bottom, 1.0, top - bottom)
+                well_left = min(self.left, tx - 0.62)
+                well_right = max(self.right, tx + 1.62)
+                rect(parent, "nwell", well_left, self.bottom, well_right, self.top)
+                self.left = min(self.left, well_left)
+                self.right = max(self.right, well_right)
+            else:
+                tx = active.left - 2.0 if tap == "left" else active.right + 1.0
+                self.tap = ptap(parent, tx, bottom, 1.0, top - bottom)
+                self.left = min(self.left, tx - 0.2)
+                self.right = max(self.right, tx + 1.2)
+        elif kind == "pmosHV":
+            rect(parent, "nwell", self.left, self.bottom, self.right, self.top)
+
+    def gate_tab(self, height=1.1, x=None):
+        """M1 up from the gate bar; returns the point for a stack on it."""
+        gx = snap((self.gate[0] + self.gate[2]) / 2) if x is None else x
+        top = self.active.top
+        rect(self.parent, "m1", gx - 0.35, top + 0.30, gx + 0.35, top + height + 0.35)
+        return gx, top + height
+
+    def source_to(self, x):
+        hwire(self.parent, "m1", min(x, self.source[0]), max(x, self.source[2]), self.source_y, 0.35)
+        return x, self.source_y
+
+    def drain_to(self, x):
+        hwire(self.parent, "m2", min(x, self.drain[0]), max(x, self.drain[2]), self.drain_y, 0.5)
+        return x, self.drain_y
 
 
 class Cap:
-    """cap_cmim: top plate on TM1 (first terminal), bottom plate on M5."""
+    """cap_cmim with its lower left MIM corner at (x, y): top plate on TM1
+    (first terminal), bottom plate on M5."""
 
     def __init__(self, parent, side, x, y):
         self.cell = pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side})
@@ -196,22 +236,36 @@ class Cap:
         self.side = side
         self.mim = (x, y, x + side, y + side)
         self.top_plate = (x + 0.46, y + 0.46, x + side - 0.46, y + side - 0.46)
-        self.bottom_plate = (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+        self.plate = (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+        self.parent = parent
+
+    def to_bus(self, x, half=3.0):
+        """TopVia2 from the top plate up to a tank bus centred at x."""
+        left = max(self.top_plate[0], x - half) + 0.5
+        right = min(self.top_plate[2], x + half) - 0.5
+        cuts(self.parent, "tv2", left, self.top_plate[1] + 0.5, right, self.top_plate[3] - 0.5)
 
 
 class Res:
-    """rppd drawn as an even number of upright segments in series, flipped so
-    that both free ends come out on top in M1."""
+    """rppd as an even number of upright segments in series, so both free
+    ends come out at the bottom in M1. (x, y) is the lower left of the body."""
 
     def __init__(self, parent, length, segments, x, y, width=0.5):
         each = length / segments
+        pitch = max(2.0, width + 1.5)
         self.cell = pcell("rppd", {"w": "%gu" % width, "l": "%gu" % each, "b": 0,
-                                   "NumberOfSegments": segments, "SegmentSpacing": "2u"})
-        trans = place(parent, self.cell, x, y + each, mirror=True)
-        pins = [trans * box for box in shapes_of(self.cell, "m1")]
-        ends = sorted([box for box in pins if box.width() < 1.0], key=lambda box: box.left)
+                                   "NumberOfSegments": segments, "SegmentSpacing": "%gu" % pitch})
+        place(parent, self.cell, x, y)
+        pins = [box.moved(x, y) for box in shapes_of(self.cell, "m1")]
+        ends = sorted([box for box in pins if box.width() < width + 0.1 and box.top < y],
+                      key=lambda box: box.left)
         self.ends = [ends[0], ends[-1]]
-        self.body = (x - 0.2, y - 0.61, x + 2.0 * (segments - 1) + width + 0.2, y + each + 0.61)
+        self.pin_y = (ends[0].bottom + ends[0].top) / 2
+        self.box = (x - 0.2, y - 0.61, x + pitch * (segments - 1) + width + 0.2, y + each + 0.61)
+
+
+def res_width(segments, width=0.5):
+    return max(2.0, width + 1.5) * (segments - 1) + width
 
 
 def ptap(parent, x, y, w, l):
@@ -226,94 +280,325 @@ def ntap(parent, x, y, w, l):
     return (x + 0.08, y + 0.08, x + w - 0.08, y + l - 0.08)
 
 
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+def mid(end):
+    return snap((end.left + end.right) / 2)
 
 
 # ==============================================================================
-# Bank bit
+# One core
 # ==============================================================================
 
-BIT_SIZES = {
-    0: dict(cw=5.96, sw=32, sng=3),
-    1: dict(cw=8.13, sw=60, sng=7),
-    2: dict(cw=11.4, sw=118, sng=13),
-    3: dict(cw=16.1, sw=235, sng=25),
-    4: dict(cw=22.8, sw=470, sng=49),
-}
+BIT_SIZES = [
+    dict(cw=5.96, sw=32, sng=3),
+    dict(cw=8.13, sw=60, sng=7),
+    dict(cw=11.4, sw=118, sng=13),
+    dict(cw=16.1, sw=235, sng=25),
+    dict(cw=22.8, sw=470, sng=49),
+]
+COLUMN = 12.0            # half the widest plate, bit 4's
+GAP = 3.0                # between rows
+BIT_SEGMENTS = 16        # 198 um plate resistors, 12.4 um a segment
 
 
-def bank_bit(index):
-    """One bit: cap, switch, cap in a row, a plate resistor under each cap.
-    Returns the cell and the places of plus, minus, gate, drain and vss."""
-    sizes = BIT_SIZES[index]
-    cell = layout.create_cell("qvco_core_bit%d" % index)
-    side = sizes["cw"]
-    pins = {}
+class Core:
+    """Cap columns under the tank buses (plus at x = 0, minus at x = xn),
+    switches and varactors between them, every port line ending at the
+    right edge, where the level above joins the two cores."""
 
-    # switch between the two caps
-    switch = Mos(cell, "nmosHV", sizes["sw"], 0.45, sizes["sng"], 0.0, 0.0, drain_reach=(0.0, 3.0))
-    c1 = Cap(cell, side, switch.left - 3.0 - side, switch.active.bottom)
-    c2 = Cap(cell, side, switch.right + 3.0, switch.active.bottom)
-    pins["plus"] = c1.top_plate
-    pins["minus"] = c2.top_plate
-    pins["gate"] = switch.gate
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.ends = {}
+        self.xp = 0.0
+        self.widest = 49 * 0.83 + 0.5
+        self.xn = snap(2 * (COLUMN + 4.5) + self.widest)
+        self.xm = snap(self.xn / 2)
+        self.resistor_left = -COLUMN - 2.0 - res_width(BIT_SEGMENTS)
+        self.resistor_right = self.xn + COLUMN + 2.0
+        self.edge = snap(self.resistor_right + res_width(BIT_SEGMENTS) + 14.0)
+        self.y = 0.0
 
-    # side_p: source bar to the left cap's plate
-    sx = c1.bottom_plate[2] - 0.35
-    sy = switch.source[1] + 0.175
-    hwire(cell, "m1", sx, switch.source[2], sy, 0.35)
-    stack(cell, sx, sy + 0.1, "m1", "m5")
+    # line ends
+    def to_edge(self, name, layer, x, y, width=None):
+        wire = hwire(self.cell, layer, x, self.edge, y, width)
+        self.ends.setdefault(name, []).append((layer, wire))
+        return wire
 
-    # side_n: drain bar to the right cap's plate
-    dx = c2.bottom_plate[0] + 0.35
-    dy = (switch.drain[1] + switch.drain[3]) / 2
-    hwire(cell, "m2", switch.drain[0], dx, dy, 0.5)
-    stack(cell, dx, dy, "m2", "m5")
+    # cap pair with its plate resistors
+    def plate_pair(self, y0, side, length, segments, bias):
+        c = self.cell
+        cp = Cap(c, side, self.xp - side / 2, y0 + 0.6)
+        cn = Cap(c, side, self.xn - side / 2, y0 + 0.6)
+        cp.to_bus(self.xp)
+        cn.to_bus(self.xn)
+        rw = res_width(segments)
+        rp = Res(c, length, segments, cp.plate[0] - 2.2 - rw, y0 + 0.43)
+        rn = Res(c, length, segments, cn.plate[2] + 2.2, y0 + 0.43)
+        for res, cap, near in ((rp, cp, rp.ends[1]), (rn, cn, rn.ends[0])):
+            x = cap.plate[0] + 0.35 if res is rp else cap.plate[2] - 0.35
+            hwire(c, "m1", mid(near), x, res.pin_y, 0.3)
+            stack(c, x, res.pin_y, "m1", "m5")
+        for far in (rp.ends[0], rn.ends[1]):
+            vwire(c, "m1", mid(far), y0 - 1.0, res.pin_y, 0.3)
+            stack(c, mid(far), y0 - 1.0, "m1", "m2")
+        self.to_edge(bias, "m2", mid(rp.ends[0]), y0 - 1.0, 0.4)
+        return cp, cn, max(cp.plate[3], rp.box[3])
 
-    # plate resistors under the caps
-    length = 198.0
-    segments = 8
-    ry = switch.bottom - 3.0 - length / segments - 0.61
-    r1 = Res(cell, length, segments, c1.mim[0], ry)
-    r2 = Res(cell, length, segments, c2.mim[0], ry)
+    # bank bit
+    def bit(self, index):
+        sizes = BIT_SIZES[index]
+        c = self.cell
+        y0 = self.y
+        side = sizes["cw"]
+        cp, cn, top = self.plate_pair(y0, side, 198.0, BIT_SEGMENTS, "drain%d" % index)
+        width = (sizes["sng"]) * 0.83 + 0.5
+        switch = Mos(c, "nmosHV", sizes["sw"], 0.45, sizes["sng"], snap(self.xm - width / 2), y0 + 1.6)
+        ptap(c, switch.active.left - 2.0, switch.active.bottom, 1.0, switch.active.height())
+        ptap(c, switch.active.right + 1.0, switch.active.bottom, 1.0, switch.active.height())
 
-    # r1 to side_p, r2 to side_n, the other ends to drain
-    for res, plate in ((r1, c1), (r2, c2)):
-        near = res.ends[0]
-        x = (near.left + near.right) / 2
-        vwire(cell, "m1", x, near.top - 0.1, plate.bottom_plate[1] - 0.5, 0.3)
-        stack(cell, x, plate.bottom_plate[1] + 0.35, "m1", "m5")
-        vwire(cell, "m1", x, plate.bottom_plate[1] - 0.5, plate.bottom_plate[1] + 0.35, 0.3)
-    far1 = r1.ends[1]
-    far2 = r2.ends[1]
-    bus_y = ry + length / segments + 1.6
-    for far in (far1, far2):
-        x = (far.left + far.right) / 2
-        vwire(cell, "m1", x, far.top - 0.1, bus_y, 0.3)
-        stack(cell, x, bus_y, "m1", "m2")
-    pins["drain"] = hwire(cell, "m2", (far1.left + far1.right) / 2, (far2.left + far2.right) / 2, bus_y, 0.7)
+        # side_p and side_n
+        x, y = switch.source_to(cp.plate[2] - 0.35)
+        stack(c, x, y, "m1", "m5")
+        x, y = switch.drain_to(cn.plate[0] + 0.35)
+        stack(c, x, y, "m2", "m5")
 
-    # substrate ties under the switch
-    tap = ptap(cell, switch.active.left, switch.bottom - 2.2, switch.active.right - switch.active.left, 1.0)
-    pins["vss"] = tap
-    return cell, pins
+        # gate line
+        x, y = switch.gate_tab()
+        stack(c, x, y, "m1", "m3")
+        self.to_edge("gate%d" % index, "m3", x, y)
+        self.y = max(top, y + 0.5) + GAP + 1.5
+
+    # fixed tank cap, plus to minus
+    def fixed(self):
+        c = self.cell
+        y0 = self.y
+        side = 20.3
+        cap = Cap(c, side, self.xp - side / 2, y0 + 0.6)
+        cap.to_bus(self.xp)
+        ym = snap(y0 + 0.6 + side / 2)
+        hwire(c, "m5", cap.plate[2], self.xn, ym, 2.0)
+        stack(c, self.xn, ym, "m5", "tm2", 2.0, 2.0)
+        self.y = cap.plate[3] + GAP + 1.5
+
+    # varactor slices
+    def slice_row(self, kind, w, ng, plate=None, gate_to=None, sd_to=None, tap_side="outer"):
+        """One slice a side. plate = (side, resistor length, bias) puts a
+        coupling cap and its resistor in the columns. gate_to and sd_to name
+        where gate and channel go: plate, common, tank or couple."""
+        c = self.cell
+        y0 = self.y
+        top = y0
+        cp = cn = None
+        if plate:
+            cp, cn, top = self.plate_pair(y0, plate[0], plate[1], 2, plate[2])
+        width = ng * 0.83 + 0.5
+        devices = []
+        for sign in (-1, 1):
+            if sd_to in ("plate", "tank"):
+                # near its column
+                x = self.xp + COLUMN + 4.0 if sign < 0 else self.xn - COLUMN - 4.0 - width
+                tap = "right" if sign < 0 else "left"
+            else:
+                # near the spine
+                x = self.xm - 2.5 - width if sign < 0 else self.xm + 2.5
+                tap = "left" if sign < 0 else "right"
+            device = Mos(c, kind, w, 0.45, ng, snap(x), y0 + 1.6, tap=tap)
+            devices.append(device)
+            column_x = self.xp if sign < 0 else self.xn
+            cap = cp if sign < 0 else cn
+
+            # gate
+            gx, gy = device.gate_tab()
+            if gate_to == "plate":
+                stack(c, gx, gy, "m1", "m5")
+                px = cap.plate[2] - 1.0 if sign < 0 else cap.plate[0] + 1.0
+                hwire(c, "m5", px, gx, gy, 0.7)
+                vwire(c, "m5", px, min(gy, cap.plate[3] - 1), gy, 0.7)
+            elif gate_to == "common":
+                stack(c, gx, gy, "m1", "m4")
+                hwire(c, "m4", gx, self.xm, gy, 0.5)
+                self.spine.append(gy)
+            elif gate_to == "tank":
+                gx, gy = device.gate_tab(2.5)
+                stack(c, gx, gy, "m1", "m5")
+                stack(c, gx, gy, "m5", "tm1", 1.9, 1.9)
+                hwire(c, "tm1", gx, column_x, gy, 1.9)
+                stack(c, column_x, gy, "tm1", "tm2", 2.0, 2.0)
+
+            # channel
+            if sd_to == "plate":
+                x = cap.plate[2] - 0.35 if sign < 0 else cap.plate[0] + 0.35
+                stack(c, *device.source_to(x), "m1", "m5")
+                stack(c, *device.drain_to(x), "m2", "m5")
+            elif sd_to == "tank":
+                x = column_x
+                point = device.source_to(x)
+                stack(c, *point, "m1", "m5")
+                stack(c, *point, "m5", "tm2", 1.9, 1.9)
+                point = device.drain_to(x)
+                stack(c, *point, "m2", "m5")
+                stack(c, *point, "m5", "tm2", 1.9, 1.9)
+            elif sd_to in ("common", "couple"):
+                high = "m4" if sd_to == "common" else "m3"
+                stack(c, *device.source_to(self.xm), "m1", high)
+                stack(c, *device.drain_to(self.xm), "m2", high)
+                if sd_to == "common":
+                    self.spine += [device.source_y, device.drain_y]
+
+            # well tie
+            if kind == "pmosHV":
+                tx = snap((device.tap[0] + device.tap[2]) / 2)
+                ty = snap(device.active.top - 0.6)
+                stack(c, tx, ty, "m1", "m3", 0.7, 0.7)
+        if sd_to == "couple":
+            vwire(c, "m3", self.xm, devices[1].source_y, devices[1].drain_y, 0.7)
+            self.to_edge("couple", "m3", self.xm, devices[1].drain_y)
+        if kind == "pmosHV":
+            ty = snap(devices[0].active.top - 0.6)
+            tx = snap((devices[0].tap[0] + devices[0].tap[2]) / 2)
+            self.to_edge("vdd", "m3", tx, ty)
+        top = max(top, devices[0].top + 1.6)
+        self.y = top + GAP + 1.5
+
+    # tuning feed and common line
+    def feed(self):
+        c = self.cell
+        y0 = self.y
+        res = Res(c, 2.0, 2, self.xm - 0.35, y0 + 1.0, width=6.0)
+        near, far = res.ends
+        x = self.xm
+        stack(c, x, res.pin_y, "m1", "m4")
+        self.spine.append(res.pin_y)
+        stack(c, mid(far), res.pin_y, "m1", "m3")
+        self.to_edge("vtune", "m3", mid(far), res.pin_y)
+        line_y = y0 - 1.0
+        stack(c, x, line_y, "m3", "m4")
+        self.spine.append(line_y)
+        self.to_edge("common", "m3", x, line_y)
+        vwire(c, "m4", x, min(self.spine), max(self.spine), 0.7)
+        self.y = res.box[3] + GAP + 1.5
+
+    # base drive caps, the pair and the tails
+    def pair(self):
+        c = self.cell
+        y0 = self.y
+        cp, cn, top = self.plate_pair(y0, 8.2, 15.6, 2, "base_bias")
+
+        # pair, interleaved p n n p p n n p
+        yq = snap(top + GAP + 4.0)
+        pitch = 7.4
+        order = "pnnppnnp"
+        first = snap(self.xm - pitch * (len(order) - 1) / 2)
+        npn = pcell("npn13G2", {"Nx": 1})
+        xs = {"p": [], "n": []}
+        for index, side in enumerate(order):
+            x = first + pitch * index
+            place(c, npn, x, yq)
+            xs[side].append(x)
+            reach = 2.4 if side == "p" else 3.4
+            rect(c, "m1", x - 0.35, yq + 1.01, x + 0.35, yq + reach)
+            rect(c, "m1", x - 0.35, yq - reach, x + 0.35, yq - 1.02)
+            high = "m3" if side == "p" else "m4"
+            stack(c, x, yq + reach - 0.35, "m1", high)
+            stack(c, x, yq - reach + 0.35, "m1", high)
+        ptap(c, first - 5.5, yq - 3.0, 1.0, 6.0)
+        ptap(c, first + pitch * (len(order) - 1) + 4.5, yq - 3.0, 1.0, 6.0)
+
+        # collectors to the tank buses
+        hwire(c, "m3", self.xp, xs["p"][-1], yq + 2.05)
+        stack(c, self.xp, yq + 2.05, "m3", "tm2", 2.0, 2.0)
+        hwire(c, "m4", xs["n"][0], self.xn, yq + 3.05)
+        stack(c, self.xn, yq + 3.05, "m4", "tm2", 2.0, 2.0)
+
+        # bases to the drive caps across
+        hwire(c, "m3", xs["p"][0], self.xn, yq - 2.05)
+        stack(c, self.xn, yq - 2.05, "m3", "m5")
+        vwire(c, "m5", self.xn, cn.plate[3] - 1.0, yq - 2.05, 0.7)
+        hwire(c, "m4", self.xp, xs["n"][-1], yq - 3.05)
+        stack(c, self.xp, yq - 3.05, "m4", "m5")
+        vwire(c, "m5", self.xp, cp.plate[3] - 1.0, yq - 3.05, 0.7)
+
+        # emitters
+        self.to_edge("tail", "m2", first - 1.0, yq, 1.2)
+
+        # tails: band3 step, main, band4 step
+        yt = snap(yq + 6.5)
+        tails = [("tail_gate3", 16, 2, 3.5), ("tail_gate", 72, 8, 2.3), ("tail_gate4", 32, 4, 1.1)]
+        widths = [ng * 0.88 + 0.5 for _, _, ng, _ in tails]
+        x = snap(self.xm - (sum(widths) + 2 * 4.0) / 2)
+        devices = []
+        for (gate, w, ng, height), span in zip(tails, widths):
+            device = Mos(c, "nmosHV", w, 0.5, ng, x, yt)
+            devices.append((device, gate, height))
+            x = snap(x + span + 4.0)
+        row_top = max(device.active.top for device, _, _ in devices)
+        for device, gate, height in devices:
+            gx, gy = device.gate_tab(height + row_top - device.active.top)
+            stack(c, gx, gy, "m1", "m3")
+            self.to_edge(gate, "m3", gx, gy)
+
+            # drain down to the emitters, between two devices of the pair
+            dx = min(xs["p"] + xs["n"], key=lambda value: abs(value + pitch / 2 - (device.drain[0] + device.drain[2]) / 2))
+            dx = snap(dx + pitch / 2)
+            device.drain_to(dx)
+            vwire(c, "m2", dx, yq, device.drain_y, 0.6)
+        left = devices[0][0]
+        right = devices[-1][0]
+        ptap(c, left.active.left - 3.0, yt, 1.0, left.active.height())
+        ptap(c, right.active.right + 2.0, yt, 1.0, right.active.height())
+        rect(c, "m1", left.active.left - 3.0, left.source_y - 0.175, left.active.left - 2.0, yt + 1.0)
+        rect(c, "m1", right.active.right + 2.0, right.source_y - 0.175, right.active.right + 3.0, yt + 1.0)
+        self.to_edge("vss", "m1", left.active.left - 2.9, left.source_y, 0.35)
+        self.y = row_top + 5.0
+
+    def build(self):
+        self.spine = []
+        for index in (4, 3, 2, 1, 0):
+            self.bit(index)
+        self.fixed()
+        self.slice_row("nmosHV", 72, 8, gate_to="tank", sd_to="couple")
+        self.slice_row("nmosHV", 34, 3, plate=(15.3, 6.0, "bias_d"), gate_to="plate", sd_to="common")
+        self.slice_row("nmosHV", 27, 3, plate=(14.6, 6.0, "bias_c"), gate_to="plate", sd_to="common")
+        self.slice_row("pmosHV", 18, 3, plate=(12.9, 7.0, "bias_b"), gate_to="common", sd_to="plate")
+        self.slice_row("pmosHV", 36, 4, gate_to="common", sd_to="tank")
+        self.feed()
+        self.pair()
+        top = self.y
+        bus_bottom = -2.0
+        for name, x in (("plus", self.xp), ("minus", self.xn)):
+            rect(self.cell, "tm2", x - 3.0, bus_bottom, x + 3.0, top)
+            self.ends[name] = [("tm2", (x - 3.0, top - 4.0, x + 3.0, top))]
+
+        # one end a port: lines of one net join on a riser short of the edge
+        riser = self.edge - 2.0
+        for name, ends in sorted(self.ends.items()):
+            if len(ends) < 2 or name in ("plus", "minus"):
+                continue
+            ys = [(box[1] + box[3]) / 2 for _, box in ends]
+            for layer, box in ends:
+                stack(self.cell, riser, (box[1] + box[3]) / 2, layer, "m4")
+            vwire(self.cell, "m4", riser, min(ys), max(ys), 0.7)
+            riser -= 1.5
+        return self
 
 
 # ==============================================================================
 # Main
 # ==============================================================================
 
+PORT_LAYER_TOP = {}
+
+
 def main():
     part = globals().get("part", "core")
     out = globals().get("out", "build/layout/qvco_core.gds")
-    if part.startswith("bit"):
-        cell, pins = bank_bit(int(part[3:]))
-        top = layout.create_cell("qvco_core_bit")
-        place(top, cell, 0, 0)
-        names = {"plus": "tm1", "minus": "tm1", "gate": "m1", "drain": "m2", "vss": "m1"}
-        for name, layer in names.items():
-            label(top, layer, name, *pins[name])
+    if part == "cell":
+        core = Core("qvco_core_cell").build()
+        for name, ends in core.ends.items():
+            layer, box = ends[0]
+            if name in ("plus", "minus"):
+                label(core.cell, layer, name, *box)
+            else:
+                label(core.cell, layer, name, core.edge - 1.0, box[1], core.edge, box[3])
     else:
         raise SystemExit("unknown part %s" % part)
     os.makedirs(os.path.dirname(out), exist_ok=True)
