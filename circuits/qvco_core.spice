@@ -156,16 +156,20 @@ XCbb  base_bias vss                  cap_cmim     w=26u l=26u                   
 * steps hold against vdd, and the diode's drift offsets that of the slices. The
 * pmos slices and the coupling slice are set from vdd, as their steps are.
 * Every node has a 10 pF cap_cmim, which holds the charge that a vtune step
-* moves through the slices to under 3% of the step.
+* moves through the slices to under 3% of the step. Each is drawn as two halves
+* of 56.6 um, because the kit allows at most 5625 um2 of MIM a device (MIM.g).
 XRvc  bias_var bias_d vss            rppd         w=0.5u l=53.2u                     ; 27 kohm, 0.54 V at 20 uA
 XRvd  bias_d diode vss               rppd         w=0.5u l=28.1u                     ; 14.2 kohm
 XMvd  diode diode vss vss            sg13_hv_nmos w=4u l=1u ng=1
 XMvs  follow diode vss vss           sg13_hv_nmos w=20u l=1u ng=5                    ; 100 uA
 XRvb  vdd bias_b vss                 rppd         w=0.5u l=8.6u                      ; 4.4 kohm, 0.44 V
 XRvf  bias_b follow vss              rppd         w=0.5u l=34u                       ; 17 kohm
-XCvb  bias_b vss                     cap_cmim     w=80u l=80u                        ; 10 pF
-XCvc  bias_var vss                   cap_cmim     w=80u l=80u
-XCvd  bias_d vss                     cap_cmim     w=80u l=80u
+XCvb  bias_b vss                     cap_cmim     w=56.6u l=56.6u                    ; 5 pF, half of 10 pF
+XCvb2 bias_b vss                     cap_cmim     w=56.6u l=56.6u
+XCvc  bias_var vss                   cap_cmim     w=56.6u l=56.6u
+XCvc2 bias_var vss                   cap_cmim     w=56.6u l=56.6u
+XCvd  bias_d vss                     cap_cmim     w=56.6u l=56.6u
+XCvd2 bias_d vss                     cap_cmim     w=56.6u l=56.6u
 
 * coupling slice bias
 * A pmos follower with its well on its source holds bias_k near vdd - 0.94 V,

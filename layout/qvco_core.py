@@ -585,8 +585,319 @@ class Core:
 # Main
 # ==============================================================================
 
-PORT_LAYER_TOP = {}
+# ==============================================================================
+# Line fields above and below the cores
+# ==============================================================================
 
+class Band:
+    """M3 lines, one a net, with a row of devices beside them. Every device
+    pin drops to its line on its own M4 riser; up is +1 for the band above
+    the cores, whose devices sit over the lines."""
+
+    def __init__(self, cell, nets, y, up, x1, x2, avoid):
+        self.cell = cell
+        self.up = up
+        self.lines = {}
+        for index, net in enumerate(nets):
+            line_y = snap(y + up * 1.2 * index)
+            self.lines[net] = line_y
+            hwire(cell, "m3", x1, x2, line_y)
+        self.x1 = x1
+        self.x2 = x2
+        self.row = snap(y + up * (1.2 * len(nets) + 2.5))
+        self.avoid = avoid
+        self.x = None
+
+    def take(self, width):
+        """The next free stretch of the row, clear of the centre buses."""
+        x = self.x
+        for left, right in self.avoid:
+            if x < right and x + width > left:
+                x = right
+        self.x = snap(x + width + 3.0)
+        return snap(x)
+
+    def drop(self, net, x, y, layer):
+        if layer != "m4":
+            low, high = sorted([layer, "m4"], key=METALS.index)
+            stack(self.cell, x, y, low, high)
+        line_y = self.lines[net]
+        vwire(self.cell, "m4", x, line_y, y, 0.5)
+        stack(self.cell, x, line_y, "m3", "m4")
+
+    def mos(self, kind, w, l, ng, drain, gate, source, body):
+        finger = w / ng
+        pitch = l + 0.38
+        width = ng * pitch + 0.4 + 6.0
+        x = self.take(width)
+        y = self.row + 1.6 if self.up > 0 else self.row - 1.6 - finger
+        tied = source == body
+        device = Mos(self.cell, kind, w, l, ng, x + 2.5, y, tap="left" if tied else "right")
+        gx, gy = device.gate_tab()
+        self.drop(gate, gx, gy, "m1")
+        if tied:
+            tx = snap((device.tap[0] + device.tap[2]) / 2)
+            device.source_to(tx)
+            rect(self.cell, "m1", device.tap[0], device.source_y - 0.175, device.tap[2], device.tap[1] + 0.3)
+            self.drop(source, tx, snap((device.tap[1] + device.tap[3]) / 2), "m1")
+            dx = snap(device.active.right + 1.5)
+        else:
+            sx = snap(device.active.left - 1.5)
+            device.source_to(sx)
+            self.drop(source, sx, device.source_y, "m1")
+            dx = snap(device.tap[2] + 1.2)
+        device.drain_to(dx)
+        self.drop(drain, dx, device.drain_y, "m2")
+        return device
+
+    def res(self, length, first, second, width=0.5):
+        segments = max(2, 2 * int((length / 25.0 + 1.999) / 2))
+        each = length / segments
+        span = res_width(segments, width)
+        x = self.take(span + 1.0)
+        y = self.row + 1.6 if self.up > 0 else self.row - 1.6 - each
+        res = Res(self.cell, length, segments, x + 0.5, y, width)
+        self.drop(first, mid(res.ends[0]), res.pin_y, "m1")
+        self.drop(second, mid(res.ends[1]), res.pin_y, "m1")
+        return res
+
+    def cap(self, side, top_net, bottom_net):
+        """Only above the cores: both plates come out below the cap."""
+        x = self.take(side + 1.2)
+        cap = Cap(self.cell, side, x + 0.6, self.row + 4.6)
+        cx = snap(x + 0.6 + side / 2)
+        low = snap(cap.plate[1] - 2.4)
+        cuts(self.cell, "tv2", cx - 1.5, cap.mim[1] + 1.5, cx + 1.5, cap.mim[1] + 4.5)
+        rect(self.cell, "tm2", cx - 2.0, low - 1.0, cx + 2.0, cap.mim[1] + 5.0)
+        stack(self.cell, cx, low, "m4", "tm2")
+        self.drop(top_net, cx, low, "m4")
+        tab = snap(cap.plate[0] + 0.85)
+        rect(self.cell, "m5", tab - 0.35, low, tab + 0.35, cap.plate[1] + 0.5)
+        self.drop(bottom_net, tab, low, "m5")
+        return cap
+
+
+# ==============================================================================
+# Quadrature core
+# ==============================================================================
+
+SHARED = {"bias_c": "bias_var", "bias_k_i": "bias_k", "bias_k_q": "bias_k"}
+CENTRE = 110.0           # between the two cores
+CROSS = 19.0             # half width of the cross-coupling caps
+
+
+def side_caps(cell, band, x_inner, mirror):
+    """Three 5 pF halves of the varactor bias caps beside a core, stacked
+    down from its top."""
+    sign = -1 if mirror else 1
+    side = 56.6
+    nets = ["bias_b", "bias_var", "bias_d"]
+    ground = snap(x_inner - sign * (side + 1.2 + 15.0))
+    top = 269.4
+    lowest = None
+    for index, net in enumerate(nets):
+        mim_top = top - index * (side + 1.2 + 3.0)
+        x = x_inner - sign * 0.6 - (side if not mirror else 0.0)
+        cap = Cap(cell, side, snap(x), snap(mim_top - side))
+        cx, cy = centre_of(cap.mim)
+        outer = cap.plate[0] if not mirror else cap.plate[2]
+        riser = snap(outer - sign * (3.0 + 3.0 * index))
+        cuts(cell, "tv2", cx - 2.5, cy - 2.5, cx + 2.5, cy + 2.5)
+        rect(cell, "tm2", min(riser, cx) - 1.0, cy - 3.0, max(riser, cx) + 1.0, cy + 3.0)
+        stack(cell, riser, cy, "m4", "tm2")
+        band.drop(net, riser, cy, "m4")
+
+        # bottom plate to ground on its own tab
+        tab_y = snap(cap.plate[1] + 1.0)
+        hwire(cell, "m5", min(outer, ground), max(outer, ground), tab_y, 0.7)
+        stack(cell, ground, tab_y, "m4", "m5")
+        lowest = tab_y
+    band.drop("vss", ground, lowest, "m4")
+    vwire(cell, "m4", ground, lowest, band.lines["vss"], 0.5)
+
+
+def centre_of(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+def quadrature():
+    top = layout.create_cell("qvco_core")
+    core = Core("qvco_core_cell").build()
+    edge = core.edge
+    axis = snap(edge + CENTRE / 2)
+    place(top, core.cell, 0.0, 0.0)
+    top.insert(pya.DCellInstArray(core.cell.cell_index(),
+                                  pya.DCplxTrans(1.0, 180.0, True, pya.DVector(2 * edge + CENTRE, 0.0))))
+
+    def mirror_x(x):
+        return 2 * edge + CENTRE - x
+
+    def line_y(name):
+        return [snap((box[1] + box[3]) / 2) for _, box in core.ends[name]]
+
+    # shared lines straight across
+    for name, ends in core.ends.items():
+        if name in ("plus", "minus", "tail", "common", "couple"):
+            continue
+        for layer, box in ends:
+            rect(top, layer, edge - 0.1, box[1], edge + CENTRE + 0.1, box[3])
+
+    # ----------------------------------------------------------------------
+    # cross coupling: tail of each core to the other's common and couple nodes
+    # ----------------------------------------------------------------------
+    y_common = line_y("common")[0]
+    y_couple = line_y("couple")[0]
+    y_tail = line_y("tail")[0]
+    pairs = []
+    for side, y_line, far in ((26.0, y_common, "common"), (36.5, y_couple, "couple")):
+        upper = Cap(top, side, snap(axis - side / 2), snap(y_line + 2.6))
+        lower = Cap(top, side, snap(axis - side / 2), snap(y_line - 2.6 - side))
+        pairs.append((upper, lower))
+
+        # node lines cross: I's to the lower cap, Q's to the upper
+        hwire(top, "m3", edge - 0.1, axis - 5.0, y_line)
+        stack(top, axis - 5.0, y_line, "m3", "m5")
+        vwire(top, "m5", axis - 5.0, lower.plate[3] - 0.5, y_line, 0.7)
+        hwire(top, "m3", axis + 5.0, mirror_x(edge - 0.1), y_line)
+        stack(top, axis + 5.0, y_line, "m3", "m5")
+        vwire(top, "m5", axis + 5.0, y_line, upper.plate[1] + 0.5, 0.7)
+
+    # tails: I's to both upper caps, Q's to both lower ones
+    for sign, caps in ((-1, [pair[0] for pair in pairs]), (1, [pair[1] for pair in pairs])):
+        riser = snap(axis + sign * 17.0)
+        outer = edge - 0.1 if sign < 0 else mirror_x(edge - 0.1)
+        hwire(top, "m2", min(outer, riser), max(outer, riser), y_tail, 1.2)
+        stack(top, riser, y_tail, "m2", "tm2")
+        lowest = min(centre_of(cap.mim)[1] for cap in caps)
+        vwire(top, "tm2", riser, lowest, y_tail, 3.0)
+        for cap in caps:
+            cx, cy = centre_of(cap.mim)
+            reach = snap(axis - sign * 3.0)
+            rect(top, "tm2", min(riser, reach), cy - 3.0, max(riser, reach), cy + 3.0)
+            cuts(top, "tv2", max(min(riser, reach) + 1.5, cap.top_plate[0] + 0.5), cy - 2.5,
+                 min(max(riser, reach) - 1.5, cap.top_plate[2] - 0.5), cy + 2.5)
+
+    # ----------------------------------------------------------------------
+    # line fields and the buses that reach them
+    # ----------------------------------------------------------------------
+    left_field = [snap(edge + 8.0 + 1.5 * index) for index in range(18)]
+    right_field = [snap(axis + CROSS + 1.5 + 1.5 * index) for index in range(10)]
+    avoid = [(left_field[0] - 2.0, left_field[-1] + 2.0), (right_field[0] - 2.0, right_field[-1] + 2.0)]
+    x_low = -125.0
+    x_high = mirror_x(-125.0)
+
+    below_nets = ["vss", "vdd", "tail_gate", "tail_gate3", "tail_gate4"]
+    below_nets += ["gate%d" % bit for bit in range(5)] + ["drain%d" % bit for bit in range(5)]
+    below_nets += ["band%d" % bit for bit in range(5)]
+    above_nets = ["vss", "vdd", "tail_gate", "base_bias", "bias_var", "bias_d", "bias_b", "bias_k",
+                  "bias_tail", "enabled", "disabled", "enable", "diode", "follow", "bias_p", "vdd_cmos"]
+    below = Band(top, below_nets, -3.6, -1, x_low, x_high, avoid)
+    above = Band(top, above_nets, 272.6, 1, x_low, x_high, avoid)
+
+    buses = {}
+    for index, name in enumerate(["gate0", "gate1", "gate2", "gate3", "gate4", "drain0", "drain1", "drain2",
+                                  "drain3", "drain4", "tail_gate3", "tail_gate4", "tail_gate", "vdd", "vss",
+                                  "bias_k_i"]):
+        buses[name] = left_field[index]
+    for index, name in enumerate(["base_bias", "bias_c", "bias_d", "bias_b", "bias_k_q"]):
+        buses[name] = right_field[index]
+    above_buses = ("base_bias", "bias_c", "bias_d", "bias_b", "bias_k_i", "bias_k_q")
+    both = ("vss", "vdd", "tail_gate")
+    for name, x in buses.items():
+        net = SHARED.get(name, name)
+        ys = []
+        for layer, box in core.ends.get(name, []):
+            y = snap((box[1] + box[3]) / 2)
+            stack(top, x, y, layer, "m5")
+            ys.append(y)
+        bands = (below, above) if name in both else (above,) if name in above_buses else (below,)
+        for band in bands:
+            y = band.lines[net]
+            stack(top, x, y, "m3", "m5")
+            ys.append(y)
+        buses[name] = (x, ys)
+
+    # couple bias resistors at the core edges
+    for sign in (-1, 1):
+        rw = res_width(2, 1.0)
+        x = snap(edge + 1.5) if sign < 0 else snap(mirror_x(edge + 1.5) - rw)
+        res = Res(top, 1.1, 2, x, snap(y_couple + 1.6), width=1.0)
+        node, bias = (res.ends[0], res.ends[1]) if sign < 0 else (res.ends[1], res.ends[0])
+        stack(top, mid(node), res.pin_y, "m1", "m3")
+        vwire(top, "m3", mid(node), y_couple, res.pin_y, 0.4)
+        stack(top, mid(bias), res.pin_y, "m1", "m3")
+        name = "bias_k_i" if sign < 0 else "bias_k_q"
+        bx, ys = buses[name]
+        hwire(top, "m3", min(mid(bias), bx), max(mid(bias), bx), res.pin_y)
+        stack(top, bx, res.pin_y, "m3", "m5")
+        ys.append(res.pin_y)
+    for name, (x, ys) in buses.items():
+        vwire(top, "m5", x, min(ys), max(ys), 0.7)
+
+    # ----------------------------------------------------------------------
+    # band controls below the cores
+    # ----------------------------------------------------------------------
+    below.x = -40.0
+    for bit in range(5):
+        below.mos("nmosHV", 1.0, 0.45, 1, "drain%d" % bit, "band%d" % bit, "vss", "vss")
+        below.res(396.0, "vdd", "drain%d" % bit)
+        below.mos("nmosHV", 1.0, 0.45, 1, "gate%d" % bit, "drain%d" % bit, "vss", "vss")
+        below.mos("pmosHV", 2.0, 0.40, 1, "gate%d" % bit, "drain%d" % bit, "vdd", "vdd")
+    for bit in (3, 4):
+        below.mos("nmosHV", 2.0, 0.45, 1, "tail_gate", "gate%d" % bit, "tail_gate%d" % bit, "vss")
+        below.mos("nmosHV", 2.0, 0.45, 1, "tail_gate%d" % bit, "drain%d" % bit, "vss", "vss")
+
+    # ----------------------------------------------------------------------
+    # biasing above the cores
+    # ----------------------------------------------------------------------
+    above.x = -40.0
+    above.mos("nmosHV", 4.0, 0.5, 1, "bias_tail", "bias_tail", "vss", "vss")
+    above.res(1.8, "bias_tail", "tail_gate")
+    above.cap(11.0, "tail_gate", "vss")
+    above.mos("nmosHV", 2.0, 0.45, 1, "enabled", "disabled", "vss", "vss")
+    above.mos("pmosHV", 8.0, 0.40, 2, "enabled", "disabled", "vdd", "vdd")
+    above.cap(14.0, "enabled", "tail_gate")
+    above.mos("nmosHV", 2.0, 0.45, 1, "tail_gate", "disabled", "vss", "vss")
+    above.mos("nmosHV", 1.0, 0.45, 1, "disabled", "enable", "vss", "vss")
+    above.res(396.0, "vdd", "disabled")
+    above.res(5.9, "vdd", "base_bias")
+    above.res(33.4, "base_bias", "vss")
+    above.cap(26.0, "base_bias", "vss")
+    above.res(53.2, "bias_var", "bias_d")
+    above.res(28.1, "bias_d", "diode")
+    above.mos("nmosHV", 4.0, 1.0, 1, "diode", "diode", "vss", "vss")
+    above.mos("nmosHV", 20.0, 1.0, 5, "follow", "diode", "vss", "vss")
+    above.res(8.6, "vdd", "bias_b")
+    above.res(34.0, "bias_b", "follow")
+    above.mos("nmosHV", 8.0, 1.0, 2, "bias_p", "diode", "vss", "vss")
+    above.mos("pmosHV", 4.0, 1.0, 1, "bias_p", "bias_p", "vdd", "vdd")
+    above.mos("pmosHV", 40.0, 1.0, 4, "bias_k", "bias_p", "vdd", "vdd")
+    above.mos("pmosHV", 40.0, 0.45, 4, "vss", "follow", "bias_k", "bias_k")
+
+    # varactor bias caps beside the cores
+    side_caps(top, above, core.resistor_left - 3.0, False)
+    side_caps(top, above, mirror_x(core.resistor_left - 3.0), True)
+
+    # ----------------------------------------------------------------------
+    # ports
+    # ----------------------------------------------------------------------
+    for name, net in (("plus", "tank_ip"), ("minus", "tank_in")):
+        box = core.ends[name][0][1]
+        label(top, "tm2", net, *box)
+        label(top, "tm2", net.replace("_i", "_q"), mirror_x(box[2]), box[1], mirror_x(box[0]), box[3])
+    y = line_y("vtune")[0]
+    label(top, "m3", "vtune", axis - 1.0, y - 0.2, axis + 1.0, y + 0.2)
+    for band, nets in ((below, ["band%d" % bit for bit in range(5)] + ["vss", "vdd"]),
+                       (above, ["enable", "bias_tail", "bias_var", "vdd_cmos"])):
+        for net in nets:
+            y = band.lines[net]
+            label(top, "m3", net, x_low, y - 0.2, x_low + 2.0, y + 0.2)
+    return top
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
 
 def main():
     part = globals().get("part", "core")
@@ -599,6 +910,8 @@ def main():
                 label(core.cell, layer, name, *box)
             else:
                 label(core.cell, layer, name, core.edge - 1.0, box[1], core.edge, box[3])
+    elif part == "core":
+        quadrature()
     else:
         raise SystemExit("unknown part %s" % part)
     os.makedirs(os.path.dirname(out), exist_ok=True)
