@@ -11,7 +11,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test bench loop model budget standby signoff pending clean
+.PHONY: all venv rtl layout test bench loop model budget standby signoff pending clean
 
 all: venv rtl
 
@@ -68,6 +68,24 @@ build/model/qvco_phase.osdi: model/qvco_phase.va
 
 standby: all
 	signoff sim $(CONFIG) standby --corner $(CORNER)
+
+# ==============================================================================
+# Drawn QVCO core
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+all: layout
+
+layout: build/layout/qvco_core.gds doc/plots/qvco_core_layout.png
+
+build/layout/qvco_core.gds: layout/qvco_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) -rd out=$@ -r layout/qvco_core.py
+
+doc/plots/qvco_core_layout.png: build/layout/qvco_core.gds doc/plot_layout.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py
 
 # ==============================================================================
 # Benches and tests

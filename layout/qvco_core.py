@@ -41,9 +41,6 @@ layout.technology_name = "sg13g2"
 LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 PIN = {name: layout.layer(*spec) for name, spec in PIN_LAYERS.items()}
 
-failures = []
-
-
 def um(value):
     return int(round(value * 1000))
 
@@ -125,9 +122,12 @@ def label(cell, layer, name, x1, y1, x2, y2):
 # ==============================================================================
 
 def pcell(name, params):
+    """A kit PCell variant; the run stops when the kit's library is missing or
+    the PCell draws nothing, because KLayout itself goes on."""
+    if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
+        raise RuntimeError("library SG13_dev is not loaded (KLAYOUT_PATH)")
     cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        failures.append("%s %s" % (name, params))
+    if cell is None or cell.bbox().empty():
         raise RuntimeError("PCell %s did not instantiate with %s" % (name, params))
     return cell
 
@@ -594,19 +594,31 @@ class Band:
     pin drops to its line on its own M4 riser; up is +1 for the band above
     the cores, whose devices sit over the lines."""
 
-    def __init__(self, cell, nets, y, up, x1, x2, avoid):
+    def __init__(self, cell, nets, y, up, avoid):
         self.cell = cell
         self.up = up
         self.lines = {}
+        self.reach = {}
         for index, net in enumerate(nets):
-            line_y = snap(y + up * 1.2 * index)
-            self.lines[net] = line_y
-            hwire(cell, "m3", x1, x2, line_y)
-        self.x1 = x1
-        self.x2 = x2
+            self.lines[net] = snap(y + up * 1.2 * index)
         self.row = snap(y + up * (1.2 * len(nets) + 2.5))
         self.avoid = avoid
         self.x = None
+
+    def touch(self, net, x):
+        self.reach.setdefault(net, []).append(x)
+        return self.lines[net]
+
+    def finish(self):
+        """Each line runs between its outermost taps; returns the left ends."""
+        ends = {}
+        for net, line_y in self.lines.items():
+            xs = self.reach.get(net, [])
+            left = min(xs) if xs else self.x - 3.0
+            right = max(xs) if xs else self.x + 1.0
+            hwire(self.cell, "m3", left, right, line_y)
+            ends[net] = (left, line_y)
+        return ends
 
     def take(self, width):
         """The next free stretch of the row, clear of the centre buses."""
@@ -621,7 +633,7 @@ class Band:
         if layer != "m4":
             low, high = sorted([layer, "m4"], key=METALS.index)
             stack(self.cell, x, y, low, high)
-        line_y = self.lines[net]
+        line_y = self.touch(net, x)
         vwire(self.cell, "m4", x, line_y, y, 0.5)
         stack(self.cell, x, line_y, "m3", "m4")
 
@@ -713,7 +725,6 @@ def side_caps(cell, band, x_inner, mirror):
         stack(cell, ground, tab_y, "m4", "m5")
         lowest = tab_y
     band.drop("vss", ground, lowest, "m4")
-    vwire(cell, "m4", ground, lowest, band.lines["vss"], 0.5)
 
 
 def centre_of(box):
@@ -783,16 +794,14 @@ def quadrature():
     left_field = [snap(edge + 8.0 + 1.5 * index) for index in range(18)]
     right_field = [snap(axis + CROSS + 1.5 + 1.5 * index) for index in range(10)]
     avoid = [(left_field[0] - 2.0, left_field[-1] + 2.0), (right_field[0] - 2.0, right_field[-1] + 2.0)]
-    x_low = -125.0
-    x_high = mirror_x(-125.0)
 
     below_nets = ["vss", "vdd", "tail_gate", "tail_gate3", "tail_gate4"]
     below_nets += ["gate%d" % bit for bit in range(5)] + ["drain%d" % bit for bit in range(5)]
     below_nets += ["band%d" % bit for bit in range(5)]
     above_nets = ["vss", "vdd", "tail_gate", "base_bias", "bias_var", "bias_d", "bias_b", "bias_k",
                   "bias_tail", "enabled", "disabled", "enable", "diode", "follow", "bias_p", "vdd_cmos"]
-    below = Band(top, below_nets, -3.6, -1, x_low, x_high, avoid)
-    above = Band(top, above_nets, 272.6, 1, x_low, x_high, avoid)
+    below = Band(top, below_nets, -3.6, -1, avoid)
+    above = Band(top, above_nets, 272.6, 1, avoid)
 
     buses = {}
     for index, name in enumerate(["gate0", "gate1", "gate2", "gate3", "gate4", "drain0", "drain1", "drain2",
@@ -812,7 +821,7 @@ def quadrature():
             ys.append(y)
         bands = (below, above) if name in both else (above,) if name in above_buses else (below,)
         for band in bands:
-            y = band.lines[net]
+            y = band.touch(net, x)
             stack(top, x, y, "m3", "m5")
             ys.append(y)
         buses[name] = (x, ys)
@@ -889,9 +898,10 @@ def quadrature():
     label(top, "m3", "vtune", axis - 1.0, y - 0.2, axis + 1.0, y + 0.2)
     for band, nets in ((below, ["band%d" % bit for bit in range(5)] + ["vss", "vdd"]),
                        (above, ["enable", "bias_tail", "bias_var", "vdd_cmos"])):
+        ends = band.finish()
         for net in nets:
-            y = band.lines[net]
-            label(top, "m3", net, x_low, y - 0.2, x_low + 2.0, y + 0.2)
+            x, y = ends[net]
+            label(top, "m3", net, x - 0.2, y - 0.2, x + 1.8, y + 0.2)
     return top
 
 
@@ -922,6 +932,4 @@ try:
     main()
 except Exception as error:
     print("qvco_core.py: %s" % error, file=sys.stderr)
-    sys.exit(1)
-if failures:
     sys.exit(1)
