@@ -149,7 +149,7 @@ class Mos:
     stripes to an M1 bar below, drain stripes to an M2 bar through the middle.
     (x, y) is the lower left corner of the active area."""
 
-    def __init__(self, parent, kind, w, l, ng, x, y, tap=None):
+    def __init__(self, parent, kind, w, l, ng, x, y, tap=None, drain_width=0.5):
         self.parent = parent
         self.cell = pcell(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
         place(parent, self.cell, x, y)
@@ -178,11 +178,16 @@ class Mos:
         # drain bar
         drains = stripes[1::2]
         self.drain_y = snap((top + bottom) / 2)
+        self.drain_width = drain_width
+        count = max(1, int((drain_width - 0.1 + 0.22) / 0.41))
+        reach = (count * 0.41 - 0.22) / 2
         for stripe in drains:
             middle = snap((stripe.left + stripe.right) / 2)
-            rect(parent, "m1", middle - 0.145, self.drain_y - 0.145, middle + 0.145, self.drain_y + 0.145)
-            rect(parent, "via1", middle - 0.095, self.drain_y - 0.095, middle + 0.095, self.drain_y + 0.095)
-        self.drain = hwire(parent, "m2", drains[0].left, drains[-1].right, self.drain_y, 0.5)
+            rect(parent, "m1", middle - 0.145, self.drain_y - reach - 0.05, middle + 0.145, self.drain_y + reach + 0.05)
+            for index in range(count):
+                y = snap(self.drain_y - reach + 0.095 + index * 0.41)
+                rect(parent, "via1", middle - 0.095, y - 0.095, middle + 0.095, y + 0.095)
+        self.drain = hwire(parent, "m2", drains[0].left, drains[-1].right, self.drain_y, drain_width)
 
         # thick oxide over the bars
         self.left = active.left - 0.62
@@ -222,7 +227,7 @@ class Mos:
         return x, self.source_y
 
     def drain_to(self, x):
-        hwire(self.parent, "m2", min(x, self.drain[0]), max(x, self.drain[2]), self.drain_y, 0.5)
+        hwire(self.parent, "m2", min(x, self.drain[0]), max(x, self.drain[2]), self.drain_y, self.drain_width)
         return x, self.drain_y
 
 
@@ -494,20 +499,21 @@ class Core:
             x = first + pitch * index
             place(c, npn, x, yq)
             xs[side].append(x)
-            reach = 2.4 if side == "p" else 3.4
-            rect(c, "m1", x - 0.35, yq + 1.01, x + 0.35, yq + reach)
-            rect(c, "m1", x - 0.35, yq - reach, x + 0.35, yq - 1.02)
             high = "m3" if side == "p" else "m4"
+            reach = 2.4 if side == "p" else 3.9
+            rect(c, "m1", x - 0.35, yq + 1.01, x + 0.35, yq + reach)
             stack(c, x, yq + reach - 0.35, "m1", high)
+            reach = 2.4 if side == "p" else 3.4
+            rect(c, "m1", x - 0.35, yq - reach, x + 0.35, yq - 1.02)
             stack(c, x, yq - reach + 0.35, "m1", high)
         ptap(c, first - 5.5, yq - 3.0, 1.0, 6.0)
         ptap(c, first + pitch * (len(order) - 1) + 4.5, yq - 3.0, 1.0, 6.0)
 
-        # collectors to the tank buses
-        hwire(c, "m3", self.xp, xs["p"][-1], yq + 2.05)
+        # collectors to the tank buses, wide for the 2 mA a side
+        hwire(c, "m3", self.xp, xs["p"][-1], yq + 2.05, 1.2)
         stack(c, self.xp, yq + 2.05, "m3", "tm2", 2.0, 2.0)
-        hwire(c, "m4", xs["n"][0], self.xn, yq + 3.05)
-        stack(c, self.xn, yq + 3.05, "m4", "tm2", 2.0, 2.0)
+        hwire(c, "m4", xs["n"][0], self.xn, yq + 3.55, 1.2)
+        stack(c, self.xn, yq + 3.55, "m4", "tm2", 2.0, 2.0)
 
         # bases to the drive caps across
         hwire(c, "m3", xs["p"][0], self.xn, yq - 2.05)
@@ -518,7 +524,7 @@ class Core:
         vwire(c, "m5", self.xp, cp.plate[3] - 1.0, yq - 3.05, 0.7)
 
         # emitters
-        self.to_edge("tail", "m2", first - 1.0, yq, 1.2)
+        self.to_edge("tail", "m2", first - 1.0, yq, 2.0)
 
         # tails: band3 step, main, band4 step
         yt = snap(yq + 6.5)
@@ -527,7 +533,7 @@ class Core:
         x = snap(self.xm - (sum(widths) + 2 * 4.0) / 2)
         devices = []
         for (gate, w, ng, height), span in zip(tails, widths):
-            device = Mos(c, "nmosHV", w, 0.5, ng, x, yt)
+            device = Mos(c, "nmosHV", w, 0.5, ng, x, yt, drain_width=2.0)
             devices.append((device, gate, height))
             x = snap(x + span + 4.0)
         row_top = max(device.active.top for device, _, _ in devices)
@@ -540,14 +546,17 @@ class Core:
             dx = min(xs["p"] + xs["n"], key=lambda value: abs(value + pitch / 2 - (device.drain[0] + device.drain[2]) / 2))
             dx = snap(dx + pitch / 2)
             device.drain_to(dx)
-            vwire(c, "m2", dx, yq, device.drain_y, 0.6)
+            vwire(c, "m2", dx, yq, device.drain_y, 2.0)
         left = devices[0][0]
         right = devices[-1][0]
         ptap(c, left.active.left - 3.0, yt, 1.0, left.active.height())
         ptap(c, right.active.right + 2.0, yt, 1.0, right.active.height())
-        rect(c, "m1", left.active.left - 3.0, left.source_y - 0.175, left.active.left - 2.0, yt + 1.0)
-        rect(c, "m1", right.active.right + 2.0, right.source_y - 0.175, right.active.right + 3.0, yt + 1.0)
-        self.to_edge("vss", "m1", left.active.left - 2.9, left.source_y, 0.35)
+        rect(c, "m1", left.active.left - 3.0, yt - 1.6, left.active.left - 2.0, yt + 1.0)
+        rect(c, "m1", right.active.right + 2.0, yt - 1.6, right.active.right + 3.0, yt + 1.0)
+
+        # source strap and ground return, wide for both tails' 4 mA
+        rect(c, "m1", left.active.left - 3.0, yt - 1.6, right.active.right + 3.0, yt - 0.25)
+        self.to_edge("vss", "m1", left.active.left - 2.9, yt - 1.1, 1.0)
         self.y = row_top + 5.0
 
     def build(self):
@@ -805,9 +814,12 @@ def quadrature():
 
     buses = {}
     for index, name in enumerate(["gate0", "gate1", "gate2", "gate3", "gate4", "drain0", "drain1", "drain2",
-                                  "drain3", "drain4", "tail_gate3", "tail_gate4", "tail_gate", "vdd", "vss",
+                                  "drain3", "drain4", "tail_gate3", "tail_gate4", "tail_gate", "vdd",
                                   "bias_k_i"]):
         buses[name] = left_field[index]
+
+    # the ground bus returns both tails, so it is wide and stands apart
+    buses["vss"] = snap(left_field[-1] - 0.5)
     for index, name in enumerate(["base_bias", "bias_c", "bias_d", "bias_b", "bias_k_q"]):
         buses[name] = right_field[index]
     above_buses = ("base_bias", "bias_c", "bias_d", "bias_b", "bias_k_i", "bias_k_q")
@@ -815,14 +827,15 @@ def quadrature():
     for name, x in buses.items():
         net = SHARED.get(name, name)
         ys = []
+        width = 2.0 if name == "vss" else 0.7
         for layer, box in core.ends.get(name, []):
             y = snap((box[1] + box[3]) / 2)
-            stack(top, x, y, layer, "m5")
+            stack(top, x, y, layer, "m5", width, min(box[3] - box[1], 1.0) if layer == "m1" else 0.7)
             ys.append(y)
         bands = (below, above) if name in both else (above,) if name in above_buses else (below,)
         for band in bands:
             y = band.touch(net, x)
-            stack(top, x, y, "m3", "m5")
+            stack(top, x, y, "m3", "m5", width, 0.7)
             ys.append(y)
         buses[name] = (x, ys)
 
@@ -841,7 +854,7 @@ def quadrature():
         stack(top, bx, res.pin_y, "m3", "m5")
         ys.append(res.pin_y)
     for name, (x, ys) in buses.items():
-        vwire(top, "m5", x, min(ys), max(ys), 0.7)
+        vwire(top, "m5", x, min(ys), max(ys), 2.0 if name == "vss" else 0.7)
 
     # ----------------------------------------------------------------------
     # band controls below the cores
@@ -896,7 +909,9 @@ def quadrature():
         label(top, "tm2", net.replace("_i", "_q"), mirror_x(box[2]), box[1], mirror_x(box[0]), box[3])
     y = line_y("vtune")[0]
     label(top, "m3", "vtune", axis - 1.0, y - 0.2, axis + 1.0, y + 0.2)
-    for band, nets in ((below, ["band%d" % bit for bit in range(5)] + ["vss", "vdd"]),
+    x, ys = buses["vss"]
+    label(top, "m5", "vss", x - 1.0, max(ys) - 4.0, x + 1.0, max(ys))
+    for band, nets in ((below, ["band%d" % bit for bit in range(5)] + ["vdd"]),
                        (above, ["enable", "bias_tail", "bias_var", "vdd_cmos"])):
         ends = band.finish()
         for net in nets:
