@@ -82,6 +82,7 @@ layout: build/layout/qvco_core.gds doc/plots/qvco_core_layout.png
 
 build/layout/qvco_core.gds: layout/qvco_core.py
 	mkdir -p build/layout
+	rm -f $@
 	$(KLAYOUT) -rd out=$@ -r layout/qvco_core.py
 
 doc/plots/qvco_core_layout.png: build/layout/qvco_core.gds doc/plot_layout.py

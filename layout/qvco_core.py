@@ -23,15 +23,17 @@ PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "tv1", "tm1": "tv2"}
 
-# cut size, cut space, enclosure below, enclosure above, least pad of the upper metal
+# cut size, cut space, enclosure by the metal below, by the metal above
 CUT_RULES = {
-    "via1": (0.19, 0.22, 0.05, 0.05, 0.70),
-    "via2": (0.19, 0.22, 0.05, 0.05, 0.70),
-    "via3": (0.19, 0.22, 0.05, 0.05, 0.70),
-    "via4": (0.19, 0.22, 0.05, 0.05, 0.70),
-    "tv1":  (0.42, 0.42, 0.10, 0.42, 1.64),
-    "tv2":  (0.90, 1.06, 0.50, 0.50, 2.00),
+    "via1": (0.19, 0.22, 0.05, 0.05),
+    "via2": (0.19, 0.22, 0.05, 0.05),
+    "via3": (0.19, 0.22, 0.05, 0.05),
+    "via4": (0.19, 0.22, 0.05, 0.05),
+    "tv1":  (0.42, 0.42, 0.10, 0.42),
+    "tv2":  (0.90, 1.06, 0.50, 0.50),
 }
+
+# pads of at least the minimum area (M2.d and up)
 LEAST_PAD = {"m1": 0.3, "m2": 0.7, "m3": 0.7, "m4": 0.7, "m5": 0.7, "tm1": 1.64, "tm2": 2.0}
 WIDTH = {"m1": 0.30, "m2": 0.40, "m3": 0.40, "m4": 0.40, "m5": 0.40, "tm1": 1.64, "tm2": 2.0}
 
@@ -40,6 +42,7 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 PIN = {name: layout.layer(*spec) for name, spec in PIN_LAYERS.items()}
+
 
 def um(value):
     return int(round(value * 1000))
@@ -71,7 +74,7 @@ def vwire(cell, layer, x, y1, y2, width=None):
 
 def cuts(cell, cut, x1, y1, x2, y2):
     """An array of cuts centred in a box, as many as fit."""
-    size, space, _, _, _ = CUT_RULES[cut]
+    size, space, _, _ = CUT_RULES[cut]
     columns = max(1, int((x2 - x1 + space) / (size + space)))
     rows = max(1, int((y2 - y1 + space) / (size + space)))
 
@@ -96,19 +99,20 @@ def stack(cell, x, y, low, high, width=0.7, height=0.7):
     pads = {}
     for index, metal in enumerate(chain):
         least = LEAST_PAD[metal]
-        for cut, enclosure in ((CUTS.get(metal), "below"), (CUTS.get(chain[index - 1]) if index else None, "above")):
-            if cut and (enclosure == "below" and index < len(chain) - 1 or enclosure == "above"):
-                size, _, below, above, _ = CUT_RULES[cut]
-                least = max(least, size + 2 * (below if enclosure == "below" else above))
+        if index < len(chain) - 1:
+            size, _, below, _ = CUT_RULES[CUTS[metal]]
+            least = max(least, size + 2 * below)
+        if index > 0:
+            size, _, _, above = CUT_RULES[CUTS[chain[index - 1]]]
+            least = max(least, size + 2 * above)
         pads[metal] = (max(width, least), max(height, least))
         w, h = pads[metal]
         rect(cell, metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
     for lower, upper in zip(chain, chain[1:]):
-        cut = CUTS[lower]
-        _, _, below, above, _ = CUT_RULES[cut]
+        _, _, below, above = CUT_RULES[CUTS[lower]]
         w = min(pads[lower][0] - 2 * below, pads[upper][0] - 2 * above)
         h = min(pads[lower][1] - 2 * below, pads[upper][1] - 2 * above)
-        cuts(cell, cut, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        cuts(cell, CUTS[lower], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
 def label(cell, layer, name, x1, y1, x2, y2):
@@ -238,7 +242,6 @@ class Cap:
     def __init__(self, parent, side, x, y):
         self.cell = pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side})
         place(parent, self.cell, x, y)
-        self.side = side
         self.mim = (x, y, x + side, y + side)
         self.top_plate = (x + 0.46, y + 0.46, x + side - 0.46, y + side - 0.46)
         self.plate = (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
@@ -385,7 +388,7 @@ class Core:
         self.y = cap.plate[3] + GAP + 1.5
 
     # varactor slices
-    def slice_row(self, kind, w, ng, plate=None, gate_to=None, sd_to=None, tap_side="outer"):
+    def slice_row(self, kind, w, ng, plate=None, gate_to=None, sd_to=None):
         """One slice a side. plate = (side, resistor length, bias) puts a
         coupling cap and its resistor in the columns. gate_to and sd_to name
         where gate and channel go: plate, common, tank or couple."""
@@ -412,7 +415,7 @@ class Core:
             cap = cp if sign < 0 else cn
 
             # gate
-            gx, gy = device.gate_tab()
+            gx, gy = device.gate_tab(2.5 if gate_to == "tank" else 1.1)
             if gate_to == "plate":
                 stack(c, gx, gy, "m1", "m5")
                 px = cap.plate[2] - 1.0 if sign < 0 else cap.plate[0] + 1.0
@@ -423,7 +426,6 @@ class Core:
                 hwire(c, "m4", gx, self.xm, gy, 0.5)
                 self.spine.append(gy)
             elif gate_to == "tank":
-                gx, gy = device.gate_tab(2.5)
                 stack(c, gx, gy, "m1", "m5")
                 stack(c, gx, gy, "m5", "tm1", 1.9, 1.9)
                 hwire(c, "tm1", gx, column_x, gy, 1.9)
