@@ -579,7 +579,7 @@ class Core:
             rect(self.cell, "tm2", x - 3.0, bus_bottom, x + 3.0, top)
             self.ends[name] = [("tm2", (x - 3.0, top - 4.0, x + 3.0, top))]
 
-        # one end a port: lines of one net join on a riser short of the edge
+        # lines of one net join on a riser short of the edge
         riser = self.edge - 2.0
         for name, ends in sorted(self.ends.items()):
             if len(ends) < 2 or name in ("plus", "minus"):
@@ -591,10 +591,6 @@ class Core:
             riser -= 1.5
         return self
 
-
-# ==============================================================================
-# Main
-# ==============================================================================
 
 # ==============================================================================
 # Line fields above and below the cores
