@@ -511,7 +511,7 @@ class Core:
         ptap(c, first - 5.5, yq - 3.0, 1.0, 6.0)
         ptap(c, first + pitch * (len(order) - 1) + 4.5, yq - 3.0, 1.0, 6.0)
 
-        # collectors to the tank buses, wide for the 2 mA a side
+        # collectors to the tank buses, wide for up to 3 mA a side
         hwire(c, "m3", self.xp, xs["p"][-1], yq + 2.05, 1.2)
         stack(c, self.xp, yq + 2.05, "m3", "tm2", 2.0, 2.0)
         hwire(c, "m4", xs["n"][0], self.xn, yq + 3.55, 1.2)
@@ -529,7 +529,7 @@ class Core:
         self.to_edge("tail", "m2", first - 1.0, yq, 2.0)
 
         # tails: band3 step, main, band4 step
-        yt = snap(yq + 6.5)
+        yt = snap(yq + 7.5)
         tails = [("tail_gate3", 16, 2, 3.5), ("tail_gate", 72, 8, 2.3), ("tail_gate4", 32, 4, 1.1)]
         widths = [ng * 0.88 + 0.5 for _, _, ng, _ in tails]
         x = snap(self.xm - (sum(widths) + 2 * 4.0) / 2)
@@ -553,12 +553,12 @@ class Core:
         right = devices[-1][0]
         ptap(c, left.active.left - 3.0, yt, 1.0, left.active.height())
         ptap(c, right.active.right + 2.0, yt, 1.0, right.active.height())
-        rect(c, "m1", left.active.left - 3.0, yt - 1.6, left.active.left - 2.0, yt + 1.0)
-        rect(c, "m1", right.active.right + 2.0, yt - 1.6, right.active.right + 3.0, yt + 1.0)
+        rect(c, "m1", left.active.left - 3.0, yt - 2.6, left.active.left - 2.0, yt + 1.0)
+        rect(c, "m1", right.active.right + 2.0, yt - 2.6, right.active.right + 3.0, yt + 1.0)
 
-        # source strap and ground return, wide for both tails' 4 mA
-        rect(c, "m1", left.active.left - 3.0, yt - 1.6, right.active.right + 3.0, yt - 0.25)
-        self.to_edge("vss", "m1", left.active.left - 2.9, yt - 1.1, 1.0)
+        # source strap and ground return, wide for up to 6 mA of tail current
+        rect(c, "m1", left.active.left - 3.0, yt - 2.6, right.active.right + 3.0, yt - 0.25)
+        self.to_edge("vss", "m1", left.active.left - 2.9, yt - 1.6, 2.0)
         self.y = row_top + 5.0
 
     def build(self):
@@ -705,14 +705,13 @@ CENTRE = 110.0           # between the two cores
 CROSS = 19.0             # half width of the cross-coupling caps
 
 
-def side_caps(cell, band, x_inner, mirror):
+def side_caps(cell, band, x_inner, top, mirror):
     """Three 5 pF halves of the varactor bias caps beside a core, stacked
     down from its top."""
     sign = -1 if mirror else 1
     side = 56.6
     nets = ["bias_b", "bias_var", "bias_d"]
     ground = snap(x_inner - sign * (side + 1.2 + 15.0))
-    top = 269.4
     lowest = None
     for index, net in enumerate(nets):
         mim_top = top - index * (side + 1.2 + 3.0)
@@ -808,7 +807,7 @@ def quadrature():
     above_nets = ["vss", "vdd", "tail_gate", "base_bias", "bias_var", "bias_d", "bias_b", "bias_k",
                   "bias_tail", "enabled", "disabled", "enable", "diode", "follow", "bias_p", "vdd_cmos"]
     below = Band(top, below_nets, -3.6, -1, avoid)
-    above = Band(top, above_nets, 272.6, 1, avoid)
+    above = Band(top, above_nets, snap(core.y + 2.8), 1, avoid)
 
     buses = {}
     for index, name in enumerate(["gate0", "gate1", "gate2", "gate3", "gate4", "drain0", "drain1", "drain2",
@@ -895,8 +894,8 @@ def quadrature():
     above.mos("pmosHV", 40.0, 0.45, 4, "vss", "follow", "bias_k", "bias_k")
 
     # varactor bias caps beside the cores
-    side_caps(top, above, core.resistor_left - 3.0, False)
-    side_caps(top, above, mirror_x(core.resistor_left - 3.0), True)
+    side_caps(top, above, core.resistor_left - 3.0, core.y - 0.4, False)
+    side_caps(top, above, mirror_x(core.resistor_left - 3.0), core.y - 0.4, True)
 
     # ----------------------------------------------------------------------
     # ports
