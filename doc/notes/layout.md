@@ -1,0 +1,96 @@
+# QVCO core layout notes
+
+## 1. Design
+
+The drawn core is the subcircuit qvco_core of circuits/qvco_core.spice, placed from the kit's SG13_dev PCells by layout/qvco_core.py and wired by hand-placed rectangles and via stacks. `make layout` writes build/layout/qvco_core.gds and the plot doc/plots/qvco_core_layout.png (from doc/plot_layout.py), and `make all` includes it. The script stops with a non-zero exit when the kit's library is not loaded or a PCell draws nothing.
+
+The I and Q cores are one cell, qvco_core_cell, placed twice and mirrored about the vertical axis of the centre column, so both see the same wiring. Each core has its plus and minus cap columns under two 6 um TopMetal2 tank buses. Every cap_cmim whose first terminal is on the tank sits in its column with TopVia2 cuts up to the bus, and the switches and varactor slices sit between the columns. Every other port of the core leaves on a horizontal line that ends at the core edge facing the centre column, where the two mirrored cores meet.
+
+The centre column carries the lines that both cores share straight across, with a vertical Metal5 bus for each net that has to reach the control or bias devices. The cross-coupling caps stand on the axis in two pairs. XCxi and XCxq sit above and below the common line, XCki and XCkq above and below the couple line. The I core's common and couple lines jog down to the lower caps and the Q core's jog up to the upper ones, so each core's node lands on the cap driven by the other core's tail. Each tail rises on a TopMetal2 strap, the I tail on the left to both upper caps and the Q tail on the right to both lower caps.
+
+The band controls (five rppd loads of 396 um, their pull-downs and inverters, and the band3 and band4 tail switches) are placed in a row below the cores, and the tail-mirror, enable, base-bias, varactor-bias and bias_k devices in a row above them. Each row has a field of Metal3 lines, one a net, and every device pin drops to its line on its own Metal4 riser. The six 5 pF halves of the varactor bias caps stand in two columns of three beside the cores.
+
+## 2. Floorplan
+
+The blocks are placed as listed below, in um of the top cell qvco_core, whose origin is the I core's plus column at the bottom of its bank.
+
+| Block | x | y |
+|---|---|---|
+| I core (qvco_core_cell) | -44.9 to 133.7 | -2.0 to 270.8 |
+| Q core (mirrored about x = 187.67) | 241.7 to 420.2 | -2.0 to 270.8 |
+| Band control buses (Metal5) and ground bus | 140.3 to 166.7 | -20.8 to 282.4 |
+| XCki, XCkq (2 pF), XRki, XRkq | 169.4 to 205.9, 134 and 238 | 96.9 to 176.3 |
+| XCxi, XCxq (1 pF) | 174.7 to 200.7 | 195.6 to 254.0 |
+| Bias buses (Metal5) | 207.8 to 214.5 | 137.6 to 282.4 |
+| Band controls and their line field | -39.5 to 378.5 | -57.1 to -3.6 |
+| Biasing and its line field | -39.5 to 276 | 273.6 to 326.5 |
+| Varactor bias caps, three a side | -105.3 to -47.5 and 422.8 to 480.6 | 91.6 to 271.0 |
+
+Each core is built in rows from the bottom, as listed below, with the tank buses running through all of them.
+
+| Row | y (um) | Contents |
+|---|---|---|
+| Bank bits 4 to 0 | drain4 -1.0 to gate0 99.5 | cap pair in the columns, switch between them, a 198 um plate resistor beside each cap |
+| Fixed cap | 104.5 to 126.0 | XCf under the plus bus, its bottom plate on Metal5 to the minus bus |
+| Coupling slice | couple 136.6 | XVkp, XVkn with their gates on TopMetal1 to the tank buses |
+| Slices d, c, b | bias_d 147.2, bias_c 168.2, bias_b 188.5 | coupling caps in the columns, slices on the common spine or beside the columns |
+| Slice a | vdd 218.1 | pmos slices on the tank buses |
+| Tuning feed | common 224.8, vtune 226.5 | XRc on the common spine (Metal4) |
+| Base drive | base_bias 231.9 | XCdp, XCdn and their resistors |
+| Pair | tail 249.3 | eight npn13G2 interleaved p n n p p n n p |
+| Tails | vss 255.2, tail gates 266.9 to 269.3 | XMt3, XMt, XMt4 on a source strap |
+
+## 3. Results
+
+The figures below come from the sign-off tool on signoff/qvco_core.toml at commit 6680cb2, layout from the extraction where stated. DRC, LVS and extraction have no corner. CPU time is user plus system time of each `signoff run --only` command on this machine.
+
+| Check | Result | CPU time |
+|---|---|---|
+| drc (kit's KLayout decks, density not run) | 0 violations | 20.6 s |
+| lvs against circuits/qvco_core.spice | 186 devices and 16 ports match | 6.9 s |
+| pex (Magic, capacitance only) | wiring_fF = 3505.5 | 3.9 s |
+| faults (layout_own_core_coupling) | caught by lvs | 19.8 s |
+| make layout (GDS and plot) | | 7.0 s |
+
+The bounding box is 616.6 um by 383.6 um, and the tool's figure area_um2 is 236,530 um2. The extracted netlist (build/extracted/qvco_core.spice) gives the wiring capacitance of the core's nodes listed below, summed over every coupling.
+
+| Net | I core | Q core |
+|---|---|---|
+| tank plus (tank_ip, tank_qp) | 73.0 fF | 73.0 fF |
+| tank minus (tank_in, tank_qn) | 80.4 fF | 80.4 fF |
+| tail | 67.9 fF | 69.9 fF |
+| common | 58.4 fF | 57.5 fF |
+| couple | 40.7 fF | 41.0 fF |
+| base_p, base_n | 10.7 fF, 11.4 fF | 10.7 fF, 11.4 fF |
+
+The estimated wire loads that the schematic carried (30 fF a tank side, 10 fF on the tail, 20 fF on common) are removed, because LVS compares against the schematic and the extraction now carries the wiring. The tank minus side carries 7 fF more than plus. It also holds the bottom plate of XCf with its Metal5 strap, and its collector line is the longer one. The Q tail carries 2 fF more than the I tail, because its strap reaches down to the lower pair of caps. The core bench on the extraction was not run here.
+
+One size change was made for the layout, with the same electrical value, as listed below.
+
+| Device | Schematic before | Now | Reason |
+|---|---|---|---|
+| XCvb, XCvc, XCvd | one cap_cmim of 80 um each | two of 56.6 um each (XCvb and XCvb2, and so on) | MIM.g allows at most 5625 um2 a device |
+
+Every rppd is drawn as an even number of upright segments of one PCell in series, so both free ends come out on one side, and LVS merges them. The 198 um plate resistors have 16 segments of 12.4 um, the 396 um loads 16 of 24.8 um, and even XRc (6 um by 2 um) is two segments of 1 um. Currents in the wiring are not checked by the sign-off tool. The tail and ground paths are drawn wide for up to 6 mA a core (2 um emitter line, 2 um tail drain risers and drain bars with via columns, a 2 um ground line in each core and a 2 um ground bus), and the collector lines are 1.2 um.
+
+## 4. Design failures
+
+1. The free ends of a segmented rppd were taken from its top, and LVS found 6 resistors where 2 were drawn with the plate nets each holding two ends. The PCell joins its first two segments at the top, so with an even count both free ends are at the bottom. The script now takes the free ends as the pins that no joining bar touches.
+2. pSD.b failed between the npn13G2 devices at a 7.0 um pitch, because the PCell's pSD is 6.7 um wide and the gap was 0.3 um. The pitch is 7.4 um.
+3. V3.b1 and V4.b1 failed in via arrays of 4 by 4 in 2 um pads, which need a wider space. Arrays stop at 3 by 3.
+4. LVS found the tank ports without their cap top plates, because no TopVia2 joined the plates to the tank buses. Each plate under a bus gets a TopVia2 array.
+5. The coupling slice's sources reached Metal3 at their own height, apart from the drains' Metal3 and the couple line. A Metal3 strap joins them.
+6. MIM.g failed on the 80 um bias caps (6400 um2 against 5625 um2). Each is two parallel caps of 56.6 um, in the schematic and the layout.
+7. TM1.b failed between a bias cap's TopMetal1 plate and the pad of its riser, 1.60 um apart. The risers stand 1 um further out.
+8. In the device rows, the source wire of a device tied to its tap ran under the tap without touching its Metal1, and LVS found vdd and vss without those sources. A Metal1 strip joins the source wire to the tap.
+9. A drop from a Metal5 plate to Metal4 drew no via, because the stack was asked for from the upper metal to the lower one and came out empty. The drop now orders the pair.
+10. The bias_k buses beside XRki and XRkq did not reach the bias_k line, because their names were not mapped to the net. LVS found bias_k split in three.
+11. After a script error, make kept the GDS of the previous run and sign-off judged it. The rule now removes the GDS before it draws.
+
+## 5. Planted fault
+
+tests/faults/layout_own_core_coupling.patch draws the I core's jog to the upper caps instead of the lower ones, a slip in one jog's direction that affects both cap pairs. Its [[fault]] entry in signoff/qvco_core.toml rebuilds with `make layout` and expects lvs to fail, which it did (net counts and unmatched nets, 19.8 s CPU).
+
+## 6. Not run
+
+The core bench on the extraction (bench core, benches/qvco_core.py, row core_iq_error) does not exist yet, so the spec check of signoff/qvco_core.toml fails with no value. DRC density rules and antenna rules are not run by the tool for this cell. Electromigration is not checked.
