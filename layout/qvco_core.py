@@ -785,7 +785,8 @@ def quadrature():
         outer = edge - 0.1 if sign < 0 else mirror_x(edge - 0.1)
         hwire(top, "m2", min(outer, riser), max(outer, riser), y_tail, 1.2)
         stack(top, riser, y_tail, "m2", "tm2")
-        lowest = min(centre_of(cap.mim)[1] for cap in caps)
+        # both straps run to the lowest cap, so the two tails see the same strap
+        lowest = min(centre_of(cap.mim)[1] for pair in pairs for cap in pair)
         vwire(top, "tm2", riser, lowest, y_tail, 3.0)
         for cap in caps:
             cx, cy = centre_of(cap.mim)
