@@ -2,11 +2,11 @@
 
 ## 1. Design
 
-The drawn core is the subcircuit qvco_core of circuits/qvco_core.spice, placed from the kit's SG13_dev PCells by layout/qvco_core.py and wired by hand-placed rectangles and via stacks. `make layout` writes build/layout/qvco_core.gds and the plot doc/plots/qvco_core_layout.png (from doc/plot_layout.py), and `make all` includes it. The script stops with a non-zero exit when the kit's library is not loaded or a PCell draws nothing.
+The drawn core is the subcircuit qvco_core of circuits/qvco_core.spice, placed from the kit's SG13_dev PCells by layout/qvco_core.py and wired by hand-placed rectangles and via stacks. `make layout` writes build/layout/qvco_core.gds and the plot doc/plots/qvco_core_layout.png (from doc/plot_layout.py, the layout of commit ec59460 with the kit's layer colours), and `make all` includes it. The script stops with a non-zero exit when the kit's library is not loaded or a PCell draws nothing.
 
 The I and Q cores are one cell, qvco_core_cell, placed twice and mirrored about the vertical axis of the centre column, so both see the same wiring. Each core has its plus and minus cap columns under two 6 um TopMetal2 tank buses. Every cap_cmim whose first terminal is on the tank sits in its column with TopVia2 cuts up to the bus, and the switches and varactor slices sit between the columns. Every other port of the core leaves on a horizontal line that ends at the core edge facing the centre column, where the two mirrored cores meet.
 
-The centre column carries the lines that both cores share straight across, with a vertical Metal5 bus for each net that has to reach the control or bias devices. The cross-coupling caps stand on the axis in two pairs. XCxi and XCxq sit above and below the common line, XCki and XCkq above and below the couple line. The I core's common and couple lines jog down to the lower caps and the Q core's jog up to the upper ones, so each core's node lands on the cap driven by the other core's tail. Each tail rises on a TopMetal2 strap, the I tail on the left to both upper caps and the Q tail on the right to both lower caps.
+The centre column carries the lines that both cores share straight across, with a vertical Metal5 bus for each net that has to reach the control or bias devices. The cross-coupling caps stand on the axis in two pairs. XCxi and XCxq sit above and below the common line, XCki and XCkq above and below the couple line. The I core's common and couple lines jog down to the lower caps and the Q core's jog up to the upper ones, so each core's node lands on the cap driven by the other core's tail. Each tail runs on a TopMetal2 strap, the I tail on the left to both upper caps and the Q tail on the right to both lower caps.
 
 The band controls (five rppd loads of 396 um, their pull-downs and inverters, and the band3 and band4 tail switches) are placed in a row below the cores, and the tail-mirror, enable, base-bias, varactor-bias and bias_k devices in a row above them. Each row has a field of Metal3 lines, one a net, and every device pin drops to its line on its own Metal4 riser. The six 5 pF halves of the varactor bias caps stand in two columns of three beside the cores.
 
@@ -42,28 +42,28 @@ Each core is built in rows from the bottom, as listed below, with the tank buses
 
 ## 3. Results
 
-The figures below come from the sign-off tool on signoff/qvco_core.toml at commit 6680cb2, layout from the extraction where stated. DRC, LVS and extraction have no corner. CPU time is user plus system time of each `signoff run --only` command on this machine.
+The figures below come from the sign-off tool on signoff/qvco_core.toml at commit ec59460, layout from the extraction where stated. DRC, LVS and extraction have no corner. CPU time is user plus system time of each `signoff run --only` command on this machine.
 
 | Check | Result | CPU time |
 |---|---|---|
-| drc (kit's KLayout decks, density not run) | 0 violations | 20.6 s |
-| lvs against circuits/qvco_core.spice | 186 devices and 16 ports match | 6.9 s |
-| pex (Magic, capacitance only) | wiring_fF = 3505.5 | 3.9 s |
-| faults (layout_own_core_coupling) | caught by lvs | 19.8 s |
+| drc (kit's KLayout decks, density not run) | 0 violations | 20.3 s |
+| lvs against circuits/qvco_core.spice | 186 devices and 16 ports match | 8.9 s |
+| pex (Magic, capacitance only) | wiring_fF = 3509.2 | 5.2 s |
+| faults (layout_own_core_coupling) | caught by lvs | 21.5 s |
 | make layout (GDS and plot) | | 7.0 s |
 
 The bounding box is 616.6 um by 383.6 um, and the tool's figure area_um2 is 236,530 um2. The extracted netlist (build/extracted/qvco_core.spice) gives the wiring capacitance of the core's nodes listed below, summed over every coupling.
 
 | Net | I core | Q core |
 |---|---|---|
-| tank plus (tank_ip, tank_qp) | 73.0 fF | 73.0 fF |
-| tank minus (tank_in, tank_qn) | 80.4 fF | 80.4 fF |
-| tail | 67.9 fF | 69.9 fF |
+| tank plus (tank_ip, tank_qp) | 73.1 fF | 73.1 fF |
+| tank minus (tank_in, tank_qn) | 80.5 fF | 80.5 fF |
+| tail | 72.1 fF | 71.9 fF |
 | common | 58.4 fF | 57.5 fF |
-| couple | 40.7 fF | 41.0 fF |
+| couple | 40.9 fF | 41.1 fF |
 | base_p, base_n | 10.7 fF, 11.4 fF | 10.7 fF, 11.4 fF |
 
-The estimated wire loads that the schematic carried (30 fF a tank side, 10 fF on the tail, 20 fF on common) are removed, because LVS compares against the schematic and the extraction now carries the wiring. The tank minus side carries 7 fF more than plus. It also holds the bottom plate of XCf with its Metal5 strap, and its collector line is the longer one. The Q tail carries 2 fF more than the I tail, because its strap reaches down to the lower pair of caps. The core bench on the extraction was not run here.
+The estimated wire loads that the schematic carried (30 fF a tank side, 10 fF on the tail, 20 fF on common) are removed, because LVS compares against the schematic and the extraction now carries the wiring. The tank minus side carries 7 fF more than plus. It also holds the bottom plate of XCf with its Metal5 strap, and its collector line is the longer one. Both tail straps run down to the lowest cross-coupling cap, whichever caps they feed, so the two tails carry the same load. The straps couple the tails to each other by 7 fF. The core bench on the extraction was not run here.
 
 One size change was made for the layout, with the same electrical value, as listed below.
 
@@ -89,7 +89,7 @@ Every rppd is drawn as an even number of upright segments of one PCell in series
 
 ## 5. Planted fault
 
-tests/faults/layout_own_core_coupling.patch draws the I core's jog to the upper caps instead of the lower ones, a slip in one jog's direction that affects both cap pairs. Its [[fault]] entry in signoff/qvco_core.toml rebuilds with `make layout` and expects lvs to fail, which it did (net counts and unmatched nets, 19.8 s CPU).
+tests/faults/layout_own_core_coupling.patch draws the I core's jog to the upper caps instead of the lower ones, a slip in one jog's direction that affects both cap pairs. Its [[fault]] entry in signoff/qvco_core.toml rebuilds with `make layout` and expects lvs to fail, which it did (net counts and unmatched nets, 21.5 s CPU).
 
 ## 6. Not run
 
