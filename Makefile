@@ -11,7 +11,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout test bench loop model budget standby signoff pending clean
+.PHONY: all venv rtl layout extract test bench loop model budget standby signoff pending clean
 
 all: venv rtl
 
@@ -76,7 +76,7 @@ standby: all
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: layout
+all: layout extract
 
 layout: build/layout/qvco_core.gds doc/plots/qvco_core_layout.png
 
@@ -87,6 +87,15 @@ build/layout/qvco_core.gds: layout/qvco_core.py
 
 doc/plots/qvco_core_layout.png: build/layout/qvco_core.gds doc/plot_layout.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r doc/plot_layout.py
+
+# Magic's netlist holds every finger and resistor segment apart, which costs
+# the benches two to three times the schematic's time, so they simulate the
+# merged one.
+extract: build/layout/qvco_core.pex.spice
+
+build/layout/qvco_core.pex.spice: build/layout/qvco_core.gds circuits/qvco_core.spice layout/reduce_extraction.py
+	signoff extract signoff/qvco_core.toml -D core_netlist= --out build/signoff/extract qvco_core
+	python3 layout/reduce_extraction.py build/extracted/qvco_core.spice $@
 
 # ==============================================================================
 # Benches and tests
