@@ -23,7 +23,7 @@ The ports of qvco_core and qvco are those of the architecture's block table. The
 | sg13_hv_nmos and sg13_hv_pmos | 66 | 56 |
 | npn13G2 | 16 | 16 |
 | rppd | 53 | 57 |
-| cap_cmim | 48 | 51 |
+| cap_cmim | 51 | 51 |
 
 The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails (Section 7, failure 20). The benches' first retry puts a 1 Tohm shunt on every node, which converges most such decks in the time of a plain operating point. The same deck with the kit's mismatch libraries swapped for the nominal ones has converged in every case run so far, so the second retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges, though in four times the time. The options `noopiter` and gmin at 1e-10 follow.
 
