@@ -309,17 +309,21 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
     found = {}
     for band in bands:
         table = spice.wrdata(folder / f"band{band}.txt", 2)
-        time, tank = table[:, 0], table[:, 1]
-        frequencies, amplitudes = [], []
-        for begin, end in windows:
-            inside = (time >= begin) & (time <= end)
-            try:
-                frequencies.append(half_cycle_frequency(time[inside], tank[inside]))
-            except measure.MeasureError as error:
-                raise spice.BenchError(f"band {band}, window {begin:.3g} s: {error}") from error
-            amplitudes.append(np.ptp(tank[inside]) / 4)
-        found[band] = (np.array(frequencies), np.array(amplitudes))
+        found[band] = plateau_figures(table[:, 0], table[:, 1], windows, f"band {band}")
     return found
+
+
+def plateau_figures(time, tank, windows, label):
+    """Frequencies (Hz) and amplitudes (V, single-ended peak) of a differential tank in each window."""
+    frequencies, amplitudes = [], []
+    for begin, end in windows:
+        inside = (time >= begin) & (time <= end)
+        try:
+            frequencies.append(half_cycle_frequency(time[inside], tank[inside]))
+        except measure.MeasureError as error:
+            raise spice.BenchError(f"{label}, window {begin:.3g} s: {error}") from error
+        amplitudes.append(np.ptp(tank[inside]) / 4)
+    return np.array(frequencies), np.array(amplitudes)
 
 
 def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,

@@ -2,6 +2,7 @@
 # qvco.py                  I/Q phase, sense and device stress of the QVCO
 # ------------------------------------------------------------------------------
 
+import contextlib
 import itertools
 import subprocess
 import sys
@@ -113,8 +114,16 @@ def tuning_slope(table, vtune, target):
     return float(kv)
 
 
-def probe(corner):
-    """Frequencies at LEVELS of two probe bands.
+def plateaus(corner, band):
+    """Frequencies of one probe band at LEVELS, on the deck that oscillator builds."""
+    found = oscillator.plateaus(corner, [band], LEVELS, corner.folder / f"probe{band}",
+                                name=f"probe{band}", start=PROBE_START, settle=PROBE_SETTLE,
+                                window=PROBE_WINDOW, klu=True)
+    return found[band][0]
+
+
+def probe(corner, plateau=plateaus):
+    """Frequencies at LEVELS of two probe bands, each from plateau(corner, band).
 
     Sample 9 at ss found no operating point for band 4 until the shunt
     retry of the oscillator deck was added. A probe whose operating point
@@ -124,15 +133,12 @@ def probe(corner):
     for first in PROBES:
         for band in (first,) + STAND_INS[first]:
             try:
-                found = oscillator.plateaus(corner, [band], LEVELS, corner.folder / f"probe{band}",
-                                            name=f"probe{band}", start=PROBE_START,
-                                            settle=PROBE_SETTLE, window=PROBE_WINDOW, klu=True)
+                table[band] = plateau(corner, band)
             except spice.BenchError as error:
                 if not oscillator.op_failed(error):
                     raise
                 print(f"probe band {band}: no operating point", file=sys.stderr)
                 continue
-            table[band] = found[band][0]
             break
         else:
             raise spice.BenchError(f"no operating point for probe band {first} or its stand-ins")
@@ -163,48 +169,66 @@ def converse(process, log, commands):
     raise spice.BenchError(f"ngspice stopped during: {'; '.join(commands)}")
 
 
-def follow(name, text, folder, corner):
-    """One transient in ngspice's pipe mode, paused at each of stops() until the phase has settled.
+@contextlib.contextmanager
+def pipe(name, text, folder):
+    """ngspice in pipe mode on a deck in its own folder; gives a function that sends commands.
 
-    Raises as spice.run does when ngspice reports an error, so that the
-    operating point retries of the oscillator deck apply.
+    The function returns the lines that ngspice answers and raises as
+    spice.run does when one of them reports an error, so that the operating
+    point retries of the oscillator deck apply.
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.spiceinit())
     (folder / f"{name}.cir").write_text(text)
-    (folder / "waves.txt").unlink(missing_ok=True)
-    write = "wrdata waves.txt " + " ".join(f"v({node})" for node in NODES)
-    plan = stops()
-
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-p", f"{name}.cir"], cwd=folder, text=True,
                                    stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT)
+
+        def send(commands):
+            lines = converse(process, log, commands)
+            problems = [line.strip() for line in lines if spice.ERROR.search(line)]
+            if problems:
+                raise spice.BenchError(f"{folder / name}.cir: " + "; ".join(problems[:5]))
+            return lines
+
         try:
-            commands = [f"stop when time > {plan[0]:.4e}",
-                        f"tran {oscillator.STEP:.3e} {LONG_STOP:.4e} 0 {oscillator.STEP:.3e}"]
-            for k, stop in enumerate(plan):
-                lines = converse(process, log, commands + [write])
-                problems = [line.strip() for line in lines if spice.ERROR.search(line)]
-                if problems:
-                    raise spice.BenchError(f"{folder / name}.cir: " + "; ".join(problems[:5]))
-                table = spice.wrdata(folder / "waves.txt", len(NODES))
-                time = table[:, 0]
-                if time[-1] < stop:
-                    raise spice.BenchError(f"{name}: the transient ended at {time[-1]:.4e} s, "
-                                           f"before {stop:.4e} s")
-                result = analyse(time, {node: table[:, 2 * j + 1] for j, node in enumerate(NODES)},
-                                 corner, stop)
-                result["stop"] = stop
-                if result["unsettled"] <= SETTLED or k == len(plan) - 1:
-                    break
-                commands = ["delete all"]
-                commands += [f"stop when time > {plan[k + 1]:.4e}"] if k + 2 < len(plan) else []
-                commands += ["resume"]
+            yield send
             process.stdin.write("quit\n")
         finally:
             process.stdin.close()
             process.wait()
+
+
+def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None):
+    """One transient in ngspice's pipe mode, paused at each of stops() until the phase has settled.
+
+    launch starts the transient, by default a tran command of oscillator.STEP
+    up to LONG_STOP. The stress figures come from devices, whose nodes must
+    be among nodes.
+    """
+    (folder / "waves.txt").unlink(missing_ok=True)
+    write = "wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)
+    plan = stops()
+    launch = launch or f"tran {oscillator.STEP:.3e} {LONG_STOP:.4e} 0 {oscillator.STEP:.3e}"
+
+    with pipe(name, text, folder) as send:
+        commands = [f"stop when time > {plan[0]:.4e}", launch]
+        for k, stop in enumerate(plan):
+            send(commands + [write])
+            table = spice.wrdata(folder / "waves.txt", len(nodes))
+            time = table[:, 0]
+            if time[-1] < stop:
+                raise spice.BenchError(f"{name}: the transient ended at {time[-1]:.4e} s, "
+                                       f"before {stop:.4e} s")
+            result = analyse(time, {node: table[:, 2 * j + 1] for j, node in enumerate(nodes)},
+                             corner, stop, devices)
+            result["stop"] = stop
+            if result["unsettled"] <= SETTLED or k == len(plan) - 1:
+                break
+            commands = ["delete all"]
+            commands += [f"stop when time > {plan[k + 1]:.4e}"] if k + 2 < len(plan) else []
+            commands += ["resume"]
     return result
 
 
@@ -227,8 +251,11 @@ def rest(phases):
     return abs(last) * ratio / (1 - ratio)
 
 
-def analyse(time, wave, corner, stop):
-    """Figures of the last WINDOW before stop; the transient may have run a step past stop."""
+def analyse(time, wave, corner, stop, devices=DEVICES):
+    """Figures of the last WINDOW before stop; the transient may have run a step past stop.
+
+    Peak Vce and Vbc are taken over devices, and left out when there are none.
+    """
     inside = time <= stop + oscillator.STEP
     time = time[inside]
     wave = {node: values[inside] for node, values in wave.items()}
@@ -242,19 +269,24 @@ def analyse(time, wave, corner, stop):
         raise spice.BenchError(f"only {np.count_nonzero(late) / cycles:.0f} points a cycle in the window")
     phase = measure.phase_deg(time[late], i[late], q[late])
     earlier = [measure.phase_deg(time[w], i[w], q[w]) for w in windows]
-    return dict(frequency=frequency, phase=phase, unsettled=rest(earlier + [phase]),
-                sequence=float(wave["sequence"][-1] > corner.vdd_cmos / 2),
-                vce=max(np.max((wave[c] - wave[e])[late]) for c, _, e in DEVICES),
-                vbc=max(np.max((wave[b] - wave[c])[late]) for c, b, _ in DEVICES),
-                swing=min(np.ptp(i[late]), np.ptp(q[late])) / 4)
+    result = dict(frequency=frequency, phase=phase, unsettled=rest(earlier + [phase]),
+                  sequence=float(wave["sequence"][-1] > corner.vdd_cmos / 2),
+                  swing=min(np.ptp(i[late]), np.ptp(q[late])) / 4)
+    if devices:
+        result["vce"] = max(np.max((wave[c] - wave[e])[late]) for c, _, e in devices)
+        result["vbc"] = max(np.max((wave[b] - wave[c])[late]) for c, b, _ in devices)
+    return result
 
 
 def case(corner, band, vtune, sign, target, name):
     lines = oscillator.circuit(corner, band, vtune, sign=sign, guess=target, klu=True)
     text = oscillator.deck(corner, f"* QVCO quadrature, band {band}, kick sense {sign:+d}", lines,
                            ["save " + " ".join(f"v({node})" for node in NODES)])
-    result = oscillator.run(name, text, corner.folder / name,
-                            runner=lambda name, text, folder: follow(name, text, folder, corner))
+    return oscillator.run(name, text, corner.folder / name,
+                          runner=lambda name, text, folder: follow(name, text, folder, corner))
+
+
+def settled(result, name):
     if result["unsettled"] > SETTLED:
         raise spice.BenchError(f"{name}: {result['unsettled']:.3f} degree of phase still to settle "
                                f"at {LONG_STOP * 1e9:.0f} ns")
@@ -264,6 +296,60 @@ def case(corner, band, vtune, sign, target, name):
 def sense_errors(results):
     """Cases whose sequence disagrees with the sign of the phase (1 when Q lags I)."""
     return sum(int(r["sequence"] != float(r["phase"] > 0)) for r in results)
+
+
+# ==============================================================================
+# Channel ends
+# ==============================================================================
+
+def channel_ends(corner, table, case=case):
+    """Both senses at each of TARGETS, on the band and vtune that the probes in table give.
+
+    case(corner, band, vtune, sign, target, name) runs one case and returns
+    the figures of analyse. The band, vtune and the figures of every case
+    are printed as they come.
+    """
+    results = []
+    for target in TARGETS:
+        band, vtune, preset = pick(table, target)
+        label = f"{target / 1e9:.2f}".replace(".", "g")
+        spice.figure(f"band_{label}", band)
+        spice.figure(f"f_preset_{label}_mhz", preset / 1e6)
+        retuned = False
+        for sign, sense in SENSES:
+            name = f"{label}_{sense}"
+            result = settled(case(corner, band, vtune, sign, target, name), name)
+
+            # The probes are read early and can leave the first case over
+            # MISS off, as at ff, where the loop would still lock on target,
+            # so vtune moves once by the miss over the probes' slope.
+            if abs(result["frequency"] - target) > MISS and not retuned:
+                kv = tuning_slope(table, vtune, target)
+                vtune = float(np.clip(vtune + (target - result["frequency"]) / kv, 0.6, 1.9))
+                retuned = True
+                result = settled(case(corner, band, vtune, sign, target, name), name)
+            spice.figure(f"phase_{name}_deg", result["phase"])
+            spice.figure(f"sequence_{name}", result["sequence"])
+            spice.figure(f"f_{name}_mhz", result["frequency"] / 1e6)
+            result["miss"] = abs(result["frequency"] - target)
+            results.append(result)
+        spice.figure(f"vtune_{label}_v", vtune)
+        spice.figure(f"retuned_{label}", int(retuned))
+    return results
+
+
+def summary(results):
+    """Figures over every case, then the CPU time; fails when a case ran over MISS from its target."""
+    spice.figure("iq_error_deg", measure.quadrature_error_deg([r["phase"] for r in results]))
+    spice.figure("sense_errors", sense_errors(results))
+    spice.figure("swing_v", min(r["swing"] for r in results))
+    spice.figure("unsettled_deg", max(r["unsettled"] for r in results))
+    spice.figure("stop_ns", max(r["stop"] for r in results) * 1e9)
+    miss = max(r["miss"] for r in results)
+    spice.figure("f_miss_mhz", miss / 1e6)
+    spice.cpu_figure()
+    if miss > MISS:
+        raise spice.BenchError(f"a case runs {miss / 1e6:.1f} MHz from its target")
 
 
 # ==============================================================================
@@ -277,44 +363,10 @@ def main():
     # The probes' operating point fails on some samples where the cases' does
     # not, so the cases start again from the plain deck.
     oscillator.first_retry = 0
-    results = []
-    for target in TARGETS:
-        band, vtune, preset = pick(table, target)
-        label = f"{target / 1e9:.2f}".replace(".", "g")
-        spice.figure(f"band_{label}", band)
-        spice.figure(f"f_preset_{label}_mhz", preset / 1e6)
-        retuned = False
-        for sign, name in SENSES:
-            result = case(corner, band, vtune, sign, target, f"{label}_{name}")
-
-            # The probes are read early and can leave the first case over
-            # MISS off, as at ff, where the loop would still lock on target,
-            # so vtune moves once by the miss over the probes' slope.
-            if abs(result["frequency"] - target) > MISS and not retuned:
-                kv = tuning_slope(table, vtune, target)
-                vtune = float(np.clip(vtune + (target - result["frequency"]) / kv, 0.6, 1.9))
-                retuned = True
-                result = case(corner, band, vtune, sign, target, f"{label}_{name}")
-            spice.figure(f"phase_{label}_{name}_deg", result["phase"])
-            spice.figure(f"sequence_{label}_{name}", result["sequence"])
-            spice.figure(f"f_{label}_{name}_mhz", result["frequency"] / 1e6)
-            result["miss"] = abs(result["frequency"] - target)
-            results.append(result)
-        spice.figure(f"vtune_{label}_v", vtune)
-        spice.figure(f"retuned_{label}", int(retuned))
-
-    spice.figure("iq_error_deg", measure.quadrature_error_deg([r["phase"] for r in results]))
-    spice.figure("sense_errors", sense_errors(results))
+    results = channel_ends(corner, table)
     spice.figure("vce_peak_v", max(r["vce"] for r in results))
     spice.figure("vbc_peak_v", max(r["vbc"] for r in results))
-    spice.figure("swing_v", min(r["swing"] for r in results))
-    spice.figure("unsettled_deg", max(r["unsettled"] for r in results))
-    spice.figure("stop_ns", max(r["stop"] for r in results) * 1e9)
-    miss = max(r["miss"] for r in results)
-    spice.figure("f_miss_mhz", miss / 1e6)
-    spice.cpu_figure()
-    if miss > MISS:
-        raise spice.BenchError(f"a case runs {miss / 1e6:.1f} MHz from its target")
+    summary(results)
 
 
 if __name__ == "__main__":
