@@ -328,7 +328,7 @@ def channel_ends(corner, table, case=case):
                 vtune = float(np.clip(vtune + (target - result["frequency"]) / kv, 0.6, 1.9))
                 retuned = True
                 result = settled(case(corner, band, vtune, sign, target, name), name)
-            spice.figure(f"phase_{name}_deg", result["phase"])
+            spice.figure(f"phase_{name}_deg", result["phase"], digits=6)
             spice.figure(f"sequence_{name}", result["sequence"])
             spice.figure(f"f_{name}_mhz", result["frequency"] / 1e6)
             result["miss"] = abs(result["frequency"] - target)
