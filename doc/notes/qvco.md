@@ -217,3 +217,54 @@ The netlist of attempts 1 to 7 was not kept. The present varactor was rebuilt fr
 | 11 | attempt 10 with b 18 um and d 34 um (the design) | 66 / 94 (1.41) | 70 / 93 (1.34) | - |
 
 Slice a on the tank keeps 3% more swing than slice a coupled through 1 pF and returning to vdd through 3 kohm (0.338 against 0.328 V a side on band 8 at ss and 0.6 V, plateau runs of the scratch deck), and no node of the loop bench's start values lies inside the varactor. Without the coupling slice the tank read q_min 32.8 at tt, so the 72 um slice on the tank costs about a fifth of the varactor's Q.
+
+## 10. Bench of the drawn core
+
+The drawn core is judged in a configuration of its own, signoff/qvco_core.toml, whose bench core prints core.iq_error_deg. The bench runs qvco_core from the configuration's netlist, which is the schematic until the layout exists and the extraction after, with the coils' pi models and the loads of the qvco level: cml_div23 on tank I, its dummy on tank Q, and the iq_buffer with its output loads, all taken from circuits/. The deck, benches/qvco_core.cir, is the oscillator deck of Section 3 written out as a plain ngspice deck. Its three vtune levels give the probes' plateaus and are set equal for a case. benches/qvco_core.py writes corner.spice (models, core and the levels above it) and case.spice (band bits, vtune levels, kick sense and time step) into the folder of each run and runs the deck in ngspice's pipe mode. The configuration includes the kit's standard cells, which buffer the controls and load the I/Q buffers.
+
+The bench reuses the code of the qvco bench and follows it step by step. Probe bands 4 and 24 are run at 1.25, 0.95 and 1.55 V, the pick gives the band and vtune of each channel end, and each channel end is run with the kick on tank_ip and then on tank_in, paused at 9 ns and then after every 1.5 ns until the phase has settled. vtune moves once where the first case of a channel end misses its target by more than 20 MHz. The step is 5 ps. The row has no mismatch samples, so the bench runs once a corner. Only the tank nodes and sequence are saved, because the extraction need not keep the inner nets of the core, so the peak Vce and Vbc stay with the qvco bench.
+
+### 10.1 Figures on the schematic
+
+The table gives the figures of `signoff sim signoff/qvco_core.toml core --corner CORNER --schematic` at commit ae58b02, on the schematic, one run at a time. The extraction has not been run, because the layout does not exist yet. CPU time is the bench's cpu_s.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, vtune and frequency at 3.70 GHz | 17, 1.047 V, 3686 MHz | 13, 1.533 V, 3703 MHz | 23, 1.164 V, 3683 MHz |
+| Band, vtune and frequency at 3.85 GHz | 12, 1.154 V, 3835 MHz | 8, 1.290 V, 3841 MHz | 17, 1.507 V, 3852 MHz |
+| iq_error_deg | 0.0034 | 0.0019 | 0.0020 |
+| sense_errors | 0 | 0 | 0 |
+| unsettled_deg | 0.0044 | 0.0078 | 0.0031 |
+| stop_ns | 9 | 9 | 9 |
+| f_miss_mhz | 15.3 | 9.3 | 17.1 |
+| CPU time | 106 s | 111 s | 178 s |
+
+Both senses of a channel end read the same frequency to 0.1 MHz. At ff the first case at 3.85 GHz ran more than 20 MHz below the target, so vtune moved and that case ran again, and the bench took five cases in place of four. Every case settled by the first pause at 9 ns.
+
+Without mismatch the schematic leaves only the small differences between the loads of the two tanks (the divider cell on tank I against its dummy on tank Q), which move the phase by about 0.003 degree. The row therefore judges the asymmetry that the layout adds between the two cores, against 3 degrees. The qvco bench with its ten mismatch samples reads a worst iq_error_deg of 1.304, 1.529 and 1.092 degree at tt, ss and ff (Section 4), so mismatch takes about half of the limit on the schematic.
+
+### 10.2 Against the qvco bench
+
+The qvco bench was run without mismatch on the same tree (`signoff sim signoff/dryquadsynth.toml qvco --corner CORNER --samples 0`, schematic, commit ef95a5d at tt and commit 3035784 at ss and ff, whose benches differ only in the digits printed). The table compares the two.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| iq_error_deg, qvco bench | 0.0031 | 0.0112 | 0.0012 |
+| iq_error_deg, core bench | 0.0034 | 0.0019 | 0.0020 |
+| cpu_s, qvco bench | 129 s | 130 s | 179 s |
+| cpu_s, core bench | 106 s | 111 s | 178 s |
+
+Both benches pick the same bands and vtune and read the same frequencies to 1 MHz, and their phases differ by at most 0.01 degree. At ff both benches ran the first case at 3.85 GHz again after the move of vtune.
+
+### 10.3 Time step
+
+The four cases of the ss run were run again at 2.5 ps with the same bands and vtune, outside signoff with that run's header and netlist (schematic, commit ae58b02). The table gives the phase over the last 1.5 ns before the stop at 9 ns.
+
+| Case | Phase at 5 ps (deg) | Phase at 2.5 ps (deg) | Moved (deg) |
+|---|---|---|---|
+| 3.70 GHz, kick on tank_ip | 90.0018 | 90.0075 | +0.0057 |
+| 3.70 GHz, kick on tank_in | -89.9987 | -89.9930 | +0.0057 |
+| 3.85 GHz, kick on tank_ip | 90.0019 | 90.0028 | +0.0008 |
+| 3.85 GHz, kick on tank_in | -89.9984 | -89.9975 | +0.0009 |
+
+Halving the step moved the phase by at most 0.006 degree, so the bench keeps 5 ps. The frequency read at 5 ps is 3.4 to 3.8 MHz (0.1%) lower, the error of the trapezoidal rule at about 50 points a cycle. The four cases took 133 CPU-s at 2.5 ps. The whole bench run at 2.5 ps (`benches/qvco_core.py --step 2.5e-12`, same header) moves the probes by 4 MHz and so the vtune of 3.85 GHz from 1.290 to 1.227 V, and reads an iq_error_deg of 0.0017 degree in 195 CPU-s.
