@@ -63,7 +63,7 @@ The bounding box is 616.6 um by 383.6 um, and the tool's figure area_um2 is 236,
 | couple | 40.9 fF | 41.1 fF |
 | base_p, base_n | 10.7 fF, 11.4 fF | 10.7 fF, 11.4 fF |
 
-The estimated wire loads that the schematic carried (30 fF a tank side, 10 fF on the tail, 20 fF on common) are removed, because LVS compares against the schematic and the extraction now carries the wiring. The tank minus side carries 7 fF more than plus. It also holds the bottom plate of XCf with its Metal5 strap, and its collector line is the longer one. Both tail straps run down to the lowest cross-coupling cap, whichever caps they feed, so the two tails carry the same load. The straps couple the tails to each other by 7 fF. The core bench on the extraction was not run here.
+The estimated wire loads that the schematic carried (30 fF a tank side, 10 fF on the tail, 20 fF on common) are removed, because LVS compares against the schematic and the extraction now carries the wiring. The tank minus side carries 7 fF more than plus. It also holds the bottom plate of XCf with its Metal5 strap, and its collector line is the longer one. Both tail straps run down to the lowest cross-coupling cap, whichever caps they feed, so the two tails carry the same load. The straps couple the tails to each other by 7 fF. The core bench on the extraction is in Section 5.
 
 One size change was made for the layout, with the same electrical value, as listed below.
 
@@ -73,7 +73,34 @@ One size change was made for the layout, with the same electrical value, as list
 
 Every rppd is drawn as an even number of upright segments of one PCell in series, so both free ends come out on one side, and LVS merges them. The 198 um plate resistors have 16 segments of 12.4 um, the 396 um loads 16 of 24.8 um, and even XRc (6 um by 2 um) is two segments of 1 um. Currents in the wiring are not checked by the sign-off tool. The tail and ground paths are drawn wide for up to 6 mA a core (2 um emitter line, 2 um tail drain risers and drain bars with via columns, a 2 um ground line in each core and a 2 um ground bus), and the collector lines are 1.2 um.
 
-## 4. Design failures
+## 4. Simulated netlist
+
+Magic's netlist holds every MOS finger and every resistor segment as a device of its own (348 MOS and 472 rppd against the schematic's 66 and 53), with a node at each joint and 472 resistor bodies that only capacitors touch. A plateau run of the qvco level (band 0, 0.3 ns at tt, 5 ps step) took 178.8 s of analysis on ngspice's SPARSE solver, almost all of it in matrix factoring, and 6.2 s on KLU, against 3.0 s for the schematic. Over 3 ns the same deck took 20.4 s on KLU against 8.2 s for the schematic.
+
+The benches therefore simulate the netlist that layout/reduce_extraction.py writes from Magic's, named by the cell's extracted key in both configurations and made by `make extract`. Fingers that share all four nets, model and length become one device with ng fingers and summed width, areas and perimeters. A chain of rppd segments whose joints reach nothing else becomes one rppd of the summed length, as LVS merges it, which leaves out the contact heads of the inner joints (at most 2% of the 100 and 200 kohm bias and control resistors). Each capacitor on a joint is split between the chain's ends by its place along the chain, and each net of capacitors alone is replaced by the star-mesh equivalent of its capacitors. The sign-off tool's pex check accepts the result as an extraction of the cell.
+
+| Netlist (plateau deck, band 0, vtune 0.6 V, tt) | Devices | Capacitors | 3 ns run | Frequency |
+|---|---|---|---|---|
+| schematic, without the wire loads | 186 | 0 | 8.2 s | 4212 MHz |
+| Magic's extraction, KLU | 887 | 4559 | 20.4 s | 4109 MHz |
+| merged extraction, KLU | 186 | 601 | 9.1 s | 4100 MHz |
+
+The merged netlist runs 9 MHz (0.2%) below Magic's in this deck, whose frequency is read over the 1.2 to 3 ns of a start, and 12% slower than the schematic. The capacitance that its capacitors sum to is 2695 fF against Magic's 3509 fF, because the resistor bodies' capacitors now stand in series, which is the same load.
+
+## 5. Results on the extraction
+
+The configuration signoff/qvco_core.toml passed as a whole on commit 67a5a43 (`signoff run signoff/qvco_core.toml -j 1`, SIGNOFF PASS, lock not compared in that worktree) in 395 CPU-s of user and 5 s of system time. Its core bench read core_iq_error 0.095 to 0.104 degree (worst at ff) against the specification's 3 degree, in 111 to 129 CPU-s a corner.
+
+The bands bench on the extraction (`signoff sim` of commit 67a5a43, one corner each) gives the figures below against the schematic's in the CI run of commit 7108db4. The tank moves down by 3.3 to 3.4% at the top band and by 0.6% at the bottom one, as the wiring adds about 45 fF a side to the tank, a larger share of the small capacitance of the high bands.
+
+| Figure | tt | ss | ff | Schematic tt / ss / ff |
+|---|---|---|---|---|
+| f_low_mhz (range_low, at most 3700) | 3336 | 3196 | 3476 | 3357 / 3219 / 3497 |
+| f_high_mhz (range_high, at least 3850) | 4172 | 4038 | 4280 | 4318 / 4179 / 4424 |
+| overlap_pct (band_overlap, at least 30) | 90.16 | 37.79 | 70.89 | 138.6 / 76.8 / 109.3 |
+| CPU time | 381 s | 374 s | 421 s | 270 / 294 / 330 s |
+
+## 6. Design failures
 
 1. The free ends of a segmented rppd were taken from its top, and LVS found 6 resistors where 2 were drawn with the plate nets each holding two ends. The PCell joins its first two segments at the top, so with an even count both free ends are at the bottom. The script now takes the free ends as the pins that no joining bar touches.
 2. pSD.b failed between the npn13G2 devices at a 7.0 um pitch, because the PCell's pSD is 6.7 um wide and the gap was 0.3 um. The pitch is 7.4 um.
@@ -87,10 +114,10 @@ Every rppd is drawn as an even number of upright segments of one PCell in series
 10. The bias_k buses beside XRki and XRkq did not reach the bias_k line, because their names were not mapped to the net. LVS found bias_k split in three.
 11. After a script error, make kept the GDS of the previous run and sign-off judged it. The rule now removes the GDS before it draws.
 
-## 5. Planted fault
+## 7. Planted fault
 
 tests/faults/layout_own_core_coupling.patch draws the I core's jog to the upper caps instead of the lower ones, a slip in one jog's direction that affects both cap pairs. Its [[fault]] entry in signoff/qvco_core.toml rebuilds with `make layout` and expects lvs to fail, which it did (net counts and unmatched nets, 21.5 s CPU).
 
-## 6. Not run
+## 8. Not run
 
-The core bench on the extraction (bench core, benches/qvco_core.py, row core_iq_error) does not exist yet, so the spec check of signoff/qvco_core.toml fails with no value. DRC density rules and antenna rules are not run by the tool for this cell. Electromigration is not checked.
+DRC density rules and antenna rules are not run by the tool for this cell. Electromigration is not checked.
