@@ -101,7 +101,9 @@ make test            # builds the venv and the logic, then the pytest suite
 
 Other targets are `make bench BENCH=name CORNER=tt|ss|ff`, `make model CORNER=`, `make
 standby CORNER=`, `make budget` (the noise budget and its plot from the last tt model run),
-`make signoff` (the whole sign-off) and `make pending`. `.ci/run` builds everything from source, runs `make test`,
+`make signoff` (the whole sign-off), `make pending`, `make layout` (the drawn QVCO core's
+GDS under build/layout and its plot) and `make extract` (the core's extraction, with its
+MOS fingers and resistor segments merged, which every bench that holds the core simulates). `.ci/run` builds everything from source, runs `make test`,
 runs `signoff run` on every configuration in signoff/ and prints signoff/pending and the
 CPU time of its sign-off runs. The block benches varactor, divider, dtc, bias, chargepump,
 iq_buffer and modulator hold no row, so the sign-off does not run them and CI does not
@@ -111,7 +113,8 @@ either. `make bench` runs each, and their figures stand in the design notes of d
 
 The project needs ngspice 45 with the kit's OSDI models and its d_cosim bridge, Icarus
 Verilog, Verilator (the logic in ngspice through vlnggen), OpenVAF (the behavioural
-oscillator in Verilog-A), yosys (the logic's synthesis check), Python 3.11 (numpy, scipy, matplotlib and pytest, pinned in
+oscillator in Verilog-A), yosys (the logic's synthesis check), KLayout with the kit's
+PCells (the drawn QVCO core), Magic and Netgen (extraction and LVS inside `signoff`), Python 3.11 (numpy, scipy, matplotlib and pytest, pinned in
 requirements.txt and installed into build/venv) and `signoff`, the project's sign-off
 command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
@@ -121,6 +124,7 @@ that everything that failed is listed in signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels above (qvco, divider, synth) |
+| layout/ | the QVCO core's layout script and the merging of its extraction |
 | rtl/ | synthesisable SystemVerilog |
 | benches/ | command benches run by signoff, and their deck builders |
 | model/ | measurement code and the loop equations |
