@@ -114,12 +114,13 @@ def pump_currents(corner, folder):
 
 
 def settled_bank(corner, folder):
-    """Settled frequency of every band, from one band read over the window and two at its ends.
+    """Settled frequency of every band, from one band read over the window and three at its ends.
 
     The guess from bands 4 and 24 takes 1/f^2 as linear in the band code.
     The band between the codes that can hold the channel ends is read at
-    every level, the band on the side of 3.85 GHz gives the share of a code,
-    and the band on the side of 3.70 GHz checks the model.
+    every level, and the bands beyond each channel end give the share of a
+    code on their side. A band between the middle and the band beyond 3.70 GHz
+    checks the model.
     """
     ends = oscillator.plateaus(corner, ENDS, [tuning.PRESET], folder / "ends", name="ends",
                                start=ENDS_START, window=ENDS_WINDOW)
@@ -129,21 +130,24 @@ def settled_bank(corner, folder):
         code = ENDS[0] + (ENDS[1] - ENDS[0]) * (1 / target ** 2 - low) / (high - low)
         return int(np.clip(round(code), 1, 30))
 
-    share, check = guess(max(CHANNEL)) - 1, guess(min(CHANNEL)) + 1
-    full = (share + check) // 2
-    if not share < full < check:
-        raise spice.BenchError(f"bands {share} to {check} leave no band between them")
+    share, beyond = guess(max(CHANNEL)) - 1, guess(min(CHANNEL)) + 1
+    full = (share + beyond) // 2
+    check = (full + beyond) // 2
+    if not share < full < check < beyond:
+        raise spice.BenchError(f"bands {share} to {beyond} leave no band to check the model")
     read = {}
-    for band, levels in ((full, LEVELS), (share, tuning.WINDOW), (check, tuning.WINDOW)):
+    for band, levels in ((full, LEVELS), (share, tuning.WINDOW), (beyond, tuning.WINDOW),
+                         (check, tuning.WINDOW)):
         read[band] = oscillator.settled(corner, band, levels, folder / f"settled{band}",
                                         name="settled")
     try:
-        bank = tuning.fit_bank(full, LEVELS, read[full], share, tuning.WINDOW, read[share])
+        bank = tuning.fit_bank(full, LEVELS, read[full], share, tuning.WINDOW, read[share],
+                               beyond, tuning.WINDOW, read[beyond])
         miss = tuning.misfit(bank, check, tuning.WINDOW, read[check])
     except tuning.TuningError as error:
         raise spice.BenchError(str(error)) from error
     span = read[check][-1] - read[check][0]
-    return bank, read, miss / span
+    return bank, read, miss / span, check
 
 
 def dtc_delays(corner, folder):
@@ -328,7 +332,7 @@ def main():
     delays, dtc_codes, dtc_read = dtc_delays(corner, folder / "dtc")
     trim_step, residual, trim_code = trim_offset(corner, folder / "pfd")
     stage("the block runs")
-    bank, read, miss = settled_bank(corner, folder / "qvco")
+    bank, read, miss, check = settled_bank(corner, folder / "qvco")
     stage("the settled levels")
 
     # DTC
@@ -361,7 +365,7 @@ def main():
                                                   for v, f in zip(levels, frequencies)))
     spice.figure("bank_check_pct", 100 * miss)
     if miss > BANK_CHECK:
-        raise spice.BenchError(f"the bank model misses band {max(read)} by {100 * miss:.1f}% "
+        raise spice.BenchError(f"the bank model misses band {check} by {100 * miss:.1f}% "
                                f"of its span")
     ends, every = channel_points(bank)
     for p in ends:

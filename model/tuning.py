@@ -60,9 +60,17 @@ class Bank:
     band: int              # read in full
     curve: CubicSpline     # c(v), 1/f^2 of that band in 1/GHz^2
     per_code: Polynomial   # p(v), 1/f^2 of one code in 1/GHz^2, a straight line
+    side: int = 0          # sign of the codes that per_code was read on
+    other: Polynomial = None   # p(v) of the codes on the other side, where read
+
+    def share(self, band):
+        """p(v) of the codes between the band read in full and this one."""
+        if self.other is not None and (band - self.band) * self.side < 0:
+            return self.other
+        return self.per_code
 
     def inverse(self, band, vtune):
-        return self.curve(vtune) + (band - self.band) * self.per_code(vtune)
+        return self.curve(vtune) + (band - self.band) * self.share(band)(vtune)
 
     def frequency(self, band, vtune):
         """Settled frequency (Hz)."""
@@ -73,7 +81,7 @@ class Bank:
 
     def kv(self, band, vtune):
         """Settled gain (Hz/V)."""
-        slope = self.curve(vtune, 1) + (band - self.band) * self.per_code.deriv()(vtune)
+        slope = self.curve(vtune, 1) + (band - self.band) * self.share(band).deriv()(vtune)
         return -0.5 * self.frequency(band, vtune) ** 3 * slope / 1e18
 
     def holding(self, target, window=WINDOW):
@@ -88,7 +96,7 @@ class Bank:
     def lock_point(self, band, target, window=WINDOW):
         """Tuning voltage of the target on one band and the settled Kv there."""
         # the straight line added to each piece of the spline, in its local variable
-        line = (band - self.band) * self.per_code - (1e9 / target) ** 2
+        line = (band - self.band) * self.share(band) - (1e9 / target) ** 2
         offset, slope = (list(line.convert().coef) + [0.0, 0.0])[:2]
         pieces = self.curve.c.copy()
         pieces[-1] += offset + slope * self.curve.x[:-1]
@@ -119,24 +127,37 @@ class Bank:
         return points
 
 
-def fit_bank(band, levels, frequencies, second, second_levels, second_frequencies):
+def fit_bank(band, levels, frequencies, second, second_levels, second_frequencies,
+             third=None, third_levels=None, third_frequencies=None):
     """Bank from one band read at four or more levels and a second band at two or more.
 
     c(v) is a cubic spline through 1/f^2 of the first band, and p(v) the
-    straight line through the second band's excess over it, per code.
+    straight line through the second band's excess over it, per code. A third
+    band on the other side of the first gives that side a p(v) of its own,
+    because the drawn bank's bits are not exactly binary.
     """
     levels, frequencies = _frequencies(levels, frequencies, 4)
-    second_levels, second_frequencies = _frequencies(second_levels, second_frequencies, 2)
-    if second == band or not (0 <= band < CODES and 0 <= second < CODES):
-        raise TuningError(f"bands {band} and {second} cannot give the share of a code")
-    if second_levels[0] < levels[0] - 1e-9 or second_levels[-1] > levels[-1] + 1e-9:
-        raise TuningError("the second band is read outside the first band's levels")
     curve = CubicSpline(levels, (1e9 / frequencies) ** 2)
-    excess = ((1e9 / second_frequencies) ** 2 - curve(second_levels)) / (second - band)
-    if np.any(excess <= 0):
-        raise TuningError(f"band {second} does not run below band {band} by its code")
-    per_code = Polynomial.fit(second_levels, excess, 1).convert()
-    return Bank(band=band, curve=curve, per_code=per_code)
+
+    def share(other, other_levels, other_frequencies):
+        other_levels, other_frequencies = _frequencies(other_levels, other_frequencies, 2)
+        if other == band or not (0 <= band < CODES and 0 <= other < CODES):
+            raise TuningError(f"bands {band} and {other} cannot give the share of a code")
+        if other_levels[0] < levels[0] - 1e-9 or other_levels[-1] > levels[-1] + 1e-9:
+            raise TuningError(f"band {other} is read outside the first band's levels")
+        excess = ((1e9 / other_frequencies) ** 2 - curve(other_levels)) / (other - band)
+        if np.any(excess <= 0):
+            raise TuningError(f"band {other} does not run below band {band} by its code")
+        return Polynomial.fit(other_levels, excess, 1).convert()
+
+    per_code = share(second, second_levels, second_frequencies)
+    side = int(np.sign(second - band))
+    if third is None:
+        return Bank(band=band, curve=curve, per_code=per_code, side=side)
+    if (third - band) * side >= 0:
+        raise TuningError(f"bands {second} and {third} lie on one side of band {band}")
+    other = share(third, third_levels, third_frequencies)
+    return Bank(band=band, curve=curve, per_code=per_code, side=side, other=other)
 
 
 def misfit(bank, band, levels, frequencies):

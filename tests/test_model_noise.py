@@ -147,6 +147,33 @@ def test_bank_gives_back_a_third_band(first, second):
     assert tuning.misfit(bank, 15, ENDS, true_frequency(15, ENDS)) < 1.0
 
 
+def kinked_inverse(b, v):
+    """A bank whose codes above 12 weigh 10% more than those below."""
+    weight = np.where(np.asarray(b) > 12, 1.1, 1.0)
+    x = np.asarray(v, dtype=float) - 1.25
+    return true_inverse(12, v) + (b - 12) * weight * (0.00095 + 0.00004 * x)
+
+
+def kinked_frequency(b, v):
+    return 1e9 / np.sqrt(kinked_inverse(b, v))
+
+
+def test_bank_with_a_share_on_each_side():
+    bank = tuning.fit_bank(12, LEVELS, kinked_frequency(12, LEVELS), 8, ENDS,
+                           kinked_frequency(8, ENDS), 17, ENDS, kinked_frequency(17, ENDS))
+    v = np.linspace(0.6, 1.9, 14)
+    for band in (9, 15, 16):
+        assert bank.frequency(band, v) == pytest.approx(kinked_frequency(band, v), rel=1e-9)
+    # one share alone misses the far side by the 10%
+    single = tuning.fit_bank(12, LEVELS, kinked_frequency(12, LEVELS), 8, ENDS,
+                             kinked_frequency(8, ENDS))
+    assert tuning.misfit(single, 16, ENDS, kinked_frequency(16, ENDS)) > 1e6
+    assert tuning.misfit(bank, 16, ENDS, kinked_frequency(16, ENDS)) < 1.0
+    with pytest.raises(TuningError):
+        tuning.fit_bank(12, LEVELS, kinked_frequency(12, LEVELS), 8, ENDS,
+                        kinked_frequency(8, ENDS), 10, ENDS, kinked_frequency(10, ENDS))
+
+
 def test_settled_gain_by_hand():
     bank = fitted()
     step = 1e-5
