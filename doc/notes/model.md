@@ -190,4 +190,4 @@ Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 6.9 t
 14. Under the planted DTC fault the short spur bench stopped on "DTC delay does not grow with code", because the patched bit 7 makes code 128 faster than code 127. A stopped bench is not a caught fault, and a DTC that steps back is a measured fault. Only a delay that does not grow over the whole range now stops the DTC reading, and the least step a code is printed as dtc_least_step_ps.
 15. A tuning step at a 10 ps time step read tau 6.7 ns where 5 ps read 4.96 ns (ff, band 20 at 0.604 V, present core, Kv 15.4 MHz/V), and its run with the longer record fitted 598 ns. The two runs take different time steps after the step, and at 10 ps their numerical phase errors no longer cancel against the small response. The step stays at 5 ps.
 16. With c(v) one least-squares cubic through the six levels, the bank model gave 97.2 MHz/V at band 14, 1.875 V, where the tuning step there read 74.8 MHz/V (tt, a scratch copy of the working tree on top of commit d41cb8f with the QVCO core of the QVCO work then in progress). Band 14 read settled at 1.6, 1.75 and 1.9 V gave 92.0 and 81.3 MHz/V between them, the same whether read from 6 ns or from 20 ns, so the levels were right and the cubic bent upward at the window end. c(v) is now a cubic spline through the levels, which gives 77.8 MHz/V at that point from the same levels.
-17. On the extraction of the drawn core, the bank model with one share of a code missed its check band by 9.19% of the band's span at tt, 13.49% at ss (band 11) and 10.4% at ff (band 23), and the bench stopped at ss and ff (`signoff sim` of the model bench, commit de77736). The bands bench on the extraction shows why: each step at which the band3-group bit turns on and the two lowest bits turn off is 15 to 25% larger than its neighbours (35.1 MHz from band 3 to 4 at ss against 29 to 30 MHz), so the drawn bits are not exactly binary and a share read on one side of the band read in full does not serve the other side. The bank model now has a share for each side, read on the band beyond each channel end, and a band between the middle and the band beyond 3.70 GHz checks it, at the cost of one more band read at the two window ends.
+17. On the extraction of the drawn core, the bank model with one share of a code missed its check band by 9.19% of the band's span at tt, 13.49% at ss (band 11) and 10.4% at ff (band 23), and the bench stopped at ss and ff (`signoff sim` of the model bench, commit de77736). The bands bench on the extraction shows why: each step at which bit 2 turns on and bits 0 and 1 turn off (band 3 to 4, 7 to 8 and so on) is 15 to 25% larger than its neighbours (35.1 MHz from band 3 to 4 at ss against 29 to 30 MHz), so the drawn bits are not exactly binary and a share read on one side of the band read in full does not serve the other side. The bank model now has a share for each side, read on the band beyond each channel end, and a band between the middle and the band beyond 3.70 GHz checks it, at the cost of one more band read at the two window ends.
