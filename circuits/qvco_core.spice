@@ -93,14 +93,6 @@ XB4  plus minus gate4 drain4 vss qvco_core_bit cw=22.8u sw=470u sng=49 sa=90.7p 
 
 * fixed part of the tank
 XCf  plus minus                  cap_cmim      w=20.3u l=20.3u                                             ; 620 fF, sets band 31 near 3.35 GHz
-
-* wiring
-Xw1  plus vss                    cparasitic    c=30f                                                       ; tank bus, coil to bank, about 300 um
-Xw2  minus vss                   cparasitic    c=30f
-Xw3  tail vss                    cparasitic    c=10f
-Xw4  base_p vss                  cparasitic    c=3f
-Xw5  base_n vss                  cparasitic    c=3f
-Xw6  common vss                  cparasitic    c=20f                                                       ; about 200 um
 .ends qvco_core_cell
 
 * ==============================================================================
@@ -164,16 +156,20 @@ XCbb  base_bias vss                  cap_cmim     w=26u l=26u                   
 * steps hold against vdd, and the diode's drift offsets that of the slices. The
 * pmos slices and the coupling slice are set from vdd, as their steps are.
 * Every node has a 10 pF cap_cmim, which holds the charge that a vtune step
-* moves through the slices to under 3% of the step.
+* moves through the slices to under 3% of the step. Each is drawn as two halves
+* of 56.6 um, because the kit allows at most 5625 um2 of MIM a device (MIM.g).
 XRvc  bias_var bias_d vss            rppd         w=0.5u l=53.2u                     ; 27 kohm, 0.54 V at 20 uA
 XRvd  bias_d diode vss               rppd         w=0.5u l=28.1u                     ; 14.2 kohm
 XMvd  diode diode vss vss            sg13_hv_nmos w=4u l=1u ng=1
 XMvs  follow diode vss vss           sg13_hv_nmos w=20u l=1u ng=5                    ; 100 uA
 XRvb  vdd bias_b vss                 rppd         w=0.5u l=8.6u                      ; 4.4 kohm, 0.44 V
 XRvf  bias_b follow vss              rppd         w=0.5u l=34u                       ; 17 kohm
-XCvb  bias_b vss                     cap_cmim     w=80u l=80u                        ; 10 pF
-XCvc  bias_var vss                   cap_cmim     w=80u l=80u
-XCvd  bias_d vss                     cap_cmim     w=80u l=80u
+XCvb  bias_b vss                     cap_cmim     w=56.6u l=56.6u                    ; 5 pF, half of 10 pF
+XCvb2 bias_b vss                     cap_cmim     w=56.6u l=56.6u
+XCvc  bias_var vss                   cap_cmim     w=56.6u l=56.6u
+XCvc2 bias_var vss                   cap_cmim     w=56.6u l=56.6u
+XCvd  bias_d vss                     cap_cmim     w=56.6u l=56.6u
+XCvd2 bias_d vss                     cap_cmim     w=56.6u l=56.6u
 
 * coupling slice bias
 * A pmos follower with its well on its source holds bias_k near vdd - 0.94 V,
@@ -195,13 +191,4 @@ XCki  tail_i couple_q                cap_cmim     w=36.5u l=36.5u               
 XCkq  tail_q couple_i                cap_cmim     w=36.5u l=36.5u
 XRki  bias_k couple_i vss            rppd         w=1u l=1.1u                                            ; 350 ohm, ten times the slice at 2f
 XRkq  bias_k couple_q vss            rppd         w=1u l=1.1u  
-
-* wiring
-Xw1   tail_gate vss                  cparasitic   c=20f                                                  ; about 200 um to both tails
-Xw2   base_bias vss                  cparasitic   c=20f
-Xw3   bias_d vss                     cparasitic   c=10f
-Xw4   bias_b vss                     cparasitic   c=10f
-Xw5   bias_k vss                     cparasitic   c=10f
-Xw6   gate4 vss                      cparasitic   c=20f                                                  ; control lines to both banks
-Xw7   drain4 vss                     cparasitic   c=20f
 .ends qvco_core
