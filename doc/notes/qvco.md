@@ -25,7 +25,7 @@ The ports of qvco_core and qvco are those of the architecture's block table. The
 | rppd | 53 | 57 |
 | cap_cmim | 51 | 51 |
 
-The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails (Section 7, failure 20). The benches' first retry puts a 1 Tohm shunt on every node, which converges most such decks in the time of a plain operating point. The same deck with the kit's mismatch libraries swapped for the nominal ones has converged in every case run so far, so the second retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges. From that guess ngspice's dynamic gmin stepping fails slowly, so this retry sets spice3 gmin steps, which fail at once and leave the source steps to converge, and a third retry gives the same guess with the default steps (Section 10). The options `noopiter` and gmin at 1e-10 follow. The shunt and the larger gmin change the circuit, so every retry that converges prints a line that names its deck, and the qvco bench prints the number of decks that took the shunt as rshunt_decks.
+The level qvco adds the two coils and a copy of the first divider cell on the Q tank, so both tanks carry the same load. `oscillator.nodesets(prefix)` gives the two tail nodes at 1.0 V as a starting guess for a larger deck, and the benches use it. The operating point of a deck with kit cells and npn13G2 devices sometimes meets a NaN from the npn self-heating node in its first Newton step and then fails (Section 7, failure 20). The benches' first retry puts a 1 Tohm shunt on every node, which converges most such decks in the time of a plain operating point. The same deck with the kit's mismatch libraries swapped for the nominal ones has converged in every case run so far, so the second retry takes that deck's operating point and gives it to every net by .nodeset, after which the mismatched operating point converges. From that guess ngspice's dynamic gmin stepping fails slowly, so this retry sets spice3 gmin steps, which fail at once and leave the source steps to converge, and a third retry gives the same guess with the default steps (Section 11). The options `noopiter` and gmin at 1e-10 follow. The shunt and the larger gmin change the circuit, so every retry that converges prints a line that names its deck, and the qvco bench prints the number of decks that took the shunt as rshunt_decks.
 
 The tail currents follow the band code as listed below, each from the 200 uA of bias_tail. The varactor strings and the bias_k follower add 0.54 mA from vdd (1.35 mW at 2.5 V) in every band.
 
