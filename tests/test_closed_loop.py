@@ -53,9 +53,9 @@ def test_filter_values_of_a_known_netlist(tmp_path):
 
 def test_filter_values_of_the_design_match_its_netlist():
     values = closed_loop.filter_values()
-    assert values["C1"] == pytest.approx(4 * cmim(89.2, 89.2) + 25e-15, rel=1e-9)
-    assert values["C2"] == pytest.approx(cmim(45.9, 45.9), rel=1e-9)
-    assert values["R"] == pytest.approx(260 * 68.6 / 2, rel=1e-9)
+    assert values["C1"] == pytest.approx(4 * cmim(85.0, 85.0) + 25e-15, rel=1e-9)
+    assert values["C2"] == pytest.approx(cmim(43.8, 43.8), rel=1e-9)
+    assert values["R"] == pytest.approx(260 * 75.5 / 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("garbled", [
