@@ -205,12 +205,14 @@ XRbuf   bias_buf  vss vss rppd w=1u l=16u
 # ==============================================================================
 
 def settling_deck(corner, plan, reference, start_error, stop, vtune_start, preset=True,
-                  signals="v(ref) v(fb) v(vtune) v(early)", options="noopiter", response=None):
+                  signals="v(ref) v(fb) v(vtune) v(early)", options="noopiter", response=None,
+                  checks=(), judge=""):
     """The loop with the first feedback edge start_error late.
 
     With preset the pump holds vtune at vpreset until the start, which the
     bias block sets near vtune_start; otherwise the filter starts at
-    vtune_start and preset stays low.
+    vtune_start and preset stays low. With checks the run pauses at each of
+    those times, and the shell command judge decides whether it goes on.
     """
     channel = logic.channel_word(N)
     period = reference.period
@@ -270,11 +272,45 @@ Xw_fb   fb  vss cparasitic c=10f
 {"" if preset else f".ic v(vtune)={vtune_start:.6f} v(xfilter.mid)={vtune_start:.6f}"}
 .options method=trap {options}
 .control
-set numdgt=12
-tran 5p {stop:.12g} 0 200p
-wrdata settling.txt {signals}
+{chr(10).join(settling_control(stop, signals, checks, judge))}
 .endc
 """
+
+
+def settling_control(stop, signals, checks=(), judge=""):
+    """Control lines of the settling run, paused at each check until judge finds it settled.
+
+    judge runs in the run folder, reads check.txt and writes settled.raw, a
+    raw file that holds the vector settled (1 or 0).
+    """
+    lines = ["set numdgt=12"]
+    if not checks:
+        return lines + [f"tran 5p {stop:.12g} 0 200p", f"wrdata settling.txt {signals}"]
+    # ngspice reads a semicolon as the start of a comment
+    if not (judge and ";" not in judge and all(0 < a < b <= stop for a, b in zip(checks, list(checks[1:]) + [stop]))):
+        raise spice.BenchError(f"checks {checks} must rise inside the run, with a judge")
+
+    # The pause and resume move the phase errors by up to 0.16 ps against a
+    # run in one piece (tt, first 0.2 us). A missing settled.raw stops the
+    # run on the load error.
+    lines += ["set settled = 0", f"stop when time > {checks[0]:.12g}",
+              f"tran 5p {stop:.12g} 0 200p", "set settling = $curplot"]
+    for k, moment in enumerate(checks):
+        following = [f"    stop when time > {checks[k + 1]:.12g}"] if k + 1 < len(checks) else []
+        lines += ["if $settled < 0.5",
+                  "  wrdata check.txt v(ref) v(fb)",
+                  "  shell rm -f settled.raw",
+                  f"  shell {judge}",
+                  "  load settled.raw",
+                  '  set settled = "$&settled"',
+                  "  setplot $settling",
+                  "  if $settled < 0.5",
+                  "    delete all",
+                  *following,
+                  "    resume",
+                  "  end",
+                  "end"]
+    return lines + [f"wrdata settling.txt {signals}"]
 
 
 # The npn13G2 self-heating node sometimes meets a NaN in the first Newton
@@ -307,6 +343,25 @@ def phase_errors(t, ref, fb, level):
     error = closest - ref_edges
     keep = np.abs(error) < period / 2
     return ref_edges[keep], error[keep]
+
+
+def block_spread(edges, errors, judged, least, block=10):
+    """Spread of the mean error over blocks of edges in the last judged seconds.
+
+    The fraction of N = 30.3 repeats every ten reference cycles, so a block
+    of ten edges holds the whole pattern and its mean follows the pull-in
+    alone. Gives the spread (largest less smallest block mean) and the
+    number of edges judged; the blocks are the last least edges, and least
+    must be a whole number of blocks.
+    """
+    if least % block:
+        raise spice.BenchError(f"{least} edges are not whole blocks of {block}")
+    inside = edges > edges[-1] - judged
+    count = int(np.count_nonzero(inside))
+    if count < least:
+        return np.inf, count
+    means = errors[inside][-least:].reshape(-1, block).mean(axis=1)
+    return float(np.ptp(means)), count
 
 
 def start_error(t, ref, div, fb, level):
@@ -425,7 +480,9 @@ def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", 
     """Deck of the ten cycles: a free run up to the second feedback edge, or the ten cycles.
 
     A free run ends where fb has risen for the second time, or at stop; the
-    ten cycles take their timing from align().
+    ten cycles take their timing from align(). timing without a stop, for
+    example with only fall_late (the delay of every reference fall), gives a
+    free run.
 
     start gives the filter's starting levels (vtune and mid), bias the values
     at which HELD_LINES are held through the operating point.
@@ -448,7 +505,7 @@ def full_deck(corner, plan, bias, start, step, timing=None, options="noopiter", 
     when = {"phase": FREE_PHASE, "release": 1.0, "enable": 1.0, **(timing or {})}
     reference = logic.Reference("ref", first_rise=when["phase"])
     period = reference.period
-    if timing is None:
+    if "stop" not in when:
         run = ["stop when v(fb_count) > 0.5",
                f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", "rusage all",
                f"wrdata stage.txt {' '.join(STAGE_SIGNALS)}"]

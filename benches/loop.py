@@ -26,13 +26,16 @@ FIT_VOLTS    = (0.7, 1.25, 1.8)
 ENDS         = (4, 24)                  # bands that set the first guess
 START_ERROR  = 520e-12                  # first feedback edge behind the reference, at least 500 ps
 SETTLE_STOP  = 2.4e-6                   # the ss run pulls in from 190 mV below its lock voltage
+SETTLE_CHECK = tuple(k * 0.1e-6 for k in range(15, 24))   # pauses at which the run may end
+SPREAD       = 0.5e-12                  # settled block means, largest less smallest
 JUDGED       = 0.5e-6                   # the last 62 reference edges
-LEAST_EDGES  = 60                       # fewer fails the run
+LEAST_EDGES  = 60                       # fewer fails the run; six blocks of ten
 STEP_FULL    = 5e-12                    # about 50 steps an oscillator cycle
 FREE_RUNS    = 3                        # at most, the first from the settled lock voltage
 RETRY_RELTOL = 2e-4                     # ten cycles again after a time step too small
 REFERENCE    = logic.Reference("ref", first_rise=2e-9)
 CPU_FIGURES  = ("settle_cpu_s", "free_cpu_s", "full_cpu_s", "model_cpu_s")
+KLU          = ".option klu"            # SPARSE figures in less factor time
 LEVELS       = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
 
 
@@ -40,7 +43,7 @@ LEVELS       = ("coil.spice", "qvco.spice", "divider.spice", "synth.spice")
 # What the behavioural blocks and the start need
 # ==============================================================================
 
-def band_for(corner, folder, levels=FIT_VOLTS):
+def band_for(corner, folder, levels=FIT_VOLTS, klu=False):
     """Band nearest the target at the middle of the window, and its plateau frequencies at levels."""
     # Two bands well inside the bank, because the lowest band may not start at
     # the slow corner. The bank adds capacitance in equal steps, so 1 / f^2 is
@@ -49,12 +52,12 @@ def band_for(corner, folder, levels=FIT_VOLTS):
     if MIDDLE not in levels:
         raise spice.BenchError(f"the levels {levels} leave out the middle, {MIDDLE} V")
     first, last = ENDS
-    ends = oscillator.plateaus(corner, ENDS, [MIDDLE], folder / "ends", name="ends")
+    ends = oscillator.plateaus(corner, ENDS, [MIDDLE], folder / "ends", name="ends", klu=klu)
     low, high = 1.0 / ends[first][0][0] ** 2, 1.0 / ends[last][0][0] ** 2
     guess = first + (last - first) * (1 / TARGET ** 2 - low) / (high - low)
     guess = int(np.clip(round(guess), 0, 31))
     bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
-    found = oscillator.plateaus(corner, bands, levels, folder / "fit", name="fit")
+    found = oscillator.plateaus(corner, bands, levels, folder / "fit", name="fit", klu=klu)
     middle = levels.index(MIDDLE)
     for tries in range(4):
         band = min(found, key=lambda b: abs(found[b][0][middle] - TARGET))
@@ -65,7 +68,7 @@ def band_for(corner, folder, levels=FIT_VOLTS):
             raise spice.BenchError(f"no band settles as nearest to {TARGET / 1e6:.1f} MHz "
                                    f"near band {guess}")
         found.update(oscillator.plateaus(corner, [beyond], levels, folder / f"band{beyond}",
-                                         name=f"band{beyond}"))
+                                         name=f"band{beyond}", klu=klu))
     return band, list(found[band][0])
 
 
@@ -76,8 +79,8 @@ def fit(levels, frequencies):
 
 def tuning_curve(corner, folder):
     """Band, settled tuning curve and tuning response at the lock point."""
-    band, _ = band_for(corner, folder, levels=(MIDDLE,))
-    frequencies = oscillator.settled(corner, band, FIT_VOLTS, folder / "settled")
+    band, _ = band_for(corner, folder, levels=(MIDDLE,), klu=True)
+    frequencies = oscillator.settled(corner, band, FIT_VOLTS, folder / "settled", klu=True)
     curve = fit(FIT_VOLTS, frequencies)
     vtune_lock = closed_loop.lock_voltage(curve, TARGET)
     found = tuning_step.response(corner, band, vtune_lock, folder / "step")
@@ -92,7 +95,8 @@ def divider_run(corner, folder, counts=3):
     the div buffer.
     """
     body = divider.body(corner, frequency=TARGET, pattern=(14,), counts=counts)
-    text = spice.deck("* divider delay at the loop frequency", body, corner, levels=("divider.spice",))
+    text = spice.deck("* divider delay at the loop frequency", f"{body}\n{KLU}", corner,
+                      levels=("divider.spice",))
     spice.run("divider", text, folder)
     table = spice.wrdata(Path(folder) / "divider.txt", len(divider.SIGNALS))
     t = table[:, 0]
@@ -168,13 +172,21 @@ SETTLE_SIGNALS = ("v(ref)", "v(fb)", "v(vtune)", "v(early)", "v(div)")
 
 
 def settling(corner, plan, response, folder):
-    """Figures of the settling run, and its phase-error transient from the first divided edge."""
+    """Figures of the settling run, and its phase-error transient from the first divided edge.
+
+    The run ends at the first check where the last JUDGED seconds hold
+    LEAST_EDGES edges whose blocks of ten have mean errors within SPREAD of
+    each other, or else at SETTLE_STOP.
+    """
     results = []
+    judge = (f"{sys.executable} {Path(__file__).resolve().parent / 'settled.py'} check.txt "
+             f"{corner.vdd_cmos / 2:g} {JUDGED:g} {LEAST_EDGES} {SPREAD:g}")
 
     def run(options):
         body = closed_loop.settling_deck(corner, plan, REFERENCE, START_ERROR, SETTLE_STOP,
                                          corner.vdd / 2, signals=" ".join(SETTLE_SIGNALS),
-                                         options=options, response=response)
+                                         options=f"{options} klu", response=response,
+                                         checks=list(SETTLE_CHECK), judge=judge)
         results.append(spice.run("settling", spice.deck("* settling run", body, corner), folder))
 
     closed_loop.first_converging(run)
@@ -192,13 +204,17 @@ def settling(corner, plan, response, folder):
     if np.count_nonzero(judged) < LEAST_EDGES:
         raise spice.BenchError(f"only {np.count_nonzero(judged)} edges in the last "
                                f"{JUDGED * 1e6:.1f} us")
+    spread, _ = closed_loop.block_spread(edges, errors, JUDGED, LEAST_EDGES)
     figures = {"settle_error_ps": 1e12 * float(np.max(np.abs(errors[judged]))),
+               "settle_stop_us": 1e6 * float(t[-1]),
+               "settle_spread_ps": 1e12 * spread,
                "start_error_ps": 1e12 * start,
                "settle_mean_ps": 1e12 * float(np.mean(errors[judged])),
                "settle_cpu_s": results[-1].cpu_s}
     # the preset level that the pump held until the enable
     preset = float(np.interp(REFERENCE.first_rise + 0.5 * REFERENCE.period, t, table[:, 5]))
-    transient = {"edges": edges, "errors": errors, "start": start, "preset": preset}
+    transient = {"edges": edges, "errors": errors, "start": start, "preset": preset,
+                 "stop": float(t[-1])}
     return figures, transient
 
 
@@ -214,10 +230,34 @@ def agreement(plan, transient, pump, response, folder):
     later = 2 * REFERENCE.period
     model, cpu = behavioural.step_response(
         plan, (parts["R"], parts["C1"], parts["C2"]), pump, transient["start"],
-        REFERENCE.first_rise + later, SETTLE_STOP + later, folder, n=closed_loop.N,
+        REFERENCE.first_rise + later, transient["stop"] + later, folder, n=closed_loop.N,
         vtune_start=transient["preset"], response=response)
     measured = behavioural.Transient(transient["edges"], transient["errors"])
     return {"agreement_pct": behavioural.agreement_pct(model, measured), "model_cpu_s": cpu}
+
+
+# On the four-slice core the ten cycles stopped on a time step too small in a
+# CML divider cell, at the breakpoint where a reference fall starts (tt and ss
+# with SPARSE, tt with KLU). The retries first move that fall, because a
+# tighter reltol also moves the oscillator, by about 250 ppm at ff against
+# the free runs. The ten cycles start with the fall 1 ps late, on which every
+# corner has gone through.
+FREE_FALLS = (("", 0.0), ("", 1e-12), ("", 3e-12))
+FULL_FALLS = (("", 1e-12), ("", 3e-12), ("", 0.0), (f" reltol={RETRY_RELTOL:g}", 1e-12))
+
+
+def moving_fall(attempt, falls, name):
+    """attempt(extra options, fall delay) through falls, until one ends without a time step too small."""
+    for k, (extra, late) in enumerate(falls):
+        try:
+            return attempt(f" klu{extra}", late)
+        except spice.BenchError as error:
+            if (oscillator.op_failed(error) or "Timestep too small" not in str(error)
+                    or k == len(falls) - 1):
+                raise
+        extra, late = falls[k + 1]
+        print(f"{name}: time step too small, run again with the reference fall "
+              f"{late * 1e12:.0f} ps late{' and' + extra if extra else ''}")
 
 
 def ten_cycles(corner, plan, folder):
@@ -237,9 +277,13 @@ def ten_cycles(corner, plan, folder):
         (run_folder / "stage.txt").unlink(missing_ok=True)
 
         def free(options):
-            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, options=options)
-            results.append(spice.run("free", spice.deck("* ten cycles, free run", body, corner,
-                                                        levels=LEVELS), run_folder))
+            def attempt(extra, late):
+                body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL,
+                                             {"fall_late": late}, options=options + extra)
+                text = spice.deck("* ten cycles, free run", body, corner, levels=LEVELS)
+                results.append(spice.run("free", text, run_folder))
+
+            moving_fall(attempt, FREE_FALLS, f"free run {k}")
 
         closed_loop.first_converging(free)
         free_cpu += results[-1].cpu_s
@@ -255,29 +299,14 @@ def ten_cycles(corner, plan, folder):
     timing = closed_loop.align(folder, data, readings[-1], TARGET)
     results = []
 
-    # On the four-slice core the run stopped on a time step too small in a CML
-    # divider cell, at the breakpoint where a reference fall starts (tt and
-    # ss). The retries first move that fall, because a tighter reltol also
-    # moves the oscillator, by about 250 ppm at ff against the free runs.
-    retries = (("", {"fall_late": 1e-12}), ("", {"fall_late": 3e-12}),
-               (f" reltol={RETRY_RELTOL:g}", {"fall_late": 1e-12}))
-
     def full(options):
-        attempts = (("", {}),) + retries
-        for k, (extra, late) in enumerate(attempts):
-            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL, dict(timing, **late),
-                                         options=options + extra)
+        def attempt(extra, late):
+            body = closed_loop.full_deck(corner, plan, bias, start, STEP_FULL,
+                                         dict(timing, fall_late=late), options=options + extra)
             text = spice.deck("* ten cycles on transistors", body, corner, levels=LEVELS)
-            try:
-                results.append(spice.run("full", text, folder))
-                return
-            except spice.BenchError as error:
-                if (oscillator.op_failed(error) or "Timestep too small" not in str(error)
-                        or k == len(attempts) - 1):
-                    raise
-            extra, late = attempts[k + 1]
-            print(f"ten cycles: time step too small, run again with the reference fall "
-                  f"{late['fall_late'] * 1e12:.0f} ps later{' and' + extra if extra else ''}")
+            results.append(spice.run("full", text, folder))
+
+        moving_fall(attempt, FULL_FALLS, "ten cycles")
 
     closed_loop.first_converging(full)
     figures = closed_loop.ten_cycles(folder, corner, plan)

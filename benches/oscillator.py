@@ -323,12 +323,13 @@ def plateaus(corner, bands, levels, folder, name="plateaus", start=START, settle
 
 
 def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
-            window=SETTLED_WINDOW):
+            window=SETTLED_WINDOW, klu=False):
     """Frequency (Hz) of one band at each vtune level, each level from its own operating point.
 
     One process steps the level by alterparam and reset. A level whose
     operating point fails is run again alone with the retry options. The
-    frequency is read from start to start + window.
+    frequency is read from start to start + window. klu selects KLU as in
+    circuit().
     """
     levels = [float(level) for level in levels]
     if not levels:
@@ -344,7 +345,7 @@ def settled(corner, band, levels, folder, name="settled", start=SETTLED_START,
 
     def text(first, control):
         return deck(corner, f"* QVCO settled tuning, band {band}, {len(levels) - first} levels",
-                    circuit(corner, band, "vtune_level", guess=GUESS)
+                    circuit(corner, band, "vtune_level", guess=GUESS, klu=klu)
                     + [f".param vtune_level={levels[first]:.4f}"], control)
 
     waiting = list(range(len(levels)))
