@@ -232,18 +232,14 @@ def test_agreement_reads_the_model_against_a_transient(tmp_path):
                                          520e-12, loop.REFERENCE.first_rise, 0.6e-6,
                                          tmp_path / "first", n=closed_loop.N, vtune_start=1.2,
                                          response=response)
-    transient = {"edges": model.edges, "errors": model.errors, "start": 520e-12, "preset": 1.2}
-    stop = loop.SETTLE_STOP
-    loop.SETTLE_STOP = 0.6e-6
-    try:
-        same = loop.agreement(plan, transient, pump, response, tmp_path / "same")["agreement_pct"]
-        doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors), pump, response,
-                                 tmp_path / "doubled")["agreement_pct"]
-        with pytest.raises(behavioural.ModelError):
-            loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)), pump,
-                           response, tmp_path / "garbled")
-    finally:
-        loop.SETTLE_STOP = stop
+    transient = {"edges": model.edges, "errors": model.errors, "start": 520e-12, "preset": 1.2,
+                 "stop": 0.6e-6}
+    same = loop.agreement(plan, transient, pump, response, tmp_path / "same")["agreement_pct"]
+    doubled = loop.agreement(plan, dict(transient, errors=2 * model.errors), pump, response,
+                             tmp_path / "doubled")["agreement_pct"]
+    with pytest.raises(behavioural.ModelError):
+        loop.agreement(plan, dict(transient, errors=np.full(model.errors.size, np.nan)), pump,
+                       response, tmp_path / "garbled")
     # the model places a single edge up to about 30 ps off now and then (closed-loop notes, failure 8)
     assert same < 10.0
     assert doubled > 40.0
