@@ -94,6 +94,20 @@ The filter is sized by loop.design for a crossover of 1.5 MHz and a margin of 62
 
 The loop equations on those runs' lock points give crossovers of 1.318 to 1.891 MHz at tt, 1.152 to 1.824 MHz at ss and 1.294 to 1.895 MHz at ff with this filter, and a margin of at least 60.06 degrees, against 1.125 to 1.851 MHz and 60.19 degrees on the first filter. The values moved by +2.6% (R), -2.6% (C1) and -2.8% (C2). The pump gives 473.5 uA at tt, not 500 uA, and the centre Kv is 72.2 MHz/V, not 70.6, so the first filter ran the loop 3.4% under its design gain. The upper crossover lies 2.8% under the specification's 1.95 MHz and the lower one 9.7% over its 1.05 MHz, because 1.5 MHz sits above the geometric middle of the row (1.43 MHz).
 
+### 6.1 On the drawn core
+
+The extraction of the drawn QVCO core lowers the settled Kv to 47.5 to 82.2 MHz/V over every lock point at the three corners (tt 50.6 to 77.8, ss 47.5 to 78.3, ff 50.0 to 82.2), against 54.8 to 95.0 MHz/V on the schematic. With the filter above, the crossovers fell to 1.110 to 1.579 MHz at tt, 0.991 to 1.542 MHz at ss and 1.140 to 1.715 MHz at ff (model bench on the extraction, commit 8e67d5a with the bank model of failure 17), under the bandwidth row's 1.05 MHz at ss. R is now 10% higher and C1 and C2 10% lower (9.79 kohm, 43.5 pF, 2.88 pF at the typical sheet values), which keeps T1 and T2 and raises the loop gain by 10%. The table gives the model bench's figures on commit 29f29cd (extraction, one corner at a time).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| filter R, C1, C2 read at the corner (kohm, pF, pF) | 9.791, 43.44, 2.893 | 10.98, 47.79, 3.182 | 8.734, 39.09, 2.605 |
+| bandwidth_low_mhz, bandwidth_high_mhz | 1.208, 1.719 | 1.079, 1.677 | 1.238, 1.867 |
+| phase_margin_deg | 61.27 | 60.51 | 59.79 |
+| jitter_ps (estimate) | 0.816 | 0.945 | 0.886 |
+| frac_spur_dbc | -40.56 | -38.95 | -39.13 |
+| bank_check_pct | 8.25 | 5.76 | 3.19 |
+| cpu_s | 552 | 575 | 675 |
+
 ## 7. Results
 
 ### 7.1 Present core
