@@ -460,3 +460,49 @@ own filter equations. The table below gives each finding and its cover.
        second band, checked on a third. The standby bench reads only the
        lock band's settled Kv.
      - Each bench's CPU in doc/cpu_time.rst, from the CI run.
+
+7. Findings of the drawn QVCO core
+==================================
+
+The drawn core was checked by its own sign-off configuration and then
+simulated in every bench that holds it. The table below gives each finding
+met on the way and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - Magic's netlist of the core holds every MOS finger and resistor
+       segment apart. A plateau run took 60 times the schematic's time on
+       the SPARSE solver and 2.5 times on KLU, which no bench budget holds.
+     - serious
+     - layout/reduce_extraction.py merges fingers and resistor chains and
+       replaces the nets of capacitors alone by their star-mesh equivalent.
+       The sign-off tool's pex check accepts it as an extraction of the cell.
+     - Layout notes, Section 4: 0.2% from Magic's netlist in frequency and
+       12% over the schematic's run time.
+   * - L2
+     - The wiring lowers the settled Kv to 47.5 to 82.2 MHz/V, and the
+       crossover at ss to 0.991 MHz, under the bandwidth row.
+     - serious
+     - R 10% higher, C1 and C2 10% lower, the same time constants.
+     - Rows bandwidth (1.079 to 1.867 MHz) and phase_margin (at least
+       59.79 deg), model bench on the extraction (model notes, Section 6.1).
+   * - L3
+     - The drawn bank's bits are not exactly binary, so one share of a code
+       missed the model's check band by up to 13.5% of its span.
+     - moderate
+     - A share of a code on each side of the band read in full, and a check
+       band between.
+     - bank_check_pct 3.19 to 8.25% (model notes, failure 17).
+   * - L4
+     - The 10 pF bias caps of 80 um exceed the kit's largest MIM device.
+     - moderate
+     - Each is two parallel caps of 56.6 um, in the schematic and the layout.
+     - drc of signoff/qvco_core.toml, zero violations.
