@@ -479,7 +479,7 @@ met on the way and its cover.
      - Cover
    * - L1
      - Magic's netlist of the core holds every MOS finger and resistor
-       segment apart. A plateau run took 60 times the schematic's time on
+       segment apart. A plateau run took 80 times the schematic's time on
        the SPARSE solver and 2.5 times on KLU, which no bench budget holds.
      - serious
      - layout/reduce_extraction.py merges fingers and resistor chains and
