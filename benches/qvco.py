@@ -4,8 +4,10 @@
 
 import contextlib
 import itertools
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -41,13 +43,33 @@ SENSES = ((1, "plus"), (-1, "minus"))
 MARKS  = itertools.count()     # ends of the answers of ngspice in pipe mode
 
 CORE   = "xqvco.xcore"
-# (collector, base, emitter) of the four device groups of both cores
-DEVICES = tuple((collector, f"{CORE}.{core}.{base}", f"{CORE}.{tail}")
-                for core, tail, plus, minus in (("xi", "tail_i", "tank_ip", "tank_in"),
-                                                ("xq", "tail_q", "tank_qp", "tank_qn"))
-                for collector, base in ((plus, "base_n"), (minus, "base_p")))
-NODES = ["tank_ip", "tank_in", "tank_qp", "tank_qn", "sequence"]
-NODES += sorted({node for device in DEVICES for node in device[1:]})
+TANKS  = ["tank_ip", "tank_in", "tank_qp", "tank_qn", "sequence"]
+
+
+def core_nodes(separator="."):
+    """(collector, base, emitter) of the four device groups of both cores, and the nodes to save.
+
+    The schematic keeps each core's bases inside its subcircuit (xi.base_n);
+    the extraction is flat, and its net names join the path with "_".
+    """
+    devices = tuple((collector, f"{CORE}.{core}{separator}{base}", f"{CORE}.{tail}")
+                    for core, tail, plus, minus in (("xi", "tail_i", "tank_ip", "tank_in"),
+                                                    ("xq", "tail_q", "tank_qp", "tank_qn"))
+                    for collector, base in ((plus, "base_n"), (minus, "base_p")))
+    return devices, TANKS + sorted({node for device in devices for node in device[1:]})
+
+
+def separator_of(netlist):
+    """"." where the netlist holds the core cell's subcircuit, "_" for the flat extraction."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+qvco_core_cell\b", text, re.MULTILINE | re.IGNORECASE):
+        return "."
+    if re.search(r"^\.subckt\s+qvco_core\b", text, re.MULTILINE | re.IGNORECASE):
+        return "_"
+    raise spice.BenchError(f"{netlist} holds no qvco_core")
+
+
+DEVICES, NODES = core_nodes()
 
 
 # ==============================================================================
@@ -279,11 +301,13 @@ def analyse(time, wave, corner, stop, devices=DEVICES):
 
 
 def case(corner, band, vtune, sign, target, name):
+    devices, nodes = core_nodes(separator_of(corner.netlist))
     lines = oscillator.circuit(corner, band, vtune, sign=sign, guess=target, klu=True)
     text = oscillator.deck(corner, f"* QVCO quadrature, band {band}, kick sense {sign:+d}", lines,
-                           ["save " + " ".join(f"v({node})" for node in NODES)])
+                           ["save " + " ".join(f"v({node})" for node in nodes)])
     return oscillator.run(name, text, corner.folder / name,
-                          runner=lambda name, text, folder: follow(name, text, folder, corner))
+                          runner=lambda name, text, folder: follow(name, text, folder, corner,
+                                                                   nodes=nodes, devices=devices))
 
 
 def settled(result, name):

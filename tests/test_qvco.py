@@ -184,3 +184,21 @@ def test_the_phase_of_a_paused_run_is_read_up_to_its_stop():
     assert result["frequency"] == pytest.approx(3.7e9, rel=1e-3)
     assert result["unsettled"] < qvco.SETTLED
     assert result["sequence"] == 1.0
+
+
+def test_core_nodes_follow_the_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt qvco_core_cell plus minus\n.ends\n.subckt qvco_core a b\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text("* extracted\n.subckt qvco_core a b\nC1 a xi_base_n 1f\n.ends\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt divider a b\n.ends\n")
+    assert qvco.separator_of(schematic) == "."
+    assert qvco.separator_of(flat) == "_"
+    with pytest.raises(spice.BenchError):
+        qvco.separator_of(other)
+    devices, nodes = qvco.core_nodes("_")
+    assert ("tank_ip", "xqvco.xcore.xi_base_n", "xqvco.xcore.tail_i") in devices
+    assert ("tank_qn", "xqvco.xcore.xq_base_p", "xqvco.xcore.tail_q") in devices
+    assert nodes[:5] == ["tank_ip", "tank_in", "tank_qp", "tank_qn", "sequence"]
+    assert qvco.core_nodes(".")[0] == qvco.DEVICES
