@@ -30,9 +30,16 @@ through the operating point and enabled 0.1 ns in (failure 5). The pump holds
 vtune at vpreset until the PFD and pump are enabled half a reference period
 after the modulator leaves reset. The first divided edge is placed 520 ps
 behind the reference, so that the first feedback edge lags by at least 500 ps
-after the DTC's own delay. The run lasts 2.4 us, because at ss the preset
-level lies about 190 mV below the lock voltage and the pull-in from it decays
-with about 0.5 us (failure 17).
+after the DTC's own delay. The run lasts at most 2.4 us, because at ss the
+preset level lies about 190 mV below the lock voltage and the pull-in from it
+decays with about 0.5 us (failure 17). It pauses every 0.1 us from 1.5 us to
+2.3 us, and benches/settled.py, started from the deck, reads the edges so far.
+The run ends at the first pause where the last 60 edges of the last 0.5 us,
+taken as six blocks of ten, have block mean errors within 0.5 ps of each
+other. A block of ten holds the whole pattern of the 0.3 fraction, so its mean
+follows the pull-in alone. The pause and resume move single phase errors by up
+to 0.16 ps against a run in one piece (tt, first 0.2 us). settle_stop_us gives
+the end and settle_spread_ps the spread of the block means there.
 
 start_error_ps is fb - ref at the first feedback edge after the first divided
 edge, and a feedback edge before the first divided edge fails the run.
@@ -78,7 +85,12 @@ released as early as leaves P at 14 until 1 ns past that divided edge, because i
 and the lags settle only after them. The PFD and pump are enabled a quarter
 period before the first reference edge whose predicted feedback edge sits on
 the grid, and the run goes on for ten reference cycles, 114 ns in all at tt
-(14 reference periods).
+(14 reference periods). Every reference fall of the ten cycles comes 1 ps
+late, because with that delay the run has gone through at every corner
+(failures 15, 18 and 19). After a time step too small the run is taken again
+with the fall 3 ps late, then on time, then 1 ps late at a reltol of 2e-4.
+The free runs keep the fall on time and move it by 1 ps and then 3 ps after a
+time step too small.
 
 The figures of the ten cycles are listed below.
 
@@ -153,6 +165,63 @@ were tried on the way.
 The divider run holds a fixed 40 ns allowance for its first edge, set in the
 divider bench, and the settling run's time step is set by the transistor
 blocks and trtol 1, so neither was changed further.
+
+### 4.1 Levers on the bench with the 2.4 us settling run
+
+The CPU time of the same work moves by about 20% with the load of the
+machine (the first free run's device load time read 140 s in one tt run and
+112 s in the next, for the same deck). The savings of the solver are
+therefore given as its own factor and solve time, which ngspice's rusage
+prints. The bench runs below are `signoff sim` runs of the loop bench, one
+corner at a time with two threads, schematic.
+
+| Run | Tree | Corner | cpu_s | settling | free runs | ten cycles |
+|---|---|---|---|---|---|---|
+| A | commit fea2450 | tt | 2987 | 1189 | 511 | 970 |
+| B | working tree on top of commit fea2450, KLU in the settling, free, ten-cycle, QVCO and divider decks | tt | 2386 | 961 | 419 | 581 |
+| C | commit dc54548 | ss | 2223 | 916 | 357 | 631 |
+| D | commit dc54548 | ff | 3063 | 1265 | 549 | 885 |
+
+The ten cycles went through on the first attempt at ss and ff, where the
+SPARSE runs before had each stopped once on a time step too small. The
+preparation runs took about 310 s of each (tuning step 88 s, divider
+94 s, the QVCO plateaus and settled levels 104 s at tt in run A), and the
+model run 5 to 6 s. In run B the ten cycles first stopped on a time step
+too small at about 28 ns, and the CPU time of that attempt is in cpu_s but
+not in the ten cycles' figure (failure 19).
+
+The figures of these runs are listed below. Against the runs of commit
+cfb8db6 (Section 6, last table) they differ only in settle_error_ps and
+agreement_pct, whose single edges move by up to 3.7 ps with the solver.
+
+| Figure | A (tt) | B (tt) | C (ss) | D (ff) |
+|---|---|---|---|---|
+| settle_error_ps | 6.14 | 6.13 | 10.96 | 7.78 |
+| settle_mean_ps | -1.30 | -1.30 | 5.25 | -2.33 |
+| settle_stop_us | 2.4 | 2.4 | 2.4 | 2.4 |
+| correction_mv | +2.578 | +2.578 | +1.626 | +2.664 |
+| lag_drift_ps | -16.36 | -16.37 | -19.43 | -12.17 |
+| osc_error_ppm | 9.7 | 9.6 | 56.5 | 1.9 |
+| count_error | 0 | 0 | 0 | 0 |
+| agreement_pct | 4.65 | 4.63 | 19.63 | 5.37 |
+| power_mw | 49.96 | 49.96 | 42.40 | 62.33 |
+
+The levers tried are listed below.
+
+| Lever | Result |
+|---|---|
+| KLU in the settling run | first 0.2 us at tt: 89.2 against 102.9 CPU-s, factor and solve 5.8 against 11.6 s, phase errors the same to 0.03 ps. Over the whole 2.4 us single edges differ by up to 3.7 ps from the SPARSE run, which is the step-placement scatter of the behavioural edge (failure 1), and settle_error moved from 6.14 to 6.13 ps at tt and from 12.38 to 10.96 ps at ss. Kept |
+| KLU in the free runs and the ten cycles | factor and solve of a free run 10 to 13 s against 23 to 31 s, and of the ten cycles 46 against 187 s at tt. The third free run of run A, run again with KLU, read the same frequency to 1e-5 ppm and the same edges. The ten cycles at tt then needed the reference fall 1 ps late (failure 19), and now start there. Kept |
+| KLU in the QVCO plateaus, the settled levels and the divider run | the solver the qvco bench already uses on the same QVCO deck. Kept. The tuning step deck is shared with the model bench and was left as it is |
+| settling run ended once settled (Section 1.1) | on the record of run A the rule ends the tt run at 2.1 us with the same settle_error (6.14 ps), and on that of run B at 2.2 us (6.13 ps). A spread of 1 ps would end it at 2.0 us but leave out the 6.1 ps edge at 2.09 us (4.88 ps), so 0.5 ps was taken. At ss and ff the block means stood 2.9 to 17 ps and 1.1 to 4.5 ps apart at the pauses (runs C and D), and both runs went to 2.4 us. A check costs under 1 CPU-s. Kept, for 0.2 to 0.3 us of the run at tt |
+| a larger largest step in the settling run | in run A only 4465 of 87210 steps were over 100 ps. The steps are short through most of each reference period because of trtol 1, so the 200 ps limit sets under 5% of the points. Not tried |
+| a better first step of the free runs | at tt the end offset of vtune over mid kept 0.61 to 0.62 of a change of its start (runs A and B), where next_start takes 0.43 from the filter's own time constant, which leaves out the load of the QVCO's tuning pin on C2. The end frequency against the end level of vtune gave 69 to 70 MHz/V against the settled 78.9 MHz/V. With both right the first step would still land 50 to 80 ppm off, so tt keeps three runs. Not changed |
+| shorter free runs | the free runs end on the second feedback edge, which align() needs, and the frequency they read drifts over their last 10 ns while vtune relaxes towards mid, so a shorter search run would aim at another figure. Not tried |
+
+With these levers the bench still takes 2200 to 3100 CPU-s a corner, against
+the 960 s of its target. The settling run, which must reach 2.4 us at ss and
+ff, and the device load of the ten cycles and free runs at 5 ps a step are
+most of it, and neither of them depends on the solver.
 
 ## 5. Refspur bench
 
@@ -336,6 +405,13 @@ The following failures were met on the way, each with its cause and fix.
     the tighter reltol moves the oscillator's frequency as the time step does
     (Section 4). The retries now first move the reference fall by 1 ps and
     then 3 ps at the default reltol, and only then tighten reltol.
+19. With KLU in the ten-cycle deck, the tt run stopped on a time step too
+    small at about 28 ns, where a reference fall starts (run B of Section
+    4.1, first attempt). With the fall 1 ps late it went through and read the
+    figures of the SPARSE run within 0.2 ppm and 0.03 ps. SPARSE had needed
+    the same delay at ss and ff, so the ten cycles now start with every fall
+    1 ps late, and the free runs, which went through with KLU at tt and ss,
+    move their fall only after a time step too small.
 
 The loop bench with the 2.4 us settling run and the retries of failure 18
 read as follows (`signoff sim`, one corner at a time with two threads,
@@ -356,5 +432,10 @@ later.
 | cpu_s | 2061 | 2052 | 2500 |
 
 At ss the two free runs left the ten cycles 56.5 ppm off, over the 20 ppm
-aimed at, and lag_drift_ps has 0.6 ps of margin there.
+aimed at, and lag_drift_ps has 0.6 ps of margin there. The second free run
+at ss read -320.3 ppm, with vtune 14.8 mV below mid at its end (run C of
+Section 4.1). The next start moved mid by only 0.3 mV but vtune by 24 mV,
+and the search ends on the step of mid alone, so the ten cycles started from
+a level that no free run had tried. A search that also waits for the step of
+vtune to fall under 2 mV would take a third run at ss. It has not been run.
 
