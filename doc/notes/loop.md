@@ -213,7 +213,7 @@ The levers tried are listed below.
 | KLU in the settling run | first 0.2 us at tt: 89.2 against 102.9 CPU-s, factor and solve 5.8 against 11.6 s, phase errors the same to 0.03 ps. Over the whole 2.4 us single edges differ by up to 3.7 ps from the SPARSE run, which is the step-placement scatter of the behavioural edge (failure 1), and settle_error moved from 6.14 to 6.13 ps at tt and from 12.38 to 10.96 ps at ss. Kept |
 | KLU in the free runs and the ten cycles | factor and solve of a free run 10 to 13 s against 23 to 31 s, and of the ten cycles 46 against 187 s at tt. The third free run of run A, run again with KLU, read the same frequency to 1e-5 ppm and the same edges. The ten cycles at tt then needed the reference fall 1 ps late (failure 19), and now start there. Kept |
 | KLU in the QVCO plateaus, the settled levels and the divider run | the solver the qvco bench already uses on the same QVCO deck. Kept. The tuning step deck is shared with the model bench and was left as it is |
-| settling run ended once settled (Section 1.1) | on the record of run A the rule ends the tt run at 2.1 us with the same settle_error (6.14 ps), and on that of run B at 2.2 us (6.13 ps). A spread of 1 ps would end it at 2.0 us but leave out the 6.1 ps edge at 2.09 us (4.88 ps), so 0.5 ps was taken. At ss and ff the block means stood 2.9 to 17 ps and 1.1 to 4.5 ps apart at the pauses (runs C and D), and both runs went to 2.4 us. A check costs under 1 CPU-s. Kept, for 0.2 to 0.3 us of the run at tt |
+| settling run ended once settled (Section 1.1) | on the record of run A the rule ends the tt run at 2.1 us with the same settle_error (6.14 ps), and on that of run B at 2.2 us (6.13 ps). A spread of 1 ps would end it at 2.0 us but leave out the 6.1 ps edge at 2.09 us (4.88 ps), so 0.5 ps was taken. At ss and ff the block means stood 2.9 to 17 ps and 1.1 to 4.5 ps apart at the pauses (runs C and D), and both runs went to 2.4 us. A check costs under 1 CPU-s. The settling deck of run B with the pauses of commit dc54548, run alone at tt, ended at 2.1 us with settle_error 6.14 ps (mean -1.80 ps, block means 0.37 ps apart) in 937 CPU-s, against 961 CPU-s for 2.4 us in run B. The whole bench at tt has not been run on that commit. Kept |
 | a larger largest step in the settling run | in run A only 4465 of 87210 steps were over 100 ps. The steps are short through most of each reference period because of trtol 1, so the 200 ps limit sets under 5% of the points. Not tried |
 | a better first step of the free runs | at tt the end offset of vtune over mid kept 0.61 to 0.62 of a change of its start (runs A and B), where next_start takes 0.43 from the filter's own time constant, which leaves out the load of the QVCO's tuning pin on C2. The end frequency against the end level of vtune gave 69 to 70 MHz/V against the settled 78.9 MHz/V. With both right the first step would still land 50 to 80 ppm off, so tt keeps three runs. Not changed |
 | shorter free runs | the free runs end on the second feedback edge, which align() needs, and the frequency they read drifts over their last 10 ns while vtune relaxes towards mid, so a shorter search run would aim at another figure. Not tried |
