@@ -100,6 +100,20 @@ The bands bench on the extraction (`signoff sim` of commit 67a5a43, one corner e
 | overlap_pct (band_overlap, at least 30) | 90.16 | 37.79 | 70.89 | 138.6 / 76.8 / 109.3 |
 | CPU time | 381 s | 374 s | 421 s | 270 / 294 / 330 s |
 
+The benches of the synthesizer that hold the core ran at ss on the extraction, with the re-centred loop filter of the model notes, Section 6.1 (`signoff sim`, one bench at a time, commits 29f29cd to cb924b3), as listed below against the schematic's figures of the CI run of commit 7108db4.
+
+| Row (figure) | Extraction, ss | Schematic, ss | CPU time |
+|---|---|---|---|
+| iq_error (qvco.iq_error_deg, 10 samples) | 2.017 deg (sample 3) | 1.529 deg | 1228 s |
+| vce_peak (qvco.vce_peak_v) | 1.539 V | 1.536 V | |
+| sense_read (qvco.sense_errors) | 0 | 0 | |
+| lock_corners (loop.settle_error_ps) | 6.05 ps | 12.38 ps | 2399 s |
+| correction_corners (loop.correction_mv) | +2.73 mV | +1.626 mV | |
+| lag_drift (loop.lag_drift_ps) | -14.97 ps | -19.43 ps | |
+| agreement (loop.agreement_pct) | 7.07% | 19.63% | |
+| relock (standby.relock_us) | 2.17 us | 2.082 us | |
+| ref_spur (refspur.spur_dbc) | -66.64 dBc | -66.44 dBc | 175 s |
+
 ## 6. Design failures
 
 1. The free ends of a segmented rppd were taken from its top, and LVS found 6 resistors where 2 were drawn with the plate nets each holding two ends. The PCell joins its first two segments at the top, so with an even count both free ends are at the bottom. The script now takes the free ends as the pins that no joining bar touches.
