@@ -246,11 +246,30 @@ FREE_FALLS = (("", 0.0), ("", 1e-12), ("", 3e-12))
 FULL_FALLS = (("", 1e-12), ("", 3e-12), ("", 0.0), (f" reltol={RETRY_RELTOL:g}", 1e-12))
 
 
+# KLU found no operating point for the whole deck on the drawn core's
+# extraction at tt and ff (bias block's npn13G2), where SPARSE does, so the
+# first such failure turns KLU off for the rest of the bench.
+SOLVER = {"klu": True}
+
+
+def with_solver(attempt, extra, late, name):
+    """attempt on KLU while it finds operating points, else on SPARSE."""
+    if SOLVER["klu"]:
+        try:
+            return attempt(f" klu{extra}", late)
+        except spice.BenchError as error:
+            if not oscillator.op_failed(error):
+                raise
+        SOLVER["klu"] = False
+        print(f"{name}: KLU found no operating point, SPARSE from here on")
+    return attempt(extra, late)
+
+
 def moving_fall(attempt, falls, name):
     """attempt(extra options, fall delay) through falls, until one ends without a time step too small."""
     for k, (extra, late) in enumerate(falls):
         try:
-            return attempt(f" klu{extra}", late)
+            return with_solver(attempt, extra, late, name)
         except spice.BenchError as error:
             if (oscillator.op_failed(error) or "Timestep too small" not in str(error)
                     or k == len(falls) - 1):

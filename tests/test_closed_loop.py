@@ -251,3 +251,31 @@ def test_distinct_drops_a_repeated_time_point():
     kept = closed_loop.distinct(table)
     assert list(kept[:, 0]) == [0.0, 1e-9, 2e-9]
     assert list(kept[:, 1]) == [1.0, 3.0, 4.0]
+
+
+def test_klu_gives_way_to_sparse_on_a_failed_operating_point(monkeypatch):
+    import loop
+
+    monkeypatch.setitem(loop.SOLVER, "klu", True)
+    calls = []
+
+    def attempt(options, late):
+        calls.append(options)
+        if "klu" in options:
+            raise spice.BenchError("Error: The operating point could not be simulated successfully.")
+        return options
+
+    assert loop.with_solver(attempt, " reltol=2e-4", 1e-12, "test") == " reltol=2e-4"
+    assert calls == [" klu reltol=2e-4", " reltol=2e-4"]
+    assert loop.with_solver(attempt, "", 0.0, "test") == ""
+    assert calls[-1] == ""
+
+    # any other failure is the bench's own and stops it
+    monkeypatch.setitem(loop.SOLVER, "klu", True)
+
+    def broken(options, late):
+        raise spice.BenchError("Timestep too small")
+
+    with pytest.raises(spice.BenchError):
+        loop.with_solver(broken, "", 0.0, "test")
+    assert loop.SOLVER["klu"]
