@@ -33,44 +33,67 @@ and the logic is synthesisable SystemVerilog.
 
 ## 2. Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 7108db4, at the
-typical (tt), slow (ss) and fast (ff) corners of the specification; it ended with SIGNOFF
-OPEN, as signoff/pending holds open items. No block is drawn yet, so every transistor
-figure is from the schematic, and the model figures come from the loop model fitted to
-block runs at the same corner. Rows marked unmet stand in signoff/pending with their
-reason.
+The figures below come from the clean-clone run of `.ci/run` on commit cb924b3, at the
+typical (tt), slow (ss) and fast (ff) corners of the specification. The QVCO core is drawn,
+and every bench that holds it simulates its extraction (merged as in the layout notes,
+Section 4), with the other blocks on their schematics. Model figures come from the loop
+model fitted to block runs at the same corner.
+
+That run ended with SIGNOFF FAIL. At tt and ff the loop bench stopped in its first free
+run, because ngspice's KLU solver found no operating point for the whole deck on the
+extraction (closed-loop notes, failure 20). The bench now falls back to SPARSE on such a
+failure (commit f3b7cd3), and the loop rows at tt and ff below come from single runs of
+the loop bench on that commit (`signoff sim`, one corner each). The whole of `.ci/run` has
+not been run again on it. The drawn core's own configuration, signoff/qvco_core.toml,
+ended with SIGNOFF PASS in the same run.
 
 | Row (figure) | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| range_low (bands.f_low_mhz) | schematic | at most 3700 MHz | 3357 | 3219 | 3497 | met |
-| range_high (bands.f_high_mhz) | schematic | at least 3850 MHz | 4318 | 4179 | 4424 | met |
-| band_overlap (bands.overlap_pct) | schematic | at least 30% | 138.6 | 76.8 | 109.3 | met |
-| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | schematic | at most 3 deg | 1.30 | 1.53 | 1.09 | met |
-| vce_peak (qvco.vce_peak_v), own row | schematic | at most 1.6 V | 1.541 | 1.536 | 1.536 | met; the CI run's table holds tt only, ss and ff are from the qvco bench's single runs (QVCO notes) |
-| sense_read (qvco.sense_errors), own row | schematic | 0 | 0 | 0 | 0 | met |
+| range_low (bands.f_low_mhz) | extraction | at most 3700 MHz | 3336 | 3196 | 3476 | met |
+| range_high (bands.f_high_mhz) | extraction | at least 3850 MHz | 4172 | 4038 | 4280 | met |
+| band_overlap (bands.overlap_pct) | extraction | at least 30% | 90.16 | 37.79 | 70.89 | met |
+| core_iq_error (core.iq_error_deg, signoff/qvco_core.toml) | extraction | at most 3 deg | 0.10 | 0.10 | 0.10 | met |
+| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | extraction | at most 3 deg | 1.02 | 2.02 | 1.02 | met |
+| vce_peak (qvco.vce_peak_v), own row | extraction | at most 1.6 V | 1.537 | 1.539 | 1.553 | met |
+| sense_read (qvco.sense_errors), own row | extraction | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 6.14 | 12.38 | 7.51 | met |
-| count_typical, count_corners (loop.count_error) | schematic | 0 cycles | 0 | 0 | 0 | met |
-| correction_typical, correction_corners (loop.correction_mv) | schematic | at least 0.2 mV | 2.578 | 1.626 | 2.664 | met |
-| lag_drift (loop.lag_drift_ps), own row | schematic | within 20 ps | -16.36 | -19.43 | -12.17 | met |
-| power (loop.power_mw) | schematic | at most 90 mW | 49.96 | 42.4 | 62.3 | met at tt, where the specification states it |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | 4.65 | 19.63 | 5.40 | met |
-| bandwidth (model.bandwidth_mhz), worst over every lock point | model | 1.05 to 1.95 MHz | 1.892 | 1.823 | 1.942 | met |
-| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.16 | 59.86 | 60.23 | met |
-| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.82 | 0.93 | 0.89 | met, and the 1.2 ps stretch |
-| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.57 | -38.96 | -39.14 | met |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | LOOP_TT_SETTLE | 6.05 | LOOP_FF_SETTLE | LOOP_STATUS |
+| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | LOOP_TT_COUNT | 0 | LOOP_FF_COUNT | LOOP_STATUS |
+| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | LOOP_TT_CORR | 2.730 | LOOP_FF_CORR | LOOP_STATUS |
+| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | LOOP_TT_DRIFT | -14.97 | LOOP_FF_DRIFT | LOOP_STATUS |
+| power (loop.power_mw) | extraction | at most 90 mW | LOOP_TT_POWER | 39.1 | LOOP_FF_POWER | LOOP_STATUS |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | LOOP_TT_AGREE | 7.07 | LOOP_FF_AGREE | LOOP_STATUS |
+| bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.208 to 1.719 | 1.079 to 1.677 | 1.238 to 1.867 | met |
+| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.27 | 60.51 | 59.79 | met |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.82 | 0.94 | 0.89 | met, and the 1.2 ps stretch |
+| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.56 | -38.95 | -39.13 | met |
 | frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -40.48 | -38.99 | -38.92 | met |
 | dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 449.8 | 583.2 | 335.6 | met |
-| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.930 | 2.082 | 2.538 | met |
+| ref_spur (refspur.spur_dbc) | model and extraction | at most -42 dBc | -75.15 | -66.64 | -81.85 | met, and the -45 dBc stretch |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.914 | 2.170 | 2.530 | met |
 | logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
 | logic_checks (logic.checks) | RTL and model | at least 1 | 168 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
 
+The extraction moves the tank down, most at the top of the range, and lowers the settled
+Kv. The table compares the extraction with the schematic's figures from the clean-clone
+run of commit 7108db4.
+
+| Figure | Schematic, tt / ss / ff | Extraction, tt / ss / ff | Shift |
+|---|---|---|---|
+| f_high_mhz | 4318 / 4179 / 4424 | 4172 / 4038 / 4280 | -3.3 to -3.4% |
+| f_low_mhz | 3357 / 3219 / 3497 | 3336 / 3196 / 3476 | -0.6 to -0.7% |
+| overlap_pct | 138.6 / 76.8 / 109.3 | 90.16 / 37.79 / 70.89 | |
+| settled Kv over every lock point (MHz/V) | 54.8 to 95.0 | 47.5 to 82.2 | about -13% |
+| core_iq_error (deg) | 0.0034 / 0.0019 / 0.0020 (core bench, QVCO notes, Section 10) | 0.10 / 0.10 / 0.10 | |
+
 The QVCO is a four-slice varactor core whose slice biases do not follow vdd and whose
-bias nodes settle within a few nanoseconds of a vtune step. Its settled Kv, each level
-read from its own operating point, lies within 55.6 to 95.3 MHz/V over every lock point
-at the three corners (model bench), and the loop filter is centred on it (R 8.90 kohm,
-C1 47.8 pF, C2 3.17 pF). icp is code 4 on every band, the reset table of the logic, which
+bias nodes settle within a few nanoseconds of a vtune step. It is drawn with the kit's
+PCells by layout/qvco_core.py (616.6 by 383.6 um, doc/plots/qvco_core_layout.png), and
+passes the kit's DRC and LVS in the sign-off tool. Its settled Kv on the extraction, each
+level read from its own operating point, lies within 47.5 to 82.2 MHz/V over every lock
+point at the three corners (model bench), and the loop filter is centred on it (R 9.79
+kohm, C1 43.5 pF, C2 2.88 pF). icp is code 4 on every band, the reset table of the logic, which
 the model reads from the RTL. The ten cycles of the loop bench run on the specification's
 125 MHz reference, with the filter level found by free runs of the whole deck. The
 settling run carries the QVCO's tuning response (instant share and time constant from a
@@ -83,11 +106,15 @@ QVCO's impulse sensitivity and .noise of the tank and the pump, with the referen
 crystal of -150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not
 simulated.
 
-The whole of `.ci/run` took 285.9 CPU-minutes (284.9 in its sign-off runs, 51.6 minutes on
-eight cores), over the 200 in which CI must stay to finish on two cores in 120 minutes;
-signoff/pending lists it as ci_cpu, and doc/cpu_time.rst gives each bench's share. doc/plots/ holds the settled tuning curves of the
-four-slice core at each corner (doc/plot_tuning.py), the phase noise by source at tt
-(doc/plot_budget.py) and a lock transient of an earlier run, not yet redrawn.
+The clean-clone run of `.ci/run` on commit cb924b3 took 300.7 CPU-minutes (299.3 in its
+sign-off runs, 53.9 minutes on eight cores), without the loop bench's tt and ff runs, which
+stopped early. The loop bench takes about 40 CPU-minutes a corner and the qvco bench 21 to
+38, so a whole run would take about 370. That is over the 200 in which CI must stay to
+finish on two cores in 120 minutes; signoff/pending lists it as ci_cpu, and
+doc/cpu_time.rst gives each bench's share. doc/plots/ holds the settled tuning curves of
+the four-slice core's schematic at each corner (doc/plot_tuning.py), the phase noise by
+source at tt (doc/plot_budget.py), the layout of the drawn core (doc/plot_layout.py) and a
+lock transient of an earlier run, not yet redrawn.
 doc/design_review.rst gives every finding of the reviews with its cover.
 
 ## 3. Use

@@ -412,6 +412,14 @@ The following failures were met on the way, each with its cause and fix.
     the same delay at ss and ff, so the ten cycles now start with every fall
     1 ps late, and the free runs, which went through with KLU at tt and ss,
     move their fall only after a time step too small.
+20. On the drawn core's extraction, the clean-clone CI run of commit cb924b3
+    stopped the loop bench at tt and ff in its first free run: with KLU, no
+    option set of the operating point converged ("Transient op failed",
+    trouble in the bias block's npn13G2 xq1), while the same deck on SPARSE
+    found its operating point at once (free run 0 at tt, 0.2 ns, 19.0 s of
+    analysis against 44.8 s for the failed KLU attempt). The ss run went
+    through on KLU. The whole-deck runs now fall back to SPARSE after the
+    first operating point that KLU does not find, for the rest of the bench.
 
 The loop bench with the 2.4 us settling run and the retries of failure 18
 read as follows (`signoff sim`, one corner at a time with two threads,
