@@ -15,13 +15,14 @@ thread, and the benches that print ``cpu_s`` count the bench and every
 simulator it started. ``.ci/run`` prints the CPU time of each ``signoff run``
 and of the whole run at its end.
 
-The budget is not met. The clean-clone run of ``.ci/run`` on commit 7108db4
-took 285.9 CPU-minutes, 284.9 of them in its sign-off run, in 51.6 minutes on
-eight cores, as ``.ci/run`` printed them. The benches' own ``cpu_s`` add up to
-262.5 CPU-minutes, and the three planted faults with the rest of the sign-off
-take the other 22.4. The loop bench takes the most, 38 to 48 CPU-minutes a
-corner against its share of 16, and the qvco bench 15 to 25 against 13. The
-list of open items holds this as ``ci_cpu``.
+The budget is not met. The clean-clone run of ``.ci/run`` on commit cb924b3,
+the first with the drawn QVCO core, took 300.7 CPU-minutes, 299.3 of them in
+its sign-off runs, in 53.9 minutes on eight cores, as ``.ci/run`` printed
+them. signoff/qvco_core.toml took 6.6 of them. In that run the loop bench
+stopped early at tt and ff (closed-loop notes, failure 20), so a whole run
+would take about 370 CPU-minutes. The loop bench takes the most, about 40
+CPU-minutes a corner against its share of 16, and the qvco bench 21 to 38
+against 13. The list of open items holds this as ``ci_cpu``.
 
 2. Times measured at ss before the benches changed
 ==================================================
@@ -50,9 +51,12 @@ ss on one core, taken before they were changed.
 =======================================
 
 The table gives each bench's share of the budget at one corner and its CPU
-time in the clean-clone CI run of commit 7108db4 (``signoff run`` with eight
+time in the clean-clone CI run of commit cb924b3 (``signoff run`` with eight
 jobs on an eight-core machine, so every figure holds some contention), from
-the ``cpu_s`` each bench printed. A qvco corner is ten samples.
+the ``cpu_s`` each bench printed. Every bench that holds the QVCO core runs its
+merged extraction. A qvco corner is ten samples. The loop bench's tt and ff
+runs stopped early in that run and printed no time, so its row gives the
+single runs on commit f3b7cd3.
 
 .. list-table::
    :header-rows: 1
@@ -66,55 +70,55 @@ the ``cpu_s`` each bench printed. A qvco corner is ten samples.
      - Note
    * - qvco (10 samples)
      - 13 min
-     - 15.0 min
-     - 19.4 min
-     - 24.9 min
+     - 22.1 min
+     - 21.0 min
+     - 38.4 min
      - cases paused from 9 ns until the phase settles
    * - bands
      - 5 min
-     - 4.5 min
-     - 4.9 min
-     - 5.5 min
+     - 6.8 min
+     - 6.8 min
+     - 7.3 min
      - window ends of every band
    * - loop
      - 16 min
-     - 38.4 min
-     - 38.5 min
-     - 48.2 min
+     - LOOP_TT_CPU
+     - 39.0 min
+     - LOOP_FF_CPU
      - settling run of 2.4 us, free runs, the ten cycles and the model run
    * - model
      - 7 min
-     - 7.0 min
-     - 6.9 min
-     - 8.7 min
-     - settled Kv, tuning step and the loop model
+     - 9.5 min
+     - 9.4 min
+     - 11.7 min
+     - settled Kv on four bands, tuning step and the loop model
    * - model_spur
      - 3 min
-     - 2.3 min
-     - 2.1 min
-     - 3.1 min
+     - 2.7 min
+     - 2.5 min
+     - 3.9 min
      - DTC, arbiter offset and the spur model
    * - refspur
      - 2.5 min
-     - 2.9 min
-     - 2.6 min
-     - 3.0 min
+     - 3.6 min
+     - 3.3 min
+     - 4.0 min
      - 30 cycles near lock
    * - pfd
      - 2 min
-     - 2.3 min
-     - 2.1 min
-     - 2.4 min
+     - 2.8 min
+     - 2.6 min
+     - 2.9 min
      - skew sweeps and the zero runs at both window ends
    * - standby
      - 2 min
-     - 5.0 min
-     - 5.2 min
-     - 5.1 min
+     - 6.1 min
+     - 6.3 min
+     - 6.4 min
      - at 125 C, every figure measured at the corner
    * - logic
      - 3 min
-     - 2.6 min
+     - 3.1 min
      -
      -
      - one corner
@@ -123,6 +127,11 @@ The pump fault reruns the pfd bench at every corner, the logic fault the
 logic bench, and the model fault the model_spur bench at every corner. The
 model_spur bench's share comes from the plan's 9 CPU-minutes for that fault
 over three corners.
+
+The drawn core's configuration, signoff/qvco_core.toml, took 6.6 CPU-minutes
+in the same run: DRC, LVS and extraction well under a minute, the planted
+layout fault 14 s, and the core bench 108 to 133 CPU-s a corner, against the
+architecture's 10 CPU-minutes for the whole configuration.
 
 4. Benches run outside the sign-off
 ===================================
