@@ -4,7 +4,7 @@
 """Write the netlist of the drawn core that the benches simulate.
 
 Magic extracts every MOS finger as a device of its own, 348 in the core
-against the schematic's 40 multi-finger devices, and ngspice spends most of
+against the schematic's 66 multi-finger devices, and ngspice spends most of
 a QVCO run evaluating them. Fingers that share all four nets, the model and
 the length are one device of the schematic, so they are written back as one
 instance with ng fingers and the summed width, junction areas and perimeters
@@ -16,10 +16,10 @@ joint is a node of its own with a thermal node and its share of coupling
 capacitance. A chain of segments of one width and bulk whose inner nodes reach
 nothing else is written as one rppd of the summed length, as LVS merges it.
 That drops the two contact heads of every inner joint, 140 ohm at 0.5 um
-against 100 and 200 kohm chains (2% at most), on bias and control lines
+against 100 and 200 kohm chains (about 2%), on bias and control lines
 alone. Each capacitor on an inner joint is split between the chain's two ends
 in proportion to its place along the chain, and a net that only capacitors
-touch (Magic's resistor bodies) is replaced by the star-mesh equivalent of its
+touch (472 here, one beside each resistor segment) is replaced by the star-mesh equivalent of its
 capacitors, which is exact for them. The npn13G2 devices and everything else are
 kept as Magic wrote them.
 
