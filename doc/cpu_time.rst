@@ -82,9 +82,9 @@ single runs on commit f3b7cd3.
      - window ends of every band
    * - loop
      - 16 min
-     - LOOP_TT_CPU
+     - 37.2 min
      - 39.0 min
-     - LOOP_FF_CPU
+     - 47.3 min
      - settling run of 2.4 us, free runs, the ten cycles and the model run
    * - model
      - 7 min

@@ -57,12 +57,12 @@ ended with SIGNOFF PASS in the same run.
 | vce_peak (qvco.vce_peak_v), own row | extraction | at most 1.6 V | 1.537 | 1.539 | 1.553 | met |
 | sense_read (qvco.sense_errors), own row | extraction | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | LOOP_TT_SETTLE | 6.05 | LOOP_FF_SETTLE | LOOP_STATUS |
-| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | LOOP_TT_COUNT | 0 | LOOP_FF_COUNT | LOOP_STATUS |
-| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | LOOP_TT_CORR | 2.730 | LOOP_FF_CORR | LOOP_STATUS |
-| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | LOOP_TT_DRIFT | -14.97 | LOOP_FF_DRIFT | LOOP_STATUS |
-| power (loop.power_mw) | extraction | at most 90 mW | LOOP_TT_POWER | 39.1 | LOOP_FF_POWER | LOOP_STATUS |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | LOOP_TT_AGREE | 7.07 | LOOP_FF_AGREE | LOOP_STATUS |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 4.86 | 6.05 | 7.49 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
+| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | 0 | 0 | 0 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
+| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | 2.388 | 2.730 | 2.904 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
+| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | -17.05 | -14.97 | -13.20 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
+| power (loop.power_mw) | extraction | at most 90 mW | 49.9 | 39.1 | 62.2 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 12.78 | 7.07 | 11.87 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
 | bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.208 to 1.719 | 1.079 to 1.677 | 1.238 to 1.867 | met |
 | phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.27 | 60.51 | 59.79 | met |
 | jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.82 | 0.94 | 0.89 | met, and the 1.2 ps stretch |
