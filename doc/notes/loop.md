@@ -420,6 +420,11 @@ The following failures were met on the way, each with its cause and fix.
     analysis against 44.8 s for the failed KLU attempt). The ss run went
     through on KLU. The whole-deck runs now fall back to SPARSE after the
     first operating point that KLU does not find, for the rest of the bench.
+    With it the bench went through at tt and ff (`signoff sim` of commit
+    f3b7cd3, extraction): settle_error 4.86 and 7.49 ps, correction +2.388
+    and +2.904 mV, lag_drift -17.05 and -13.20 ps, agreement 12.78 and
+    11.87%, in 2230 and 2838 CPU-s. The whole of .ci/run has not been run
+    on that commit.
 
 The loop bench with the 2.4 us settling run and the retries of failure 18
 read as follows (`signoff sim`, one corner at a time with two threads,
