@@ -44,6 +44,17 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
+def parameters(fields, at):
+    """name=value items after the model name, every one with its value."""
+    params = OrderedDict()
+    for item in fields[at + 1:]:
+        key, _, text = item.partition("=")
+        if not text:
+            raise ValueError(f"parameter without a value: {item} in {' '.join(fields)}")
+        params[key.lower()] = text
+    return params
+
+
 def parse_mos(fields):
     """Nets, model and parameters of one MOS line, or None for another line."""
     model = next((f for f in fields if f in MOS_MODELS), None)
@@ -53,19 +64,13 @@ def parse_mos(fields):
     nets = fields[1:at]
     if len(nets) != 4:
         raise ValueError(f"MOS line with {len(nets)} nets: {' '.join(fields)}")
-    params = OrderedDict()
-    for item in fields[at + 1:]:
-        key, _, text = item.partition("=")
-        if not text:
-            raise ValueError(f"MOS parameter without a value: {item}")
-        params[key.lower()] = text
-    return nets, model, params
+    return nets, model, parameters(fields, at)
 
 
 def merge_mos(devices):
     """One instance line for fingers that share nets, model and length."""
     (drain, gate, source, bulk), model, first = devices[0]
-    width = areas = 0.0
+    width = 0.0
     totals = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
     fingers = 0
     for (d, _, s, _), _, params in devices:
@@ -92,10 +97,7 @@ def rppd_fields(fields):
     nets = fields[1:at]
     if len(nets) != 3:
         raise ValueError(f"rppd line with {len(nets)} nets: {' '.join(fields)}")
-    params = OrderedDict()
-    for item in fields[at + 1:]:
-        key, _, text = item.partition("=")
-        params[key.lower()] = text
+    params = parameters(fields, at)
     if params.get("b", "0") not in ("0", "0.0"):
         return None
     return nets, params

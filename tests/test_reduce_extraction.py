@@ -119,6 +119,7 @@ def test_floating_net_becomes_its_star_mesh():
     netlist("X1 a g vss sg13_hv_nmos w=2u l=0.45u"),
     netlist("X1 a g b vss sg13_hv_nmos w=2q l=0.45u"),
     netlist("+ w=2u"),
+    netlist("X1 a j1 vss rppd l=10u w"),
 ])
 def test_garbled_netlist_fails(lines):
     with pytest.raises(ValueError):
