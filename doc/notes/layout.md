@@ -77,7 +77,7 @@ Every rppd is drawn as an even number of upright segments of one PCell in series
 
 Magic's netlist holds every MOS finger and every resistor segment as a device of its own (348 MOS and 472 rppd against the schematic's 66 and 53), with a node at each joint and 472 resistor bodies that only capacitors touch. A plateau run of the qvco level (band 0, 0.3 ns at tt, 5 ps step) took 178.8 s of analysis on ngspice's SPARSE solver, almost all of it in matrix factoring, and 6.2 s on KLU, against 3.0 s for the schematic. Over 3 ns the same deck took 20.4 s on KLU against 8.2 s for the schematic.
 
-The benches therefore simulate the netlist that layout/reduce_extraction.py writes from Magic's, named by the cell's extracted key in both configurations and made by `make extract`. Fingers that share all four nets, model and length become one device with ng fingers and summed width, areas and perimeters. A chain of rppd segments whose joints reach nothing else becomes one rppd of the summed length, as LVS merges it, which leaves out the contact heads of the inner joints (at most 2% of the 100 and 200 kohm bias and control resistors). Each capacitor on a joint is split between the chain's ends by its place along the chain, and each net of capacitors alone is replaced by the star-mesh equivalent of its capacitors. The sign-off tool's pex check accepts the result as an extraction of the cell.
+The runs above and in the table below are scratch ngspice runs of the bands bench's plateau deck, taken from its run on the layout of commit 649aba3 (`signoff sim` at tt), with the netlist swapped and the record cut. The benches therefore simulate the netlist that layout/reduce_extraction.py writes from Magic's, named by the cell's extracted key in both configurations and made by `make extract`. Fingers that share all four nets, model and length become one device with ng fingers and summed width, areas and perimeters. A chain of rppd segments whose joints reach nothing else becomes one rppd of the summed length, as LVS merges it, which leaves out the contact heads of the inner joints (at most 2% of the 100 and 200 kohm bias and control resistors). Each capacitor on a joint is split between the chain's ends by its place along the chain, and each net of capacitors alone is replaced by the star-mesh equivalent of its capacitors. The sign-off tool's pex check accepts the result as an extraction of the cell.
 
 | Netlist (plateau deck, band 0, vtune 0.6 V, tt) | Devices | Capacitors | 3 ns run | Frequency |
 |---|---|---|---|---|
