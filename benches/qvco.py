@@ -44,6 +44,8 @@ MARKS  = itertools.count()     # ends of the answers of ngspice in pipe mode
 
 CORE   = "xqvco.xcore"
 TANKS  = ["tank_ip", "tank_in", "tank_qp", "tank_qn", "sequence"]
+OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
+LO_PHASES = ("lo_phase_rise", "lo_phase_fall")
 
 
 def core_nodes(separator="."):
@@ -56,7 +58,8 @@ def core_nodes(separator="."):
                     for core, tail, plus, minus in (("xi", "tail_i", "tank_ip", "tank_in"),
                                                     ("xq", "tail_q", "tank_qp", "tank_qn"))
                     for collector, base in ((plus, "base_n"), (minus, "base_p")))
-    return devices, TANKS + sorted({node for device in devices for node in device[1:]})
+    inner = sorted({node for device in devices for node in device[1:]})
+    return devices, TANKS + list(OUTPUTS) + inner
 
 
 def separator_of(netlist):
@@ -222,13 +225,15 @@ def pipe(name, text, folder):
             process.wait()
 
 
-def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None):
+def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None, outputs=None):
     """One transient in ngspice's pipe mode, paused at each of stops() until the phase has settled.
 
     launch starts the transient, by default a tran command of oscillator.STEP
-    up to LONG_STOP. The stress figures come from devices, whose nodes must
-    be among nodes.
+    up to LONG_STOP. The stress figures come from devices and the LO phases
+    from outputs, whose nodes must be among nodes, by default lo_nodes(nodes).
     """
+    if outputs is None:
+        outputs = lo_nodes(nodes)
     (folder / "waves.txt").unlink(missing_ok=True)
     write = "wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)
     plan = stops()
@@ -244,7 +249,7 @@ def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None
                 raise spice.BenchError(f"{name}: the transient ended at {time[-1]:.4e} s, "
                                        f"before {stop:.4e} s")
             result = analyse(time, {node: table[:, 2 * j + 1] for j, node in enumerate(nodes)},
-                             corner, stop, devices)
+                             corner, stop, devices, outputs)
             result["stop"] = stop
             if result["unsettled"] <= SETTLED or k == len(plan) - 1:
                 break
@@ -252,6 +257,11 @@ def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None
             commands += [f"stop when time > {plan[k + 1]:.4e}"] if k + 2 < len(plan) else []
             commands += ["resume"]
     return result
+
+
+def lo_nodes(nodes):
+    """OUTPUTS where nodes hold any of them, none where they hold only the tanks (core bench)."""
+    return OUTPUTS if set(OUTPUTS) & set(nodes) else ()
 
 
 def rest(phases):
@@ -273,11 +283,19 @@ def rest(phases):
     return abs(last) * ratio / (1 - ratio)
 
 
-def analyse(time, wave, corner, stop, devices=DEVICES):
+def analyse(time, wave, corner, stop, devices=DEVICES, outputs=OUTPUTS):
     """Figures of the last WINDOW before stop; the transient may have run a step past stop.
 
-    Peak Vce and Vbc are taken over devices, and left out when there are none.
+    Peak Vce and Vbc are taken over devices, and the LO phases at rising and
+    falling crossings over outputs (I plus, I minus, Q plus, Q minus). Each is
+    left out when there are none. The settling test reads the tank phase.
     """
+    if len(outputs) not in (0, 4):
+        raise spice.BenchError(f"four LO nodes or none expected, got {outputs}")
+    needed = TANKS + list(outputs) + [node for device in devices for node in device]
+    missing = sorted({node for node in needed if node not in wave})
+    if missing:
+        raise spice.BenchError("the waves hold no " + ", ".join(missing))
     inside = time <= stop + oscillator.STEP
     time = time[inside]
     wave = {node: values[inside] for node, values in wave.items()}
@@ -294,6 +312,12 @@ def analyse(time, wave, corner, stop, devices=DEVICES):
     result = dict(frequency=frequency, phase=phase, unsettled=rest(earlier + [phase]),
                   sequence=float(wave["sequence"][-1] > corner.vdd_cmos / 2),
                   swing=min(np.ptp(i[late]), np.ptp(q[late])) / 4)
+    if outputs:
+        plus_i, minus_i, plus_q, minus_q = outputs
+        lo_i = (wave[plus_i] - wave[minus_i])[late]
+        lo_q = (wave[plus_q] - wave[minus_q])[late]
+        for key, direction in zip(LO_PHASES, (1, -1)):
+            result[key] = measure.phase_deg(time[late], lo_i, lo_q, direction=direction)
     if devices:
         result["vce"] = max(np.max((wave[c] - wave[e])[late]) for c, _, e in devices)
         result["vbc"] = max(np.max((wave[b] - wave[c])[late]) for c, b, _ in devices)
@@ -307,7 +331,8 @@ def case(corner, band, vtune, sign, target, name):
                            ["save " + " ".join(f"v({node})" for node in nodes)])
     return oscillator.run(name, text, corner.folder / name,
                           runner=lambda name, text, folder: follow(name, text, folder, corner,
-                                                                   nodes=nodes, devices=devices))
+                                                                   nodes=nodes, devices=devices,
+                                                                   outputs=OUTPUTS))
 
 
 def settled(result, name):
@@ -317,9 +342,13 @@ def settled(result, name):
     return result
 
 
-def sense_errors(results):
-    """Cases whose sequence disagrees with the sign of the phase (1 when Q lags I)."""
-    return sum(int(r["sequence"] != float(r["phase"] > 0)) for r in results)
+def sense_errors(results, key="lo_phase_rise"):
+    """Cases whose sequence disagrees with the sign of the phase key (1 when Q lags I).
+
+    The sense detector samples the LO outputs, so by default the LO phase at
+    rising crossings is compared.
+    """
+    return sum(int(r["sequence"] != float(r[key] > 0)) for r in results)
 
 
 # ==============================================================================
@@ -353,6 +382,9 @@ def channel_ends(corner, table, case=case):
                 retuned = True
                 result = settled(case(corner, band, vtune, sign, target, name), name)
             spice.figure(f"phase_{name}_deg", result["phase"], digits=6)
+            for key in LO_PHASES:
+                if key in result:
+                    spice.figure(f"{key}_{name}_deg", result[key], digits=6)
             spice.figure(f"sequence_{name}", result["sequence"])
             spice.figure(f"f_{name}_mhz", result["frequency"] / 1e6)
             result["miss"] = abs(result["frequency"] - target)
@@ -362,10 +394,28 @@ def channel_ends(corner, table, case=case):
     return results
 
 
-def summary(results):
-    """Figures over every case, then the CPU time; fails when a case ran over MISS from its target."""
-    spice.figure("iq_error_deg", measure.quadrature_error_deg([r["phase"] for r in results]))
-    spice.figure("sense_errors", sense_errors(results))
+def summary(results, at_outputs=None):
+    """Figures over every case, then the CPU time; fails when a case ran over MISS from its target.
+
+    Where at_outputs is true, iq_error_deg is the worst over both LO crossing
+    directions of every case, and tank_iq_error_deg that of the tank phase.
+    By default at_outputs is true when any case holds the LO phases, and then
+    every case must. Cases without them, those of the core bench, give
+    iq_error_deg from the tanks.
+    """
+    held = [all(key in r for key in LO_PHASES) for r in results]
+    at_outputs = any(held) if at_outputs is None else at_outputs
+    if at_outputs and not all(held):
+        raise spice.BenchError(f"{held.count(False)} of {len(held)} cases hold no LO phase")
+    tank = measure.quadrature_error_deg([r["phase"] for r in results])
+    if at_outputs:
+        spice.figure("iq_error_deg",
+                     measure.quadrature_error_deg([r[key] for r in results for key in LO_PHASES]))
+        spice.figure("tank_iq_error_deg", tank)
+        spice.figure("sense_errors", sense_errors(results))
+    else:
+        spice.figure("iq_error_deg", tank)
+        spice.figure("sense_errors", sense_errors(results, key="phase"))
     spice.figure("swing_v", min(r["swing"] for r in results))
     spice.figure("unsettled_deg", max(r["unsettled"] for r in results))
     spice.figure("stop_ns", max(r["stop"] for r in results) * 1e9)
@@ -391,7 +441,7 @@ def main():
     results = channel_ends(corner, table)
     spice.figure("vce_peak_v", max(r["vce"] for r in results))
     spice.figure("vbc_peak_v", max(r["vbc"] for r in results))
-    summary(results)
+    summary(results, at_outputs=True)
 
 
 if __name__ == "__main__":

@@ -506,3 +506,24 @@ met on the way and its cover.
      - moderate
      - Each is two parallel caps of 56.6 um, in the schematic and the layout.
      - drc of signoff/qvco_core.toml, zero violations.
+
+8. Findings at the LO outputs
+=============================
+
+The table below gives the finding met when the I/Q phase was read where the
+receiver's mixers take it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - Buffer mismatch gives 5.7 to 15.8 deg at the LO outputs, unseen at the tanks.
+     - serious
+     - None yet after three attempts.
+     - Row iq_error, pending (iq_buffer notes, failures 21 to 24).

@@ -56,12 +56,16 @@ def frequency(t, v, level=0.0, cycles=None):
 # Phase between two waveforms
 # ==============================================================================
 
-def phase_deg(t, first, second, level=0.0, cycles=None):
-    """Signed phase by which second lags first, per cycle of first, in (-180, 180]."""
-    a = crossings(t, first, level, 1)
-    b = crossings(t, second, level, 1)
+def phase_deg(t, first, second, level=0.0, cycles=None, direction=1):
+    """Signed phase by which second lags first, per cycle of first, in (-180, 180].
+
+    direction picks the crossings of both waveforms, +1 rising and -1 falling.
+    """
+    a = crossings(t, first, level, direction)
+    b = crossings(t, second, level, direction)
     if a.size < 3 or b.size < 2:
-        raise MeasureError(f"too few rising crossings ({a.size} and {b.size})")
+        edge = "rising" if direction == 1 else "falling"
+        raise MeasureError(f"too few {edge} crossings ({a.size} and {b.size})")
     phases = []
     for start, end in zip(a[:-1], a[1:]):
         inside = b[(b >= start) & (b < end)]

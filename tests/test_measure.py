@@ -46,6 +46,42 @@ def test_phase_reverses_with_the_order():
     assert measure.phase_deg(t, q, i) == pytest.approx(-88.0, abs=0.02)
 
 
+@pytest.mark.parametrize("lag", [90.0, -87.5, 12.0])
+def test_phase_of_a_set_lag_at_falling_crossings(lag):
+    t, i, q = quadrature(lag)
+    assert measure.phase_deg(t, i, q, direction=-1) == pytest.approx(lag, abs=0.02)
+
+
+def square(t, rise, fall, sharpness=4.0):
+    """Smooth square wave at FREQUENCY that rises through 0 at rise and falls at fall (s)."""
+    middle = (rise + fall) / 2
+    high = (fall - rise) * FREQUENCY
+    angle = 2 * np.pi * FREQUENCY * (t - middle)
+    return np.tanh(sharpness * (np.cos(angle) - np.cos(np.pi * high)))
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.03])
+def test_a_late_falling_edge_moves_only_the_falling_phase(shift):
+    # Q rises a quarter period after I, and falls shift periods later than that
+    t, _, _ = quadrature(0)
+    period = 1 / FREQUENCY
+    i = square(t, 0.0, 0.5 * period)
+    q = square(t, 0.25 * period, (0.75 + shift) * period)
+    assert measure.crossings(t, q, 0.0, -1)[0] == pytest.approx((0.75 + shift) * period,
+                                                               abs=1e-4 * period)
+    assert measure.phase_deg(t, i, q) == pytest.approx(90.0, abs=0.02)
+    assert measure.phase_deg(t, i, q, direction=1) == pytest.approx(90.0, abs=0.02)
+    assert measure.phase_deg(t, i, q, direction=-1) == pytest.approx(90.0 + 360 * shift, abs=0.02)
+    assert measure.phase_deg(t, q, i, direction=-1) == pytest.approx(-90.0 - 360 * shift, abs=0.02)
+
+
+@pytest.mark.parametrize("direction", [0, 2, -2])
+def test_phase_refuses_a_direction_other_than_rising_or_falling(direction):
+    t, i, q = quadrature(90)
+    with pytest.raises(MeasureError):
+        measure.phase_deg(t, i, q, direction=direction)
+
+
 def test_quadrature_error_takes_the_worst_in_both_orders():
     assert measure.quadrature_error_deg([91.0, -87.0]) == pytest.approx(3.0)
     assert measure.quadrature_error_deg([-87.0, 91.0]) == pytest.approx(3.0)

@@ -53,7 +53,8 @@ ended with SIGNOFF PASS in the same run.
 | range_high (bands.f_high_mhz) | extraction | at least 3850 MHz | 4172 | 4038 | 4280 | met |
 | band_overlap (bands.overlap_pct) | extraction | at least 30% | 90.16 | 37.79 | 70.89 | met |
 | core_iq_error (core.iq_error_deg, signoff/qvco_core.toml) | extraction | at most 3 deg | 0.10 | 0.10 | 0.10 | met |
-| iq_error (qvco.iq_error_deg, 10 samples, both channel ends) | extraction | at most 3 deg | 1.02 | 2.02 | 1.02 | met |
+| iq_error (qvco.iq_error_deg, at lo_ip - lo_in against lo_qp - lo_qn, rising and falling crossings, 10 samples, both channel ends) | extraction core, schematic buffers | at most 3 deg | 5.74 | 15.77 | 4.62 | missed, in signoff/pending; single runs of the qvco bench on the working tree on top of commit 95e8a75 |
+| tank phase of the same runs (qvco.tank_iq_error_deg), no row | extraction | | 1.02 | 2.02 | 1.02 | printed |
 | vce_peak (qvco.vce_peak_v), own row | extraction | at most 1.6 V | 1.537 | 1.539 | 1.553 | met |
 | sense_read (qvco.sense_errors), own row | extraction | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
@@ -133,8 +134,10 @@ GDS under build/layout and its plot) and `make extract` (the core's extraction, 
 MOS fingers and resistor segments merged, which every bench that holds the core simulates). `.ci/run` builds everything from source, runs `make test`,
 runs `signoff run` on every configuration in signoff/ and prints signoff/pending and the
 CPU time of its sign-off runs. The block benches varactor, divider, dtc, bias, chargepump,
-iq_buffer and modulator hold no row, so the sign-off does not run them and CI does not
-either. `make bench` runs each, and their figures stand in the design notes of doc/notes/.
+iq_buffer, iq_buffer_mismatch and modulator hold no row, so the sign-off does not run them
+and CI does not either. `make bench` runs each, and their figures stand in the design notes
+of doc/notes/. iq_buffer_mismatch draws mismatch only when run with samples, for example
+`signoff sim signoff/dryquadsynth.toml iq_buffer_mismatch --corner ss --samples 8`.
 
 ## 4. Tools
 

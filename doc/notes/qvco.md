@@ -46,7 +46,7 @@ The varactor bench drives tank I of qvco_core differentially at 3.775 GHz with t
 
 The bands bench runs every band code in one transient each, with vtune at the two window ends, the pump's window comparator thresholds of 0.6 and 1.9 V. The first level is read from 2.5 to 3.0 ns and the second from 3.4 to 3.9 ns. The frequency of a window is taken over the largest even number of half cycles between zero crossings of the I tank, so 1.5 cycles are enough. overlap_pct is the worst of (f_high of band k+1 minus f_low of band k) over the step between the two bands at 0.6 V, and reach_steps the worst tuning range in steps. The reading at 1.9 V comes 0.4 ns after the step, while the AC-coupled terminals still follow it, so it lies below the settled frequency and the overlap reads low.
 
-The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in. Each case is one transient in ngspice's pipe mode, paused at 9 ns and then after every further 1.5 ns until its phase has settled, at most to 20 ns. The phase, frequency and device stress come from the last 1.5 ns before the pause at which the case ends, and sequence is the iq_buffer's output there. stop_ns prints the latest end over the four cases. Where the first case of a channel end runs more than 20 MHz from its target, vtune moves once by the miss over the probes' tuning slope and the case runs again (Section 7, failure 22). Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the phase.
+The qvco bench reads the I/Q phase at both channel ends, 3.70 and 3.85 GHz, on the band that the band search leaves and at the vtune that puts that band on the target. The search keeps the band whose count at the preset (1.25 V) is nearest the target, so the bench first runs two probe bands (4 and 24) at 1.25, 0.95 and 1.55 V. The bank and the varactor add capacitance, so 1/f^2 is a part linear in the band code plus a part that follows vtune alone. The two probes give both parts, hence the frequency of every band at 1.25 V and the tuning curve of the chosen band. Each target is then run twice from the operating point, with the start kick on tank_ip and then on tank_in. Each case is one transient in ngspice's pipe mode, paused at 9 ns and then after every further 1.5 ns until its phase has settled, at most to 20 ns. The frequency and device stress come from the last 1.5 ns before the pause at which the case ends, and sequence is the iq_buffer's output there. The I/Q phase of the row, iq_error_deg, is read over the same 1.5 ns at the LO outputs, between lo_ip - lo_in and lo_qp - lo_qn, at rising and at falling zero crossings, and is the worst over both directions and the four cases. The tank phase (tank_ip - tank_in against tank_qp - tank_qn) decides when a case has settled and prints as tank_iq_error_deg. stop_ns prints the latest end over the four cases. Where the first case of a channel end runs more than 20 MHz from its target, vtune moves once by the miss over the probes' tuning slope and the case runs again (Section 7, failure 22). Peak Vce and Vbc are taken over all four device groups of both cores and all four cases, and sense_errors counts the cases whose sequence disagrees with the sign of the LO phase at rising crossings.
 
 Every case starts from the operating point of its own deck, with the tank kicked. A case has settled when the phase over the last three 1.5 ns windows leaves under 0.1 degree of an exponential decay still to come, and unsettled_deg prints the largest such rest. The probes and cases use ngspice's KLU solver, which gives the phase, frequency and peak Vce of the SPARSE solver to six digits in 13% less time (sample 1 at tt, 3.70 GHz, kick on tank_ip, 18.3 against 21.1 CPU-s for 12 ns). The nominal retry of Section 2 keeps KLU and leaves the nets that a source holds out of its guess, because KLU stops on a .nodeset of gap_sense, which has no diagonal element in its matrix. The probes and the settled levels save the four tank nets alone. At ss the phase decays with a time constant of about 3.5 ns from the start (sample 2, 3.70 GHz, 87.79 degree at 4.5 ns, 87.94 at 12 ns and 87.96 at 15 ns in the first run of Section 4, whose cases ran 16 ns).
 
@@ -75,6 +75,16 @@ The bands bench gives the following figures (signoff sim of the bench, schematic
 | CPU time (cpu_s, two or three runs at once) | 331 s | 365 s | 329 s |
 
 The range and overlap rows hold at every corner. At ss a band tunes 1.82 steps at the least, so a target half a step from the preset can lie outside the window of the nearest band, and the window rule then steps to the neighbour. The qvco bench does the same (sample 9 at ss, 3.70 GHz, band 12 in place of 13).
+
+The qvco bench on the drawn core's extraction, with the phase read at the LO outputs, gives the figures below over its 10 samples (signoff sim at each corner, working tree on top of commit 95e8a75). The row misses at every corner, because the two iq_buffer paths differ in delay and duty cycle under mismatch (iq_buffer notes, Section 4, failure 21), and signoff/pending lists it. The tables and figures after this one were read at the tanks, before the bench moved to the LO outputs. The step was not halved again at the LO outputs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| iq_error_deg at the LO outputs, worst (sample) | 5.738 (8) | 15.77 (8) | 4.616 (8) |
+| samples over 3 degrees | 3 | 6 | 3 |
+| tank_iq_error_deg, worst (sample) | 1.021 (3) | 2.017 (3) | 1.020 (8) |
+| sense_errors | 0 | 0 | 0 |
+| CPU time of the ten samples (sum of cpu_s) | 19.8 min | 22.6 min | 35.0 min |
 
 The qvco bench at ss over its 10 samples gives the following figures (signoff sim, schematic, samples 1 to 8 and 10 on the working tree on top of commit c3f9856 holding the core, retries and cases of commit 98e2419, sample 9 run again outside signoff with its signoff header after the band step of the pick). Both channel ends fall on band 13 and band 8 in every sample but sample 9.
 
