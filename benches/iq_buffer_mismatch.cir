@@ -11,7 +11,7 @@
 
 * Q lags I by a quarter period at the pins. The amplitude grows with time
 * constant rise, so both sides of a path start alike.
-.subckt tank_buffer lo_ip lo_in lo_qp lo_qn sequence vdd_cmos vss
+.subckt tank_buffer lo_ip lo_in lo_qp lo_qn sequence vdd_cmos load vss
 Vip  s_ip e_ip sin(2.5 {amplitude} {freq} 0 0 0)
 Vipe e_ip vss  sin(0 {-amplitude} {freq} 0 {1/rise} 0)
 Vin  s_in e_in sin(2.5 {-amplitude} {freq} 0 0 0)
@@ -27,10 +27,10 @@ Rqn  s_qn q_n  150
 
 Xbuffer i_p i_n q_p q_n vss lo_ip lo_in lo_qp lo_qn sequence vdd_cmos vdd_cmos vss iq_buffer
 
-Xload1 next_ip lo_ip vdd_cmos vss sg13g2_inv_4
-Xload2 next_in lo_in vdd_cmos vss sg13g2_inv_4
-Xload3 next_qp lo_qp vdd_cmos vss sg13g2_inv_4
-Xload4 next_qn lo_qn vdd_cmos vss sg13g2_inv_4
+Xload1 next_ip lo_ip load vss sg13g2_inv_4
+Xload2 next_in lo_in load vss sg13g2_inv_4
+Xload3 next_qp lo_qp load vss sg13g2_inv_4
+Xload4 next_qn lo_qn load vss sg13g2_inv_4
 Xwire1 lo_ip vss cparasitic c=40f
 Xwire2 lo_in vss cparasitic c=40f
 Xwire3 lo_qp vss cparasitic c=40f
@@ -41,11 +41,13 @@ Xwire4 lo_qn vss cparasitic c=40f
 * Four buffers, each with its own mismatch draw
 * ==============================================================================
 
+* the loads have their own supply, so supply_current is the buffers' alone
 Vsupply vdd_cmos 0 {vdd_cmos}
-X1 ip1 in1 qp1 qn1 sequence1 vdd_cmos 0 tank_buffer
-X2 ip2 in2 qp2 qn2 sequence2 vdd_cmos 0 tank_buffer
-X3 ip3 in3 qp3 qn3 sequence3 vdd_cmos 0 tank_buffer
-X4 ip4 in4 qp4 qn4 sequence4 vdd_cmos 0 tank_buffer
+Vload   load     0 {vdd_cmos}
+X1 ip1 in1 qp1 qn1 sequence1 vdd_cmos load 0 tank_buffer
+X2 ip2 in2 qp2 qn2 sequence2 vdd_cmos load 0 tank_buffer
+X3 ip3 in3 qp3 qn3 sequence3 vdd_cmos load 0 tank_buffer
+X4 ip4 in4 qp4 qn4 sequence4 vdd_cmos load 0 tank_buffer
 
 .option method=trap
 .tran {step} {stop} 0 {step}

@@ -225,15 +225,14 @@ def pipe(name, text, folder):
             process.wait()
 
 
-def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None, outputs=None):
+def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None, outputs=OUTPUTS):
     """One transient in ngspice's pipe mode, paused at each of stops() until the phase has settled.
 
     launch starts the transient, by default a tran command of oscillator.STEP
     up to LONG_STOP. The stress figures come from devices and the LO phases
-    from outputs, whose nodes must be among nodes, by default lo_nodes(nodes).
+    from outputs, whose nodes must be among nodes. The core bench passes no
+    outputs, because its deck holds no buffer outputs to read.
     """
-    if outputs is None:
-        outputs = lo_nodes(nodes)
     (folder / "waves.txt").unlink(missing_ok=True)
     write = "wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)
     plan = stops()
@@ -257,11 +256,6 @@ def follow(name, text, folder, corner, nodes=NODES, devices=DEVICES, launch=None
             commands += [f"stop when time > {plan[k + 1]:.4e}"] if k + 2 < len(plan) else []
             commands += ["resume"]
     return result
-
-
-def lo_nodes(nodes):
-    """OUTPUTS where nodes hold any of them, none where they hold only the tanks (core bench)."""
-    return OUTPUTS if set(OUTPUTS) & set(nodes) else ()
 
 
 def rest(phases):
@@ -394,21 +388,18 @@ def channel_ends(corner, table, case=case):
     return results
 
 
-def summary(results, at_outputs=None):
+def summary(results, at_outputs=True):
     """Figures over every case, then the CPU time; fails when a case ran over MISS from its target.
 
-    Where at_outputs is true, iq_error_deg is the worst over both LO crossing
-    directions of every case, and tank_iq_error_deg that of the tank phase.
-    By default at_outputs is true when any case holds the LO phases, and then
-    every case must. Cases without them, those of the core bench, give
-    iq_error_deg from the tanks.
+    With at_outputs, iq_error_deg is the worst over both LO crossing
+    directions of every case, which must all hold them, and tank_iq_error_deg
+    that of the tank phase. The core bench reads the tanks alone.
     """
-    held = [all(key in r for key in LO_PHASES) for r in results]
-    at_outputs = any(held) if at_outputs is None else at_outputs
-    if at_outputs and not all(held):
-        raise spice.BenchError(f"{held.count(False)} of {len(held)} cases hold no LO phase")
     tank = measure.quadrature_error_deg([r["phase"] for r in results])
     if at_outputs:
+        lacking = sum(not all(key in r for key in LO_PHASES) for r in results)
+        if lacking:
+            raise spice.BenchError(f"{lacking} of {len(results)} cases hold no LO phase")
         spice.figure("iq_error_deg",
                      measure.quadrature_error_deg([r[key] for r in results for key in LO_PHASES]))
         spice.figure("tank_iq_error_deg", tank)
@@ -441,7 +432,7 @@ def main():
     results = channel_ends(corner, table)
     spice.figure("vce_peak_v", max(r["vce"] for r in results))
     spice.figure("vbc_peak_v", max(r["vbc"] for r in results))
-    summary(results, at_outputs=True)
+    summary(results)
 
 
 if __name__ == "__main__":

@@ -80,7 +80,8 @@ def case(corner, band, vtune, sign, target, name, step=oscillator.STEP):
     stage(corner, folder, parameters(band, [vtune] * 3, sign, target, step))
 
     def follow(name, text, folder):
-        return qvco.follow(name, text, folder, corner, nodes=NODES, devices=(), launch="run")
+        return qvco.follow(name, text, folder, corner, nodes=NODES, devices=(), launch="run",
+                           outputs=())
 
     return oscillator.run(name, DECK.read_text(), folder, runner=follow)
 
@@ -95,7 +96,7 @@ def main(step):
     oscillator.first_retry = 0
     results = qvco.channel_ends(corner, table, case=lambda *args: case(*args, step=step))
     spice.figure("step_ps", step * 1e12)
-    qvco.summary(results)
+    qvco.summary(results, at_outputs=False)
 
 
 if __name__ == "__main__":

@@ -278,7 +278,7 @@ def test_summary_of_the_core_bench_reads_the_tanks(capsys):
     results = [case_result(89.0, 0, 0), case_result(-90.5, 0, 0, sequence=0.0)]
     for result in results:
         del result["lo_phase_rise"], result["lo_phase_fall"]
-    qvco.summary(results)
+    qvco.summary(results, at_outputs=False)
     found = figures(capsys.readouterr().out)
     assert found["iq_error_deg"] == pytest.approx(1.0)
     assert "tank_iq_error_deg" not in found
@@ -290,9 +290,10 @@ def test_summary_fails_when_a_case_holds_no_lo_phase():
     del results[1]["lo_phase_fall"]
     with pytest.raises(spice.BenchError):
         qvco.summary(results)
-    del results[0]["lo_phase_rise"]
+    del results[0]["lo_phase_rise"], results[0]["lo_phase_fall"]
+    del results[1]["lo_phase_rise"]
     with pytest.raises(spice.BenchError):
-        qvco.summary(results, at_outputs=True)
+        qvco.summary(results)
 
 
 def test_channel_ends_print_the_tank_and_both_lo_phases(capsys):
@@ -326,5 +327,5 @@ def test_core_nodes_follow_the_netlist(tmp_path):
     assert ("tank_qn", "xqvco.xcore.xq_base_p", "xqvco.xcore.tail_q") in devices
     assert nodes[:5] == ["tank_ip", "tank_in", "tank_qp", "tank_qn", "sequence"]
     assert nodes[5:9] == ["lo_ip", "lo_in", "lo_qp", "lo_qn"]
-    assert qvco.lo_nodes(nodes) == qvco.lo_nodes(qvco.NODES) == qvco.OUTPUTS
+    assert set(qvco.OUTPUTS) <= set(nodes) and set(qvco.OUTPUTS) <= set(qvco.NODES)
     assert qvco.core_nodes(".")[0] == qvco.DEVICES

@@ -54,7 +54,7 @@ At tt each pin loads the tank with 22.6 fF and 3.78 kohm, where the previous des
 
 The sampler's timing margin was checked in a scratch run at 3.85 GHz and 0.3 V with Q placed between 45 and 135 degrees from I. sequence read correctly over that whole range at ss and ff, and from 45 to 120 degrees at tt, so at 90 degrees the sampler has at least 22 ps to spare at tt (schematic).
 
-The iq_buffer bench runs without mismatch. The iq_buffer_mismatch bench (benches/iq_buffer_mismatch.cir, with benches/iq_buffer_mismatch.py reading its outputs) holds four buffers on the same tank sources, 3.85 GHz and 0.35 V a side through 150 ohm, each buffer with its own draw of the kit's mismatch, and each output loaded by an sg13g2_inv_4 and 40 fF. The error is the deviation from 90 degrees of the lag of lo_qp - lo_qn behind lo_ip - lo_in, read at rising and at falling zero crossings over the last 2.5 ns of an 8 ns run at 2 ps steps. The bench holds no row and CI does not run it. The figures below come from `signoff sim signoff/dryquadsynth.toml iq_buffer_mismatch --corner C --samples 8` (schematic, 32 buffers a corner, working tree on top of commit 95e8a75), about 60 CPU-s a sample at ss.
+The iq_buffer bench runs without mismatch. The iq_buffer_mismatch bench (benches/iq_buffer_mismatch.cir, with benches/iq_buffer_mismatch.py reading its outputs) holds four buffers on the same tank sources, 3.85 GHz and 0.35 V a side through 150 ohm, each buffer with its own draw of the kit's mismatch, and each output loaded by an sg13g2_inv_4 and 40 fF. The error is the deviation from 90 degrees of the lag of lo_qp - lo_qn behind lo_ip - lo_in, read at rising and at falling zero crossings over the last 2.5 ns of an 8 ns run at 2 ps steps. The bench holds no row and CI does not run it. The figures below come from `signoff sim signoff/dryquadsynth.toml iq_buffer_mismatch --corner C --samples 8` (schematic, 32 buffers a corner, working tree on top of commit b66d376), about 60 CPU-s a sample at ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -62,7 +62,7 @@ The iq_buffer bench runs without mismatch. The iq_buffer_mismatch bench (benches
 | Standard deviation at falling crossings (deg) | 2.94 | 5.90 | 2.24 |
 | Standard deviation of the mean of both (deg) | 2.24 | 2.23 | 1.82 |
 | Worst buffer, either direction (deg) | 5.75 | 11.91 | 4.83 |
-| Power a buffer (mW) | 8.04 | 6.70 | 9.20 |
+| Power a buffer, loads on their own supply (mW) | 7.92 | 6.59 | 9.06 |
 
 The buffer misses the specification's I/Q phase error of 3 degrees at every corner on its own. The I and Q paths each hold seven inverting stages and a crossbar of near-minimum devices, and the kit's mismatch moves each device's current by 1 to 2%. Part of that comes from a length deviation of 2 nm drawn once for each instance, whatever its width, which moves a pmos of 0.13 um by 1.9% in current at ss and an nmos by 0.2%. The two paths therefore differ in delay and in duty cycle. At ss the stages run near their speed limit, the edges reach 15 to 25 mV/ps, and a trip-point difference between stages turns into a large duty error. The qvco bench reads the same fault at the LO outputs (README, Section 2).
 
@@ -92,6 +92,6 @@ The following failures were met in the order given. Each was seen in simulation 
 20. With the growing sources the disabled run read 2.8 uA at tt after 2 ns, because the inputs were still charging. With the inputs still, the block draws 0.013 uA at tt. The disabled run now lasts 5 ns and is averaged over its second half.
 21. The qvco bench read the I/Q phase between the tank nodes, so the iq_error row never saw the buffers, and the iq_buffer bench ran without mismatch. Read at the LO outputs over ten samples, both channel ends and both crossing directions, the qvco bench gives 5.74, 15.77 and 4.62 degrees at tt, ss and ff, where the tanks of the same runs give at most 1.02, 2.02 and 1.02 (QVCO notes, Section 4). The qvco bench now reads iq_error_deg at the LO outputs and prints the tank figure as tank_iq_error_deg, and the iq_buffer_mismatch bench of Section 3 reads the buffer alone. Runs of that bench with mismatch in one group of devices at a time (ss, 32 buffers, the standard deviation at rising and falling crossings) give 1.66 and 2.03 degrees for the first stage, 3.50 and 3.97 for the three stages after it, 0.76 and 0.64 for the crossbar and 1.77 and 2.08 for the three output stages. The kit's threshold and mobility terms alone give 4.90 and 4.34 degrees, its length and width terms alone 3.66 and 3.29. The attempts below were scratch netlists run through that bench's deck with the same seeds, and none was kept, so the netlist is still the design of Section 1.
 22. Attempt 1 coupled every stage after the first through cap_cmim of about five times its gate capacitance and biased it at its own switching point through 26 kohm, so that no stage sees the trip point of the one before. The duty error fell and the delay error grew with the coupling loads. At ss the deviations were 3.89 and 3.22 degrees (mean of both 2.85, worst 9.05), at tt 2.93 and 2.96 (worst 7.25). Cross-coupled inverter pairs on the stages (0.15 and 0.25 of the stage width) made the ss figures worse (9.48 and 16.4 degrees at rising crossings), and pairs of 0.3 and 0.5 stopped the chain at ss. Every pmos at 0.2 um and 1.6 times the width, for a smaller length term, stopped the DC-coupled chain at ss and gave 7.65 degrees with the coupling of attempt 1.
-23. Attempt 2 replaced the first four stages by three CML stages on vdd_cmos, whose delay is set by rppd loads and not by the transistors: the tank through 96 fF onto a 20 um nmos pair, a 12 um gain stage and a swap stage of two 12 um pairs with switched tails, all with 200 ohm loads. A self-biased converter (8 and 16 um) and a self-biased driver (12 and 24 um), each coupled through cap_cmim, drove the outputs. With rppd tails of about 100 ohm the deviations were 1.30 and 1.03 degrees at tt (worst 2.84) and 2.32 and 2.22 at ss (worst 5.68). With tails of about 50 ohm they were 2.14 and 2.00 at ss (worst 5.37), at 15.1 mW a buffer against 6.7. With mismatch in the CML devices alone the ss figures were 2.10 and 2.17 degrees, and in the converter and driver alone 0.83 and 0.83, so the offsets of the CML pairs on slow edges then set the duty error.
+23. Attempt 2 replaced the first four stages by three CML stages on vdd_cmos, whose delay is set by rppd loads and not by the transistors: the tank through 96 fF onto a 20 um nmos pair, a 12 um gain stage and a swap stage of two 12 um pairs with switched tails, all with 200 ohm loads. A self-biased converter (8 and 16 um) and a self-biased driver (12 and 24 um), each coupled through cap_cmim, drove the outputs. With rppd tails of about 100 ohm the deviations were 1.30 and 1.03 degrees at tt (worst 2.84) and 2.32 and 2.22 at ss (worst 5.68). With tails of about 50 ohm they were 2.14 and 2.00 at ss (worst 5.37), at 15.1 mW a buffer against 6.6. With mismatch in the CML devices alone the ss figures were 2.10 and 2.17 degrees, and in the converter and driver alone 0.83 and 0.83, so the offsets of the CML pairs on slow edges then set the duty error.
 24. Attempt 3 added a duty feedback to attempt 2. The gate bias of each input device came through 10 kohm from the opposite output and through 21 kohm from vdd_cmos, with 216 fF on each summing node, so a longer high time on one output lowers its own input. At ss the deviations read 0.87 and 0.88 degrees (worst 2.37) at 8 ns but 1.16 and 1.25 (worst 3.32) once settled at 16 ns, and the outputs swung only 0.40 to 1.01 V at ss, short of the rails that the inv_4 loads need. A further DC-coupled inverter stage to restore the swing left the stage after the self-biased converter off its trip point and stopped the chain at ss. The row therefore stays open, listed in signoff/pending with the figures of failure 21.
 
