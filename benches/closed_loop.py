@@ -206,13 +206,14 @@ XRbuf   bias_buf  vss vss rppd w=1u l=16u
 
 def settling_deck(corner, plan, reference, start_error, stop, vtune_start, preset=True,
                   signals="v(ref) v(fb) v(vtune) v(early)", options="noopiter", response=None,
-                  checks=(), judge=""):
+                  pin=logic.PIN, checks=(), judge=""):
     """The loop with the first feedback edge start_error late.
 
     With preset the pump holds vtune at vpreset until the start, which the
     bias block sets near vtune_start; otherwise the filter starts at
     vtune_start and preset stays low. With checks the run pauses at each of
     those times, and the shell command judge decides whether it goes on.
+    The oscillator's tuning pin is the response's pin_cap, or pin without one.
     """
     channel = logic.channel_word(N)
     period = reference.period
@@ -247,7 +248,7 @@ Vreset reset vss PWL(0 {{vdd_cmos}} {release:.12g} {{vdd_cmos}} {release + 100e-
                  vdd_cmos="vdd_bench")}
 {logic.behavioural_divider("vtune", P_NODES, reference, "div", plan.tuning, plan.divider_delay,
                            first_edge, vtune_start=vtune_start, steepness=STEEPNESS,
-                           response=response)}
+                           vtune_load=pin, response=response)}
 * ==============================================================================
 * Blocks on transistors
 * ==============================================================================
@@ -704,15 +705,16 @@ def free_reading(folder, data, start):
             "start": dict(start), "driver": float(np.mean(ref_edges - programmed))}
 
 
-def next_start(readings, target, kv, stop=16e-9, lift=2e-9):
+def next_start(readings, target, kv, pin, stop=16e-9, lift=2e-9):
     """Filter levels for the next run, from the free runs so far.
 
     The level steps by the frequency error over kv, or over the secant of
     the last two runs once they lie more than 10 mV apart. The swing lifts
     vtune above mid at the start, so vtune starts below mid by an offset that
     should leave both equal at the end of the run. That offset steps by the
-    end offset over the share of it that survives to the end, from the
-    filter's time constant at first and from the secant of two runs after.
+    end offset over the share of it that survives to the end, from the time
+    constant of the filter with the oscillator's tuning pin (pin, F) at
+    first and from the secant of two runs after.
     """
     last = readings[-1]
     slope = kv
@@ -726,7 +728,8 @@ def next_start(readings, target, kv, stop=16e-9, lift=2e-9):
         raise spice.BenchError(f"free runs put the lock level at {level:.4f} V")
 
     parts = filter_values()
-    tau = parts["R"] * parts["C1"] * parts["C2"] / (parts["C1"] + parts["C2"])
+    shunt = parts["C2"] + pin
+    tau = parts["R"] * parts["C1"] * shunt / (parts["C1"] + shunt)
     kept = np.exp(-(stop - lift) / tau)
     started = last["start"]["vtune"] - last["start"]["mid"]
     if len(readings) > 1:
@@ -798,8 +801,11 @@ def align(folder, data, reading, frequency):
     return values
 
 
-def ten_cycles(folder, corner, plan):
-    """Count error, correction and power of the ten enabled reference cycles."""
+def ten_cycles(folder, corner, plan, pin):
+    """Count error, correction and power of the ten enabled reference cycles.
+
+    pin (F) is the oscillator's tuning pin, which holds charge beside C2.
+    """
     folder = Path(folder)
     data = json.loads((folder / "aligned.json").read_text())
     table = distinct(spice.wrdata(folder / "full.txt", len(FULL_SIGNALS)))
@@ -838,13 +844,14 @@ def ten_cycles(folder, corner, plan):
         raise spice.BenchError(f"P at the divider edges {list(p)} is not the modulator's "
                                f"{data['opened'][:CYCLES]}")
 
-    # settled tuning voltage, the charge on C1 and C2 spread over both
+    # settled tuning voltage, the charge on C1, C2 and the pin spread over them
     parts = filter_values()
+    shunt = parts["C2"] + pin
 
     def settled(moment):
         mid = np.interp(moment, t, wave["v(xsynth.xfilter.mid)"])
         tune = np.interp(moment, t, wave["v(vtune)"])
-        return (parts["C1"] * mid + parts["C2"] * tune) / (parts["C1"] + parts["C2"])
+        return (parts["C1"] * mid + shunt * tune) / (parts["C1"] + shunt)
 
     moved = settled(t[-1]) - settled(enable)
     correction = np.sign(plan.kv) * moved

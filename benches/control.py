@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic                                                    # noqa: E402
 import spice                                                    # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -38,10 +39,11 @@ BenchError = spice.BenchError
 # at 1.25 V and 28.5 MHz a band (bands bench, CI run of commit 8e599cb, the band
 # span less 1.3 V of tuning at 70 MHz/V, over 31 steps), Kv 70.3 MHz/V at the
 # lock point (loop bench fit, same run), a DTC step of 0.43 ps (dtc bench, 441
-# ps over 1023 codes), the loop filter as it stood before its re-centring on
-# the four-slice core (49.1 pF, 3.26 pF, 8.67 kohm), and the pump of 500 uA in
-# eight units. They describe the three-slice core of that run, not the core in
-# use. The other values are the model's defaults.
+# ps over 1023 codes) and the pump of 500 uA in eight units. They describe the
+# three-slice core of that run, not the core in use. The loop filter is that of
+# circuits/loop_filter.spice at its typical values, and the tuning pin is the
+# model bench's reading at tt (logic.PIN). The other values are the model's
+# defaults.
 TUNE_F, TUNE_BAND, TUNE_KV, TUNE_STEP = 3.7796, 14, 0.0703, -0.0285      # GHz, GHz/V
 TUNE_AB = -2 / TUNE_F ** 3 * TUNE_STEP
 TUNE_A1 = -2 / TUNE_F ** 3 * TUNE_KV
@@ -52,7 +54,7 @@ TT = {
     "t_start": 100e-9, "sense_first": 1, "div_latency": 1e-9, "div_delay": 400e-12,
     "dtc_offset": 100e-12, "dtc_lsb": 0.43e-12, "icp_unit": 62.5e-6, "pump_mismatch": 0,
     "leak": 0, "pfd_reset": 600e-12, "trim_step": 2.5e-12, "arb_offset": 0,
-    "c1": 49.1e-12, "c2": 3.26e-12, "r": 8.67e3,
+    "c1": 48.0e-12, "c2": 0.5e-12, "r": 10.1e3, "pin_cap": logic.PIN,
 }
 
 # scenario of the logic wrapper, its N, the stop time and any changed values

@@ -55,6 +55,7 @@ Xsynth ref band0 band1 band2 band3 band4 qvco_enable swap preset loop_enable
 +      code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 +      divided early sequence tune_low tune_high vtune freq synth_model
 +      tune_a0={tune_a0} tune_ab={tune_ab} tune_a1={tune_a1} tune_abv=0 tune_a2=0
++      pin_cap={pin_cap}
 +      t_start={t_start} start_shift=0 start_tau=100n sense_first={sense_first}
 +      sense_alternate=0 div_latency={div_latency} div_delay={div_delay}
 +      dtc_offset={dtc_offset} dtc_lsb={dtc_lsb} dtc_inl=0 dtc_inl_periods=1

@@ -13,6 +13,7 @@ FRACTION_BITS = 20
 GAIN_BITS     = 12
 CODE_BITS     = 10
 PRESCALE      = 16                      # N = 16 + P
+PIN           = 2.77e-12                # QVCO tuning pin at tt, see behavioural_divider
 REFERENCE     = 125e6
 
 SOURCES = [ROOT / "rtl" / "modulator.sv", Path(__file__).resolve().parent / "modulator_cosim.sv"]
@@ -155,7 +156,7 @@ def horner(coefficients, variable):
 
 def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *, vtune_start,
                         name="divider", vdd_cmos="vdd_cmos", vss="vss",
-                        window=(2.0e-9, 2.6e-9), steepness=30.0, vtune_load=100e-15,
+                        window=(2.0e-9, 2.6e-9), steepness=30.0, vtune_load=PIN,
                         response=None):
     """Oscillator and divider that emit only the divided edge.
 
@@ -169,12 +170,12 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
     input of the kit buffer that drives div. Windows start in the second
     reference cycle, after the logic's first falling edge has set P. The
     first divided edge lands at start_phase (seconds) when vtune starts at
-    vtune_start, inside the second cycle before its window. vtune is loaded by vtune_load, an estimate of
-    the oscillator's tuning pin.
+    vtune_start, inside the second cycle before its window.
 
-    tuning is the settled curve. With a response (share and tau), the curve
-    sees share of vtune at once and the rest through a lag of tau, as the
-    QVCO follows a step through its AC-coupled bias nodes.
+    tuning is the settled curve. With a response (share, tau and pin_cap),
+    the curve sees share of vtune at once and the rest through a lag of tau,
+    as the QVCO follows a step through its AC-coupled bias nodes, and vtune
+    is loaded by pin_cap. Without one, vtune is loaded by vtune_load.
     """
     if len(p_nodes) != 4:
         raise BenchError("the divider reads four p nets")
@@ -196,8 +197,10 @@ def behavioural_divider(vtune, p_nodes, ref, div, tuning, delay, start_phase, *,
         rate = horner(tuning, f"v({vtune})")
     else:
         share, tau = float(response["share"]), float(response["tau"])
-        if not (np.isfinite(share) and tau > 0):
-            raise BenchError(f"tuning response share {share} and tau {tau} are not usable")
+        vtune_load = float(response["pin_cap"])
+        if not (np.isfinite(share) and tau > 0 and 0 <= vtune_load < 1e-10):
+            raise BenchError(f"tuning response share {share}, tau {tau} and pin {vtune_load} "
+                             f"are not usable")
         rate = horner(tuning, f"({share:.6g}*v({vtune}) + {1 - share:.6g}*v({name}_lagged))")
         lag = ["* tuning response, vtune through a lag of tau",
                f"B{name}_follow {name}_follow 0 V = v({vtune})",

@@ -84,7 +84,7 @@ def tuning_curve(corner, folder):
     curve = fit(FIT_VOLTS, frequencies)
     vtune_lock = closed_loop.lock_voltage(curve, TARGET)
     found = tuning_step.response(corner, band, vtune_lock, folder / "step")
-    response = {"share": found["share"], "tau": found["tau"], "kv": found["kv"]}
+    response = {name: found[name] for name in ("share", "tau", "kv", "pin_cap")}
     return band, curve, list(frequencies), response
 
 
@@ -279,7 +279,7 @@ def moving_fall(attempt, falls, name):
               f"{late * 1e12:.0f} ps late{' and' + extra if extra else ''}")
 
 
-def ten_cycles(corner, plan, folder):
+def ten_cycles(corner, plan, pin, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("aligned.json", "full.txt"):
         (folder / stale).unlink(missing_ok=True)
@@ -289,7 +289,7 @@ def ten_cycles(corner, plan, folder):
     readings, free_cpu = [], 0.0
 
     # free runs that find the filter level of N times 125 MHz, until one
-    # needs a step under 2 mV
+    # needs a step under 2 mV of both mid and vtune
     for k in range(FREE_RUNS):
         results = []
         run_folder = folder / f"free{k}"
@@ -309,9 +309,9 @@ def ten_cycles(corner, plan, folder):
         readings.append(closed_loop.free_reading(run_folder, data, start))
         print(f"free run {k}: vtune {start['vtune']:.5f} V, mid {start['mid']:.5f} V, "
               f"{1e6 * (readings[-1]['frequency'] / TARGET - 1):+.1f} ppm")
-        level = start["mid"]
-        start = closed_loop.next_start(readings, TARGET, plan.kv, stop=readings[-1]["stop"])
-        if abs(start["mid"] - level) < 2e-3:
+        before = start
+        start = closed_loop.next_start(readings, TARGET, plan.kv, pin, stop=readings[-1]["stop"])
+        if all(abs(start[node] - before[node]) < 2e-3 for node in ("mid", "vtune")):
             break
 
     # the ten cycles
@@ -328,7 +328,7 @@ def ten_cycles(corner, plan, folder):
         moving_fall(attempt, FULL_FALLS, "ten cycles")
 
     closed_loop.first_converging(full)
-    figures = closed_loop.ten_cycles(folder, corner, plan)
+    figures = closed_loop.ten_cycles(folder, corner, plan, pin)
     figures.update(free_cpu_s=free_cpu, full_cpu_s=results[-1].cpu_s)
     return figures
 
@@ -344,7 +344,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, corner, plan, response, folder / "settling")
-        full_job = pool.submit(ten_cycles, corner, plan, folder / "full")
+        full_job = pool.submit(ten_cycles, corner, plan, response["pin_cap"], folder / "full")
         figures, transient = settle_job.result()
         figures.update(full_job.result())
     figures.update(agreement(plan, transient, pump, response, folder / "model"))
@@ -356,6 +356,7 @@ def main():
     spice.figure("step_kv_mhz_per_v", response["kv"] / 1e6)
     spice.figure("share", response["share"])
     spice.figure("tau_ns", response["tau"] * 1e9)
+    spice.figure("pin_pf", response["pin_cap"] * 1e12)
     spice.figure("pump_ua", pump * 1e6)
     spice.figure("divider_delay_ps", plan.divider_delay * 1e12)
     spice.figure("dtc_lsb_ps", plan.dtc_lsb * 1e12)

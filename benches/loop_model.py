@@ -265,11 +265,23 @@ def tank_noise(corner, folder, point, carrier):
 # Loop figures
 # ==============================================================================
 
-def loop_cases(points, filter_, currents, codes, response):
-    """Loop at every lock point with the pump code of its band and the tuning response."""
+def loop_cases(points, filter_, currents, codes, response, pins):
+    """Loop at every lock point with the pump code of its band, the tuning response and each pin."""
     return [(p, loop.Loop(filter_, icp=currents[codes[p.band]], kv=p.kv,
                           n=p.target / spur.REFERENCE, share=response["share"],
-                          tau=response["tau"])) for p in points]
+                          tau=response["tau"], pin=pin))
+            for p in points for pin in sorted({min(pins), max(pins)})]
+
+
+def pin_loads(corner, folder, ends, bank):
+    """QVCO tuning pin (F) at the lock point of each channel end on its searched band."""
+    pins = []
+    for target in CHANNEL:
+        point = next(p for p in ends if p.target == target and p.band == bank.searched_band(target))
+        pins.append(tuning_step.pin_capacitance(corner, point.band, point.vtune,
+                                                folder / f"pin{point.band}"))
+        print(f"tuning pin at band {point.band}, {point.vtune:.3f} V: {pins[-1] * 1e12:.3f} pF")
+    return pins
 
 
 def worst_crossover(cases):
@@ -375,21 +387,28 @@ def main():
     spice.figure("kv_settled_max_mhz_v", max(p.kv for p in every) / 1e6)
     spice.figure("icp_ua", currents[codes[ends[0].band]] * 1e6)
 
-    # tuning response at the lock point of lowest margin without it
-    still = loop_cases(every, filter_, currents, codes, dict(share=1.0, tau=0.0))
+    # tuning pin, then the tuning response at the lock point of lowest margin without it
+    pins = pin_loads(corner, folder / "pin", ends, bank)
+    still = loop_cases(every, filter_, currents, codes, dict(share=1.0, tau=0.0), [max(pins)])
     step_point = min(still, key=lambda case: case[1].phase_margin())[0]
     response = tuning_step.response(corner, step_point.band, step_point.vtune, folder / "step")
+    pins.append(response["pin_cap"])
     print(f"tuning step at band {step_point.band}, {step_point.vtune:.3f} V: Kv "
           f"{response['kv'] / 1e6:.1f} MHz/V against {step_point.kv / 1e6:.1f} settled, "
-          f"f0 {response['f0'] / 1e6:.1f} MHz")
+          f"f0 {response['f0'] / 1e6:.1f} MHz, pin {response['pin_cap'] * 1e12:.3f} pF")
     spice.figure("tune_share", response["share"])
     spice.figure("tune_tau_ns", response["tau"] * 1e9)
     spice.figure("tune_kv_mhz_v", response["kv"] / 1e6)
+    spice.figure("pin_low_pf", min(pins) * 1e12)
+    spice.figure("pin_high_pf", max(pins) * 1e12)
     stage("the tuning step")
 
-    # the rows take the worst over the channel's ends and every lock point between
-    judged = loop_cases(every, filter_, currents, codes, response)
-    cases = loop_cases(ends, filter_, currents, codes, response)
+    # the rows take the worst over the channel's ends and every lock point
+    # between, each with the lowest and the highest pin measured
+    still = loop_cases(every, filter_, currents, codes, dict(share=1.0, tau=0.0), pins)
+    judged = loop_cases(every, filter_, currents, codes, response, pins)
+    cases = loop_cases(ends, filter_, currents, codes, response, pins)
+    write_cases(folder / "loop_cases.json", corner, filter_, judged, response)
     crossovers = [case.crossover() for _, case in judged]
     at_ends = [case.crossover() for _, case in cases]
     spice.figure("bandwidth_ends_low_mhz", min(at_ends) / 1e6)
@@ -429,7 +448,7 @@ def main():
     kelvin = corner.temp + 273.15
     residual_rms = residual_jitter(where["error"], cases)
     worst_jitter, parts_at_worst = -1.0, None
-    for p, case in cases:
+    for (p, case), residual_at in zip(cases, residual_rms):
         carrier = p.target
         parts = {
             "qvco": noise.shaped(f, case, at_oscillator=noise.oscillator(f, k_rms, tank)),
@@ -437,12 +456,12 @@ def main():
                 f, pump_noise[0], pump_noise[1] * case.icp / currents[NOISE_CODE], RESET_PULSE,
                 1 / spur.REFERENCE, case.icp)),
             "reference": noise.shaped(f, case, at_input=noise.reference(f)),
-            "resistor": noise.shaped(f, case, at_oscillator=noise.resistor(f, filter_, case.kv,
+            "resistor": noise.shaped(f, case, at_oscillator=noise.resistor(f, case.load, case.kv,
                                                                              kelvin)),
         }
         sigma = {name: noise.jitter(f, s_phi, carrier) for name, s_phi in parts.items()}
         sigma["dtc_divider"] = DTC_DIVIDER
-        sigma["dtc_residual"] = residual_rms[(p.band, p.target)]
+        sigma["dtc_residual"] = residual_at
         total = float(np.sqrt(sum(v ** 2 for v in sigma.values())))
         if total > worst_jitter:
             worst_jitter, parts_at_worst = total, sigma
@@ -467,8 +486,9 @@ def main():
 def spur_bench():
     """DTC, arbiter offset and the fractional spur on loops at the ends and middle of the row.
 
-    The loop takes the filter as measured, with Icp Kv set so that the
-    crossover lands at 1.05, 1.5 and 1.95 MHz, since G depends on nothing else.
+    The loop takes the filter as measured, without the QVCO's tuning pin,
+    which this bench does not run, with Icp Kv set so that the crossover
+    lands at 1.05, 1.5 and 1.95 MHz.
     """
     corner = spice.corner()
     folder = corner.folder
@@ -499,13 +519,21 @@ def spur_bench():
 
 
 def residual_jitter(error, cases):
-    """rms timing of the DTC residual's lines in 10 kHz to 30 MHz after G, by lock point."""
+    """rms timing of the DTC residual's lines in 10 kHz to 30 MHz after G, for each case."""
     frequency, amplitude = spur.tones(error)
     inside = (frequency >= 10e3) & (frequency <= 30e6)
-    return {(p.band, p.target): float(np.sqrt(np.sum((amplitude[inside]
-                                                      * np.abs(case.transfer(frequency[inside])))
-                                                     ** 2) / 2))
-            for p, case in cases}
+    return [float(np.sqrt(np.sum((amplitude[inside] * np.abs(case.transfer(frequency[inside])))
+                                 ** 2) / 2))
+            for _, case in cases]
+
+
+def write_cases(path, corner, filter_, cases, response):
+    """Every judged loop as measured at the corner, for the filter's design."""
+    rows = [dict(band=p.band, target=p.target, vtune=p.vtune, kv=p.kv, icp=case.icp, n=case.n,
+                 pin=case.pin) for p, case in cases]
+    path.write_text(json.dumps(dict(corner=corner.name, r=filter_.r, c1=filter_.c1, c2=filter_.c2,
+                                    share=response["share"], tau=response["tau"], cases=rows),
+                               indent=1))
 
 
 if __name__ == "__main__":

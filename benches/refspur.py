@@ -12,6 +12,7 @@ import closed_loop
 import logic
 import loop
 import spice
+import tuning_step
 from model import measure
 
 RUN      = 240e-9                      # 30 reference cycles
@@ -26,23 +27,24 @@ DIVIDER_DELAY = 0.5e-9
 
 
 def prepare(corner, folder):
-    """Band, tuning curve and DTC step at the corner, one run at a time."""
+    """Band, tuning curve, tuning pin and DTC step at the corner, one run at a time."""
     band, frequencies = loop.band_for(corner, folder / "qvco")
     tuning = loop.fit(loop.FIT_VOLTS, frequencies)
     lsb, offset = loop.dtc_step(corner, folder / "dtc")
     vtune_lock = closed_loop.lock_voltage(tuning, loop.TARGET)
     slope = np.polynomial.polynomial.polyder(tuning)
     kv = float(np.polynomial.polynomial.polyval(vtune_lock, slope))
+    pin = tuning_step.pin_capacitance(corner, band, vtune_lock, folder / "pin")
     return closed_loop.Plan(band=band, tuning=tuning, kv=kv, vtune_lock=vtune_lock,
                             divider_delay=DIVIDER_DELAY, dtc_lsb=lsb, dtc_offset=offset,
-                            gain=closed_loop.gain_word(lsb))
+                            gain=closed_loop.gain_word(lsb)), pin
 
 
 def main():
     corner = spice.corner()
     folder = corner.folder
-    plan = prepare(corner, folder)
-    (folder / "plan.json").write_text(json.dumps(asdict(plan), indent=1))
+    plan, pin = prepare(corner, folder)
+    (folder / "plan.json").write_text(json.dumps(dict(asdict(plan), pin=pin), indent=1))
 
     # Near lock from the start: the filter at the lock voltage, and the first
     # edge late by what the modulator's first two counts at p_int take back.
@@ -52,7 +54,7 @@ def main():
     def run(options):
         body = closed_loop.settling_deck(corner, plan, loop.REFERENCE, late, RUN, plan.vtune_lock,
                                          preset=False, signals="v(ref) v(fb) v(vtune)",
-                                         options=options)
+                                         options=options, pin=pin)
         spice.run("refspur", spice.deck("* reference spur in lock", body, corner), folder / "lock")
 
     closed_loop.first_converging(run)
@@ -70,6 +72,7 @@ def main():
 
     _, errors = closed_loop.phase_errors(t, table[:, 1], table[:, 3], corner.vdd_cmos / 2)
     spice.figure("kv_mhz_per_v", plan.kv / 1e6)
+    spice.figure("pin_pf", pin * 1e12)
     spice.figure("ripple_uv", ripple * 1e6)
     spice.figure("lock_error_ps", 1e12 * float(np.mean(errors[-WINDOW:])))
     spice.figure("spur_dbc", measure.ripple_spur_dbc(ripple, abs(plan.kv), logic.REFERENCE))

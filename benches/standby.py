@@ -495,6 +495,7 @@ def main():
     spice.figure("kv_settled_mhz_v", 1e-6 * response["kv"])
     spice.figure("tune_share", response["share"])
     spice.figure("tune_tau_ns", 1e9 * response["tau"])
+    spice.figure("pin_pf", 1e12 * response["pin_cap"])
     print(f"cpu {own_cpu():.1f} s after the tuning step")
 
     # leakage in standby and the start at the wake
@@ -527,7 +528,7 @@ def main():
     shifted["tune_a0"] += inverse - (shifted["tune_a0"] + shifted["tune_ab"] * band
                                      + (shifted["tune_a1"] + shifted["tune_abv"] * band)
                                      * (WINDOW + INSIDE) + shifted["tune_a2"] * (WINDOW + INSIDE) ** 2)
-    capacitance = values["c1"] + values["c2"]
+    capacitance = values["c1"] + values["c2"] + values["pin_cap"]
     values_g3 = dict(values, **shifted, leak=max(leak, DROOP * capacitance / STANDBY))
     # one period earlier than the release that best aligns the normal case's first edge
     early = (normal["release_used"] - normal["release_wanted"]

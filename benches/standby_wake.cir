@@ -71,7 +71,8 @@ Xsynth ref band0 band1 band2 band3 band4 qvco_enable swap preset loop_enable
 +      code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 +      fb early sequence tune_low tune_high vtune freq synth_model
 +      tune_a0={tune_a0} tune_ab={tune_ab} tune_a1={tune_a1} tune_abv={tune_abv}
-+      tune_a2={tune_a2} tune_share={tune_share} tune_tau={tune_tau} t_start={t_start}
++      tune_a2={tune_a2} tune_share={tune_share} tune_tau={tune_tau} pin_cap={pin_cap}
++      t_start={t_start}
 +      start_shift={start_shift} start_tau={start_tau} sense_first={sense_first}
 +      sense_alternate={sense_alternate}
 +      div_latency={div_latency} div_delay={div_delay} dtc_offset={dtc_offset}

@@ -18,14 +18,14 @@ Vkq      kick_q   0        pwl(0 0 {50p+quarter} 0 {60p+quarter} {vdd} {90p+quar
 * the drift of the bias nodes after the start.
 .option method=trap
 .control
-save v(tank_ip) v(tank_in)
+save v(tank_ip) v(tank_in) v(vtune) i(vtune)
 tran 5p $&stop 0 5p
-wrdata stepped.txt v(tank_ip,tank_in)
+wrdata stepped.txt v(tank_ip,tank_in) v(vtune) i(vtune)
 alterparam tune_step=0
 reset
-save v(tank_ip) v(tank_in)
+save v(tank_ip) v(tank_in) v(vtune) i(vtune)
 tran 5p $&stop 0 5p
-wrdata still.txt v(tank_ip,tank_in)
+wrdata still.txt v(tank_ip,tank_in) v(vtune) i(vtune)
 .endc
 
 .end

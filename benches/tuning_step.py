@@ -16,6 +16,7 @@ DECK    = HERE / "tuning_step.cir"
 FIXTURE = HERE / "model_qvco.inc"
 AT      = 4.0e-9       # swing within 1% by 3.6 ns
 RECORDS = (15e-9, 60e-9)  # after the step, the longer for a tau over 3.75 ns
+PIN     = 3.0e-9       # pin charge settles within 1.5 ns of a step
 GUESS   = 3.775e9      # timing of the Q start kick only
 
 
@@ -27,7 +28,7 @@ def case(band, vtune, step, stop):
 
 
 def response(corner, band, vtune, folder, step=0.02, records=RECORDS):
-    """Settled gain kv (Hz/V), share acting at once, tau (s) and f0 (Hz) at one lock point.
+    """Settled gain kv (Hz/V), share acting at once, tau (s), f0 (Hz) and pin_cap (F) at one lock point.
 
     One vtune step on transistors at band and vtune, read against the same
     run without the step. A record too short for the tau it shows is run
@@ -44,7 +45,8 @@ def response(corner, band, vtune, folder, step=0.02, records=RECORDS):
     raise spice.BenchError("no record length to run")
 
 
-def step_run(corner, band, vtune, folder, step, record):
+def simulate(corner, band, vtune, folder, step, record):
+    """Tank voltage and pin current tables of the stepped and the still run."""
     if not (0.0 < vtune < corner.vdd and step != 0 and record > 0):
         raise spice.BenchError(f"no step of {step} V from {vtune} V over {record} s")
     folder = Path(folder)
@@ -56,11 +58,31 @@ def step_run(corner, band, vtune, folder, step, record):
     for name in ("stepped.txt", "still.txt"):
         (folder / name).unlink(missing_ok=True)
     oscillator.run("tuning_step", DECK.read_text(), folder)
+    return {name: spice.wrdata(folder / f"{name}.txt", 3) for name in ("stepped", "still")}
 
-    runs = {}
-    for name in ("stepped", "still"):
-        table = spice.wrdata(folder / f"{name}.txt", 1)
-        runs[name] = measure.edges(table[:, 0], table[:, 1])
+
+def pin_charge(table):
+    """Running charge into the QVCO's tuning pin: what the vtune source gave less Ctune's share."""
+    time, given = measure.charge(table[:, 4], -table[:, 5])
+    return time, given - oscillator.TUNE_CAP * (table[:, 3] - table[0, 3])
+
+
+def pin_of(tables, band, vtune, step):
+    try:
+        return measure.pin_capacitance(pin_charge(tables["stepped"]), pin_charge(tables["still"]),
+                                       AT, step)
+    except measure.MeasureError as error:
+        raise spice.BenchError(f"tuning pin at band {band}, {vtune:.3f} V: {error}") from error
+
+
+def pin_capacitance(corner, band, vtune, folder, step=0.02, record=PIN):
+    """Capacitance (F) of the QVCO's tuning pin at one lock point, the core oscillating."""
+    return pin_of(simulate(corner, band, vtune, folder, step, record), band, vtune, step)
+
+
+def step_run(corner, band, vtune, folder, step, record):
+    tables = simulate(corner, band, vtune, folder, step, record)
+    runs = {name: measure.edges(table[:, 0], table[:, 1]) for name, table in tables.items()}
     try:
         time, extra = measure.extra_phase(runs["stepped"], runs["still"], AT)
         kv, share, tau = measure.tuning_response(time, extra, AT, step)
@@ -72,7 +94,8 @@ def step_run(corner, band, vtune, folder, step, record):
         raise
     except measure.MeasureError as error:
         raise spice.BenchError(f"tuning step at band {band}, {vtune:.3f} V: {error}") from error
-    return dict(kv=kv, share=share, tau=tau, f0=float(f0))
+    return dict(kv=kv, share=share, tau=tau, f0=float(f0),
+                pin_cap=pin_of(tables, band, vtune, step))
 
 
 # ==============================================================================
@@ -86,6 +109,7 @@ def main(band, vtune):
     spice.figure("share", found["share"])
     spice.figure("tau_ns", found["tau"] * 1e9)
     spice.figure("f0_mhz", found["f0"] / 1e6, digits=7)
+    spice.figure("pin_pf", found["pin_cap"] * 1e12)
     spice.cpu_figure()
 
 

@@ -91,7 +91,9 @@ single runs on commit f3b7cd3.
      - 9.5 min
      - 9.4 min
      - 11.7 min
-     - settled Kv on four bands, tuning step and the loop model
+     - settled Kv on four bands, tuning step and the loop model. Two pin
+       runs came later, and single runs with them took 11.9 to 14.1 min,
+       nine at once on eight cores (model notes, Section 8)
    * - model_spur
      - 3 min
      - 2.7 min
@@ -103,7 +105,8 @@ single runs on commit f3b7cd3.
      - 3.6 min
      - 3.3 min
      - 4.0 min
-     - 30 cycles near lock
+     - 30 cycles near lock. A pin run came later, and single runs with it
+       took 3.6 to 5.3 min, nine at once on eight cores
    * - pfd
      - 2 min
      - 2.8 min

@@ -491,9 +491,10 @@ met on the way and its cover.
      - The wiring lowers the settled Kv to 47.5 to 82.2 MHz/V, and the
        crossover at ss to 0.991 MHz, under the bandwidth row.
      - serious
-     - R 10% higher, C1 and C2 10% lower, the same time constants.
-     - Rows bandwidth (1.079 to 1.867 MHz) and phase_margin (at least
-       59.79 deg), model bench on the extraction (model notes, Section 6.1).
+     - The filter re-centred on the drawn core's Kv, now with the sizes of
+       L5.
+     - Row bandwidth, model bench on the extraction (model notes,
+       Section 6).
    * - L3
      - The drawn bank's bits are not exactly binary, so one share of a code
        missed the model's check band by up to 13.5% of its span.
@@ -506,6 +507,12 @@ met on the way and its cover.
      - moderate
      - Each is two parallel caps of 56.6 um, in the schematic and the layout.
      - drc of signoff/qvco_core.toml, zero violations.
+   * - L5
+     - The oscillating core's tuning pin, 2.5 to 3.0 pF, sits across C2
+       and lowers the margin to 49.1 deg at ss.
+     - serious
+     - The model reads the pin. C2 0.5 pF, C1 48 pF, R 10.1 kohm.
+     - phase_margin 58.94 to 60.32 deg (model notes, Section 6).
 
 8. Findings at the LO outputs
 =============================

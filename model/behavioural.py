@@ -41,6 +41,7 @@ LIMITS = {
     "tune_a2":         (-1.0, 1.0),
     "tune_share":      (-2.0, 4.0),
     "tune_tau":        (1e-12, 1e-5),
+    "pin_cap":         (0.0, 1e-10),
     "t_start":         (1e-12, 1e-5),
     "start_shift":     (-0.1, 0.1),
     "start_tau":       (1e-12, 1e-3),
@@ -141,13 +142,18 @@ def lock_voltage(tune, band, target, window=(0.5, 2.0)):
 
 
 def tuning_dynamics(response):
-    """tune_share and tune_tau of a tuning response dict (share, tau); none when it is None."""
+    """tune_share, tune_tau and pin_cap of a tuning response dict (share, tau, pin_cap).
+
+    None gives none of them.
+    """
     if response is None:
         return {}
     try:
-        return {"tune_share": float(response["share"]), "tune_tau": float(response["tau"])}
+        return {"tune_share": float(response["share"]), "tune_tau": float(response["tau"]),
+                "pin_cap": float(response["pin_cap"])}
     except (KeyError, TypeError, ValueError) as error:
-        raise ModelError(f"the tuning response {response!r} holds no share and tau") from error
+        raise ModelError(f"the tuning response {response!r} holds no share, tau and "
+                         f"pin_cap") from error
 
 
 # ==============================================================================
@@ -422,7 +428,7 @@ def step_response(plan, filter_rc, icp, start_error, first_rise, stop, folder, n
 # Typical values of the parameters that a run does not measure (see the notes)
 DEFAULTS = {
     "tune_a0": 0.07, "tune_ab": 0.0, "tune_a1": 0.0, "tune_abv": 0.0, "tune_a2": 0.0,
-    "tune_share": 1.0, "tune_tau": 1e-9,
+    "tune_share": 1.0, "tune_tau": 1e-9, "pin_cap": 2.77e-12,
     "t_start": 100e-9, "start_shift": 0.0, "start_tau": 100e-9,
     "sense_first": 1, "sense_alternate": 0,
     "div_latency": 1e-9, "div_delay": 400e-12, "dtc_offset": 100e-12, "dtc_lsb": 0.4e-12,

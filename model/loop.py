@@ -12,8 +12,10 @@ T2 = R C1 is meant. The open-loop gain is A(s) = Icp Kv(s) Z(s) / (N s) with
 Icp in A and Kv in Hz/V, because the 2 pi of the detector and of the
 oscillator cancel. The oscillator's tuning response gives
 Kv(s) = Kv (1 + s a tau) / (1 + s tau), with Kv the settled gain and a the
-share that acts at once. G = A / (1 + A) is the G of the noise budget, and
-N G the response of the output phase to the reference phase.
+share that acts at once. The oscillator's tuning pin is a capacitance in
+parallel with C2, so Z(s) takes C2 + Cpin in its place. G = A / (1 + A) is
+the G of the noise budget, and N G the response of the output phase to the
+reference phase.
 """
 
 from dataclasses import dataclass
@@ -103,15 +105,21 @@ class Loop:
     n: float
     share: float = 1.0                 # of the gain that acts at once
     tau: float = 0.0                   # of the rest, s
+    pin: float = 0.0                   # oscillator's tuning pin, F
 
     def __post_init__(self):
         _positive(icp=self.icp, kv=self.kv, n=self.n)
-        for name, value in (("share", self.share), ("tau", self.tau)):
+        for name, value in (("share", self.share), ("tau", self.tau), ("pin", self.pin)):
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
                     or not np.isfinite(value):
                 raise LoopError(f"{name} must be a finite number, not {value!r}")
-        if self.tau < 0:
-            raise LoopError(f"tau must not be negative, not {self.tau!r}")
+        if self.tau < 0 or self.pin < 0:
+            raise LoopError(f"tau and pin must not be negative, not {self.tau!r}, {self.pin!r}")
+
+    @property
+    def load(self):
+        """The filter with the tuning pin across C2."""
+        return Filter(r=self.filter.r, c1=self.filter.c1, c2=self.filter.c2 + self.pin)
 
     def tuning_gain(self, f):
         """Kv(f), the oscillator's gain with its tuning response."""
@@ -121,7 +129,7 @@ class Loop:
     def open_loop(self, f):
         """A(f), the open-loop gain."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return self.icp * self.tuning_gain(f) * self.filter.impedance(f) / (self.n * s)
+        return self.icp * self.tuning_gain(f) * self.load.impedance(f) / (self.n * s)
 
     def transfer(self, f):
         """G(f) = A / (1 + A)."""
@@ -165,7 +173,7 @@ class Loop:
     # --------------------------------------------------------------------------
 
     def _scale(self):
-        return 1 / (2 * np.pi * np.sqrt(self.filter.t1 * self.filter.t2))
+        return 1 / (2 * np.pi * np.sqrt(self.load.t1 * self.load.t2))
 
     def _bracket(self, excess, start=None):
         """Log frequencies either side of the first fall of excess through zero."""

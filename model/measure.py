@@ -283,3 +283,40 @@ def tuning_response(time, extra, at, step, spans=4.0, misfit=0.02):
     if kv <= 0:
         raise MeasureError(f"the settled gain {kv:.3g} Hz/V is not positive")
     return float(kv), float(share), tau
+
+
+# ==============================================================================
+# Tuning pin
+# ==============================================================================
+
+def charge(t, i):
+    """Running integral of a current (C), from the first point."""
+    t, i = _trace(t, i)
+    return t, np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+
+
+def pin_capacitance(stepped, still, at, step, settle=0.5, spread=0.05):
+    """Capacitance (F) of a pin from its charge with and without a voltage step at at.
+
+    stepped and still are (time, running charge) pairs. The step's charge is
+    their difference after at, which leaves out what the pin draws while the
+    circuit drifts from its start. It is read as the mean over the last
+    settle of the record, over which it must stay within spread of that mean.
+    """
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError("the step must be a finite voltage other than zero")
+    runs = [_trace(*run) for run in (stepped, still)]
+    end = min(run[0][-1] for run in runs)
+    if not all(run[0][0] < at for run in runs) or end <= at:
+        raise MeasureError("the pin currents do not span the step")
+    grid = np.linspace(at, end, 400)
+    extra = np.interp(grid, *runs[0]) - np.interp(grid, *runs[1])
+    extra -= extra[0]
+    tail = extra[grid >= end - settle * (end - at)]
+    mean = float(np.mean(tail))
+    if mean / step <= 0:
+        raise MeasureError(f"the step drew {mean:.3g} C, not a charge of its own sign")
+    if np.max(np.abs(tail - mean)) > spread * abs(mean):
+        raise MeasureError(f"the pin charge moves by {np.ptp(tail) / abs(mean):.1%} "
+                           f"over the end of the record")
+    return mean / step

@@ -26,6 +26,11 @@ module qvco_phase(vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq
     parameter real tune_tau    = 1e-9 from (0:inf);
 
     // ==========================================================================
+    // Tuning pin, as measured on the core oscillating
+    // ==========================================================================
+    parameter real pin_cap     = 0.0 from [0:inf);
+
+    // ==========================================================================
     // Start after enable
     // ==========================================================================
     parameter real t_start     = 100e-9 from (0:inf);
@@ -43,6 +48,7 @@ module qvco_phase(vtune, b0, b1, b2, b3, b4, enable, run, count, threshold, freq
         // tau dv_slow/dt = v - v_slow, and the curve sees a v + (1 - a) v_slow
         I(slow) <+ 1e-6 * (V(slow) - V(vtune) + tune_tau * ddt(V(slow)));
         tune = tune_share * V(vtune) + (1.0 - tune_share) * V(slow);
+        I(vtune) <+ pin_cap * ddt(V(vtune));
 
         band = V(b0) + 2.0 * V(b1) + 4.0 * V(b2) + 8.0 * V(b3) + 16.0 * V(b4);
         inverse = tune_a0 + tune_ab * band + (tune_a1 + tune_abv * band) * tune

@@ -9,7 +9,7 @@
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + divided early sequence tune_low tune_high vtune freq
 + params: tune_a0=0.07 tune_ab=0 tune_a1=0 tune_abv=0 tune_a2=0
-+ tune_share=1 tune_tau=1n
++ tune_share=1 tune_tau=1n pin_cap=0
 + t_start=100n start_shift=0 start_tau=100n sense_first=1 sense_alternate=0
 + div_latency=1n div_delay=400p dtc_offset=100p dtc_lsb=0.4p dtc_inl=0
 + dtc_inl_periods=1 icp_unit=62.5u pump_mismatch=0 leak=0 pfd_reset=600p
@@ -50,7 +50,7 @@ Ain_levels [band0 band1 band2 band3 band4 qvco_enable preset icp0 icp1 icp2
 
 .model qvco qvco_phase tune_a0={tune_a0} tune_ab={tune_ab} tune_a1={tune_a1}
 +                      tune_abv={tune_abv} tune_a2={tune_a2} tune_share={tune_share}
-+                      tune_tau={tune_tau} t_start={t_start}
++                      tune_tau={tune_tau} pin_cap={pin_cap} t_start={t_start}
 +                      start_shift={start_shift} start_tau={start_tau} edge_step={edge_step}
 Nqvco vtune b0 b1 b2 b3 b4 qvco_on run count threshold freq qvco
 

@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import behavioural  # noqa: E402
+from model import behavioural, measure  # noqa: E402
 from model.behavioural import ModelError, Transient  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -237,10 +237,31 @@ def test_oscillator_follows_its_tuning_response(tmp_path, share, tau):
 
 def test_tuning_dynamics_of_a_response():
     assert behavioural.tuning_dynamics(None) == {}
-    assert behavioural.tuning_dynamics({"kv": 70e6, "share": 0.6, "tau": 5e-9, "f0": 3.8e9}) \
-        == {"tune_share": 0.6, "tune_tau": 5e-9}
+    assert behavioural.tuning_dynamics({"kv": 70e6, "share": 0.6, "tau": 5e-9, "f0": 3.8e9,
+                                        "pin_cap": 2.7e-12}) \
+        == {"tune_share": 0.6, "tune_tau": 5e-9, "pin_cap": 2.7e-12}
     with pytest.raises(ModelError):
         behavioural.tuning_dynamics({"kv": 70e6})
+    with pytest.raises(ModelError):
+        behavioural.tuning_dynamics({"kv": 70e6, "share": 0.6, "tau": 5e-9})
+
+
+def test_oscillator_draws_the_charge_of_its_pin(tmp_path):
+    """The 20 mV step at 20 ns draws pin_cap times 20 mV more from the vtune source."""
+    drawn = {}
+    for pin in (0.0, 2.7e-12):
+        folder = tmp_path / f"pin{pin:g}"
+        folder.mkdir()
+        values = dict(behavioural.DEFAULTS, tune_a0=0.0701, tune_a1=-0.0026, tune_a2=0.0001,
+                      t_start=1e-9, pin_cap=pin)
+        shutil.copyfile(behavioural.SUBCIRCUIT, folder / behavioural.SUBCIRCUIT.name)
+        behavioural.run(CASES / "behavioural_tuning.cir", folder,
+                        {"params.cir": behavioural.parameters(**values)})
+        table = np.loadtxt(folder / "pin.txt")
+        time, charge = measure.charge(table[:, 0], table[:, 1])
+        drawn[pin] = np.interp(20.5e-9, time, charge) - np.interp(19.9e-9, time, charge)
+    # the source's current counts into its positive node, so a rising vtune draws a negative one
+    assert drawn[0.0] - drawn[2.7e-12] == pytest.approx(2.7e-12 * 0.02, rel=0.01)
 
 
 def linear_response(plan, filter_rc, icp, start_error, edges, n):
@@ -270,8 +291,10 @@ def test_phase_step_follows_linear_loop(tmp_path):
     transient, _ = behavioural.step_response(plan, filter_rc, 500e-6, 300e-12, 2e-9, 1.5e-6,
                                              tmp_path, n=n)
     assert transient.errors[0] == pytest.approx(300e-12, abs=2e-12)
+    # the oscillator's pin lies across C2
+    loaded = (filter_rc[0], filter_rc[1], filter_rc[2] + behavioural.DEFAULTS["pin_cap"])
     linear = Transient(transient.edges,
-                       linear_response(plan, filter_rc, 500e-6, transient.errors[0],
+                       linear_response(plan, loaded, 500e-6, transient.errors[0],
                                        transient.edges, n))
     assert behavioural.agreement_pct(transient, linear) < 10.0
 
@@ -286,7 +309,8 @@ def test_standby_keeps_lock_and_wakes_aligned(tmp_path):
     assert case["up_in_standby"] == 0
     assert abs(case["first_edge_ps"]) < 1e12 / standby.TARGET
 
-    # The leak drains both capacitors, and the share from C1 drops across R.
-    c1, c2, r = 49.1e-12, 3.26e-12, 8.67e3
+    # The leak drains both capacitors and the pin, and the share from C1 drops across R.
+    c1, r = 49.1e-12, 8.67e3
+    c2 = 3.26e-12 + behavioural.DEFAULTS["pin_cap"]
     droop = 1e3 * 500e-9 * (2e-6 / (c1 + c2) + r * (c1 / (c1 + c2)) ** 2)
     assert case["droop_mv"] == pytest.approx(droop, rel=0.05)

@@ -2,6 +2,7 @@
 # test_closed_loop.py      filter values, edges and the ten-cycle start
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -53,9 +54,9 @@ def test_filter_values_of_a_known_netlist(tmp_path):
 
 def test_filter_values_of_the_design_match_its_netlist():
     values = closed_loop.filter_values()
-    assert values["C1"] == pytest.approx(4 * cmim(85.0, 85.0) + 25e-15, rel=1e-9)
-    assert values["C2"] == pytest.approx(cmim(43.8, 43.8), rel=1e-9)
-    assert values["R"] == pytest.approx(260 * 75.5 / 2, rel=1e-9)
+    assert values["C1"] == pytest.approx(6 * cmim(73.0, 73.0) + 25e-15, rel=1e-9)
+    assert values["C2"] == pytest.approx(cmim(18.3, 18.3), rel=1e-9)
+    assert values["R"] == pytest.approx(260 * 77.9 / 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("garbled", [
@@ -148,6 +149,9 @@ def test_frequency_error_refuses_a_flat_wave():
 # Filter start of the ten cycles
 # ==============================================================================
 
+PIN = 2.8e-12
+
+
 def reading(level, kv=70e6, lock=1.30, offset=0.0, started=0.0):
     return {"vtune": level, "frequency": 3.7875e9 + kv * (level - lock), "offset": offset,
             "mid_drift": 0.0, "start": {"vtune": level + started, "mid": level}}
@@ -155,21 +159,21 @@ def reading(level, kv=70e6, lock=1.30, offset=0.0, started=0.0):
 
 def test_next_start_lands_on_a_linear_curve_with_its_own_slope():
     readings = [reading(1.40), reading(1.35)]
-    start = closed_loop.next_start(readings, 3.7875e9, kv=35e6)
+    start = closed_loop.next_start(readings, 3.7875e9, kv=35e6, pin=PIN)
     assert start["mid"] == pytest.approx(1.30, abs=1e-9)
     assert start["vtune"] == pytest.approx(1.30, abs=1e-9)
 
 
 def test_next_start_steps_by_kv_from_one_run():
-    start = closed_loop.next_start([reading(1.35)], 3.7875e9, kv=35e6)
+    start = closed_loop.next_start([reading(1.35)], 3.7875e9, kv=35e6, pin=PIN)
     assert start["mid"] == pytest.approx(1.35 - 0.05 * 70 / 35, abs=1e-9)
-    below = closed_loop.next_start([reading(1.25)], 3.7875e9, kv=35e6)
+    below = closed_loop.next_start([reading(1.25)], 3.7875e9, kv=35e6, pin=PIN)
     assert below["mid"] == pytest.approx(1.25 + 0.05 * 70 / 35, abs=1e-9)
 
 
 def test_next_start_takes_kv_for_runs_too_close_for_a_secant():
     readings = [reading(1.305, kv=90e6), reading(1.3005, kv=90e6)]
-    start = closed_loop.next_start(readings, 3.7875e9, kv=60e6)
+    start = closed_loop.next_start(readings, 3.7875e9, kv=60e6, pin=PIN)
     assert start["mid"] == pytest.approx(1.3005 - 0.0005 * 90 / 60, abs=1e-9)
 
 
@@ -177,23 +181,34 @@ def test_next_start_cancels_the_end_offset_through_the_secant():
     # the end offset is 0.6 of the start offset plus a 40 mV lift
     readings = [reading(1.30, offset=0.040, started=0.0),
                 reading(1.30, offset=0.040 - 0.6 * 0.050, started=-0.050)]
-    start = closed_loop.next_start(readings, 3.7875e9, kv=70e6)
+    start = closed_loop.next_start(readings, 3.7875e9, kv=70e6, pin=PIN)
     assert start["vtune"] - start["mid"] == pytest.approx(-0.040 / 0.6, abs=1e-9)
 
 
+def test_next_start_takes_the_first_offset_through_the_filter_with_the_pin():
+    # 16 ns runs lifted for 2 ns: the end offset is what survives of the start offset
+    parts = closed_loop.filter_values()
+    shunt = parts["C2"] + PIN
+    kept = math.exp(-14e-9 / (parts["R"] * parts["C1"] * shunt / (parts["C1"] + shunt)))
+    start = closed_loop.next_start([reading(1.30, offset=0.040)], 3.7875e9, kv=70e6, pin=PIN)
+    assert start["vtune"] - start["mid"] == pytest.approx(-0.040 / kept, rel=1e-9)
+    bare = closed_loop.next_start([reading(1.30, offset=0.040)], 3.7875e9, kv=70e6, pin=0.0)
+    assert bare["vtune"] - bare["mid"] < 3 * (start["vtune"] - start["mid"])
+
+
 def test_next_start_moves_vtune_below_mid_after_a_lift():
-    start = closed_loop.next_start([reading(1.30, offset=0.040)], 3.7875e9, kv=70e6)
+    start = closed_loop.next_start([reading(1.30, offset=0.040)], 3.7875e9, kv=70e6, pin=PIN)
     assert start["vtune"] < start["mid"] - 0.040
-    lowered = closed_loop.next_start([reading(1.30, offset=-0.010)], 3.7875e9, kv=70e6)
+    lowered = closed_loop.next_start([reading(1.30, offset=-0.010)], 3.7875e9, kv=70e6, pin=PIN)
     assert lowered["vtune"] > lowered["mid"]
 
 
 def test_next_start_refuses_a_falling_curve_and_a_level_outside_the_window():
     falling = [reading(1.40, kv=-70e6), reading(1.35, kv=-70e6)]
     with pytest.raises(spice.BenchError):
-        closed_loop.next_start(falling, 3.7875e9, kv=70e6)
+        closed_loop.next_start(falling, 3.7875e9, kv=70e6, pin=PIN)
     with pytest.raises(spice.BenchError):
-        closed_loop.next_start([reading(1.30, lock=2.2)], 3.7875e9, kv=70e6)
+        closed_loop.next_start([reading(1.30, lock=2.2)], 3.7875e9, kv=70e6, pin=PIN)
 
 
 def test_settled_frequency_adds_the_rest_of_a_geometric_approach():
@@ -227,7 +242,7 @@ def test_agreement_reads_the_model_against_a_transient(tmp_path):
                             vtune_lock=1.25, divider_delay=450e-12, dtc_lsb=0.43e-12,
                             dtc_offset=120e-12, gain=2456)
     parts = closed_loop.filter_values()
-    pump, response = 480e-6, {"share": 0.6, "tau": 5e-9}
+    pump, response = 480e-6, {"share": 0.6, "tau": 5e-9, "pin_cap": 2.8e-12}
     model, _ = behavioural.step_response(plan, (parts["R"], parts["C1"], parts["C2"]), pump,
                                          520e-12, loop.REFERENCE.first_rise, 0.6e-6,
                                          tmp_path / "first", n=closed_loop.N, vtune_start=1.2,

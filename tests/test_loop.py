@@ -92,6 +92,35 @@ def test_margin_falls_either_side_of_the_design_point():
 
 
 # ==============================================================================
+# Tuning pin
+# ==============================================================================
+
+def test_pin_adds_to_c2():
+    design = loop.Filter(r=10e3, c1=40e-12, c2=1e-12)
+    loaded = loop.Loop(design, icp=500e-6, kv=60e6, n=30.0, pin=2e-12)
+    wider = loop.Loop(loop.Filter(r=10e3, c1=40e-12, c2=3e-12), icp=500e-6, kv=60e6, n=30.0)
+    for f in (1e5, 1.5e6, 2e7):
+        assert loaded.open_loop(f) == pytest.approx(wider.open_loop(f), rel=1e-12)
+
+
+@pytest.mark.parametrize("kv, bare, pinned", [(47.5e6, 61.20, 52.55), (82.2e6, 61.40, 50.26)])
+def test_pin_of_the_size_of_c2_costs_ten_degrees(kv, bare, pinned):
+    # 9.79 kohm, 43.5 pF and 2.88 pF at 488 uA and N = 30.3, with a 2.76 pF pin
+    design = loop.Filter(r=9.79e3, c1=43.5e-12, c2=2.88e-12)
+    plain = loop.Loop(design, icp=488e-6, kv=kv, n=30.3)
+    loaded = loop.Loop(design, icp=488e-6, kv=kv, n=30.3, pin=2.76e-12)
+    assert plain.phase_margin() == pytest.approx(bare, abs=0.01)
+    assert loaded.phase_margin() == pytest.approx(pinned, abs=0.01)
+    assert loaded.crossover() < plain.crossover()
+
+
+@pytest.mark.parametrize("pin", [-1e-12, float("nan"), "2p", True])
+def test_loop_refuses_a_garbled_pin(pin):
+    with pytest.raises(LoopError):
+        loop.Loop(loop.design(**PLAN), icp=PLAN["icp"], kv=PLAN["kv"], n=PLAN["n"], pin=pin)
+
+
+# ==============================================================================
 # Tuning response
 # ==============================================================================
 

@@ -253,3 +253,62 @@ def test_a_flat_waveform_has_no_frequency():
 def test_no_phase_is_empty():
     with pytest.raises(MeasureError):
         measure.quadrature_error_deg([])
+
+
+# ==============================================================================
+# Tuning pin
+# ==============================================================================
+
+def pin_runs(capacitance, step, tau=0.3e-9, record=6e-9, points=(3001, 2203)):
+    """Pin charges of a stepped and a still run on different time grids, with a start-up drift."""
+    runs = []
+    for size, stepped in zip(points, (True, False)):
+        t = np.linspace(0, AT + record, size)
+        i = -80e-6 * np.exp(-t / 2e-9)
+        if stepped:
+            u = np.clip(t - AT, 0, None)
+            i = i + (t > AT) * capacitance * step / tau * np.exp(-u / tau)
+        runs.append(measure.charge(t, i))
+    return runs
+
+
+@pytest.mark.parametrize("step", [0.02, -0.05])
+@pytest.mark.parametrize("capacitance", [2.7e-12, 0.8e-12])
+def test_pin_capacitance_of_a_known_step(step, capacitance):
+    stepped, still = pin_runs(capacitance, step)
+    assert measure.pin_capacitance(stepped, still, AT, step) \
+        == pytest.approx(capacitance, rel=0.01)
+
+
+def test_pin_capacitance_takes_the_still_run_out():
+    stepped, still = pin_runs(2.7e-12, 0.02)
+    quiet = (still[0], np.zeros_like(still[1]))
+    assert measure.pin_capacitance(stepped, quiet, AT, 0.02) < 0.9 * 2.7e-12
+
+
+def test_pin_capacitance_refuses_a_charge_still_moving():
+    stepped, still = pin_runs(2.7e-12, 0.02, tau=3e-9)
+    with pytest.raises(MeasureError):
+        measure.pin_capacitance(stepped, still, AT, 0.02)
+
+
+def test_pin_capacitance_refuses_garbled_runs():
+    stepped, still = pin_runs(2.7e-12, 0.02)
+    with pytest.raises(MeasureError):
+        measure.pin_capacitance(stepped, still, AT, -0.02)
+    with pytest.raises(MeasureError):
+        measure.pin_capacitance(stepped, still, AT + 10e-9, 0.02)
+    broken = (stepped[0], stepped[1].copy())
+    broken[1][100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.pin_capacitance(broken, still, AT, 0.02)
+
+
+def test_charge_of_a_known_current():
+    t = np.linspace(0, 4e-9, 41)
+    # 2 mA falling 0.5 mA a nanosecond: 8 pC less 4 pC over 4 ns
+    time, q = measure.charge(t, 2e-3 - 0.5e6 * t)
+    assert q[-1] == pytest.approx(4e-12, rel=1e-9)
+    assert q[20] == pytest.approx(4e-12 - 1e-12, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.charge(t[::-1], np.ones_like(t))

@@ -64,14 +64,14 @@ ended with SIGNOFF PASS in the same run.
 | lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | -17.05 | -14.97 | -13.20 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
 | power (loop.power_mw) | extraction | at most 90 mW | 49.9 | 39.1 | 62.2 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
 | agreement (loop.agreement_pct) | model and settling run | at most 20% | 12.78 | 7.07 | 11.87 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
-| bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.208 to 1.719 | 1.079 to 1.677 | 1.238 to 1.867 | met |
-| phase_margin (model.phase_margin_deg) | model | at least 55 deg | 61.27 | 60.51 | 59.79 | met |
-| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.82 | 0.94 | 0.89 | met, and the 1.2 ps stretch |
-| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.56 | -38.95 | -39.13 | met |
-| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -40.48 | -38.99 | -38.92 | met |
+| bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.215 to 1.742 | 1.092 to 1.698 | 1.245 to 1.886 | met; single runs on the working tree on top of commit f4ff792 |
+| phase_margin (model.phase_margin_deg), with the tuning pin | model | at least 55 deg | 59.64 | 58.94 | 60.33 | met; single runs on the working tree on top of commit f4ff792 |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.81 | 0.94 | 0.88 | met, and the 1.2 ps stretch; single runs on the working tree on top of commit f4ff792 |
+| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.70 | -39.09 | -39.32 | met; single runs on the working tree on top of commit f4ff792 |
+| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -41.24 | -39.67 | -39.75 | met; single runs on the working tree on top of commit f4ff792 |
 | dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 449.8 | 583.2 | 335.6 | met |
-| ref_spur (refspur.spur_dbc) | model and extraction | at most -42 dBc | -75.15 | -66.64 | -81.85 | met, and the -45 dBc stretch |
-| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 1.914 | 2.170 | 2.530 | met |
+| ref_spur (refspur.spur_dbc) | model and extraction | at most -42 dBc | -75.61 | -67.20 | -82.51 | met, and the -45 dBc stretch; single runs on the working tree on top of commit f4ff792 |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 2.042 | 2.298 | 2.082 | met; single runs on the working tree on top of commit f4ff792 |
 | logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
 | logic_checks (logic.checks) | RTL and model | at least 1 | 168 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
@@ -93,12 +93,13 @@ bias nodes settle within a few nanoseconds of a vtune step. It is drawn with the
 PCells by layout/qvco_core.py (616.6 by 383.6 um, doc/plots/qvco_core_layout.png), and
 passes the kit's DRC and LVS in the sign-off tool. Its settled Kv on the extraction, each
 level read from its own operating point, lies within 47.5 to 82.2 MHz/V over every lock
-point at the three corners (model bench), and the loop filter is centred on it (R 9.79
-kohm, C1 43.5 pF, C2 2.88 pF). icp is code 4 on every band, the reset table of the logic, which
+point at the three corners (model bench). The QVCO's tuning pin, 2.5 to 3.0 pF with the
+core oscillating, lies across C2, and the loop filter is centred on that Kv with the pin
+counted (R 10.1 kohm, C1 48 pF, C2 0.5 pF). icp is code 4 on every band, the reset table of the logic, which
 the model reads from the RTL. The ten cycles of the loop bench run on the specification's
 125 MHz reference, with the filter level found by free runs of the whole deck. The
-settling run carries the QVCO's tuning response (instant share and time constant from a
-20 mV vtune step on transistors). The lock rows had missed on a
+settling run carries the QVCO's tuning response (instant share, time constant and the
+pin's capacitance from a 20 mV vtune step on transistors). The lock rows had missed on a
 static offset of -11 to -21 ps, which came from the feedback path and not from the pump: the
 DTC's output edge was slower than the reference's, and the PFD's flip-flop fired sooner on a
 clock pulse that ended inside its reset. The DTC now has a stronger output stage and the

@@ -12,13 +12,13 @@ The curve is the settled one, and u carries the oscillator's tuning response. A 
 
     u = a v + (1 - a) v_slow,    tau dv_slow/dt = v - v_slow
 
-v_slow is an internal node of the module, at v in the operating point. With tune_share = 1 (the default of the subcircuit) the oscillator follows vtune at once, as before. The frequency is held at zero until t_start after qvco_enable rises, and is scaled by 1 + start_shift exp(-t / start_tau) after that, with t the time since the start. The module integrates the frequency into a count node of 1 V a cycle (1 pF charged by 1 mA a GHz) while the divider runs. The count holds the cycles still to go. Each divided edge that opens a count latches P and adds 16 + P cycles to it, and the feedback edge (divided) rises when the count falls to the threshold below.
+v_slow is an internal node of the module, at v in the operating point. With tune_share = 1 (the default of the subcircuit) the oscillator follows vtune at once. The module draws pin_cap dv/dt from vtune, the capacitance of the QVCO's tuning pin with the core oscillating. The frequency is held at zero until t_start after qvco_enable rises, and is scaled by 1 + start_shift exp(-t / start_tau) after that, with t the time since the start. The module integrates the frequency into a count node of 1 V a cycle (1 pF charged by 1 mA a GHz) while the divider runs. The count holds the cycles still to go. Each divided edge that opens a count latches P and adds 16 + P cycles to it, and the feedback edge (divided) rises when the count falls to the threshold below.
 
     threshold = -f (div_delay + dtc_offset + dtc_lsb code + dtc_inl sin(2 pi dtc_inl_periods code / 1024))
 
 The DTC and the divider's own delay are therefore a shift of the threshold by their delay times the frequency. The P that a count reads is the one present at the feedback edge that opens it, and the DTC code is read continuously, so a code that the logic changes on the falling reference edge acts on the next edge.
 
-The PFD is two d_dff clocked by ref and divided, cleared through a d_buffer of pfd_reset once both are high, and held clear while loop_enable is low. The pump sources Icp (1 + m/2) while up is high and sinks Icp (1 - m/2) while dn is high, with Icp = icp_unit (4 + icp) and m the pump mismatch. A constant current leak leaves vtune at all times, and preset ties vtune to vpreset through r_preset. The filter is C2 on vtune, and R in series with C1 across it. The window comparators compare vtune with tune_low_v and tune_high_v.
+The PFD is two d_dff clocked by ref and divided, cleared through a d_buffer of pfd_reset once both are high, and held clear while loop_enable is low. The pump sources Icp (1 + m/2) while up is high and sinks Icp (1 - m/2) while dn is high, with Icp = icp_unit (4 + icp) and m the pump mismatch. A constant current leak leaves vtune at all times, and preset ties vtune to vpreset through r_preset. The filter is C2 on vtune, and R in series with C1 across it, beside the oscillator's pin. The window comparators compare vtune with tune_low_v and tune_high_v.
 
 The arbiter is a d_dff clocked by up through a binary delay bank of four trim_step stages set by trim. Its data is dn through a fixed delay of trim_fixed steps plus arb_offset, through the same four gate pairs, so the gate delays cancel. early is therefore 1 when the feedback edge leads the reference edge by more than (trim - trim_fixed) trim_step - arb_offset. The sense is sense_first at the first start and flips at each later start when sense_alternate is 1. sequence reads the sense exclusive-or swap, because the buffer samples the swapped Q, and stays 0 until t_start after qvco_enable rises.
 
@@ -51,7 +51,7 @@ The parameters, their units and what each is measured from are given in the foll
 | Parameter | Unit | Measured from |
 |---|---|---|
 | tune_a0 ... tune_a2 | 1/GHz^2 | QVCO plateau runs on transistors (standby bench: the band nearest 3.7875 GHz at 0.7, 1.25 and 1.8 V), fitted by behavioural.fit_tuning |
-| tune_share, tune_tau | 1, s | benches/tuning_step.py, one 20 mV step of vtune at a lock point on transistors (step_response takes them from its response argument); 1 and 1 ns by default, which is no lag |
+| tune_share, tune_tau, pin_cap | 1, s, F | benches/tuning_step.py, one 20 mV step of vtune at a lock point on transistors (step_response takes them from its response argument); 1 and 1 ns by default, which is no lag, and 2.77 pF, the pin that the model bench reads at tt on the 3.85 GHz searched band |
 | t_start | s | the QVCO bench's start window (3.6 ns from its operating point to a swing within 1%) |
 | start_shift, start_tau | 1, s | 0 in the standby bench, which takes the frequency after enable from plateau runs that start at enable |
 | div_latency, div_delay | s | 1 ns and 400 ps by default, the loop bench's divider delay in step_response |

@@ -44,7 +44,7 @@ Icarus is used because the Verilator shim of ngspice passes no plusargs, so a Ve
 
 ## 4. Behavioural oscillator and divider
 
-The behavioural oscillator and divider of the settling run emit only the divided edge, so the time step follows the reference. A node counts oscillator cycles (1 V a cycle): a current f(vtune) C charges 1 pF, with f a polynomial fitted to the oscillator's bench. Once a reference period, in a window after the rising edge of the reference source and before its falling edge, a current of (16 + P) C / span is taken off, with P read from the four p nets at vdd_cmos / 2. The window thus reads the P left on the falling edge before, which is the P that the transistor divider reads at the edge opening the count. Windows start in the second reference cycle, after the logic's first falling edge has set P. The divided edge is the count crossing f(vtune) x delay, shaped by tanh into a 1.2 V edge and driven through a kit sg13g2_buf_2. The count starts so that the first divided edge lands at start_phase. The tuning pin is loaded by 100 fF by default. These elements are ideal and stand in for the oscillator and divider in benches only.
+The behavioural oscillator and divider of the settling run emit only the divided edge, so the time step follows the reference. A node counts oscillator cycles (1 V a cycle): a current f(vtune) C charges 1 pF, with f a polynomial fitted to the oscillator's bench. Once a reference period, in a window after the rising edge of the reference source and before its falling edge, a current of (16 + P) C / span is taken off, with P read from the four p nets at vdd_cmos / 2. The window thus reads the P left on the falling edge before, which is the P that the transistor divider reads at the edge opening the count. Windows start in the second reference cycle, after the logic's first falling edge has set P. The divided edge is the count crossing f(vtune) x delay, shaped by tanh into a 1.2 V edge and driven through a kit sg13g2_buf_2. The count starts so that the first divided edge lands at start_phase. The tuning pin is loaded by the pin_cap of the tuning response, or by 2.77 pF without one, the pin that the model bench reads at tt. These elements are ideal and stand in for the oscillator and divider in benches only.
 
 The count current switches on and off exactly where two pulse sources start a ramp. ngspice meets a source's breakpoints exactly and takes a backward Euler step after each, which integrates a current that is constant over the step without error. The count of one window is then exact to 1e-6 cycles.
 
@@ -58,7 +58,7 @@ The parameters are listed below.
 | vtune_start | none | tuning voltage at time zero |
 | window | 2.0 to 2.6 ns | count window after the rising reference edge |
 | steepness | 30 a cycle | tanh slope, about 20 ps edges |
-| vtune_load | 100 fF | estimate of the oscillator's tuning pin |
+| vtune_load | 2.77 pF | the oscillator's tuning pin at tt, used when no tuning response is given |
 
 P must be settled across the window. The window must end inside the high half of the reference, and the divided edge must come before it, so the loop can carry a phase error of up to about 2 ns late and 5.5 ns early.
 

@@ -12,7 +12,7 @@ are listed below.
 |---|---|
 | QVCO plateaus at 1.25 V, bands 4 and 24, then the guessed band and its neighbours | the band nearest 3.7875 GHz at 1.25 V |
 | QVCO at 0.7, 1.25 and 1.8 V on that band, each level from its own operating point (oscillator.settled) | the settled f(vtune), a quadratic fit, the lock voltage and Kv there |
-| QVCO with a 20 mV vtune step at the lock voltage (tuning_step.response) | settled gain, the share that acts at once and the time constant tau of the rest |
+| QVCO with a 20 mV vtune step at the lock voltage (tuning_step.response) | settled gain, the share that acts at once, the time constant tau of the rest and the tuning pin's capacitance |
 | four-cell divider at 3.7875 GHz, P = 14, through 150 ohm | delay from the oscillator edge that ends a count to the div buffer input |
 | DTC at 125 MHz, codes 0 and 1023 alternating | step and code-0 delay, and from the step the gain register (gain / 4 codes an oscillator period) |
 | pump fed by the bias block, output held at 1.25 V (the model bench's pump deck) | mean of the up and down currents at icp code 4 |
@@ -25,7 +25,8 @@ The settling run has the bias block, DTC, PFD, pump and loop filter on
 transistors, the modulator in Icarus through d_cosim, and the behavioural
 oscillator and divider of benches/logic.py. The oscillator follows the settled
 curve, and sees the share of vtune that acts at once directly and the rest
-through a lag of tau, as the behavioural model does. The DTC is held disabled
+through a lag of tau, as the behavioural model does, and it loads vtune with
+the tuning pin's capacitance from the same step. The DTC is held disabled
 through the operating point and enabled 0.1 ns in (failure 5). The pump holds
 vtune at vpreset until the PFD and pump are enabled half a reference period
 after the modulator leaves reset. The first divided edge is placed 520 ps
@@ -226,7 +227,9 @@ most of it, and neither of them depends on the solver.
 ## 5. Refspur bench
 
 The refspur bench (benches/refspur.py) fits the band from plateaus at 0.7,
-1.25 and 1.8 V and measures the DTC step in two runs one after the other. Its
+1.25 and 1.8 V, measures the DTC step, and reads the tuning pin at the lock
+voltage with a 3 ns stepped and still pair (model notes, Section 3), one run
+after the other. The pin loads vtune in the settling deck. Its
 Kv is the plateau slope, read 0.75 ns after each step, which holds the share
 that acts at once and so stands for the gain at 125 MHz. It takes the divider
 delay as a fixed 0.5 ns (it moves the edges near lock by well under 0.1 ps),
@@ -240,8 +243,8 @@ bound of the spur in lock. After 30 reference cycles it takes the last ten
 whole cycles of vtune, which hold three whole periods of the 0.3 fraction as
 well, removes a straight line for the slow loop drift and reads the 125 MHz
 component. The spur is that ripple through the fitted Kv as narrowband FM.
-The 1 kohm and varactor pole at the oscillator's tuning pin, which would
-lower it, is left out.
+The pole of the 100 ohm and the varactor behind the oscillator's tuning pin,
+which would lower it, is left out.
 
 In refspur bench runs at tt (schematic) the spur read -74.24 dBc on commit
 6b557e9 and -73.63 dBc on commit a899909 (plateau Kv 69.78 MHz/V, ripple 695

@@ -14,7 +14,8 @@ The model bench (benches/loop_model.py, bench "model") measures the blocks that 
 | QVCO at 1.25 V on bands 4 and 24 | the QVCO benches' deck (benches/oscillator.py) | first guess of the bands in use |
 | QVCO settled at 0.6, 0.85, 1.1, 1.35, 1.6 and 1.9 V on one band | the same deck (oscillator.settled) | c(v), 1/f^2 of that band (Section 2) |
 | QVCO settled at 0.6 and 1.9 V on two more bands | the same deck | p(v), the share of a bank code, and the check of the model |
-| QVCO with a 20 mV step of vtune at one lock point, and without it | benches/tuning_step.cir | settled Kv, share acting at once and time constant (Section 3) |
+| QVCO with a 20 mV step of vtune, and without it, for 3 ns at the lock point of each channel end on its searched band | benches/tuning_step.cir | capacitance of the tuning pin (Section 3) |
+| QVCO with a 20 mV step of vtune at one lock point, and without it | benches/tuning_step.cir | settled Kv, share acting at once, time constant and the tuning pin (Section 3) |
 | QVCO with a lead kick and 8 charge kicks across the I tank | benches/model_kicks.cir | impulse sensitivity |
 | QVCO .noise at the balanced point | benches/model_tank_noise.cir | noise current across the I tank |
 
@@ -26,7 +27,7 @@ Every settled level starts from its own operating point and is read from 6 to 7 
 
 ## 2. Loop equations and lock points
 
-The filter is R in series with C1, both across C2, and the open-loop gain is A(s) = Icp Kv(s) Z(s) / (N s), with Kv(s) = Kv (1 + s a tau) / (1 + s tau) in Hz/V (Section 3). Kv is the settled gain, a the share of a vtune step that acts at once and tau the time constant of the rest. G = A / (1 + A). The bandwidth is the unity-gain crossover of A, as the design equation of the specification sets it, and the model prints the closed-loop -3 dB point and the peaking of G beside it.
+The filter is R in series with C1, both across C2, and the open-loop gain is A(s) = Icp Kv(s) Z(s) / (N s), with Kv(s) = Kv (1 + s a tau) / (1 + s tau) in Hz/V (Section 3). Kv is the settled gain, a the share of a vtune step that acts at once and tau the time constant of the rest. The QVCO's tuning pin is a capacitance Cpin across C2 (Section 6), so Z(s) takes C2 + Cpin in the place of C2. G = A / (1 + A). The bandwidth is the unity-gain crossover of A, as the design equation of the specification sets it, and the model prints the closed-loop -3 dB point and the peaking of G beside it.
 
 The bank and the varactor add capacitance to the tank, so 1/f^2 of band b at vtune v is c(v) + (b - s) p(v) (model/tuning.py). c(v) is a cubic spline (not-a-knot) through the six settled levels of the band s read in full, and p(v), the share of one code, is the straight line through the excess over c at the two window ends of the band beyond the channel end on that side, one for the codes on the side of 3.85 GHz and one for those on the side of 3.70 GHz. The settled gain follows as Kv = -f^3 (c'(v) + (b - s) p'(v)) / 2. A band between s and the band beyond 3.70 GHz checks the model. Its largest difference at the window ends is printed as bank_check_pct, in per cent of that band's span over the window, and a difference over 10% stops the bench. 10% of a span of 80 to 100 MHz moves a lock voltage by about 0.1 V.
 
@@ -34,7 +35,7 @@ The band search picks the band nearest the target at the preset voltage (1.25 V)
 
 The pump code of each lock point is the one the logic gives after reset. model/registers.py reads it from rtl/registers.sv and rtl/synth_ctrl.sv: icp_fixed while the control register's icp_by_band is clear, otherwise the entry of icp_table that band[4:2] selects. The reset state gives code 4 to every band, the same at every corner. The bench prints the table as icp_table_word, eight entries of 3 bits with entry 0 in the low bits, so code 4 in every entry reads 9586980.
 
-bandwidth_mhz is the crossover farthest outside 1.05 to 1.95 MHz over all these lock points, with the tuning response, or the one nearest an end when all lie inside. phase_margin_deg is the lowest margin over the same lock points, and phase_margin_no_response_deg the same without the tuning response. The channel ends alone are printed as bandwidth_ends_low_mhz and bandwidth_ends_high_mhz.
+Each lock point is judged twice, with the lowest and with the highest tuning pin read at the corner (pin_low_pf and pin_high_pf), because the pin is read at three lock points only. bandwidth_mhz is the crossover farthest outside 1.05 to 1.95 MHz over all these cases, with the tuning response, or the one nearest an end when all lie inside. phase_margin_deg is the lowest margin over the same cases, and phase_margin_no_response_deg the same without the tuning response. The channel ends alone are printed as bandwidth_ends_low_mhz and bandwidth_ends_high_mhz.
 
 ## 3. Tuning response
 
@@ -42,9 +43,11 @@ benches/tuning_step.py steps vtune by 20 mV over 50 ps, 4 ns after the start, on
 
     phi(u) = Kv dV (u - (1 - a) tau (1 - exp(-u / tau)))
 
-the integral of f - f0 = Kv dV (a + (1 - a) (1 - exp(-u / tau))), with u the time since the step (model/measure.py). The record after the step lasts 15 ns. A fit whose tau exceeds a quarter of the record is run again with a record of 60 ns, and fails there too if its tau exceeds 15 ns. A fit whose rms misfit exceeds 2% of the last extra phase fails. f0 is the still run's frequency over the last quarter of the record. The function tuning_step.response(corner, band, vtune, folder, step=0.02) gives kv, share, tau and f0, and other benches call it.
+the integral of f - f0 = Kv dV (a + (1 - a) (1 - exp(-u / tau))), with u the time since the step (model/measure.py). The record after the step lasts 15 ns. A fit whose tau exceeds a quarter of the record is run again with a record of 60 ns, and fails there too if its tau exceeds 15 ns. A fit whose rms misfit exceeds 2% of the last extra phase fails. f0 is the still run's frequency over the last quarter of the record. The function tuning_step.response(corner, band, vtune, folder, step=0.02) gives kv, share, tau, f0 and pin_cap, and other benches call it.
 
-The model bench runs the step at the lock point with the lowest margin without the response, applies its share and tau to every lock point, and prints tune_share, tune_tau_ns and tune_kv_mhz_v. The last is set against the bank model's Kv at that point. The Verilog-A oscillator carries the same response (behavioural notes, Section 1).
+The same two runs give the capacitance of the QVCO's tuning pin with the core oscillating. The charge that the vtune source delivers through its 10 ohm, less that of the fixture's 2 pF, is the charge into the pin. Its difference between the runs, which leaves out what the pin draws while the bias nodes settle from the start, is read as the mean over the last half of the record and divided by the step (model/measure.py). A charge that moves by more than 5% over that half fails. The charge settles within 1.5 ns of the step, with a small overshoot in the first nanosecond, so at loop frequencies the pin is a plain capacitance. tuning_step.pin_capacitance runs the same pair with a 3 ns record for the pin alone.
+
+The model bench reads the pin at the lock point of each channel end on its searched band, then runs the step at the lock point with the lowest margin without the response (with the higher of those two pins), and adds the pin that the step gives. It applies the step's share and tau to every lock point and prints tune_share, tune_tau_ns and tune_kv_mhz_v. The last is set against the bank model's Kv at that point. The Verilog-A oscillator carries the same response and the pin (behavioural notes, Section 1).
 
 ## 4. Fractional spur
 
@@ -61,7 +64,7 @@ The spectrum of the last 65536 cycles is read with a flat-top window. A line of 
 
 A 1 ps sine of the residue reads -38.3 dBc at 3.85 GHz before loop shaping (tests/test_model_spur.py, the case of the design review's finding R7).
 
-The planted fault tests/faults/model_dtc_bit7.patch aims at a short bench of the same script (bench "model_spur", `python3 benches/loop_model.py spur`). It runs the filter, pump, DTC and PFD decks as the model bench does and the spur model over the same channels, offsets and LMS starts, on three loops. Each takes the measured filter with Icp Kv set so that the crossover lands at 1.05, 1.5 and 1.95 MHz, since G depends on nothing else. The project row frac_spur_design holds its figure to the specification's frac_spur limit of -36 dBc.
+The planted fault tests/faults/model_dtc_bit7.patch aims at a short bench of the same script (bench "model_spur", `python3 benches/loop_model.py spur`). It runs the filter, pump, DTC and PFD decks as the model bench does and the spur model over the same channels, offsets and LMS starts, on three loops. Each takes the measured filter, without the QVCO's tuning pin, which that bench does not run, with Icp Kv set so that the crossover lands at 1.05, 1.5 and 1.95 MHz. The project row frac_spur_design holds its figure to the specification's frac_spur limit of -36 dBc.
 
 ## 5. Jitter estimate
 
@@ -72,7 +75,7 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 | QVCO | S_phi = 2 k_rms^2 S_i / (2 pi f)^2, with k the phase shift per coulomb of 8 kicks of 50 fC spread over the cycle, and S_i the noise current across one tank from .noise at the balanced point; the factor 2 counts both tanks | 1 - G |
 | Charge pump | .noise of the pump with both halves on, times the 0.6 ns on-time over the 8 ns period, over (Icp / 2 pi)^2, scaled with the icp code | N G |
 | Reference | crystal at -130 dBc/Hz at 1 kHz falling 20 dB a decade to a -150 dBc/Hz floor (the architecture, Section 5) | N G |
-| Filter resistor | 4kTR across the series branch, divided onto C2, through Kv | 1 - G |
+| Filter resistor | 4kTR across the series branch, divided onto C2 and the tuning pin, through Kv | 1 - G |
 | DTC residual | lines of the worst fractional-spur case inside 10 kHz to 30 MHz after G | G |
 | DTC and divider noise | the architecture's allowance of 0.4 ps, not simulated | none |
 
@@ -82,31 +85,34 @@ The specification's budget equation is printed by `make budget`, which reads the
 
 ## 6. Loop filter
 
-The loop gain at a lock point follows Icp R Kv / N, so the filter is centred on that product. The pump current is a voltage over an rppd in the bias block, so Icp R tracks over the corners. At code 4 it reads 4.098, 4.045 and 4.133 V at tt, ss and ff with the filter resistance read at the same corner, against the 4.34 V of the first design (500 uA on 8.67 kohm). The settled Kv over every lock point of the three corners spans 54.8 to 95.0 MHz/V (tt 61.2 to 95.0, ss 54.8 to 94.8, ff 57.8 to 91.8). These figures come from model bench runs of a copy of commit 7dddf8f that held the four-slice QVCO core as it stood just before commit 98e2419, which adds one 40 kohm rppd from each tail to vss for standby (Section 7.2 gives the runs on the landed core).
+The loop gain at a lock point follows Icp R Kv / N, so the filter is centred on that product. The pump current is a voltage over an rppd in the bias block, so Icp R tracks over the corners. At code 4 it reads 4.783, 4.722 and 4.823 V at tt, ss and ff with the filter resistance read at the same corner. The drawn core's settled Kv spans 47.5 to 82.2 MHz/V over every lock point of the three corners (tt 50.6 to 77.8, ss 47.5 to 78.3, ff 50.0 to 82.2).
 
-The filter is sized by loop.design for a crossover of 1.5 MHz and a margin of 62 degrees (eta = T2/T1 = 16.1) at the geometric centres, 4.089 V and 72.2 MHz/V, with N = 30.2 in the middle of the channel. Icp R enters as 472.4 uA on the 8.654 kohm that the first filter read at tt, because the drawn rppd of the filter moves with that of the bias block at every corner. The drawn sizes take the rppd at 260 ohm a square and the cap_cmim at 1.5 fF/um2, scaled by what the first filter read at tt against the same rule. The table gives the design, the devices and the filter as the model_filter deck reads it at each corner.
+The QVCO's tuning pin loads vtune with a capacitance of the size of a usual C2. Each core's varactor common node hangs on vtune through 100 ohm of rppd and carries the 1 pF cap_cmim from the other core's tail and the varactor slices. With the core oscillating, the pin reads 2.69 to 2.94 pF at tt, 2.90 to 3.01 pF at ss and 2.51 to 2.59 pF at ff over the three lock points that the model bench reads (Section 3). The shunt capacitance of the loop is therefore C2 + Cpin, most of it the pin's, and the third pole is set mainly by R and the pin.
+
+C2 is kept small and C1 large, so that T2/T1 = (C1 + C2 + Cpin) / (C2 + Cpin) stays near 15 with the pin counted (61.5 degrees of peak lead with 2.8 pF). R places the crossovers of every lock point at the three corners in the middle of the bandwidth row on a log scale, with about 3% to spare at either end, since Kv alone spans a factor of 1.73 there. The sizes were chosen on the lock points, pins and tuning responses of model bench runs at tt, ss and ff with the pin counted, each filter value scaled by what the corner's filter reads against tt. The drawn sizes take the rppd at 260 ohm a square and the cap_cmim at 1.5 fF/um2. The table gives the design, the devices and the filter as the model_filter deck reads it at each corner.
 
 | Part | Design | Devices | tt | ss | ff |
 |---|---|---|---|---|---|
-| R (kohm) | 8.900 | rppd, 2 um by 68.6 um | 8.900 | 9.983 | 7.939 |
-| C1 (pF) | 47.82 | four cap_cmim of 89.2 um square | 47.83 | 52.63 | 43.04 |
-| C2 (pF) | 3.170 | cap_cmim of 45.9 um square | 3.176 | 3.493 | 2.859 |
+| R (kohm) | 10.1 | rppd, 2 um by 77.9 um | 10.10 | 11.33 | 9.010 |
+| C1 (pF) | 48.0 | six cap_cmim of 73.0 um square, under the kit's largest MIM | 48.07 | 52.88 | 43.26 |
+| C2 (pF) | 0.50 | cap_cmim of 18.3 um square | 0.514 | 0.565 | 0.464 |
 
-The loop equations on those runs' lock points give crossovers of 1.318 to 1.891 MHz at tt, 1.152 to 1.824 MHz at ss and 1.294 to 1.895 MHz at ff with this filter, and a margin of at least 60.06 degrees, against 1.125 to 1.851 MHz and 60.19 degrees on the first filter. The values moved by +2.6% (R), -2.6% (C1) and -2.8% (C2). The pump gives 473.5 uA at tt, not 500 uA, and the centre Kv is 72.2 MHz/V, not 70.6, so the first filter ran the loop 3.4% under its design gain. The upper crossover lies 2.8% under the specification's 1.95 MHz and the lower one 9.7% over its 1.05 MHz, because 1.5 MHz sits above the geometric middle of the row (1.43 MHz).
-
-### 6.1 On the drawn core
-
-The extraction of the drawn QVCO core lowers the settled Kv to 47.5 to 82.2 MHz/V over every lock point at the three corners (tt 50.6 to 77.8, ss 47.5 to 78.3, ff 50.0 to 82.2), against 54.8 to 95.0 MHz/V on the schematic. With the filter above, the crossovers fell to 1.110 to 1.579 MHz at tt, 0.991 to 1.542 MHz at ss and 1.140 to 1.715 MHz at ff (model bench on the extraction, commit 8e67d5a with the bank model of failure 17), under the bandwidth row's 1.05 MHz at ss. R is now 10% higher and C1 and C2 10% lower (9.79 kohm, 43.5 pF, 2.88 pF at the typical sheet values), which keeps T1 and T2 and raises the loop gain by 10%. The table gives the model bench's figures on commit 29f29cd (extraction, one corner at a time).
+The table below gives the model bench's figures with this filter, from single `signoff sim` runs at each corner of the working tree on top of commit f4ff792 (extraction of the QVCO core, schematic of the other blocks, loop model). The same runs gave the filter values in the table above.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| filter R, C1, C2 read at the corner (kohm, pF, pF) | 9.791, 43.44, 2.893 | 10.98, 47.79, 3.182 | 8.734, 39.09, 2.605 |
-| bandwidth_low_mhz, bandwidth_high_mhz | 1.208, 1.719 | 1.079, 1.677 | 1.238, 1.867 |
-| phase_margin_deg | 61.27 | 60.51 | 59.79 |
-| jitter_ps (estimate) | 0.816 | 0.945 | 0.886 |
-| frac_spur_dbc | -40.56 | -38.95 | -39.13 |
+| pin_low_pf, pin_high_pf | 2.685, 2.937 | 2.904, 3.009 | 2.507, 2.588 |
+| kv_settled_min_mhz_v, kv_settled_max_mhz_v | 50.62, 77.82 | 47.47, 78.31 | 49.95, 82.22 |
+| icp_ua (code 4) | 473.5 | 416.7 | 535.3 |
+| bandwidth_low_mhz, bandwidth_high_mhz | 1.215, 1.742 | 1.092, 1.698 | 1.245, 1.886 |
+| phase_margin_deg | 59.64 | 58.94 | 60.33 |
+| phase_margin_no_response_deg | 59.83 | 59.13 | 60.48 |
+| peaking_db | 1.686 | 1.546 | 1.930 |
+| tune_share, tune_tau_ns | -0.546, 0.197 | -0.031, 0.309 | -0.819, 0.185 |
+| jitter_ps (estimate) | 0.815 | 0.942 | 0.876 |
+| frac_spur_dbc | -40.70 | -39.09 | -39.32 |
 | bank_check_pct | 8.25 | 5.76 | 3.19 |
-| cpu_s | 552 | 575 | 675 |
+| cpu_s | 713 | 727 | 847 |
 
 ## 7. Results
 
@@ -172,19 +178,18 @@ The figures below come from `signoff sim` runs of the model bench at tt, ss and 
 
 ## 8. CPU time
 
-The bench prints the CPU of its own process and of the simulators after each stage. The table gives those stages for the runs of Section 7.2 (schematic, one thread, on a machine shared with other runs). The tuning step records 15 ns after a step at 4 ns, and the fine trim sweeps span 2 ps either side of a guess of 2.8 ps a code.
+The bench prints the CPU of its own process and of the simulators after each stage. The table gives those stages for the runs of Section 6 (extraction of the QVCO core, one thread, nine runs at once on eight cores). The tuning step records 15 ns after a step at 4 ns, each pin run 3 ns, and the fine trim sweeps span 2 ps either side of a guess of 2.8 ps a code.
 
 | Stage | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| Filter, pump, DTC and PFD decks | 121.8 | 135.2 | 114.4 |
-| QVCO guess and 10 settled levels | 166.2 | 190.1 | 173.9 |
-| Tuning step, both runs | 87.0 | 83.5 | 75.3 |
-| Kicks and tank .noise | 49.6 | 37.8 | 42.7 |
-| Bench's own process (spur model, fits) | 8.5 | 5.7 | 6.4 |
-| cpu_s | 433.1 | 452.3 | 412.7 |
+| Filter, pump, DTC and PFD decks | 177.0 | 165.8 | 236.8 |
+| QVCO guess and 10 settled levels | 272.0 | 299.8 | 289.0 |
+| Two pin runs and the tuning step, each a stepped and a still run | 194.2 | 188.1 | 239.0 |
+| Kicks and tank .noise | 60.1 | 63.8 | 69.0 |
+| Bench's own process (spur model, fits) | 10.0 | 9.2 | 13.0 |
+| cpu_s | 713.3 | 726.7 | 846.8 |
 
-
-Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 6.9 to 7.5 CPU-minutes a corner against the 7 aimed at. The short spur bench took 143 to 168 CPU-seconds a corner on the present core (Section 7.1), so with the planted fault's rerun it adds about 15 CPU-minutes over the three corners.
+Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 11.9 to 14.1 CPU-minutes a corner in these runs against the 7 aimed at, and 9.8 to 11.7 in runs under less load with C1 as four 12 pF plates, which read the same figures to 0.3%. The short spur bench took 143 to 168 CPU-seconds a corner on the three-slice core (Section 7.1), so with the planted fault's rerun it adds about 15 CPU-minutes over the three corners.
 
 ## 9. Design failures met
 
@@ -205,3 +210,5 @@ Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 6.9 t
 15. A tuning step at a 10 ps time step read tau 6.7 ns where 5 ps read 4.96 ns (ff, band 20 at 0.604 V, present core, Kv 15.4 MHz/V), and its run with the longer record fitted 598 ns. The two runs take different time steps after the step, and at 10 ps their numerical phase errors no longer cancel against the small response. The step stays at 5 ps.
 16. With c(v) one least-squares cubic through the six levels, the bank model gave 97.2 MHz/V at band 14, 1.875 V, where the tuning step there read 74.8 MHz/V (tt, a scratch copy of the working tree on top of commit d41cb8f with the QVCO core of the QVCO work then in progress). Band 14 read settled at 1.6, 1.75 and 1.9 V gave 92.0 and 81.3 MHz/V between them, the same whether read from 6 ns or from 20 ns, so the levels were right and the cubic bent upward at the window end. c(v) is now a cubic spline through the levels, which gives 77.8 MHz/V at that point from the same levels.
 17. On the extraction of the drawn core, the bank model with one share of a code missed its check band by 9.19% of the band's span at tt, 13.49% at ss (band 11) and 10.4% at ff (band 23), and the bench stopped at ss and ff (`signoff sim` of the model bench, commit de77736). The bands bench on the extraction shows why: each step at which bit 2 turns on and bits 0 and 1 turn off (band 3 to 4, 7 to 8 and so on) is 15 to 25% larger than its neighbours (35.1 MHz from band 3 to 4 at ss against 29 to 30 MHz), so the drawn bits are not exactly binary and a share read on one side of the band read in full does not serve the other side. The bank model now has a share for each side, read on the band beyond each channel end, and a band between the middle and the band beyond 3.70 GHz checks it, at the cost of one more band read at the two window ends.
+18. The filter was sized without the QVCO's tuning pin, since the model fitted the filter's admittance alone and the Verilog-A oscillator drew no charge on vtune. Read with the core oscillating, the pin holds 2.5 to 3.0 pF, about the C2 of 2.88 pF then in use, which moved the third pole from about 6 MHz to about 3.3 MHz. With the pin counted, the filter of 9.79 kohm, 43.5 pF and 2.88 pF gave a margin of 50.30, 49.09 and 50.65 degrees at tt, ss and ff and a lowest crossover of 0.985 MHz at ss (model bench, extraction, working tree on top of commit f4ff792). The model now reads the pin (Section 3), and the filter was re-centred with C2 of 0.5 pF, C1 of 48 pF and R of 10.1 kohm (Section 6).
+19. A 0 V source in series with the QVCO's tuning pin in benches/model_qvco.inc, to read the pin's current, left the kick deck at tt without an operating point ("Transient op failed, timestep too small", NaN in the npn's temperature function), although the same change ran at ss and ff. The fixture is unchanged, and the pin's charge is read from the vtune source and the fixture's 2 pF instead.

@@ -15,7 +15,7 @@ The measurements, the runs that give them and the model parameters they set are 
 | divider release latency | the same run, first edge after the release less 30 cycles and the delay | div_latency |
 | DTC code-0 delay and step | the loop bench's dtc_step | dtc_offset, dtc_lsb, the gain word |
 | lock band and its settled levels | oscillator.settled at 1.25 V on bands 4 and 24 for the guess, then the guess at 0.6, 1.25 and 1.9 V | tune_a0, tune_a1, tune_a2 |
-| settled Kv, instant share and time constant | tuning_step.response, a 20 mV step at the lock voltage, read over 5 ns after the step | slope at the lock voltage, tune_share, tune_tau |
+| settled Kv, instant share, time constant and tuning pin | tuning_step.response, a 20 mV step at the lock voltage, read over 5 ns after the step | slope at the lock voltage, tune_share, tune_tau, pin_cap |
 | QVCO start after enable | the QVCO benches' deck at the lock voltage, started from its operating point with enable low, kicked 2 ns after the enable, 34 ns | t_start, start_shift, start_tau |
 
 The pump current at code 4 sets icp_unit as one eighth of it, since the model's Icp is icp_unit (4 + icp). The band is the one nearest 3.7875 GHz at 1.25 V. The bank adds capacitance in nearly equal steps, so 1/f^2 at 1.25 V is close to linear in code, and the step a code comes from bands 4 and 24. The guess moves by that step until it is the nearest code.
@@ -86,6 +86,8 @@ The figures below are from the standby bench at 125 C (`signoff sim signoff/dryq
 No case raised a status bit, moved the band or left sequence at 0, and swap changed at the wake and held in the window-edge case at every corner. At ss the register holds 15 of the 16 periods asked for and the first count is held at 16 cycles, so the first feedback edge lags by 603 ps. At ff the register holds 0 of the -8 periods asked for, so the first feedback edge leads by 1.9 ns and the window-edge case cannot lead by one period more. The window-edge case holds tune_low for 76 and 90 cycles after the wake at tt and ff, past the window rule's 64, and the band holds, as the rule is held from standby entry until lock is declared again.
 
 The tuning step is read over 5 ns after the step. Cut to 5 ns, the 15 ns records of the earlier runs (commit 1331336 at tt, the runs of the earlier figures at ss and ff) gave a settled Kv 1.4, 1.9 and 1.9% higher at tt, ss and ff, an instant share of 0.27 against 0.16 at tt, and a longer time constant, because a slower part of the response, which still moves the Kv by about 1% from 8 to 15 ns, is left out. relock moved from 1.930, 2.842 and 2.570 us to 1.930, 2.058 and 2.538 us, at ss mostly by the 16-cycle first count.
+
+With the loop filter of 10.1 kohm, 48 pF and 0.5 pF and the tuning pin in the model (2.72, 2.92 and 2.52 pF read at the lock voltage at tt, ss and ff), relock_us reads 2.042, 2.298 and 2.082 us, the window-edge case 2.714, 2.378 and 2.818 us to lock again, and its droop 30.12 to 30.17 mV, since its leak now drains C1, C2 and the pin (`signoff sim` at each corner, working tree on top of commit f4ff792, extraction of the QVCO core, 363, 455 and 413 CPU-s with nine runs at once on eight cores).
 
 The start run ends 975 to 1448 ppm below the target, at which the curve through the settled levels sits at the lock voltage. The settled levels, read 6 to 7 ns after their operating point, therefore lie above the frequency that the QVCO holds 34 ns after its enable. The same runs cut at 32, 35 and 40 ns gave start time constants within 0.4 ns and shifts within 20 ppm of each other at every corner, and at 30 ns the ss fit was undecided. The shift that the model takes from the fit dies out long before the release, 256 ns after the wake.
 
