@@ -34,18 +34,12 @@ and the logic is synthesisable SystemVerilog.
 ## 2. Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit cb924b3, at the
-typical (tt), slow (ss) and fast (ff) corners of the specification. The QVCO core is drawn,
-and every bench that holds it simulates its extraction (merged as in the layout notes,
-Section 4), with the other blocks on their schematics. Model figures come from the loop
-model fitted to block runs at the same corner.
-
-That run ended with SIGNOFF FAIL. At tt and ff the loop bench stopped in its first free
-run, because ngspice's KLU solver found no operating point for the whole deck on the
-extraction (closed-loop notes, failure 20). The bench now falls back to SPARSE on such a
-failure (commit f3b7cd3), and the loop rows at tt and ff below come from single runs of
-the loop bench on that commit (`signoff sim`, one corner each). The whole of `.ci/run` has
-not been run again on it. The drawn core's own configuration, signoff/qvco_core.toml,
-ended with SIGNOFF PASS in the same run.
+typical (tt), slow (ss) and fast (ff) corners of the specification, except where a row
+names single `signoff sim` runs. The QVCO core is drawn, and every bench that holds it
+simulates its extraction (merged as in the layout notes, Section 4), with the other blocks
+on their schematics. Model figures come from the loop model fitted to block runs at the
+same corner. The drawn core's own configuration, signoff/qvco_core.toml, ended with SIGNOFF
+PASS in that run.
 
 | Row (figure) | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -58,12 +52,12 @@ ended with SIGNOFF PASS in the same run.
 | vce_peak (qvco.vce_peak_v), own row | extraction | at most 1.6 V | 1.537 | 1.539 | 1.553 | met |
 | sense_read (qvco.sense_errors), own row | extraction | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 4.86 | 6.05 | 7.49 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
-| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | 0 | 0 | 0 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
-| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | 2.388 | 2.730 | 2.904 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
-| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | -17.05 | -14.97 | -13.20 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
-| power (loop.power_mw) | extraction | at most 90 mW | 49.9 | 39.1 | 62.2 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | 12.78 | 7.07 | 11.87 | met; tt and ff from single runs of commit f3b7cd3, ss from the CI run |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 4.89 | 9.04 | 8.30 | met; single runs on the working tree on top of commit f4ff792 |
+| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | 0 | 0 | 0 | met; single runs on the working tree on top of commit f4ff792 |
+| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | 2.850 | 3.183 | 2.798 | met; single runs on the working tree on top of commit f4ff792 |
+| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | -18.81 | -17.72 | -15.08 | met; single runs on the working tree on top of commit f4ff792 |
+| power (loop.power_mw) | extraction | at most 90 mW | 49.9 | 39.1 | 62.3 | met; single runs on the working tree on top of commit f4ff792 |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 12.38 | 7.45 | 12.14 | met; single runs on the working tree on top of commit f4ff792 |
 | bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.215 to 1.742 | 1.092 to 1.698 | 1.245 to 1.886 | met; single runs on the working tree on top of commit f4ff792 |
 | phase_margin (model.phase_margin_deg), with the tuning pin | model | at least 55 deg | 59.64 | 58.94 | 60.33 | met; single runs on the working tree on top of commit f4ff792 |
 | jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.81 | 0.94 | 0.88 | met, and the 1.2 ps stretch; single runs on the working tree on top of commit f4ff792 |

@@ -428,6 +428,15 @@ The following failures were met on the way, each with its cause and fix.
     and +2.904 mV, lag_drift -17.05 and -13.20 ps, agreement 12.78 and
     11.87%, in 2230 and 2838 CPU-s. The whole of .ci/run has not been run
     on that commit.
+21. With C2 of 0.5 pF, the first free run took the filter's own time
+    constant of 5 ns for the share of the start offset that survives to the
+    end, where the tuning pin makes it about 30 ns, and the search stopped
+    after one run at ff: that run read +993 ppm, yet the next start moved
+    mid by under 2 mV and vtune by 122 mV. The ten cycles started from that
+    untried level and read osc_error -87.7 ppm (working tree on top of
+    commit f4ff792). The time constant now counts the pin, the search stops
+    only once both mid and vtune need under 2 mV, and the correction counts
+    the pin's charge.
 
 The loop bench with the 2.4 us settling run and the retries of failure 18
 read as follows (`signoff sim`, one corner at a time with two threads,
@@ -451,7 +460,26 @@ At ss the two free runs left the ten cycles 56.5 ppm off, over the 20 ppm
 aimed at, and lag_drift_ps has 0.6 ps of margin there. The second free run
 at ss read -320.3 ppm, with vtune 14.8 mV below mid at its end (run C of
 Section 4.1). The next start moved mid by only 0.3 mV but vtune by 24 mV,
-and the search ends on the step of mid alone, so the ten cycles started from
-a level that no free run had tried. A search that also waits for the step of
-vtune to fall under 2 mV would take a third run at ss. It has not been run.
+and the search then ended on the step of mid alone, so the ten cycles started
+from a level that no free run had tried. The search now also waits for the
+step of vtune to fall under 2 mV (failure 21).
+
+With the loop filter of 10.1 kohm, 48 pF and 0.5 pF and the QVCO's tuning pin
+on vtune in the settling run, the bench reads as follows (`signoff sim`, one
+corner a run, working tree on top of commit f4ff792, extraction of the QVCO
+core). Every free-run search took its three runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pin_pf (tuning step at the lock voltage) | 2.656 | 2.923 | 2.509 |
+| settle_error_ps | 4.89 | 9.04 | 8.30 |
+| settle_mean_ps | 0.31 | -1.87 | -2.60 |
+| correction_mv | +2.850 | +3.183 | +2.798 |
+| start_lag_ps | 21.35 | 16.46 | 19.85 |
+| lag_drift_ps | -18.81 | -17.72 | -15.08 |
+| osc_error_ppm | 5.5 | 6.6 | 2.4 |
+| count_error | 0 | 0 | 0 |
+| agreement_pct | 12.38 | 7.45 | 12.14 |
+| power_mw | 49.88 | 39.13 | 62.25 |
+| cpu_s | 3066 | 2701 | 3261 |
 
