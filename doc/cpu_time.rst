@@ -22,7 +22,11 @@ them. signoff/qvco_core.toml took 6.6 of them. In that run the loop bench
 stopped early at tt and ff (closed-loop notes, failure 20), so a whole run
 would take about 370 CPU-minutes. The loop bench takes the most, about 40
 CPU-minutes a corner against its share of 16, and the qvco bench 21 to 38
-against 13. The list of open items holds this as ``ci_cpu``.
+against 13. The run of commit 9e2e1de, with every bench whole and the tuning
+pin's runs in the model and refspur benches, took 401.3 CPU-minutes (399.6 in
+its sign-off runs, 68.8 minutes on eight cores): the loop bench 44.7 to 53.4
+CPU-minutes a corner, the qvco bench 24.1 to 47.9 and the model bench 12.7 to
+15.8. The list of open items holds this as ``ci_cpu``.
 
 2. Times measured at ss before the benches changed
 ==================================================

@@ -89,7 +89,7 @@ The loop gain at a lock point follows Icp R Kv / N, so the filter is centred on 
 
 The QVCO's tuning pin loads vtune with a capacitance of the size of a usual C2. Each core's varactor common node hangs on vtune through 100 ohm of rppd and carries the 1 pF cap_cmim from the other core's tail and the varactor slices. With the core oscillating, the pin reads 2.69 to 2.94 pF at tt, 2.90 to 3.01 pF at ss and 2.51 to 2.59 pF at ff over the three lock points that the model bench reads (Section 3). The shunt capacitance of the loop is therefore C2 + Cpin, most of it the pin's, and the third pole is set mainly by R and the pin.
 
-C2 is kept small and C1 large, so that T2/T1 = (C1 + C2 + Cpin) / (C2 + Cpin) stays near 15 with the pin counted (61.5 degrees of peak lead with 2.8 pF). R places the crossovers of every lock point at the three corners in the middle of the bandwidth row on a log scale, with about 3% to spare at either end, since Kv alone spans a factor of 1.73 there. The sizes were chosen on the lock points, pins and tuning responses of model bench runs at tt, ss and ff with the pin counted, each filter value scaled by what the corner's filter reads against tt. The drawn sizes take the rppd at 260 ohm a square and the cap_cmim at 1.5 fF/um2. The table gives the design, the devices and the filter as the model_filter deck reads it at each corner.
+C2 is kept small and C1 large, so that T2/T1 = (C1 + C2 + Cpin) / (C2 + Cpin) stays near 15 with the pin counted (61.5 degrees of peak lead with 2.8 pF). R places the crossovers of every lock point at the three corners in the middle of the bandwidth row on a log scale, with about 3% to spare at either end, since Kv alone spans a factor of 1.73 there. The sizes were chosen on the lock points, pins and tuning responses of model bench runs at tt, ss and ff with the pin counted, which the bench writes to loop_cases.json in its run folder, each filter value scaled by what the corner's filter reads against tt. The drawn sizes take the rppd at 260 ohm a square and the cap_cmim at 1.5 fF/um2. The table gives the design, the devices and the filter as the model_filter deck reads it at each corner.
 
 | Part | Design | Devices | tt | ss | ff |
 |---|---|---|---|---|---|
