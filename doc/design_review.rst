@@ -512,7 +512,7 @@ met on the way and its cover.
        and lowers the margin to 49.1 deg at ss.
      - serious
      - The model reads the pin. C2 0.5 pF, C1 48 pF, R 10.1 kohm.
-     - phase_margin 58.94 to 60.32 deg (model notes, Section 6).
+     - phase_margin 58.94 to 60.33 deg (model notes, Section 6).
 
 8. Findings at the LO outputs
 =============================
