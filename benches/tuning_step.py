@@ -2,6 +2,7 @@
 # tuning_step.py           QVCO response to a small step of vtune
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -62,7 +63,13 @@ def simulate(corner, band, vtune, folder, step, record):
 
 
 def pin_charge(table):
-    """Running charge into the QVCO's tuning pin: what the vtune source gave less Ctune's share."""
+    """Running charge into the QVCO's tuning pin: what the vtune source gave less Ctune's share.
+
+    Ctune is taken as oscillator.TUNE_CAP, so a fixture whose Ctune differs fails.
+    """
+    line = re.search(r"^Ctune\s+vtune\s+0\s+(\S+)\s*$", FIXTURE.read_text(), re.M)
+    if not line or line.group(1) != f"{oscillator.TUNE_CAP * 1e12:g}p":
+        raise spice.BenchError(f"{FIXTURE.name} holds no Ctune of {oscillator.TUNE_CAP:g} F")
     time, given = measure.charge(table[:, 4], -table[:, 5])
     return time, given - oscillator.TUNE_CAP * (table[:, 3] - table[0, 3])
 

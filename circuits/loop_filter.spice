@@ -2,7 +2,7 @@
 * loop_filter.spice        second-order passive loop filter
 * ------------------------------------------------------------------------------
 
-* The QVCO's tuning pin adds 2.7 to 3.0 pF across C2 while the core
+* The QVCO's tuning pin adds 2.5 to 3.0 pF across C2 while the core
 * oscillates, so the shunt capacitance the loop sees is mostly the pin's. C2 is
 * kept small and C1 large to hold T2/T1 near 15 with the pin counted, and R
 * sets the crossovers at the middle of the bandwidth row for the drawn core's

@@ -308,7 +308,7 @@ def pin_capacitance(stepped, still, at, step, settle=0.5, spread=0.05):
     runs = [_trace(*run) for run in (stepped, still)]
     end = min(run[0][-1] for run in runs)
     if not all(run[0][0] < at for run in runs) or end <= at:
-        raise MeasureError("the pin currents do not span the step")
+        raise MeasureError("the pin charges do not span the step")
     grid = np.linspace(at, end, 400)
     extra = np.interp(grid, *runs[0]) - np.interp(grid, *runs[1])
     extra -= extra[0]

@@ -29,3 +29,12 @@ def test_pin_charge_leaves_out_ctune(pin, step):
     time, charge = tuning_step.pin_charge(table(pin, step))
     assert charge[-1] == pytest.approx(pin * step, rel=2e-3)
     assert charge[0] == 0
+
+
+def test_pin_charge_refuses_a_fixture_whose_ctune_differs(tmp_path, monkeypatch):
+    fixture = tmp_path / tuning_step.FIXTURE.name
+    fixture.write_text(tuning_step.FIXTURE.read_text().replace(
+        "Ctune    vtune    0        2p", "Ctune    vtune    0        3p"))
+    monkeypatch.setattr(tuning_step, "FIXTURE", fixture)
+    with pytest.raises(tuning_step.spice.BenchError):
+        tuning_step.pin_charge(table(2.7e-12))

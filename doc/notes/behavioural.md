@@ -51,7 +51,7 @@ The parameters, their units and what each is measured from are given in the foll
 | Parameter | Unit | Measured from |
 |---|---|---|
 | tune_a0 ... tune_a2 | 1/GHz^2 | QVCO plateau runs on transistors (standby bench: the band nearest 3.7875 GHz at 0.7, 1.25 and 1.8 V), fitted by behavioural.fit_tuning |
-| tune_share, tune_tau, pin_cap | 1, s, F | benches/tuning_step.py, one 20 mV step of vtune at a lock point on transistors (step_response takes them from its response argument); 1 and 1 ns by default, which is no lag, and 2.77 pF, the pin that the model bench reads at tt on the 3.85 GHz searched band |
+| tune_share, tune_tau, pin_cap | 1, s, F | benches/tuning_step.py, one 20 mV step of vtune at a lock point on transistors (step_response takes them from its response argument); 1 and 1 ns by default, which is no lag, and 2.77 pF, the pin that the model bench reads at tt on the 3.85 GHz searched band (extraction of the QVCO core, working tree on top of commit f4ff792) |
 | t_start | s | the QVCO bench's start window (3.6 ns from its operating point to a swing within 1%) |
 | start_shift, start_tau | 1, s | 0 in the standby bench, which takes the frequency after enable from plateau runs that start at enable |
 | div_latency, div_delay | s | 1 ns and 400 ps by default, the loop bench's divider delay in step_response |
