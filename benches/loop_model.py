@@ -29,6 +29,8 @@ INNER       = 14                       # channels between the ends
 NOISE_CODE  = 4                        # icp code of the pump deck's .noise
 LIMITS      = (1.05e6, 1.95e6)         # the specification's bandwidth row
 DTC_STOP    = 2.2e-9                   # code 1023 lands near 1.2 ns at tt
+DTC_PULSE   = (2, 3)                   # oscillator periods div stays high, one clk1 period
+DTC_EDGE    = 30e-12                   # the DTC deck's source edges
 TRIM_GUESS = 2.8                          # ps a code, between the corners' 2.6 and 3.0
 TRIM_SWEEP = np.arange(-2.0, 2.25, 0.5)   # ps about a code's guessed threshold
 TRIM_WIDE  = np.arange(-8.0, 8.25, 0.5)   # the same when the guess misses by more
@@ -150,28 +152,63 @@ def settled_bank(corner, folder):
     return bank, read, miss / span, check
 
 
-def dtc_delays(corner, folder):
-    """Delay of every code, read from rest at every eighth code and the low bits.
+def dtc_delays(corner, folder, carrier):
+    """Delay of every code under div pulses two and three oscillator periods wide.
 
-    Codes between those read are interpolated, so the INL holds the bit
-    weights from bit 3 up and the smooth bow of the ramp.
+    Each curve is read from rest at every eighth code and the low bits, with
+    the input high for that many periods of the carrier, as the divider's div
+    is. Codes between those read are interpolated, so the INL holds the bit
+    weights from bit 3 up and the smooth bow of the ramp. Returns, for each
+    width in periods, the delay of all 1024 codes, the codes read and their
+    delays.
     """
-    result = plain(corner, "dtc", folder, [f".csparam half={corner.vdd_cmos / 2:.4f}",
-                                           f".csparam stop={DTC_STOP:.3e}"])
-    read = {}
-    for name, value in result.values.items():
-        if name.startswith("delay_"):
-            read[int(name[6:])] = value
-    wanted = set(range(0, 1024, 8)) | {1, 2, 4, 1023}
-    if set(read) != wanted:
-        raise spice.BenchError(f"the DTC deck gave {len(read)} of {len(wanted)} delays")
-    codes = np.array(sorted(read))
-    delays = np.array([read[c] for c in codes])
-    # A step back between codes is a DTC fault that the INL and the spur
-    # must show, so only a delay that does not grow over the range is refused.
-    if not (np.all(np.isfinite(delays)) and delays[-1] > delays[0]):
-        raise spice.BenchError("DTC delay does not grow over the range")
-    return np.interp(np.arange(1024), codes, delays), codes, delays
+    curves = {}
+    for periods in DTC_PULSE:
+        high = periods / carrier - DTC_EDGE
+        result = plain(corner, "dtc", Path(folder) / f"pulse{periods}",
+                       [f".csparam half={corner.vdd_cmos / 2:.4f}",
+                        f".csparam stop={DTC_STOP:.3e}", f".param high={high:.4e}"])
+        read = {}
+        for name, value in result.values.items():
+            if name.startswith("delay_"):
+                read[int(name[6:])] = value
+        wanted = set(range(0, 1024, 8)) | {1, 2, 4, 1023}
+        if set(read) != wanted:
+            raise spice.BenchError(f"the DTC deck gave {len(read)} of {len(wanted)} delays "
+                                   f"under a {periods}-period pulse")
+        codes = np.array(sorted(read))
+        delays = np.array([read[c] for c in codes])
+        # A step back between codes is a DTC fault that the INL and the spur
+        # must show, so only a delay that does not grow over the range is refused.
+        if not (np.all(np.isfinite(delays)) and delays[-1] > delays[0]):
+            raise spice.BenchError(f"DTC delay does not grow over the range under a "
+                                   f"{periods}-period pulse")
+        curves[periods] = (np.interp(np.arange(1024), codes, delays), codes, delays)
+    return curves
+
+
+def dtc_figures(curves):
+    """Range, step, INL and least step of the DTC, the worst of its pulse widths.
+
+    dtc_width_ps is the largest change of a delay between the two widths,
+    less the mean change: how far the curve bends with the width of div.
+    """
+    for periods, (delays, codes, read) in curves.items():
+        slope, intercept = np.polyfit(codes, read, 1)
+        inl = np.max(np.abs(read - (slope * codes + intercept)))
+        print(f"DTC under a {periods}-period pulse: range {(delays[-1] - delays[0]) * 1e12:.1f} ps, "
+              f"step {slope * 1e12:.4f} ps, INL {inl * 1e12:.3f} ps")
+    ranges = {p: delays[-1] - delays[0] for p, (delays, _, _) in curves.items()}
+    shortest = min(ranges, key=ranges.get)
+    _, codes, read = curves[shortest]
+    spice.figure("dtc_range_ps", ranges[shortest] * 1e12)
+    spice.figure("dtc_lsb_ps", np.polyfit(codes, read, 1)[0] * 1e12)
+    spice.figure("dtc_inl_ps", max(np.max(np.abs(r - np.polyval(np.polyfit(c, r, 1), c)))
+                                   for _, c, r in curves.values()) * 1e12)
+    spice.figure("dtc_least_step_ps", min(np.min(np.diff(r) / np.diff(c))
+                                          for _, c, r in curves.values()) * 1e12)
+    change = curves[max(curves)][2] - curves[min(curves)][2]
+    spice.figure("dtc_width_ps", np.max(np.abs(change - change.mean())) * 1e12)
 
 
 def trim_offset(corner, folder):
@@ -308,22 +345,30 @@ def spur_channels():
     return [n for n in channels if 29.6 <= n <= 30.8]
 
 
-def fractional_spur(delays, offsets, cases):
-    """Worst spur over channels, LMS starts and every loop case, for each arbiter offset (dBc)."""
-    slope = np.polyfit(np.arange(delays.size), delays, 1)[0]
+def spur_carrier():
+    """Carrier at the middle of the spur's channels (Hz), which sets the DTC's pulse."""
+    return float(np.mean(spur_channels())) * spur.REFERENCE
+
+
+def fractional_spur(curves, offsets, cases):
+    """Worst spur over the DTC's pulse widths, channels, LMS starts and every loop case,
+    for each arbiter offset (dBc)."""
     worst = {offset: (-np.inf, None) for offset in offsets}
-    for n in spur_channels():
-        period = 1.0 / (n * spur.REFERENCE)
-        ideal = 4 * period / slope
-        for offset in offsets:
-            for start in LMS_START:
-                gain, error = spur.converge(delays, n, int(round(ideal * start)), offset)
-                for point, case in cases:
-                    level, at = spur.worst_spur(error, n * spur.REFERENCE, case.transfer)
-                    if level > worst[offset][0]:
-                        worst[offset] = (level, dict(n=n, offset=offset, start=start, gain=gain,
-                                                     ideal=ideal, at=at, band=point.band,
-                                                     vtune=point.vtune, error=error))
+    for periods, (delays, _, _) in curves.items():
+        slope = np.polyfit(np.arange(delays.size), delays, 1)[0]
+        for n in spur_channels():
+            period = 1.0 / (n * spur.REFERENCE)
+            ideal = 4 * period / slope
+            for offset in offsets:
+                for start in LMS_START:
+                    gain, error = spur.converge(delays, n, int(round(ideal * start)), offset)
+                    for point, case in cases:
+                        level, at = spur.worst_spur(error, n * spur.REFERENCE, case.transfer)
+                        if level > worst[offset][0]:
+                            worst[offset] = (level, dict(n=n, offset=offset, start=start,
+                                                         gain=gain, ideal=ideal, at=at,
+                                                         band=point.band, vtune=point.vtune,
+                                                         error=error, periods=periods))
     return worst
 
 
@@ -341,19 +386,12 @@ def main():
 
     filter_ = filter_values(corner, folder / "filter")
     currents, pump_noise = pump_currents(corner, folder / "pump")
-    delays, dtc_codes, dtc_read = dtc_delays(corner, folder / "dtc")
+    curves = dtc_delays(corner, folder / "dtc", spur_carrier())
     trim_step, residual, trim_code = trim_offset(corner, folder / "pfd")
     stage("the block runs")
     bank, read, miss, check = settled_bank(corner, folder / "qvco")
     stage("the settled levels")
-
-    # DTC
-    slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
-    inl = dtc_read - (slope * dtc_codes + intercept)
-    spice.figure("dtc_range_ps", (delays[-1] - delays[0]) * 1e12)
-    spice.figure("dtc_lsb_ps", slope * 1e12)
-    spice.figure("dtc_inl_ps", np.max(np.abs(inl)) * 1e12)
-    spice.figure("dtc_least_step_ps", np.min(np.diff(dtc_read) / np.diff(dtc_codes)) * 1e12)
+    dtc_figures(curves)
 
     # blocks
     print(f"filter R {filter_.r / 1e3:.3f} kohm, C1 {filter_.c1 * 1e12:.2f} pF, "
@@ -424,11 +462,12 @@ def main():
 
     # fractional spur, at the measured offset and half a trim step, both signs
     offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
-    spurs = fractional_spur(delays, sorted(set(offsets) | {0.0}), cases)
+    spurs = fractional_spur(curves, sorted(set(offsets) | {0.0}), cases)
     level, where = worst_of(spurs, offsets)
     print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
           f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}, "
-          f"band {where['band']} at {where['vtune']:.3f} V")
+          f"band {where['band']} at {where['vtune']:.3f} V, "
+          f"{where['periods']}-period pulse")
     spice.figure("frac_spur_dbc", level)
     spice.figure("frac_spur_measured_dbc", worst_of(spurs, [residual, -residual])[0])
     spice.figure("frac_spur_no_offset_dbc", worst_of(spurs, [0.0])[0])
@@ -494,16 +533,13 @@ def spur_bench():
     folder = corner.folder
     filter_ = filter_values(corner, folder / "filter")
     currents, _ = pump_currents(corner, folder / "pump")
-    delays, dtc_codes, dtc_read = dtc_delays(corner, folder / "dtc")
+    curves = dtc_delays(corner, folder / "dtc", spur_carrier())
     trim_step, residual, _ = trim_offset(corner, folder / "pfd")
-    spice.figure("dtc_range_ps", (delays[-1] - delays[0]) * 1e12)
-    slope, intercept = np.polyfit(dtc_codes, dtc_read, 1)
-    spice.figure("dtc_inl_ps", np.max(np.abs(dtc_read - (slope * dtc_codes + intercept))) * 1e12)
-    spice.figure("dtc_least_step_ps", np.min(np.diff(dtc_read) / np.diff(dtc_codes)) * 1e12)
+    dtc_figures(curves)
     spice.figure("trim_step_ps", trim_step * 1e12)
     spice.figure("residual_offset_ps", residual * 1e12)
 
-    n = float(np.mean(spur_channels()))
+    n = spur_carrier() / spur.REFERENCE
     cases = []
     for fc in (LIMITS[0], np.sqrt(LIMITS[0] * LIMITS[1]), LIMITS[1]):
         unit = loop.Loop(filter_, icp=currents[NOISE_CODE], kv=1e6, n=n)
@@ -511,9 +547,10 @@ def spur_bench():
         point = tuning.LockPoint(target=n * spur.REFERENCE, band=-1, vtune=0.0, kv=kv)
         cases.append((point, replace(unit, kv=kv)))
     offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
-    level, where = worst_of(fractional_spur(delays, offsets, cases), offsets)
+    level, where = worst_of(fractional_spur(curves, offsets, cases), offsets)
     print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
-          f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}")
+          f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}, "
+          f"{where['periods']}-period pulse")
     spice.figure("frac_spur_dbc", level)
     spice.cpu_figure()
 

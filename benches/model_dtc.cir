@@ -1,17 +1,20 @@
-* model_dtc.cir: DTC delay from rest at every eighth code and the low bits
+* model_dtc.cir: DTC delay from rest at every eighth code and the low bits, under the divider's pulse
 * ------------------------------------------------------------------------------
-* model_dtc.cir            DTC delay from rest at every eighth code and the low bits
+* model_dtc.cir            DTC delay from rest at every eighth code, under the divider's pulse
 * ------------------------------------------------------------------------------
 
 .include corner.spice
 .include case.spice
 
-* DUT on its own supply, input from a kit buffer, PFD-like load
+* DUT on its own supply, input from a kit buffer as from the divider's div
+* buffer, PFD-like load. The input stays high for {high} plus one edge, two or
+* three oscillator periods as the divider's div does (divider notes, Section 1),
+* so the DTC sees in fall before it has tripped at the high codes.
 Vdtc     vdd_dtc  0        {vdd_cmos}
 Vcells   vdd_cell 0        {vdd_cmos}
 Ven      en_src   0        {vdd_cmos}
 Xen      enable   en_src   vdd_cell 0 sg13g2_buf_1
-Vin      in_src   0        pulse(0 {vdd_cmos} 100p 30p 30p 1 2)
+Vin      in_src   0        pulse(0 {vdd_cmos} 100p 30p 30p {high} 2)
 Xin      in       in_src   vdd_cell 0 sg13g2_buf_2
 Xdut     in out code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 enable vdd_dtc 0 dtc
 Xload    load     out      vdd_cell 0 sg13g2_inv_1
