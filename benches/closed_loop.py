@@ -186,7 +186,7 @@ def nodesets(prefix, corner, blocks=("xpump", "xbias", "xdtc")):
     vdd, cmos = corner.vdd, corner.vdd_cmos
     guesses = {"xpump": {"vbp": vdd - 1.0, "vcp": vdd - 1.3, "vbn": 0.95},
                "xbias": {"pg": vdd - 0.8, "v1": 1.05, "na": 0.7},
-               "xdtc":  {"x": cmos, "ramp": 0, "trip": cmos, "foot": cmos / 2}}
+               "xdtc":  {"s": cmos, "x": cmos, "ramp": 0, "trip": cmos, "foot": cmos / 2}}
     return ".nodeset " + " ".join(f"v({prefix}{block}.{node})={value:.4g}"
                                   for block in blocks for node, value in guesses[block].items())
 

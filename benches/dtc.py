@@ -29,8 +29,14 @@ def bits(code, vdd):
     return [vdd * ((code >> k) & 1) for k in range(BITS)]
 
 
-def nodeset(vdd):
-    return (f".nodeset v(xdut.x)={vdd} v(xdut.ramp)=0 v(xdut.trip)={vdd} "
+def rest_state(vdd):
+    """The rest state, held by .ic through the operating point.
+
+    With enable high the latch of s, the ramp and the detector also balance
+    at a midway point, which a .nodeset did not escape (out at 0.60 V at tt,
+    and the first edge lost).
+    """
+    return (f".ic v(xdut.s)={vdd} v(xdut.x)={vdd} v(xdut.ramp)=0 v(xdut.trip)={vdd} "
             f"v(xdut.foot)={vdd / 2} v(out)=0 v(load)={vdd}")
 
 
@@ -67,7 +73,7 @@ def periodic_deck(corner, sequence, enable):
         lines.append(f"Vc{k}      c{k}_src   0        pwl({' '.join(points)})")
         lines.append(f"Xc{k}      code{k}    c{k}_src   vdd_cell 0 sg13g2_buf_1")
     stop = EDGE + len(sequence) * PERIOD
-    lines += [OPTIONS, nodeset(vdd), ".control", "set numdgt=12",
+    lines += [OPTIONS, rest_state(vdd), ".control", "set numdgt=12",
               f"tran 5p {stop:.6e} 0 {STEP}",
               "wrdata periodic.txt v(in) v(out) i(vdtc)", ".endc"]
     return "\n".join(lines)
@@ -81,7 +87,7 @@ def sweep_deck(corner, stops):
     for k in range(BITS):
         lines.append(f"Vc{k}      c{k}_src   0        0")
         lines.append(f"Rc{k}      c{k}_src   code{k}    2k")
-    lines += [OPTIONS, nodeset(vdd), ".control", "set numdgt=12", "set appendwrite"]
+    lines += [OPTIONS, rest_state(vdd), ".control", "set numdgt=12", "set appendwrite"]
     for code, stop in enumerate(stops):
         for k, level in enumerate(bits(code, vdd)):
             lines.append(f"alter vc{k} = {level}")

@@ -46,7 +46,7 @@ Rc9      c9       code9    2k
 * alone the slow corner settled at a midway point (x 0.56 V, ramp 0.58 V)
 * from which the first edge gives a 42 ps range.
 .option method=trap reltol=1e-4
-.ic      v(xdut.x)={vdd_cmos} v(xdut.ramp)=0 v(xdut.trip)={vdd_cmos}
+.ic      v(xdut.s)={vdd_cmos} v(xdut.x)={vdd_cmos} v(xdut.ramp)=0 v(xdut.trip)={vdd_cmos}
 +        v(xdut.foot)={vdd_cmos/2} v(out)=0 v(load)={vdd_cmos}
 
 * A fixed 7 ps step cap keeps the edge sampling alike from code to code, as in

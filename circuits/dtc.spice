@@ -5,26 +5,32 @@
 .subckt dtc in out code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 enable vdd_cmos vss
 
 * ==============================================================================
-* Input gate
+* Input gate and ramp driver gate
 * ==============================================================================
 
-XMga     x        in       xs       vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; stacked pair pulls x down in 0.1 ns
-XMgb     xs       enable   vss      vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; enable low parks x high
-XMgc     x        in       xu       vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; pull-up for the untimed edge
-XMge     xu       trip     vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; only once the detector has tripped
-XMgd     x        enable   vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; holds x high when disabled
-Xwx      x        vss                        cparasitic   c=4f        ; 10 um to the ramp driver
-
-* The divider's output pulse is two or three oscillator periods wide, shorter
-* than the delay at high codes. x therefore stays low after in falls until the
-* detector trips: a keeper holds it low while trip is high, and the pull-up
-* waits for trip to fall.
-XMxa     x_b      x        vss      vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; senses x for the keepers
-XMxb     x_b      x        vdd_cmos vdd_cmos sg13_lv_pmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u
-XMka     x        x_b      ka       vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; holds x low until trip falls
-XMkb     ka       trip     kb       vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u
+* in rising pulls s low, and s stays low until the detector has tripped, even
+* when in falls first: the divider's pulse is two or three oscillator periods,
+* shorter than the delay at high codes. s reaches x, the gate of the ramp
+* driver, through two inverters, so one strong nmos holds x low through the
+* whole ramp whatever in does, and the delay does not depend on when in falls.
+* The pull-up of s and its keeper take held, an inverter copy of out, because
+* the node between the pull-up pmos, kicked when in falls, would couple into
+* trip through the gate of that pmos and shift the detector by about 1 ps.
+XMga     s        in       xs       vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; stacked pair pulls s down in 0.1 ns
+XMgb     xs       enable   vss      vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; enable low parks s high
+XMgc     su       in       vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; pull-up for the untimed edge
+XMge     s        held     su       vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; only once the detector has tripped
+XMgd     s        enable   vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; holds s high when disabled
+Xws      s        vss                        cparasitic   c=1f        ; short local net
+XMka     s        sb       ka       vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; holds s low until held falls
+XMkb     ka       held     kb       vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; s drives only gates, so a weak keeper is enough
 XMkc     kb       enable   vss      vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u
-XMkd     x        x_b      vdd_cmos vdd_cmos sg13_lv_pmos w=0.15u   l=0.5u  ng=1   ad=0.051p   as=0.051p   pd=0.98u   ps=0.98u   ; weak, holds x high between edges
+XMkd     s        sb       vdd_cmos vdd_cmos sg13_lv_pmos w=0.15u   l=0.5u  ng=1   ad=0.051p   as=0.051p   pd=0.98u   ps=0.98u   ; weak, holds s high between edges
+XMsa     sb       s        vss      vss      sg13_lv_nmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; predriver, and the keepers' sense of s
+XMsb     sb       s        vdd_cmos vdd_cmos sg13_lv_pmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; twice the nmos, for like edges on sb
+XMsc     x        sb       vss      vss      sg13_lv_nmos w=2u      l=0.13u ng=2   ad=0.38p    as=0.68p    pd=2.76u   ps=5.36u   ; holds x within 2 mV against the ramp's Miller current
+XMsd     x        sb       vdd_cmos vdd_cmos sg13_lv_pmos w=2u      l=0.13u ng=2   ad=0.38p    as=0.68p    pd=2.76u   ps=5.36u   ; clears the ramp soon after the trip
+Xwx      x        vss                        cparasitic   c=4f        ; 10 um to the ramp driver
 
 * ==============================================================================
 * Ramp driver and ramp node
@@ -140,6 +146,8 @@ XMdb     trip     ramp     foot     vss      sg13_lv_nmos w=2u      l=0.13u ng=1
 XMdc     foot     out      vdd_cmos vdd_cmos sg13_lv_pmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; restores foot to the rail each reset
 XMdd     trip     ramp     vdd_cmos vdd_cmos sg13_lv_pmos w=0.5u    l=0.13u ng=1   ad=0.17p    as=0.17p    pd=1.68u   ps=1.68u   ; weak pull-up, reset is untimed
 Xwt      trip     vss                        cparasitic   c=3f        ; short local net
+XMha     held     out      vss      vss      sg13_lv_nmos w=0.3u    l=0.13u ng=1   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   ; copy of trip for the input gate, off the detector node
+XMhb     held     out      vdd_cmos vdd_cmos sg13_lv_pmos w=0.5u    l=0.13u ng=1   ad=0.17p    as=0.17p    pd=1.68u   ps=1.68u
 XMoa     out      trip     vss      vss      sg13_lv_nmos w=2.96u   l=0.13u ng=4   ad=0.5624p  as=0.7844p  pd=4.48u   ps=6.56u   ; sg13g2_buf_4 output stage
 XMob     out      trip     vdd_cmos vdd_cmos sg13_lv_pmos w=4.48u   l=0.13u ng=4   ad=0.8512p  as=1.187p   pd=6u      ps=8.84u   ; fb edge as steep as the kit buffer on ref
 Xwo      out      vss                        cparasitic   c=3f        ; output pin stub

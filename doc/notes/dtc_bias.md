@@ -3,8 +3,14 @@
 ## 1. DTC design
 
 The DTC delays the rising edge of the divider output by a time that grows with a
-10-bit code. A NAND of in and enable drives a 3.7 um pmos that charges the ramp
-node in saturation. The ramp node carries 1023 identical switched capacitor units
+10-bit code. The rising edge of in (with enable high) sets a latch node s low,
+and two inverters take s to x, the gate of a 3.7 um pmos that charges the ramp
+node in saturation. s stays low until the detector has tripped, even when in
+falls first, as it does at high codes: the divider's div is high for only two or
+three oscillator periods. Because one 2 um nmos holds x low through the whole
+ramp, whatever in does, the delay does not depend on the width of the input
+pulse. The pull-up of s and its keeper are timed by held, an inverter copy of
+the output, so nothing that in's edges kick reaches the detector node. The ramp node carries 1023 identical switched capacitor units
 in binary groups (2^k fingers for bit k). A unit is a pmos gate capacitor whose
 channel sits on a plate node, a long pmos that holds the plate at vdd_cmos when
 the bit is set, and a narrow nmos that holds it at vss when it is clear. With the
@@ -71,6 +77,10 @@ input edge, with out loaded by a kit sg13g2_inv_1 and 10 fF. It gives the power
 at mid code and the delays of a code sequence. The second takes every code from
 rest, one short transient each, with the input edge from the same kit buffer and
 the code pins held through 2 kohm. The third repeats the first with enable low.
+The first deck holds in high for 4 ns and the second past the output edge, so
+neither shows how the delay depends on the width of div. The model's DTC deck
+(model notes, Section 1) feeds pulses two and three oscillator periods wide, and
+the spur rows read it.
 The linearity figures use the least-squares line over all 1024 codes. history_ps
 is the largest gap between the 125 MHz delays and the from-rest delays of the
 same codes, and shows that the from-rest sweep stands for periodic operation.
@@ -93,18 +103,22 @@ enable low.
 ## 4. Results
 
 The figures below are from the schematic, with the kit's corner models, as the
-benches printed them.
+benches printed them. The dtc rows are from `signoff sim` of the DTC bench at tt
+on the working tree on top of commit 13a9f9b with the present DTC (321 CPU-s);
+the DTC bench was not run at ss and ff, whose range, step and INL the model
+bench reads under the divider's pulse (model notes).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dtc.range_ps | 441.2 | | |
-| dtc.lsb_ps | 0.4316 | | |
-| dtc.inl_ps | 0.294 | | |
-| dtc.dnl_lsb | 0.127 | | |
-| dtc.offset_ps | 634.2 | | |
-| dtc.power_uw | 96.2 | | |
-| dtc.history_ps | 0.143 | | |
+| dtc.range_ps | 448.3 | | |
+| dtc.lsb_ps | 0.4385 | | |
+| dtc.inl_ps | 0.338 | | |
+| dtc.dnl_lsb | 0.0945 | | |
+| dtc.offset_ps | 648.4 | | |
+| dtc.power_uw | 101.8 | | |
+| dtc.history_ps | 0.264 | | |
 | dtc.power_off_uw | 0.015 | | |
+| dtc.out_off_v | 0.0005 | | |
 | bias.startup_us | 1.357 | 1.688 | 1.149 |
 | bias.i_tail_ua | 200.1 | 180.1 | 222.7 |
 | bias.i_var_ua | 20.01 | 18.01 | 22.27 |
@@ -188,6 +202,36 @@ The following failures were met on the way, each with its cause and fix.
     top of commit 1331336, schematic, 207 CPU-s), against 441.2, 0.4316,
     0.294, 0.127, 634.2, 96.2 and 0.143 before. The model's spur bench at tt
     read -40.48 dBc on the same tree (row frac_spur_design).
+14. Under the divider's own pulse the delay curve bent: at tt the INL was
+    2.57 ps with in high for two oscillator periods and 1.37 ps for three,
+    and the spur model read -35.89, -35.74 and -38.62 dBc at tt, ss and ff
+    against -36. Every DTC deck had held in high past the output edge. When
+    in fell before the trip, x, the ramp driver's gate, was held only by
+    the 0.3 um keeper stack: in's edge kicked it 33 mV below ground, and
+    the ramp's Miller current then lifted it to 21 mV, against 4 mV under
+    the input pair, so the ramp current changed (code 1023 at tt, a short
+    deck outside sign-off, out 7 ps later for the shorter pulse). Three
+    attempts, each read with the model's DTC
+    deck at both widths and the spur bench's loops (scratch runs outside
+    sign-off, filter, trim step and arbiter offset of the clean-clone CI
+    run of commit 9a15ca5, schematic):
+    - a keeper of 1 um devices, with the trip-gated pmos of the pull-up
+      next to x: INL 1.08 ps, curves 2.31 ps apart, -36.85 dBc at tt;
+    - x driven through two inverters from a latch node s: INL 0.43 ps,
+      0.78 ps apart, -39.68 dBc at tt. The node between the pull-up pmos
+      swung 0.24 V when in fell and kicked trip through the gate of the
+      trip-gated pmos;
+    - that, with the pull-up and keeper of s timed by held, an inverter
+      copy of out, kept: 0.08 ps apart at every corner, -41.13, -39.51 and
+      -39.82 dBc at tt, ss and ff.
+    With enable high at the operating point the latch, ramp and detector
+    then also balanced midway (out 0.60 V at tt) under the DTC bench's
+    .nodeset, and the first edge was lost; that bench now holds the rest
+    state by .ic, as the model's DTC deck does. history_ps rose from 0.096
+    to 0.264 ps: the 125 MHz delays sit above the from-rest ones by a share
+    of the delay (0.02 ps at code 0, 0.26 ps at code 1023, the same at every
+    repeat of a code), a gain of 0.06% that the LMS takes up, not a memory
+    of the code before.
 
 ## 6. Open points
 

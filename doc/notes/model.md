@@ -9,7 +9,7 @@ The model bench (benches/loop_model.py, bench "model") measures the blocks that 
 | Loop filter, AC 10 kHz to 100 MHz | benches/model_filter.cir | R, C1 and C2 fitted to the admittance (worst misfit under 2%) |
 | Bias block and pump, operating points | benches/model_pump.cir | up and down current of every icp code at vtune 1.25 V, fed by the bias block itself |
 | Same deck, .noise with up and dn both on | benches/model_pump.cir | pump noise current, 10 kHz to 30 MHz |
-| DTC from rest, every eighth code and codes 1, 2, 4, 1023 | benches/model_dtc.cir | delay against code, range, step and INL |
+| DTC from rest, every eighth code and codes 1, 2, 4, 1023, under an input pulse two and three oscillator periods wide | benches/model_dtc.cir | delay against code for each width, range, step, INL and the bend between the widths |
 | PFD and pump, coarse skew sweep at trim 8, then 0.5 ps steps at trims 7, 8 and 9 and further codes until the code nearest the pump's zero has both neighbours | the pfd bench's deck (benches/pfd.py) | local trim step and the arbiter's residual offset at that code |
 | QVCO at 1.25 V on bands 4 and 24 | the QVCO benches' deck (benches/oscillator.py) | first guess of the bands in use |
 | QVCO settled at 0.6, 0.85, 1.1, 1.35, 1.6 and 1.9 V on one band | the same deck (oscillator.settled) | c(v), 1/f^2 of that band (Section 2) |
@@ -19,7 +19,7 @@ The model bench (benches/loop_model.py, bench "model") measures the blocks that 
 | QVCO with a lead kick and 8 charge kicks across the I tank | benches/model_kicks.cir | impulse sensitivity |
 | QVCO .noise at the balanced point | benches/model_tank_noise.cir | noise current across the I tank |
 
-The DTC is read at 132 codes rather than 1024 to cut the bench's CPU time. Codes between those read are interpolated, so the model carries the weights of bits 3 to 9 and the bow of the ramp, but not the weights of bits 0 to 2 apart from codes 1, 2 and 4. The codes run upward, and each run stops 0.25 ns plus 1 ps a code after the delay of the code before, so only code 0 runs to the full 2.2 ns.
+The DTC is read at 132 codes rather than 1024 to cut the bench's CPU time. Codes between those read are interpolated, so the model carries the weights of bits 3 to 9 and the bow of the ramp, but not the weights of bits 0 to 2 apart from codes 1, 2 and 4. The codes run upward, and each run stops 0.25 ns plus 1 ps a code after the delay of the code before, so only code 0 runs to the full 2.2 ns. The input comes from a kit buffer and stays high for two, then three oscillator periods at the mean of the spur channels (3.792 GHz), since the divider's div is high for one clk1 period; in the divider bench at 3.85 GHz it was high for 2.34, 2.47 and 2.25 periods at tt, ss and ff at every P (signoff sim divider, schematic), so the two curves bound it. The spur model runs on each curve and takes the worse, and the DTC figures are the worse of the two: the shorter range, the larger INL, the smaller least step. dtc_width_ps is the largest change of a delay between the two widths less the mean change.
 
 The pump deck changes its controls with alter between the operating points, which keeps the circuit set up. Every current is the same to the printed digit as with alterparam and a reset at each point (tt), at about half the CPU time.
 
@@ -212,3 +212,4 @@ Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 11.9 
 17. On the extraction of the drawn core, the bank model with one share of a code missed its check band by 9.19% of the band's span at tt, 13.49% at ss (band 11) and 10.4% at ff (band 23), and the bench stopped at ss and ff (`signoff sim` of the model bench, commit de77736). The bands bench on the extraction shows why: each step at which bit 2 turns on and bits 0 and 1 turn off (band 3 to 4, 7 to 8 and so on) is 15 to 25% larger than its neighbours (35.1 MHz from band 3 to 4 at ss against 29 to 30 MHz), so the drawn bits are not exactly binary and a share read on one side of the band read in full does not serve the other side. The bank model now has a share for each side, read on the band beyond each channel end, and a band between the middle and the band beyond 3.70 GHz checks it, at the cost of one more band read at the two window ends.
 18. The filter was sized without the QVCO's tuning pin, since the model fitted the filter's admittance alone and the Verilog-A oscillator drew no charge on vtune. Read with the core oscillating, the pin holds 2.5 to 3.0 pF, about the C2 of 2.88 pF then in use, which moved the third pole from about 6 MHz to about 3.3 MHz. With the pin counted, the filter of 9.79 kohm, 43.5 pF and 2.88 pF gave a margin of 50.30, 49.09 and 50.65 degrees at tt, ss and ff and a lowest crossover of 0.985 MHz at ss (model bench, extraction, working tree on top of commit f4ff792). The model now reads the pin (Section 3), and the filter was re-centred with C2 of 0.5 pF, C1 of 48 pF and R of 10.1 kohm (Section 6).
 19. A 0 V source in series with the QVCO's tuning pin in benches/model_qvco.inc, to read the pin's current, left the kick deck at tt without an operating point ("Transient op failed, timestep too small", NaN in the npn's temperature function), although the same change ran at ss and ff. The fixture is unchanged, and the pin's charge is read from the vtune source and the fixture's 2 pF instead.
+20. The DTC deck held in high for a second, as the DTC bench's from-rest sweep does, so the spur rows never saw the DTC's keeper act when div, high for only two or three oscillator periods, fell before the trip. Fed those pulses, the DTC of commit 9a15ca5 bent by up to 10.3 ps between the two widths and the spur model read -35.89, -35.74 and -38.62 dBc at tt, ss and ff (scratch runs outside sign-off, DTC notes, failure 14). The deck now feeds both widths and the spur rows take the worse curve; the DTC was mended at the cause.
