@@ -352,8 +352,13 @@ def spur_carrier():
 
 def fractional_spur(curves, offsets, cases):
     """Worst spur over the DTC's pulse widths, channels, LMS starts and every loop case,
-    for each arbiter offset (dBc)."""
+    for each arbiter offset (dBc), and the number of runs whose LMS did not settle.
+
+    Where the LMS still wanders after its last window, every gain of its last
+    windows is judged, so the spur is the worst that the wander reaches.
+    """
     worst = {offset: (-np.inf, None) for offset in offsets}
+    unsettled = 0
     for periods, (delays, _, _) in curves.items():
         slope = np.polyfit(np.arange(delays.size), delays, 1)[0]
         for n in spur_channels():
@@ -361,15 +366,22 @@ def fractional_spur(curves, offsets, cases):
             ideal = 4 * period / slope
             for offset in offsets:
                 for start in LMS_START:
-                    gain, error = spur.converge(delays, n, int(round(ideal * start)), offset)
-                    for point, case in cases:
-                        level, at = spur.worst_spur(error, n * spur.REFERENCE, case.transfer)
-                        if level > worst[offset][0]:
-                            worst[offset] = (level, dict(n=n, offset=offset, start=start,
-                                                         gain=gain, ideal=ideal, at=at,
-                                                         band=point.band, vtune=point.vtune,
-                                                         error=error, periods=periods))
-    return worst
+                    try:
+                        found = [spur.converge(delays, n, int(round(ideal * start)), offset)]
+                    except spur.Unsettled as wandering:
+                        print(f"N {n:.4f}, arbiter offset {offset * 1e12:+.2f} ps, start "
+                              f"{start}, {periods}-period pulse: {wandering}")
+                        unsettled += 1
+                        found = spur.wander(delays, n, wandering.gains)
+                    for gain, error in found:
+                        for point, case in cases:
+                            level, at = spur.worst_spur(error, n * spur.REFERENCE, case.transfer)
+                            if level > worst[offset][0]:
+                                worst[offset] = (level, dict(n=n, offset=offset, start=start,
+                                                             gain=gain, ideal=ideal, at=at,
+                                                             band=point.band, vtune=point.vtune,
+                                                             error=error, periods=periods))
+    return worst, unsettled
 
 
 def worst_of(spurs, offsets):
@@ -462,13 +474,14 @@ def main():
 
     # fractional spur, at the measured offset and half a trim step, both signs
     offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
-    spurs = fractional_spur(curves, sorted(set(offsets) | {0.0}), cases)
+    spurs, unsettled = fractional_spur(curves, sorted(set(offsets) | {0.0}), cases)
     level, where = worst_of(spurs, offsets)
     print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
           f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}, "
           f"band {where['band']} at {where['vtune']:.3f} V, "
           f"{where['periods']}-period pulse")
     spice.figure("frac_spur_dbc", level)
+    spice.figure("lms_unsettled", unsettled)
     spice.figure("frac_spur_measured_dbc", worst_of(spurs, [residual, -residual])[0])
     spice.figure("frac_spur_no_offset_dbc", worst_of(spurs, [0.0])[0])
     stage("every spur")
@@ -547,11 +560,13 @@ def spur_bench():
         point = tuning.LockPoint(target=n * spur.REFERENCE, band=-1, vtune=0.0, kv=kv)
         cases.append((point, replace(unit, kv=kv)))
     offsets = sorted({residual, -residual, trim_step / 2, -trim_step / 2})
-    level, where = worst_of(fractional_spur(curves, offsets, cases), offsets)
+    spurs, unsettled = fractional_spur(curves, offsets, cases)
+    level, where = worst_of(spurs, offsets)
     print(f"worst spur at N {where['n']:.4f}, {where['at'] / 1e6:.3f} MHz offset, arbiter offset "
           f"{where['offset'] * 1e12:+.2f} ps, gain {where['gain']} for {where['ideal']:.1f}, "
           f"{where['periods']}-period pulse")
     spice.figure("frac_spur_dbc", level)
+    spice.figure("lms_unsettled", unsettled)
     spice.cpu_figure()
 
 

@@ -162,10 +162,10 @@ design notes, on one core.
      - 7.8 min
      - divider notes, section 3
    * - dtc
-     - 3.7 min
+     - 5.4 min
      - not run
      - not run
-     - DTC and bias notes, failure 12
+     - DTC and bias notes, Section 4
    * - chargepump
      - 37 s
      - 32 s

@@ -412,6 +412,11 @@ names the CI run.
      - The four-slice design is the netlist in use, and the notes cite only
        what is in the project.
      - QVCO notes, read against the tree.
+   * - H11
+     - Under div's short pulse the DTC curve bent: -35.9 dBc at tt.
+     - serious
+     - x held by one strong nmos through the ramp; model reads both widths.
+     - Row frac_spur -40.67 to -38.63 dBc (CI run of commit 2b8759f, model).
 
 6. Findings of the review of the updated plan, turn 3
 =====================================================

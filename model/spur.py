@@ -22,6 +22,18 @@ class SpurError(ValueError):
     """Inputs that give no meaningful residual or spectrum."""
 
 
+class Unsettled(SpurError):
+    """The LMS gain still spans more than WANDER steps after the last window.
+
+    gains holds every gain word of its last SETTLED windows, where it
+    wanders and where a spur is judged.
+    """
+
+    def __init__(self, message, gains):
+        super().__init__(message)
+        self.gains = gains
+
+
 # ==============================================================================
 # Modulator
 # ==============================================================================
@@ -97,7 +109,8 @@ def converge(delays, n, gain, offset, windows_most=6000):
     offset is the arbiter threshold less the pump's zero (s). Each window
     takes its mean error as the loop's lock point, since the loop integrates
     the pump charge to zero. Returns the gain word and the residual of the
-    last RECORD cycles, or raises if the gain never settles.
+    last RECORD cycles. Raises Unsettled, with the gains it visited last, if
+    the gain never settles, and SpurError if it rails.
     """
     period = 1.0 / (n * REFERENCE)
     span = RECORD * 8
@@ -127,7 +140,16 @@ def converge(delays, n, gain, offset, windows_most=6000):
             if np.ptp(last) <= WANDER and abs(last[half:].mean() - last[:half].mean()) <= 2:
                 return gain, _record(delays, n, gain, period)
         position = (position + 1) % len(bounds)
-    raise SpurError(f"the LMS gain did not settle in {windows_most} windows")
+    last = history[-SETTLED:]
+    raise Unsettled(f"the LMS gain did not settle in {windows_most} windows, "
+                    f"spanning {min(last)} to {max(last)} over the last {len(last)}",
+                    sorted(set(last)))
+
+
+def wander(delays, n, gains):
+    """Residual of the last RECORD cycles at each gain an unsettled LMS visits."""
+    period = 1.0 / (n * REFERENCE)
+    return [(int(gain), _record(delays, n, gain, period)) for gain in gains]
 
 
 def _record(delays, n, gain, period):

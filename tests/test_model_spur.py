@@ -89,6 +89,20 @@ def test_gain_that_is_wrong_the_other_way_is_pulled_back():
     assert gain == pytest.approx(ideal_gain() / 1.02, abs=2)
 
 
+def test_an_lms_cut_short_reports_every_gain_it_visited():
+    # 3% low is about 73 steps away, so 50 windows each step up by one
+    start = int(round(ideal_gain() * 0.97))
+    with pytest.raises(spur.Unsettled) as cut:
+        spur.converge(CODES * LSB, N, start, 0.0, windows_most=50)
+    assert cut.value.gains == list(range(start + 1, start + 51))
+    records = spur.wander(CODES * LSB, N, cut.value.gains[::10])
+    assert [gain for gain, _ in records] == cut.value.gains[::10]
+    assert all(error.size == spur.RECORD for _, error in records)
+    # the farther from the ideal gain, the larger the sawtooth
+    spans = [np.ptp(error) for _, error in records]
+    assert spans == sorted(spans, reverse=True)
+
+
 # ==============================================================================
 # Garbled input
 # ==============================================================================

@@ -35,7 +35,7 @@ and the logic is synthesisable SystemVerilog.
 
 The figures below come from the clean-clone run of `.ci/run` on commit cb924b3, at the
 typical (tt), slow (ss) and fast (ff) corners of the specification, except where a row
-names single `signoff sim` runs. The QVCO core is drawn, and every bench that holds it
+names another run. The QVCO core is drawn, and every bench that holds it
 simulates its extraction (merged as in the layout notes, Section 4), with the other blocks
 on their schematics. Model figures come from the loop model fitted to block runs at the
 same corner. The drawn core's own configuration, signoff/qvco_core.toml, ended with SIGNOFF
@@ -52,20 +52,20 @@ PASS in that run.
 | vce_peak (qvco.vce_peak_v), own row | extraction | at most 1.6 V | 1.537 | 1.539 | 1.553 | met |
 | sense_read (qvco.sense_errors), own row | extraction | 0 | 0 | 0 | 0 | met |
 | trim_reach (pfd.trim_margin_ps), own row, both window ends | schematic | at least 0 ps | 2.80 | 3.29 | 4.09 | met |
-| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 4.89 | 9.04 | 8.30 | met; single runs on the working tree on top of commit f4ff792 |
-| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | 0 | 0 | 0 | met; single runs on the working tree on top of commit f4ff792 |
-| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | 2.850 | 3.183 | 2.798 | met; single runs on the working tree on top of commit f4ff792 |
-| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | -18.81 | -17.72 | -15.08 | met; single runs on the working tree on top of commit f4ff792 |
-| power (loop.power_mw) | extraction | at most 90 mW | 49.9 | 39.1 | 62.3 | met; single runs on the working tree on top of commit f4ff792 |
-| agreement (loop.agreement_pct) | model and settling run | at most 20% | 12.38 | 7.45 | 12.14 | met; single runs on the working tree on top of commit f4ff792 |
-| bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.215 to 1.742 | 1.092 to 1.698 | 1.245 to 1.886 | met; single runs on the working tree on top of commit f4ff792 |
-| phase_margin (model.phase_margin_deg), with the tuning pin | model | at least 55 deg | 59.64 | 58.94 | 60.33 | met; single runs on the working tree on top of commit f4ff792 |
-| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.81 | 0.94 | 0.88 | met, and the 1.2 ps stretch; single runs on the working tree on top of commit f4ff792 |
-| frac_spur (model.frac_spur_dbc) | model | at most -36 dBc | -40.70 | -39.09 | -39.32 | met; single runs on the working tree on top of commit f4ff792 |
-| frac_spur_design (model_spur.frac_spur_dbc), own row | model | at most -36 dBc | -41.24 | -39.67 | -39.75 | met; single runs on the working tree on top of commit f4ff792 |
-| dtc_range (model.dtc_range_ps), own row | schematic | at least 270.3 ps | 449.8 | 583.2 | 335.6 | met |
-| ref_spur (refspur.spur_dbc) | model and extraction | at most -42 dBc | -75.61 | -67.20 | -82.51 | met, and the -45 dBc stretch; single runs on the working tree on top of commit f4ff792 |
-| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 2.042 | 2.298 | 2.082 | met; single runs on the working tree on top of commit f4ff792 |
+| lock_typical, lock_corners (loop.settle_error_ps) | settling run | at most 20 ps | 4.15 | 7.96 | 9.45 | met; the clean-clone CI run of commit 2b8759f |
+| count_typical, count_corners (loop.count_error) | extraction | 0 cycles | 0 | 0 | 0 | met; the clean-clone CI run of commit 2b8759f |
+| correction_typical, correction_corners (loop.correction_mv) | extraction | at least 0.2 mV | 3.060 | 3.099 | 2.891 | met; the clean-clone CI run of commit 2b8759f |
+| lag_drift (loop.lag_drift_ps), own row | extraction | within 20 ps | -16.72 | -17.23 | -14.20 | met; the clean-clone CI run of commit 2b8759f |
+| power (loop.power_mw) | extraction | at most 90 mW | 49.9 | 39.1 | 62.3 | met; the clean-clone CI run of commit 2b8759f |
+| agreement (loop.agreement_pct) | model and settling run | at most 20% | 11.90 | 7.34 | 12.10 | met; the clean-clone CI run of commit 2b8759f |
+| bandwidth (model.bandwidth_mhz), lowest and highest over every lock point | model | 1.05 to 1.95 MHz | 1.215 to 1.742 | 1.092 to 1.698 | 1.245 to 1.886 | met; the clean-clone CI run of commit 2b8759f |
+| phase_margin (model.phase_margin_deg), with the tuning pin | model | at least 55 deg | 59.64 | 58.94 | 60.33 | met; the clean-clone CI run of commit 2b8759f |
+| jitter (model.jitter_ps), an estimate | model | at most 1.5 ps | 0.81 | 0.97 | 0.89 | met, and the 1.2 ps stretch; the clean-clone CI run of commit 2b8759f |
+| frac_spur (model.frac_spur_dbc), DTC read under div pulses of two and three oscillator periods | model | at most -36 dBc | -40.67 | -38.63 | -39.18 | met; the clean-clone CI run of commit 2b8759f |
+| frac_spur_design (model_spur.frac_spur_dbc), own row, the same DTC reading | model | at most -36 dBc | -41.22 | -39.21 | -39.62 | met; the clean-clone CI run of commit 2b8759f |
+| dtc_range (model.dtc_range_ps), own row, the shorter of the two pulse widths | schematic | at least 270.3 ps | 448.3 | 581.5 | 333.9 | met; the clean-clone CI run of commit 2b8759f |
+| ref_spur (refspur.spur_dbc) | model and extraction | at most -42 dBc | -75.11 | -67.15 | -82.61 | met, and the -45 dBc stretch; the clean-clone CI run of commit 2b8759f |
+| relock (standby.relock_us), at 125 C | model and RTL | at most 4 us | 2.034 | 2.298 | 2.082 | met; the clean-clone CI run of commit 2b8759f |
 | logic_bench (logic.failures) | RTL and model | 0 | 0 | | | met |
 | logic_checks (logic.checks) | RTL and model | at least 1 | 168 | | | met |
 | logic_reset (logic.reset_unknowns) | RTL | 0 | 0 | | | met |
@@ -97,7 +97,10 @@ pin's capacitance from a 20 mV vtune step on transistors). The lock rows had mis
 static offset of -11 to -21 ps, which came from the feedback path and not from the pump: the
 DTC's output edge was slower than the reference's, and the PFD's flip-flop fired sooner on a
 clock pulse that ended inside its reset. The DTC now has a stronger output stage and the
-flip-flop a keeper (closed-loop notes, failure 16). The jitter is an estimate from the
+flip-flop a keeper (closed-loop notes, failure 16). One strong nmos holds the DTC's ramp
+driver on through the whole ramp, so its delay does not depend on when the divider's pulse,
+two or three oscillator periods wide, ends; the model reads the DTC under both widths (DTC
+and bias notes, failure 14). The jitter is an estimate from the
 QVCO's impulse sensitivity and .noise of the tank and the pump, with the reference as a
 crystal of -150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not
 simulated.

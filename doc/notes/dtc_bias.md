@@ -186,9 +186,9 @@ The following failures were met on the way, each with its cause and fix.
 12. In the ten cycles of the loop bench every third feedback edge was missing.
     The divider's output stays high for only two or three oscillator periods
     (530 to 800 ps), and the input NAND cleared the ramp as soon as in fell,
-    before the detector had tripped at high codes. A keeper now holds x low
-    until trip falls, and the pull-up of x waits for it. The DTC bench at tt
-    gives the figures above after this change (CPU 220 s).
+    before the detector had tripped at high codes. A keeper then held x low
+    until trip fell, and the pull-up of x waited for it; failure 14 gives
+    what replaced that keeper.
 13. The loop's settling run locked with fb 11 to 21 ps ahead of ref, while
     the pump's zero-charge point lay within 3 ps of zero. The output inverter
     had the size of an sg13g2_inv_1, so fb rose in 121 ps (10 to 90%) at tt

@@ -53,9 +53,9 @@ The model bench reads the pin at the lock point of each channel end on its searc
 
 The residual timing error at the PFD is modelled cycle by cycle. The first-order modulator gives the 20-bit residue r of each cycle, the DTC code is r times gain / 4 as in rtl/modulator.sv, and the error is the DTC's measured delay at that code less r times the oscillator period. The loop takes out the mean error of each LMS window, because it integrates the pump charge to zero.
 
-The sign-sign LMS steps the 12-bit gain word by one after each window. A window closes once it holds at least 32 cycles and as many residues above one half as below, and the step follows the sign of the sum of early times the side of one half. early is high when the error exceeds the arbiter's offset from the pump's zero. With an offset d the LMS stops wherever the residual sawtooth stays within d, so the gain error settles at about 2d / Tvco less one DTC step (the design review, finding R3). The LMS starts 3% high and 3% low, and the gain counts as settled when it spans at most 8 steps over 100 windows.
+The sign-sign LMS steps the 12-bit gain word by one after each window. A window closes once it holds at least 32 cycles and as many residues above one half as below, and the step follows the sign of the sum of early times the side of one half. early is high when the error exceeds the arbiter's offset from the pump's zero. With an offset d the LMS stops wherever the residual sawtooth stays within d, so the gain error settles at about 2d / Tvco less one DTC step (the design review, finding R3). The LMS starts 3% high and 3% low, and the gain counts as settled when it spans at most 8 steps over 100 windows and the means of their halves lie within 2 steps. A run that has not settled after 6000 windows is judged at every gain of its last 100 windows, so the spur is the worst its wander reaches, and lms_unsettled counts such runs.
 
-The spectrum of the last 65536 cycles is read with a flat-top window. A line of peak amplitude a seconds at offset f gives a sideband of 20 log10(pi fvco a |G(f)|) dBc. frac_spur_dbc is the worst line over the channels below, the LMS starts, every lock point's G, and the arbiter offsets +-(residual offset) and +-(half the local trim step).
+The spectrum of the last 65536 cycles is read with a flat-top window. A line of peak amplitude a seconds at offset f gives a sideband of 20 log10(pi fvco a |G(f)|) dBc. frac_spur_dbc is the worst line over the DTC's two curves (Section 1), the channels below, the LMS starts, every lock point's G, and the arbiter offsets +-(residual offset) and +-(half the local trim step).
 
 | Channels (N) | Why |
 |---|---|
@@ -176,6 +176,24 @@ The figures below come from `signoff sim` runs of the model bench at tt, ss and 
 | icp_table_word | 9586980 | 9586980 | 9586980 |
 | cpu_s | 433.1 | 452.3 | 412.7 |
 
+### 7.3 DTC under the divider's pulse
+
+The figures below come from the clean-clone CI run of commit 2b8759f (schematic DTC, loop model, the QVCO core's extraction), the first with the DTC deck under div pulses of two and three oscillator periods (Section 1) and the DTC of the DTC and bias notes, failure 14. The DTC's two curves lie within 0.09 ps of each other after their mean gap. Against the clean-clone CI run of commit 9a15ca5, every figure the bench prints is the same to the printed digits apart from the DTC's own, the fractional spurs, the jitter estimate's DTC residual and sum, and the CPU.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| dtc_range_ps (the shorter width) | 448.3 | 581.5 | 333.9 |
+| dtc_inl_ps (the larger of the two widths) | 0.3475 | 0.2705 | 0.5321 |
+| dtc_width_ps | 0.0634 | 0.0236 | 0.0844 |
+| frac_spur_dbc | -40.67 | -38.63 | -39.18 |
+| jitter_dtc_residual_ps | 0.611 | 0.789 | 0.711 |
+| jitter_ps (estimate) | 0.813 | 0.975 | 0.885 |
+| model_spur.frac_spur_dbc | -41.22 | -39.21 | -39.62 |
+| cpu_s | 733.2 | 712.5 | 834.5 |
+| model_spur cpu_s | 199.3 | 196.9 | 240.5 |
+
+The second DTC curve adds 38 to 56 CPU-seconds a corner to the block runs (209, 191 and 255 s at tt, ss and ff against 154, 145 and 217 s in the run of commit 9a15ca5), and the spur model on two curves 3 to 8 s.
+
 ## 8. CPU time
 
 The bench prints the CPU of its own process and of the simulators after each stage. The table gives those stages for the runs of Section 6 (extraction of the QVCO core, one thread, nine runs at once on eight cores). The tuning step records 15 ns after a step at 4 ns, each pin run 3 ns, and the fine trim sweeps span 2 ps either side of a guess of 2.8 ps a code.
@@ -213,3 +231,4 @@ Each settled level costs 15 to 19 s (7 ns at a 5 ps step). The bench takes 11.9 
 18. The filter was sized without the QVCO's tuning pin, since the model fitted the filter's admittance alone and the Verilog-A oscillator drew no charge on vtune. Read with the core oscillating, the pin holds 2.5 to 3.0 pF, about the C2 of 2.88 pF then in use, which moved the third pole from about 6 MHz to about 3.3 MHz. With the pin counted, the filter of 9.79 kohm, 43.5 pF and 2.88 pF gave a margin of 50.30, 49.09 and 50.65 degrees at tt, ss and ff and a lowest crossover of 0.985 MHz at ss (model bench, extraction, working tree on top of commit f4ff792). The model now reads the pin (Section 3), and the filter was re-centred with C2 of 0.5 pF, C1 of 48 pF and R of 10.1 kohm (Section 6).
 19. A 0 V source in series with the QVCO's tuning pin in benches/model_qvco.inc, to read the pin's current, left the kick deck at tt without an operating point ("Transient op failed, timestep too small", NaN in the npn's temperature function), although the same change ran at ss and ff. The fixture is unchanged, and the pin's charge is read from the vtune source and the fixture's 2 pF instead.
 20. The DTC deck held in high for a second, as the DTC bench's from-rest sweep does, so the spur rows never saw the DTC's keeper act when div, high for only two or three oscillator periods, fell before the trip. Fed those pulses, the DTC of commit 9a15ca5 bent by up to 10.3 ps between the two widths and the spur model read -35.89, -35.74 and -38.62 dBc at tt, ss and ff (scratch runs outside sign-off, DTC notes, failure 14). The deck now feeds both widths and the spur rows take the worse curve; the DTC was mended at the cause.
+21. With the DTC mended (failure 20) the planted bit-7 fault stopped the short spur bench at tt and ss: at N 30.016 the sign-sign LMS kept wandering between gains 2408 and 2427 on the faulty curve, and the bench raised "the LMS gain did not settle in 6000 windows", so the fault's run gave no value and the sign-off's fault check failed (clean-clone CI run of commit 2b8759f). A stopped bench is not a caught fault, and an LMS that wanders is a measured fault. An unsettled run is now judged at every gain of its last 100 windows: on the same DTC curves the spur model reads -24.9 and -21.3 dBc at tt and ss, with one unsettled run on each curve at each corner (scratch runs of fractional_spur on the fault run's DTC decks).
