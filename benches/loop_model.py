@@ -346,7 +346,7 @@ def spur_channels():
 
 
 def spur_carrier():
-    """Carrier at the middle of the spur's channels (Hz), which sets the DTC's pulse."""
+    """Carrier at the mean of the spur's channels (Hz), which sets the DTC's pulse."""
     return float(np.mean(spur_channels())) * spur.REFERENCE
 
 

@@ -26,7 +26,12 @@ against 13. The run of commit 9e2e1de, with every bench whole and the tuning
 pin's runs in the model and refspur benches, took 401.3 CPU-minutes (399.6 in
 its sign-off runs, 68.8 minutes on eight cores): the loop bench 44.7 to 53.4
 CPU-minutes a corner, the qvco bench 24.1 to 47.9 and the model bench 12.7 to
-15.8. The list of open items holds this as ``ci_cpu``.
+15.8. The run of commit 946cdc4, whose model and model_spur benches read the
+DTC under two pulse widths, took 378.2 CPU-minutes (376.8 in its sign-off
+runs, 65.7 minutes on eight cores): the loop bench 44.5 to 54.7 CPU-minutes a
+corner, the qvco bench 20.8 to 36.6, the model bench 11.6 to 13.6 and the
+model_spur bench 3.9 to 5.1; the planted DTC fault's three model_spur runs
+took 11.0. The list of open items holds this as ``ci_cpu``.
 
 2. Times measured at ss before the benches changed
 ==================================================

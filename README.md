@@ -105,10 +105,12 @@ QVCO's impulse sensitivity and .noise of the tank and the pump, with the referen
 crystal of -150 dBc/Hz floor and the DTC and divider taken as their 0.4 ps allowance, not
 simulated.
 
-The clean-clone run of `.ci/run` on commit 9e2e1de ended with SIGNOFF OPEN, every failure
-on the pending list, and SIGNOFF PASS for signoff/qvco_core.toml. It took 401.3 CPU-minutes
-(399.6 in its sign-off runs, 68.8 minutes on eight cores). The loop bench takes 45 to 53
-CPU-minutes a corner and the qvco bench 24 to 48. That is over the 200 in which CI must stay to
+The clean-clone run of `.ci/run` on commit 946cdc4 ended with SIGNOFF OPEN, every failure
+on the pending list and every planted fault caught, and SIGNOFF PASS for
+signoff/qvco_core.toml. It took 378.2 CPU-minutes (376.8 in its sign-off runs, 65.7 minutes
+on eight cores), and gave every figure of the table above to the printed digits that the
+run of commit 2b8759f gave. The loop bench takes 44 to 55 CPU-minutes a corner and the qvco
+bench 21 to 37. That is over the 200 in which CI must stay to
 finish on two cores in 120 minutes; signoff/pending lists it as ci_cpu, and
 doc/cpu_time.rst gives each bench's share. doc/plots/ holds the settled tuning curves of
 the four-slice core's schematic at each corner (doc/plot_tuning.py), the phase noise by
