@@ -16,7 +16,7 @@
 * The pull-up of s and its keeper take held, an inverter copy of out, because
 * the node between the pull-up pmos, kicked when in falls, would couple into
 * trip through the gate of that pmos and shift the detector by about 1 ps.
-XMga     s        in       xs       vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; stacked pair pulls s down in 0.1 ns
+XMga     s        in       xs       vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; stacked pair pulls s down in 43 ps (90 to 10%, tt)
 XMgb     xs       enable   vss      vss      sg13_lv_nmos w=1u      l=0.13u ng=1   ad=0.34p    as=0.34p    pd=2.68u   ps=2.68u   ; enable low parks s high
 XMgc     su       in       vdd_cmos vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; pull-up for the untimed edge
 XMge     s        held     su       vdd_cmos sg13_lv_pmos w=0.6u    l=0.13u ng=1   ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   ; only once the detector has tripped

@@ -413,9 +413,9 @@ names the CI run.
        what is in the project.
      - QVCO notes, read against the tree.
    * - H11
-     - Under div's short pulse the DTC curve bent: -35.9 dBc at tt.
+     - Under div's short pulse the DTC curve bent: -35.9 dBc at tt (scratch run, model).
      - serious
-     - x held by one strong nmos through the ramp; model reads both widths.
+     - x held by one strong nmos; model reads both widths.
      - Row frac_spur -40.67 to -38.63 dBc (CI run of commit 2b8759f, model).
 
 6. Findings of the review of the updated plan, turn 3

@@ -19,7 +19,7 @@ The model bench (benches/loop_model.py, bench "model") measures the blocks that 
 | QVCO with a lead kick and 8 charge kicks across the I tank | benches/model_kicks.cir | impulse sensitivity |
 | QVCO .noise at the balanced point | benches/model_tank_noise.cir | noise current across the I tank |
 
-The DTC is read at 132 codes rather than 1024 to cut the bench's CPU time. Codes between those read are interpolated, so the model carries the weights of bits 3 to 9 and the bow of the ramp, but not the weights of bits 0 to 2 apart from codes 1, 2 and 4. The codes run upward, and each run stops 0.25 ns plus 1 ps a code after the delay of the code before, so only code 0 runs to the full 2.2 ns. The input comes from a kit buffer and stays high for two, then three oscillator periods at the mean of the spur channels (3.792 GHz), since the divider's div is high for one clk1 period; in the divider bench at 3.85 GHz it was high for 2.34, 2.47 and 2.25 periods at tt, ss and ff at every P (signoff sim divider, schematic), so the two curves bound it. The spur model runs on each curve and takes the worse, and the DTC figures are the worse of the two: the shorter range, the larger INL, the smaller least step. dtc_width_ps is the largest change of a delay between the two widths less the mean change.
+The DTC is read at 132 codes rather than 1024 to cut the bench's CPU time. Codes between those read are interpolated, so the model carries the weights of bits 3 to 9 and the bow of the ramp, but not the weights of bits 0 to 2 apart from codes 1, 2 and 4. The codes run upward, and each run stops 0.25 ns plus 1 ps a code after the delay of the code before, so only code 0 runs to the full 2.2 ns. The input comes from a kit buffer and stays high for two, then three oscillator periods at the mean of the spur channels (3.792 GHz), since the divider's div is high for one clk1 period; in the divider bench at 3.85 GHz it was high for 2.34, 2.47 and 2.25 periods at tt, ss and ff at every P (`signoff sim` of the divider bench on commit 9a15ca5, schematic), so the two curves bound it. The spur model runs on each curve and takes the worse, and the DTC figures are the worse of the two: the shorter range, the larger INL, the smaller least step. dtc_width_ps is the largest change of a delay between the two widths less the mean change.
 
 The pump deck changes its controls with alter between the operating points, which keeps the circuit set up. Every current is the same to the printed digit as with alterparam and a reset at each point (tt), at about half the CPU time.
 
