@@ -47,6 +47,8 @@ A deck that starts with enable high finds no operating point, because the AC-cou
 
 The first output cycles after a release depend on the settling of the CML tails and of the out converter bias, about 15 to 20 ns.
 
+The divider fails at the slow, cold, low-supply crossing (ss models, -40 C, 2.375 V and 1.14 V): the out converter of cml_div23 does not follow there, so div does not toggle and the loop cannot lock.
+
 ## 5. Design failures
 
 The reference sink of the single-ended CML inputs was first an lv nmos with 2.3 V on its drain. It drew 40% more than its mirror and was overstressed. An hv nmos cascode now takes the drop.
