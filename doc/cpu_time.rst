@@ -31,7 +31,7 @@ DTC under two pulse widths, took 378.2 CPU-minutes (376.8 in its sign-off
 runs, 65.7 minutes on eight cores): the loop bench 44.5 to 54.7 CPU-minutes a
 corner, the qvco bench 20.8 to 36.6, the model bench 11.6 to 13.6 and the
 model_spur bench 3.9 to 5.1; the planted DTC fault's three model_spur runs
-took 11.0. The list of open items holds this as ``ci_cpu``.
+took 11.0 CPU-minutes. The list of open items holds this as ``ci_cpu``.
 
 2. Times measured at ss before the benches changed
 ==================================================

@@ -47,7 +47,7 @@ A deck that starts with enable high finds no operating point, because the AC-cou
 
 The first output cycles after a release depend on the settling of the CML tails and of the out converter bias, about 15 to 20 ns.
 
-The divider fails at the slow, cold, low-supply crossing (ss models, -40 C, 2.375 V and 1.14 V): the out converter of cml_div23 does not follow there, so div does not toggle and the loop cannot lock.
+The divider fails at the slow, cold, low-supply crossing (ss models, -40 C, 2.375 V and 1.14 V; decks run outside sign-off on the schematic, driven by the QVCO's tank and by a sine source): the out converter of cml_div23 does not follow there, so div does not toggle and the loop cannot lock.
 
 ## 5. Design failures
 
