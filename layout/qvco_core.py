@@ -305,6 +305,7 @@ BIT_SIZES = [
 ]
 COLUMN = 12.0            # half the widest plate, bit 4's
 GAP = 3.0                # between rows
+LU_REACH = 20.0          # LU.b: every part of N+Activ within 20 um of a substrate tie
 BIT_SEGMENTS = 16        # 198 um plate resistors, 12.4 um a segment
 
 
@@ -324,6 +325,7 @@ class Core:
         self.resistor_right = self.xn + COLUMN + 2.0
         self.edge = snap(self.resistor_right + res_width(BIT_SEGMENTS) + 14.0)
         self.y = 0.0
+        self.ties = []           # tie strips that the level above drops to vss
 
     # line ends
     def to_edge(self, name, layer, x, y, width=None):
@@ -362,6 +364,18 @@ class Core:
         switch = Mos(c, "nmosHV", sizes["sw"], 0.45, sizes["sng"], snap(self.xm - width / 2), y0 + 1.6)
         ptap(c, switch.active.left - 2.0, switch.active.bottom, 1.0, switch.active.height())
         ptap(c, switch.active.right + 1.0, switch.active.bottom, 1.0, switch.active.height())
+
+        # The side ties stand 1 um off the active, so they leave the middle of
+        # a switch wider than 2 (LU_REACH - 1 um) out of reach (bit 4, 41.0 um
+        # of active). A tie strip runs under its source bar: its active 0.3 um
+        # clear of the thick oxide (TGO.b, 0.27 um), its centre 0.35 um clear
+        # of the drain line for the M2 pad of its drop, which the level above
+        # takes down to the vss line below the core.
+        if switch.active.width() / 2 + 1.0 > LU_REACH:
+            if y0 != 0.0:
+                raise RuntimeError("a tie strip is dropped below the core only from the lowest bit")
+            ptap(c, switch.active.left, y0 - 0.6, switch.active.width(), 1.0)
+            self.ties.append((snap(switch.active.center().x), y0 - 0.1))
 
         # side_p and side_n
         x, y = switch.source_to(cp.plate[2] - 0.35)
@@ -721,7 +735,8 @@ def side_caps(cell, band, x_inner, top, mirror):
         outer = cap.plate[0] if not mirror else cap.plate[2]
         riser = snap(outer - sign * (3.0 + 3.0 * index))
         cuts(cell, "tv2", cx - 2.5, cy - 2.5, cx + 2.5, cy + 2.5)
-        rect(cell, "tm2", min(riser, cx) - 1.0, cy - 3.0, max(riser, cx) + 1.0, cy + 3.0)
+        # pad 3 um either side of the centre: every cut enclosed by 0.59 um (TV2.d, 0.5 um)
+        rect(cell, "tm2", min(riser - 1.0, cx - 3.0), cy - 3.0, max(riser + 1.0, cx + 3.0), cy + 3.0)
         stack(cell, riser, cy, "m4", "tm2")
         band.drop(net, riser, cy, "m4")
 
@@ -893,6 +908,11 @@ def quadrature():
     above.mos("pmosHV", 4.0, 1.0, 1, "bias_p", "bias_p", "vdd", "vdd")
     above.mos("pmosHV", 40.0, 1.0, 4, "bias_k", "bias_p", "vdd", "vdd")
     above.mos("pmosHV", 40.0, 0.45, 4, "vss", "follow", "bias_k", "bias_k")
+
+    # tie strips of the cores to the vss line below them
+    for x, y in core.ties:
+        below.drop("vss", x, y, "m1")
+        below.drop("vss", mirror_x(x), y, "m1")
 
     # varactor bias caps beside the cores
     side_caps(top, above, core.resistor_left - 3.0, core.y - 0.4, False)

@@ -8,6 +8,8 @@ The I and Q cores are one cell, qvco_core_cell, placed twice and mirrored about 
 
 The centre column carries the lines that both cores share straight across, with a vertical Metal5 bus for each net that has to reach the control or bias devices. The cross-coupling caps stand on the axis in two pairs. XCxi and XCxq sit above and below the common line, XCki and XCkq above and below the couple line. The I core's common and couple lines jog down to the lower caps and the Q core's jog up to the upper ones, so each core's node lands on the cap driven by the other core's tail. Each tail runs on a TopMetal2 strap, the I tail on the left to both upper caps and the Q tail on the right to both lower caps.
 
+Each bank switch has a substrate tie on either side. Bit 4's switch is 41.0 um of active, whose middle lies 21.5 um from the side ties, so it also has a tie strip under its source bar, taken down on a Metal4 riser to the vss line below the core. No part of N+Activ then lies more than 20 um from a tie (LU.b). Each 5 pF half of the varactor bias caps joins its riser through nine TopVia2 cuts, all inside a TopMetal2 pad that encloses them by at least 0.5 um (TV2.d).
+
 The band controls (five rppd loads of 396 um, their pull-downs and inverters, and the band3 and band4 tail switches) are placed in a row below the cores, and the tail-mirror, enable, base-bias, varactor-bias and bias_k devices in a row above them. Each row has a field of Metal3 lines, one a net, and every device pin drops to its line on its own Metal4 riser. The six 5 pF halves of the varactor bias caps stand in two columns of three beside the cores.
 
 ## 2. Floorplan
@@ -30,7 +32,7 @@ Each core is built in rows from the bottom, as listed below, with the tank buses
 
 | Row | y (um) | Contents |
 |---|---|---|
-| Bank bits 4 to 0 | drain4 -1.0 to gate0 99.5 | cap pair in the columns, switch between them, a 198 um plate resistor beside each cap |
+| Bank bits 4 to 0 | drain4 -1.0 to gate0 99.5 | cap pair in the columns, switch between them, a 198 um plate resistor beside each cap; bit 4's tie strip at -0.6 to 0.4 |
 | Fixed cap | 104.5 to 126.0 | XCf under the plus bus, its bottom plate on Metal5 to the minus bus |
 | Coupling slice | couple 136.6 | XVkp, XVkn with their gates on TopMetal1 to the tank buses |
 | Slices d, c, b | bias_d 147.2, bias_c 168.2, bias_b 188.5 | coupling caps in the columns, slices on the common spine or beside the columns |
@@ -127,6 +129,8 @@ The benches of the synthesizer that hold the core ran at ss on the extraction, w
 9. A drop from a Metal5 plate to Metal4 drew no via, because the stack was asked for from the upper metal to the lower one and came out empty. The drop now orders the pair.
 10. The bias_k buses beside XRki and XRkq did not reach the bias_k line, because their names were not mapped to the net. LVS found bias_k split in three.
 11. After a script error, make kept the GDS of the previous run and sign-off judged it. The rule now removes the GDS before it draws.
+12. The middle of bit 4's switch lay 21.5 um from its side ties, beyond the 20 um of LU.b, because the ties stood only at the ends of its 41.0 um of active. A tie strip under the source bar, dropped to the vss line below the core, now reaches all of it.
+13. The TopMetal2 pad of each varactor bias cap ended 1 um past the cap's centre, so one column of its three by three TopVia2 cuts lay outside it (TV2.d, 18 cuts over the six caps). The pad now reaches 3 um either side of the centre.
 
 ## 7. Planted fault
 
@@ -134,4 +138,4 @@ tests/faults/layout_own_core_coupling.patch draws the I core's jog to the upper 
 
 ## 8. Not run
 
-DRC density rules and antenna rules are not run by the tool for this cell. Electromigration is not checked.
+DRC density rules and antenna rules are not run by the tool for this cell. The kit's KLayout deck, run whole without density (`run_drc.py` of the kit, maximal rule set) on the layout before the mends 12 and 13 of Section 6, found no violation. Its LU.b, as written, flags only an N+Activ shape that no part of a tie's 20 um reach touches, and its TV2.d did not flag the cuts that lay wholly outside TopMetal2. Both faults were located in the GDS by a scratch KLayout script, not part of the project, that lists every part of N+Activ in PWell beyond 20 um of a ptap and every TopVia2 outside TopMetal2. That script and the kit's deck found none on the mended layout; neither runs in CI. Electromigration is not checked.
