@@ -518,6 +518,20 @@ met on the way and its cover.
      - serious
      - The model reads the pin. C2 0.5 pF, C1 48 pF, R 10.1 kohm.
      - phase_margin 58.94 to 60.33 deg (model notes, Section 6).
+   * - L6
+     - Bit 4's switch has 41.0 um of active with ties at its ends only, so
+       its middle lies 21.5 um from a tie, beyond LU.b's 20 um.
+     - serious
+     - A tie strip under its source bar, dropped to vss below the core.
+     - A scratch KLayout script on commit 9359b4a: none. Not in CI: the
+       sign-off's DRC passed it before.
+   * - L7
+     - One column of each bias cap's TopVia2 cuts lies outside its
+       TopMetal2 pad (TV2.d, 18 cuts).
+     - moderate
+     - The pad reaches 3 um either side of the cap's centre.
+     - A scratch KLayout script on commit 9359b4a: none. Not in CI: the
+       sign-off's DRC passed it before.
 
 8. Findings at the LO outputs
 =============================
