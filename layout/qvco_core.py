@@ -368,9 +368,9 @@ class Core:
         # The side ties stand 1 um off the active, so they leave the middle of
         # a switch wider than 2 (LU_REACH - 1 um) out of reach (bit 4, 41.0 um
         # of active). A tie strip runs under its source bar: its active 0.3 um
-        # clear of the thick oxide (TGO.b, 0.27 um), its centre 0.35 um clear
-        # of the drain line for the M2 pad of its drop, which the level above
-        # takes down to the vss line below the core.
+        # clear of the thick oxide (TGO.b, 0.27 um), its centre 0.1 um under
+        # the row, so the M2 pad of its drop stays 0.35 um clear of the drain
+        # line. The level above takes the drop down to the vss line below the core.
         if switch.active.width() / 2 + 1.0 > LU_REACH:
             if y0 != 0.0:
                 raise RuntimeError("a tie strip is dropped below the core only from the lowest bit")

@@ -138,4 +138,4 @@ tests/faults/layout_own_core_coupling.patch draws the I core's jog to the upper 
 
 ## 8. Not run
 
-DRC density rules and antenna rules are not run by the tool for this cell. The kit's KLayout deck, run whole without density (`run_drc.py` of the kit, maximal rule set) on the layout before the mends 12 and 13 of Section 6, found no violation. Its LU.b, as written, flags only an N+Activ shape that no part of a tie's 20 um reach touches, and its TV2.d did not flag the cuts that lay wholly outside TopMetal2. Both faults were located in the GDS by a scratch KLayout script, not part of the project, that lists every part of N+Activ in PWell beyond 20 um of a ptap and every TopVia2 outside TopMetal2. That script and the kit's deck found none on the mended layout; neither runs in CI. Electromigration is not checked.
+DRC density rules and antenna rules are not run by the tool for this cell. The kit's KLayout deck, run without its density and antenna rules (`run_drc.py` of the kit, maximal rule set, `--no_density`) on the layout before the mends 12 and 13 of Section 6, found no violation. Its LU.b, as written, flags only an N+Activ shape that no part of a tie's 20 um reach touches, and its TV2.d did not flag the cuts that lay wholly outside TopMetal2. Both faults were located in the GDS by a scratch KLayout script, not part of the project, that lists every part of N+Activ in PWell beyond 20 um of a ptap and every TopVia2 outside TopMetal2. That script and the kit's deck found none on the mended layout; neither runs in CI. Electromigration is not checked.
