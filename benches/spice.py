@@ -86,6 +86,18 @@ def deck(title, body, corner, levels=()):
     return "\n".join(lines) + "\n"
 
 
+# ngspice ends a failed operating point (initial iteration, gmin and source
+# stepping) with a transient of 10 us from the sources, its transient op. On a
+# deck that holds the oscillating core, that transient either stops at once on
+# too small a step or runs the oscillator for 10 us, past the bench's 30
+# minutes (ff sample 6 of the qvco bench in the CI run of commit 3cae84a, on
+# the extraction). A step of 0 leaves it
+# out, so a failed operating point fails at once and the benches' own retries
+# take over; the first three flags keep ngspice's default of initial
+# iteration, gmin stepping and source stepping.
+NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0"
+
+
 def spiceinit():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -97,6 +109,7 @@ def spiceinit():
         if not path.is_file():
             raise BenchError(f"{path} is missing")
         lines.append(f"osdi {path}")
+    lines.append(NO_TRANSIENT_OP)
     return "\n".join(lines) + "\n"
 
 

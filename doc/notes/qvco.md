@@ -187,6 +187,8 @@ The following failures were met in the order given. Each was seen in simulation 
 
 23. The qvco bench took 102 to 173 CPU-s a sample at tt (signoff sim, schematic, commit 1331336), against 78 s a sample that the architecture, Section 7, aims at. In a sample without retries the two probes took 23 s and each of the four 12 ns cases 21 s, of which about 2 s went to the operating point (dynamic gmin stepping after a singular first Newton step) and 0.7 s to parsing. Two samples took 172 s. In each the probe of band 4 failed its operating point, the plain deck of that band then ran once more, and the nominal retry, which then stayed first, slowed every case by its 11 s .nodeset operating point, though the plain case decks converge (sample 10, 3.70 GHz, kick on tank_ip, the same phase to 0.001 degree in 21 instead of 28 CPU-s). The bench now solves with KLU, pauses each case from 9 ns instead of running it to 12 ns and again to 20 ns, starts the cases from the plain deck after the probes, leaves out a retry that a plateau run has already failed on, and tries the 1 Tohm shunt before the nominal operating point (it converged both case decks of the tt run of commit 1c457ca that needed the nominal retry). Over the cases of the tt run of commit 1331336, the phase read from 7.5 to 9 ns differs by at most 0.038 degree from that read from 10.5 to 12 ns. Leaving the band and enable buffers out of the deck saved another 7% but moved the mismatch draws of every later instance, so the samples were no longer the ones of the earlier runs (iq_error_deg of tt sample 10 went from 0.22 to 1.90), and the buffers were kept.
 
+24. In the clean-clone CI run of commit 3cae84a, ff sample 6 of the qvco bench on the extraction failed the operating point of probe band 4, and ngspice then ran its transient op, a transient of 10 us from the sources, with the core oscillating, until the bench's 30 minutes ran out. In the other samples whose operating point failed, that transient stopped at once on too small a step. A scratch run of the same deck was still in it after 11 CPU-minutes, and the deck with the extraction of commit 1edb963, whose CI run had passed that sample, after 9; why it passed there was not found. The .spiceinit of the benches (benches/spice.py) now leaves the transient op out, so a failed operating point fails at once and the retries take over. In `signoff sim` of the qvco bench at ff over six samples on the extraction (working tree on top of commit 3cae84a), sample 6 found its operating points with the nominal operating point as .nodeset, in 221 CPU-s.
+
 ## 8. A faster qvco bench that is not in use
 
 A faster qvco bench was built and is not in use. Every run took a 10 ps step,
